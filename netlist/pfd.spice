@@ -1,0 +1,102 @@
+.subckt pfd ref fb up upb dn dnb vdd vss
+
+* INPUT HALF
+* Both inputs go through this same half, so their paths match device for device and load for load.
+.subckt pfd_half in other q qx rst rstx out outb vdd vss
+
+* INPUT DELAY
+* The predictor alone shuts the gate 85 ps after the other edge at ss, so both inputs are delayed and the
+* predictor takes the undelayed other input.
+XMD1N d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 78 ps for the pair at tt, 104 ps at ss (bench pfd_timing)
+XMD1P d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD2N ind d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2P ind d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* BLOCKING GATE
+* While the gate is open, clk floats and holds its level, and a held edge reaches the flip-flop when it closes.
+XMTN ind pass clk vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ clk follows ind within 25 ps at tt
+XMTP ind blk clk vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* FLIP-FLOP
+* The clk devices sit next to the rails, so the precharge and output nodes do not couple into a held clk.
+XMF1C f1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre recovers 40 ps after reset at tt (bench pfd_timing)
+XMF1R pre rst f1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF1N pre rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF2P x pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMF2N x pre f2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ x falls 70 ps after clk at tt
+XMF2C f2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMQN q x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out of eight gates, 45 ps at tt
+XMQP q x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PREDICTOR
+* pass = not (q (other + qx) + rstx), with q and qx taken ahead of the reset delay
+XMBN1 pass q b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate shut 63 ps after the other pin edge at tt, 85 ps at ss
+XMBN2 b1 other vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN3 b1 qx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN4 pass rstx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP4 b2 rstx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow release on purpose, recovery margin 162 ps at tt
+XMBP1 pass q b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP2 b3 other b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP3 pass qx b3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN blk pass vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ blk follows pass within 30 ps at tt
+XMBP blk pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* OUTPUT DRIVERS
+* The pass gate in the complement path matches the extra inverter of the true path.
+XMOAN oa q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ up to upb skew within 9 ps at tt (bench pfd_timing)
+XMOAP oa q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMOTN q vdd ot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOTP q vss ot vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMOBN out oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FO4-like into the pump buffer, lockdet and 5 fF of route
+XMOBP out oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOCN outb ot vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOCP outb ot vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOADS
+Cwd1 d1 vss 0.5f
+Cwind ind vss 1f
+Cwclk clk vss 1f
+Cwpre pre vss 0.5f
+Cwx x vss 0.5f
+Cwq q vss 3f $ q runs to the other half and the reset gate
+Cwpass pass vss 1f
+Cwblk blk vss 1f
+Cwoa oa vss 0.5f
+Cwot ot vss 0.5f
+.ends pfd_half
+
+* HALVES
+Xref ref fb qup qdn rst rstx up upb vdd vss pfd_half
+Xfb fb ref qdn qup rst rstx dn dnb vdd vss pfd_half
+
+* RESET
+XMRN1 rstb qup r1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ up and dn overlap 278 ps at tt, 380 ps at ss, 215 ps at ff
+XMRN2 r1 qdn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRP1 rstb qup vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRP2 rstb qdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRN rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ sets the overlap, 0.6 gave 390 ps at ss
+XMRP rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* RESET EXTENSION
+* rstx rises with the reset NAND and falls one inverter after rst, so the gates stay open until the
+* flip-flops have recovered.
+XMXN rstlate rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FO4 76.5 ps at tt (delay.tsv)
+XMXP rstlate rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMXN1 rstx rstb x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMXN2 x1 rstlate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMXP1 rstx rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMXP2 rstx rstlate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE LOADS
+Cwqup qup vss 2f
+Cwqdn qdn vss 2f
+Cwrstb rstb vss 1f
+Cwrst rst vss 3f $ rst and rstx reach both halves
+Cwrstlate rstlate vss 0.5f
+Cwrstx rstx vss 3f
+Cwup up vss 5f
+Cwupb upb vss 5f
+Cwdn dn vss 5f
+Cwdnb dnb vss 5f
+
+.ends pfd

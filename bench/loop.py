@@ -90,7 +90,8 @@ def controls(band, trim, en_cp, sel=(0, 0, 0)):
 
 # CORE DECK
 # The whole transistor macro with a reference source behind 200 ohm and the logic's loads.
-def core_deck(band, trim, en_cp, reference, vctrl, kick=0.25, sel=(0, 0, 0)):
+# The tank starts from a 0.1 V kick; 0.25 V stopped ngspice at ff_n40C_1v89 with a time step too small.
+def core_deck(band, trim, en_cp, reference, vctrl, kick=0.1, sel=(0, 0, 0)):
     return f"""
 Vdd vdd 0 {VDD}
 Vref refsrc 0 {reference}

@@ -302,20 +302,21 @@ wrdata tencycle_pre.txt v(refin) v(xcore.ref) v(xcore.fb)
     t_start = start[0]
     note(f"warm-up feedback edges at {', '.join(f'{t * 1e9:.3f}' for t in fb)} ns")
 
-    # Reference edges sit TEN_ERROR ahead of the feedback edges from the warm-up run,
-    # and the pump is enabled one nanosecond before the first judged edge.
+    # Reference edges sit TEN_ERROR ahead of the feedback edges of the warm-up run. The pump is on
+    # from the operating point, because enabling it late dumped 90 to 180 fC into the first cycles
+    # while its reference settled; the loop then runs through the warm-up with the small errors
+    # that the warm-up edges leave.
     t_refin = t_start - TEN_ERROR - buffer_delay
     delay = t_refin - 20e-12
     while delay > TREF:
         delay -= TREF
     reference = f"pulse(0 {VDD} {delay:.5e} 40p 40p {TREF / 2 - 40e-12:.4e} {TREF:.4e})"
-    enable = f"pwl(0 0 {t_start - 1.1e-9:.4e} 0 {t_start - 1.0e-9:.4e} {VDD})"
     last_edge = t_start - TEN_ERROR + 10 * TREF
     span = last_edge + 2.5e-9
     probes = pump_probes()
     pump = " + ".join(f"({sign})*{vector}" for vector, sign in probes)
     saves = " ".join(vector for vector, _ in probes)
-    body = core_deck(band, trim, enable, reference, vlock) + f"""
+    body = core_deck(band, trim, 1, reference, vlock) + f"""
 .control
 set num_threads=1
 set wr_singlescale

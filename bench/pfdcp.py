@@ -94,8 +94,10 @@ def spice(work, name, lines, header, netlist):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
+    # A failed measurement is left to the judge as a missing point; anything else stops the bench.
     bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)]
+           if re.search(r"\berror\b|aborted|singular matrix|timestep too small|fatal", line, re.I)
+           and not re.search(r"measure|meas |no such variable", line, re.I)]
     if status != 0 or bad:
         raise BenchError(f"{name}: ngspice exit {status}; {bad[:3]}; see {log}")
     return text

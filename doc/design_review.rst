@@ -26,8 +26,10 @@ First review
      - Blocks phase_sign at every corner
      - Each gate blocks on up AND (fb OR dn), with up AND dn taken ahead of the reset delay, and
        holds through reset until the flip-flops have recovered. The feedback side mirrors it.
-     - Covered now by the pfdcp phase sweep (140 points, 5 deg grid) at every corner. The planted
-       fault that drives each gate from the other side's prediction waits for the faults.
+     - The pfdcp phase sweep (140 points, 5 deg grid) runs in CI at every corner, but in the
+       whole run it did not finish within its time limit, so the rows are pending. The detector's
+       own deck bench/pfd_timing.sp shows the +-340 deg cases by hand. The planted fault that
+       drives each gate from the other side's prediction waits for the faults.
    * - DR-2
      - Sixteen bands over 3.55 to 4.45 GHz leave a 29.9 fF LSB against a 38 fF varactor swing,
        so adjacent bands overlap by only 21 %.
@@ -97,4 +99,7 @@ Second review
      - The bias start-up acts on the level of the core's state while en is high, not on a supply
        edge. It must start within 256 logic cycles (4.1 us) of en rising with the supply settled,
        including after a short off-on toggle of en.
-     - See the status below.
+     - Covered now for the bias by the project's own row bias_start_from_enable (bench
+       bench/bias_start.sp, at every corner at -40 and 125 C, which includes slow, cold and low
+       supply). The bias is loaded by the consumers' input diodes. The same start with the
+       oscillator on the bias waits for a bench of bias and vco together.

@@ -1,6 +1,6 @@
 #!/usr/bin/python3
 # Writes the README's results table from a signoff report, the locked limits and the pending list.
-# usage: doc/results_table.py REPORT.json COMMIT
+# usage: doc/results_table.py REPORT.json COMMIT [NOTE...]
 import json
 import re
 import sys
@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+NOTE = " ".join(sys.argv[3:]) if len(sys.argv) > 3 else ""
 
 
 def limit_text(row):
@@ -20,7 +21,9 @@ def limit_text(row):
     return f"<= {row['max']}{unit}"
 
 
-def source(bench):
+def source(bench, measured):
+    if not measured:
+        return "none yet"
     if bench == "model":
         return "model"
     return "schematic"
@@ -30,6 +33,8 @@ def main():
     report = json.loads(Path(sys.argv[1]).read_text())
     commit = sys.argv[2]
     limits = tomllib.loads((ROOT / "signoff/mica_lock.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff/mica_lock.toml").read_text())
+    limits["spec"] += own.get("spec", [])
     pending = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         key, _, reason = line.partition(" ")
@@ -39,9 +44,7 @@ def main():
     notes = report["checks"]["spec"].get("notes", [])
 
     lines = [
-        f"Figures from `signoff run signoff/mica_lock.toml` on commit {commit}, verdict "
-        f"{report['verdict']}. Every transistor figure is from the schematic with estimated wire loads; "
-        "nothing is drawn or extracted yet, and the model is not built yet.",
+        f"Figures from `signoff run signoff/mica_lock.toml` on commit {commit}. " + NOTE,
         "",
         "| Row | Limit | Figure | Worst value, corner | From | Status |",
         "|---|---|---|---|---|---|",
@@ -51,8 +54,8 @@ def main():
         bench = row["figure"].split(".")[0]
         item = items.get(name)
         text = item["text"] if item else "not run"
-        match = re.search(r":\s*([-+0-9.eE]+)\s*\([^)]*\)\s*at\s*(\S+)", text)
-        worst = f"{match.group(1)} at {match.group(2)}" if match else "none"
+        match = re.search(r"([-+0-9.eE]+)(?: [a-zA-Z%]+)? \((?:at least|at most)[^)]*\) at (\S+(?: temp=\S+)?)", text)
+        worst = f"{match.group(1)} at {match.group(2).rstrip(';')}" if match else "none"
         if item and item["status"] == "pass":
             status = "met"
         elif name in pending:
@@ -63,7 +66,7 @@ def main():
             status = f"{item['status'] if item else 'not run'}: {text}"
         if row.get("stretch"):
             status = "stretch (gates nothing), " + status
-        lines.append(f"| {name} | {limit_text(row)} | {row['figure']} | {worst} | {source(bench)} | {status} |")
+        lines.append(f"| {name} | {limit_text(row)} | {row['figure']} | {worst} | {source(bench, bool(match))} | {status} |")
     del notes
 
     readme = (ROOT / "README.md").read_text()

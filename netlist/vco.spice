@@ -44,7 +44,7 @@ XMTAIL30 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 a
 XMTAIL31 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * CORE
-XMN1 outp outn tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=126.96 ps=126.96 ; 1.5 mA at 12.5 uA/um, gm/ID 13 (gmid_nfet_01v8_L0p15), start-up loop gain 2.7 at ss in band 0 (bench vco_startup)
+XMN1 outp outn tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=126.96 ps=126.96 ; 1.5 mA at 12.5 uA/um, gm/ID 13 (gmid_nfet_01v8_L0p15), start-up loop gain 2.9 at ss in band 0 (bench vco_startup)
 XMN2 outn outp tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=126.96 ps=126.96
 XMP1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=211.6 ps=211.6 ; 1.5 mA at 7.5 uA/um, gm/ID 8.9 (gmid_pfet_01v8_L0p15), tank CM 1.07 V at typical
 XMP2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=211.6 ps=211.6

@@ -20,7 +20,46 @@ bias (constant gm) --> vco tail, div2_cml, outbuf
 ## Results
 
 <!-- results:begin -->
+Figures from `signoff run signoff/mica_lock.toml` on commit 9de384e. Every transistor figure is from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built yet. The four ten-cycle rows and power come from the ten-cycle runs of the loop bench as committed now (the pump on from the operating point), run by hand at each corner from the band, trim and lock voltage of that whole run; the other loop rows come from the whole run itself.
+
+| Row | Limit | Figure | Worst value, corner | From | Status |
+|---|---|---|---|---|---|
+| range_low | <= 3.9 GHz | vco.cover_low_ghz | none | none yet | pending: the vco bench is not built yet; the loop bench measures one band at five control voltages only |
+| range_high | >= 4.1 GHz | vco.cover_high_ghz | none | none yet | pending: the vco bench is not built yet |
+| band_overlap | >= 30 % | vco.band_overlap_pct | none | none yet | pending: the vco bench is not built yet |
+| phase_sign | <= 0 | pfdcp.phase_sign_errors | none | none yet | pending: the pfdcp bench did not finish within its 30-minute limit in the whole run, at any corner, so it gave no figure; its limit is now 90 minutes |
+| phase_points | >= 140 | pfdcp.phase_points | none | none yet | pending: the pfdcp bench did not finish within its limit in the whole run, so it gave no figure |
+| frequency_sign | <= 0 | pfdcp.freq_sign_errors | none | none yet | pending: the pfdcp bench did not finish within its limit in the whole run, so it gave no figure |
+| frequency_points | >= 15 | pfdcp.freq_points | none | none yet | pending: the pfdcp bench did not finish within its limit in the whole run, so it gave no figure |
+| reference_spur | <= -42 dBc | spur.ref_spur_dbc | none | none yet | pending: the spur bench is not built yet |
+| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | none | none yet | pending: the spe bench (offset search over mismatch samples) is not built yet |
+| static_phase_error | <= 50 ps | spe.static_phase_error_ps | none | none yet | pending: the spe bench is not built yet |
+| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | none | none yet | pending: the C++ loop model is not built yet |
+| phase_margin | >= 55 deg | model.phase_margin_deg | none | none yet | pending: the C++ loop model is not built yet |
+| lock_time | <= 2.0 us | model.lock_time_us | none | none yet | pending: the C++ loop model is not built yet |
+| lock_time_stretch | <= 1.0 us | model.lock_time_us | none | none yet | stretch (gates nothing), stretch, not measured |
+| jitter | <= 1.5 ps | model.rj_estimate_ps | none | none yet | pending: the C++ loop model and its noise estimate are not built yet |
+| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | none | none yet | stretch (gates nothing), stretch, not measured |
+| lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
+| lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
+| lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
+| lock_corrections_typical | >= 8 | loop.corrections | 9 at tt_27C_1v80 | schematic | met |
+| lock_settled | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
+| lock_count | <= 0 | loop.count_errors | 1 at ss_125C_1v71 | schematic | pending: at ss_125C_1v71 the first judged cycle holds 17 oscillator crossings: the started state runs 0.23 % fast (9 ps a cycle), because the lock voltage comes from the behavioural fit |
+| lock_sign | <= 0 | loop.wrong_sign | 5 at ff_n40C_1v89 | schematic | pending: at ff_n40C_1v89 five cycles with the feedback 7 to 27 ps late still pump down: the detector and pump leave about -5 fC a cycle at zero error there (near 35 ps of static offset at vctrl 0.62 V) |
+| lock_corrections | >= 8 | loop.corrections | 9 at tt_27C_1v80 | schematic | met |
+| model_agreement | <= 20 % | loop.model_error_pct | none | none yet | pending: the C++ loop model is not built yet, so the loop bench prints no model_error_pct |
+| power | <= 35 mW | loop.power_mw | 15.862 at tt_27C_1v80 | schematic | met |
+| logic_bench | <= 0 | logic.failures | none | none yet | pending: the SystemVerilog logic and its bench are not built yet |
+| logic_cases | >= 6 | logic.cases | none | none yet | pending: the SystemVerilog logic and its bench are not built yet |
+| logic_reset | <= 0 | logic.reset_unknowns | none | none yet | pending: the Icarus reset test is not built yet |
+| flow_routing | <= 0 | flow.route_violations | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
+| flow_setup | >= 0 ns | flow.setup_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
+| flow_hold | >= 0 ns | flow.hold_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
+| bias_start_from_enable | <= 4100 ns | biasstart.bias_start_ns | 37.0993 at ss_125C_1v71 temp=125 | schematic | met |
 <!-- results:end -->
+
+The settling run (transistor detector, pump, filter, presets and bias with a behavioural oscillator and divider fitted at each corner) settled 0.69 us after start at tt_27C_1v80 (band 6, trim 6, lock at 0.81 V), 0.99 us at ss_125C_1v71 (band 3, trim 4) and 1.34 us at ff_n40C_1v89 (band 9, trim 7), in the whole run on commit 9de384e. The table is written by `doc/results_table.py` from a report.json.
 
 ## Commands
 

@@ -27,9 +27,9 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9de384e. Every trans
 | range_low | <= 3.9 GHz | vco.cover_low_ghz | none | none yet | pending: the vco bench is not built yet; the loop bench measures one band at five control voltages only |
 | range_high | >= 4.1 GHz | vco.cover_high_ghz | none | none yet | pending: the vco bench is not built yet |
 | band_overlap | >= 30 % | vco.band_overlap_pct | none | none yet | pending: the vco bench is not built yet |
-| phase_sign | <= 0 | pfdcp.phase_sign_errors | none | none yet | pending: the pfdcp bench did not finish within its 30-minute limit in the whole run, at any corner, so it gave no figure; its limit is now 90 minutes |
+| phase_sign | <= 0 | pfdcp.phase_sign_errors | none | none yet | pending: the pfdcp bench did not finish within its 30-minute limit in the whole run at any corner (limit now 90 minutes); a run by hand at tt_27C_1v80 gave 0 wrong of 140 phase points |
 | phase_points | >= 140 | pfdcp.phase_points | none | none yet | pending: the pfdcp bench did not finish within its limit in the whole run, so it gave no figure |
-| frequency_sign | <= 0 | pfdcp.freq_sign_errors | none | none yet | pending: the pfdcp bench did not finish within its limit in the whole run, so it gave no figure |
+| frequency_sign | <= 0 | pfdcp.freq_sign_errors | none | none yet | pending: the pfdcp bench did not finish within its limit in the whole run; a run by hand at tt_27C_1v80 gave 0 wrong of 15 frequencies |
 | frequency_points | >= 15 | pfdcp.freq_points | none | none yet | pending: the pfdcp bench did not finish within its limit in the whole run, so it gave no figure |
 | reference_spur | <= -42 dBc | spur.ref_spur_dbc | none | none yet | pending: the spur bench is not built yet |
 | static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | none | none yet | pending: the spe bench (offset search over mismatch samples) is not built yet |

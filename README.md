@@ -49,7 +49,7 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9de384e. Every trans
 | lock_sign | <= 0 | loop.wrong_sign | 5 at ff_n40C_1v89 | schematic | pending: at ff_n40C_1v89 five cycles with the feedback 7 to 27 ps late still pump down: the detector and pump leave about -5 fC a cycle at zero error there (near 35 ps of static offset at vctrl 0.62 V) |
 | lock_corrections | >= 8 | loop.corrections | 9 at tt_27C_1v80 | schematic | met |
 | model_agreement | <= 20 % | loop.model_error_pct | none | none yet | pending: the C++ loop model is not built yet, so the loop bench prints no model_error_pct |
-| power | <= 35 mW | loop.power_mw | 15.862 at tt_27C_1v80 | schematic | met |
+| power | <= 35 mW | loop.power_mw | 15.9686 at tt_27C_1v80 (signoff sim of commit 7e0ada3 on a clean clone) | schematic | met |
 | logic_bench | <= 0 | logic.failures | none | none yet | pending: the SystemVerilog logic and its bench are not built yet |
 | logic_cases | >= 6 | logic.cases | none | none yet | pending: the SystemVerilog logic and its bench are not built yet |
 | logic_reset | <= 0 | logic.reset_unknowns | none | none yet | pending: the Icarus reset test is not built yet |

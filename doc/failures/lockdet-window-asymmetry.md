@@ -10,4 +10,4 @@ The up and dn inputs sat at different places in the series stacks of the AND and
 
 ## Fix
 
-Each series pair is split into two parallel branches with the inputs swapped. The windows are now 117 ps and 118 ps at tt.
+Each series pair is split into two parallel branches with the inputs swapped. With equal drivers on ref and fb the windows are now 117 ps and 118 ps at tt.

@@ -10,4 +10,4 @@ The pass gate's resistance set the edge on a large load, so the two switches of 
 
 ## Fix
 
-Each output has its own final inverter (1.0/2.0 um), and the pass gate that matches the extra inverter of the true path sits ahead of it, where it only drives a gate. The pump now buffers its switch inputs, so every output sees the same load. The net charge at zero phase is within 0.5 fC of the pump's own figure, and the output skew is 9 ps at tt (bench pfd_timing).
+Each output has its own final inverter (1.0/2.0 um), and the pass gate that matches the extra inverter of the true path sits ahead of it, where it only drives a gate. The pump now buffers its switch inputs, so every output sees the same load. With the pump of that time the net charge at zero phase was then -2.0 fC per cycle, against -1.9 fC with ideal sources driving its switches. The output skew is 9 ps at tt (bench pfd_timing).

@@ -10,4 +10,4 @@ The complex gate drives the gate's nfet, the blk inverter and its own pull-up dr
 
 ## Fix
 
-Each input now passes two inverters (78 ps at tt, 104 ps at ss) before its blocking gate, and the predictor takes the undelayed other input. The gate is then shut about 25 ps before the other input's delayed edge reaches its own gate, so an edge that arrives at the pin any time after the other one is held (bench pfd_timing, pfd_block_ps).
+Each input now passes two inverters before its blocking gate (85 ps at tt, 114 ps at ss), and the predictor takes the undelayed other input. The gate is then shut 23 to 32 ps before the other input's delayed edge reaches its own gate, so an edge that reaches the pin after the other one is held (pfd_block_ps, bench pfd_timing).

@@ -1,4 +1,4 @@
-Lock detector window against the detector's phase error
+Lock detector window against the detector's phase offset
 
 .param period=4n start=3n
 .csparam vhalf={vdd/2}
@@ -39,6 +39,10 @@ Cpumpdnb dnb 0 6f
 Xlockdet up dn lk vdd_lock 0 lockdet
 * Synchroniser in the logic, estimated
 Clogic lk 0 5f
+
+* The flip-flop output nodes float while both clocks are low, so the operating point would leave them
+* anywhere. They start at their cleared level.
+.ic v(xpfd.xref.x)={vdd} v(xpfd.xfb.x)={vdd}
 
 .options method=trap
 

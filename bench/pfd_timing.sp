@@ -40,6 +40,10 @@ Clogic lk 0 5f
 Xcp up upb dn dnb 0 vdd vdd vdd vdd vctrl vdd 0 cp
 Vctrl vctrl 0 {vdd/2}
 
+* The flip-flop output nodes float while both clocks are low, so the operating point would leave them
+* anywhere. They start at their cleared level.
+.ic v(xpfd.xref.x)={vdd} v(xpfd.xfb.x)={vdd}
+
 .options method=trap
 
 .control

@@ -16,8 +16,11 @@ REF_MHZ = 250
 FB_MHZ = [mhz for mhz in range(125, 501, 25) if mhz != REF_MHZ]
 FREQ_SETTLE = 4e-9
 STEP = 5e-12
-# A 40 ps step limit moved the net charge at +-5 deg by a fifth of its size, 20 ps by a tenth.
-MAX_STEP = 20e-12
+# Near zero phase the net charge is a few fC a cycle, and a 40 ps step limit moved it at +-5 deg by a
+# fifth of its size (20 ps by a tenth). Elsewhere it is ten times larger and the coarse limit is kept.
+FINE_STEP = 20e-12
+COARSE_STEP = 50e-12
+FINE_PHASE = 20
 
 
 class BenchError(Exception):
@@ -108,41 +111,69 @@ def pulse(source, delay, period, vdd):
     return f"alter @{source}[pulse] = [ 0 {vdd} {delay:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e} ]"
 
 
-# OPERATING POINT AND PIN SKEW
+# START STATE AND PIN SKEW
 
 def start_state(work, header, netlist, vdd):
     # The pump's bias loop takes about a thousand iterations to find its operating point, so it
-    # is solved once here with vctrl held at VDD/2 and every sweep point starts from it (uic).
-    lines = [circuit(vdd), f"Vhold vctrl 0 {vdd / 2}", ".control", "set num_threads=1", "set width=1000",
-             "op", "print all > start_state.txt",
-             f"tran {STEP} {START + 3 * PERIOD} 0 {MAX_STEP}",
+    # is solved once here and every sweep point starts from it (uic). With both clocks low the
+    # flip-flop output nodes of the pfd float, and a plain operating point can leave them half way
+    # with the reset half on, so they are set to their cleared level and vctrl to VDD/2.
+    lines = [circuit(vdd),
+             f".ic v(vctrl)={vdd / 2} v(xpfd.xref.x)={vdd} v(xpfd.xfb.x)={vdd}",
+             ".control", "set num_threads=1", "set filetype=ascii",
+             "tran 1p 2p", "write start_state.raw", "destroy all",
+             f"tran {STEP} {START + 3 * PERIOD} 0 {FINE_STEP}",
              f"meas tran tref when v(ref)={vdd / 2} rise=2",
              f"meas tran tfb when v(fb)={vdd / 2} rise=2",
              'echo "skew $&tref $&tfb"', ".endc"]
     text = spice(work, "pfdcp_start", lines, header, netlist)
-    state = []
-    for line in (work / "start_state.txt").read_text().splitlines():
-        name, sep, value = line.partition(" = ")
-        name = name.strip()
-        if not sep or "#" in name or name.endswith("branch"):
-            continue
-        state.append(f".ic v({name})={float(value):.9g}")
-    if not state:
-        raise BenchError("no operating point in start_state.txt")
+    values = initial_values(work / "start_state.raw")
+    for port in ("up", "dn"):
+        if values.get(port, vdd) > 0.1 * vdd:
+            raise BenchError(f"the detector does not start cleared ({port} at {values.get(port)} V)")
+    state = [f".ic v({name})={value:.9g}" for name, value in values.items()]
     match = re.search(r"^skew (\S+) (\S+)$", text, re.M)
     if not match:
         raise BenchError("pin skew not measured")
     return state, float(match.group(1)) - float(match.group(2))
 
 
+def initial_values(raw):
+    # First point of an ASCII rawfile, node voltages only
+    lines = raw.read_text().splitlines()
+    try:
+        names = []
+        start = lines.index("Variables:") + 1
+        while not lines[start].startswith("Values:"):
+            fields = lines[start].split()
+            names.append((fields[1], fields[2]))
+            start += 1
+        numbers = []
+        for line in lines[start + 1:]:
+            fields = line.split()
+            numbers.append(float(fields[-1]))
+            if len(numbers) == len(names):
+                break
+    except (ValueError, IndexError) as error:
+        raise BenchError(f"unreadable {raw}: {error}")
+    values = {}
+    for (name, kind), number in zip(names, numbers):
+        name = re.sub(r"^v\((.*)\)$", r"\1", name)
+        if kind == "voltage" and "#" not in name:
+            values[name] = number
+    if len(numbers) != len(names) or not values:
+        raise BenchError(f"no start state in {raw}")
+    return values
+
+
 # SWEEPS
 
 def sweep_deck(state, vdd, points):
     lines = [circuit(vdd), *state, ".save i(vsense)", ".control", "set num_threads=1"]
-    for index, (label, ref_delay, fb_delay, fb_period, stop, window) in enumerate(points):
+    for index, (label, ref_delay, fb_delay, fb_period, stop, window, max_step) in enumerate(points):
         lines += [pulse("vrefsrc", ref_delay, PERIOD, vdd),
                   pulse("vfbsrc", fb_delay, fb_period, vdd),
-                  f"tran {STEP} {stop:.6e} 0 {MAX_STEP} uic",
+                  f"tran {STEP} {stop:.6e} 0 {max_step} uic",
                   f"meas tran q{index} integ i(vsense) from={window[0]:.6e} to={window[1]:.6e}",
                   f'echo "point {label} $&q{index}"',
                   "destroy all"]
@@ -171,7 +202,8 @@ def phase_points(skew):
             ref_delay, fb_delay = START + lag, START + skew
         stop = START + JUDGED_TO * PERIOD + 0.2e-9
         window = (START + JUDGED_FROM * PERIOD, START + JUDGED_TO * PERIOD)
-        points.append((str(phase), ref_delay, fb_delay, PERIOD, stop, window))
+        max_step = FINE_STEP if abs(phase) <= FINE_PHASE else COARSE_STEP
+        points.append((str(phase), ref_delay, fb_delay, PERIOD, stop, window, max_step))
     return points
 
 
@@ -186,7 +218,7 @@ def frequency_points(skew):
     points = []
     for mhz in FB_MHZ:
         window = (START + FREQ_SETTLE, START + FREQ_SETTLE + frequency_span(mhz))
-        points.append((str(mhz), START, START + skew, 1e-6 / mhz, window[1] + 0.1e-9, window))
+        points.append((str(mhz), START, START + skew, 1e-6 / mhz, window[1] + 0.1e-9, window, COARSE_STEP))
     return points
 
 

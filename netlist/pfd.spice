@@ -5,8 +5,8 @@
 .subckt pfd_half in other q qx rst rstx out outb vdd vss
 
 * INPUT DELAY
-* The predictor alone shuts the gate 85 ps after the other edge at ss, so both inputs are delayed and the
-* predictor takes the undelayed other input.
+* The predictor alone shuts the gate 82 ps after the other edge at ss, past the 80 ps allowed, so both
+* inputs are delayed and the predictor takes the undelayed other input.
 XMD1N d1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 85 ps for the pair and the gate at tt, 114 ps at ss (pfd_predict_ps less pfd_block_ps)
 XMD1P d1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD2N ind d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -99,7 +99,11 @@ Second review
      - The bias start-up acts on the level of the core's state while en is high, not on a supply
        edge. It must start within 256 logic cycles (4.1 us) of en rising with the supply settled,
        including after a short off-on toggle of en.
-     - Covered now for the bias by the project's own row bias_start_from_enable (bench
-       bench/bias_start.sp, at every corner at -40 and 125 C, which includes slow, cold and low
-       supply). The bias is loaded by the consumers' input diodes. The same start with the
-       oscillator on the bias waits for a bench of bias and vco together.
+     - Covered now by two of the project's own rows, each run at every corner at -40 and 125 C,
+       which includes slow, cold and low supply. bias_start_from_enable (bench
+       bench/bias_start.sp) starts the bias alone, loaded by the consumers' input diodes.
+       vco_start_from_enable (bench bench/bias_vco_start.sp) raises en_vco 256 cycles after
+       en_bias with band 8 and vctrl at VDD/2, as START does, with the tank loaded by the coil,
+       div2_cml and outbuf, and again after both enables were low for 100 ns. The oscillator
+       must reach 90 % of its final swing with the divider toggling within the 64 cycles of
+       START.

@@ -57,6 +57,7 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9de384e. Every trans
 | flow_setup | >= 0 ns | flow.setup_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | flow_hold | >= 0 ns | flow.hold_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | bias_start_from_enable | <= 4100 ns | biasstart.bias_start_ns | 37.0993 at ss_125C_1v71 temp=125 | schematic | met |
+| vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 61.5 at ss_125C_1v71 temp=-40 | schematic | met in runs of bench/bias_vco_start.sp by hand with bench/run_deck.sh at every corner at -40 and 125 C; not yet in a whole CI run |
 <!-- results:end -->
 
 The settling run (transistor detector, pump, filter, presets and bias with a behavioural oscillator and divider fitted at each corner) settled 0.69 us after start at tt_27C_1v80 (band 6, trim 6, lock at 0.81 V), 0.99 us at ss_125C_1v71 (band 3, trim 4) and 1.34 us at ff_n40C_1v89 (band 9, trim 7), in the whole run on commit 9de384e. The table is written by `doc/results_table.py` from a report.json.

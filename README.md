@@ -27,10 +27,10 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9de384e. Every trans
 | range_low | <= 3.9 GHz | vco.cover_low_ghz | none | none yet | pending: the vco bench is not built yet; the loop bench measures one band at five control voltages only |
 | range_high | >= 4.1 GHz | vco.cover_high_ghz | none | none yet | pending: the vco bench is not built yet |
 | band_overlap | >= 30 % | vco.band_overlap_pct | none | none yet | pending: the vco bench is not built yet |
-| phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at every corner | schematic | met in the CI run of the previous submission (bench as it was then); the bench as committed now met it at ss_125C_1v71 by signoff sim |
-| phase_points | >= 140 | pfdcp.phase_points | 140 at every corner | schematic | met in the CI run of the previous submission (bench as it was then); the bench as committed now met it at ss_125C_1v71 by signoff sim |
-| frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at every corner | schematic | met in the CI run of the previous submission (bench as it was then); the bench as committed now met it at ss_125C_1v71 by signoff sim |
-| frequency_points | >= 15 | pfdcp.freq_points | 15 at every corner | schematic | met in the CI run of the previous submission (bench as it was then); the bench as committed now met it at ss_125C_1v71 by signoff sim |
+| phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at every corner | schematic | met in the whole CI run of commit 96f0a13 (bench as it was then); the bench as committed in e2675b3 met it at ss_125C_1v71 by `signoff sim` |
+| phase_points | >= 140 | pfdcp.phase_points | 140 at every corner | schematic | met in the whole CI run of commit 96f0a13 (bench as it was then); the bench as committed in e2675b3 met it at ss_125C_1v71 by `signoff sim` |
+| frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at every corner | schematic | met in the whole CI run of commit 96f0a13 (bench as it was then); the bench as committed in e2675b3 met it at ss_125C_1v71 by `signoff sim` |
+| frequency_points | >= 15 | pfdcp.freq_points | 15 at every corner | schematic | met in the whole CI run of commit 96f0a13 (bench as it was then); the bench as committed in e2675b3 met it at ss_125C_1v71 by `signoff sim` |
 | reference_spur | <= -42 dBc | spur.ref_spur_dbc | none | none yet | pending: the spur bench is not built yet |
 | static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | none | none yet | pending: the spe bench (offset search over mismatch samples) is not built yet |
 | static_phase_error | <= 50 ps | spe.static_phase_error_ps | none | none yet | pending: the spe bench is not built yet |

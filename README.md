@@ -20,17 +20,17 @@ bias (constant gm) --> vco tail, div2_cml, outbuf
 ## Results
 
 <!-- results:begin -->
-Figures from `signoff run signoff/mica_lock.toml` on commit 9de384e. Every transistor figure is from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built yet. The four ten-cycle rows and power come from the ten-cycle runs of the loop bench as committed now (the pump on from the operating point), run by hand at each corner from the band, trim and lock voltage of that whole run; the other loop rows come from the whole run itself.
+Figures from `signoff run signoff/mica_lock.toml` on commit 9ddb390. Every transistor figure is from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is not built yet. Clean clone, HOME empty, 85.8 min, verdict SIGNOFF OPEN.
 
 | Row | Limit | Figure | Worst value, corner | From | Status |
 |---|---|---|---|---|---|
 | range_low | <= 3.9 GHz | vco.cover_low_ghz | none | none yet | pending: the vco bench is not built yet; the loop bench measures one band at five control voltages only |
 | range_high | >= 4.1 GHz | vco.cover_high_ghz | none | none yet | pending: the vco bench is not built yet |
 | band_overlap | >= 30 % | vco.band_overlap_pct | none | none yet | pending: the vco bench is not built yet |
-| phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at every corner | schematic | met in the whole CI run of commit 96f0a13 (bench as it was then); the bench as committed in e2675b3 met it at ss_125C_1v71 by `signoff sim` |
-| phase_points | >= 140 | pfdcp.phase_points | 140 at every corner | schematic | met in the whole CI run of commit 96f0a13 (bench as it was then); the bench as committed in e2675b3 met it at ss_125C_1v71 by `signoff sim` |
-| frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at every corner | schematic | met in the whole CI run of commit 96f0a13 (bench as it was then); the bench as committed in e2675b3 met it at ss_125C_1v71 by `signoff sim` |
-| frequency_points | >= 15 | pfdcp.freq_points | 15 at every corner | schematic | met in the whole CI run of commit 96f0a13 (bench as it was then); the bench as committed in e2675b3 met it at ss_125C_1v71 by `signoff sim` |
+| phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at tt_27C_1v80 | schematic | met |
+| phase_points | >= 140 | pfdcp.phase_points | 140 at tt_27C_1v80 | schematic | met |
+| frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at tt_27C_1v80 | schematic | met |
+| frequency_points | >= 15 | pfdcp.freq_points | 15 at tt_27C_1v80 | schematic | met |
 | reference_spur | <= -42 dBc | spur.ref_spur_dbc | none | none yet | pending: the spur bench is not built yet |
 | static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | none | none yet | pending: the spe bench (offset search over mismatch samples) is not built yet |
 | static_phase_error | <= 50 ps | spe.static_phase_error_ps | none | none yet | pending: the spe bench is not built yet |
@@ -46,10 +46,10 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9de384e. Every trans
 | lock_corrections_typical | >= 8 | loop.corrections | 9 at tt_27C_1v80 | schematic | met |
 | lock_settled | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
 | lock_count | <= 0 | loop.count_errors | 1 at ss_125C_1v71 | schematic | pending: at ss_125C_1v71 the first judged cycle holds 17 oscillator crossings: the started state runs 0.23 % fast (9 ps a cycle), because the lock voltage comes from the behavioural fit |
-| lock_sign | <= 0 | loop.wrong_sign | 5 at ff_n40C_1v89 | schematic | pending: at ff_n40C_1v89 five cycles with the feedback 7 to 27 ps late still pump down: the detector and pump leave about -5 fC a cycle at zero error there (near 35 ps of static offset at vctrl 0.62 V) |
-| lock_corrections | >= 8 | loop.corrections | 9 at tt_27C_1v80 | schematic | met |
+| lock_sign | <= 0 | loop.wrong_sign | 7 at ff_n40C_1v89 | schematic | pending: at ff_n40C_1v89 seven judged cycles pump the wrong way in the CI run of 9ddb390 (five, with the feedback 7 to 27 ps late, in the earlier run by hand): the detector and pump leave about -5 fC a cycle at zero error there (near 35 ps of static offset at vctrl 0.62 V) |
+| lock_corrections | >= 8 | loop.corrections | 8 at ss_125C_1v71 | schematic | met |
 | model_agreement | <= 20 % | loop.model_error_pct | none | none yet | pending: the C++ loop model is not built yet, so the loop bench prints no model_error_pct |
-| power | <= 35 mW | loop.power_mw | 15.9686 at tt_27C_1v80 (signoff sim of commit 7e0ada3 on a clean clone) | schematic | met |
+| power | <= 35 mW | loop.power_mw | 15.9686 at tt_27C_1v80 | schematic | met |
 | logic_bench | <= 0 | logic.failures | none | none yet | pending: the SystemVerilog logic and its bench are not built yet |
 | logic_cases | >= 6 | logic.cases | none | none yet | pending: the SystemVerilog logic and its bench are not built yet |
 | logic_reset | <= 0 | logic.reset_unknowns | none | none yet | pending: the Icarus reset test is not built yet |
@@ -57,10 +57,10 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9de384e. Every trans
 | flow_setup | >= 0 ns | flow.setup_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | flow_hold | >= 0 ns | flow.hold_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | bias_start_from_enable | <= 4100 ns | biasstart.bias_start_ns | 37.0993 at ss_125C_1v71 temp=125 | schematic | met |
-| vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 61.5 at ss_125C_1v71 temp=-40 | schematic | met in runs of bench/bias_vco_start.sp by hand with bench/run_deck.sh at every corner at -40 and 125 C; not yet in a whole CI run |
+| vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 62.9638 at ss_125C_1v71 temp=-40 | schematic | met |
 <!-- results:end -->
 
-The settling run (transistor detector, pump, filter, presets and bias with a behavioural oscillator and divider fitted at each corner) settled 0.69 us after start at tt_27C_1v80 (band 6, trim 6, lock at 0.81 V), 0.99 us at ss_125C_1v71 (band 3, trim 4) and 1.34 us at ff_n40C_1v89 (band 9, trim 7), in the whole run on commit 9de384e. The table is written by `doc/results_table.py` from a report.json.
+The settling run (transistor detector, pump, filter, presets and bias with a behavioural oscillator and divider fitted at each corner) settled 0.69 us after start at tt_27C_1v80 (band 6, trim 6, lock at 0.81 V), 0.99 us at ss_125C_1v71 (band 3, trim 4) and 1.34 us at ff_n40C_1v89 (band 9, trim 7), in the whole run on commit 9de384e (the run on 9ddb390 gave the same settling verdicts). The table is written by `doc/results_table.py` from a report.json.
 
 ## Commands
 

@@ -1,19 +1,28 @@
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MEASURE := measure/waveform.cpp measure/loopmeas.cpp
+MEASURE := $(filter-out measure/pllmeas.cpp measure/%_test.cpp,$(wildcard measure/*.cpp))
+MEASURE_TESTS := $(patsubst measure/%.cpp,build/bin/%,$(wildcard measure/*_test.cpp))
+
+# Each part adds its own targets to ALL and UNIT.
+ALL := build/bin/pllmeas $(MEASURE_TESTS)
+UNIT := $(MEASURE_TESTS)
 
 .PHONY: all lock test unit signoff tables clean
 
-all: build/bin/pllmeas build/bin/pllmeas_test
+-include rtl/rtl.mk
+-include model/model.mk
+-include bench/bench.mk
+
+all: $(ALL)
 
 build/bin/pllmeas: $(MEASURE) measure/pllmeas.cpp $(wildcard measure/*.hpp)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imeasure $(MEASURE) measure/pllmeas.cpp -o $@
 
-build/bin/pllmeas_test: $(MEASURE) measure/pllmeas_test.cpp $(wildcard measure/*.hpp)
+build/bin/%_test: $(MEASURE) measure/%_test.cpp $(wildcard measure/*.hpp) | build/bin/pllmeas
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imeasure $(MEASURE) measure/pllmeas_test.cpp -o $@
+	$(CXX) $(CXXFLAGS) -Imeasure $(MEASURE) measure/$*_test.cpp -o $@
 
 # MAIN JOB
 lock: all
@@ -24,7 +33,7 @@ tables:
 
 # CI
 unit: all
-	build/bin/pllmeas_test
+	@status=0; for test in $(UNIT); do $$test || status=1; done; exit $$status
 
 signoff: all
 	@status=0; \

@@ -39,7 +39,7 @@ XDc2c ibias_c2c ibias_c2c vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 a
 * OSCILLATOR AND ITS LOADS
 Xvco outp outn vctrl band3 band2 band1 band0 en_vco ibias_vco vdd vss vco
 Xcoil outp outn vss coil
-Xdiv2 outp outn div2p div2n ibias_div vdd vss div2_cml
+Xdiv2 outp outn div2p div2n ibias_div en_vco vdd vss div2_cml
 Xc2c div2p div2n clk2g vdd vss cml2cmos
 Xoutbuf outp outn en_vco ibias_out clkout vdd vss outbuf
 Cload clkout vss 50f
@@ -48,8 +48,7 @@ Cload clkout vss 50f
 * ngspice has one step limit for the whole run, and 2 ps over the 19 us ahead of the first window would
 * take ten million steps. Instead a 90 GHz quadrature pair on two capacitors, gated on in the oscillator
 * windows only, holds the truncation-error step between 1.4 and 2.5 ps there. It is not connected to the circuit.
-* Note that the BIAS periods are not quiet either: with its bias on and the tank idle near 1.6 V,
-* div2_cml free-runs near 3.7 GHz, and these two periods take most of the run time.
+* div2_cml follows en_vco, so the BIAS periods are quiet and take few steps.
 Vpacegate pace_gate 0 pwl(0 0 19.095u 0 19.09501u 1 19.352u 1 19.35201u 0 23.547u 0 23.54701u 1)
 Bpacesin pace_sin 0 V = 1 + 0.5*v(pace_gate)*sin(5.655e11*time)
 Bpacecos pace_cos 0 V = 1 + 0.5*v(pace_gate)*cos(5.655e11*time)

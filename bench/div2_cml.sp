@@ -20,7 +20,7 @@ Ctn inn 0 {ctank}
 Vsense inp pin 0
 
 * DIVIDER AND ITS LOAD
-XDUT pin inn outp outn ibias vdd 0 div2_cml
+XDUT pin inn outp outn ibias vdd vdd 0 div2_cml
 XC2C outp outn clk vddc 0 cml2cmos
 XDIV8 clk fb vddc 0 div8_tspc
 

@@ -21,7 +21,7 @@ Ctp inp 0 {ctank}
 Ctn inn 0 {ctank}
 
 * CHAIN
-XDIV2 inp inn div2p div2n ibias vdd2 0 div2_cml
+XDIV2 inp inn div2p div2n ibias vdd2 vdd2 0 div2_cml
 XC2C div2p div2n clk vddc 0 cml2cmos
 XDIV8 clk fb vdd8 0 div8_tspc
 XDIV4 fb count vdd4 0 div4_tspc

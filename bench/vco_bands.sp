@@ -25,7 +25,7 @@ XMDIV ibiasdiv refdiode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=
 * TANK AND ITS LOADS
 Xvco outp outn vtune band3 band2 band1 band0 en ibiasvco vddcore 0 vco
 Xcoil outp outn 0 coil
-Xdiv outp outn divp divn ibiasdiv vdddiv 0 div2_cml
+Xdiv outp outn divp divn ibiasdiv vdddiv vdddiv 0 div2_cml
 Xc2c divp divn clk2g vdddiv 0 cml2cmos
 Xbuf outp outn en ibiasout clkout vddbuf 0 outbuf
 Cload clkout 0 50f

@@ -1,4 +1,10 @@
-.subckt div2_cml inp inn outp outn ibias vdd vss
+.subckt div2_cml inp inn outp outn ibias en vdd vss
+
+* ENABLE
+* The tail follows en_vco, because with the tank idle the latches free-run near 3.7 GHz.
+XMENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum logic inverter
+XMENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFF ibias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls the mirror gate to vss and sinks the 50 uA reference while en is low
 
 * TAIL MIRROR
 * The mirror and the clock pairs are lvt because the tank common mode can sit at 0.8 V. With regular

@@ -20,7 +20,7 @@ Xvco outp outn vctrl band3 band2 band1 band0 en_vco ibias_vco vdd vss vco
 Xcoil outp outn vss coil
 
 * FEEDBACK DIVIDER
-Xdiv2 outp outn div2p div2n ibias_div vdd vss div2_cml
+Xdiv2 outp outn div2p div2n ibias_div en_vco vdd vss div2_cml
 Xc2c div2p div2n clk2g vdd vss cml2cmos
 Xdiv8 clk2g fb vdd vss div8_tspc
 

@@ -10,4 +10,4 @@ About three quarters of the time goes into the two 4.096 us BIAS periods, not in
 
 ## Fix
 
-None in the circuit yet: the free-running divider is listed as pending (div2_free_run), because it can also hide a dead oscillator from the count. The bench keeps the real divider and the real sequence, follows only the first 256 ns of each START window, and has a 110-minute time-out.
+div2_cml has an enable, tied to en_vco, whose inverter pulls the tail mirror's gate to vss and sinks the 50 uA reference while the oscillator is off. The BIAS periods are then quiet. `signoff sim signoff/mica_lock.toml vcostart --corner tt_27C_1v80` took 13.7 CPU-min for its two temperatures (about 6.8 min a run against 28 min before), with the start times unchanged (40.8 ns at -40 C, 41.5 ns at 125 C). The tail current is also saved during BIAS.

@@ -26,10 +26,11 @@ First review
      - Blocks phase_sign at every corner
      - Each gate blocks on up AND (fb OR dn), with up AND dn taken ahead of the reset delay, and
        holds through reset until the flip-flops have recovered. The feedback side mirrors it.
-     - The pfdcp phase sweep (140 points, 5 deg grid) runs in CI at every corner, but in the
-       whole run it did not finish within its time limit, so the rows are pending. The detector's
-       own deck bench/pfd_timing.sp shows the +-340 deg cases by hand. The planted fault that
-       drives each gate from the other side's prediction waits for the faults.
+     - Covered now by the pfdcp phase sweep (140 points on a 5 deg grid, including +-325 to
+       +-350 deg), which runs in CI at every corner. In the whole run on commit 9ddb390 it judged
+       0 of 140 points wrong at each corner. The detector's own deck bench/pfd_timing.sp shows the
+       +-340 deg cases by hand. The planted fault that drives each gate from the other side's
+       prediction waits for the detector's short bench.
    * - DR-2
      - Sixteen bands over 3.55 to 4.45 GHz leave a 29.9 fF LSB against a 38 fF varactor swing,
        so adjacent bands overlap by only 21 %.

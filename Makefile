@@ -8,7 +8,7 @@ MEASURE_TESTS := $(patsubst measure/%.cpp,build/bin/%,$(wildcard measure/*_test.
 ALL := build/bin/pllmeas $(MEASURE_TESTS)
 UNIT := $(MEASURE_TESTS)
 
-.PHONY: all lock test unit signoff tables clean
+.PHONY: all lock test unit signoff tables crossings clean
 
 -include rtl/rtl.mk
 -include model/model.mk
@@ -30,6 +30,10 @@ lock: all
 
 tables:
 	bash tables/make_tables.sh
+
+# Each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md.
+crossings:
+	bash bench/crossings.sh
 
 # CI
 unit: all

@@ -30,3 +30,10 @@ write() {
 write tt_27C_1v80  tt res_typical__cap_typical 27  1.80 1.00 tt nom nom
 write ss_125C_1v71 ss res_high__cap_high       125 1.71 1.02 ss high high
 write ff_n40C_1v89 ff res_low__cap_low         -40 1.89 0.98 ff low low
+
+# CROSSINGS
+# Ranges the specification allows but the three corners leave out; coil_scale follows the passives.
+write ss_n40C_1v71 ss res_high__cap_high       -40 1.71 1.02 ss high high
+write ff_125C_1v71 ff res_low__cap_low         125 1.71 0.98 ff low low
+write ss_rclow_125C_1v71 ss res_low__cap_low   125 1.71 0.98 ss low low
+write ff_rchigh_n40C_1v89 ff res_high__cap_high -40 1.89 1.02 ff high high

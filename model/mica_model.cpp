@@ -1,0 +1,280 @@
+#include "analog.hpp"
+#include "figures.hpp"
+#include "params.hpp"
+#include "runs.hpp"
+#include "session.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <string>
+
+namespace {
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+const double targets[] = {3.90e9, 4.00e9, 4.10e9};
+const double lock_span = 8e-6;
+const int lock_phases = 8;  // feedback phases at close, a reference period apart over their count
+const double settle_tolerance = 10e-12;
+const double settle_window = 0.5e-6;
+
+void figure(const char* name, double value) {
+    std::printf("%s = %.6g\n", name, value);
+}
+
+struct Options {
+    std::string file;
+    bool calibrate = false;
+    bool step = false;
+    std::map<std::string, double> values;
+};
+
+Options parse(int argc, char** argv) {
+    Options options;
+    const std::set<std::string> valued = {"--band", "--trim", "--vctrl", "--error", "--span"};
+    for (int i = 1; i < argc; ++i) {
+        const std::string word = argv[i];
+        if (word == "--calibrate") {
+            options.calibrate = true;
+        } else if (word == "--step") {
+            options.step = true;
+        } else if (valued.count(word)) {
+            if (i + 1 >= argc)
+                throw UsageError(word + " needs a value");
+            if (options.values.count(word))
+                throw UsageError(word + " given twice");
+            char* end = nullptr;
+            const double value = std::strtod(argv[++i], &end);
+            if (*end || !std::isfinite(value))
+                throw UsageError(word + " needs a number, got '" + argv[i] + "'");
+            options.values[word] = value;
+        } else if (word.rfind("--", 0) == 0) {
+            throw UsageError("unknown option " + word);
+        } else if (options.file.empty()) {
+            options.file = word;
+        } else {
+            throw UsageError("more than one parameter file");
+        }
+    }
+    if (options.file.empty())
+        throw UsageError("usage: mica_model FILE [--calibrate | --step --band B --trim T --vctrl V]");
+    if (options.calibrate && options.step)
+        throw UsageError("--calibrate and --step exclude each other");
+    if (!options.step && !options.values.empty())
+        throw UsageError("--band, --trim, --vctrl, --error and --span belong to --step");
+    return options;
+}
+
+int code(const Options& options, const std::string& key, int low, int high) {
+    if (!options.values.count(key))
+        throw UsageError("--step needs " + key);
+    const double value = options.values.at(key);
+    if (value != std::floor(value) || value < low || value > high)
+        throw UsageError(key + " must be a whole number from " + std::to_string(low) + " to " + std::to_string(high));
+    return static_cast<int>(value);
+}
+
+// PHASE STEP
+
+int phase_step_mode(const Parameters& p, const Options& options) {
+    const int band = code(options, "--band", 0, 15);
+    const int trim = code(options, "--trim", 0, 15);
+    if (!options.values.count("--vctrl"))
+        throw UsageError("--step needs --vctrl");
+    const double vctrl = options.values.at("--vctrl");
+    if (vctrl < 0 || vctrl > p.vdd)
+        throw UsageError("--vctrl must lie within 0 to vdd");
+    const double error = options.values.count("--error") ? options.values.at("--error") : 1e-9;
+    const double span = options.values.count("--span") ? options.values.at("--span") : 2e-6;
+    if (std::fabs(error) >= 1 / p.fref || span <= 0 || span > 1e-3)
+        throw UsageError("--error must be under one reference period and --span 0 to 1 ms");
+
+    const StepRun run = phase_step(p, band, trim, vctrl, error, span);
+    for (const PhaseSample& sample : run.errors)
+        std::printf("step %.6e %.6e\n", sample.time, sample.error);
+    const Settle settle = settle_time(run.errors, settle_tolerance, std::min(settle_window, span / 4));
+    std::printf("note: phase step of %.0f ps from band %d, trim %d, vctrl %.3f V; %d edges lost, %d held\n",
+                error * 1e12, band, trim, vctrl, run.lost_edges, run.held_edges);
+    figure("step_settled", settle.settled);
+    figure("step_settle_us", settle.settled ? settle.time * 1e6 : 1e9);
+    figure("step_final_error_ps", settle.final_error * 1e12);
+    return 0;
+}
+
+// CALIBRATION
+
+bool calibrate_target(const Parameters& p, double fout, Calibration& out) {
+    Session session(p, fout / p.ratio);
+    out = calibrate(session);
+    if (!out.done) {
+        std::printf("note: %.2f GHz: calibration %s, band %d, trim %d\n", fout / 1e9,
+                    out.failed ? "ended in FAIL" : "did not finish within 2 ms", out.band, out.trim);
+        return false;
+    }
+    std::printf("note: %.2f GHz: calibration closed at %.1f us, band %d, trim %d, gain %d counts\n", fout / 1e9,
+                out.close_time * 1e6, out.band, out.trim, out.gain);
+    return true;
+}
+
+int calibrate_mode(const Parameters& p) {
+    int status = 0;
+    for (double fout : targets) {
+        Calibration calibration;
+        if (!calibrate_target(p, fout, calibration)) {
+            status = 1;
+            continue;
+        }
+        bool inside = false;
+        const double vlock = lock_voltage(p, calibration.band, fout, &inside);
+        figure("fout_ghz", fout / 1e9);
+        figure("band", calibration.band);
+        figure("trim", calibration.trim);
+        figure("gain_counts", calibration.gain);
+        figure("vlock_v", vlock);
+        if (!inside)
+            std::printf("note: band %d does not reach %.2f GHz within its table\n", calibration.band, fout / 1e9);
+    }
+    return status;
+}
+
+// LOCK TIME
+
+struct LockRun {
+    bool locked = false;
+    bool settled = false;
+    double flag = 0;
+    double settle = 0;
+    double final_error = 0;
+};
+
+LockRun lock_run(const Parameters& p, double fout, double vstart, double phase) {
+    Session session(p, fout / p.ratio);
+    session.vctrl_at_close = vstart;
+    session.phase_at_close = phase;
+    session.record_from_close = true;
+    const Calibration calibration = calibrate(session);
+    LockRun out;
+    if (!calibration.done)
+        return out;
+    session.run_until([&] { return false; }, session.close_time + lock_span);
+
+    const Settle settle = settle_time(session.loop.phase_errors(), settle_tolerance, settle_window);
+    out.locked = session.locked_time >= 0;
+    out.settled = settle.settled;
+    out.flag = session.locked_time - session.close_time;
+    out.settle = settle.time - session.close_time;
+    out.final_error = settle.final_error;
+    return out;
+}
+
+// FULL RUN
+
+int full_mode(const Parameters& p) {
+    int status = 0;
+    std::map<double, LockPoint> locks;
+    for (double fout : targets) {
+        Calibration calibration;
+        if (!calibrate_target(p, fout, calibration)) {
+            status = 1;
+            continue;
+        }
+        const LockPoint lock = lock_point(p, calibration.band, calibration.trim, fout);
+        const LoopFigures loop = loop_figures(linear_loop(p, lock));
+        std::printf("note: %.2f GHz: lock at %.3f V%s, Kvco %.1f MHz/V, pump slope %.1f uA at %.1f ps (Icp %.1f uA), "
+                    "crossover %.3f MHz, peaking %.2f dB, sampling delay %.2f ns as exp(-sT)\n",
+                    fout / 1e9, lock.vlock, lock.inside ? "" : " (band end, out of reach)", lock.kvco / 1e6,
+                    lock.slope * 1e6, lock.rest_error * 1e12, lock.icp * 1e6, loop.crossover_hz / 1e6,
+                    loop.peaking_db, p.sampling_delay * 1e9);
+        figure("fout_ghz", fout / 1e9);
+        figure("band", lock.band);
+        figure("trim", lock.trim);
+        figure("vlock_v", lock.vlock);
+        figure("kvco_mhz_per_v", lock.kvco / 1e6);
+        figure("pump_gain_ratio", lock.slope / lock.icp);
+        figure("bandwidth_mhz", loop.bandwidth_hz / 1e6);
+        figure("phase_margin_deg", loop.phase_margin_deg);
+        if (!lock.inside)
+            status = 1;
+        locks[fout] = lock;
+    }
+
+    const double fout = targets[1];
+    // The phase at close is whatever calibration leaves, so each start is run at eight feedback
+    // phases and the slowest counts.
+    for (double vstart : {0.0, p.vdd}) {
+        LockRun worst;
+        bool first = true;
+        double fastest = 1e9;
+        int failed_runs = 0;
+        for (int k = 0; k < lock_phases; ++k) {
+            const LockRun run = lock_run(p, fout, vstart, k * p.ratio / static_cast<double>(lock_phases));
+            if (!run.locked || !run.settled) {
+                ++failed_runs;
+                continue;
+            }
+            const double time = lock_time(run.flag, run.settle);
+            fastest = std::min(fastest, time);
+            if (first || time > lock_time(worst.flag, worst.settle))
+                worst = run;
+            first = false;
+        }
+        if (failed_runs) {
+            std::printf("note: lock from vctrl %.2f V: %d of %d feedback phases give no lock flag or no settling "
+                        "within %.0f us of band-search completion\n",
+                        vstart, failed_runs, lock_phases, lock_span * 1e6);
+            figure("lock_time_us", 1e9);
+            figure("lock_flag_us", 1e9);
+            figure("settle_us", 1e9);
+            continue;
+        }
+        std::printf("note: lock from vctrl %.2f V at band-search completion over %d feedback phases: %.3f to %.3f "
+                    "us, final phase error %.1f ps\n",
+                    vstart, lock_phases, fastest * 1e6, lock_time(worst.flag, worst.settle) * 1e6,
+                    worst.final_error * 1e12);
+        figure("lock_time_us", lock_time(worst.flag, worst.settle) * 1e6);
+        figure("lock_flag_us", worst.flag * 1e6);
+        figure("settle_us", worst.settle * 1e6);
+    }
+
+    if (locks.count(fout)) {
+        const Jitter jitter = jitter_estimate(p, linear_loop(p, locks.at(fout)), fout);
+        std::printf("note: rj_estimate_ps is an estimate from the noise inputs of the parameter file through the "
+                    "linearised loop, 10 kHz to 100 MHz: pump %.3f, bias %.3f, oscillator %.3f, filter resistor "
+                    "%.3f ps\n",
+                    jitter.pump * 1e12, jitter.bias * 1e12, jitter.oscillator * 1e12, jitter.resistor * 1e12);
+        figure("rj_estimate_ps", jitter.total * 1e12);
+    } else {
+        status = 1;
+    }
+    return status;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        const Options options = parse(argc, argv);
+        ReadOptions read;
+        read.pump_charge_optional = options.calibrate;
+        const Parameters p = read_parameters(options.file, read);
+        if (options.step)
+            return phase_step_mode(p, options);
+        if (options.calibrate)
+            return calibrate_mode(p);
+        return full_mode(p);
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "mica_model: %s\n", error.what());
+        return 2;
+    } catch (const ParameterError& error) {
+        std::fprintf(stderr, "mica_model: %s\n", error.what());
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "mica_model: %s\n", error.what());
+        return 1;
+    }
+}

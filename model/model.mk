@@ -1,0 +1,36 @@
+# LOOP MODEL
+MODEL_CORE := model/params.cpp model/analog.cpp model/loop.cpp model/linear.cpp model/figures.cpp model/runs.cpp
+MODEL_LOGIC := model/logic.cpp model/session.cpp
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_RTL := $(wildcard rtl/*.sv)
+MODEL_VERILATED := build/model/logic
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+
+ALL += build/bin/model_test
+UNIT += build/bin/model_test
+
+build/bin/model_test: $(MODEL_CORE) model/model_test.cpp $(MODEL_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_CORE) model/model_test.cpp -o $@
+
+
+ALL += build/bin/mica_model build/bin/logic_bench
+
+# Verilator builds the logic with two jobs into its own folder; both tools link the archive.
+$(MODEL_VERILATED)/Vmica_lock_logic__ALL.a: $(MODEL_RTL)
+	@mkdir -p $(@D)
+	verilator --cc --build -j 2 -O3 --top-module mica_lock_logic -Mdir $(MODEL_VERILATED) $(MODEL_RTL) \
+	  > $(MODEL_VERILATED).log 2>&1 || { cat $(MODEL_VERILATED).log; exit 1; }
+	@touch $@
+
+MODEL_LINK = -I$(MODEL_VERILATED) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+MODEL_LIBS = $(MODEL_VERILATED)/Vmica_lock_logic__ALL.a $(MODEL_VERILATED)/libverilated.a -pthread
+
+build/bin/mica_model: $(MODEL_CORE) $(MODEL_LOGIC) model/mica_model.cpp $(MODEL_HEADERS) $(MODEL_VERILATED)/Vmica_lock_logic__ALL.a
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_LINK) $(MODEL_CORE) $(MODEL_LOGIC) model/mica_model.cpp $(MODEL_LIBS) -o $@
+
+build/bin/logic_bench: $(MODEL_CORE) $(MODEL_LOGIC) model/logic_bench.cpp $(MODEL_HEADERS) $(MODEL_VERILATED)/Vmica_lock_logic__ALL.a
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_LINK) $(MODEL_CORE) $(MODEL_LOGIC) model/logic_bench.cpp $(MODEL_LIBS) -o $@
+

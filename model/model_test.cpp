@@ -1,0 +1,564 @@
+#include "analog.hpp"
+#include "figures.hpp"
+#include "linear.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const double ps = 1e-12;
+const double ns = 1e-9;
+
+// CHECKS
+
+std::string show(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+struct Check {
+    std::string failure;
+
+    void fail(const std::string& why) {
+        if (failure.empty())
+            failure = why;
+    }
+
+    void near(const std::string& what, double got, double want, double tolerance) {
+        if (!(std::fabs(got - want) <= tolerance))
+            fail(what + " is " + show(got) + ", expected " + show(want) + " +- " + show(tolerance));
+    }
+
+    void relative(const std::string& what, double got, double want, double tolerance) {
+        near(what, got, want, std::fabs(want) * tolerance);
+    }
+
+    void equal(const std::string& what, long got, long want) {
+        if (got != want)
+            fail(what + " is " + std::to_string(got) + ", expected " + std::to_string(want));
+    }
+
+    void truth(const std::string& what, bool value) {
+        if (!value)
+            fail(what);
+    }
+
+    void rejects(const std::string& what, const std::string& text, const std::string& expected) {
+        try {
+            parse_parameters(text, "case");
+        } catch (const ParameterError& error) {
+            if (std::string(error.what()).find(expected) == std::string::npos)
+                fail(what + " failed with '" + error.what() + "', expected a message with '" + expected + "'");
+            return;
+        }
+        fail(what + " was accepted");
+    }
+};
+
+int passed = 0;
+int failed = 0;
+
+void run(const std::string& name, void (*test)(Check&)) {
+    Check check;
+    try {
+        test(check);
+    } catch (const std::exception& error) {
+        check.fail(std::string("unexpected error: ") + error.what());
+    }
+    if (check.failure.empty()) {
+        ++passed;
+        std::printf("pass %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL %s: %s\n", name.c_str(), check.failure.c_str());
+    }
+}
+
+// PARAMETER TEXT
+// A complete set with a linear oscillator (4 GHz at 0.9 V, 100 MHz/V) and a linear pump curve
+// equal to its DC current, so that table and fallback agree.
+
+struct Text {
+    std::map<std::string, std::string> scalars = {
+        {"vdd", "1.8"}, {"temperature", "27"}, {"fref", "250e6"}, {"ratio", "16"},
+        {"reset_width", "300e-12"}, {"block_window", "0"}, {"block_latency", "0"},
+        {"sampling_delay", "2e-9"}, {"div_delay", "0"}, {"lock_window", "100e-12"},
+        {"preset_tau", "0.74e-6"}, {"r_filter", "15e3"}, {"c1", "20e-12"}, {"c2", "0.75e-12"},
+        {"c_vctrl", "0.442e-12"}, {"pump_leakage", "0"}, {"vco_bias_sensitivity", "0"},
+    };
+    double iup = 150e-6;
+    double idn = 150e-6;
+    double slope = 150e-6;
+    double kvco = 100e6;
+    std::string extra;
+    std::string skip_table;
+
+    std::string str() const {
+        std::ostringstream out;
+        out << "# test set\n";
+        for (const auto& [key, value] : scalars)
+            out << key << " = " << value << "\n";
+        if (skip_table != "pump_dc") {
+            out << "table pump_dc\n";
+            for (int trim = 0; trim < 16; ++trim)
+                out << trim << " " << iup << " " << idn << "\n";
+            out << "end\n";
+        }
+        if (skip_table != "pump_charge") {
+            out << "table pump_charge\n";
+            for (int trim = 0; trim < 16; ++trim)
+                for (double t : {-2e-9, 0.0, 2e-9})
+                    out << trim << " " << t << " " << slope * t << "\n";
+            out << "end\n";
+        }
+        if (skip_table != "vco_freq") {
+            out << "table vco_freq\n";
+            for (int band = 0; band < 16; ++band)
+                for (double v : {0.0, 1.8})
+                    out << band << " " << v << " " << 4e9 + kvco * (v - 0.9) - 40e6 * (band - 8) << "\n";
+            out << "end\n";
+        }
+        out << "table pump_noise\n1e3 0\n1e9 0\nend\n";
+        out << "table bias_noise\n1e3 0\n1e9 0\nend\n";
+        out << "table vco_noise\n1e3 -120\n1e9 -120\nend\n";
+        out << extra;
+        return out.str();
+    }
+};
+
+Parameters parameters(const Text& text) {
+    return parse_parameters(text.str(), "test");
+}
+
+// PARAMETER FILE
+
+void test_parameters_valid(Check& check) {
+    const Parameters p = parameters(Text());
+    check.near("fref", p.fref, 250e6, 0);
+    check.near("C2 with varactor", p.c2_total(), 1.192e-12, 1e-18);
+    check.near("Icp of trim 7", p.icp(7), 150e-6, 1e-12);
+    check.near("band 8 at 0.9 V", vco_frequency(p, 8, 0.9), 4e9, 1);
+}
+
+void test_parameters_garbled(Check& check) {
+    Text text;
+    text.scalars["vdd"] = "1.8x";
+    check.rejects("a number with a suffix", text.str(), "not a plain number");
+    text.scalars["vdd"] = "abc";
+    check.rejects("a word for a number", text.str(), "not a number");
+    text.scalars["vdd"] = "nan";
+    check.rejects("nan", text.str(), "not finite");
+    check.rejects("a line without '='", Text().str() + "vdd 1.8\n", "expected 'key = value'");
+    check.rejects("a table without end", Text().str() + "table pump_noise\n1e3 0\n", "");
+    std::string short_row = Text().str();
+    short_row.replace(short_row.find("table bias_noise\n1e3 0"), 22, "table bias_noise\n1e3");
+    check.rejects("a short row", short_row, "row has 1 fields");
+    check.rejects("an empty file", "", "missing key");
+}
+
+void test_parameters_missing(Check& check) {
+    Text text;
+    text.scalars.erase("c1");
+    check.rejects("a missing scalar", text.str(), "missing key 'c1'");
+    Text table;
+    table.skip_table = "pump_dc";
+    check.rejects("a missing table", table.str(), "missing table 'pump_dc'");
+    const std::string dropped = [] {
+        std::string full = Text().str();
+        const auto at = full.find("\n11 ");
+        const auto end = full.find('\n', at + 1);
+        return full.erase(at, end - at);
+    }();
+    check.rejects("pump_dc without trim 11", dropped, "needs all 16");
+}
+
+void test_parameters_repeated_unknown_range(Check& check) {
+    check.rejects("a repeated key", Text().str() + "c1 = 20e-12\n", "given twice");
+    check.rejects("a repeated table", Text().str() + "table vco_noise\n1e3 -120\n1e9 -120\nend\n", "given twice");
+    check.rejects("an unknown key", Text().str() + "icp = 150e-6\n", "unknown key 'icp'");
+    check.rejects("an unknown table", Text().str() + "table vco_gain\nend\n", "unknown table");
+    Text range;
+    range.scalars["r_filter"] = "15";
+    check.rejects("R below range", range.str(), "r_filter 15 is outside");
+    Text ratio;
+    ratio.scalars["ratio"] = "16.5";
+    check.rejects("a fractional ratio", ratio.str(), "whole number");
+    Text sign;
+    sign.slope = -150e-6;
+    check.rejects("a pump curve of the wrong sign", sign.str(), "wrong sign");
+    check.rejects("noise tables short of 100 MHz",
+                  [] {
+                      std::string full = Text().str();
+                      const auto at = full.find("table vco_noise\n1e3 -120\n1e9 -120");
+                      return full.replace(at, 33, "table vco_noise\n1e3 -120\n1e7 -120");
+                  }(),
+                  "must cover 10 kHz to 100 MHz");
+}
+
+// FILTER
+
+FilterState direct(const Parameters& p, FilterState x, double current, const Preset& preset, double span) {
+    const int steps = 200000;
+    const double h = span / steps;
+    auto slope = [&](const FilterState& s) {
+        const double through_r = (s.vctrl - s.vc1) / p.r_filter;
+        const double from_preset = preset.on ? (preset.voltage - s.vctrl) / preset.resistance : 0;
+        return FilterState{(current + from_preset - through_r) / p.c2_total(), through_r / p.c1};
+    };
+    for (int i = 0; i < steps; ++i) {
+        auto add = [](const FilterState& a, const FilterState& b, double k) {
+            return FilterState{a.vctrl + k * b.vctrl, a.vc1 + k * b.vc1};
+        };
+        const FilterState k1 = slope(x);
+        const FilterState k2 = slope(add(x, k1, h / 2));
+        const FilterState k3 = slope(add(x, k2, h / 2));
+        const FilterState k4 = slope(add(x, k3, h));
+        x.vctrl += h / 6 * (k1.vctrl + 2 * k2.vctrl + 2 * k3.vctrl + k4.vctrl);
+        x.vc1 += h / 6 * (k1.vc1 + 2 * k2.vc1 + 2 * k3.vc1 + k4.vc1);
+    }
+    return x;
+}
+
+void test_filter_pump(Check& check) {
+    const Parameters p = parameters(Text());
+    const FilterState start{0.9, 0.8};
+    for (double current : {150e-6, -90e-6}) {
+        const FilterState closed = advance_filter(p, start, current, 2 * ns);
+        const FilterState steps = direct(p, start, current, Preset(), 2 * ns);
+        check.near("vctrl after a pulse", closed.vctrl, steps.vctrl, 1e-7);
+        check.near("C1 after a pulse", closed.vc1, steps.vc1, 1e-7);
+    }
+    // Charge conservation: 150 uA for 2 ns into C1 + C2 once the difference has relaxed.
+    const FilterState later = advance_filter(p, advance_filter(p, {0.9, 0.9}, 150e-6, 2 * ns), 0, 1e-6);
+    check.near("settled step", later.vctrl, 0.9 + 300e-15 / (20e-12 + 1.192e-12), 1e-9);
+}
+
+void test_filter_preset(Check& check) {
+    const Parameters p = parameters(Text());
+    Preset preset;
+    preset.on = true;
+    preset.voltage = 0.6;
+    preset.resistance = preset_resistance(p);
+    const FilterState start{1.2, 1.3};
+    const FilterState closed = advance_filter(p, start, 20e-6, preset, 0.3e-6);
+    const FilterState steps = direct(p, start, 20e-6, preset, 0.3e-6);
+    check.near("vctrl on the preset", closed.vctrl, steps.vctrl, 1e-7);
+    check.near("C1 on the preset", closed.vc1, steps.vc1, 1e-7);
+
+    // Well past the fast pole the distance to the preset falls by e in one preset_tau.
+    const FilterState a = advance_filter(p, {0, 0}, 0, preset, 2e-6);
+    const FilterState b = advance_filter(p, a, 0, preset, 0.74e-6);
+    check.relative("decay over preset_tau", (b.vctrl - 0.6) / (a.vctrl - 0.6), std::exp(-1.0), 1e-4);
+}
+
+// OSCILLATOR, PUMP AND DETECTOR
+
+void test_oscillator(Check& check) {
+    const Parameters p = parameters(Text());
+    check.near("band 3 at 1.2 V", vco_frequency(p, 3, 1.2), 4e9 + 30e6 + 200e6, 1);
+    check.near("clamped below the table", vco_frequency(p, 3, -0.5), vco_frequency(p, 3, 0), 0);
+    check.near("Kvco", vco_gain(p, 3, 0.9), 100e6, 1);
+    bool inside = false;
+    check.near("lock voltage of band 10 at 4.00 GHz", lock_voltage(p, 10, 4e9, &inside), 1.7, 1e-9);
+    check.truth("band 10 reaches 4.00 GHz", inside);
+    lock_voltage(p, 15, 4e9, &inside);
+    check.truth("band 15 does not reach 4.00 GHz", !inside);
+}
+
+void test_pump_fallback(Check& check) {
+    Text text;
+    text.iup = 160e-6;
+    text.idn = 140e-6;
+    const Parameters p = parameters(text);
+    check.truth("3 ns lies outside the table", !charge_in_table(p, 5, 3e-9));
+    // Up first: Iup (t + Treset) - Idn Treset; dn first: Iup Treset - Idn (Treset + |t|).
+    check.near("fb 3 ns late", pump_charge(p, 5, 3e-9), 160e-6 * 3.3e-9 - 140e-6 * 0.3e-9, 1e-20);
+    check.near("fb 3 ns early", pump_charge(p, 5, -3e-9), 160e-6 * 0.3e-9 - 140e-6 * 3.3e-9, 1e-20);
+    check.near("in the table", pump_charge(p, 5, 1e-9), 150e-6 * 1e-9, 1e-20);
+}
+
+void test_pump_rest(Check& check) {
+    Text text;
+    text.extra = "";
+    text.scalars["pump_leakage"] = "50e-9";
+    const Parameters p = parameters(text);
+    // 50 nA for 4 ns is 0.2 fC, which 150 uA cancels at -1.333 ps.
+    check.near("rest error", pump_rest_error(p, 0), -0.2e-15 / 150e-6, 1e-16);
+    check.near("slope", pump_slope(p, 0, 0), 150e-6, 1e-12);
+}
+
+struct EdgeRun {
+    int lost = 0;
+    int held = 0;
+    std::vector<double> errors;
+};
+
+EdgeRun drive(Detector& detector, double fb_offset, double ref_offset, int cycles) {
+    EdgeRun run;
+    std::vector<std::pair<double, bool>> edges;
+    for (int k = 0; k < cycles; ++k) {
+        edges.push_back({k * 4 * ns + fb_offset, false});
+        edges.push_back({k * 4 * ns + ref_offset, true});
+    }
+    std::sort(edges.begin(), edges.end());
+    for (const auto& [t, reference] : edges) {
+        while (detector.next_event() <= t) {
+            detector.handle_event(detector.next_event());
+            if (detector.cycle_ready())
+                run.errors.push_back(detector.take_cycle().phase_error);
+        }
+        reference ? detector.ref_edge(t) : detector.fb_edge(t);
+    }
+    while (detector.next_event() < 1) {
+        detector.handle_event(detector.next_event());
+        if (detector.cycle_ready())
+            run.errors.push_back(detector.take_cycle().phase_error);
+    }
+    run.lost = detector.lost_edges();
+    run.held = detector.held_edges();
+    return run;
+}
+
+// Feedback leads by 3.8 ns of 4 ns, inside the missing-edge region 2 pi - Delta to 2 pi with
+// Delta = 2 pi 0.3 / 4. The plain detector loses the feedback edge that lands in reset and turns
+// to up pulses; the blocking detector holds it and keeps the dn sign. The mirror case swaps sides.
+void test_detector_missing_edge(Check& check) {
+    for (int mirror = 0; mirror < 2; ++mirror) {
+        const double lead = mirror ? 0.0 : 3.8 * ns;
+        const double lag = mirror ? 3.8 * ns : 0.0;
+        const double sign = mirror ? 1 : -1;
+        const std::string side = mirror ? "ref leading, " : "fb leading, ";
+
+        Detector plain(300 * ps, 0);
+        const EdgeRun lost = drive(plain, lag, lead, 6);
+        check.truth(side + "plain detector loses edges", lost.lost > 0);
+        check.truth(side + "plain detector turns to the wrong sign", lost.errors.back() * sign < 0);
+
+        Detector blocking(300 * ps, 80 * ps);
+        const EdgeRun held = drive(blocking, lag, lead, 6);
+        check.truth(side + "blocking detector loses no edge", held.lost == 0 && held.held > 0);
+        for (double error : held.errors)
+            check.truth(side + "blocking detector keeps the sign", error * sign > 0);
+    }
+
+    // At 3.5 ns the next edge comes after reset, so both detectors agree and nothing is held.
+    Detector plain(300 * ps, 0);
+    Detector blocking(300 * ps, 80 * ps);
+    const EdgeRun a = drive(plain, 0, 3.5 * ns, 6);
+    const EdgeRun b = drive(blocking, 0, 3.5 * ns, 6);
+    check.truth("outside the region nothing is lost", a.lost == 0 && b.lost == 0 && b.held == 0);
+    check.near("outside the region the error is -3.5 ns", a.errors.back(), -3.5 * ns, 1e-15);
+}
+
+// LOOP
+
+// One reference cycle with the feedback 200 ps late must add exactly the curve's charge to the
+// filter, and 200 ps early must take it away.
+void test_loop_pump_charge(Check& check) {
+    Text text;
+    text.slope = 120e-6;  // below the DC current, so that the curve and not the fallback counts
+    const Parameters p = parameters(text);
+    for (double error : {200 * ps, -200 * ps}) {
+        Loop loop(p);
+        Controls controls;
+        controls.band = 8;
+        controls.trim = 3;
+        controls.en_bias = controls.en_vco = controls.en_cp = true;
+        loop.set_controls(controls);
+        loop.set_vctrl(0.9);
+        loop.set_reference(250e6, 1 * ns);
+        loop.set_phase(16 - 4e9 * (1 * ns + error));
+        loop.record(true);
+        loop.run_until(3 * ns);
+        const FilterState x = loop.filter();
+        const double charge = p.c1 * (x.vc1 - 0.9) + p.c2_total() * (x.vctrl - 0.9);
+        if (loop.cycles().size() != 1)
+            return check.fail("expected one detector cycle");
+        // The pulse itself speeds the oscillator, so the late edge comes a little early.
+        const double measured = loop.cycles().front().phase_error;
+        check.near("phase error of the cycle", measured, error, 1 * ps);
+        check.near("net charge of one cycle", charge, 120e-6 * measured, 1e-20);
+    }
+}
+
+// A type-II loop with C2 near zero, wn = 2 pi 1 MHz and zeta = 1, has the phase error
+// e(t) = -D (1 - wn t) exp(-wn t) after the reference moves D later. With N = 16, C1 = 20 pF
+// and Kvco = 1 GHz/V, wn^2 = slope Kvco / (N C1) gives slope = 12.633 uA, and zeta = R C1 wn / 2
+// gives R = 15.915 kOhm. At wn T = 0.025 the sampled loop runs up to 2.6 % of D ahead of it.
+void test_loop_phase_step(Check& check) {
+    const double wn = 2 * pi * 1e6;
+    const double slope = wn * wn * 16 * 20e-12 / 1e9;
+    Text text;
+    text.iup = text.idn = text.slope = slope;
+    text.kvco = 1e9;
+    text.scalars["r_filter"] = show(2 / (wn * 20e-12));
+    text.scalars["c2"] = "1e-15";
+    text.scalars["c_vctrl"] = "0";
+    const Parameters p = parameters(text);
+
+    Loop loop(p);
+    Controls controls;
+    controls.band = 8;
+    controls.en_bias = controls.en_vco = controls.en_cp = true;
+    loop.set_controls(controls);
+    loop.set_vctrl(0.9);
+    loop.set_reference(250e6, 1 * ns);
+    loop.set_phase(16 - 4e9 * 1 * ns);
+    loop.run_until(20 * ns);
+
+    const double step = 100 * ps;
+    loop.shift_reference(step);
+    loop.record(true);
+    loop.run_until(1.5e-6);
+    const auto errors = loop.phase_errors();
+    if (errors.size() < 300)
+        return check.fail("too few phase samples");
+    const double start = errors.front().time;
+    check.near("first error", errors.front().error, -step, 0.5 * ps);
+    for (const PhaseSample& sample : errors) {
+        const double t = sample.time - start;
+        const double expected = -step * (1 - wn * t) * std::exp(-wn * t);
+        check.near("phase error at " + show(t * 1e9) + " ns", sample.error, expected, 3 * ps);
+    }
+}
+
+// LINEARISED LOOP
+
+LinearLoop textbook() {
+    LinearLoop loop;
+    const double wn = 2 * pi * 1e6;
+    loop.c1 = 20e-12;
+    loop.c2 = 1e-22;
+    loop.kvco = 100e6;
+    loop.ratio = 16;
+    loop.slope = wn * wn * 16 * 20e-12 / 100e6;
+    loop.r = 2 / (wn * 20e-12);
+    return loop;
+}
+
+// With zeta = 1: w3dB = wn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)) = wn sqrt(3 + sqrt(10))
+// = 2.48239 wn; |G| = 1 at wc^2 = wn^2 (2 zeta^2 + sqrt(4 zeta^4 + 1)) = 4.23607 wn^2, so
+// wc = 2.05817 wn and the phase margin is atan(wc 2 zeta / wn) = atan(4.11634) = 76.345 deg.
+void test_linear_textbook(Check& check) {
+    const LoopFigures figures = loop_figures(textbook());
+    check.relative("bandwidth", figures.bandwidth_hz, 2.48239e6, 1e-4);
+    check.relative("crossover", figures.crossover_hz, 2.05817e6, 1e-4);
+    check.near("phase margin", figures.phase_margin_deg, 76.345, 0.01);
+}
+
+// exp(-s T) leaves |G| alone and takes 360 fc T degrees at the crossover.
+void test_linear_delay(Check& check) {
+    LinearLoop loop = textbook();
+    const LoopFigures plain = loop_figures(loop);
+    loop.delay = 2 * ns;
+    const LoopFigures delayed = loop_figures(loop);
+    check.relative("crossover with delay", delayed.crossover_hz, plain.crossover_hz, 1e-6);
+    check.near("phase margin with delay", delayed.phase_margin_deg,
+               plain.phase_margin_deg - 360 * plain.crossover_hz * 2 * ns, 1e-3);
+    check.truth("the delay widens the bandwidth", delayed.bandwidth_hz > plain.bandwidth_hz);
+}
+
+// Icp 150 uA, Kvco 90 MHz/V, R 15 kOhm, C1 20 pF and C2 1.1 pF give a crossover near 2.0 MHz and a
+// margin near 62 deg with the 2 ns delay (the frequency plan).
+void test_linear_plan(Check& check) {
+    LinearLoop loop;
+    loop.slope = 150e-6;
+    loop.kvco = 90e6;
+    loop.r = 15e3;
+    loop.c1 = 20e-12;
+    loop.c2 = 1.1e-12;
+    loop.delay = 2 * ns;
+    const LoopFigures figures = loop_figures(loop);
+    check.near("crossover of the plan", figures.crossover_hz, 2.0e6, 0.1e6);
+    check.near("margin of the plan", figures.phase_margin_deg, 62, 1.5);
+    check.near("bandwidth of the plan", figures.bandwidth_hz, 2.95e6, 0.1e6);
+}
+
+// NOISE
+
+void test_noise_integral(Check& check) {
+    check.relative("flat spectrum", integrate_spectrum([](double) { return 3e-12; }, 10e3, 100e6),
+                   3e-12 * (100e6 - 10e3), 1e-6);
+    check.relative("1/f^2 spectrum", integrate_spectrum([](double f) { return 1e-2 / (f * f); }, 10e3, 100e6),
+                   1e-2 * (1 / 10e3 - 1 / 100e6), 1e-5);
+}
+
+// With a loop far below 10 kHz, -120 dBc/Hz flat gives 2e-12 rad^2/Hz over 99.99 MHz:
+// sqrt(1.9998e-4) rad over 2 pi 4 GHz is 0.56270 ps. The filter resistor, seen through Kvco / f
+// alone, gives Kvco^2 4 k T R (1/10 kHz - 1/100 MHz).
+void test_jitter_known(Check& check) {
+    Parameters p = parameters(Text());
+    LinearLoop loop;
+    loop.slope = 1e-15;
+    loop.kvco = 100e6;
+    loop.r = 15e3;
+    loop.c1 = 20e-12;
+    loop.c2 = 1e-22;
+    const Jitter jitter = jitter_estimate(p, loop, 4e9);
+    check.relative("oscillator jitter", jitter.oscillator, 0.56270e-12, 1e-3);
+    const double kt4r = 4 * 1.380649e-23 * 300.15 * 15e3;
+    const double resistor = std::sqrt(1e16 * kt4r * (1 / 10e3 - 1 / 100e6)) / (2 * pi * 4e9);
+    check.relative("resistor jitter", jitter.resistor, resistor, 1e-3);
+    check.near("silent pump", jitter.pump, 0, 1e-18);
+    check.relative("total", jitter.total,
+                   std::sqrt(std::pow(jitter.oscillator, 2) + std::pow(jitter.resistor, 2)), 1e-9);
+}
+
+// SETTLING
+// Two excursions of unequal size and sign, in both orders: the settling time is set by the later.
+
+void test_settle_order(Check& check) {
+    for (int order = 0; order < 2; ++order) {
+        std::vector<PhaseSample> samples;
+        for (int k = 0; k < 400; ++k)
+            samples.push_back({k * 4 * ns, 25 * ps});
+        samples[50].error = order ? 25 * ps + 40 * ps : 25 * ps - 15 * ps;
+        samples[120].error = order ? 25 * ps - 15 * ps : 25 * ps + 40 * ps;
+        const Settle settle = settle_time(samples, 10 * ps, 0.5e-6);
+        check.truth("settled", settle.settled);
+        check.near("settling time", settle.time, 121 * 4 * ns, 1e-15);
+        check.near("final error", settle.final_error, 25 * ps, 1e-18);
+    }
+}
+
+void test_lock_time_order(Check& check) {
+    check.near("flag after settling", lock_time(1.3e-6, 0.9e-6), 1.3e-6, 0);
+    check.near("settling after flag", lock_time(0.9e-6, 1.3e-6), 1.3e-6, 0);
+}
+
+}  // namespace
+
+int main() {
+    run("parameters_valid", test_parameters_valid);
+    run("parameters_garbled", test_parameters_garbled);
+    run("parameters_missing", test_parameters_missing);
+    run("parameters_repeated_unknown_range", test_parameters_repeated_unknown_range);
+    run("filter_pump", test_filter_pump);
+    run("filter_preset", test_filter_preset);
+    run("oscillator", test_oscillator);
+    run("pump_fallback", test_pump_fallback);
+    run("pump_rest", test_pump_rest);
+    run("detector_missing_edge", test_detector_missing_edge);
+    run("loop_pump_charge", test_loop_pump_charge);
+    run("loop_phase_step", test_loop_phase_step);
+    run("linear_textbook", test_linear_textbook);
+    run("linear_delay", test_linear_delay);
+    run("linear_plan", test_linear_plan);
+    run("noise_integral", test_noise_integral);
+    run("jitter_known", test_jitter_known);
+    run("settle_order", test_settle_order);
+    run("lock_time_order", test_lock_time_order);
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

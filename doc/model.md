@@ -1,0 +1,93 @@
+# Loop model
+
+The loop model (`build/bin/mica_model`) is an event-driven C++ simulation of the analog loop around the Verilated logic `mica_lock_logic`. The logic runs on the model's clocks, so the band search, the trim, the presets, the enables and the lock monitor are the RTL itself. The analog blocks are reduced to the equations below, each with its parameters from a plain parameter file, whose format is given in the model's README (section "Parameter file"). Events are the reference edges, the divider edges, the detector's reset and gate timing and the logic's clocks. Between events the filter is advanced in closed form and the oscillator phase is integrated on the closed-form control voltage.
+
+## Filter
+
+vctrl sits on C2, which includes the varactor and pump capacitance (`c2 + c_vctrl`), and R in series with C1 hangs from it. With a constant current I into vctrl, the total charge q = C1 v1 + C2 v2 rises as I t and the difference d = v2 - v1 relaxes with the series time constant:
+
+- q(t) = q0 + I t
+- d(t) = d∞ + (d0 - d∞) exp(-t / R Cs), with Cs = C1 C2 / (C1 + C2) and d∞ = I R C1 / (C1 + C2)
+- v2 = (q + C1 d) / (C1 + C2), v1 = (q - C2 d) / (C1 + C2)
+
+While a preset is selected, vctrl is also tied to VDD/3, VDD/2 or 2 VDD/3 through a source resistance Rp. The two-state system x' = A x + b then has two real poles, and x(t) = x∞ + exp(A t)(x0 - x∞) is evaluated with the 2 by 2 exponential in closed form. We take Rp from the measured settling time constant τ (0.74 µs), so that the slow pole of the network equals τ:
+
+Rp = (τ - R C1) / (C1 + C2 - R C1 C2 / τ)
+
+A unit test compares both closed forms with a fourth-order Runge-Kutta integration in 200,000 steps (agreement within 0.1 µV) and checks the decay by e over one τ.
+
+## Oscillator and dividers
+
+The oscillator phase θ, in cycles, is integrated from the band's f(vctrl) table with Simpson's rule. The panels are at most 0.25 ns and an eighth of R Cs, because a pump pulse moves vctrl with that time constant. The table is interpolated linearly and held at its end values outside its voltage range. A feedback edge follows every 16 cycles of θ by the divider delay, and clk_count toggles every 32 cycles (fvco/64). With en_vco low there is no edge. Two fault modes replace the oscillator: a stopped oscillator gives no edge at all, and a free-running divider gives both clocks from a fixed 3.7 GHz whatever band, preset and vctrl.
+
+## Detector
+
+The detector is a three-state machine. The first edge sets up (reference) or dn (feedback), and the second starts a reset of `reset_width`, during which both are high. The phase error of the cycle is t_fb - t_ref, positive when the feedback is late.
+
+- Plain detector (`block_window` 0): an edge that arrives during reset is lost. With Δ = 2π Treset / Tref this loses an edge for every phase in 2π - Δ to 2π, and the output takes the wrong sign, as in section II of the reference paper ("Fast Frequency Acquisition Phase Frequency Detectors with Prediction-Based Edge Blocking").
+- Blocking detector (`block_window` > 0): the gates shut at the edge that predicts the reset and stay shut until `block_window` after reset ends. An edge that arrives in that time is held and enters its flip-flop when the gates reopen (section III). An edge within `block_latency` of the predicting edge still slips past the closing gate and is lost.
+
+The model assumes that each input stays high longer than the block, which is the input requirement of the macro.
+
+## Pump
+
+During a pulse the pump runs on its DC currents: Iup while only up is high, -Idn while only dn is high and Iup - Idn during reset. When the cycle ends, the filter is advanced again from the start of the pulse with the measured net charge Q(φ) of the cycle spread evenly over the pulse, if φ lies inside the measured curve. Outside the curve the DC charge stands, which is Iup (φ + Treset) - Idn Treset for up first and the mirror for dn first. The oscillator phase inside the pulse is not integrated again. With the pump's currents and C2 of 1.19 pF this moves a feedback edge by well under 0.1 ps. The idle leakage `pump_leakage` flows at all times while the pump is enabled.
+
+The pump gain of the loop is the slope of Q(φ) over ±10 ps around the rest point, where Q cancels the leakage over one reference period. `pump_gain_ratio` is that slope over Icp = (Iup + Idn) / 2 of the trim in use.
+
+## Lock detector and enables
+
+lk is 1 after a detector cycle whose phase error is inside `lock_window`, and 0 otherwise. While the pump is disabled the detector is not run and lk is 0. The pump runs only with en_cp high, and the detector starts from its cleared state when en_cp rises. The logic's clock is the reference divided by 4, so clk_logic toggles on every second reference edge.
+
+## Linearised loop
+
+The bandwidth and phase margin come from the open-loop gain, with the output phase as the loop variable:
+
+G(s) = Kpd Z(s) 2π Kvco / (N s) exp(-s T), with Kpd = slope / 2π, so that
+
+G(s) = slope Kvco / (N (C1 + C2)) (1 + s R C1) / (s² (1 + s R Cs)) exp(-s T)
+
+Here slope is the pump slope near lock in A (charge per second of phase error), Kvco the band's gain at the lock voltage (secant over ±50 mV), N = 16 and T the 2 ns detector-to-pump sampling delay. T is evaluated exactly as exp(-jωT) in the frequency response, not in a Padé form. The phase margin is 180° + arg G at |G| = 1. The bandwidth is the first frequency at which |G / (1 + G)| falls to 1/√2.
+
+Each of the three figures (3.90, 4.00 and 4.10 GHz) uses the band and trim that the Verilated logic picks at that reference frequency. The pump curve must therefore be measured at each picked trim, which `mica_model --calibrate` lists before the curves are made.
+
+## Jitter estimate
+
+The estimate sums four sources as output phase noise S(f) in rad²/Hz and integrates from 10 kHz to 100 MHz (Simpson's rule in ln f, 400 points a decade). The rms jitter is the square root of the integral over 2π fout. H = G / (1 + G) and E = 1 / (1 + G).
+
+| Source | Input | S(f) at the output |
+|---|---|---|
+| Pump | current noise Si into vctrl, averaged over the cycle | (2π N / slope)² Si \|H\|² |
+| Bias | tail current noise Si, pushing kb in Hz/A | (kb / f)² Si \|E\|² |
+| Oscillator | free-running L(f) in dBc/Hz | 2 · 10^(L/10) \|E\|² |
+| Filter resistor | 4 k T R | (Kvco / f)² 4 k T R \|C1 / (C1 + C2) / (1 + s R Cs)\|² \|E\|² |
+
+The figure `rj_estimate_ps` is only as good as its noise inputs, and the model says so in the line before it.
+
+## Lock time
+
+Lock time runs from band-search completion, the clk_logic edge of CLOSE on which en_cp rises. At that edge the model forces both filter nodes to 0 V or to VDD. The oscillator phase at close is whatever calibration leaves, and it moves the lock time by more than half a microsecond, so each start is run eight times with the phase moved by 2 oscillator cycles (an eighth of a reference period) from run to run, and the slowest run counts. Each run continues for 8 µs and records the phase error at every reference edge (nearest feedback edge, as in the loop bench). The settling time is the first edge after which every error stays within ±10 ps of the final error, which is the mean over the last 0.5 µs. The lock time is the later of the lock flag and the settling time, and both are printed beside it. A start with a run that never shows the flag or never settles prints 1e9.
+
+## Figures on the provisional sets
+
+These figures are from the model alone, run on the three provisional parameter sets in tests/cases (built by tests/cases/make_params.py from the loop bench's settling and ten-cycle runs and the block benches, with hand estimates for the divider delay and every noise input). No set has yet come from the model bench's own ngspice runs, so none of these figures signs off a row.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Band, trim at 3.90 / 4.00 / 4.10 GHz | 9, 7 / 6, 6 / 4, 5 | 5, 5 / 3, 4 / 1, 4 | 12, 8 / 9, 6 / 7, 6 |
+| Lock voltage (V) | 1.034 / 0.809 / 0.947 | 0.772 / 0.855 / 0.867 | 0.926 / 0.799 / 1.028 |
+| Kvco at lock (MHz/V) | 87.7 / 94.6 / 102.4 | 99.9 / 108.0 / 116.5 | 80.4 / 87.1 / 93.7 |
+| bandwidth_mhz | 3.646 / 3.728 / 3.817 | 2.838 / 2.888 / 3.114 | 3.328 / 3.242 / 3.495 |
+| phase_margin_deg | 61.6 / 61.6 / 61.5 | 61.6 / 61.6 / 61.7 | 61.8 / 61.8 / 61.7 |
+| pump_gain_ratio | 1.24 | 1.18 | 0.94 |
+| lock_time_us from 0 V (flag, settling) | 1.73 (1.73, 1.61) | 1.70 (1.55, 1.70) | 1.81 (1.81, 1.79) |
+| fastest of the eight phases from 0 V | 1.10 | 1.28 | 1.07 |
+| lock_time_us from VDD (flag, settling) | 1.28 (1.28, 1.19) | 1.35 (1.12, 1.35) | 1.41 (1.41, 1.38) |
+| fastest of the eight phases from VDD | 0.86 | 1.14 | 0.80 |
+| rj_estimate_ps | 0.27 | 0.35 | 0.28 |
+
+The band and trim come from the RTL in rtl/ as it stood when these runs were made, and a change of the logic's timing moves the phase at close and with it each single lock run.
+
+The model leaves out the pump current's dependence on vctrl (its DC currents are given per trim only), any frequency outside the table's voltage range, and all noise in the event runs.
+
+At tt the bandwidth lies above the specification's 3.5 MHz limit at all three frequencies. The pump slope near lock is 1.24 Icp there, and the trim centres Icp, not the slope (DR-9 of the design review). At ff the logic picks trim 6 at 4.00 GHz where the loop bench picked 7, because its threshold table counts the gain at 1.89 V. At 4.10 GHz the ff bandwidth sits 5 kHz under the limit. The lock from 0 V is the slowest case at every corner, because the band tables end at 0.4 V and 1.3 V and the model holds the end frequency beyond them, so the loop slews through the rest of the range without gain. The same dead zone lets a start far from lock (band 7 from 0 V at tt in the phase-step mode) overshoot past 1.3 V and slip for about 3 µs. Points at 0 V and at VDD in the band tables would remove this pessimism.

@@ -1,0 +1,80 @@
+# Loop model
+
+`mica_model` is an event-driven model of the MICA-Lock loop around the Verilated logic (`mica_lock_logic`). Between events the filter is advanced in closed form and the oscillator phase is integrated from the band's f(vctrl) table. The detector is a three-state machine with a reset width and a blocking window, the pump is the measured net charge per cycle against phase error, and lk comes from a lock-window model of the lock detector. The equations are written out in the engineering note "Loop model" under doc/.
+
+## Parameter file
+
+A parameter file is plain text. A `#` starts a comment that runs to the end of the line, and blank lines are ignored. Every other line is either a scalar, `key = value`, or part of a named table:
+
+```
+fref = 250e6
+table pump_dc
+  0  96.0e-6  96.2e-6
+  ...
+end
+```
+
+Values are plain numbers in SI units (`275e-12`, never `275p`). A table starts with `table NAME` and ends with `end`, and each row holds the number of columns given below. Every scalar and every table must appear exactly once. The model stops with a message naming the file and line, and exits with status 2, when an entry is missing, repeated, unknown, not a finite number, out of its range, or when a table row has the wrong number of fields or breaks the table's rules.
+
+| Scalar | Unit | Range | Meaning |
+|---|---|---|---|
+| `vdd` | V | 1.0 to 2.5 | supply, sets the presets VDD/3, VDD/2 and 2 VDD/3 |
+| `temperature` | C | -60 to 175 | for the filter resistor's thermal noise |
+| `fref` | Hz | 1e6 to 1e9 | reference frequency of the set |
+| `ratio` | | 1 to 1024, integer | feedback division (16) |
+| `reset_width` | s | 0 to 2e-9 | time up and dn are both high (detector overlap) |
+| `block_window` | s | 0 to 1e-9 | time the blocking gates stay shut after reset ends; 0 gives a plain three-state detector |
+| `block_latency` | s | 0 to 1e-9 | time from the edge that predicts reset until the gates are shut; an edge in this gap is lost |
+| `sampling_delay` | s | 0 to 1e-7 | detector-to-pump delay of the linearised loop (2e-9) |
+| `div_delay` | s | 0 to 4e-9 | oscillator crossing to feedback edge |
+| `lock_window` | s | 1e-12 to 2e-9 | lk is 1 while the phase error is inside +- this |
+| `preset_tau` | s | 1e-9 to 1e-4 | settling time constant of vctrl from a preset |
+| `r_filter` | ohm | 100 to 1e6 | R, in series with C1 |
+| `c1` | F | 1e-13 to 1e-9 | C1 |
+| `c2` | F | 1e-15 to 1e-10 | C2, the MIM capacitor alone |
+| `c_vctrl` | F | 0 to 1e-10 | varactor and pump capacitance on vctrl, added to C2 |
+| `pump_leakage` | A | -1e-6 to 1e-6 | DC current into vctrl while the pump is idle |
+| `vco_bias_sensitivity` | Hz/A | 0 to 1e15 | oscillator frequency against its tail current |
+
+| Table | Columns | Rules |
+|---|---|---|
+| `pump_dc` | trim, Iup (A), Idn (A) | 16 rows, trims 0 to 15 once each, currents 1e-6 to 1e-3 A |
+| `pump_charge` | trim, phase error (s), net charge per cycle (C) | for each trim present, at least 3 rows with rising phase error within +- 2/fref, spanning zero, negative charge at the first row and positive at the last |
+| `vco_freq` | band, vctrl (V), frequency (Hz) | bands 0 to 15, each with at least 2 rows at rising vctrl within 0 to vdd, frequencies 1e8 to 2e10 Hz |
+| `pump_noise` | frequency (Hz), current noise (A^2/Hz) | pump output noise into vctrl in lock, averaged over the reference cycle |
+| `bias_noise` | frequency (Hz), current noise (A^2/Hz) | noise of the oscillator's tail current |
+| `vco_noise` | frequency (Hz), phase noise (dBc/Hz) | free-running oscillator, single sideband |
+
+The phase error is t_fb - t_ref at the detector inputs, positive when the feedback is late, which calls for up current and a positive net charge into vctrl. The pump curve is interpolated linearly. Outside its table the charge is Iup (t + Treset) - Idn Treset for up first, and the mirror of it for dn first, with the DC currents of the trim. The trim used must have rows in `pump_charge`, except with `--calibrate`, where the table may be absent. The frequency table is interpolated linearly in vctrl and held at its end values outside. The three noise tables are interpolated on logarithmic axes and must each cover 10 kHz to 100 MHz with rising frequencies.
+
+## Commands
+
+| Command | Prints |
+|---|---|
+| `mica_model FILE` | calibration, linearised loop, lock time and jitter estimate (below) |
+| `mica_model FILE --calibrate` | band, trim, gain count and lock voltage picked by the logic at 3.90, 4.00 and 4.10 GHz |
+| `mica_model FILE --step --band B --trim T --vctrl V [--error S] [--span S]` | phase-step response |
+
+The bench that measures the blocks runs `--calibrate` first, measures the pump curve at each trim that it lists, and then runs the full model with those curves in the file.
+
+The figures go to standard output as `name = number`, detail as lines that start with `note:`. For each of the three target frequencies the full run prints `fout_ghz`, `band`, `trim`, `vlock_v`, `kvco_mhz_per_v`, `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg`, so each name appears three times, in the order 3.90, 4.00, 4.10 GHz. It then prints `lock_time_us` twice (vctrl from 0 V, then from VDD), each the slowest of eight runs with the feedback phase at close moved by an eighth of a reference period from run to run, and each followed by that run's `lock_flag_us` and `settle_us`. A start that fails to lock in any of its runs prints 1e9 for all three. Last comes `rj_estimate_ps` at 4.00 GHz. The phase-step mode starts the pump at the first reference edge with the feedback `--error` late (1e-9 by default), runs `--span` (2e-6), and prints one line `step TIME ERROR` per reference edge, both in seconds. The model exits with status 1 when a calibration ends in FAIL or the calibrated band can't reach its target, because a figure is then missing or meaningless, and with status 2 on a bad parameter file or command line.
+
+## Logic bench
+
+`logic_bench [FOLDER]` (or `model/logic_bench.sh`, which builds it first) runs the Verilated logic around the analog part of the model with the three corner sets `model_CORNER.params` in `tests/cases/` or FOLDER. Each case prints one line, `pass NAME: facts` or `FAIL NAME: reasons and facts`, and the bench ends with `failures = N` and `cases = N`. It exits with status 1 when a case fails and 2 when a set can't be read.
+
+| Case | Set | Passes when |
+|---|---|---|
+| `calibrate_CORNER` | each corner at 4.00 GHz | band is the one whose mean frequency at VDD/3 and 2 VDD/3 is nearest in the set's table, trim within one code of the table's gain, GAIN within 3 counts of it, lock flag within 20 µs of close |
+| `target_above_range` | tt, 16 fref 1 % above band 0 at 2 VDD/3 | FAIL state, cal_fail, oscillator off |
+| `target_below_range` | tt, 16 fref 1 % below band 15 at VDD/3 | as above |
+| `stopped_oscillator` | tt, no oscillator edge | as above |
+| `free_running_divider` | tt, both divided clocks from 3.7 GHz whatever band and preset | as above |
+| `loss_and_relock` | tt, relock on, reference moved two bands up after lock | lock_lost rises and stays, a new search locks in the band the table gives, clear-loss drops the flag |
+| `registers_manual` | tt, BAND_SET, TRIM_SET, CTRL manual | outputs and read-back follow the settings, STATUS shows MANUAL, the loop locks, a new BAND_SET takes effect |
+
+The corner sets in `tests/cases/` are written by `tests/cases/make_params.py`; their header says which runs they come from.
+
+## Build and test
+
+`make` builds `build/bin/model_test`, and, when `rtl/mica_lock_logic.sv` exists, Verilates the logic into `build/model/logic` with two jobs and builds `build/bin/mica_model` and `build/bin/logic_bench`. `make unit` runs the known-answer tests, which need no logic. Each prints `pass NAME` or `FAIL NAME: reason`, then `N passed, N failed`, and the binary exits non-zero on a failure.

@@ -12,10 +12,10 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 * ENABLES
 * One circuit with the toggle takes both cases, because two circuits would both pay for every fine step.
 * Case A: en_bias rises at 15 us and en_vco 4.096 us later. Each window follows START for its first
-* 256 ns, so a start later than 250 ns reads as no start.
+* 160 ns, so a start later than 154 ns reads as no start.
 * Case B: both enables low for 100 ns at the end of window A, then the same sequence again.
-Venbias enbiasi 0 pwl(0 {vdd} 15u {vdd} 15.00004u 0 19.352u 0 19.35204u {vdd} 19.452u {vdd} 19.45204u 0)
-Venvco envcoi 0 pwl(0 {vdd} 19.096u {vdd} 19.09604u 0 19.352u 0 19.35204u {vdd} 23.548u {vdd} 23.54804u 0)
+Venbias enbiasi 0 pwl(0 {vdd} 15u {vdd} 15.00004u 0 19.256u 0 19.25604u {vdd} 19.356u {vdd} 19.35604u 0)
+Venvco envcoi 0 pwl(0 {vdd} 19.096u {vdd} 19.09604u 0 19.256u 0 19.25604u {vdd} 23.452u {vdd} 23.45204u 0)
 Xdenbias enbiasi en_bias vdd vss drive_inv
 Xdenvco envcoi en_vco vdd vss drive_inv
 
@@ -49,7 +49,7 @@ Cload clkout vss 50f
 * take ten million steps. Instead a 90 GHz quadrature pair on two capacitors, gated on in the oscillator
 * windows only, holds the truncation-error step between 1.4 and 2.5 ps there. It is not connected to the circuit.
 * div2_cml follows en_vco, so the BIAS periods are quiet and take few steps.
-Vpacegate pace_gate 0 pwl(0 0 19.095u 0 19.09501u 1 19.352u 1 19.35201u 0 23.547u 0 23.54701u 1)
+Vpacegate pace_gate 0 pwl(0 0 19.095u 0 19.09501u 1 19.256u 1 19.25601u 0 23.451u 0 23.45101u 1)
 Bpacesin pace_sin 0 V = 1 + 0.5*v(pace_gate)*sin(5.655e11*time)
 Bpacecos pace_cos 0 V = 1 + 0.5*v(pace_gate)*cos(5.655e11*time)
 Cpacesin pace_sin 0 1p
@@ -59,7 +59,7 @@ Cpacecos pace_cos 0 1p
 .control
 set num_threads=1
 save v(outp) v(outn) v(div2p) v(div2n) v(en_vco)
-tran 1n 23.804u 0 2n
+tran 1n 23.612u 0 2n
 
 let half = vsupply/2
 let never = 1e3
@@ -69,13 +69,13 @@ let en_high = v(en_vco) gt half
 * en_vco edges
 let rise = vector(2)
 let rise[0] = vecmin(time + never*(1 - en_high*(time gt 19u)))
-let rise[1] = vecmin(time + never*(1 - en_high*(time gt 23.5u)))
+let rise[1] = vecmin(time + never*(1 - en_high*(time gt 23.4u)))
 let start = vector(2)
 let swing = vector(2)
 
 foreach case 0 1
   let enable_time = rise[$case]
-  let window_end = enable_time + 250n
+  let window_end = enable_time + 154n
   let settled = window_end - 20n
 
   * Final state: peak of the differential swing, swing per side, divider toggling in the last ns
@@ -128,7 +128,7 @@ foreach case 0 1
 end
 
 * Tank frequency over 32 cycles at the end of the run
-let look_from = rise[1] + 238n
+let look_from = rise[1] + 142n
 let cycle_first = 0
 let cycle_last = never
 meas tran cycle_first when v(outp)=v(outn) rise=1 td=$&look_from > /dev/null

@@ -89,6 +89,15 @@ Settling settling(const std::vector<PhaseError>& errors, const std::vector<doubl
 
 // TEN-CYCLE RUN
 
+namespace {
+
+int crossings_between(const std::vector<double>& edges, double from, double to) {
+    return static_cast<int>(std::lower_bound(edges.begin(), edges.end(), to) -
+                            std::lower_bound(edges.begin(), edges.end(), from));
+}
+
+}  // namespace
+
 CycleJudgement judge_cycles(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
                             const std::vector<double>& osc_edges, const std::vector<double>& time,
                             const std::vector<double>& pump_current, const CycleLimits& limits) {
@@ -105,12 +114,20 @@ CycleJudgement judge_cycles(const std::vector<double>& ref_edges, const std::vec
 
         Cycle cycle;
         cycle.ref_time = edge.ref_time;
+        cycle.fb_time = nearest_edge(fb_edges, edge.ref_time);
         cycle.error = edge.error;
-        cycle.count = static_cast<int>(std::lower_bound(osc_edges.begin(), osc_edges.end(), *next) -
-                                       std::lower_bound(osc_edges.begin(), osc_edges.end(), edge.ref_time));
-        if (cycle.count == 0)
+        cycle.ref_count = crossings_between(osc_edges, edge.ref_time, *next);
+        if (cycle.ref_count == 0)
             throw MeasureError("no oscillator edge in the reference cycle at " + std::to_string(edge.ref_time * 1e9) +
                                " ns");
+
+        // The divider's count runs from the cycle's feedback edge to the next
+        // one. The count between reference edges moves by one whenever an
+        // oscillator crossing drifts past a reference edge.
+        const auto fb_next = std::upper_bound(fb_edges.begin(), fb_edges.end(), cycle.fb_time);
+        if (fb_next == fb_edges.end())
+            throw MeasureError("no feedback edge after the one at " + std::to_string(cycle.fb_time * 1e9) + " ns");
+        cycle.count = crossings_between(osc_edges, cycle.fb_time, *fb_next);
         cycle.charge = limits.sign * integral(time, pump_current, edge.ref_time - half_period,
                                               edge.ref_time + half_period);
 

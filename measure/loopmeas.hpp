@@ -46,7 +46,9 @@ struct CycleLimits {
 
 struct Cycle {
     double ref_time;
-    int count;
+    double fb_time;
+    int count;      // oscillator cycles in the feedback period that starts at fb_time
+    int ref_count;  // oscillator cycles between this reference edge and the next
     double error;
     double charge;
     bool judged;

@@ -156,8 +156,8 @@ Figures cycles(int argc, char** argv) {
         judge_cycles(ref_edges, fb_edges, osc_edges, wave.time(), wave.column(options.text("icp")), limits);
 
     for (const Cycle& cycle : judgement.cycles)
-        std::fprintf(stderr, "cycle at %.4f ns count %d error %.3f ps charge %.4f fC%s\n", cycle.ref_time * 1e9,
-                     cycle.count, cycle.error * 1e12, cycle.charge * 1e15,
+        std::fprintf(stderr, "cycle at %.4f ns error %.3f ps charge %.4f fC fb count %d ref count %d%s\n",
+                     cycle.ref_time * 1e9, cycle.error * 1e12, cycle.charge * 1e15, cycle.count, cycle.ref_count,
                      !cycle.judged ? " not judged" : cycle.wrong_sign ? " wrong sign" : "");
 
     return {{"count_errors", judgement.count_errors},

@@ -234,9 +234,11 @@ Settling measure_settle(const std::string& path, const SettleLimits& limits = Se
     return settling(phase_errors(ref, fb, wave.start(), wave.end()), fb, wave.start(), wave.end(), limits);
 }
 
-// Ref edges sit at 3 ns + k * 4 ns and the oscillator crosses zero 0.1 ns
-// after each of them. The cycle odd_cycle holds 16 + extra periods.
+// Ref edges sit at 3 ns + k * 4 ns, moved by ref_shift, and the oscillator
+// crosses zero 0.1 ns after each unmoved edge. The cycle odd_cycle holds
+// 16 + extra periods.
 struct CycleRecord {
+    std::vector<double> ref_shift = std::vector<double>(11, 0.0);
     std::vector<double> errors = std::vector<double>(11, 30 * ps);
     std::vector<double> pump = std::vector<double>(11, 100e-6);
     int odd_cycle = -1;
@@ -247,7 +249,7 @@ struct CycleRecord {
 const double cycle_start = 3 * ns;
 
 std::string write_cycles(const std::string& name, const CycleRecord& record) {
-    const std::vector<double> ref = edge_train(cycle_start, ref_period, 11);
+    const std::vector<double> ref = shifted(edge_train(cycle_start, ref_period, 11), record.ref_shift);
     const Pwl ref_wave = pulse_train(ref, ref_period / 2);
     const Pwl fb_wave = pulse_train(shifted(ref, record.errors), ref_period / 2);
     const Pwl pump_wave = current_pulses(shifted(ref, std::vector<double>(11, 50 * ps)), record.pump, 300 * ps);
@@ -604,6 +606,7 @@ void ten_cycles_good(Check& check) {
     check.equal("corrections", result.corrections, 10);
     for (const Cycle& cycle : result.cycles) {
         check.equal("count", cycle.count, 16);
+        check.equal("reference count", cycle.ref_count, 16);
         check.near("error", cycle.error, 30 * ps, 0.1 * ps);
         check.near("charge", cycle.charge, 30 * fc, 0.01 * fc);
     }
@@ -625,6 +628,40 @@ void ten_cycles_count(Check& check) {
     stopped.oscillator = false;
     const std::string path = write_cycles("stopped.txt", stopped);
     check.throws("stopped oscillator", [&] { measure_cycles(path); });
+}
+
+// Ref edge 6 comes 150 ps late while the feedback edges stay 16 periods
+// apart, so the crossing 100 ps after the unmoved edge falls into cycle 5.
+void ten_cycles_divider_count(Check& check) {
+    CycleRecord drift;
+    drift.ref_shift[6] = 150 * ps;
+    drift.errors[6] = 30 * ps - 150 * ps;
+    drift.pump[6] = -100e-6;
+    const CycleJudgement result = measure_cycles(write_cycles("drift.txt", drift));
+    check.equal("drift: count errors", result.count_errors, 0);
+    check.equal("drift: reference count of cycle 5", result.cycles.at(5).ref_count, 17);
+    check.equal("drift: reference count of cycle 6", result.cycles.at(6).ref_count, 15);
+    check.equal("drift: divider count of cycle 5", result.cycles.at(5).count, 16);
+    check.equal("drift: divider count of cycle 6", result.cycles.at(6).count, 16);
+    check.near("drift: feedback edge of cycle 6", result.cycles.at(6).fb_time, cycle_start + 6 * ref_period + 30 * ps,
+               0.1 * ps);
+    check.equal("drift: wrong sign", result.wrong_sign, 0);
+
+    CycleRecord short_period;
+    short_period.odd_cycle = 2;
+    short_period.extra = -1;
+    short_period.ref_shift[6] = 150 * ps;
+    short_period.errors[6] = 30 * ps - 150 * ps;
+    short_period.pump[6] = -100e-6;
+    const CycleJudgement both = measure_cycles(write_cycles("short_period.txt", short_period));
+    check.equal("15 periods and drift: count errors", both.count_errors, 1);
+    check.equal("15 periods and drift: divider count of cycle 2", both.cycles.at(2).count, 15);
+    check.equal("15 periods and drift: reference count of cycle 5", both.cycles.at(5).ref_count, 17);
+
+    CycleRecord cut;
+    cut.errors[10] = 3.5 * ns;
+    const std::string path = write_cycles("no_next_fb.txt", cut);
+    check.throws("no feedback edge after the last judged one", [&] { measure_cycles(path); });
 }
 
 void ten_cycles_sign(Check& check) {
@@ -848,6 +885,7 @@ int main(int, char** argv) {
     run("settle_too_short", settle_too_short);
     run("ten_cycles_good", ten_cycles_good);
     run("ten_cycles_count", ten_cycles_count);
+    run("ten_cycles_divider_count", ten_cycles_divider_count);
     run("ten_cycles_sign", ten_cycles_sign);
     run("ten_cycles_minimum", ten_cycles_minimum);
     run("charge_window", charge_window);

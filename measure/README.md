@@ -33,7 +33,7 @@ Values are plain numbers in SI units (`2e-9`, not `2n`). Column names are given 
 - The phase error of a reference edge is t_fb - t_ref to the nearest feedback edge. It is positive when the feedback is late, which calls for up current into vctrl.
 - Reference edges within half a reference period of either end of the record are not measured, because their feedback edge may fall outside the record.
 - In the settling run, the final error is the error of the last measured edge. The run is settled (1) when every error in the last `--window` of the record stays within `--tol` of the final error and the mean feedback frequency over the same window, (edges - 1) / (last - first), lies within `--ppm` of `--fref`. settle_us is the time from the start of the record to the first edge from which every later error stays within `--tol` of the final error. It is printed whether the run settled or not. window_worst_ps is the largest deviation from the final error inside the window, and cycles counts the measured reference edges.
-- In the ten-cycle run, each reference cycle after `--from` runs from one measured reference edge to the next. Its count is the number of oscillator crossings in that interval, and a count other than `--ratio` is a count error. Its charge is the integral of the `--icp` column, times `--sign`, over one reference period centred on the cycle's first edge. A cycle is judged when its phase error is at least `--min-error` in magnitude, and it has the wrong sign unless charge and error have the same sign. A judged cycle with exactly zero charge is therefore counted as wrong.
+- In the ten-cycle run, each reference cycle after `--from` runs from one measured reference edge to the next, and its feedback period runs from the feedback edge paired with its reference edge to the next feedback edge. Its count is the number of oscillator crossings in the feedback period, which is what the divider counted, and a count other than `--ratio` is a count error. The number of crossings between the two reference edges is printed beside it but not judged, because it reads 15 or 17 with a correct divider whenever a crossing drifts past a reference edge. Its charge is the integral of the `--icp` column, times `--sign`, over one reference period centred on the cycle's first edge. A cycle is judged when its phase error is at least `--min-error` in magnitude, and it has the wrong sign unless charge and error have the same sign. A judged cycle with exactly zero charge is therefore counted as wrong.
 
 Note that ngspice reports the current of a voltage source as flowing into its positive node. If the sense source is placed so that charge into vctrl reads negative, `--sign -1` must be given.
 
@@ -48,7 +48,7 @@ The command exits with status 2 and prints no figure when the input or the comma
 - An option is unknown, given twice or lacks its value.
 - The settling window holds fewer than two reference or feedback edges.
 - Fewer than two reference edges follow `--from`, or there is no feedback edge at all.
-- A reference cycle contains no oscillator crossing.
+- A reference cycle contains no oscillator crossing, or its feedback edge has no later feedback edge in the record.
 
 ## Build and test
 

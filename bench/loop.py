@@ -114,9 +114,9 @@ def clock(delay):
 
 
 # OSCILLATOR WITH ITS LOADS
-# The oscillator decks are run with this bench's own check. The module's check also refuses the
-# warning "Dynamic gmin stepping failed", which ngspice gives at ff_n40C_1v89 for the kicked start
-# although true gmin stepping then finds the operating point.
+# The oscillator decks are run with this bench's own check, which passes warnings and refuses
+# errors and failed measures. At ff_n40C_1v89 the kicked start warns "Dynamic gmin stepping failed"
+# before true gmin stepping finds the operating point.
 def oscillator_simulate(deck):
     log = deck.with_suffix(".log")
     with open(log, "w") as out:

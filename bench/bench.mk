@@ -1,3 +1,10 @@
+# SPUR BENCH
+ALL += build/bin/spurmeas
+
+build/bin/spurmeas: bench/spurmeas.cpp measure/spectrum.cpp measure/waveform.cpp measure/spectrum.hpp measure/waveform.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imeasure bench/spurmeas.cpp measure/spectrum.cpp measure/waveform.cpp -o $@
+
 # OSCILLATOR TUNING PLOT
 # Run by hand, not in CI: the vco bench at each corner, then the plot of f against band.
 VCO_CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89

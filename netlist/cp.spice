@@ -14,10 +14,12 @@ XMC out vnc mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.
 .ends cp_dn_unit
 
 * SWITCH BUFFERS
-* A switch pair must make before it breaks, or its common node jumps at every edge and dumps charge on vctrl.
-* A long overlap is no better, because it ties vctrl to the dummy node through both switches. The second
-* stages are therefore skewed only mildly (PMOS-switch buffer falls faster than it rises, NMOS-switch buffer
-* rises faster than it falls). This ratio gave the flattest net charge over vctrl in bench cp_pulse.
+* Each switch pair breaks before it makes, at every vctrl. The switches carry the body effect of their
+* common node, so the gate level where a switch turns moves by several hundred mV over vctrl, and a pair
+* that overlapped at one end left a gap at the other. With a deliberate gap the charge that gathers on sup
+* or sdn goes into the branch that comes on, and the window into vctrl runs from one turn-off to the next.
+* Both are the same edge of the same buffer, so the window does not depend on the switching level.
+* Every buffer therefore turns its switch off with the strong device of its last stage and on with the weak one.
 * The first stage is a NOR or NAND so that en can hold both vctrl switches off. The dummy-side buffers use
 * the same gate with the second input tied off, which keeps all four input loads and delays alike.
 .subckt cp_bufp in hold out vdd vss
@@ -25,8 +27,8 @@ XP1A stack hold vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 
 XP1B mid in stack vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN1A mid in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ FO4 stage, delay.tsv
 XN1B mid hold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ skew ratio from bench cp_pulse
-XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 ps fall into the 20 um switch gate
+XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast rise turns the pfet switch off first
+XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow fall, gap at vctrl 0.55 to 1.25 V (bench spe); 6 um overlapped at 0.55 V
 .ends cp_bufp
 
 .subckt cp_bufn in pass out vdd vss
@@ -34,8 +36,8 @@ XP1A mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 XP1B mid pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN1A mid in stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of two acts as a 1.5 um pull-down
 XN1B stack pass vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 ps rise into the 20 um switch gate
-XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ skew ratio from bench cp_pulse
+XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow rise turns the nfet switch on last (bench spe)
+XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast fall turns the nfet switch off first
 .ends cp_bufn
 
 * CONTROL INVERTERS
@@ -101,11 +103,19 @@ XRVN nc1 vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 25 kOhm
 XOVNC vnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pull-down, minimum size
 
 * DOWN MIRROR
+* Five units, as in the reference. With two, the mismatch run gave Idn a sigma of 4.6 % against 1.9 % for Iup
+* (bench spe, 16 samples at tt), almost all from the area of the two diode units.
 XUN1 vnr vp vpc vdd cp_up_unit
 XUN2 vnr vp vpc vdd cp_up_unit
-XMNR vn vn vnr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ same lift and current density as the reference diode
+XUN3 vnr vp vpc vdd cp_up_unit
+XUN4 vnr vp vpc vdd cp_up_unit
+XUN5 vnr vp vpc vdd cp_up_unit
+XMNR vn vn vnr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ same size and current as the reference diode
 XDN1 vn vn vnc vss cp_dn_unit
 XDN2 vn vn vnc vss cp_dn_unit
+XDN3 vn vn vnc vss cp_dn_unit
+XDN4 vn vn vnc vss cp_dn_unit
+XDN5 vn vn vnc vss cp_dn_unit
 XOVN vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pull-down, minimum size
 
 * TRIM GATES

@@ -1,0 +1,346 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PERIOD = 4e-9
+START = 1e-9                # first source edge
+EDGE = 40e-12
+WARM_CYCLES = 2             # cycles before the charge is read
+READ_CYCLES = 1
+STEP = 1e-12
+MAX_STEP = 4e-12
+TRIMS = {"tt": 6, "ss": 4, "ff": 7}   # the first loop's calibrated codes
+VARACTOR = 442e-15          # varactor on vtune at the lock point, tt, loop bench fit
+
+
+class BenchError(Exception):
+    pass
+
+
+def note(text):
+    print("note: " + text, flush=True)
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def supply_voltage(header):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.M | re.I)
+    if not match:
+        raise BenchError(f"no vdd in {header}")
+    return float(match.group(1))
+
+
+def corner_trim():
+    process = os.environ.get("SIGNOFF_PROCESS", "").lower()
+    if process not in TRIMS:
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        process = corner[:2].lower()
+    if process not in TRIMS:
+        raise BenchError(f"no trim for process '{process}'")
+    return TRIMS[process]
+
+
+class Setup:
+    def __init__(self, work, header, netlist, vdd, trim, vctrl, max_step=MAX_STEP):
+        self.work = Path(work)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+        self.trim = trim
+        self.vctrl = vctrl
+        self.max_step = max_step
+        self.state = None
+        self.runs = 0
+
+    @property
+    def label(self):
+        return f"v{self.vctrl * 1000:.0f}_t{self.trim}"
+
+
+# CIRCUIT
+
+def trim_levels(trim, vdd):
+    return [vdd if trim >> bit & 1 else 0 for bit in (3, 2, 1, 0)]
+
+
+def mim_side(capacitance):
+    # cap_mim_m3_1 is about 2.0 fF/um2 plus 0.38 fF/um of edge at tt
+    side = 10.0
+    for _ in range(30):
+        side = (capacitance * 1e15 - 4 * side * 0.38) / 2.0 / side
+        side = max(side, 1.0)
+    return side
+
+
+def circuit(setup):
+    vdd = setup.vdd
+    width = PERIOD / 2 - EDGE
+    t3, t2, t1, t0 = trim_levels(setup.trim, vdd)
+    side = mim_side(VARACTOR)
+    return f"""
+* DIVIDER OUTPUT STAGE
+* Sized as the output buffer of div8_tspc, which drives fb on the chip.
+.subckt fbdriver in out vdd vss
+XM1P mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM1N mid in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XM2P out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2N out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Cwmid mid vss 1f
+.ends fbdriver
+
+* CLOCKS
+Vsup vdd 0 {vdd}
+Vrefsrc refsrc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {width} {PERIOD})
+Rrefsrc refsrc refin 200
+Xrefbuf refin ref vdd 0 refbuf
+Vfbsrc fbsrc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {width} {PERIOD})
+Rfbsrc fbsrc fbin 200
+Xfbdriver fbin fb vdd 0 fbdriver
+Cwfb fb 0 10f
+* clock inputs of the two div4_tspc
+Cdivref ref 0 3f
+Cdivfb fb 0 3f
+
+* DETECTOR AND LOCK SAMPLER
+Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xlockdet up dn lk vdd 0 lockdet
+Clogic lk 0 5f
+
+* PUMP AND ITS LOAD
+Vt3 t3 0 {t3}
+Vt2 t2 0 {t2}
+Vt1 t1 0 {t1}
+Vt0 t0 0 {t0}
+Xcp up upb dn dnb t3 t2 t1 t0 vdd vctrl vdd 0 cp
+Xlpf vctrl 0 lpf
+Xvpreset vctrl 0 0 0 vdd 0 vpreset
+* varactor channel on vtune at the lock point
+XCvar vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}
+
+* HOLDING SOURCE
+Vhold vctrl 0 {setup.vctrl}
+
+.options method=trap
+"""
+
+
+def spice(setup, name, lines):
+    deck = setup.work / f"{name}.sp"
+    text = [f"pump {name}", f".include {setup.header}", f".include {setup.netlist}", *lines, ".end", ""]
+    deck.write_text("\n".join(text))
+    log = setup.work / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.work, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    setup.runs += 1
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|aborted|singular matrix|timestep too small|fatal", line, re.I)]
+    if status != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {status}; {bad[:3]}; see {log}")
+    return text
+
+
+def pulse(source, delay, vdd):
+    width = PERIOD / 2 - EDGE
+    return f"alter @{source}[pulse] = [ 0 {vdd} {delay:.6e} {EDGE} {EDGE} {width:.6e} {PERIOD:.6e} ]"
+
+
+# START STATE
+
+def initial_values(raw):
+    lines = raw.read_text().splitlines()
+    try:
+        names = []
+        start = lines.index("Variables:") + 1
+        while not lines[start].startswith("Values:"):
+            fields = lines[start].split()
+            names.append((fields[1], fields[2]))
+            start += 1
+        numbers = []
+        for line in lines[start + 1:]:
+            fields = line.split()
+            numbers.append(float(fields[-1]))
+            if len(numbers) == len(names):
+                break
+    except (ValueError, IndexError) as error:
+        raise BenchError(f"unreadable {raw}: {error}")
+    values = {}
+    for (name, kind), number in zip(names, numbers):
+        name = re.sub(r"^v\((.*)\)$", r"\1", name)
+        if kind == "voltage" and "#" not in name:
+            values[name] = number
+    if len(numbers) != len(names) or not values:
+        raise BenchError(f"no start state in {raw}")
+    return values
+
+
+def start_state(setup):
+    # The pump's bias loop needs about a thousand iterations for its operating point, so it is solved
+    # once and every point starts from it with uic. The flip-flop output nodes float with both clocks
+    # low and start at their cleared level.
+    vdd = setup.vdd
+    raw = f"state_{setup.label}.raw"
+    lines = [circuit(setup),
+             f".ic v(xpfd.xref.x)={vdd} v(xpfd.xfb.x)={vdd}",
+             ".control", "set num_threads=1", "set filetype=ascii",
+             "tran 1p 2p", f"write {raw}", ".endc"]
+    spice(setup, f"state_{setup.label}", lines)
+    values = initial_values(setup.work / raw)
+    for port in ("up", "dn"):
+        if values.get(port, vdd) > 0.1 * vdd:
+            raise BenchError(f"the detector does not start cleared ({port} at {values.get(port)} V)")
+    values.pop("vctrl", None)
+    setup.state = [f".ic v({name})={value:.9g}" for name, value in values.items()]
+
+
+# STATIC CHARGE
+
+def charge_deck(setup, delays, tag):
+    # Charge is read over whole cycles that start half a period before an edge, where both
+    # outputs are quiet.
+    vdd = setup.vdd
+    stop = START + (WARM_CYCLES + READ_CYCLES) * PERIOD - PERIOD / 2
+    lines = [circuit(setup), *setup.state, ".save i(vhold) v(ref) v(fb) v(up) v(dn)", ".control",
+             "set num_threads=1"]
+    for index, delay in enumerate(delays):
+        lines += [pulse("vrefsrc", START + max(0.0, -delay), vdd), pulse("vfbsrc", START + max(0.0, delay), vdd),
+                  f"tran {STEP} {stop:.6e} 0 {setup.max_step} uic"]
+        for cycle in range(READ_CYCLES):
+            begin = START + (WARM_CYCLES + cycle) * PERIOD - PERIOD / 2
+            lines.append(f"meas tran q{cycle} integ i(vhold) from={begin:.6e} to={begin + PERIOD:.6e}")
+        begin = START + WARM_CYCLES * PERIOD - PERIOD / 2
+        lines += [f"meas tran tr when v(ref)={vdd / 2} rise={WARM_CYCLES + 1}",
+                  f"meas tran tf when v(fb)={vdd / 2} rise={WARM_CYCLES + 1}"]
+        for port in ("up", "dn"):
+            lines += [f"meas tran {port}r when v({port})={vdd / 2} rise=1 from={begin:.6e}",
+                      f"meas tran {port}f when v({port})={vdd / 2} fall=1 from={begin:.6e}"]
+        lines += ["let width = (upf - upr) - (dnf - dnr)",
+                  f'echo "point {tag}{index} $&tr $&tf $&width ' + " ".join(f"$&q{c}" for c in range(READ_CYCLES)) + '"',
+                  "destroy all"]
+    lines.append(".endc")
+    return lines
+
+
+def charges(setup, delays, tag="p"):
+    # Per point: phase at the detector pins (s), mean net charge per cycle into vctrl (C), up width
+    # less dn width at the detector outputs (s)
+    if setup.state is None:
+        start_state(setup)
+    text = spice(setup, f"charge_{setup.label}_{tag}{setup.runs}", charge_deck(setup, delays, tag))
+    found = {}
+    for match in re.finditer(rf"^point {tag}(\d+) (.*)$", text, re.M):
+        try:
+            numbers = [float(field) for field in match.group(2).split()]
+        except ValueError:
+            continue
+        if len(numbers) == 3 + READ_CYCLES:
+            found[int(match.group(1))] = numbers
+    out = []
+    for index in range(len(delays)):
+        if index not in found:
+            raise BenchError(f"no charge at point {index} ({setup.label})")
+        tr, tf, width, *cycle = found[index]
+        out.append((tf - tr, sum(cycle) / len(cycle), width))
+    return out
+
+
+# DC CURRENT
+
+def dc_currents(setup):
+    # Up held on (dn off), then dn held on, each with vctrl held, read in the holding source
+    vdd = setup.vdd
+    t3, t2, t1, t0 = trim_levels(setup.trim, vdd)
+    lines = [f"""
+Vsup vdd 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Xup hi lo lo hi t3 t2 t1 t0 vdd vup vdd 0 cp
+Xdn lo hi hi lo t3 t2 t1 t0 vdd vdn vdd 0 cp
+Vt3 t3 0 {t3}
+Vt2 t2 0 {t2}
+Vt1 t1 0 {t1}
+Vt0 t0 0 {t0}
+Vhup vup 0 {setup.vctrl}
+Vhdn vdn 0 {setup.vctrl}
+""", ".control", "set num_threads=1", "op",
+             'echo "dc $&i(vhup) $&i(vhdn)"', ".endc"]
+    text = spice(setup, f"dc_{setup.label}", lines)
+    match = re.search(r"^dc (\S+) (\S+)\s*$", text, re.M)
+    if not match:
+        raise BenchError(f"no DC current ({setup.label})")
+    iup = float(match.group(1))
+    idn = -float(match.group(2))
+    if iup <= 0 or idn <= 0:
+        raise BenchError(f"pump DC current of the wrong sign: up {iup}, dn {idn}")
+    return iup, idn
+
+
+# OFFSET SEARCH
+
+class Offset:
+    def __init__(self, history, delay):
+        (pa, qa, wa), (pb, qb, wb) = history[-2:]
+        self.history = history
+        self.slope = (qb - qa) / (pb - pa)          # C per s of pin phase
+        self.phase = pb - qb / self.slope           # pin phase at zero net charge
+        self.delay = delay + (self.phase - pb)      # fb source delay that gives it
+        self.width_gain = (wb - wa) / (pb - pa)     # up less dn width per pin phase
+        self.width_slope = (qb - qa) / (wb - wa)    # C per s of width difference
+
+
+def offset(setup, guess=-5e-12, spacing=10e-12, tolerance=0.1e-15, rounds=6):
+    # Secant on the fb source delay, ended when the net charge is below the tolerance
+    a, b = guess, guess + spacing
+    history = charges(setup, [a, b], "s")
+    for _ in range(rounds):
+        (pa, qa, _), (pb, qb, _) = history[-2:]
+        if qb == qa:
+            raise BenchError(f"flat charge in the offset search ({setup.label})")
+        c = b - qb * (b - a) / (qb - qa)
+        c = max(min(c, b + 100e-12), b - 100e-12)
+        history += charges(setup, [c], "s")
+        a, b = b, c
+        if abs(history[-1][1]) < tolerance:
+            return Offset(history, b)
+    raise BenchError(f"offset search did not converge ({setup.label}): {history}")
+
+
+# CHARGE CURVE
+
+CURVE_PHASES = (-200, -150, -100, -70, -50, -30, -20, -10, -5, 0, 5, 10, 20, 30, 50, 70, 100, 150, 200)
+
+
+def charge_curve(work, header, netlist, vdd, trim, vctrl, phases=CURVE_PHASES, near=10e-12):
+    """Net charge per cycle against phase error at the detector pins, with vctrl held and the given trim.
+
+    Returns (curve, ratio, iup, idn). curve holds (phase s, charge C) pairs, ratio is the slope of a line
+    through the points within near of zero phase over the mean DC current of the two directions.
+    """
+    setup = Setup(work, header, netlist, vdd, trim, vctrl)
+    iup, idn = dc_currents(setup)
+    # the fb driver and refbuf differ in delay, so the sources are moved to put the pins on the grid
+    skew = charges(setup, [0.0], "k")[0][0]
+    points = charges(setup, [phase * 1e-12 - skew for phase in phases], "c")
+    curve = [(phase, charge) for phase, charge, _ in points]
+    inner = [(phase, charge) for phase, charge in curve if abs(phase) <= near * 1.05]
+    if len(inner) < 3:
+        raise BenchError(f"fewer than three curve points within {near * 1e12:g} ps of zero")
+    return curve, slope_fit(inner) / ((iup + idn) / 2), iup, idn
+
+
+def slope_fit(points):
+    count = len(points)
+    mean_phase = sum(phase for phase, _ in points) / count
+    mean_charge = sum(charge for _, charge in points) / count
+    num = sum((phase - mean_phase) * (charge - mean_charge) for phase, charge in points)
+    den = sum((phase - mean_phase) ** 2 for phase, _ in points)
+    return num / den

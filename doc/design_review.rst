@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported faults they could show. The plan was then fixed, and no limit
 of the specification was eased. This table keeps each finding, what was done about it, and the test
-or run that covers it. "Covered now" means the named bench runs in CI today; "waits" names the bench
-that will cover it and is listed in ``signoff/pending``.
+or run that covers it. "Covered" means the named bench runs in CI; a row that it does not meet yet is
+listed in ``signoff/pending``.
 
 First review
 ------------
@@ -37,48 +37,55 @@ First review
      - Blocks band_overlap and the range rows
      - Cover 3.65 to 4.35 GHz at typical with Kvco 90 MHz/V and a bank LSB of at most 0.6 of the
        varactor swing. Band edges are taken at vctrl 0.4 V and 1.3 V.
-     - Waits for the vco bench (range_low, range_high, band_overlap).
+     - Covered by the vco bench at every corner (range_low, range_high, band_overlap, all met:
+       least overlap 43.9 % at ss_125C_1v71).
    * - DR-3
      - Icp 200 uA with Kvco 80 MHz/V centres the closed-loop bandwidth at 3.4 to 3.5 MHz, so
        half a trim step passes the 3.5 MHz limit.
      - Blocks the bandwidth maximum
      - The trim holds Icp times Kvco at 13,500 uA MHz/V with Icp = 8 uA x (12 + trim). The loop
        bench picks its trim code by the same rule from the measured gain.
-     - Waits for the model (bandwidth, phase_margin) and the planted 1.5 kOhm filter resistor.
+     - Covered by the model bench's bandwidth and phase_margin rows at every corner and the
+       planted 1.5 kOhm filter resistor. The bandwidth row is pending, because the pump's slope
+       near lock is 1.22 to 1.34 of Icp (DR-9).
    * - DR-4
      - The band search can keep a band that locks at 0.275 V, outside the pump's range and the
        varactor's flat region.
      - Blocks bandwidth, static phase error and lock
      - Both candidate bands are counted again and the one whose midpoint count is nearer the
        target is kept, so the lock point stays within half a band step of VDD/2.
-     - Waits for the logic bench and the model. The loop bench already picks the band nearest
-       4.00 GHz at VDD/2 from transistor runs.
+     - Covered by the logic bench's calibration cases, which check the chosen band against the
+       corner set's band table, and by the model bench, which prints the lock voltage of its
+       nine cases (0.79 to 1.04 V).
    * - DR-5
      - Lock time started 65 us after band-search completion, and 64 lock samples take 1.02 us.
      - Blocks lock_time as written
      - The gain is measured inside the band search, the trim, preset release and pump enable
        happen in one cycle, and lock is declared after 16 good samples.
-     - Waits for the model (lock_time from vctrl at 0 V and at VDD).
+     - Covered by the model bench's lock_time row from vctrl at 0 V and at VDD at every corner,
+       with the flag and settling times beside it (met, worst 1.88 us at ss_125C_1v71).
    * - DR-6
      - A 2048-cycle gain count resolves only 8 to 11 %, and counting before the preset settles
        reads low.
      - Degrades bandwidth margin
      - 8192-cycle gain windows and 512 cycles of settling after each preset change.
-     - Waits for the logic bench's calibration cases.
+     - Covered by the logic bench's calibration cases, which check the gain count against the
+       corner set's Kvco.
    * - DR-7
      - A current-limited complementary core gives 0.72 V per side at typical and 0.53 V at the
        slow corner, so a 0.8 V swing target can't be met.
      - Degrades divider margin
      - Swing of at least 0.45 V per side at the slow corner, and div2_cml divides from 0.3 V per
        side over 3.4 to 4.7 GHz at every corner.
-     - Waits for the vco bench (swing). The divider deck bench/div2_cml.sp runs by hand at three
-       corners and is not a CI row yet.
+     - Covered by the vco bench's own row vco_swing_slow at ss_125C_1v71 (0.465 V, met). The
+       divider deck bench/div2_cml.sp runs by hand at three corners and is not a CI row yet.
    * - DR-8
      - Band 0 is never counted, and a dead oscillator gives zero counts and the same code.
      - Degrades calibration
      - The candidate counts cover the end bands. FAIL is declared when the target lies beyond an
        end band at its far preset, or when any count is zero.
-     - Waits for the logic bench's cases (target above and below the range, stopped oscillator).
+     - Covered by the logic bench's cases for a target above and below the range, a stopped
+       oscillator and a free-running divider.
 
 Second review
 ------------
@@ -108,3 +115,127 @@ Second review
        div2_cml and outbuf, and again after both enables were low for 100 ns. The oscillator
        must reach 90 % of its final swing with the divider toggling within the 64 cycles of
        START.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed from its CI run and its benches, and the updated plan was
+reviewed for the parts still to build (DR-9 to DR-12 in the plan's review). Each entry names the run
+that covers it. Figures are from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 14 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The whole CI of 9ddb390 took 85.8 min for 13 rows. The vcostart bench took 26 to 42
+       CPU-min a run, because div2_cml free-ran near 3.7 GHz with the tank idle through the two
+       4.1 us BIAS waits, and every oscillator run of the loop bench simulated the whole macro
+       for 16 or 40 ns.
+     - Blocks the CI limit
+     - div2_cml has an enable tied to en_vco that turns its tail mirror off. vcostart follows
+       160 ns of each START window. The loop, vco and spur benches run the oscillator with its
+       coil and real loads (bench/oscillator.py), each run from the state of one settled run
+       at the corner, counting over 10 ns.
+     - The README's CI table, from the whole CI run. By hand: vcostart 9.8 CPU-min for both
+       temperatures at ss_125C_1v71, with the same start times as before.
+   * - R3-2
+     - The ten-cycle run did not start in lock. The varactor bias still settled after the
+       warm-up (feedback period 4000.5 to 3996.3 ps over ten cycles at tt), and at ss the start
+       ran 0.23 % fast, so one cycle counted 17.
+     - Blocks lock_count
+     - The whole macro starts from a settled tank. vctrl is corrected on the transistor core
+       with Newton steps until the feedback period is within 20 ppm of 4 ns, and the first
+       judged reference edge is placed at +30 ps and, in a second run, at -30 ps.
+     - lock_count and lock_sign at every corner (bench loop prints start_ppm and
+       first_error_ps). By hand: start_ppm -12.6, +1.4 and -1.4 at tt, ss and ff.
+   * - R3-3
+     - The count was taken between reference edges, so a correct divider read 15 or 17 whenever
+       an oscillator crossing drifted across a reference edge.
+     - Blocks lock_count
+     - The count is the number of oscillator cycles in each feedback period. The count between
+       reference edges is printed as a detail.
+     - The known-answer test ten_cycles_divider_count in make unit, and lock_count at every
+       corner.
+   * - R3-4
+     - Three measurements of the static phase offset disagreed by up to 35 ps, and at ff seven
+       ten-cycle corrections had the wrong sign.
+     - Blocks static_phase_error and lock_sign
+     - The spe bench is the one static measurement (4 ps step limit; halving it moves the
+       charge by at most 0.064 fC, 0.35 ps). It showed the offset moving from -23 to +11 ps
+       over vctrl, because the up switch pair left a gap while the down pair overlapped. Both
+       pairs now break before they make at every vctrl, and the down mirror has five units.
+       The offset without mismatch is 14.6, 21.5 and 12.1 ps at tt, ss and ff. The 15 ps of
+       the plan is still missed at ss and vctrl 1.25 V.
+     - static_phase_error at every corner (met), static_phase_error_mismatch (16 samples,
+       pending: 2 samples above 50 ps), lock_sign at every corner.
+   * - R3-5
+     - The net charge per ps of phase near lock is 0.94 to 1.24 of the pump's DC current over
+       the corners, so the trim centres Icp and not the loop gain, and the typical bandwidth
+       comes to 3.75 MHz (DR-9).
+     - Blocks bandwidth
+     - Not fixed yet. The spe bench prints pump_gain_ratio with its split: the detector's
+       width gain is 1.10 to 1.18, and the pump's charge per ps of width is 1.02 to 1.28 of its
+       DC current. The model takes the measured charge curve meanwhile.
+     - Pending (pump_gain_ratio in signoff/pending), bench spe.
+   * - R3-6
+     - A reference edge held during reset is lost when the reference falls before the gate
+       passes again, and at ss, -40 C, 1.71 V a reference of 28 % duty at +350 deg pumped the
+       wrong way.
+     - Degrades phase_sign outside the stated input range
+     - The accepted duty is stated as 40 to 60 % at 250 MHz. At the worst crossing the
+       detector needs 1.15 ns high and 0.62 ns low, a margin of 0.45 ns and 0.98 ns.
+     - The pfdedge bench at every corner (+-325 to +-350 deg at 40 % and 60 % duty, rows
+       edge_region_sign, edge_region_points and edge_region_reset), and the swapped-prediction
+       fault, which fails edge_region_reset.
+   * - R3-7
+     - C2 is drawn at 0.75 pF against a 1.1 pF total, while the loop bench measures 442 fF of
+       varactor capacitance on vctrl at tt.
+     - Degrades phase margin
+     - C2 is kept, and the phase margin that the larger total costs is shown instead. The model
+       bench measures C2 (0.76 pF at tt) and the varactor and idle pump on vctrl at the lock
+       point (about 0.50 pF), 1.26 pF in all, and gives a phase margin of 60.1 to 60.8 deg over
+       the corners and the three frequencies, against 62 deg planned at 1.1 pF.
+     - phase_margin at every corner (bench model), and the planted 1.5 kOhm resistor, which
+       fails it.
+   * - R3-8
+     - .ci/run set a default PDK_ROOT. DR-1's entry said the pfdcp sweep did not finish in CI.
+       make lock ran for ten minutes without output and ended in a make error.
+     - Degrades use
+     - .ci/run stops with a plain message when PDK_ROOT is unset or sky130A is missing. DR-1's
+       entry is corrected. make lock shows each stage of the bench as it starts and exits 0
+       when every lock row is met.
+     - .ci/run on a clean clone, and make lock at tt (11.2 min, exit 0).
+   * - DR-9
+     - See R3-5.
+     - Blocks bandwidth at every corner
+     - See R3-5.
+     - Pending (pump_gain_ratio), bench spe.
+   * - DR-10
+     - A model built on the small-signal varactor curve misses the large-signal averaging of the
+       tank swing.
+     - Blocks bandwidth, phase margin and model agreement
+     - The model bench takes the varactor's effective capacitance from transient runs of two
+       bands at five voltages and each band's bank capacitance from small-signal runs.
+     - The model bench at every corner prints Kvco over 0.55 to 1.25 V beside the transient
+       points (107 to 110 MHz/V in band 1, 75 to 76 MHz/V in band 13).
+   * - DR-11
+     - The pump curve would be measured before calibration picks the trim.
+     - Blocks bandwidth, phase margin and lock time at 3.90 and 4.10 GHz
+     - The model bench runs calibration on the oscillator table first, then measures the charge
+       curve at each chosen trim and lock voltage.
+     - The model bench prints the band, trim, lock voltage and pump gain used at each of the
+       three frequencies at every corner.
+   * - DR-12
+     - Every oscillator run started the tank and waited for the varactor bias, which brought back
+       as much oscillator-rate simulation as the first fixes removed.
+     - Blocks the CI aim
+     - One settled run a corner gives the state of every later run, whose varactor gates, bank
+       plates and tail gate are moved onto their bias by two 2.5 ns probes. At tt the started
+       runs agree with 150 ns kicked runs within 500 ppm.
+     - The vco bench at every corner (4 to 5 min wall each by hand) and the README's CI table.

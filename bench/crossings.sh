@@ -18,10 +18,10 @@ benches=(
   "cp_dc cp"
   "lpf_ac lpf"
   "vpreset_dc vpreset lpf"
-  "vco_startup vco coil div2_cml cml2cmos outbuf"
+  "vco_startup vco coil div2_cml cml2cmos outbuf bias"
   "div2_cml div2_cml cml2cmos div8_tspc"
   "div8_fmax div8_tspc div4_tspc"
-  "outbuf vco coil div2_cml cml2cmos outbuf"
+  "outbuf vco coil div2_cml cml2cmos outbuf bias"
   "bias_start bias"
   "lockdet_window refbuf pfd lockdet div4_tspc"
 )

@@ -22,6 +22,9 @@ for crossing in crossings:
     vdd = re.search(r"^\.param vdd=(\S+)", header, re.M).group(1)
     print(f"| {crossing} | {process} | {rescap} | {temp} C | {vdd} V |")
 print()
+notes = Path("doc/crossings_notes.md")
+if notes.exists():
+    print(notes.read_text())
 for deck in decks:
     print(f"## {deck}\n")
     rows = {}

@@ -14,13 +14,8 @@ Vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb0 band0 0 {vdd*(band-2*floor(band/2))}
 
 * BIAS CURRENTS
-* A 100 uA reference reaches a pfet mirror through 20k; its legs give 100 uA to vco and outbuf and 50 uA to div2_cml.
-Iref refin 0 100u
-Rref refdiode refin 20k
-XMREF refdiode refdiode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMVCO ibiasvco refdiode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMOUT ibiasout refdiode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMDIV ibiasdiv refdiode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The macro's own constant-gm bias. A regular pfet mirror starved the tail at ss, -40 C, 1.71 V.
+Xbias en ibiasvco ibiasdiv ibiasc2c ibiasout vdd 0 bias
 
 * TANK AND ITS LOADS
 Xvco outp outn vtune band3 band2 band1 band0 en ibiasvco vddcore 0 vco

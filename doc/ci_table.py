@@ -1,0 +1,61 @@
+#!/usr/bin/python3
+# Writes the README's CI table from the run folder of a whole signoff run.
+# usage: doc/ci_table.py RUN_FOLDER COMMIT CPU_MINUTES WALL_MINUTES
+# Each ngspice run is timed from its deck's last write to its log's last write; runs are single-threaded.
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- ci:begin -->", "<!-- ci:end -->"
+
+
+def runs(folder):
+    for deck in folder.rglob("*.sp"):
+        log = deck.with_suffix(".log")
+        if log.exists():
+            yield deck, max(log.stat().st_mtime - deck.stat().st_mtime, 0.0)
+
+
+def group(deck, folder):
+    parts = deck.relative_to(folder).parts
+    if "spec" in parts:
+        at = parts.index("spec")
+        if len(parts) > at + 2:
+            return parts[at + 1], parts[at + 2]
+    return "/".join(parts[:2]), ""
+
+
+def main():
+    folder, commit, cpu, wall = Path(sys.argv[1]), sys.argv[2], sys.argv[3], sys.argv[4]
+    minutes = defaultdict(float)
+    count = defaultdict(int)
+    corners = defaultdict(set)
+    for deck, seconds in runs(folder):
+        bench, corner = group(deck, folder)
+        minutes[bench] += seconds / 60
+        count[bench] += 1
+        if corner:
+            corners[bench].add(re.sub(r"_(temp|seed|sample)[-_].*$", "", corner))
+    if not minutes:
+        sys.exit(f"no ngspice runs under {folder}")
+    lines = [BEGIN,
+             f"Whole CI on a clean clone of commit {commit} with HOME empty, 8 cores: {wall} min wall, "
+             f"{cpu} CPU-min (user plus system of `time bash .ci/run`). The ngspice minutes of each bench are the sum "
+             "of its runs' times in that run, each run on one thread, so they include the wait for a core when "
+             "more runs than cores were going; they are not CPU time. Written by `doc/ci_table.py`.",
+             "",
+             "| Bench | Corners | ngspice runs | ngspice minutes |",
+             "|---|---|---|---|"]
+    for bench in sorted(minutes, key=lambda name: -minutes[name]):
+        lines.append(f"| {bench} | {', '.join(sorted(corners[bench])) or 'none'} | {count[bench]} | {minutes[bench]:.1f} |")
+    lines.append(END)
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    start, stop = text.index(BEGIN), text.index(END) + len(END)
+    readme.write_text(text[:start] + "\n".join(lines) + text[stop:])
+
+
+if __name__ == "__main__":
+    main()

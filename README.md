@@ -60,20 +60,33 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9ddb390. Every trans
 | vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 62.9638 at ss_125C_1v71 temp=-40 | schematic | met |
 <!-- results:end -->
 
-The settling run (transistor detector, pump, filter, presets and bias with a behavioural oscillator and divider fitted at each corner) settled 0.69 us after start at tt_27C_1v80 (band 6, trim 6, lock at 0.81 V), 0.99 us at ss_125C_1v71 (band 3, trim 4) and 1.34 us at ff_n40C_1v89 (band 9, trim 7), in the whole run on commit 9de384e (the run on 9ddb390 gave the same settling verdicts). The table is written by `doc/results_table.py` from a report.json.
+The table is written by `doc/results_table.py` from the report.json of a whole run.
+
+## Logic and model
+
+The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which are still provisional sets made by `tests/cases/make_params.py` from the first loop's runs.
+
+## CI
+
+<!-- ci:begin -->
+<!-- ci:end -->
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the loop bench at the typical corner through `signoff sim` and prints its figures (band, gain, trim, settling, the ten transistor cycles, power). |
-| `make test` | Everything that CI runs: the measurement code's known-answer tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. |
+| `make` | Builds the measurement tools, the loop model and logic bench (with Verilator) and the Icarus testbenches under `build/`. |
+| `make test` | Everything that CI runs: the known-answer tests and the logic's own checks (`make unit`), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. |
+| `make lock` | Runs the loop bench at the typical corner through `signoff sim`, shows each stage (band search, fit, settling run, ten cycles) as it starts, and exits 0 when every lock row is met. It takes about 11 minutes. |
+| `make reset-test`, `make logic-tb` | The Icarus reset test and the logic's own testbench. |
+| `make rtl-lint`, `make rtl-synth` | Verilator lint and a Yosys synthesis of the logic. |
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, summed up in `doc/crossings.md`. |
+| `make tuning` | The vco bench at the three corners and the tuning-curve plot `doc/plots/tuning.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
 | `make tables` | The gm/ID and delay tables under `build/tables/`, which the netlists' size comments cite. |
-| `make` | Builds the measurement tools under `build/bin/`. |
 
 ## Tools
 
-The project needs ngspice (45), g++, GNU make, Python 3 (standard library only, at `/usr/bin/python3`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` installs the Debian packages that are missing and then runs `make test`.
+The project needs ngspice (45), g++, GNU make, Python 3 (standard library only, at `/usr/bin/python3`), Verilator (5.046), Icarus Verilog (13), Yosys with read_slang, patch, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` stops with a message when `PDK_ROOT` is unset or holds no sky130A, installs the Debian packages of the tools that are missing from PATH, and then runs `make all` and `make test`.
 
 ## Layout of the tree
 
@@ -82,6 +95,9 @@ The project needs ngspice (45), g++, GNU make, Python 3 (standard library only, 
 | `netlist/` | One block a file, and the top level `mica_lock_core.spice` that the decks include |
 | `bench/` | Bench decks and scripts; `bench/behav/` holds behavioural stand-ins that only benches use |
 | `measure/` | C++ measurements that `.meas` can't make, with their known-answer tests |
+| `rtl/`, `tb/` | The calibration logic and its Icarus testbenches |
+| `model/` | The loop model around the Verilated logic, the logic bench and their known-answer tests |
 | `tables/` | The decks and script that make the gm/ID and delay tables |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review, failure notes |
+| `tests/` | Corner sets for the logic bench (`cases/`) and the planted faults (`faults/`) |
+| `doc/` | Design review, block notes, failure notes, crossing runs, plots |

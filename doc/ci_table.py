@@ -20,6 +20,8 @@ def runs(folder):
 
 def group(deck, folder):
     parts = deck.relative_to(folder).parts
+    if parts[0] == "faults" and len(parts) > 1:
+        return f"fault {parts[1]}", ""
     if "spec" in parts:
         at = parts.index("spec")
         if len(parts) > at + 2:

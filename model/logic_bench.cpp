@@ -247,8 +247,7 @@ int main(int argc, char** argv) {
         manual_case(tt);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
-        std::printf("failures = %d\ncases = %d\n", failures + 1, cases);
-        return 1;
+        return 2;
     }
 
     std::printf("failures = %d\ncases = %d\n", failures, cases);

@@ -61,7 +61,7 @@ The figures go to standard output as `name = number`, detail as lines that start
 
 ## Logic bench
 
-`logic_bench [FOLDER]` (or `model/logic_bench.sh`, which builds it first) runs the Verilated logic around the analog part of the model with the three corner sets `model_CORNER.params` in `tests/cases/` or FOLDER. Each case prints one line, `pass NAME: facts` or `FAIL NAME: reasons and facts`, and the bench ends with `failures = N` and `cases = N`. It exits with status 1 when a case fails and 2 when a set can't be read.
+`logic_bench [FOLDER]` (or `model/logic_bench.sh`, which builds it first) runs the Verilated logic around the analog part of the model with the three corner sets `model_CORNER.params` in `tests/cases/` or FOLDER. Each case prints one line, `pass NAME: facts` or `FAIL NAME: reasons and facts`, and the bench ends with `failures = N` and `cases = N`. It exits with status 1 when a case fails, and with status 2, printing no figure, when a set can't be read or a case stops on an error.
 
 | Case | Set | Passes when |
 |---|---|---|
@@ -77,4 +77,4 @@ The corner sets in `tests/cases/` are written by `tests/cases/make_params.py`; t
 
 ## Build and test
 
-`make` builds `build/bin/model_test`, and, when `rtl/mica_lock_logic.sv` exists, Verilates the logic into `build/model/logic` with two jobs and builds `build/bin/mica_model` and `build/bin/logic_bench`. `make unit` runs the known-answer tests, which need no logic. Each prints `pass NAME` or `FAIL NAME: reason`, then `N passed, N failed`, and the binary exits non-zero on a failure.
+`make` builds `build/bin/model_test`, Verilates the logic into `build/model/logic` with two jobs and builds `build/bin/mica_model` and `build/bin/logic_bench`. `make unit` runs the known-answer tests, which need no logic. Each prints `pass NAME` or `FAIL NAME: reason`, then `N passed, N failed`, and the binary exits non-zero on a failure.

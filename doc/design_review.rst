@@ -119,9 +119,9 @@ Second review
 Review of the first loop
 ------------------------
 
-The first loop on transistors was reviewed from its CI run and its benches, and the updated plan was
-reviewed for the parts still to build (DR-9 to DR-12 in the plan's review). Each entry names the run
-that covers it. Figures are from the schematic with estimated wire loads.
+The findings R3-1 to R3-8 come from the first loop's CI run and its benches, and DR-9 to DR-12 from
+the review of the updated plan, which looked at the parts still to build. Each entry names the run that
+covers it. Figures are from the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,7 @@ def main():
         minutes[bench] += seconds / 60
         count[bench] += 1
         if corner:
-            corners[bench].add(re.sub(r"_(temp|seed|sample)[-_].*$", "", corner))
+            corners[bench].add(re.sub(r"_temp_.*$", "", re.sub(r"_sample_\d+$", " samples", corner)))
     if not minutes:
         sys.exit(f"no ngspice runs under {folder}")
     lines = [BEGIN,

@@ -26,6 +26,8 @@ def source(bench, measured):
         return "none yet"
     if bench == "model":
         return "model"
+    if bench == "logic":
+        return "logic with the model"
     return "schematic"
 
 
@@ -54,6 +56,10 @@ def main():
         bench = row["figure"].split(".")[0]
         item = items.get(name)
         text = item["text"] if item else "not run"
+        if item is None and row.get("stretch"):
+            for note in notes:
+                if note.startswith(f"stretch row {name},"):
+                    text = note
         match = re.search(r"([-+0-9.eE]+)(?: [a-zA-Z%]+)? \((?:at least|at most)[^)]*\) at (\S+(?: temp=\S+)?)", text)
         worst = f"{match.group(1)} at {match.group(2).rstrip(';')}" if match else "none"
         if item and item["status"] == "pass":
@@ -61,13 +67,12 @@ def main():
         elif name in pending:
             status = f"pending: {pending[name]}"
         elif item is None and row.get("stretch"):
-            status = "stretch, not measured"
+            status = "missed" if match else "not measured"
         else:
             status = f"{item['status'] if item else 'not run'}: {text}"
         if row.get("stretch"):
             status = "stretch (gates nothing), " + status
         lines.append(f"| {name} | {limit_text(row)} | {row['figure']} | {worst} | {source(bench, bool(match))} | {status} |")
-    del notes
 
     readme = (ROOT / "README.md").read_text()
     head, rest = readme.split(BEGIN)

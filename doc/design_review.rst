@@ -30,7 +30,8 @@ First review
        +-350 deg), which runs in CI at every corner. In the whole run on commit 9ddb390 it judged
        0 of 140 points wrong at each corner. The detector's own deck bench/pfd_timing.sp shows the
        +-340 deg cases by hand. The planted fault that drives each gate from the other side's
-       prediction waits for the detector's short bench.
+       prediction fails the pfdedge bench's row edge_region_reset. It does not flip the sign,
+       because with the swapped gates the leading output latches on and never resets.
    * - DR-2
      - Sixteen bands over 3.55 to 4.45 GHz leave a 29.9 fF LSB against a 38 fF varactor swing,
        so adjacent bands overlap by only 21 %.

@@ -1,4 +1,5 @@
 #include "loopmeas.hpp"
+#include "check.hpp"
 #include "waveform.hpp"
 
 #include <sys/wait.h>
@@ -26,60 +27,7 @@ const double fc = 1e-15;
 std::string folder;
 std::string cli_path;
 
-// CHECKS
-
-std::string show(double value) {
-    char text[40];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-struct Check {
-    std::string failure;
-
-    void fail(const std::string& why) {
-        if (failure.empty())
-            failure = why;
-    }
-
-    void near(const std::string& what, double got, double want, double tolerance) {
-        if (!(std::fabs(got - want) <= tolerance))
-            fail(what + " is " + show(got) + ", expected " + show(want) + " +- " + show(tolerance));
-    }
-
-    void equal(const std::string& what, long got, long want) {
-        if (got != want)
-            fail(what + " is " + std::to_string(got) + ", expected " + std::to_string(want));
-    }
-
-    void throws(const std::string& what, const std::function<void()>& body) {
-        try {
-            body();
-        } catch (const MeasureError&) {
-            return;
-        }
-        fail(what + " did not fail");
-    }
-};
-
-int passed = 0;
-int failed = 0;
-
-void run(const std::string& name, void (*test)(Check&)) {
-    Check check;
-    try {
-        test(check);
-    } catch (const std::exception& error) {
-        check.fail(std::string("unexpected error: ") + error.what());
-    }
-    if (check.failure.empty()) {
-        ++passed;
-        std::printf("pass %s\n", name.c_str());
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), check.failure.c_str());
-    }
-}
+Suite suite;
 
 // SIGNALS
 
@@ -852,52 +800,42 @@ void cli_errors(Check& check) {
 }  // namespace
 
 int main(int, char** argv) {
-    const char* base = std::getenv("TMPDIR");
-    std::string pattern = std::string(base && *base ? base : "/tmp") + "/pllmeas_test.XXXXXX";
-    if (!mkdtemp(pattern.data())) {
-        std::printf("FAIL setup: cannot make a folder from %s\n0 passed, 1 failed\n", pattern.c_str());
+    if (!suite.open("pllmeas_test"))
         return 1;
-    }
-    folder = pattern;
+    folder = suite.folder;
 
     // The command-line tests run the pllmeas binary built beside this one.
-    const std::string self = argv[0];
-    const std::size_t slash = self.rfind('/');
-    cli_path = (slash == std::string::npos ? std::string(".") : self.substr(0, slash)) + "/pllmeas";
+    cli_path = beside(argv[0], "pllmeas");
 
-    run("read_ngspice_layout", read_ngspice_layout);
-    run("missing_file", missing_file);
-    run("garbled_row", garbled_row);
-    run("missing_column", missing_column);
-    run("time_not_rising", time_not_rising);
-    run("crossing_interpolation", crossing_interpolation);
-    run("crossing_on_sample", crossing_on_sample);
-    run("square_250mhz", square_250mhz);
-    run("square_500mhz", square_500mhz);
-    run("differential_4ghz", differential_4ghz);
-    run("integral_trapezoid", integral_trapezoid);
-    run("phase_error_sign", phase_error_sign);
-    run("phase_error_nearest", phase_error_nearest);
-    run("settle_decay", settle_decay);
-    run("settle_excursion", settle_excursion);
-    run("settle_frequency", settle_frequency);
-    run("settle_record_end", settle_record_end);
-    run("settle_too_short", settle_too_short);
-    run("ten_cycles_good", ten_cycles_good);
-    run("ten_cycles_count", ten_cycles_count);
-    run("ten_cycles_divider_count", ten_cycles_divider_count);
-    run("ten_cycles_sign", ten_cycles_sign);
-    run("ten_cycles_minimum", ten_cycles_minimum);
-    run("charge_window", charge_window);
-    run("cycles_from", cycles_from);
-    run("cli_settle", cli_settle);
-    run("cli_cycles", cli_cycles);
-    run("cli_freq_edges", cli_freq_edges);
-    run("cli_errors", cli_errors);
+    suite.run("read_ngspice_layout", read_ngspice_layout);
+    suite.run("missing_file", missing_file);
+    suite.run("garbled_row", garbled_row);
+    suite.run("missing_column", missing_column);
+    suite.run("time_not_rising", time_not_rising);
+    suite.run("crossing_interpolation", crossing_interpolation);
+    suite.run("crossing_on_sample", crossing_on_sample);
+    suite.run("square_250mhz", square_250mhz);
+    suite.run("square_500mhz", square_500mhz);
+    suite.run("differential_4ghz", differential_4ghz);
+    suite.run("integral_trapezoid", integral_trapezoid);
+    suite.run("phase_error_sign", phase_error_sign);
+    suite.run("phase_error_nearest", phase_error_nearest);
+    suite.run("settle_decay", settle_decay);
+    suite.run("settle_excursion", settle_excursion);
+    suite.run("settle_frequency", settle_frequency);
+    suite.run("settle_record_end", settle_record_end);
+    suite.run("settle_too_short", settle_too_short);
+    suite.run("ten_cycles_good", ten_cycles_good);
+    suite.run("ten_cycles_count", ten_cycles_count);
+    suite.run("ten_cycles_divider_count", ten_cycles_divider_count);
+    suite.run("ten_cycles_sign", ten_cycles_sign);
+    suite.run("ten_cycles_minimum", ten_cycles_minimum);
+    suite.run("charge_window", charge_window);
+    suite.run("cycles_from", cycles_from);
+    suite.run("cli_settle", cli_settle);
+    suite.run("cli_cycles", cli_cycles);
+    suite.run("cli_freq_edges", cli_freq_edges);
+    suite.run("cli_errors", cli_errors);
 
-    std::error_code ignored;
-    std::filesystem::remove_all(folder, ignored);
-
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed > 0 ? 1 : 0;
+    return suite.finish();
 }

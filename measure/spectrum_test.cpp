@@ -1,4 +1,5 @@
 #include "spectrum.hpp"
+#include "check.hpp"
 #include "waveform.hpp"
 
 #include <sys/wait.h>
@@ -27,55 +28,7 @@ const double tref = 1.0 / fref;
 std::string folder;
 std::string cli_path;
 
-// CHECKS
-
-std::string show(double value) {
-    char text[40];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-struct Check {
-    std::string failure;
-
-    void fail(const std::string& why) {
-        if (failure.empty())
-            failure = why;
-    }
-
-    void near(const std::string& what, double got, double want, double tolerance) {
-        if (!(std::fabs(got - want) <= tolerance))
-            fail(what + " is " + show(got) + ", expected " + show(want) + " +- " + show(tolerance));
-    }
-
-    void throws(const std::string& what, const std::function<void()>& body) {
-        try {
-            body();
-        } catch (const MeasureError&) {
-            return;
-        }
-        fail(what + " did not fail");
-    }
-};
-
-int passed = 0;
-int failed = 0;
-
-void run(const std::string& name, void (*test)(Check&)) {
-    Check check;
-    try {
-        test(check);
-    } catch (const std::exception& error) {
-        check.fail(std::string("unexpected error: ") + error.what());
-    }
-    if (check.failure.empty()) {
-        ++passed;
-        std::printf("pass %s\n", name.c_str());
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), check.failure.c_str());
-    }
-}
+Suite suite;
 
 // SIGNALS
 
@@ -310,32 +263,22 @@ void cli_errors(Check& check) {
 }  // namespace
 
 int main(int, char** argv) {
-    const char* base = std::getenv("TMPDIR");
-    std::string pattern = std::string(base && *base ? base : "/tmp") + "/spectrum_test.XXXXXX";
-    if (!mkdtemp(pattern.data())) {
-        std::printf("FAIL setup: cannot make a folder from %s\n0 passed, 1 failed\n", pattern.c_str());
+    if (!suite.open("spectrum_test"))
         return 1;
-    }
-    folder = pattern;
+    folder = suite.folder;
 
     // The command-line tests run the spurmeas binary built beside this one.
-    const std::string self = argv[0];
-    const std::size_t slash = self.rfind('/');
-    cli_path = (slash == std::string::npos ? std::string(".") : self.substr(0, slash)) + "/spurmeas";
+    cli_path = beside(argv[0], "spurmeas");
 
-    run("uneven_sine", uneven_sine);
-    run("factor_of_two", factor_of_two);
-    run("two_tones_both_orders", two_tones_both_orders);
-    run("drift_under_taper", drift_under_taper);
-    run("short_windows", short_windows);
-    run("oscillator_frequency", oscillator_frequency);
-    run("missing_and_garbled", missing_and_garbled);
-    run("cli_tone", cli_tone);
-    run("cli_errors", cli_errors);
+    suite.run("uneven_sine", uneven_sine);
+    suite.run("factor_of_two", factor_of_two);
+    suite.run("two_tones_both_orders", two_tones_both_orders);
+    suite.run("drift_under_taper", drift_under_taper);
+    suite.run("short_windows", short_windows);
+    suite.run("oscillator_frequency", oscillator_frequency);
+    suite.run("missing_and_garbled", missing_and_garbled);
+    suite.run("cli_tone", cli_tone);
+    suite.run("cli_errors", cli_errors);
 
-    std::error_code ignored;
-    std::filesystem::remove_all(folder, ignored);
-
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed > 0 ? 1 : 0;
+    return suite.finish();
 }

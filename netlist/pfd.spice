@@ -30,23 +30,27 @@ XMQP q x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 
 * PREDICTOR
 * pass = not (q (other + qx) + rstx), with q and qx taken ahead of the reset delay
-XMBN1 pass q b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate shut 60 ps after the other pin edge at tt, 82 ps at ss (pfd_predict_ps)
+XMBN1 pass q b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate shut 58 ps after the other pin edge at tt, 80 ps at ss (pfd_predict_ps)
 XMBN2 b1 other vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN3 b1 qx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN4 pass rstx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP4 b2 rstx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow release on purpose, pfd_recover_ps 154 ps at tt
 XMBP1 pass q b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBP2 b3 other b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP2 b3 other b2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the other edge couples into pass through it, 1 um sped a near edge by 1 ps (bench spe)
 XMBP3 pass qx b3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN blk pass vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ blk follows pass in 26 ps at tt, own run
 XMBP blk pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * OUTPUT DRIVERS
+* The outputs take their own inverter from x. q carries the reset NAND and the other half's predictor,
+* whose load on q depends on the other flip-flop's state, and near lock it made the later q slower.
 * The pass gate in the complement path matches the extra inverter of the true path.
-XMOAN oa q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ up to upb skew 9 ps at tt (pfd_output_skew_ps)
-XMOAP oa q vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMOTN q vdd ot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMOTP q vss ot vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSN qs x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the q inverter
+XMSP qs x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOAN oa qs vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ up to upb skew 8 ps at tt (pfd_output_skew_ps)
+XMOAP oa qs vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMOTN qs vdd ot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOTP qs vss ot vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ puts the upb fall beside the up rise, 0.84 um led it by 11 ps
 XMOBN out oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ into the pump input buffer, lockdet and 5 fF of route
 XMOBP out oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOCN outb ot vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,6 +63,7 @@ Cwclk clk vss 1f
 Cwpre pre vss 0.5f
 Cwx x vss 0.5f
 Cwq q vss 3f $ q runs to the other half and the reset gate
+Cwqs qs vss 0.5f
 Cwpass pass vss 1f
 Cwblk blk vss 1f
 Cwoa oa vss 0.5f
@@ -70,7 +75,7 @@ Xref ref fb qup qdn rst rstx up upb vdd vss pfd_half
 Xfb fb ref qdn qup rst rstx dn dnb vdd vss pfd_half
 
 * RESET
-XMRN1 rstb qup r1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overlap 275 ps at tt, 380 ps at ss, 212 ps at ff (pfd_overlap_ps)
+XMRN1 rstb qup r1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overlap 287 ps at tt, 387 ps at ss, 227 ps at ff (pfd_overlap_ps)
 XMRN2 r1 qdn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRP1 rstb qup vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRP2 rstb qdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

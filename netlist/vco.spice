@@ -8,8 +8,24 @@ XMENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * The diode and every tail leg are the same unit, because the kit shifts VTH by total width.
 XMDIODE ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 100 uA at 6.3 uA/um, VGS 0.76 V, gm/ID 12 (gmid_nfet_01v8_L0p5)
 XMOFF ibias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls the mirror off, takes the bias current while en is low
-XRFILT ibias tailgate vss sky130_fd_pr__res_high_po w=0.69 l=2 ; about 1.3k, with CFILT keeps 2f off the diode; larger values slow the 2 pF of tail gates
-XCFILT tailgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF
+
+* TAIL GATE FILTER
+* The bias block's noise reaches the tail 32 times over, so the tail gate sits behind a 1 MOhm, 5.8 pF
+* low-pass (27 kHz) and the loop sees the tail transistors' own noise. XMBYP shorts the resistor while en
+* is low and for about 0.3 us after it rises, so the gate follows the diode at start-up.
+XRFILT ibias tailgate vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 MOhm, tail noise 0.18 nA/rtHz at 1 MHz against 1.51 with 1.3k (deck tail_noise by hand, tt)
+XCFILT1 tailgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, the kit's largest plate; two of them with 2.2 pF of tail gates
+XCFILT2 tailgate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XMBYP ibias fast tailgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 1k, a few ns with the filter capacitance
+
+* BYPASS TIMER
+XRDLY en delayed vss sky130_fd_pr__res_high_po w=0.35 l=500 ; about 500k, with CDLY opens the bypass 0.19 to 0.37 us after en rises over the corners
+XCDLY delayed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
+XMDLYR delayed enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears the timer while en is low
+XMFP fast delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel limits the crossbar current of the slow input
+XMFN fast delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* TAIL
 XMTAIL0 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 32 units, 3.0 mA at typical with the tail partly in triode (bench vco_band)
 XMTAIL1 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMTAIL2 tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -156,6 +172,8 @@ Cwoutp outp vss 15f ; tank nets run to the coil, divider and buffer
 Cwoutn outn vss 15f
 Cwtail tail vss 5f ; tail bus under the core
 Cwtailgate tailgate vss 2f ; local nets
+Cwdelayed delayed vss 2f
+Cwfast fast vss 2f
 Cwplatep0 plate_p0 vss 2f ; switch plates
 Cwplaten0 plate_n0 vss 2f
 Cwplatep1 plate_p1 vss 2f

@@ -22,18 +22,48 @@ The gate of the reference half blocks while up·(fb + dn) + rstx is high, and th
 
 Each input passes the two-inverter delay before its own gate, while the predictor of the other half takes it undelayed. The block is therefore in place before an edge that follows the other input reaches its gate.
 
-We ran `bench/pfd_timing.sp` by hand at the three corners and at the slow, cold crossing (ss models with resistors and capacitors high, -40 C, 1.71 V). All figures are from the schematic with estimated wire loads. The held-edge figures are from the case with ref leading by 340 deg.
+We ran `bench/pfd_timing.sp` by hand at the three corners with sign-off's models and settings (`bench/run_deck.sh`), on the schematic with estimated wire loads. The held-edge figures are from the case with ref leading by 340 deg. The slow, cold crossing (ss models with resistors and capacitors high, -40 C, 1.71 V) was run on the netlist before the output inverter of the next section was added and has not been rerun.
 
-| Figure (ps) | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V | ss, -40 C, 1.71 V |
+| Figure (ps) | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V | ss, -40 C, 1.71 V (earlier netlist) |
 |---|---|---|---|---|
-| Reset overlap of up and dn (pfd_overlap_ps) | 275 | 380 | 212 | 343 |
-| Gate shut after the other pin's edge (pfd_predict_ps) | 60 | 82 | 45 | 74 |
-| Gate shut before the other input's delayed edge reaches that input's gate | 26 | 32 | 23 | 45 |
-| Gate passing again after the flip-flops recover (pfd_recover_ps) | 154 | 201 | 128 | 202 |
-| Gate passing again after the fb pin edge | 856 | 1128 | 678 | 1145 |
-| Held ref edge to up (pfd_regen_ps) | 1001 | 1383 | 744 | 1425 |
+| Reset overlap of up and dn (pfd_overlap_ps) | 287 | 387 | 227 | 343 |
+| Gate shut after the other pin's edge (pfd_predict_ps) | 58 | 79.7 | 44 | 74 |
+| Gate shut before the other input's delayed edge reaches that input's gate (pfd_block_ps) | 27 | 34 | 24 | 45 |
+| Gate passing again after the flip-flops recover (pfd_recover_ps) | 153 | 200 | 127 | 202 |
+| Held ref edge to up (pfd_regen_ps) | 977 | 1361 | 721 | 1425 |
+| Skew of each output against its complement (pfd_output_skew_ps) | 8 | 15 | 10 | |
+| Supply current (pfd_supply_ua, uA) | 132 | 124 | 137 | |
 
-From 50 ps after the gate shut until recovery, its controls stayed within 25 mV of their rails (pfd_break_mv), so the block does not break between prediction and recovery.
+From 50 ps after the gate shut until recovery, its controls stayed within 22 mV of their rails at the three corners (pfd_break_mv), so the block does not break between prediction and recovery.
+
+## Gain near lock
+
+Near lock the up width less the dn width should move exactly 1 ps per ps of phase at the pins. In the first cut it moved 1.09 to 1.18 ps, because two couplings between the halves act whenever both edges fall within a transition time of each other (see the failure note on the near-lock gain):
+
+- the other input's pfet in the predictor kicks pass through the on qx pfet, so the blocking gate passes a near edge faster
+- q carries the reset NAND and the other half's predictor, whose load depends on the other flip-flop's state, and the outputs were fed from q
+
+The outputs now take their own inverter from x, the other input's pfet is 0.42 um, and the complement pass gate's pfet is 0.6 um so that the pump windows keep their length. Bench spe prints the figure as width_gain (table below, `signoff sim ... spe --samples 0`, schematic):
+
+| Corner | Width gain at vctrl 0.55 / 0.9 / 1.25 V, before | after |
+|---|---|---|
+| tt_27C_1v80 | 1.14 / 1.14 / 1.14 | 1.036 / 1.039 / 1.034 |
+| ss_125C_1v71 | 1.10 / 1.10 / 1.09 | 1.020 / 1.019 / 1.025 |
+| ff_n40C_1v89 | 1.18 / 1.18 / 1.17 | 1.065 / 1.062 / 1.041 |
+
+At ff the gain is still above 1.05 at 0.55 and 0.9 V. At tt the remaining 0.035 is 0.019 at the clk nodes, from the predictor pfet, which is already at the kit's least width, and 0.016 in the falling edges. The pump's switch buffers add about 0.015 behind the detector outputs, which bench spe counts in the pump's part.
+
+We measured the split by hand on the spe point deck at tt, vctrl 0.9 V, fb 0 and 20 ps late, with the edges of both halves read at VDD/2 (schematic):
+
+| Edge pair, ps per ps of pin phase | First cut | Own output inverter | and 0.42 um predictor pfet |
+|---|---|---|---|
+| clk | 1.043 | 1.043 | 1.019 |
+| q rise | 1.041 | 1.030 | 1.016 |
+| up and dn rise | 1.085 | 1.036 | 1.019 |
+| up and dn fall, dn less up | -0.051 | -0.016 | -0.016 |
+| width gain | 1.136 | 1.052 | 1.035 |
+
+lockdet, replaced by 2 fF on up and dn in the same deck, changed the rise figure by 0.005.
 
 ## Reference duty
 
@@ -64,15 +94,15 @@ At the worst crossing the low-time limit was the same at all six negative phases
 | edge_region_points | pfdedge.points | at least 24 | points judged |
 | edge_region_reset | pfdedge.stuck_points | at most 0 | points at which the judged periods hold a stretch of more than 1.5 periods without a reset |
 
-Results of `signoff sim signoff/mica_lock.toml pfdedge --corner X`, and of the same bench by hand at the slow, cold crossing, on the schematic with estimated wire loads:
+Results of `signoff sim signoff/mica_lock.toml pfdedge --corner X`, and of the same bench by hand at the slow, cold crossing, on the schematic with estimated wire loads. Only ss_125C_1v71 was rerun after the output inverter was added; the other rows are from the netlist before it.
 
 | Corner | sign_errors | points | stuck_points | Smallest charge | CPU time |
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 0 | 24 | 0 | +511 fC, -615 fC | 2.5 min |
-| ss_125C_1v71 | 0 | 24 | 0 | +368 fC, -447 fC | 2.4 min |
+| ss_125C_1v71 | 0 | 24 | 0 | +364 fC, -445 fC | 2.7 min |
 | ff_n40C_1v89 | 0 | 24 | 0 | +663 fC, -741 fC | 2.9 min |
 | ss, -40 C, 1.71 V (by hand) | 0 | 24 | 0 | +487 fC, -524 fC | 2.2 min |
 
 ## Planted fault
 
-`tests/faults/detector_prediction_swap.patch` drives each blocking gate from the other half's prediction. That prediction is formed from the gate's own undelayed input, so once the other flip-flop is set the gate shuts ahead of its own delayed edge and holds it until the input falls. The edge is lost and the output that led stays on. At equal frequencies the side that led is the side of the right sign, so the fault leaves the sign row met. It is therefore aimed at edge_region_reset. On a patched copy, `signoff sim ... pfdedge --corner tt_27C_1v80` gave sign_errors 0 and stuck_points 24 (+714 fC at every positive phase), and the row failed.
+`tests/faults/detector_prediction_swap.patch` drives each blocking gate from the other half's prediction. That prediction is formed from the gate's own undelayed input, so once the other flip-flop is set the gate shuts ahead of its own delayed edge and holds it until the input falls. The edge is lost and the output that led stays on. At equal frequencies the side that led is the side of the right sign, so the fault leaves the sign row met. It is therefore aimed at edge_region_reset. On a patched copy of the current netlist, `signoff sim ... pfdedge --corner tt_27C_1v80` gave sign_errors 0 and stuck_points 24 (+714 fC at every positive phase), and the row failed.

@@ -37,7 +37,7 @@ The offset is found by a secant on the fb source delay from -5 ps and +5 ps, whi
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Charge (fC) | -30.31 | -17.77 | -10.45 | -5.31 | -3.52 | -1.60 | +0.20 | +2.05 | +6.99 | +13.09 | +24.01 |
 
-The ratio near zero was 1.30 (Iup 144.5 uA, Idn 144.2 uA). Between -200 and +200 ps the slope is 0.136 fC/ps, 0.94 of the DC current, because long one-sided pulses lose charge through the dummy node.
+The ratio near zero was 1.30 (Iup 144.5 uA, Idn 144.2 uA). This curve is from the detector before its near-lock repair and has not been rerun. Between -200 and +200 ps the slope is 0.136 fC/ps, 0.94 of the DC current, because long one-sided pulses lose charge through the dummy node.
 
 ## Time step
 
@@ -49,32 +49,47 @@ A step limit of 4 ps is used, with 1 ps as the print step. `spe.py --step-check`
 | 0.9 | +8.77 | -0.000 | +0.031 |
 | 1.25 | +14.55 | +0.003 | +0.064 |
 
-The largest shift, 0.064 fC, is 0.35 ps of offset. On the pump before the repair (run by hand without sign-off's ngspice settings) the same check moved the charge by at most 0.03 fC at tt and 0.09 fC at ff_n40C_1v89.
+The largest shift, 0.064 fC, is 0.35 ps of offset. The check ran on the detector before its near-lock repair and has not been repeated. On the pump before the repair (run by hand without sign-off's ngspice settings) the same check moved the charge by at most 0.03 fC at tt and 0.09 fC at ff_n40C_1v89.
 
 The cycles converge within a few hundredths of a fC. At tt, vctrl 0.9 V and +5 ps, five successive cycles read 1.390, 1.374, 1.401, 1.409 and 1.409 fC before the repair below, so the third is read.
 
 ## Results
 
-Schematic with estimated wire loads. The figures after the repair come from `signoff sim signoff/mica_lock.toml spe --corner CORNER --samples 0`, the figures before it from the same bench run by hand on the pump of the previous commit, with the same models and the same ngspice settings.
+Schematic with estimated wire loads, from `signoff sim signoff/mica_lock.toml spe --corner CORNER --samples 0`. The first figures are from the switch-pair repair (see the failure note on the pump's switch gap), the second from the detector with its own output inverter (see the detector note). The pump did not change between them.
 
-| Corner | Trim | Offset at 0.55 / 0.9 / 1.25 V (ps), before | after | Gain ratio at 0.55 / 0.9 / 1.25 V, before | after |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 6 | -22.6 / -1.2 / +11.2 | +2.8 / +8.8 / +14.6 | 1.17 / 1.27 / 1.32 | 1.16 / 1.25 / 1.35 |
-| ss_125C_1v71 | 4 | -20.3 / +1.3 / +20.8 | +1.8 / +6.7 / +21.5 | 1.19 / 1.20 / 1.14 | 1.14 / 1.23 / 1.30 |
-| ff_n40C_1v89 | 7 | -27.8 / -7.6 / +6.2 | +3.8 / +5.1 / +12.1 | 0.92 / 1.28 / 1.20 | 1.31 / 1.26 / 1.49 |
+| Corner | Trim | Offset at 0.55 / 0.9 / 1.25 V (ps), switch repair | detector repair |
+|---|---|---|---|
+| tt_27C_1v80 | 6 | +2.8 / +8.8 / +14.6 | +2.7 / +8.5 / +14.8 |
+| ss_125C_1v71 | 4 | +1.8 / +6.7 / +21.5 | +1.5 / +3.1 / +17.7 |
+| ff_n40C_1v89 | 7 | +3.8 / +5.1 / +12.1 | +5.0 / +8.4 / +16.6 |
 
-After the repair, static_phase_error_ps is 14.6 ps at tt, 21.5 ps at ss and 12.1 ps at ff, against the specification's limit of 50 ps. A run takes 1.3 to 1.6 CPU-minutes. The split of the gain after the repair:
+static_phase_error_ps is now 14.8 ps at tt, 17.7 ps at ss and 16.6 ps at ff, against the specification's limit of 50 ps. The architecture's aim of 15 ps is still missed at vctrl 1.25 V at ss and ff. At ss part of it is the DC mismatch there (Iup 1.0 % below Idn, about 4 ps over the 387 ps reset overlap). A run takes 1.1 to 1.4 CPU-minutes.
 
-| Corner | Width gain at 0.55 / 0.9 / 1.25 V | Charge per ps of width over DC current |
-|---|---|---|
-| tt_27C_1v80 | 1.14 / 1.14 / 1.14 | 1.02 / 1.10 / 1.18 |
-| ss_125C_1v71 | 1.10 / 1.10 / 1.09 | 1.04 / 1.12 / 1.19 |
-| ff_n40C_1v89 | 1.18 / 1.18 / 1.17 | 1.10 / 1.07 / 1.28 |
+| Corner | Gain ratio at 0.55 / 0.9 / 1.25 V | Width gain | Charge per ps of width over DC current |
+|---|---|---|---|
+| tt_27C_1v80 | 1.058 / 1.132 / 1.220 | 1.036 / 1.039 / 1.034 | 1.021 / 1.090 / 1.179 |
+| ss_125C_1v71 | 1.046 / 1.159 / 1.145 | 1.020 / 1.019 / 1.025 | 1.026 / 1.137 / 1.118 |
+| ff_n40C_1v89 | 1.069 / 1.178 / 1.185 | 1.065 / 1.062 / 1.041 | 1.004 / 1.109 / 1.139 |
 
-The offset moved with vctrl because the two switch pairs of the pump defined their charge windows in different ways (see the failure note on the pump's switch gap). With both pairs breaking before they make, the offset stays within 15 ps at tt and ff. At ss_125C_1v71 and vctrl 1.25 V it is still 23 ps. Part of that is the DC mismatch there (Iup 1.2 % below Idn, about 4 ps over the 380 ps reset overlap), and the rest is an up efficiency that falls with vctrl, which we have not traced.
+Before the detector repair the gain ratio was 1.14 to 1.49. The detector's part is now within 1.05 except at ff (up to 1.065), and the ratio is set mostly by the pump, which delivers up to 1.18 times its DC current per ps of width difference at the higher vctrl. The model must still take the measured slope from `charge_curve`.
 
-The gain ratio is not yet within 0.95 to 1.05. The detector makes the up width less the dn width move 1.09 to 1.18 ps per ps of phase. At tt, vctrl 0.9 V, the clk nodes of the two flip-flops already part by 1.04 ps per ps, because each input's blocking gate passes its edge about 1 ps faster or slower when the other input switches within 50 ps of it. The output stages add 0.04 (the earlier output rises faster when the later one follows closely), and the falling edges add 0.05. lockdet accounts for about 0.02 of the total. The pump then delivers 1.02 to 1.28 times the DC current per ps of width difference, more at the higher vctrl. Neither part is repaired yet, and the model must take the measured slope from `charge_curve` meanwhile.
+## Pump gain near lock
+
+We drove the pump alone with ideal pulses (50 ps edges, up and dn starting together and both ending 300 ps later, into the spe load with vctrl held) and moved one edge by 10 ps at a time. At tt (hand runs with sign-off's models and settings, schematic), the charge moved per ps of edge shift by:
+
+| vctrl | Up start | Dn start | Common end |
+|---|---|---|---|
+| 0.55 V | 1.14 Iup | 0.93 Idn | +12 uA |
+| 1.25 V | 1.21 Iup | 1.19 Idn | +2 uA |
+| 1.25 V, dummy node held at vctrl by an ideal follower | 1.03 Iup | 1.01 Idn | +3 uA |
+| 1.25 V, dummy capacitor 0.65 pF | 1.03 Iup | 1.01 Idn | +2 uA |
+
+Both pairs turn their dummy switch off first, and its channel charge moved the shared dummy node by 15 to 22 mV at 0.16 pF (tt, 1.25 V). The source node of the pair that is still on the dummy side follows that step, and carries it into vctrl when its own vctrl switch closes. The step seen by each side therefore depends on which edge came first, which raises the charge per ps of phase. A larger dummy capacitor removes it, but at 0.65 pF the follower falls below the architecture's 50 MHz (see the attempts note on the pump gain ratio). At 0.55 V a second part remains with the ideal follower (1.09 Iup and +12 uA at the common end): sup has not finished draining the charge gathered in the break-before-make gap when the window ends, because the up switch works with its body effect there.
 
 ## Mismatch
 
-`signoff sim signoff/mica_lock.toml spe --corner tt_27C_1v80 --samples 16` on the final pump gave static_phase_error_ps from 4.6 to 85.9 ps, with two of the 16 samples above the limit of 50 ps (sigma 22 ps). The offsets at the three vctrl had a sigma of 20 to 27 ps. Iup and Idn had a sigma of 3.4 and 4.0 uA at trim 6, which over the 275 ps reset overlap accounts for about 8 ps, so most of the spread comes from the timing of the two detector halves and of the four switch buffers. The run took 25 CPU-minutes. Before the down mirror got five units, Idn had a sigma of 6.7 uA and two samples were also above 50 ps (worst 92 ps).
+`signoff sim signoff/mica_lock.toml spe --corner tt_27C_1v80 --samples 16` after the detector repair gave static_phase_error_ps from 2.9 to 86.0 ps (sigma 22.1 ps), with three of the 16 samples above the limit of 50 ps (55.5, 59.2 and 86.0 ps) and a fourth at 49.7 ps. The row static_phase_error_mismatch is therefore still missed. The offsets at the three vctrl had a sigma of 23.5 to 30.5 ps. The run took 25.7 CPU-minutes.
+
+The spread does not come from the DC currents. Iup and Idn had a sigma of 3.4 and 4.0 uA at trim 6, which over the 287 ps reset overlap accounts for about 8 ps, and the worst sample (86 ps at 1.25 V) has Iup 2 to 3 % above Idn while it rests with fb late, so its net charge at zero phase is on the down side. The width gain stayed within 0.97 to 1.05 in every sample (sigma 0.01), but the pump's charge per ps of width over DC current ranged from 0.73 to 1.28 (sigma 0.09 to 0.13). The mismatch therefore acts mostly through the pump's edges: the four switch buffers and the switches with their charge on sup, sdn and the dummy node. No device was resized for it yet.
+
+Before the detector repair the same run gave 4.6 to 85.9 ps with two samples above 50 ps (sigma 22 ps), and before the down mirror got five units, Idn had a sigma of 6.7 uA and two samples were also above 50 ps (worst 92 ps).

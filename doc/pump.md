@@ -83,8 +83,10 @@ We drove the pump alone with ideal pulses (50 ps edges, up and dn starting toget
 | 1.25 V | 1.21 Iup | 1.19 Idn | +2 uA |
 | 1.25 V, dummy node held at vctrl by an ideal follower | 1.03 Iup | 1.01 Idn | +3 uA |
 | 1.25 V, dummy capacitor 0.65 pF | 1.03 Iup | 1.01 Idn | +2 uA |
+| 0.55 V, a dummy node for each direction (trial) | 1.11 Iup | 0.98 Idn | +17 uA |
+| 1.25 V, a dummy node for each direction (trial) | 1.01 Iup | 1.00 Idn | +0 uA |
 
-Both pairs turn their dummy switch off first, and its channel charge moved the shared dummy node by 15 to 22 mV at 0.16 pF (tt, 1.25 V). The source node of the pair that is still on the dummy side follows that step, and carries it into vctrl when its own vctrl switch closes. The step seen by each side therefore depends on which edge came first, which raises the charge per ps of phase. A larger dummy capacitor removes it, but at 0.65 pF the follower falls below the architecture's 50 MHz (see the attempts note on the pump gain ratio). At 0.55 V a second part remains with the ideal follower (1.09 Iup and +12 uA at the common end): sup has not finished draining the charge gathered in the break-before-make gap when the window ends, because the up switch works with its body effect there.
+Both pairs turn their dummy switch off first, and its channel charge moved the shared dummy node by 15 to 22 mV at 0.16 pF (tt, 1.25 V). The source node of the pair that is still on the dummy side follows that step, and carries it into vctrl when its own vctrl switch closes. The step seen by each side therefore depends on which edge came first, which raises the charge per ps of phase. A larger dummy capacitor removes it, but at 0.65 pF the follower falls below the architecture's 50 MHz (see the attempts note on the pump gain ratio). A separate dummy node for each direction also removes it, but each node must then carry its own pair's idle current, which costs about Icp of supply current and a replica of the opposite sources (attempt 4 in the same note, not adopted). At 0.55 V a second part remains with the ideal follower (1.09 Iup and +12 uA at the common end): sup has not finished draining the charge gathered in the break-before-make gap when the window ends, because the up switch works with its body effect there.
 
 ## Mismatch
 

@@ -18,6 +18,37 @@ XMPT went from 48 to 96 um (about 60 uA), because the PMOS pair carries the foll
 
 Both tails doubled (XMPT 96 um, XMNT 24 um) and the folded sources at 48 uA each (XMP1 and XMP2 96 um). With 0.65 pF this follower gave 41 MHz at 0.4 V at ss, so the capacitor was cut to 15 x 15 um (0.47 pF), which gave 52, 108 and 71 MHz at 0.4, 0.9 and 1.3 V at ss. The ideal-drive run at tt and 1.25 V then gave 1.12 Iup and 1.10 Idn per ps of start shift, worse than 0.41 pF with the present follower (1.09 and 1.07). A faster follower moves the dummy node during the skew as well, so speed alone does not help. Rejected, and the pump was left as it was.
 
+## Attempt 4: a dummy node for each direction
+
+XSUD was moved to its own node dummy_up and XSDD to dummy_dn, each with a copy of the folded-cascode follower and its own 9 x 9 um capacitor (0.16 pF). Each node then carries the idle current of its own pair (Iup flows into dummy_up and Idn out of dummy_dn), and the follower can supply only a few tens of uA. We therefore added a replica of the 27 down units (with their trim gates) from dummy_up to vss and a replica of the 27 up units from vdd to dummy_dn, so that each follower carries only the mismatch. The current between two nodes at vctrl has no other return than the supplies, so any split costs about Icp plus the second follower.
+
+The ideal-drive run at tt (hand run with sign-off's models and settings, schematic) gave 1.010 Iup and 1.001 Idn per ps of start shift at 1.25 V (common end +0.4 uA), against 1.21 and 1.19 with the shared node. At 0.55 V it gave 1.105 Iup and 0.977 Idn (common end +17 uA), against 1.14 and 0.93.
+
+Bench spe was then run by hand (bench/spe.py with sign-off's models and settings, schematic, no mismatch) on the trial pump and on the present pump in the same tree. The present pump in this tree does not repeat the results in the pump note exactly (1.011 against 1.021 at tt and 0.55 V, for example), so the comparison below is between runs made the same way. The third group puts an ideal voltage follower of vctrl on each of the two nodes and has no replicas.
+
+| Corner | Pump | Charge per ps of width over DC current, 0.55 / 0.9 / 1.25 V | Gain ratio | Offset (ps) |
+|---|---|---|---|---|
+| tt_27C_1v80 | present | 1.011 / 1.065 / 1.199 | 1.047 / 1.104 / 1.244 | +3.3 / +7.2 / +12.5 |
+| tt_27C_1v80 | split | 1.075 / 1.030 / 0.993 | 1.114 / 1.068 / 1.032 | -3.2 / +5.3 / +16.8 |
+| tt_27C_1v80 | split, ideal followers | 1.047 / 1.040 / 0.987 | 1.086 / 1.079 / 1.023 | +4.8 / +9.3 / +5.6 |
+| ss_125C_1v71 | present | 1.018 / 1.135 / 1.142 | 1.039 / 1.158 / 1.169 | +2.1 / +1.8 / +12.1 |
+| ss_125C_1v71 | split | 0.993 / 1.058 / 0.920 | 1.017 / 1.079 / 0.947 | -12.7 / +3.7 / +45.6 |
+| ss_125C_1v71 | split, ideal followers | 1.089 / 1.079 / 1.041 | 1.113 / 1.101 / 1.061 | +8.6 / +3.4 / -2.0 |
+| ff_n40C_1v89 | present | 1.014 / 1.090 / 1.215 | 1.074 / 1.154 / 1.300 | +6.6 / +7.0 / +15.6 |
+| ff_n40C_1v89 | split | 0.896 / 1.067 / 1.072 | 0.990 / 1.130 / 1.130 | +1.0 / +6.4 / +13.8 |
+
+The followers were checked with the pump idle at trim 7 and vctrl forced (the small-signal part of bench/cp_pulse.sp, run by hand with both nodes probed). The operating point of the same deck gives the node offsets and the pump's supply current at vctrl 0.9 V.
+
+| Corner | -3 dB at 0.4 / 0.9 / 1.3 V (MHz), shared node | dummy_up | dummy_dn | Supply current, shared / split (uA) |
+|---|---|---|---|---|
+| tt_27C_1v80 | 85.9 / 196.6 / 119.4 | 93.8 / 202.7 / 102.3 | 61.9 / 138.5 / 126.2 | 372 / 620 |
+| ss_125C_1v71 | 61.7 / 110.8 / 70.0 | 65.6 / 102.6 / 60.4 | 43.6 / 93.5 / 74.2 | 300 / 499 |
+| ff_n40C_1v89 | 127.5 / 294.3 / 203.5 | 141.1 / 338.8 / 174.7 | 93.3 / 203.0 / 213.1 | 463 / 772 |
+
+The offset of dummy_dn rose to +12.2 mV at 0.4 V at tt (+5.4 mV on the shared node), and dummy_up reached -9.2 mV at 1.3 V at ss (-8.3 mV).
+
+Rejected, and the pump was left as it was. The split removes most of the excess at 0.9 and 1.25 V, but the pump's part moved away from 1 at 0.55 V at tt and ff, the offset at ss and 1.25 V rose to 45.6 ps, dummy_dn fell to 43.6 MHz at ss (most likely from the drains of its 27 replica up units), and the pump drew 0.62 mA at tt and trim 7 against its budget of 0.6 mA. Bench pfdcp and the mismatch run were not made. Unlike the shared node, each node loses its pair's current for the whole pulse while its replica keeps running, so the follower must recover it in every cycle. We expect this to cause the offset at ss, but the node was not probed there. With ideal followers the split still leaves 1.08 to 1.09 at ss at 0.55 and 0.9 V, so that part comes from sup and sdn and not from the dummy node.
+
 ## Why it is not reached
 
-The step on the dummy node scales as the switch charge over the dummy capacitance. Bringing the pump's part within 1.05 at 1.25 V needs about 0.65 pF at tt, and the follower then needs about 1.5 times its present bandwidth at ss at both ends of the range to keep 50 MHz. Attempts 2 and 3 show that more gm in the present folded cascode buys bandwidth but not a smaller step. A pair of dummy nodes, one for each direction with its own follower, would remove the coupling between the halves, at the cost of a second follower (about 0.1 mA against the pump's 0.6 mA budget). It has not been built or simulated. At 0.55 V a second part remains even with an ideal follower (1.09 Iup at tt), from the up source node still draining its gap charge when the window ends.
+The step on the dummy node scales as the switch charge over the dummy capacitance. Bringing the pump's part within 1.05 at 1.25 V needs about 0.65 pF at tt, and the follower then needs about 1.5 times its present bandwidth at ss at both ends of the range to keep 50 MHz. Attempts 2 and 3 show that more gm in the present folded cascode buys bandwidth but not a smaller step. Attempt 4 shows that a node for each direction removes the coupling at 0.9 and 1.25 V, but it costs about Icp of supply current, and each node must then be held through a full pulse of its pair. Even with ideal followers it leaves 1.08 at ss, from the source nodes. At 0.55 V a second part remains with an ideal follower on the shared node (1.09 Iup at tt), from the up source node still draining its gap charge when the window ends. That part, and the one at ss, has to be removed at sup and sdn before the dummy node is worth changing again.

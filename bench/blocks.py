@@ -358,9 +358,10 @@ wrdata {name}.txt tank v(outp) v(outn) v(xvco.tail)
     return corner.work / f"{name}.txt"
 
 
-def impulse_sensitivity(corner, oscillator, band, vctrl, conditions, frequency):
+def impulse_sensitivity(corner, oscillator, band, vctrl, conditions, frequency, corrected=False):
     """Phase shift per unit charge (rad/C) at KICKS points of the cycle, with the tank waveform."""
-    conditions = oscillator.corrected_conditions(band, vctrl, conditions, name="isf_probe", work=corner.work)
+    if not corrected:
+        conditions = oscillator.corrected_conditions(band, vctrl, conditions, name="isf_probe", work=corner.work)
     span = ISF_START + (KICKS + 2) * KICK_SPACING / frequency
     quiet = kicked_run(corner, oscillator, band, vctrl, conditions, "isf_quiet", span)
     crossings = oscillator.edges(quiet, "tank", 0)
@@ -542,9 +543,10 @@ def phase_noise(sensitivity, diff, white, coil, offsets):
     return table
 
 
-def bias_sensitivity(corner, oscillator, band, vctrl, conditions, frequency, delta=30e-6):
+def bias_sensitivity(corner, oscillator, band, vctrl, conditions, frequency, delta=30e-6, corrected=False):
     """Frequency change per ampere of core current, from a current drawn out of the tail node."""
-    conditions = oscillator.corrected_conditions(band, vctrl, conditions, name="bias_probe", work=corner.work)
+    if not corrected:
+        conditions = oscillator.corrected_conditions(band, vctrl, conditions, name="bias_probe", work=corner.work)
     span = ISF_START + 40 / frequency
     found = {}
     for name, extra in (("bias_plain", ""), ("bias_less", f"Iextra 0 xvco.tail dc {delta:.3e}")):
@@ -563,7 +565,8 @@ CHARGE_WARM = 2             # cycles before the read cycle
 CHARGE_TAIL = 0.5e-9
 
 
-def charge_points(corner, pump, trim, vctrl, delays, max_step, folder):
+def charge_points(corner, pump, trim, vctrl, delays, max_step, folder, steps=None):
+    steps = steps or [max_step] * len(delays)
     work = corner.work / folder
     work.mkdir(exist_ok=True)
     setup = pump.Setup(work, corner.header, corner.netlist, corner.vdd, trim, vctrl, max_step)
@@ -575,7 +578,7 @@ def charge_points(corner, pump, trim, vctrl, delays, max_step, folder):
     for index, delay in enumerate(delays):
         lines += [pump.pulse("vrefsrc", pump.START + max(0.0, -delay), vdd),
                   pump.pulse("vfbsrc", pump.START + max(0.0, delay), vdd),
-                  f"tran {pump.STEP} {stop:.6e} 0 {max_step:.3e} uic",
+                  f"tran {pump.STEP} {stop:.6e} 0 {steps[index]:.3e} uic",
                   f"meas tran charge integ i(vhold) from={begin:.6e} to={begin + period:.6e}",
                   f"meas tran tr when v(ref)={vdd / 2} rise={CHARGE_WARM + 1}",
                   f"meas tran tf when v(fb)={vdd / 2} rise={CHARGE_WARM + 1}",
@@ -594,6 +597,10 @@ def charge_points(corner, pump, trim, vctrl, delays, max_step, folder):
 def charge_curve(corner, pump, trim, vctrl, phases, icp, near=10.5e-12):
     """Net charge per cycle against the phase error at the detector pins, and its slope near zero over Icp."""
     curve = sorted(charge_points(corner, pump, trim, vctrl, phases, pump.MAX_STEP, f"curve{trim}"))
+    return curve, near_slope(curve, icp, trim, near)
+
+
+def near_slope(curve, icp, trim, near=10.5e-12):
     inner = [(p, q) for p, q in curve if abs(p) <= near + 10e-12]
     inner = sorted(inner, key=lambda point: abs(point[0]))[:3]
     if len(inner) < 3:
@@ -601,4 +608,4 @@ def charge_curve(corner, pump, trim, vctrl, phases, icp, near=10.5e-12):
     mean_p = sum(p for p, _ in inner) / 3
     mean_q = sum(q for _, q in inner) / 3
     slope = (sum((p - mean_p) * (q - mean_q) for p, q in inner) / sum((p - mean_p) ** 2 for p, _ in inner))
-    return curve, slope / icp
+    return slope / icp

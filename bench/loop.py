@@ -1,16 +1,23 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import contextlib
+import heapq
+import itertools
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import oscillator  # noqa: E402
+import pump  # noqa: E402
 
 ROOT = Path.cwd()
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -20,14 +27,20 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 CORE = ROOT / "netlist/mica_lock_core.spice"
 BEHAVIOURAL = ROOT / "bench/behav/vcodiv_behav.spice"
 PLLMEAS = ROOT / "build/bin/pllmeas"
+MODEL = ROOT / "build/bin/mica_model"
 
 FREF = 250e6
 TREF = 1 / FREF
 RATIO = 16
 FTARGET = RATIO * FREF
 ICP_KVCO = 13500.0          # uA MHz/V, the trim target
-SETTLE_SPAN = 3e-6
+SETTLE_SPAN = 3e-6          # the settled row at ss_125C_1v71 failed its 10 ppm with 2.01 us
+SETTLE_STEP = 50e-12        # edges of the behavioural divider within about 10 ps of a 10 ps limit
 INITIAL_ERROR = 1e-9
+FIRST_REFERENCE = 0.5e-9    # first reference edge at its source in the settling run
+MODEL_FIRST_REFERENCE = 1e-9  # first reference edge of the model's phase step
+COMPARED = 2e-6
+CURVE_PHASES = (-500, -200, -100, -50, -30, -20, -10, 0, 10, 20, 30, 50, 70, 100, 200, 350, 500, 750, 1000)
 TEN_ERRORS = (30e-12, -30e-12)
 START_PPM = 20.0
 CORRECTION_RUNS = 5
@@ -36,6 +49,9 @@ FIRST_FB = 1.3e-9           # first feedback edge of a core run after its start
 REFERENCE = 0.5e-9          # first reference edge at its source in the correction runs
 CORE_STEP = 4e-12           # step limit of the whole-macro runs
 WORKERS = max(1, int(os.environ.get("LOOP_WORKERS", "4")))
+
+# lanes of work, in the order they get a free ngspice slot
+CRITICAL, TRANSISTOR, INPUTS = 0, 1, 2
 
 
 class BenchError(Exception):
@@ -55,13 +71,64 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-@contextlib.contextmanager
-def stage(name, cpu):
-    print(f"stage: {name}", flush=True)
-    before = child_cpu()
-    yield
-    cpu[name] = child_cpu() - before
-    note(f"{name} took {cpu[name] / 60:.2f} CPU minutes")
+# SLOTS
+# Every ngspice process of the bench waits for one of WORKERS slots. A free slot goes to the lane of
+# lowest number first, so the band search, the fit and the settling run are never queued behind
+# the model's block measurements.
+class Slots:
+    def __init__(self, count):
+        self.free = count
+        self.queue = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+
+    @contextlib.contextmanager
+    def held(self):
+        ticket = (getattr(LANE, "priority", CRITICAL), next(self.order))
+        with self.condition:
+            heapq.heappush(self.queue, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.queue[0] == ticket)
+            heapq.heappop(self.queue)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+SLOTS = Slots(WORKERS)
+LANE = threading.local()
+CPU = {}
+FINISHED = {}
+CPU_LOCK = threading.Lock()
+
+
+def in_lane(priority, label, action, *args):
+    LANE.priority = priority
+    LANE.label = label
+    try:
+        return action(*args)
+    finally:
+        with CPU_LOCK:
+            FINISHED[label] = max(FINISHED.get(label, 0.0), time.time())
+
+
+def charge_cpu(seconds):
+    with CPU_LOCK:
+        label = getattr(LANE, "label", "other")
+        CPU[label] = CPU.get(label, 0.0) + seconds
+
+
+def ngspice(deck, log):
+    with SLOTS.held(), open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, code, usage = os.wait4(process.pid, 0)
+    charge_cpu(usage.ru_utime + usage.ru_stime)
+    return os.waitstatus_to_exitcode(code)
 
 
 # SIMULATION
@@ -72,9 +139,7 @@ def spice(name, body, extra=()):
     text = [f"{name}"] + [f".include {path}" for path in includes] + [body.strip(), ".end", ""]
     deck.write_text("\n".join(text))
     log = WORK / f"{name}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+    status = ngspice(deck, log)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)]
@@ -119,9 +184,7 @@ def clock(delay):
 # before true gmin stepping finds the operating point.
 def oscillator_simulate(deck):
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+    status = ngspice(deck, log)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|aborted|singular matrix|timestep too small|measure.*fail", line, re.I)]
@@ -144,7 +207,8 @@ def choose_band(vmid, initial):
     while high - low > 1:
         probes = sorted({low + (high - low) * k // 4 for k in (1, 2, 3)} - {low, high})
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            runs = {code: pool.submit(oscillator_run, code, vmid, initial) for code in probes}
+            runs = {code: pool.submit(in_lane, CRITICAL, "band search", oscillator_run, code, vmid, initial)
+                    for code in probes}
             for code in probes:
                 seen[code] = runs[code].result()
         for code in probes:
@@ -159,40 +223,79 @@ def choose_band(vmid, initial):
     return band, seen[band]
 
 
-def vtune_capacitance():
-    name = "vco_vtune"
-    body = f"""
-Vdd vdd 0 {VDD}
-Vib ibsrc 0 {VDD}
-Rib ibsrc ibias {(VDD - 0.7) / 100e-6:.0f}
-Xvco outp outn vt 0 0 0 0 vdd ibias vdd 0 vco
-Xcoil outp outn 0 coil
-Vt vt 0 dc {VDD / 2} ac 1
-.control
-set num_threads=1
-ac lin 3 1meg 3meg
-let cin = -imag(i(vt))/(2*pi*frequency)
-print cin[1]
-.endc
-"""
-    text = spice(name, body)
-    match = re.search(r"cin\[1\]\s*=\s*([-+0-9.eE]+)", text)
-    if not match:
-        raise BenchError("vtune capacitance not printed")
-    return float(match.group(1))
+# BLOCKS FOR THE MODEL
+# The model's decks run through blocks.Corner and the pump curve through bench/pump.py, both inside
+# this bench's slots.
+class Corner(blocks.Corner):
+    def spice(self, name, body, title=None, part=None):
+        key = part or name
+        before = self.cpu.get(key, 0.0)
+        try:
+            return super().spice(name, body, title, part)
+        finally:
+            charge_cpu(self.cpu.get(key, 0.0) - before)
+
+    def deck(self, path, replace=(), need=(), part=None):
+        with SLOTS.held():
+            return super().deck(path, replace, need, part)
+
+
+def pump_simulate(setup, name, lines):
+    deck = setup.work / f"{name}.sp"
+    text = [f"pump {name}", f".include {setup.header}", f".include {setup.netlist}", *lines, ".end", ""]
+    deck.write_text("\n".join(text))
+    log = setup.work / f"{name}.log"
+    status = ngspice(deck, log)
+    setup.runs += 1
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|aborted|singular matrix|timestep too small|fatal", line, re.I)]
+    if status != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {status}; {bad[:3]}; see {log}")
+    return text
+
+
+pump.spice = pump_simulate
+
+
+def vctrl_capacitance(corner, voltages):
+    with SLOTS.held():
+        return blocks.vctrl_capacitance(corner, voltages)
+
+
+def model_inputs(corner, trim, vlock, capacitance):
+    # The deck's own estimate of the varactor and pump on vctrl is replaced by this corner's measurement.
+    found = dict(corner.deck("bench/vpreset_dc.sp", [("Cvco vctrl 0 0.3p", f"Cvco vctrl 0 {capacitance:.4e}")],
+                             ["vpreset_tau_us"], "vpreset_dc"))
+    with SLOTS.held():
+        # two points, because the deck indexes the sweep as a vector
+        sweep, up, down, idle = blocks.pump_currents(corner, [round(vlock, 3), round(vlock + blocks.PUMP_STEP, 3)])
+    work = WORK / "pump"
+    work.mkdir(exist_ok=True)
+    curve, ratio, iup, idn = pump.charge_curve(work, HEADER, NETLIST, VDD, trim, vlock, CURVE_PHASES)
+    return found, {code: (up[code][0], down[code][0]) for code in range(16)}, idle[trim][0], curve, ratio, (iup, idn)
 
 
 # SETTLING RUN
+# A phase step from the lock point: vctrl starts where the fitted band reaches the target, the
+# detector starts cleared, and the first feedback edge comes INITIAL_ERROR after the first reference
+# edge at the detector's pins. A short probe of the same deck with the pump off gives the delays of
+# the reference buffer and of the behavioural divider's output stage, and the divided phase is set
+# from them. The first reference edge comes early enough that the divided clock is low at the
+# operating point: a feedback edge close to time zero sets the cleared detector.
+def lock_voltage(band_table):
+    for (v1, f1), (v2, f2) in zip(band_table, band_table[1:]):
+        if min(f1, f2) <= FTARGET <= max(f1, f2) and f1 != f2:
+            return v1 + (FTARGET - f1) * (v2 - v1) / (f2 - f1)
+    raise BenchError(f"the fitted band does not reach {FTARGET / 1e9:.3f} GHz between "
+                     f"{band_table[0][0]:.2f} and {band_table[-1][0]:.2f} V")
 
-def settling_run(band_table, trim, cin, tdiv):
-    vmid = VDD / 2
-    first_ref = 1e-9
-    t_fb = first_ref + INITIAL_ERROR
-    phase0 = -((FREF * (t_fb - tdiv)) % 1.0)
+
+def settle_deck(name, band_table, trim, cin, tdiv, vstart, phase0, span, en_cp=1):
     points = " ".join(f"v{i + 1}={v:.4f} f{i + 1}={f:.6e}" for i, (v, f) in enumerate(band_table))
     body = f"""
 Vdd vdd 0 {VDD}
-Vref refsrc 0 pulse(0 {VDD} {first_ref - 20e-12:.4e} 40p 40p {TREF / 2 - 40e-12:.4e} {TREF:.4e})
+Vref refsrc 0 pulse(0 {VDD} {FIRST_REFERENCE - 20e-12:.4e} 40p 40p {TREF / 2 - 40e-12:.4e} {TREF:.4e})
 Rref refsrc refin 200
 Xrefbuf refin ref vdd 0 refbuf
 Xpfd ref fb up upb dn dnb vdd 0 pfd
@@ -201,7 +304,7 @@ Xcp up upb dn dnb t3 t2 t1 t0 en_cp vctrl vdd 0 cp
 Xlpf vctrl 0 lpf
 Xvpreset vctrl sel_lo sel_mid sel_hi vdd 0 vpreset
 Xbias vdd ibias_vco ibias_div ibias_c2c ibias_out vdd 0 bias
-{controls(0, trim, 1)}
+{controls(0, trim, en_cp)}
 Clk lk 0 5f
 * bias loads, the consumers' input diodes
 XLvco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -209,21 +312,45 @@ XLdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 XLout ibias_out ibias_out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xosc vctrl fb vdd 0 vcodiv_behav fref={FREF} ratio={RATIO} phase0={phase0:.6f} cin={cin:.4e} tdiv={tdiv:.4e}
 + {points}
-.ic v(vctrl)={vmid:.4f}
+.ic v(vctrl)={vstart:.5f} v(xpfd.xref.x)={VDD} v(xpfd.xfb.x)={VDD}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 1p {SETTLE_SPAN} 0 100p
-wrdata settle.txt v(ref) v(fb) v(vctrl)
+tran 1p {span:.4e} 0 {SETTLE_STEP:.1e}
+wrdata {name}.txt v(ref) v(fb) v(vctrl)
 .endc
 """
-    spice("settle", body, [BEHAVIOURAL])
-    values, _ = measure("settle", WORK / "settle.txt", "--ref", "v(ref)", "--fb", "v(fb)",
-                        "--vth", VDD / 2, "--fref", FREF)
-    vlock = final_value(WORK / "settle.txt", "v(vctrl)", 0.5e-6)
-    return values, vlock
+    spice(name, body, [BEHAVIOURAL])
+    return WORK / f"{name}.txt"
+
+
+def first_error(data):
+    ref = edges(data, "v(ref)")
+    fb = edges(data, "v(fb)")
+    if not ref or not fb:
+        raise BenchError(f"{data.name}: no reference or feedback edge")
+    return ref[0], min((t - ref[0] for t in fb), key=abs)
+
+
+def settling_run(band_table, trim, cin, tdiv, vstart):
+    target = FIRST_REFERENCE + INITIAL_ERROR
+    phase0 = -((FREF * (target - tdiv)) % 1.0)
+    probe = settle_deck("settle_probe", band_table, trim, cin, tdiv, vstart, phase0, target + 1e-9, en_cp=0)
+    _, error = first_error(probe)
+    phase0 -= (INITIAL_ERROR - error) * FREF
+    note(f"settling probe: first error {error * 1e12:.2f} ps with the divided phase set for "
+         f"{INITIAL_ERROR * 1e12:.0f} ps at its source, phase0 moved to {phase0:.6f}")
+
+    data = settle_deck("settle", band_table, trim, cin, tdiv, vstart, phase0, SETTLE_SPAN)
+    values, detail = measure("settle", data, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", VDD / 2, "--fref", FREF)
+    vlock = final_value(data, "v(vctrl)", 0.5e-6)
+    first, error = first_error(data)
+    trajectory = {0: error}
+    for time_ns, error_ps in re.findall(r"^ref (\S+) ns error (\S+) ps$", detail, re.M):
+        trajectory[round((float(time_ns) * 1e-9 - first) * FREF)] = float(error_ps) * 1e-12
+    return values, vlock, trajectory
 
 
 def final_value(path, column, span):
@@ -236,6 +363,66 @@ def final_value(path, column, span):
     if not window:
         raise BenchError(f"no samples of {column} in the last {span} s")
     return sum(window) / len(window)
+
+
+# MODEL
+# The parameter file holds this corner's measurements. Only the chosen band was fitted, so every
+# band repeats its table; the phase-step run never leaves that band. The noise tables do not enter
+# the step and hold the format's floor.
+def parameter_text(scalars, pump_dc, curve, trim, band, band_table):
+    lines = [f"{key} = {value:.9g}" for key, value in scalars.items()]
+    lines += ["", "table pump_dc"]
+    lines += [f"  {code} {iup:.6e} {idn:.6e}" for code, (iup, idn) in sorted(pump_dc.items())]
+    lines += ["end", "", "table pump_charge"]
+    lines += [f"  {trim} {phase:.6e} {charge:.6e}" for phase, charge in curve]
+    lines += ["end", "", f"# band {band} fitted at this corner, repeated for every band", "table vco_freq"]
+    lines += [f"  {code} {v:.4f} {f:.6e}" for code in range(16) for v, f in extended(band_table)]
+    lines.append("end")
+    for name, value in (("pump_noise", 0.0), ("bias_noise", 0.0), ("vco_noise", -250.0)):
+        lines += ["", f"table {name}", f"  1e3 {value:g}", f"  1e9 {value:g}", "end"]
+    return "\n".join(lines) + "\n"
+
+
+# The behavioural oscillator's pwl carries its end segments on beyond the fit, and the model holds its
+# end values. The table is extended to 0 V and VDD along those segments, so that the model follows the
+# settling run's oscillator when vctrl swings past 1.3 V during the step.
+def extended(band_table):
+    (v1, f1), (v2, f2) = band_table[:2]
+    (v3, f3), (v4, f4) = band_table[-2:]
+    low = [(0.0, f1 - v1 * (f2 - f1) / (v2 - v1))] if v1 > 0 else []
+    high = [(VDD, f4 + (VDD - v4) * (f4 - f3) / (v4 - v3))] if v4 < VDD else []
+    return low + list(band_table) + high
+
+
+def model_step(path, band, trim, vstart, error):
+    result = subprocess.run([str(MODEL), str(path), "--step", "--band", str(band), "--trim", str(trim),
+                             "--vctrl", f"{vstart:.5f}", "--error", f"{error:.6e}", "--span", f"{COMPARED:.3e}"],
+                            capture_output=True, text=True)
+    path.with_suffix(".out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"mica_model --step exit {result.returncode}: {(result.stderr or result.stdout).strip()[-300:]}")
+    trajectory = {}
+    for time_s, error_s in re.findall(r"^step (\S+) (\S+)$", result.stdout, re.M):
+        trajectory[round((float(time_s) - MODEL_FIRST_REFERENCE) * FREF)] = float(error_s)
+    for line in result.stdout.splitlines():
+        if line.startswith("note:") or line.startswith("step_"):
+            note("model: " + line.removeprefix("note: "))
+    return trajectory
+
+
+def compare(settled, modelled, step):
+    cycles = [k for k in sorted(settled) if k in modelled and k <= round(COMPARED * FREF)]
+    if len(cycles) < round(COMPARED * FREF):
+        raise BenchError(f"only {len(cycles)} reference edges in both phase-step responses")
+    difference = [settled[k] - modelled[k] for k in cycles]
+    rms_difference = math.sqrt(sum(d * d for d in difference) / len(cycles))
+    rms_response = math.sqrt(sum(settled[k] ** 2 for k in cycles) / len(cycles))
+    worst = max(range(len(cycles)), key=lambda i: abs(difference[i]))
+    for k in cycles[::25]:
+        note(f"step response at {k * TREF * 1e9:.0f} ns: settling run {settled[k] * 1e12:.1f} ps, "
+             f"model {modelled[k] * 1e12:.1f} ps")
+    note(f"largest difference {difference[worst] * 1e12:+.1f} ps at {cycles[worst] * TREF * 1e9:.0f} ns")
+    return 100 * rms_difference / rms_response, 100 * abs(difference[worst]) / step, len(cycles)
 
 
 # SETTLED TANK
@@ -454,21 +641,27 @@ def report_cycles(label, error, values, cycles):
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
-    if not PLLMEAS.exists():
-        raise BenchError(f"{PLLMEAS} is missing: run make first")
+    for tool in (PLLMEAS, MODEL):
+        if not tool.exists():
+            raise BenchError(f"{tool} is missing: run make first")
     vmid = VDD / 2
-    cpu = {}
+    corner = Corner()
+    started = time.time()
+    grid = [0.4, (0.4 + vmid) / 2, vmid, (vmid + 1.3) / 2, 1.3]
 
-    with stage("band search", cpu):
-        before = child_cpu()
+    with concurrent.futures.ThreadPoolExecutor(8) as lanes:
+        capacitance = lanes.submit(in_lane, INPUTS, "model inputs", vctrl_capacitance, corner, grid)
+
+        LANE.label = "band search"
+        print("stage: band search", flush=True)
         initial = oscillator.initial_conditions(work=WORK, header=HEADER, netlist=NETLIST, vdd=VDD)
-        note(f"settled oscillator took {(child_cpu() - before) / 60:.2f} CPU minutes")
         band, middle = choose_band(vmid, initial)
 
-    with stage("fit", cpu):
-        grid = [0.4, (0.4 + vmid) / 2, vmid, (vmid + 1.3) / 2, 1.3]
+        LANE.label = "fit"
+        print("stage: fit", flush=True)
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            runs = {v: pool.submit(oscillator_run, band, v, initial) for v in grid if v != vmid}
+            runs = {v: pool.submit(in_lane, CRITICAL, "fit", oscillator_run, band, v, initial)
+                    for v in grid if v != vmid}
             table = {v: runs[v].result().freq_hz for v in runs}
         table[vmid] = middle.freq_hz
         band_table = sorted(table.items())
@@ -478,36 +671,69 @@ def main():
         kvco_mhz = abs(kvco) / 1e6
         trim = min(max(round(ICP_KVCO / kvco_mhz / 8 - 12), 0), 15)
         tdiv = middle.divider_delay_s
-        cin = vtune_capacitance()
-    figure("band", band)
-    figure("fmid_ghz", middle.freq_hz / 1e9)
-    figure("kvco_mhz_per_v", kvco_mhz)
-    figure("trim", trim)
-    figure("div_delay_ps", tdiv * 1e12)
-    figure("vtune_cap_ff", cin * 1e15)
+        vstart = lock_voltage(band_table)
+        caps = capacitance.result()
+        cin = blocks.interpolate([v for v, _, _ in caps], [cv for _, cv, _ in caps], vstart)
+        c_vctrl = blocks.interpolate([v for v, _, _ in caps], [cv + cp for _, cv, cp in caps], vstart)
+        figure("band", band)
+        figure("fmid_ghz", middle.freq_hz / 1e9)
+        figure("kvco_mhz_per_v", kvco_mhz)
+        figure("trim", trim)
+        figure("div_delay_ps", tdiv * 1e12)
+        figure("vtune_cap_ff", cin * 1e15)
+        figure("vfit_v", vstart)
+        note(f"band search and fit: {(time.time() - started) / 60:.2f} min wall")
 
-    with stage("settling run", cpu):
-        settle, vlock = settling_run(band_table, trim, cin, tdiv)
-    figure("settled", settle["settled"])
-    figure("settle_us", settle["settle_us"])
-    figure("final_error_ps", settle["final_error_ps"])
-    figure("fb_ppm", settle["fb_ppm"])
-    figure("vlock_v", vlock)
+        # The settling run, the transistor runs and the model's inputs all start from the fit.
+        print("stage: settling run, ten cycles and model inputs", flush=True)
+        settling = lanes.submit(in_lane, CRITICAL, "settling run", settling_run, band_table, trim, cin, tdiv, vstart)
+        transistor = lanes.submit(in_lane, TRANSISTOR, "ten cycles", transistor_runs, band, trim, vstart, kvco)
+        inputs = lanes.submit(in_lane, INPUTS, "model inputs", model_inputs, corner, trim, vstart, c_vctrl)
+        decks = {"bench/pfd_timing.sp": ["pfd_overlap_ps", "pfd_recover_ps", "pfd_predict_ps"],
+                 "bench/lockdet_window.sp": ["lockdet_window_ps"],
+                 "bench/lpf_ac.sp": ["lpf_r_kohm", "lpf_c1_pf", "lpf_c2_pf"]}
+        early = [lanes.submit(in_lane, INPUTS, "model inputs", corner.deck, path, (), names, Path(path).stem)
+                 for path, names in decks.items()]
 
-    with stage("ten cycles", cpu):
-        before = child_cpu()
-        tank = tank_start(band, vlock)
-        note(f"settled tank took {(child_cpu() - before) / 60:.2f} CPU minutes")
-        before = child_cpu()
-        vctrl, fb, period, ppm, latency, runs = start_in_lock(band, trim, vlock, kvco, tank)
-        note(f"correction runs took {(child_cpu() - before) / 60:.2f} CPU minutes")
-        figure("start_ppm", ppm)
-        figure("correction_runs", runs)
-        figure("start_vctrl_v", vctrl)
-        start = (vctrl, fb, period, latency, tank)
-        with concurrent.futures.ThreadPoolExecutor(min(WORKERS, 2)) as pool:
-            jobs = [pool.submit(ten_cycles, error, band, trim, start) for error in TEN_ERRORS]
-            results = [job.result() for job in jobs]
+        settle, vlock, settled = settling.result()
+        figure("settled", settle["settled"])
+        figure("settle_us", settle["settle_us"])
+        figure("final_error_ps", settle["final_error_ps"])
+        figure("fb_ppm", settle["fb_ppm"])
+        figure("vlock_v", vlock)
+        note(f"settling run: first error {settled[0] * 1e12:.2f} ps at the detector's pins with the pump on")
+
+        found, pump_dc, leakage, curve, ratio, (iup, idn) = inputs.result()
+        for job in early:
+            found.update(job.result())
+        note(f"pump at trim {trim}, {vstart:.3f} V: Iup {iup * 1e6:.2f} uA, Idn {idn * 1e6:.2f} uA, slope near zero "
+             f"{ratio:.3f} of Icp; " + " ".join(f"{p * 1e12:+.1f}ps:{q * 1e15:+.2f}fC" for p, q in curve))
+        pump_dc[trim] = (iup, idn)
+        scalars = {
+            "vdd": VDD, "temperature": corner.temp, "fref": FREF, "ratio": RATIO,
+            "reset_width": found["pfd_overlap_ps"] * 1e-12,
+            "block_window": max(found["pfd_recover_ps"], 0.0) * 1e-12,
+            "block_latency": max(found["pfd_predict_ps"], 0.0) * 1e-12,
+            "sampling_delay": 1 / (2 * FREF), "div_delay": tdiv,
+            "lock_window": found["lockdet_window_ps"] * 1e-12,
+            "preset_tau": found["vpreset_tau_us"] * 1e-6,
+            "r_filter": found["lpf_r_kohm"] * 1e3, "c1": found["lpf_c1_pf"] * 1e-12, "c2": found["lpf_c2_pf"] * 1e-12,
+            "c_vctrl": c_vctrl, "pump_leakage": leakage, "vco_bias_sensitivity": 0.0,
+        }
+        parameters = WORK / "loop_model.par"
+        parameters.write_text(parameter_text(scalars, pump_dc, curve, trim, band, band_table))
+        modelled = model_step(parameters, band, trim, vstart, INITIAL_ERROR)
+        rms_pct, peak_pct, count = compare(settled, modelled, INITIAL_ERROR)
+        note(f"model against the settling run over {count} reference edges: rms difference {rms_pct:.2f} % "
+             f"of the rms response, largest difference {peak_pct:.2f} % of the step")
+        figure("model_rms_pct", rms_pct)
+        figure("model_peak_pct", peak_pct)
+        figure("model_error_pct", max(rms_pct, peak_pct))
+
+        ppm, runs, vctrl, results = transistor.result()
+    figure("start_ppm", ppm)
+    figure("correction_runs", runs)
+    figure("start_vctrl_v", vctrl)
     for error, (label, values, cycles) in zip(TEN_ERRORS, results):
         report_cycles(label, error, values, cycles)
         figure("first_error_ps", values["first_error_ps"])
@@ -515,14 +741,30 @@ def main():
         figure(name, sum(values[name] for _, values, _ in results))
     figure("power_mw", max(values["power_mw"] for _, values, _ in results))
 
-    for name, seconds in cpu.items():
-        figure("cpu_" + name.replace(" ", "_") + "_min", seconds / 60)
-    figure("cpu_total_min", sum(cpu.values()) / 60)
+    # Whatever no deck of the bench's own took (pllmeas, mica_model) is put with the model inputs.
+    CPU["model inputs"] = CPU.get("model inputs", 0.0) + max(child_cpu() - sum(CPU.values()), 0.0)
+    for name in ("band search", "fit", "settling run", "ten cycles", "model inputs"):
+        figure("cpu_" + name.replace(" ", "_") + "_min", CPU.get(name, 0.0) / 60)
+    figure("cpu_total_min", sum(CPU.values()) / 60)
+    for label, finished in sorted(FINISHED.items(), key=lambda item: item[1]):
+        note(f"{label} done {(finished - started) / 60:.2f} min after the start")
+    figure("wall_min", (time.time() - started) / 60)
+
+
+# The settled tank, the correction runs and the ten cycles, which need the fit and not the settling run
+def transistor_runs(band, trim, vstart, kvco):
+    tank = tank_start(band, vstart)
+    vctrl, fb, period, ppm, latency, runs = start_in_lock(band, trim, vstart, kvco, tank)
+    start = (vctrl, fb, period, latency, tank)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(in_lane, TRANSISTOR, "ten cycles", ten_cycles, error, band, trim, start)
+                for error in TEN_ERRORS]
+        return ppm, runs, vctrl, [job.result() for job in jobs]
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, oscillator.OscillatorError, OSError, KeyError, ValueError, IndexError) as error:
+    except (BenchError, blocks.BenchError, pump.BenchError, oscillator.OscillatorError, OSError, KeyError, ValueError, IndexError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

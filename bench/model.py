@@ -25,8 +25,10 @@ VCO_VOLTAGES = (0.4, 0.55, 0.9, 1.25, 1.3)
 KVCO_SPAN = (0.55, 1.25)
 SETTLED_PPM = 20                   # drift allowed between the settled run's last two 10 ns windows
 TARGETS = (3.90e9, 4.00e9, 4.10e9)
-CURVE_PHASES = [-220, -100, -50, -30, -20, -10, 0, 10, 20, 30, 50, 100, 210]    # source delays (ps)
-STEP_CHECK = (-10e-12, 10e-12)     # source delays rerun with half the time step
+# Source delays (ps). Points at -100, -30, 30 and 100 ps changed no loop figure at tt by more than
+# one reference period of lock time, so they were dropped.
+CURVE_PHASES = [-220, -50, -20, -10, 0, 10, 20, 50, 210]
+STEP_CHECK = (-10e-12, 10e-12)     # source delays of the curve rerun with half the time step
 
 
 class Parts:
@@ -164,6 +166,19 @@ def flat(comment, value):
     return comment, [(1e3, value), (1e9, value)]
 
 
+def provenance(corner):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True).stdout.strip()
+    except OSError:
+        commit, changed = "", ""
+    commit = commit or "unknown"
+    return (f"# model bench, corner {corner.name}, commit {commit}"
+            + (" with local changes" if changed else "") + "\n")
+
+
 # MAIN
 
 def main():
@@ -274,14 +289,9 @@ def measure(corner, parts):
     }
 
     # CALIBRATION
-    # The model keeps the pump running for 100 ns after close while it reads the gain registers, and
-    # it needs a curve for that. Each trim gets the straight DC charge, which is the model's own rule
-    # outside a measured curve, and it enters none of band, trim, gain count or lock voltage.
-    reset = scalars["reset_width"]
-    straight = {trim: [(-200e-12, iup * reset - idn * (reset + 200e-12)), (0.0, (iup - idn) * reset),
-                       (200e-12, iup * (reset + 200e-12) - idn * reset)] for trim, (iup, idn) in pump_dc.items()}
+    # No pump curve is known yet, so the model runs every trim on its DC currents.
     calibrate_file = corner.work / "model_calibrate.par"
-    calibrate_file.write_text(parameter_text(scalars, pump_dc, straight, vco, noise))
+    calibrate_file.write_text(provenance(corner) + parameter_text(scalars, pump_dc, {}, vco, noise))
     status, text, error = parts.run("calibration", run_model, calibrate_file, "--calibrate")
     for line in text.splitlines():
         if line.startswith("note:"):
@@ -299,14 +309,24 @@ def measure(corner, parts):
         by_trim.setdefault(trim, []).append(vlock)
     bias = {trim: sum(v) / len(v) for trim, v in by_trim.items()}
 
+    # The step check reruns two points of the 4.00 GHz curve with half the step in the curve's own deck.
+    check_trim = chosen[1][1]
+
+    def measure_curve(trim, vlock):
+        delays = [phase * 1e-12 for phase in CURVE_PHASES]
+        extra = list(STEP_CHECK) if trim == check_trim else []
+        steps = [pump.MAX_STEP] * len(delays) + [pump.MAX_STEP / 2] * len(extra)
+        points = blocks.charge_points(corner, pump, trim, vlock, delays + extra, pump.MAX_STEP, f"curve{trim}", steps)
+        found = sorted(points[:len(delays)])
+        full = [next(point for point, source in zip(points, delays) if abs(source - delay) < 1e-15)
+                for delay in extra]
+        return (found, blocks.near_slope(found, sum(currents_at(trim, vlock)) / 2, trim)), (full, points[len(delays):])
+
     def curves():
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            delays = [phase * 1e-12 for phase in CURVE_PHASES]
-            jobs = {trim: pool.submit(blocks.charge_curve, corner, pump, trim, vlock, delays,
-                                      sum(currents_at(trim, vlock)) / 2) for trim, vlock in bias.items()}
-            check_trim = chosen[1][1]
-            check = pool.submit(step_check, pump, corner, check_trim, bias[check_trim])
-            return {trim: job.result() for trim, job in jobs.items()}, check.result()
+            jobs = {trim: pool.submit(measure_curve, trim, vlock) for trim, vlock in bias.items()}
+            results = {trim: job.result() for trim, job in jobs.items()}
+        return {trim: found for trim, (found, _) in results.items()}, results[check_trim][1]
 
     measured, check = parts.run("pump curves", curves)
     charge = {}
@@ -318,7 +338,7 @@ def measure(corner, parts):
              f"slope of the three points nearest zero {ratio:.3f} of Icp; "
              + " ".join(f"{p * 1e12:+.1f}ps:{q * 1e15:+.2f}fC" for p, q in curve))
     for (phase, full), (_, half) in zip(*check):
-        note(f"time step check, trim {chosen[1][1]} at {phase * 1e12:+.1f} ps: {full * 1e15:+.3f} fC with "
+        note(f"time step check, trim {check_trim} at {phase * 1e12:+.1f} ps: {full * 1e15:+.3f} fC with "
              f"{pump.MAX_STEP * 1e12:.0f} ps steps, {half * 1e15:+.3f} fC with half")
     figure("pump_step_change_fc", max(abs(full - half) for (_, full), (_, half) in zip(*check)) * 1e15)
 
@@ -327,11 +347,13 @@ def measure(corner, parts):
     scalars["pump_leakage"] = blocks.interpolate(sweep, idle[trim_4g], vlock_4g)
 
     # NOISE
-    # The pump's output noise is averaged over the reference cycle by the share of it that both
-    # sources spend on vctrl (the reset width). The oscillator's phase noise and its tail noise enter
-    # only the jitter estimate, which the specification asks for at the typical corner, so they are
-    # measured there alone.
+    # Every noise input enters only the jitter estimate, which is judged at the typical corner, so
+    # the noise runs are made there alone. The pump's output noise is averaged over the reference
+    # cycle by the share of it that both sources spend on vctrl (the reset width). The impulse
+    # sensitivity and the tail current runs start from the same corrected conditions.
     def noise_inputs():
+        if not corner.name.startswith("tt"):
+            return False
         spectra = blocks.pump_noise(corner, trim_4g, vlock_4g)
         duty = scalars["reset_width"] * FREF
         averaged = [(f, duty * both + (1 - duty) * quiet)
@@ -341,11 +363,11 @@ def measure(corner, parts):
         for f, value in averaged:
             if f in (1e4, 1e6, 1e8):
                 note(f"pump noise into vctrl, cycle average: {value ** 0.5 * 1e12:.2f} pA/rtHz at {f:.0e} Hz")
-        if not corner.name.startswith("tt"):
-            return False
         frequency = vco[band_4g, min(voltages, key=lambda v: abs(v - vlock_4g))]
+        conditions = oscillator.corrected_conditions(band_4g, vlock_4g, settled.conditions, name="isf_probe",
+                                                     work=corner.work)
         sensitivity, period, quiet, start = blocks.impulse_sensitivity(
-            corner, oscillator, band_4g, vlock_4g, settled.conditions, frequency)
+            corner, oscillator, band_4g, vlock_4g, conditions, frequency, corrected=True)
         note("impulse sensitivity, band %d at %.3f V, rad/C by phase: " % (band_4g, vlock_4g)
              + " ".join(f"{p:.2f}:{h:.3e}" for p, h in sensitivity))
         phases = [2 * math.pi * k / blocks.NOISE_PHASES for k in range(blocks.NOISE_PHASES)]
@@ -360,7 +382,8 @@ def measure(corner, parts):
             if f in (1e4, 1e6, 1e8) or abs(f - 1e6) < 1:
                 note(f"oscillator phase noise {level:.1f} dBc/Hz at {f:.0e} Hz")
         figure("vco_pn_1mhz_dbc", next(level for f, level in table if abs(f - 1e6) < 1))
-        gain, found = blocks.bias_sensitivity(corner, oscillator, band_4g, vlock_4g, settled.conditions, frequency)
+        gain, found = blocks.bias_sensitivity(corner, oscillator, band_4g, vlock_4g, conditions, frequency,
+                                              corrected=True)
         note(f"core current sensitivity {gain / 1e9:.2f} MHz/mA (with and without 30 uA drawn from the tail: "
              f"{found['bias_less'] / 1e9:.6f} and {found['bias_plain'] / 1e9:.6f} GHz)")
         scalars["vco_bias_sensitivity"] = abs(gain)
@@ -376,14 +399,9 @@ def measure(corner, parts):
 
     # LOOP
     loop_file = corner.work / "model.par"
-    loop_file.write_text(parameter_text(scalars, pump_dc, charge, vco, noise))
+    loop_file.write_text(provenance(corner) + parameter_text(scalars, pump_dc, charge, vco, noise))
     status, text, error = parts.run("loop model", run_model, loop_file)
     passed_through(status, text, error, () if noise_measured else ("rj_estimate_ps",))
-
-
-def step_check(pump, corner, trim, vctrl):
-    return [blocks.charge_points(corner, pump, trim, vctrl, list(STEP_CHECK), step, folder)
-            for folder, step in (("step_full", pump.MAX_STEP), ("step_half", pump.MAX_STEP / 2))]
 
 
 if __name__ == "__main__":

@@ -132,9 +132,13 @@ const std::vector<Point>& charge_curve(const Parameters& p, int trim) {
     return found->second;
 }
 
+// A trim without a measured curve runs on its DC currents at every phase error. Calibration
+// passes through such trims, and the logic bench sets trims that no target picks.
 bool charge_in_table(const Parameters& p, int trim, double phase_error) {
-    const auto& curve = charge_curve(p, trim);
-    return phase_error >= curve.front().x && phase_error <= curve.back().x;
+    const auto found = p.pump_charge.find(trim);
+    if (found == p.pump_charge.end())
+        return false;
+    return phase_error >= found->second.front().x && phase_error <= found->second.back().x;
 }
 
 // Outside the measured curve both sources run at their DC currents: the leading side for the

@@ -34,3 +34,10 @@ build/bin/logic_bench: $(MODEL_CORE) $(MODEL_LOGIC) model/logic_bench.cpp $(MODE
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_LINK) $(MODEL_CORE) $(MODEL_LOGIC) model/logic_bench.cpp $(MODEL_LIBS) -o $@
 
+# CORNER SETS
+# The logic bench's sets from model bench runs, each a corner's run folder or a signoff sim --out folder.
+MODEL_RUNS ?= build/signoff/mica_lock.sim.model
+
+.PHONY: corner-sets
+corner-sets:
+	python3 tests/cases/make_params.py $(MODEL_RUNS)

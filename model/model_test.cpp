@@ -8,6 +8,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <iterator>
 #include <map>
 #include <sstream>
 #include <string>
@@ -392,6 +393,67 @@ void test_loop_pump_charge(Check& check) {
     }
 }
 
+// Calibration reads a set without pump_charge and closes the loop on whatever trim it picks. One
+// cycle with the feedback 200 ps late must then add the DC charge Iup (t + Treset) - Idn Treset,
+// and 200 ps early Iup Treset - Idn (Treset + |t|). A trim with a curve keeps it, and the
+// linearised loop still needs the curve of the trim it is given.
+void test_loop_pump_dc_only(Check& check) {
+    Text text;
+    text.iup = 160e-6;
+    text.idn = 140e-6;
+    text.skip_table = "pump_charge";
+    ReadOptions calibrating;
+    calibrating.pump_charge_optional = true;
+    const Parameters dc_only = parse_parameters(text.str(), "dc only", calibrating);
+    check.truth("no curve read", dc_only.pump_charge.empty());
+
+    text.skip_table.clear();
+    text.slope = 120e-6;
+    Parameters mixed = parameters(text);
+    for (auto trim = mixed.pump_charge.begin(); trim != mixed.pump_charge.end();)
+        trim = trim->first == 5 ? std::next(trim) : mixed.pump_charge.erase(trim);
+
+    struct Case {
+        const Parameters* p;
+        int trim;
+        bool curve;
+    };
+    for (const Case& run : {Case{&dc_only, 3, false}, Case{&mixed, 3, false}, Case{&mixed, 5, true}}) {
+        const Parameters& p = *run.p;
+        for (double error : {200 * ps, -200 * ps}) {
+            Loop loop(p);
+            Controls controls;
+            controls.band = 8;
+            controls.trim = run.trim;
+            controls.en_bias = controls.en_vco = controls.en_cp = true;
+            loop.set_controls(controls);
+            loop.set_vctrl(0.9);
+            loop.set_reference(250e6, 1 * ns);
+            loop.set_phase(16 - 4e9 * (1 * ns + error));
+            loop.record(true);
+            loop.run_until(3 * ns);
+            const FilterState x = loop.filter();
+            const double charge = p.c1 * (x.vc1 - 0.9) + p.c2_total() * (x.vctrl - 0.9);
+            const std::string which = "trim " + std::to_string(run.trim) + (run.curve ? " (curve)" : " (DC)") +
+                                      " at " + show(error / ps) + " ps";
+            if (loop.cycles().size() != 1)
+                return check.fail(which + ": expected one detector cycle");
+            const double t = loop.cycles().front().phase_error;
+            const double reset = 300 * ps;
+            const double dc = t > 0 ? 160e-6 * (t + reset) - 140e-6 * reset : 160e-6 * reset - 140e-6 * (reset - t);
+            check.near(which + ": net charge", charge, run.curve ? 120e-6 * t : dc, 1e-20);
+        }
+    }
+
+    bool refused = false;
+    try {
+        pump_rest_error(dc_only, 3);
+    } catch (const ParameterError&) {
+        refused = true;
+    }
+    check.truth("the linearised loop refuses a trim without a curve", refused);
+}
+
 // A type-II loop with C2 near zero, wn = 2 pi 1 MHz and zeta = 1, has the phase error
 // e(t) = -D (1 - wn t) exp(-wn t) after the reference moves D later. With N = 16, C1 = 20 pF
 // and Kvco = 1 GHz/V, wn^2 = slope Kvco / (N C1) gives slope = 12.633 uA, and zeta = R C1 wn / 2
@@ -551,6 +613,7 @@ int main() {
     run("pump_rest", test_pump_rest);
     run("detector_missing_edge", test_detector_missing_edge);
     run("loop_pump_charge", test_loop_pump_charge);
+    run("loop_pump_dc_only", test_loop_pump_dc_only);
     run("loop_phase_step", test_loop_phase_step);
     run("linear_textbook", test_linear_textbook);
     run("linear_delay", test_linear_delay);

@@ -1,28 +1,62 @@
 # Loop bench
 
-The loop bench (`bench/loop.py`, bench `loop` in the signoff configuration) shows that the loop locks at each corner. It measures the oscillator at that corner, fits the behavioural oscillator and divider of the settling run to it, runs the settling run, and then runs ten reference cycles with every analog block on transistors. Each stage prints a `stage:` line when it starts.
+The loop bench (`bench/loop.py`, bench `loop` in the signoff configuration) shows that the loop locks at each corner. It measures the oscillator at that corner and fits the behavioural oscillator and divider of the settling run to it. From the fit on, three lanes run at once: the settling run, the ten reference cycles with every analog block on transistors, and the block measurements that the loop model needs. The model then runs the settling run's own phase step, and the two responses are compared. Each stage prints a `stage:` line when it starts.
 
 | Stage | Circuit | Figures |
 |---|---|---|
 | band search | oscillator with its coil and loads | band, fmid_ghz |
-| fit | the same, five vctrl points in the chosen band | kvco_mhz_per_v, trim, div_delay_ps, vtune_cap_ff |
+| fit | the same, five vctrl points in the chosen band, and the capacitance on vctrl | kvco_mhz_per_v, trim, div_delay_ps, vtune_cap_ff, vfit_v |
 | settling run | detector, pump, filter, presets and bias on transistors, behavioural oscillator and divider | settled, settle_us, final_error_ps, fb_ppm, vlock_v |
-| ten cycles | the whole macro | start_ppm, correction_runs, first_error_ps, count_errors, wrong_sign, corrections, power_mw |
+| ten cycles | the whole macro | start_ppm, correction_runs, start_vctrl_v, first_error_ps, count_errors, wrong_sign, corrections, power_mw |
+| model inputs and model | detector, filter, lock detector, presets and pump decks, then `mica_model --step` | model_rms_pct, model_peak_pct, model_error_pct |
 
 ## Oscillator runs
 
-The oscillator runs use `bench/oscillator.py`: the oscillator with its coil, div2_cml, cml2cmos, div8_tspc, the counter divider and outbuf. One settled run of 120 ns at band 8 and VDD/2 is made at each corner, and every band-search and fit run starts from its state and counts over 10 ns. The band search probes three bands a round at VDD/2 and keeps the band nearest 4.0 GHz. The fit measures that band at five control voltages from 0.4 to 1.3 V. Kvco is the slope between the second and fourth points, and the divider delay is taken in the VDD/2 run from a tank crossing to the fb edge through div2_cml, cml2cmos and div8_tspc.
+The oscillator runs use `bench/oscillator.py`: the oscillator with its coil, div2_cml, cml2cmos, div8_tspc, the counter divider and outbuf. One settled run of 120 ns at band 8 and VDD/2 is made at each corner, and every band-search and fit run starts from its state and counts over 10 ns. The band search probes three bands a round at VDD/2 and keeps the band nearest 4.0 GHz. The fit measures that band at five control voltages from 0.4 to 1.3 V. Kvco is the slope between the second and fourth points, and the divider delay is taken in the VDD/2 run from a tank crossing to the fb edge through div2_cml, cml2cmos and div8_tspc. vfit_v is the voltage at which the fitted table reaches 4.0 GHz, by linear interpolation as in the behavioural oscillator. The capacitance on vctrl is measured by `blocks.vctrl_capacitance` at the five fit voltages: the varactor alone becomes the behavioural oscillator's input capacitance (vtune_cap_ff), and the varactor with the idle pump becomes the model's c_vctrl.
+
+## Settling run
+
+The settling run is a 1 ns phase step from the lock point. vctrl starts at vfit_v, and both detector flip-flops start cleared. The first reference edge is at 0.5 ns at its source, so the divided clock is low at the operating point (see the loop note on the settling run's start). A 2.5 ns probe of the same deck with the pump off measures the first phase error at the detector's pins, and the divided phase is moved so that the feedback is exactly 1 ns late there. The run then lasts 3 us with a 50 ps step limit (see the loop note on its step limit).
+
+`pllmeas settle` judges the run as before. It is settled when every error in its last 0.5 us lies within 10 ps of the last one and the feedback frequency is within 10 ppm. The comparison below needs only the first 2 us and half a period beyond, but the settled row needs more at ss_125C_1v71. There a span of 2.01 us gave settled 0: the errors were within 10 ps from 1.31 us on, but they still crept from 10 to 16 ps over the last 0.5 us, which is 11.6 ppm. The span is therefore back at 3 us, its length before the model comparison. With 3 us the error crept on to 20.8 ps and stayed within 10 ps of it from 1.94 us, and the run was settled.
+
+## Model comparison
+
+The model's parameter file (`loop_model.par` in the run folder) is written from this corner's measurements:
+
+| Entry | Source |
+|---|---|
+| reset_width, block_window, block_latency | `bench/pfd_timing.sp`: pfd_overlap_ps, pfd_recover_ps, pfd_predict_ps |
+| r_filter, c1, c2 | `bench/lpf_ac.sp` |
+| lock_window | `bench/lockdet_window.sp` |
+| preset_tau | `bench/vpreset_dc.sp` with the measured capacitance on vctrl |
+| c_vctrl | varactor and idle pump at vfit_v |
+| pump_dc, pump_leakage | `blocks.pump_currents` at vfit_v, and `pump.charge_curve`'s own DC currents at the chosen trim |
+| pump_charge | `pump.charge_curve` at the chosen trim and vfit_v, from -500 to +1000 ps |
+| vco_freq, div_delay | the fit of the chosen band, extended to 0 V and VDD along its end segments, and repeated for every band |
+| sampling_delay | half a reference period, as in the model bench |
+
+The model runs `mica_model loop_model.par --step --band B --trim T --vctrl vfit_v --error 1e-9 --span 2e-6`. Both responses are taken as the phase error at each reference edge, paired with the nearest feedback edge, and matched by the edge's index from the first reference edge (501 edges). We print two measures as notes and figures:
+
+- model_rms_pct, the rms difference over the rms of the settling run's response;
+- model_peak_pct, the largest difference as a share of the 1 ns step.
+
+model_error_pct, which the model_agreement row judges, is the larger of the two. Every 25th edge of both responses is printed as a note.
+
+The behavioural oscillator's pwl carries its end segments on beyond 0.4 and 1.3 V, while the model holds the end values of its table. At ss_125C_1v71 the step took vctrl from 0.87 to 1.20 V, so the step at ff_n40C_1v89, which starts at 1.07 V, must pass 1.3 V. With the plain fit the model's response was much slower than the settling run's (565.6 against 347.9 ps at 100 ns, model_error_pct 45.2). The model's table is therefore extended to 0 V and VDD along the fit's end segments, so that both runs see the same oscillator. Above 1.3 V neither is a measurement of the transistor oscillator.
+
+The pump curve is measured with vctrl held, but in the settling run vctrl rises by about 0.1 V during each 1 ns up pulse and sits well above the integrating capacitor while the error is large. Its pump then delivers less charge than the curve says. In a hand run of the settling deck at tt (schematic, 10 ps step limit, with the detector netlist from before its output drivers were changed), the charge into vctrl over the first six cycles was 110.6, 103.1, 98.3, 95.0, 93.0 and 92.0 fC at errors from 991 to 910 ps, against 127.9 to 123.1 fC with vctrl held at the lock voltage and the same pulse widths. The model cannot follow this, because its curve has no vctrl axis, and we expect it to be the main source of difference while the error is large.
 
 ## Start in lock
 
 The ten-cycle runs must start in lock, with a settled tank and the feedback period on 4 ns. We start them as follows:
 
-- The oscillator with its loads is settled at the lock band and the settling run's lock voltage. Its state (tank, varactor gates, tail, dividers) is taken at the peak of the coil current that puts the next fb edge about 1.3 ns after the start, and becomes the initial condition of the whole macro. The coil's inner node gets none (see the loop note on the coil's initial condition).
+- The oscillator with its loads is settled at the lock band and vfit_v. Its state (tank, varactor gates, tail, dividers) is taken at the peak of the coil current that puts the next fb edge about 1.3 ns after the start, and becomes the initial condition of the whole macro. The coil's inner node gets none (see the loop note on the coil's initial condition).
 - The detector starts cleared, with the node x of both flip-flops at VDD.
 - vctrl is corrected on the whole macro with the pump off. Each correction run lasts 14 ns, and its feedback period is taken as 16 tank periods averaged from the first fb edge to the end, because a single fb edge carries a few tenths of a picosecond of interpolation noise. A Newton step with the fitted Kvco follows until the period is within 20 ppm of 4 ns (start_ppm). The number of runs is printed as correction_runs.
 - The reference edges are placed 30 ps before (late run) or after (early run) the fb edges of the last correction run, from the first fb edge on, because an fb edge without its reference edge would pump down for a whole period. The second reference edge is the first judged one, and its measured error is printed as first_error_ps.
 
-The two runs are independent and run in parallel.
+The two runs are independent and run in parallel. The settled tank starts from vfit_v, so none of these runs waits for the settling run.
 
 ## Judgement
 
@@ -30,29 +64,39 @@ Each of the ten judged cycles is read by `pllmeas cycles` (see Loop measurements
 
 ## Results
 
-Figures from `signoff sim signoff/mica_lock.toml loop` at one corner at a time, schematic with estimated wire loads, two ngspice processes at once (`LOOP_WORKERS=2`).
+Figures from `signoff sim signoff/mica_lock.toml loop --corner CORNER -j 2` with `LOOP_WORKERS=2`, one corner at a time, schematic with estimated wire loads. The bench changed between these runs, so each column names its settling span and whether the model's table was extended. The machine was shared with other simulations, so the wall times are upper bounds.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| band | 6 | 3 | 10 |
-| trim | 6 | 4 | 8 |
-| kvco_mhz_per_v | 93.96 | 102.46 | 85.98 |
-| div_delay_ps | 678.6 | 898.4 | 515.8 |
-| settled | 1 | 1 | 1 |
-| settle_us | 0.917 | 2.309 | 1.145 |
-| final_error_ps | 60.70 | 37.65 | 17.66 |
-| vlock_v | 0.7794 | 0.8643 | 1.0100 |
-| start_ppm | -12.6 | +1.4 | -1.4 |
-| correction_runs | 2 | 2 | 3 |
-| start_vctrl_v | 0.7435 | 0.8378 | 0.9582 |
-| first_error_ps, late and early | 28.84, -30.68 | 28.86, -30.88 | 28.90, -30.52 |
-| count_errors | 0 | 0 | 0 |
-| wrong_sign | 0 | 0 | 0 |
-| corrections | 20 | 20 | 20 |
-| power_mw | 15.94 | 14.44 | 18.13 |
-| cpu_total_min | 13.3 | 10.4 | 18.7 |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| settling span | 2.1 us | 2.01 us | 3 us | 2.01 us |
+| model table extended | no | yes | yes | no |
+| band | 6 | 3 | 3 | 10 |
+| trim | 6 | 5 | 5 | 8 |
+| kvco_mhz_per_v | 93.41 | 101.81 | 101.81 | 84.63 |
+| div_delay_ps | 678.6 | 898.4 | 898.4 | 515.8 |
+| vtune_cap_ff | 458.7 | 445.1 | 445.1 | 412.2 |
+| vfit_v | 0.8119 | 0.8736 | 0.8736 | 1.0661 |
+| settled | 1 | 0 | 1 | 1 |
+| settle_us | 0.785 | 1.313 | 1.941 | 0.721 |
+| final_error_ps | 15.17 | 15.61 | 20.82 | 22.28 |
+| fb_ppm | -0.11 | -11.61 | -0.05 | 0.22 |
+| vlock_v | 0.8119 | 0.8731 | 0.8736 | 1.0665 |
+| model_rms_pct | 7.79 | 5.74 | 5.74 | 45.17 |
+| model_peak_pct | 2.93 | 3.66 | 3.66 | 25.79 |
+| model_error_pct | 7.79 | 5.74 | 5.74 | 45.17 |
+| start_ppm | -11.9 | +1.1 | +1.1 | -0.8 |
+| correction_runs | 2 | 3 | 3 | 3 |
+| start_vctrl_v | 0.8224 | 0.9066 | 0.9066 | 1.0102 |
+| first_error_ps, late and early | 28.80, -30.78 | 28.80, -30.92 | 28.80, -30.92 | 28.89, -30.52 |
+| count_errors | 0 | 0 | 0 | 0 |
+| wrong_sign | 0 | 0 | 0 | 0 |
+| corrections | 20 | 20 | 20 | 20 |
+| power_mw | 16.14 | 14.43 | 14.43 | 18.18 |
+| wall_min | 11.3 | 9.3 | 10.4 | 11.7 |
 
-The pump netlist was being changed while these runs were made, so the three corners do not come from one pump. The tt column is from `make lock`. The ss column was run with an earlier revision of the oscillator runs, which counted 3 ns after the initial conditions instead of 10 ns and did not first move the varactor gates onto their bias. The sign margin is smallest in the late run at ff_n40C_1v89. There a +29 ps error gave only about +2 fC a cycle against -9.5 fC at -30 ps, so the detector and pump leave roughly -3.7 fC a cycle at zero error.
+The detector's output drivers were changed just before the tt run, and the oscillator netlist after it, so the ss and ff runs used a later oscillator than tt. The ff run was made before the model's table was extended (see the loop note on the table's ends), and its run folder was not kept, so model_agreement at ff has not been judged with the extended table.
+
+At tt the two responses agree closely up to 500 ns (347.0 against 330.0 ps at 100 ns, -141.6 against -157.7 ps at 300 ns). The largest difference is +29.3 ps at 56 ns, in the large-signal part. Later the settling run holds 15.2 ps and the model 5.5 ps. The model's offset is where the held curve crosses zero (+5.6 ps), and we have not traced where the other 10 ps of the settling run come from. This offset makes up most of the rms difference. At ss the picture is the same (377.5 against 354.7 ps at 100 ns, largest difference +36.6 ps at 52 ns).
 
 ## Step limit
 
@@ -65,18 +109,21 @@ The whole-macro runs use a 4 ps step limit. We checked the late run at ff_n40C_1
 
 Halving the step moved the charge at the same error by about 0.26 fC (10 %) and changed no sign. It also moved the tank frequency by about 600 ppm, so the start must be corrected at the step limit of the judged runs. A 2 ps run started from the 4 ps correction ran that much fast, its error fell from 25.6 to 6.0 ps over the ten cycles, and the six cycles below 15.2 ps had the wrong sign. The net charge there changes sign near +16 ps of error, which is the detector and pump's static offset at this corner. The ±30 ps runs show the right sign only because their errors stay above it.
 
-The bench's CPU time by stage is printed as `cpu_*_min` figures. At tt_27C_1v80 it was:
+## Run time
 
-| Stage | CPU minutes |
-|---|---|
-| band search (settled oscillator 0.79, six band runs) | 2.16 |
-| fit (four runs and the vtune capacitance) | 0.79 |
-| settling run | 5.16 |
-| ten cycles (settled tank 0.77, two correction runs 1.26, the two ten-cycle runs in parallel) | 5.17 |
-| total | 13.28 |
+The bench prints the CPU time of its own ngspice runs by lane as `cpu_*_min` figures, with pllmeas and the model counted under model inputs, and its wall time as wall_min. Every ngspice run waits for one of `LOOP_WORKERS` slots (4 by default). A free slot goes to the band search, the fit and the settling run first, then to the transistor runs, then to the model inputs, so the critical path is never queued behind a block measurement. With two slots the wall time is about half the CPU time. With four, the settling run bounds it, because the transistor runs and the model inputs together take less than the settling run on three slots.
 
-The whole run took 11.2 minutes with two ngspice processes.
+| CPU minutes | tt_27C_1v80 | ss_125C_1v71, 2.01 us | ss_125C_1v71, 3 us | ff_n40C_1v89 |
+|---|---|---|---|---|
+| band search | 2.07 | 1.87 | 1.76 | 2.06 |
+| fit | 0.86 | 0.77 | 0.79 | 0.95 |
+| settling run | 4.64 | 3.80 | 6.01 | 6.05 |
+| ten cycles | 4.82 | 4.22 | 4.61 | 5.97 |
+| model inputs | 5.41 | 5.24 | 5.31 | 6.00 |
+| total | 17.80 | 15.91 | 18.49 | 21.03 |
+
+At ff the critical path was 2.1 minutes of band search and fit and 7 minutes of settling run on a loaded machine, and the other two lanes ended 1.4 and 2.6 minutes after it with two slots. With four slots they share three, so the bench should end with the settling run. The last CI run took 18.5 minutes at ff with a 3 us settling run of 8.5 CPU minutes.
 
 ## Running it
 
-`make lock` runs the bench at tt_27C_1v80 through `signoff sim`, shows the bench's log while it runs, and then prints what `signoff sim` printed. It passes when every lock row is met. `signoff sim` itself exits 1 until the loop model prints model_error_pct. `LOOP_WORKERS` sets the number of parallel ngspice runs (4 by default).
+`make lock` runs the bench at tt_27C_1v80 through `signoff sim`, shows the bench's log while it runs, and then prints what `signoff sim` printed. It passes when every lock row is met. `LOOP_WORKERS` sets the number of ngspice runs at once (4 by default).

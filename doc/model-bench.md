@@ -18,11 +18,22 @@ Existing block decks are run as they stand, behind the corner's header and cells
 | `pump_dc` | Iup and Idn of each trim from 0.3 to 1.5 V in 0.2 V steps, interpolated at the lock voltage for the trims in use and at VDD/2 for the others | `pump_dc` |
 | `pump_leakage` | enabled idle pump, at the 4.00 GHz trim and lock voltage | `pump_dc` |
 | `div_delay` | tank crossing to fb, in the oscillator run nearest 4.00 GHz | oscillator bench functions |
-| `pump_charge` | net charge per cycle at 13 phase errors from about -215 to +215 ps at the detector pins, at each trim and lock voltage that calibration picks | pump bench circuit, `charge_t*` |
+| `pump_charge` | net charge per cycle at 9 phase errors from about -210 to +220 ps at the detector pins, at each trim and lock voltage that calibration picks | pump bench circuit, `charge_t*` |
 | `vco_freq` | DR-10 construction below | `tank_bank` and oscillator runs |
 | `sampling_delay` | half a reference period (2 ns) | none |
 
-The charge runs use the pump bench's circuit (detector with refbuf and the divider's output stage, pump, filter, presets, vctrl held) and its start state, read one cycle after two warm-up cycles, and stop half a nanosecond after the read cycle. The net charge is a static measurement, so the bench reruns two points of the 4.00 GHz curve with half the time step and prints the larger change as `pump_step_change_fc`.
+The charge runs use the pump bench's circuit (detector with refbuf and the divider's output stage, pump, filter, presets, vctrl held) and its start state, read one cycle after two warm-up cycles, and stop half a nanosecond after the read cycle. The net charge is a static measurement, so the bench reruns two points of the 4.00 GHz curve (source delays of ±10 ps) with half the time step and prints the larger change as `pump_step_change_fc`. The two reruns are appended to that curve's own deck and compared with the curve's points, because a separate deck at the full step would only repeat them.
+
+The curve is taken at source delays of -220, -50, -20, -10, 0, 10, 20, 50 and 210 ps. It is steep within about 30 ps of its rest point and flatter beyond, and the linearised loop reads it only within 10 ps of the rest point, so the points stay dense there and are few outside. Four of the earlier thirteen points (-100, -30, 30 and 100 ps) were left out after the model was rerun on the tt file of a 13-point run with those rows deleted (netlists of commit 07fa541, schematic):
+
+| Curve | bandwidth_mhz at 3.90 / 4.00 / 4.10 GHz | phase_margin_deg | lock_time_us from 0 V, from VDD | rj_estimate_ps |
+|---|---|---|---|---|
+| 13 points | 3.7930 / 3.7552 / 3.7795 | 60.611 / 60.644 / 60.623 | 1.380, 1.068 | 2.4309 |
+| 9 points | unchanged | unchanged | 1.380, 1.064 | unchanged |
+| 7 points, without ±50 ps | unchanged | unchanged | 1.388, 1.084 | unchanged |
+| 7 points, without ±20 ps | 3.7642 / 3.6789 / 3.7332 | 60.636 / 60.706 / 60.663 | 1.388, 1.072 | 2.4618 |
+
+The nine-point curve moves one lock time by 4 ns, a single reference period. On the ff file of an earlier run (13 points) it changed no figure at all.
 
 ## Oscillator table
 
@@ -32,65 +43,118 @@ The oscillator runs start from the oscillator bench's settled state (120 ns from
 
 and every band's frequency follows from the same equation. The large-signal averaging of the varactor is thus in the table, and only the bank step is small-signal. The points at 0 V and VDD keep the model's gain right when the loop slews in from either rail after the preset is released. The bench prints each transient point (`f_band1_v900_ghz` and the like) and the Kvco of both bands over 0.55 to 1.25 V (`kvco_band1_mhz_per_v`, `kvco_band13_mhz_per_v`).
 
+Before a point is counted, two probe runs of 2.5 ns move its varactor gates and bank plates onto their bias (`vco_b*_probe0`, `probe1`). The gates copied from the settled run at band 8 and VDD/2 start off their bias in another band or voltage and relax through their 10 kΩ resistors in about 9 ns, which is most of the 10 ns before counting. The probes can't be dropped. Hand runs from the settled record of a tt run (netlists of commit 07fa541, schematic, sign-off's ngspice settings) gave:
+
+| Point | no probe | one probe | two probes (bench) |
+|---|---|---|---|
+| band 1 at 0 V (GHz) | 4.153723 | 4.152150 | 4.151654 |
+| band 13 at 1.8 V (GHz) | 3.801856 | 3.802428 | 3.802630 |
+
+The 2 MHz (500 ppm) of the first row is 20 mV of lock voltage at 100 MHz/V.
+
 ## Order of runs
 
 1. Block measurements and oscillator runs, in parallel.
-2. `mica_model --calibrate`, which gives the band, trim and lock voltage that the Verilated logic picks at 3.90, 4.00 and 4.10 GHz. The model keeps the pump running for 100 ns after close while it reads the gain registers, so this file gives each trim the straight DC charge line, the model's own rule outside a measured curve. It enters none of the printed calibration figures.
-3. The pump curve at each picked trim and its lock voltage (DR-11). A trim picked for two targets is measured once, at the mean of their lock voltages (trim 5 at ss, 0.886 and 0.825 V; trim 7 at ff, 1.023 and 0.889 V).
-4. Noise inputs (below).
+2. `mica_model --calibrate` on a file without `pump_charge`, which gives the band, trim and lock voltage that the Verilated logic picks at 3.90, 4.00 and 4.10 GHz. The model keeps the pump running for 100 ns after close while it reads the gain registers, and a trim without a curve runs on its DC currents there.
+3. The pump curve at each picked trim and its lock voltage (DR-11), with the step check in the 4.00 GHz curve's deck. A trim picked for two targets is measured once, at the mean of their lock voltages.
+4. Noise inputs, at tt only (below).
 5. `mica_model` on the full file. Its figures and notes are passed through unchanged.
 
-The bench exits non-zero when any simulation, measurement or model run fails. The parameter files stay in the run folder as `model_calibrate.par` and `model.par`.
+The bench exits non-zero when any simulation, measurement or model run fails. The parameter files stay in the run folder as `model_calibrate.par` and `model.par`. The first line of each names the corner and the commit, with "with local changes" when the tree differed from it.
+
+## Corner sets
+
+The logic bench reads one parameter file per corner from `tests/cases/`. These are copies of `model.par` from model bench runs, made by
+
+```
+make corner-sets MODEL_RUNS="build/h5/sim_model_tt build/h5/sim_model build/h5/sim_model_ff"
+```
+
+(the runs of the results below), where each folder is a corner's run folder or the `--out` folder of `signoff sim` (default `build/signoff/mica_lock.sim.model`, where the specification run leaves them). `tests/cases/make_params.py` refuses a file without the bench's first line and puts the run folder, corner and commit in the set's header.
 
 ## Noise inputs
 
-The jitter row applies at the typical corner, so the oscillator and tail noise are measured there alone.
+The jitter row applies at the typical corner, so every noise input is measured there alone.
 
 - Pump: `.noise` of the pump at the 4.00 GHz trim and lock voltage, with vctrl held and its current read through a noiseless current-controlled probe, once idle and once with both sources on. The two spectra are averaged over the cycle with the reset width as the share of both-on time.
 - Oscillator: 24 differential charge kicks of 10 fC, eight cycles apart and spread over one cycle, in one transient against the same run without kicks, give the phase shift per unit charge. `.noise` with the tank held at 16 points of the cycle gives the differential noise current there, and the coil's loss noise comes from the coil alone. The phase noise is the cycle average of sensitivity squared times the white noise, plus the flicker excess weighted by the mean sensitivity, over (2π f)².
 - Tail: `.noise` of the tail current with the tail node held at its running average and the core pair cut off, and the frequency change for 30 µA drawn from the tail node, as `vco_bias_sensitivity`.
 
-The pump noise is measured at every corner. At ss and ff the oscillator and tail tables are written as zero noise (with a comment in the file), and the bench withholds the model's `rj_estimate_ps`, which would otherwise be a partial estimate.
+At ss and ff no noise run is made. The three noise tables are written as zero noise (with a comment in the file), and the bench withholds the model's `rj_estimate_ps`, which would then be the filter resistor's share alone. The impulse sensitivity and the tail current runs start from one set of corrected conditions, because both use the same band and voltage.
 
 Note that the held-tank noise runs leave the varactor gates at their DC bias, so the varactor's contribution is taken at its mean state. The kit's nfet_g5v0d10v5 is not used in any noisy path here, and every noise run uses the default sparse solver.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, nothing extracted), through `signoff sim signoff/mica_lock.toml model --corner CORNER` with two worker threads, one corner at a time. Bandwidth, phase margin, lock time and jitter come from the model on that corner's parameter file. All three runs used the pump with its break-before-make switch buffers and five-unit down mirror.
+Every figure below is from the schematic (estimated wire loads, nothing extracted), through `signoff sim signoff/mica_lock.toml model --corner CORNER`, one corner at a time, with the bench as described here. The tt and ff runs used the netlists of commit 179fed8. The ss run started before the detector and oscillator changes of that commit had reached the tree, so it used their earlier state, and its set in `tests/cases/` says so (commit 07fa541 with local changes). Bandwidth, phase margin, lock time and jitter come from the model on that corner's parameter file.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | R, C1, C2 (kΩ, pF, pF) | 15.00, 20.00, 0.760 | 17.81, 22.44, 0.855 | 12.64, 17.69, 0.671 |
-| reset width, block window, latency (ps) | 276, 154, 59 | 382, 201, 81 | 213, 125, 45 |
-| lock window (ps) | 110 | 158 | 97 |
+| reset width, block window, latency (ps) | 288, 153, 58 | 388, 201, 79 | 227, 124, 44 |
+| lock window (ps) | 113 | 160 | 99 |
 | preset tau (µs), switch (kΩ) | 0.78, 0.87 | 1.04, 1.22 | 0.58, 0.60 |
 | divider delay (ps) | 679 | 898 | 516 |
-| Kvco band 1, band 13, 0.55 to 1.25 V (MHz/V) | 109.0, 75.2 | 109.9, 74.9 | 107.4, 76.4 |
-| band, trim at 3.90 / 4.00 / 4.10 GHz | 9, 8 / 6, 6 / 4, 5 | 5, 6 / 3, 5 / 1, 5 | 13, 9 / 10, 7 / 7, 7 |
-| lock voltage (V) | 1.038 / 0.786 / 0.926 | 0.885 / 0.886 / 0.825 | 1.040 / 1.023 / 0.889 |
-| pump_gain_ratio | 1.261 / 1.268 / 1.276 | 1.223 / 1.225 / 1.225 | 1.341 / 1.337 / 1.337 |
-| bandwidth_mhz (2.5 to 3.5) | 3.793 / 3.755 / 3.780 | 3.520 / 3.575 / 3.844 | 3.983 / 3.868 / 4.312 |
-| phase_margin_deg (at least 55) | 60.61 / 60.64 / 60.62 | 60.81 / 60.70 / 60.14 | 60.40 / 60.36 / 60.43 |
-| lock_time_us from 0 V, from VDD (at most 2) | 1.380, 1.068 | 1.876, 1.684 | 1.188, 0.944 |
-| pump_step_change_fc | 0.035 | 0.005 | 0.080 |
-| rj_estimate_ps (at most 1.5, tt only) | 2.431 | withheld | withheld |
+| Kvco band 1, band 13, 0.55 to 1.25 V (MHz/V) | 108.6, 74.7 | 109.4, 74.6 | 105.6, 75.4 |
+| band, trim at 3.90 / 4.00 / 4.10 GHz | 9, 8 / 6, 6 / 4, 6 | 5, 6 / 3, 6 / 1, 5 | 13, 9 / 10, 8 / 7, 7 |
+| lock voltage (V) | 1.061 / 0.812 / 0.955 | 0.893 / 0.898 / 0.841 | 1.092 / 1.075 / 0.939 |
+| pump_gain_ratio | 1.158 / 1.161 / 1.161 | 1.139 / 1.139 / 1.137 | 1.158 / 1.158 / 1.144 |
+| bandwidth_mhz (2.5 to 3.5) | 3.449 / 3.423 / 3.599 | 3.266 / 3.511 / 3.556 | 3.397 / 3.481 / 3.552 |
+| phase_margin_deg (at least 55) | 60.91 / 60.92 / 60.83 | 61.30 / 60.87 / 60.78 | 60.12 / 60.22 / 60.30 |
+| lock_time_us from 0 V, from VDD (at most 2) | 1.352, 1.096 | 1.920, 1.700 | 1.172, 0.912 |
+| pump_step_change_fc | 0.027 | 0.011 | 0.059 |
+| rj_estimate_ps (at most 1.5, tt only) | 0.698 | withheld | withheld |
 
-The bandwidth misses its upper limit at every corner (3.52 to 4.31 MHz), with the phase margin near 60° everywhere. The pump's slope near lock is 1.22 to 1.34 times Icp, and the trim centres Icp·Kvco, so the loop runs 22 to 34 % hot. This is DR-9 of the design review, still open in the pump.
+The bandwidth misses its upper limit at 4.10 GHz at every corner (3.55 to 3.60 MHz) and at 4.00 GHz at ss (3.51 MHz), with the phase margin near 60° everywhere. The pump's slope near lock is 1.14 to 1.16 times Icp, and the trim centres Icp·Kvco, so the loop still runs 14 to 16 % hot (DR-9 of the design review).
 
-At tt the jitter estimate is 2.43 ps, of which the tail current gives 2.37 ps, the pump 0.54 ps, the oscillator's own noise 0.12 ps and the filter resistor 0.05 ps (summed in power). The tail current carries 1.5 nA/√Hz at 1 MHz and 0.11 nA/√Hz at 100 MHz, and 30 µA taken from the tail moves the frequency by 1.56 MHz (52 MHz/mA). The oscillator alone gives -111.7 dBc/Hz at 1 MHz. The bias current reaches the tail through the 32:1 mirror, but we have not split the tail noise between the bias block, the mirror diode and the tail devices, so the cure (a lower corner on the tail gate filter, or a quieter bias) is not chosen yet.
+At tt the jitter estimate is 0.70 ps, of which the pump gives 0.59 ps, the tail current 0.35 ps, the oscillator's own noise 0.08 ps and the filter resistor 0.05 ps (summed in power). The tail current carries 0.18 nA/√Hz at 1 MHz, 30 µA taken from the tail moves the frequency by 1.78 MHz (59 MHz/mA), and the oscillator alone gives -116.6 dBc/Hz at 1 MHz.
+
+With these three sets in `tests/cases/`, `sh bench/logic.sh` passes all 9 cases, and the reset test shows no mismatch and no unknown.
+
+The planted filter fault (`tests/faults/filter_resistor_1k5.patch`, R of 1.5 kΩ), run the same way at tt from a patched copy of the tree with the commit 179fed8 netlists, gives phase_margin_deg of 13.44 to 13.77, bandwidth_mhz of 1.70 to 1.74 and no lock within 8 µs, so it fails phase_margin as it must.
 
 ## Cost
 
-Worker threads come from `MODEL_BENCH_WORKERS` (4 by default). The bench prints the CPU minutes of each part in its last note.
+Worker threads come from `MODEL_BENCH_WORKERS` (4 by default), and every run here used two. The bench prints the CPU minutes of each part in its last note. The figures below compare the bench before and after its cost was cut, both at tt from copies of commit 07fa541 (schematic), so that the netlists are the same in both.
 
-| Part | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Part (CPU-min) | before | after |
+|---|---|---|
+| blocks and oscillator runs | 6.96 | 7.01 |
+| calibration | 0.02 | 0.02 |
+| pump curves and step check | 5.52 | 3.85 |
+| noise | 2.01 | 2.47 |
+| loop model | 0.10 | 0.10 |
+| total of the parts | 14.60 | 13.44 |
+| user and system time of `signoff sim` | 14.65 | 13.49 |
+| wall time (min) | 8.9 | 8.5 |
+
+| Figure | before | after |
+|---|---|---|
+| bandwidth_mhz at 3.90 / 4.00 / 4.10 GHz | 3.7930 / 3.7552 / 3.7795 | 3.7930 / 3.7552 / 3.7795 |
+| phase_margin_deg | 60.611 / 60.644 / 60.623 | 60.611 / 60.644 / 60.623 |
+| lock_time_us from 0 V, from VDD | 1.380, 1.068 | 1.380, 1.064 |
+| rj_estimate_ps | 2.4309 | 2.4309 |
+| pump_step_change_fc | 0.0347 | 0.0347 |
+
+The pump curves cost 30 % less, from nine points instead of thirteen and the step check in the curve's deck (323 to 227 CPU-s of charge decks). Calibration gave the same band, trim and lock voltage from `pump_dc` alone. The noise part ran two decks fewer, and its rise is the load of other simulations on the shared machine (the 55 ns `isf_quiet` run took 42 s in the first run and 56 s in the second). CPU figures from this machine therefore carry about 20 % of noise. At ss and ff the noise part now runs nothing.
+
+The whole bench is 8 % cheaper at tt, which is short of the third we aimed for. The rest is spent in runs whose count or length the figures need:
+
+- the pump DC sweep (119 s), whose every point needs gmin stepping. Raising `itl2` to 2000 in a hand run (without sign-off's ngspice init file) made it take 605 s, with gmin stepping still in place.
+- the detector timing and lock detector decks of other benches, run as they stand (83 and 27 s).
+- the settled oscillator run (about 45 s) and the 14 oscillator points (about 10 s each, of which the two probe runs take a fifth, see above).
+- at tt, the two 55 ns impulse sensitivity runs (45 to 55 s each).
+
+The three corner runs of the results above cost:
+
+| Part (CPU-min) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| blocks and oscillator runs | 7.36 | 7.94 | 9.18 |
-| calibration | 0.02 | 0.02 | 0.02 |
-| pump curves and step check | 6.40 | 4.45 | 4.24 |
-| noise | 2.02 | 0.03 | 0.03 |
-| loop model | 0.10 | 0.12 | 0.10 |
-| total (CPU-min) | 15.9 | 12.6 | 13.6 |
-| wall time, two threads (min) | 10 | 10 | 8 |
+| blocks and oscillator runs | 7.69 | 7.87 | 9.02 |
+| calibration | 0.02 | 0.01 | 0.02 |
+| pump curves and step check | 3.32 | 2.69 | 4.54 |
+| noise | 2.18 | 0.00 | 0.00 |
+| loop model | 0.10 | 0.08 | 0.12 |
+| user and system time of `signoff sim` | 13.4 | 10.7 | 13.7 |
+| wall time (min) | 13.3 (one thread) | 5.6 | 7.5 |
 
-The largest decks are the pump curves (about 110 s each), the pump DC sweep (130 to 200 s, every point needs gmin stepping), the detector timing deck (90 s) and the 15 oscillator runs (about 3 CPU-min together). The bench is above the 10 CPU-min a corner that we aimed for.
+At ff calibration picked three different trims (9, 8 and 7), so three curves were measured there, and at ss two. The tt run used one worker thread while another model bench ran beside it.

@@ -31,7 +31,7 @@ The model assumes that each input stays high longer than the block, which is the
 
 ## Pump
 
-During a pulse the pump runs on its DC currents: Iup while only up is high, -Idn while only dn is high and Iup - Idn during reset. When the cycle ends, the filter is advanced again from the start of the pulse with the measured net charge Q(φ) of the cycle spread evenly over the pulse, if φ lies inside the measured curve. Outside the curve the DC charge stands, which is Iup (φ + Treset) - Idn Treset for up first and the mirror for dn first. The oscillator phase inside the pulse is not integrated again. With the pump's currents and C2 of 1.19 pF this moves a feedback edge by well under 0.1 ps. The idle leakage `pump_leakage` flows at all times while the pump is enabled.
+During a pulse the pump runs on its DC currents: Iup while only up is high, -Idn while only dn is high and Iup - Idn during reset. When the cycle ends, the filter is advanced again from the start of the pulse with the measured net charge Q(φ) of the cycle spread evenly over the pulse, if φ lies inside the measured curve. Outside the curve the DC charge stands, which is Iup (φ + Treset) - Idn Treset for up first and the mirror for dn first. A trim with no curve in the file is outside it at every φ, so calibration runs on `pump_dc` alone. The oscillator phase inside the pulse is not integrated again. With the pump's currents and C2 of 1.19 pF this moves a feedback edge by well under 0.1 ps. The idle leakage `pump_leakage` flows at all times while the pump is enabled.
 
 The pump gain of the loop is the slope of Q(φ) over ±10 ps around the rest point, where Q cancels the leakage over one reference period. `pump_gain_ratio` is that slope over Icp = (Iup + Idn) / 2 of the trim in use.
 
@@ -68,26 +68,8 @@ The figure `rj_estimate_ps` is only as good as its noise inputs, and the model s
 
 Lock time runs from band-search completion, the clk_logic edge of CLOSE on which en_cp rises. At that edge the model forces both filter nodes to 0 V or to VDD. The oscillator phase at close is whatever calibration leaves, and it moves the lock time by more than half a microsecond, so each start is run eight times with the phase moved by 2 oscillator cycles (an eighth of a reference period) from run to run, and the slowest run counts. Each run continues for 8 µs and records the phase error at every reference edge (nearest feedback edge, as in the loop bench). The settling time is the first edge after which every error stays within ±10 ps of the final error, which is the mean over the last 0.5 µs. The lock time is the later of the lock flag and the settling time, and both are printed beside it. A start with a run that never shows the flag or never settles prints 1e9.
 
-## Figures on the provisional sets
+## Corner sets
 
-These figures are from the model alone, run on the three provisional parameter sets in tests/cases (built by tests/cases/make_params.py from the loop bench's settling and ten-cycle runs and the block benches, with hand estimates for the divider delay and every noise input). No set has yet come from the model bench's own ngspice runs, so none of these figures signs off a row.
+The logic bench runs on the parameter files of model bench runs, one per corner, copied into tests/cases by `make corner-sets`. The model's figures on those files are the model bench's own and are listed in its note, with the run that made them. They replace the provisional sets that were built by hand from the first loop's runs.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| Band, trim at 3.90 / 4.00 / 4.10 GHz | 9, 7 / 6, 6 / 4, 5 | 5, 5 / 3, 4 / 1, 4 | 12, 8 / 9, 6 / 7, 6 |
-| Lock voltage (V) | 1.034 / 0.809 / 0.947 | 0.772 / 0.855 / 0.867 | 0.926 / 0.799 / 1.028 |
-| Kvco at lock (MHz/V) | 87.7 / 94.6 / 102.4 | 99.9 / 108.0 / 116.5 | 80.4 / 87.1 / 93.7 |
-| bandwidth_mhz | 3.646 / 3.728 / 3.817 | 2.838 / 2.888 / 3.114 | 3.328 / 3.242 / 3.495 |
-| phase_margin_deg | 61.6 / 61.6 / 61.5 | 61.6 / 61.6 / 61.7 | 61.8 / 61.8 / 61.7 |
-| pump_gain_ratio | 1.24 | 1.18 | 0.94 |
-| lock_time_us from 0 V (flag, settling) | 1.73 (1.73, 1.61) | 1.70 (1.55, 1.70) | 1.81 (1.81, 1.79) |
-| fastest of the eight phases from 0 V | 1.10 | 1.28 | 1.07 |
-| lock_time_us from VDD (flag, settling) | 1.28 (1.28, 1.19) | 1.35 (1.12, 1.35) | 1.41 (1.41, 1.38) |
-| fastest of the eight phases from VDD | 0.86 | 1.14 | 0.80 |
-| rj_estimate_ps | 0.27 | 0.35 | 0.28 |
-
-The band and trim come from the RTL in rtl/ as it stood when these runs were made, and a change of the logic's timing moves the phase at close and with it each single lock run.
-
-The model leaves out the pump current's dependence on vctrl (its DC currents are given per trim only), any frequency outside the table's voltage range, and all noise in the event runs.
-
-At tt the bandwidth lies above the specification's 3.5 MHz limit at all three frequencies. The pump slope near lock is 1.24 Icp there, and the trim centres Icp, not the slope (DR-9 of the design review). At ff the logic picks trim 6 at 4.00 GHz where the loop bench picked 7, because its threshold table counts the gain at 1.89 V. At 4.10 GHz the ff bandwidth sits 5 kHz under the limit. The lock from 0 V is the slowest case at every corner, because the band tables end at 0.4 V and 1.3 V and the model holds the end frequency beyond them, so the loop slews through the rest of the range without gain. The same dead zone lets a start far from lock (band 7 from 0 V at tt in the phase-step mode) overshoot past 1.3 V and slip for about 3 µs. Points at 0 V and at VDD in the band tables would remove this pessimism.
+The model leaves out the pump current's dependence on vctrl within a cycle (its DC currents are given per trim, at the lock voltage for the trims that calibration picks) and all noise in the event runs.

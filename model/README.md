@@ -45,7 +45,7 @@ Values are plain numbers in SI units (`275e-12`, never `275p`). A table starts w
 | `bias_noise` | frequency (Hz), current noise (A^2/Hz) | noise of the oscillator's tail current |
 | `vco_noise` | frequency (Hz), phase noise (dBc/Hz) | free-running oscillator, single sideband |
 
-The phase error is t_fb - t_ref at the detector inputs, positive when the feedback is late, which calls for up current and a positive net charge into vctrl. The pump curve is interpolated linearly. Outside its table the charge is Iup (t + Treset) - Idn Treset for up first, and the mirror of it for dn first, with the DC currents of the trim. The trim used must have rows in `pump_charge`, except with `--calibrate`, where the table may be absent. The frequency table is interpolated linearly in vctrl and held at its end values outside. The three noise tables are interpolated on logarithmic axes and must each cover 10 kHz to 100 MHz with rising frequencies.
+The phase error is t_fb - t_ref at the detector inputs, positive when the feedback is late, which calls for up current and a positive net charge into vctrl. The pump curve is interpolated linearly. Outside its table the charge is Iup (t + Treset) - Idn Treset for up first, and the mirror of it for dn first, with the DC currents of the trim. A trim without rows in `pump_charge` runs on that DC rule at every phase error, which is how `--calibrate` runs from `pump_dc` alone (the table may then be absent). The full run needs rows for each trim that calibration picks, because the linearised loop takes its rest point and slope from them. The frequency table is interpolated linearly in vctrl and held at its end values outside. The three noise tables are interpolated on logarithmic axes and must each cover 10 kHz to 100 MHz with rising frequencies.
 
 ## Commands
 
@@ -73,7 +73,7 @@ The figures go to standard output as `name = number`, detail as lines that start
 | `loss_and_relock` | tt, relock on, reference moved two bands up after lock | lock_lost rises and stays, a new search locks in the band the table gives, clear-loss drops the flag |
 | `registers_manual` | tt, BAND_SET, TRIM_SET, CTRL manual | outputs and read-back follow the settings, STATUS shows MANUAL, the loop locks, a new BAND_SET takes effect |
 
-The corner sets in `tests/cases/` are written by `tests/cases/make_params.py`; their header says which runs they come from.
+The corner sets in `tests/cases/` are the parameter files of model bench runs, copied by `tests/cases/make_params.py` (`make corner-sets MODEL_RUNS="FOLDER ..."`, each FOLDER a corner's run folder or the `--out` folder of `signoff sim`). Their first lines name the run folder, the corner and the commit.
 
 ## Build and test
 

@@ -110,8 +110,8 @@ void calibration_case(const std::string& corner, const Parameters& p) {
 }
 
 void fail_case(const std::string& name, const Parameters& p, double fout, Oscillator oscillator,
-               const std::string& setting) {
-    Session session(p, fout / p.ratio, oscillator);
+               const std::string& setting, double free_frequency = 3.7e9) {
+    Session session(p, fout / p.ratio, oscillator, free_frequency);
     const Calibration calibration = calibrate(session);
     const int status = read_register(session, STATUS);
     const int state = status >> 4;
@@ -243,6 +243,16 @@ int main(int argc, char** argv) {
         fail_case("stopped_oscillator", tt, fout_nominal, Oscillator::stopped, "no oscillator edge");
         fail_case("free_running_divider", tt, fout_nominal, Oscillator::free_running,
                   "divider free-running at 3.7 GHz whatever band and preset");
+
+        // The transistor divider free-runs with the tank held still at a rate that a tank at 7.58, 6.40
+        // and 9.31 GHz would give (bench/div2_free_run.sp at tt, ss and ff), about twice the target.
+        const double measured[] = {7.58e9, 6.40e9, 9.31e9};
+        for (std::size_t i = 0; i < sets.size(); ++i)
+            fail_case(std::string("free_running_divider_") + corners[i], sets[i], fout_nominal,
+                      Oscillator::free_running,
+                      format("divider free-running as from a %.2f GHz tank whatever band and preset",
+                             measured[i] / 1e9),
+                      measured[i]);
         relock_case(tt);
         manual_case(tt);
     } catch (const std::exception& error) {

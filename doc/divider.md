@@ -31,6 +31,6 @@ Results from the schematic with estimated wire loads, deck run by hand with `ben
 
 The divider free-runs at every corner, and cml2cmos passes every edge at full swing, so div8_tspc counts them (fb is exactly an eighth of the converter's output). The premise of the logic case therefore holds in kind: with the tank stopped and en_vco high, the counter sees a steady clock that no band or preset changes.
 
-The rate differs from the case, though. The 3.7 GHz of the divider's enable comment is the rate at the latch outputs, where the divider would otherwise deliver half the tank frequency. The counter and fb then run as from a tank at 6.4 to 9.3 GHz, well above band 0, not as from a 3.7 GHz tank inside the range. The logic case on the model uses 3.7 GHz as the tank frequency, so it does not yet show that the search and the gain floor reach FAIL from a count about twice the target. The crossings were not run with this deck.
+The rate differs from the case, though. The 3.7 GHz of the divider's enable comment is the rate at the latch outputs, where the divider would otherwise deliver half the tank frequency. The counter and fb then run as from a tank at 6.4 to 9.3 GHz, well above band 0, not as from a 3.7 GHz tank inside the range. The logic case free_running_divider on the model uses 3.7 GHz as the tank frequency, so the logic bench also runs free_running_divider_CORNER at the rate measured here for each corner. All three reach FAIL with the oscillator off (logic bench, 185.6 us after enable at ff). The crossings were not run with this deck.
 
 The deck needs about 13 s of CPU at each corner.

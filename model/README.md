@@ -70,6 +70,7 @@ The figures go to standard output as `name = number`, detail as lines that start
 | `target_below_range` | tt, 16 fref 1 % below band 15 at VDD/3 | as above |
 | `stopped_oscillator` | tt, no oscillator edge | as above |
 | `free_running_divider` | tt, both divided clocks from 3.7 GHz whatever band and preset | as above |
+| `free_running_divider_CORNER` | each corner, the divided clocks at the rate that the transistor divider free-runs with the tank held still (as from a 7.58, 6.40 and 9.31 GHz tank at tt, ss and ff, bench/div2_free_run.sp) | as above |
 | `loss_and_relock` | tt, relock on, reference moved two bands up after lock | lock_lost rises and stays, a new search locks in the band the table gives, clear-loss drops the flag |
 | `registers_manual` | tt, BAND_SET, TRIM_SET, CTRL manual | outputs and read-back follow the settings, STATUS shows MANUAL, the loop locks, a new BAND_SET takes effect |
 

@@ -47,8 +47,8 @@ First review
      - The trim holds Icp times Kvco at 13,500 uA MHz/V with Icp = 8 uA x (12 + trim). The loop
        bench picks its trim code by the same rule from the measured gain.
      - Covered by the model bench's bandwidth and phase_margin rows at every corner and the
-       planted 1.5 kOhm filter resistor. The bandwidth row is pending, because the pump's slope
-       near lock is 1.22 to 1.34 of Icp (DR-9).
+       planted 1.5 kOhm filter resistor. The bandwidth row is pending, because the slope of
+       detector and pump near lock is 1.05 to 1.22 of Icp (DR-9).
    * - DR-4
      - The band search can keep a band that locks at 0.275 V, outside the pump's range and the
        varactor's flat region.
@@ -171,19 +171,27 @@ covers it. Figures are from the schematic with estimated wire loads.
        charge by at most 0.064 fC, 0.35 ps). It showed the offset moving from -23 to +11 ps
        over vctrl, because the up switch pair left a gap while the down pair overlapped. Both
        pairs now break before they make at every vctrl, and the down mirror has five units.
-       The offset without mismatch is 14.6, 21.5 and 12.1 ps at tt, ss and ff. The 15 ps of
-       the plan is still missed at ss and vctrl 1.25 V.
+       After the detector repair of R3-5 the offset without mismatch is 14.8, 17.7 and 16.6 ps
+       at tt, ss and ff (bench spe, schematic). The 15 ps of the plan is still missed at
+       vctrl 1.25 V at ss and ff.
      - static_phase_error at every corner (met), static_phase_error_mismatch (16 samples,
-       pending: 2 samples above 50 ps), lock_sign at every corner.
+       pending: 3 samples above 50 ps, worst 86.0 ps, spread mostly from the pump's edges),
+       lock_sign at every corner.
    * - R3-5
      - The net charge per ps of phase near lock is 0.94 to 1.24 of the pump's DC current over
        the corners, so the trim centres Icp and not the loop gain, and the typical bandwidth
        comes to 3.75 MHz (DR-9).
      - Blocks bandwidth
-     - Not fixed yet. The spe bench prints pump_gain_ratio with its split: the detector's
-       width gain is 1.10 to 1.18, and the pump's charge per ps of width is 1.02 to 1.28 of its
-       DC current. The model takes the measured charge curve meanwhile.
-     - Pending (pump_gain_ratio in signoff/pending), bench spe.
+     - Detector repaired, pump not. The detector's outputs now take their own inverter from
+       the flip-flop, because q carried loads that followed the other half's state, and the
+       other input's device in the predictor is smaller, because it kicked the gate node. Its
+       width gain fell from 1.10 to 1.18 to 1.02 to 1.065. The pump's excess (1.00 to 1.18)
+       comes from the shared dummy node, and four attempts (larger dummy capacitor, faster
+       follower, both, and a dummy node for each direction) each broke the follower's 50 MHz,
+       the offset or the current budget (doc/attempts/pump_gain_ratio.md). The model takes
+       the measured charge curve.
+     - Pending (pump_gain_ratio, 1.05 to 1.22 over the corners and vctrl), bench spe. The
+       model bench's bandwidth is 3.27 to 3.60 MHz, over 3.5 MHz at 4.10 GHz.
    * - R3-6
      - A reference edge held during reset is lost when the reference falls before the gate
        passes again, and at ss, -40 C, 1.71 V a reference of 28 % duty at +350 deg pumped the
@@ -215,8 +223,9 @@ covers it. Figures are from the schematic with estimated wire loads.
    * - DR-9
      - See R3-5.
      - Blocks bandwidth at every corner
-     - See R3-5.
-     - Pending (pump_gain_ratio), bench spe.
+     - See R3-5. The trim keeps the architecture's 13,500 uA MHz/V, because the slope varies
+       from 1.05 to 1.22 with corner and vctrl and no single factor centres it.
+     - Pending (pump_gain_ratio), bench spe, and bandwidth in the model bench.
    * - DR-10
      - A model built on the small-signal varactor curve misses the large-signal averaging of the
        tank swing.

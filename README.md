@@ -68,7 +68,7 @@ The table is written by `doc/results_table.py` from the report.json of a whole r
 
 ## Logic and model
 
-The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which are still provisional sets made by `tests/cases/make_params.py` from the first loop's runs.
+The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which `make corner-sets` copies from the parameter files of model bench runs (`tests/cases/make_params.py`, each set naming its run).
 
 ## CI
 
@@ -101,6 +101,7 @@ That run is 1.6 minutes over the CI budget of 40 minutes on 8 cores, and 20 CPU-
 | `make lock` | Runs the loop bench at the typical corner through `signoff sim`, shows each stage (band search, fit, settling run, ten cycles) as it starts, and exits 0 when every lock row is met. It takes about 11 minutes. |
 | `make reset-test`, `make logic-tb` | The Icarus reset test and the logic's own testbench. |
 | `make rtl-lint`, `make rtl-synth` | Verilator lint and a Yosys synthesis of the logic. |
+| `make corner-sets MODEL_RUNS="FOLDER ..."` | Copies the parameter files of model bench runs (`signoff sim ... model --out FOLDER`) into the corner sets of `tests/cases/`. |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, summed up in `doc/crossings.md`. |
 | `make tuning` | The vco bench at the three corners and the tuning-curve plot `doc/plots/tuning.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
 | `make tables` | The gm/ID and delay tables under `build/tables/`, which the netlists' size comments cite. |

@@ -11,12 +11,12 @@ Each block's shortest bench was run once at the crossings that the specification
 
 ## Findings
 
-The runs were made on commit a9d0e27 (and the two oscillator decks as they now stand, with the macro's own bias) by `make crossings`, schematic with estimated wire loads. Every deck ran to the end.
+The runs were made on commit fa68b03 by `make crossings`, schematic with estimated wire loads. Every deck ran to the end.
 
-- outbuf stops working at ss, -40 C, 1.71 V. The tank swings from 0.27 to 1.67 V, but clkout stays between 1.69 and 1.74 V, and the buffer draws 1.05 mA against 3.0 mA at typical. The bias gives 66 uA there against 100 uA at typical, so the CML stage swings less and the self-biased slicers no longer resolve it. A 120 ns run gave the same result, so it is not a slow start. The case is listed as `crossing_outbuf_cold` in `signoff/pending` until the buffer is mended.
-- The oscillator's small-signal start-up loop gain (bench/vco_startup.sp, now on the macro's own bias) falls to 1.71 in band 15 at ss, -40 C, 1.71 V, and is 2.13 at the slow corner itself, against the 2.5 that the architecture asks at ss, 125 C. The oscillator still starts: bench/bias_vco_start.sp started it in 63.6 ns at ss, -40 C, in band 8. The case is listed as `vco_start_gain`.
-- Everything else holds: the detector keeps both edges at +-340 deg with an overlap of 212 to 380 ps, the pump's currents match within 2.3 %, div2_cml divides 3.4 to 4.7 GHz from 0.3 V per side, div8_tspc toggles up to 4.4 GHz or more, and the bias starts from enable within 55 ns.
-- At ff, 125 C, 1.71 V the disabled pump leaks 0.64 uA onto vctrl and draws 5.8 uA. The preset switch holds vctrl against that while the pump is off, so it costs under 1 mV.
+- outbuf gives a full clock at every crossing. At ss, -40 C, 1.71 V, where the earlier buffer stayed at 1.69 to 1.74 V, it now swings 1.69 V at 4.01 GHz with 57 % duty and draws 1.92 mA. Its slicers are lvt, because the regular thresholds of 0.84 and 0.86 V added up to the supply there (doc/failures/outbuf-cold-slow-crossing.md). At ff with res and cap high, -40 C, 1.89 V it draws 2.91 mA, about 0.2 mA more than before.
+- The oscillator's small-signal start-up loop gain (bench/vco_startup.sp on the macro's own bias, run without sign-off's ngspice settings) is 1.71 in band 15 at ss, -40 C, 1.71 V, against the 2.5 that the architecture asks at ss, 125 C. The oscillator still starts on the filtered tail gate (bench vcostart, 124 ns at ss, -40 C). The case is listed as `vco_start_gain`.
+- Everything else holds: the detector keeps both edges at +-340 deg with an overlap of 227 to 387 ps, the pump's currents match within 2.3 %, div2_cml divides 3.4 to 4.7 GHz from 0.3 V per side, div8_tspc toggles up to 4.4 GHz or more, and the bias starts from enable within 55 ns.
+- At ff, 125 C, 1.71 V the disabled pump leaks 0.64 uA onto vctrl. The preset switch holds vctrl against that while the pump is off, so it costs under 1 mV.
 
 ## bias_start
 
@@ -111,12 +111,12 @@ The runs were made on commit a9d0e27 (and the two oscillator decks as they now s
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_rclow_125C_1v71 | ff_rchigh_n40C_1v89 |
 |---|---|---|---|---|
 | ngspice exit | 0 | 0 | 0 | 0 |
-| tref | 7.110725e-09 | 7.097211e-09 | 7.119279e-09 | 7.081029e-09 |
-| tfb | 7.130074e-09 | 7.107934e-09 | 7.139399e-09 | 7.093319e-09 |
-| lockdet_window_ps | 140.039 | 102.539 | 156.445 | 95.5078 |
-| lockdet_window_ref_ps | 140.039 | 102.539 | 156.445 | 95.5078 |
-| lockdet_window_fb_ps | 156.445 | 108.399 | 170.508 | 104.883 |
-| lockdet_supply_ua | 14.6186 | 16.3725 | 15.699 | 11.3685 |
+| tref | 7.109994e-09 | 7.096694e-09 | 7.118678e-09 | 7.080584e-09 |
+| tfb | 7.129078e-09 | 7.107131e-09 | 7.138423e-09 | 7.092574e-09 |
+| lockdet_window_ps | 142.383 | 104.883 | 158.789 | 101.367 |
+| lockdet_window_ref_ps | 142.383 | 104.883 | 158.789 | 101.367 |
+| lockdet_window_fb_ps | 156.445 | 113.086 | 171.68 | 106.055 |
+| lockdet_supply_ua | 14.605 | 16.3972 | 15.7033 | 11.3974 |
 
 ## lpf_ac
 
@@ -132,47 +132,47 @@ The runs were made on commit a9d0e27 (and the two oscillator decks as they now s
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_rclow_125C_1v71 | ff_rchigh_n40C_1v89 |
 |---|---|---|---|---|
 | ngspice exit | 0 | 0 | 0 | 0 |
-| outbuf_swing_v | 10 | 1.73169 | 1.62971 | 1.95838 |
-| outbuf_ma | 1.04871 | 3.52438 | 2.95432 | 2.72773 |
-| tfirst | none | 4.416678e-08 | 4.416521e-08 | 4.400502e-08 |
-| tlast | none | 4.893528e-08 | 4.890843e-08 | 4.903668e-08 |
-| trise | none | 4.869687e-08 | 4.867127e-08 | 4.878512e-08 |
-| tnext | none | 4.893528e-08 | 4.890843e-08 | 4.903668e-08 |
-| tfall | none | 4.881136e-08 | 4.879052e-08 | 4.891523e-08 |
-| outbuf_freq_ghz | none | 4.19419 | 4.21654 | 3.97483 |
-| outbuf_duty_pct | none | 48.0226 | 50.2825 | 51.709 |
+| tfirst | 4.416312e-08 | 4.422686e-08 | 4.422815e-08 | 4.424161e-08 |
+| tlast | 4.914817e-08 | 4.900604e-08 | 4.898077e-08 | 4.929345e-08 |
+| trise | 4.889893e-08 | 4.876709e-08 | 4.874314e-08 | 4.904084e-08 |
+| tnext | 4.914817e-08 | 4.900604e-08 | 4.898077e-08 | 4.929345e-08 |
+| tfall | 4.904128e-08 | 4.889366e-08 | 4.888158e-08 | 4.916776e-08 |
+| outbuf_freq_ghz | 4.012 | 4.18482 | 4.20821 | 3.95895 |
+| outbuf_swing_v | 1.69257 | 1.72986 | 1.61352 | 1.96159 |
+| outbuf_duty_pct | 57.1148 | 52.9716 | 58.2582 | 50.2488 |
+| outbuf_ma | 1.92385 | 3.33796 | 2.82307 | 2.90997 |
 
 ## pfd_timing
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_rclow_125C_1v71 | ff_rchigh_n40C_1v89 |
 |---|---|---|---|---|
 | ngspice exit | 0 | 0 | 0 | 0 |
-| uprise | 1.562726e-08 | 1.545056e-08 | 1.560876e-08 | 1.538151e-08 |
-| dnrise | 1.564837e-08 | 1.546108e-08 | 1.563063e-08 | 1.539297e-08 |
-| upfall | 1.599225e-08 | 1.573665e-08 | 1.601261e-08 | 1.560671e-08 |
-| dnfall | 1.599120e-08 | 1.573485e-08 | 1.601108e-08 | 1.560521e-08 |
-| upbfall | 1.563282e-08 | 1.544707e-08 | 1.560964e-08 | 1.537438e-08 |
-| upbrise | 1.599622e-08 | 1.572693e-08 | 1.601022e-08 | 1.560306e-08 |
-| dnbfall | 1.566188e-08 | 1.546152e-08 | 1.563711e-08 | 1.539028e-08 |
-| dnbrise | 1.598691e-08 | 1.572020e-08 | 1.600180e-08 | 1.559643e-08 |
-| pfd_overlap_ps | 342.83 | 273.77 | 380.45 | 212.24 |
-| pfd_output_skew_ps | 13.51 | 14.65 | 9.28 | 8.78 |
-| pfd_supply_ua | 108.419 | 127.53 | 115.42 | 129.218 |
-| tother | 1.888876e-08 | 1.887434e-08 | 1.889728e-08 | 1.885934e-08 |
-| tgate | 1.900171e-08 | 1.894794e-08 | 1.900651e-08 | 1.892456e-08 |
-| tpass | 1.892506e-08 | 1.891002e-08 | 1.894493e-08 | 1.888280e-08 |
-| tblk | 1.895699e-08 | 1.893037e-08 | 1.897414e-08 | 1.890110e-08 |
-| trst | 1.972755e-08 | 1.947120e-08 | 1.973918e-08 | 1.935112e-08 |
-| tpre | 1.982307e-08 | 1.952466e-08 | 1.981780e-08 | 1.940405e-08 |
-| tpassup | 2.002520e-08 | 1.967198e-08 | 2.001879e-08 | 1.953213e-08 |
-| tblkdn | 2.008632e-08 | 1.971589e-08 | 2.008316e-08 | 1.955648e-08 |
-| tedge | 1.913025e-08 | 1.910727e-08 | 1.913893e-08 | 1.909274e-08 |
-| tregen | 2.050082e-08 | 2.000213e-08 | 2.047079e-08 | 1.980323e-08 |
-| pfd_predict_ps | 74.26 | 58.85 | 81.68 | 45.07 |
-| pfd_block_ps | -44.72 | -17.57 | -32.37 | -23.46 |
-| pfd_recover_ps | 202.11 | 147.32 | 200.99 | 128.08 |
-| pfd_break_mv | 22.4695 | 16.7915 | 24.5401 | 18.5334 |
-| pfd_regen_ps | 1424.85 | 924.55 | 1382.8 | 743.98 |
+| uprise | 1.557365e-08 | 1.541884e-08 | 1.557150e-08 | 1.535036e-08 |
+| dnrise | 1.559247e-08 | 1.542774e-08 | 1.559104e-08 | 1.536006e-08 |
+| upfall | 1.596383e-08 | 1.571122e-08 | 1.597834e-08 | 1.558755e-08 |
+| dnfall | 1.596382e-08 | 1.571006e-08 | 1.597756e-08 | 1.558684e-08 |
+| upbfall | 1.558227e-08 | 1.541591e-08 | 1.558063e-08 | 1.533993e-08 |
+| upbrise | 1.597002e-08 | 1.570215e-08 | 1.597716e-08 | 1.558451e-08 |
+| dnbfall | 1.560988e-08 | 1.542914e-08 | 1.560626e-08 | 1.535450e-08 |
+| dnbrise | 1.596181e-08 | 1.569629e-08 | 1.596998e-08 | 1.557871e-08 |
+| pfd_overlap_ps | 371.35 | 282.32 | 386.52 | 226.78 |
+| pfd_output_skew_ps | 17.41 | 13.77 | 15.22 | 10.43 |
+| pfd_supply_ua | 116.431 | 134.815 | 123.963 | 137.34 |
+| tother | 1.888816e-08 | 1.887380e-08 | 1.889664e-08 | 1.885893e-08 |
+| tgate | 1.900090e-08 | 1.894724e-08 | 1.900564e-08 | 1.892405e-08 |
+| tpass | 1.892349e-08 | 1.890829e-08 | 1.894264e-08 | 1.888179e-08 |
+| tblk | 1.895532e-08 | 1.892858e-08 | 1.897172e-08 | 1.890004e-08 |
+| trst | 1.973849e-08 | 1.947734e-08 | 1.974922e-08 | 1.935815e-08 |
+| tpre | 1.983389e-08 | 1.953066e-08 | 1.982760e-08 | 1.941100e-08 |
+| tpassup | 2.003488e-08 | 1.967737e-08 | 2.002786e-08 | 1.953826e-08 |
+| tblkdn | 2.009600e-08 | 1.972090e-08 | 2.009197e-08 | 1.956261e-08 |
+| tedge | 1.912928e-08 | 1.910654e-08 | 1.913796e-08 | 1.909204e-08 |
+| tregen | 2.045927e-08 | 1.997687e-08 | 2.044421e-08 | 1.977925e-08 |
+| pfd_predict_ps | 72.97 | 57.5 | 79.73 | 44.26 |
+| pfd_block_ps | -45.58 | -18.66 | -33.92 | -24.01 |
+| pfd_recover_ps | 200.93 | 146.7 | 200.24 | 127.24 |
+| pfd_break_mv | 19.8611 | 15.7833 | 21.1913 | 17.9018 |
+| pfd_regen_ps | 1385.91 | 902.12 | 1360.59 | 721.11 |
 | pfd_kept_p340 | 1 | 1 | 1 | 1 |
 | pfd_kept_m340 | 1 | 1 | 1 | 1 |
 
@@ -181,28 +181,28 @@ The runs were made on commit a9d0e27 (and the two oscillator decks as they now s
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_rclow_125C_1v71 | ff_rchigh_n40C_1v89 |
 |---|---|---|---|---|
 | ngspice exit | 0 | 0 | 0 | 0 |
-| refbuf_rise_ps | 42.7317 | 42.633 | 50.0815 | 31.1944 |
-| refbuf_fall_ps | 35.9027 | 43.6548 | 48.6418 | 25.4806 |
-| refbuf_cin_ff | 4.82876 | 5.5146 | 5.25355 | 5.23582 |
-| refbuf_supply_ua | 19.7098 | 22.2307 | 21.0238 | 22.1052 |
+| refbuf_rise_ps | 41.9728 | 41.9908 | 49.306 | 30.6706 |
+| refbuf_fall_ps | 35.3716 | 42.737 | 47.758 | 25.1347 |
+| refbuf_cin_ff | 4.82875 | 5.51461 | 5.25356 | 5.23582 |
+| refbuf_supply_ua | 19.4462 | 21.9231 | 20.7291 | 21.7973 |
 
 ## vco_startup
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_rclow_125C_1v71 | ff_rchigh_n40C_1v89 |
 |---|---|---|---|---|
 | ngspice exit | 0 | 0 | 0 | 0 |
-| fzero | 3.452602e+09 | 3.795186e+09 | 3.793967e+09 | 3.440114e+09 |
-| net | -2.236660e-03 | -1.025577e-02 | -9.377216e-03 | -1.135478e-02 |
-| vco_start_gm_ms_band0 | 5.39501 | 17.0292 | 14.9473 | 16.0373 |
-| vco_start_freq_ghz_band0 | 4.16593 | 4.4261 | 4.39934 | 4.17179 |
-| vco_loop_gain_band0 | 2.31582 | 3.02154 | 3.35152 | 4.13709 |
-| vco_start_gm_ms_band8 | 5.39501 | 17.0292 | 14.9473 | 16.0373 |
-| vco_start_freq_ghz_band8 | 3.73548 | 4.05342 | 4.04301 | 3.72895 |
-| vco_loop_gain_band8 | 1.92977 | 2.71712 | 2.9442 | 3.70694 |
-| vco_start_gm_ms_band15 | 5.39501 | 17.0292 | 14.9473 | 16.0373 |
-| vco_start_freq_ghz_band15 | 3.4526 | 3.79519 | 3.79397 | 3.44011 |
-| vco_loop_gain_band15 | 1.70817 | 2.51412 | 2.6835 | 3.42493 |
-| vco_loop_gain_min | 1.70817 | 2.51412 | 2.6835 | 3.42493 |
+| fzero | 3.452621e+09 | 3.795211e+09 | 3.793966e+09 | 3.440398e+09 |
+| net | -2.234510e-03 | -1.024797e-02 | -9.371394e-03 | -1.134500e-02 |
+| vco_start_gm_ms_band0 | 5.395 | 17.0275 | 14.9467 | 16.0372 |
+| vco_start_freq_ghz_band0 | 4.16602 | 4.42625 | 4.39943 | 4.17252 |
+| vco_loop_gain_band0 | 2.31311 | 3.01717 | 3.34659 | 4.12391 |
+| vco_start_gm_ms_band8 | 5.395 | 17.0275 | 14.9467 | 16.0372 |
+| vco_start_freq_ghz_band8 | 3.73552 | 4.05349 | 4.04304 | 3.72937 |
+| vco_loop_gain_band8 | 1.92812 | 2.71394 | 2.94078 | 3.6977 |
+| vco_start_gm_ms_band15 | 5.395 | 17.0275 | 14.9467 | 16.0372 |
+| vco_start_freq_ghz_band15 | 3.45262 | 3.79521 | 3.79397 | 3.4404 |
+| vco_loop_gain_band15 | 1.70701 | 2.5116 | 2.68088 | 3.41784 |
+| vco_loop_gain_min | 1.70701 | 2.5116 | 2.68088 | 3.41784 |
 
 ## vpreset_dc
 

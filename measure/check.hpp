@@ -1,7 +1,5 @@
 #pragma once
 
-#include "waveform.hpp"
-
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -19,7 +17,7 @@ inline std::string show(double value) {
     return text;
 }
 
-struct Check {
+struct BasicCheck {
     std::string failure;
 
     void fail(const std::string& why) {
@@ -32,21 +30,33 @@ struct Check {
             fail(what + " is " + show(got) + ", expected " + show(want) + " +- " + show(tolerance));
     }
 
+    void relative(const std::string& what, double got, double want, double tolerance) {
+        near(what, got, want, std::fabs(want) * tolerance);
+    }
+
     void equal(const std::string& what, long got, long want) {
         if (got != want)
             fail(what + " is " + std::to_string(got) + ", expected " + std::to_string(want));
     }
 
-    void throws(const std::string& what, const std::function<void()>& body) {
+    void truth(const std::string& what, bool value) {
+        if (!value)
+            fail(what);
+    }
+
+    // Passes when the body stops with an Error, and only with that type.
+    template <class Error>
+    void raises(const std::string& what, const std::function<void()>& body) {
         try {
             body();
-        } catch (const MeasureError&) {
+        } catch (const Error&) {
             return;
         }
         fail(what + " did not fail");
     }
 };
 
+template <class Check>
 struct Suite {
     int passed = 0;
     int failed = 0;
@@ -81,8 +91,10 @@ struct Suite {
     }
 
     int finish() {
-        std::error_code ignored;
-        std::filesystem::remove_all(folder, ignored);
+        if (!folder.empty()) {
+            std::error_code ignored;
+            std::filesystem::remove_all(folder, ignored);
+        }
         std::printf("%d passed, %d failed\n", passed, failed);
         return failed > 0 ? 1 : 0;
     }

@@ -27,7 +27,11 @@ const double fc = 1e-15;
 std::string folder;
 std::string cli_path;
 
-Suite suite;
+struct Check : BasicCheck {
+    void throws(const std::string& what, const std::function<void()>& body) { raises<MeasureError>(what, body); }
+};
+
+Suite<Check> suite;
 
 // SIGNALS
 

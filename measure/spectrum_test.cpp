@@ -28,7 +28,11 @@ const double tref = 1.0 / fref;
 std::string folder;
 std::string cli_path;
 
-Suite suite;
+struct Check : BasicCheck {
+    void throws(const std::string& what, const std::function<void()>& body) { raises<MeasureError>(what, body); }
+};
+
+Suite<Check> suite;
 
 // SIGNALS
 

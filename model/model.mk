@@ -9,7 +9,7 @@ VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 ALL += build/bin/model_test
 UNIT += build/bin/model_test
 
-build/bin/model_test: $(MODEL_CORE) model/model_test.cpp $(MODEL_HEADERS)
+build/bin/model_test: $(MODEL_CORE) model/model_test.cpp $(MODEL_HEADERS) measure/check.hpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_CORE) model/model_test.cpp -o $@
 

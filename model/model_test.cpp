@@ -4,6 +4,8 @@
 #include "loop.hpp"
 #include "params.hpp"
 
+#include "../measure/check.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -22,39 +24,7 @@ const double ns = 1e-9;
 
 // CHECKS
 
-std::string show(double value) {
-    char text[40];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-struct Check {
-    std::string failure;
-
-    void fail(const std::string& why) {
-        if (failure.empty())
-            failure = why;
-    }
-
-    void near(const std::string& what, double got, double want, double tolerance) {
-        if (!(std::fabs(got - want) <= tolerance))
-            fail(what + " is " + show(got) + ", expected " + show(want) + " +- " + show(tolerance));
-    }
-
-    void relative(const std::string& what, double got, double want, double tolerance) {
-        near(what, got, want, std::fabs(want) * tolerance);
-    }
-
-    void equal(const std::string& what, long got, long want) {
-        if (got != want)
-            fail(what + " is " + std::to_string(got) + ", expected " + std::to_string(want));
-    }
-
-    void truth(const std::string& what, bool value) {
-        if (!value)
-            fail(what);
-    }
-
+struct Check : BasicCheck {
     void rejects(const std::string& what, const std::string& text, const std::string& expected) {
         try {
             parse_parameters(text, "case");
@@ -67,23 +37,10 @@ struct Check {
     }
 };
 
-int passed = 0;
-int failed = 0;
+Suite<Check> suite;
 
 void run(const std::string& name, void (*test)(Check&)) {
-    Check check;
-    try {
-        test(check);
-    } catch (const std::exception& error) {
-        check.fail(std::string("unexpected error: ") + error.what());
-    }
-    if (check.failure.empty()) {
-        ++passed;
-        std::printf("pass %s\n", name.c_str());
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), check.failure.c_str());
-    }
+    suite.run(name, test);
 }
 
 // PARAMETER TEXT
@@ -622,6 +579,5 @@ int main() {
     run("jitter_known", test_jitter_known);
     run("settle_order", test_settle_order);
     run("lock_time_order", test_lock_time_order);
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed ? 1 : 0;
+    return suite.finish();
 }

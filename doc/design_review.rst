@@ -144,7 +144,9 @@ covers it. Figures are from the schematic with estimated wire loads.
        coil and real loads (bench/oscillator.py), each run from the state of one settled run
        at the corner, counting over 10 ns.
      - The README's CI table, from the whole CI run. By hand: vcostart 9.8 CPU-min for both
-       temperatures at ss_125C_1v71, with the same start times as before.
+       temperatures at ss_125C_1v71, with the same start times as before. Not yet within the
+       budget: the whole CI of 46dfa61 took 47.2 min and 322 CPU-min on 8 cores, after the loop
+       bench took on the model's inputs and the start-state bench was added.
    * - R3-2
      - The ten-cycle run did not start in lock. The varactor bias still settled after the
        warm-up (feedback period 4000.5 to 3996.3 ps over ten cycles at tt), and at ss the start

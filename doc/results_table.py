@@ -67,7 +67,7 @@ def main():
         elif name in pending:
             status = f"pending: {pending[name]}"
         elif item is None and row.get("stretch"):
-            status = "missed" if match else "not measured"
+            status = ("met" if ", met" in text else "missed") if match else "not measured"
         else:
             status = f"{item['status'] if item else 'not run'}: {text}"
         if row.get("stretch"):

@@ -19,27 +19,29 @@ bias (constant gm) --> vco tail, div2_cml, outbuf
 
 ## Results
 
+The macro is not signed off. The whole CI run of 46dfa61 ended in SIGNOFF OPEN: 32 of the 38 rows are met on the schematic and the model, the three planted faults fail their rows, and the rest stands on `signoff/pending` (bandwidth, static phase error under mismatch, the detector's start states, and the flow rows, which wait for the logic's OpenROAD flow). Nothing has been drawn yet, so no figure comes from an extracted layout.
+
 <!-- results:begin -->
-Figures from `signoff run signoff/mica_lock.toml` on commit 49fd991. Transistor figures are from the schematic with estimated wire loads and model figures from the C++ loop model on block measurements made by the model bench at the same corner; nothing is drawn or extracted yet. Clean clone, HOME empty, 41.6 min, verdict SIGNOFF OPEN.
+Figures from `signoff run signoff/mica_lock.toml` on commit 46dfa61. The whole CI run of that commit made them; model rows come from the loop model on the same corner's block measurements, the others from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Worst value, corner | From | Status |
 |---|---|---|---|---|---|
-| range_low | <= 3.9 GHz | vco.cover_low_ghz | 3.79033 at ff_n40C_1v89 | schematic | met |
-| range_high | >= 4.1 GHz | vco.cover_high_ghz | 4.20857 at ss_125C_1v71 | schematic | met |
-| band_overlap | >= 30 % | vco.band_overlap_pct | 43.8714 at ss_125C_1v71 | schematic | met |
+| range_low | <= 3.9 GHz | vco.cover_low_ghz | 3.7873 at ff_n40C_1v89 | schematic | met |
+| range_high | >= 4.1 GHz | vco.cover_high_ghz | 4.20697 at ss_125C_1v71 | schematic | met |
+| band_overlap | >= 30 % | vco.band_overlap_pct | 43.918 at ss_125C_1v71 | schematic | met |
 | phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at tt_27C_1v80 | schematic | met |
 | phase_points | >= 140 | pfdcp.phase_points | 140 at tt_27C_1v80 | schematic | met |
 | frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at tt_27C_1v80 | schematic | met |
 | frequency_points | >= 15 | pfdcp.freq_points | 15 at tt_27C_1v80 | schematic | met |
-| reference_spur | <= -42 dBc | spur.ref_spur_dbc | -78.8239 at ss_125C_1v71 | schematic | met |
-| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 85.8905 at tt_27C_1v80 | schematic | pending: 2 of 16 samples at tt_27C_1v80 exceed 50 ps (4.6 to 85.9 ps, sigma 22 ps, bench spe): timing mismatch of the detector halves and the pump switch buffers; current mismatch accounts for about 8 ps |
-| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 21.5197 at ss_125C_1v71 | schematic | met |
-| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 4.31178 at ff_n40C_1v89 | model | pending: the model bench gives 3.76 to 3.79 MHz at tt_27C_1v80, 3.52 to 3.84 at ss_125C_1v71 and 3.87 to 4.31 at ff_n40C_1v89 (3.90, 4.00, 4.10 GHz): the net charge per ps of phase near lock is 1.22 to 1.34 Icp while the trim centres Icp x Kvco (pump_gain_ratio below) |
-| phase_margin | >= 55 deg | model.phase_margin_deg | 60.1427 at ss_125C_1v71 | model | met |
-| lock_time | <= 2.0 us | model.lock_time_us | 1.876 at ss_125C_1v71 | model | met |
-| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.876 at ss_125C_1v71 | model | stretch (gates nothing), missed |
-| jitter | <= 1.5 ps | model.rj_estimate_ps | 2.43094 at tt_27C_1v80 | model | pending: the model bench estimates 2.43 ps at tt_27C_1v80, 2.37 ps of it from the oscillator tail current (1.5 nA/rtHz at 1 MHz, 52 MHz/mA); pump 0.54, oscillator 0.12, filter resistor 0.05 ps |
-| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 2.43094 at tt_27C_1v80 | model | stretch (gates nothing), missed |
+| reference_spur | <= -42 dBc | spur.ref_spur_dbc | -79.2375 at ss_125C_1v71 | schematic | met |
+| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 85.9604 at tt_27C_1v80 | schematic | pending: 3 of 16 samples at tt_27C_1v80 exceed 50 ps (2.9 to 86.0 ps, sigma 22 ps, bench spe): the pump's charge per ps of width ranges 0.73 to 1.28 over the samples while the detector's width gain stays within 0.01, so the spread comes from the pump's switch edges (pump_gain_ratio below) |
+| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 17.6635 at ss_125C_1v71 | schematic | met |
+| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 3.59944 at tt_27C_1v80 | model | pending: the model bench gives 3.42 to 3.60 MHz at tt_27C_1v80, 3.26 to 3.57 at ss_125C_1v71 and 3.40 to 3.55 at ff_n40C_1v89 (3.90, 4.00, 4.10 GHz), over 3.5 MHz at 4.10 GHz at every corner: the net charge per ps of phase near lock is 1.05 to 1.22 Icp while the trim centres Icp x Kvco (pump_gain_ratio below) |
+| phase_margin | >= 55 deg | model.phase_margin_deg | 60.115 at ff_n40C_1v89 | model | met |
+| lock_time | <= 2.0 us | model.lock_time_us | 1.88 at ss_125C_1v71 | model | met |
+| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.88 at ss_125C_1v71 | model | stretch (gates nothing), missed |
+| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.697939 at tt_27C_1v80 | model | met |
+| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.697939 at tt_27C_1v80 | model | stretch (gates nothing), met |
 | lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
 | lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
 | lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
@@ -48,20 +50,22 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 49fd991. Transistor 
 | lock_count | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
 | lock_sign | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
 | lock_corrections | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic | met |
-| model_agreement | <= 20 % | loop.model_error_pct | none | none yet | pending: the loop bench does not yet run the model on the settling run's own step, so it prints no model_error_pct |
-| power | <= 35 mW | loop.power_mw | 15.9792 at tt_27C_1v80 | schematic | met |
+| model_agreement | <= 20 % | loop.model_error_pct | 7.32237 at ff_n40C_1v89 | schematic | met |
+| power | <= 35 mW | loop.power_mw | 16.0611 at tt_27C_1v80 | schematic | met |
 | logic_bench | <= 0 | logic.failures | 0 at tt_27C_1v80 | logic with the model | met |
-| logic_cases | >= 6 | logic.cases | 9 at tt_27C_1v80 | logic with the model | met |
+| logic_cases | >= 6 | logic.cases | 12 at tt_27C_1v80 | logic with the model | met |
 | logic_reset | <= 0 | logic.reset_unknowns | 0 at tt_27C_1v80 | logic with the model | met |
 | flow_routing | <= 0 | flow.route_violations | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | flow_setup | >= 0 ns | flow.setup_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | flow_hold | >= 0 ns | flow.hold_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | bias_start_from_enable | <= 4100 ns | biasstart.bias_start_ns | 37.0993 at ss_125C_1v71 temp=125 | schematic | met |
-| vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 63.5663 at ss_125C_1v71 temp=-40 | schematic | met |
-| vco_swing_slow | >= 0.45 V | vco.swing_v | 0.464479 at ss_125C_1v71 | schematic | met |
+| vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 123.966 at ss_125C_1v71 temp=-40 | schematic | met |
+| vco_swing_slow | >= 0.45 V | vco.swing_v | 0.467369 at ss_125C_1v71 | schematic | met |
 | edge_region_sign | <= 0 | pfdedge.sign_errors | 0 at tt_27C_1v80 | schematic | met |
 | edge_region_points | >= 24 | pfdedge.points | 24 at tt_27C_1v80 | schematic | met |
 | edge_region_reset | <= 0 | pfdedge.stuck_points | 0 at tt_27C_1v80 | schematic | met |
+| pfd_start_reset | <= 0 | pfdstates.late_resets | 0 at tt_27C_1v80 | schematic | met |
+| pfd_start_states | <= 0 | pfdstates.wrong_sign | 16 at tt_27C_1v80 | schematic | pending: 16 of 32 runs at every corner (bench pfdstates): from the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps 182 to 484 fC a cycle the way of the set flip-flop; the detector has no clear, and the loop must slip a cycle after such a close (doc/failures/pfd-start-whole-cycle.md) |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` from the report.json of a whole run.
@@ -73,24 +77,25 @@ The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary ban
 ## CI
 
 <!-- ci:begin -->
-Whole CI on a clean clone of commit 49fd991 with HOME empty, 8 cores: 41.6 min wall, 259.6 CPU-min (user plus system of `time bash .ci/run`). The ngspice minutes of each bench are the sum of its runs' times in that run, each run on one thread, so they include the wait for a core when more runs than cores were going; they are not CPU time. Written by `doc/ci_table.py`.
+Whole CI on a clean clone of commit 46dfa61 with HOME empty, 8 cores: 47.2 min wall, 322.1 CPU-min (user plus system of `time bash .ci/run`). The ngspice minutes of each bench are the sum of its runs' times in that run, each run on one thread, so they include the wait for a core when more runs than cores were going; they are not CPU time. Written by `doc/ci_table.py`.
 
 | Bench | Corners | ngspice runs | ngspice minutes |
 |---|---|---|---|
-| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 193 | 84.6 |
-| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 115 | 58.6 |
-| fault filter_resistor_1k5 | none | 193 | 45.1 |
-| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 42.8 |
-| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 246 | 35.4 |
-| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 34.7 |
-| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 32.1 |
-| fault detector_prediction_swap | none | 6 | 8.4 |
-| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 8.0 |
-| spur | ss_125C_1v71 | 13 | 5.5 |
-| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 1.4 |
+| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 146 | 163.5 |
+| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 175 | 108.7 |
+| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 48.6 |
+| fault filter_resistor_1k5 | none | 175 | 47.8 |
+| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 45.9 |
+| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 253 | 40.6 |
+| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 40.3 |
+| fault detector_prediction_swap | none | 6 | 9.7 |
+| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 8.1 |
+| spur | ss_125C_1v71 | 13 | 6.6 |
+| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 57 | 4.4 |
+| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 1.6 |
 <!-- ci:end -->
 
-That run is 1.6 minutes over the CI budget of 40 minutes on 8 cores, and 20 CPU-min over the aim of 240. The longest serial part is the loop bench at ff_n40C_1v89 (18.5 minutes from its start, of which its 3 us settling run takes 8.5 CPU-min), and signoff starts it about ten minutes into the run. The model bench takes 12.6 to 15.9 CPU-min a corner, and the planted filter fault runs it again at every corner. These two benches are where the time is to be cut.
+That run is 7.2 minutes over the CI budget of 40 minutes on 8 cores, and 82 CPU-min over the aim of 240, so the budget is not met. The loop bench now runs its settling run, ten cycles and the model's inputs side by side and takes 27 to 30 CPU-min a corner, of which 8 go on measuring the model's inputs (pump curve from -500 to +1000 ps, detector, filter) that the model bench also measures. The model bench takes 15 to 19 CPU-min a corner and runs again under the planted filter fault, the vcostart runs took 10 to 12 minutes each on the loaded machine, and pfdcp took 10 to 19 minutes a corner. Signoff starts more ngspice runs than there are cores, because the loop and model benches each run up to four at once, so the load stood near 18 on 8 cores for much of the run. These are where the time is to be cut.
 
 ## Commands
 

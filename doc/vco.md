@@ -39,7 +39,7 @@ Before the filter, the run with each device's share printed gave the following a
 
 The 32 tail units together gave 0.11 nA/rtHz. The bias block itself is unchanged.
 
-The model bench at tt_27C_1v80 (`signoff sim`, schematic) did not finish with the filter in place. Its kicked run for the impulse sensitivity stopped with "Timestep too small" at a kick edge (node xbias.enb), and the same deck with the previous vco cell stopped at the same instant. Its jitter figure is therefore still to be taken. We took the tt parameter file of the last complete CI run of the model bench and replaced only its tail noise table with the spectrum above. On that file the model (`build/bin/mica_model`) estimates 0.63 ps from 10 kHz to 100 MHz, with these shares:
+The model bench gives 0.698 ps at tt_27C_1v80 in the whole CI run of 46dfa61 (model on the schematic's block measurements), against 1.5 ps allowed. An earlier model bench run during this work stopped in the kicked run for the impulse sensitivity with "Timestep too small" (node xbias.enb), as did the same deck with the previous vco cell; the cause was not traced, and the model bench runs at tt since then (on fa68b03 and in the CI run) ran through. Before that run, the tt parameter file of the previous CI run with only its tail noise table replaced by the spectrum above gave 0.63 ps in the model (`build/bin/mica_model`), with these shares:
 - tail current, 0.29 ps (2.37 ps before);
 - pump, 0.54 ps;
 - oscillator, 0.12 ps;

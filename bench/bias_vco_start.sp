@@ -45,13 +45,15 @@ Xoutbuf outp outn en_vco ibias_out clkout vdd vss outbuf
 Cload clkout vss 50f
 
 * STEP PACER
-* ngspice has one step limit for the whole run, and 2 ps over the 19 us ahead of the first window would
-* take ten million steps. Instead a 90 GHz quadrature pair on two capacitors, gated on in the oscillator
-* windows only, holds the truncation-error step between 1.4 and 2.5 ps there. It is not connected to the circuit.
-* div2_cml follows en_vco, so the BIAS periods are quiet and take few steps.
+* ngspice has one step limit for the whole run, and 5 ps over the 19 us ahead of the first window would
+* take four million steps. Instead a 30 GHz quadrature pair on two capacitors, gated on in the oscillator
+* windows only, holds the truncation-error step near 50 steps an oscillator cycle there. It is not connected
+* to the circuit. Against a 90 GHz pair (1.4 to 2.5 ps steps) it moved the start at ss, -40 C by 0.5 ns and
+* the final swing by 3 mV, and took 101 CPU-s against 251. div2_cml follows en_vco, so the BIAS periods
+* are quiet and take few steps.
 Vpacegate pace_gate 0 pwl(0 0 19.095u 0 19.09501u 1 19.256u 1 19.25601u 0 23.451u 0 23.45101u 1)
-Bpacesin pace_sin 0 V = 1 + 0.5*v(pace_gate)*sin(5.655e11*time)
-Bpacecos pace_cos 0 V = 1 + 0.5*v(pace_gate)*cos(5.655e11*time)
+Bpacesin pace_sin 0 V = 1 + 0.5*v(pace_gate)*sin(1.885e11*time)
+Bpacecos pace_cos 0 V = 1 + 0.5*v(pace_gate)*cos(1.885e11*time)
 Cpacesin pace_sin 0 1p
 Cpacecos pace_cos 0 1p
 

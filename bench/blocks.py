@@ -5,6 +5,8 @@ import subprocess
 import threading
 from pathlib import Path
 
+import machine
+
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "build/bin/pllmeas"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -49,7 +51,7 @@ class Corner:
         # the middle of echoed result lines.
         log = self.work / f"{name}.log"
         errors = self.work / f"{name}.err"
-        with open(log, "w") as out, open(errors, "w") as err:
+        with machine.slot(), open(log, "w") as out, open(errors, "w") as err:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.work, stdout=out, stderr=err)
             _, code, usage = os.wait4(process.pid, 0)
             process.returncode = status = os.waitstatus_to_exitcode(code)
@@ -123,6 +125,8 @@ Cclkout clkout 0 50f
 Iac outn outp dc 0 ac 1
 .control
 set num_threads=1
+* Every point of the sweep falls back to gmin stepping, so it is entered at once.
+option noopiter itl2=10
 let code = 0
 while code < 16
   alter vb3 dc = {vdd} * floor(code / 8)

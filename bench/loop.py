@@ -16,6 +16,7 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import machine  # noqa: E402
 import oscillator  # noqa: E402
 import pump  # noqa: E402
 
@@ -123,7 +124,7 @@ def charge_cpu(seconds):
 
 
 def ngspice(deck, log):
-    with SLOTS.held(), open(log, "w") as out:
+    with SLOTS.held(), machine.slot(), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
                                    stderr=subprocess.STDOUT)
         _, code, usage = os.wait4(process.pid, 0)

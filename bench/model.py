@@ -328,20 +328,6 @@ def measure(corner, parts):
             results = {trim: job.result() for trim, job in jobs.items()}
         return {trim: found for trim, (found, _) in results.items()}, results[check_trim][1]
 
-    measured, check = parts.run("pump curves", curves)
-    charge = {}
-    for trim, (curve, ratio) in sorted(measured.items()):
-        charge[trim] = curve
-        pump_dc[trim] = currents_at(trim, bias[trim])
-        iup, idn = pump_dc[trim]
-        note(f"trim {trim} at {bias[trim]:.3f} V: Iup {iup * 1e6:.2f} uA, Idn {idn * 1e6:.2f} uA, "
-             f"slope of the three points nearest zero {ratio:.3f} of Icp; "
-             + " ".join(f"{p * 1e12:+.1f}ps:{q * 1e15:+.2f}fC" for p, q in curve))
-    for (phase, full), (_, half) in zip(*check):
-        note(f"time step check, trim {check_trim} at {phase * 1e12:+.1f} ps: {full * 1e15:+.3f} fC with "
-             f"{pump.MAX_STEP * 1e12:.0f} ps steps, {half * 1e15:+.3f} fC with half")
-    figure("pump_step_change_fc", max(abs(full - half) for (_, full), (_, half) in zip(*check)) * 1e15)
-
     band_4g, trim_4g, vlock_4g = chosen[1]
     scalars["c_vctrl"] = capacitance_at(vlock_4g)
     scalars["pump_leakage"] = blocks.interpolate(sweep, idle[trim_4g], vlock_4g)
@@ -395,7 +381,26 @@ def measure(corner, parts):
                 note(f"tail current noise {value ** 0.5 * 1e12:.1f} pA/rtHz at {f:.0e} Hz")
         return True
 
-    noise_measured = parts.run("noise", noise_inputs)
+    # The noise runs need only the calibration, so they run beside the pump curves.
+    def curves_and_noise():
+        with concurrent.futures.ThreadPoolExecutor(2) as lanes:
+            curve_job = lanes.submit(curves)
+            noise_job = lanes.submit(noise_inputs)
+            return curve_job.result(), noise_job.result()
+
+    (measured, check), noise_measured = parts.run("pump curves and noise", curves_and_noise)
+    charge = {}
+    for trim, (curve, ratio) in sorted(measured.items()):
+        charge[trim] = curve
+        pump_dc[trim] = currents_at(trim, bias[trim])
+        iup, idn = pump_dc[trim]
+        note(f"trim {trim} at {bias[trim]:.3f} V: Iup {iup * 1e6:.2f} uA, Idn {idn * 1e6:.2f} uA, "
+             f"slope of the three points nearest zero {ratio:.3f} of Icp; "
+             + " ".join(f"{p * 1e12:+.1f}ps:{q * 1e15:+.2f}fC" for p, q in curve))
+    for (phase, full), (_, half) in zip(*check):
+        note(f"time step check, trim {check_trim} at {phase * 1e12:+.1f} ps: {full * 1e15:+.3f} fC with "
+             f"{pump.MAX_STEP * 1e12:.0f} ps steps, {half * 1e15:+.3f} fC with half")
+    figure("pump_step_change_fc", max(abs(full - half) for (_, full), (_, half) in zip(*check)) * 1e15)
 
     # LOOP
     loop_file = corner.work / "model.par"

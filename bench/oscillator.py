@@ -5,6 +5,8 @@ import subprocess
 from pathlib import Path
 from typing import NamedTuple
 
+import machine
+
 ROOT = Path(__file__).resolve().parent.parent
 PLLMEAS = ROOT / "build/bin/pllmeas"
 
@@ -155,7 +157,7 @@ wrdata {name}.txt tank tank_fall div2_out v(clk2g) q1_fall q2_fall v(fb)
 
 def simulate(deck):
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
+    with machine.slot(), open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")

@@ -46,6 +46,8 @@ Vctrl vctrl 0 {vdd/2}
 
 .options method=trap
 
+* A 5 ps step limit moved no timing figure by more than 0.2 ps (regen 0.8 ps) against 2 ps, at tt and ff,
+* and takes half the time.
 .control
 set num_threads=1
 
@@ -53,7 +55,7 @@ set num_threads=1
 alterparam tref=$&start
 alterparam tfb=$&start
 reset
-tran 1p 24n 0 2p
+tran 1p 24n 0 5p
 let from = start + 2.75*period
 let to = from + 3*period
 meas tran uprise when v(up)=$&vhalf rise=1 from=$&from
@@ -80,7 +82,7 @@ echo "pfd_supply_ua = $&current"
 alterparam tref=$&start
 alterparam tfb=$&tlag
 reset
-tran 1p 28n 0 2p
+tran 1p 28n 0 5p
 let from = start + 3.5*period
 meas tran tother when v(fb)=$&vhalf rise=1 from=$&from
 meas tran tgate when v(xpfd.xfb.ind)=$&vhalf rise=1 from=$&tother
@@ -117,7 +119,7 @@ set kept_ref = "$&kept_ref"
 alterparam tref=$&tlag
 alterparam tfb=$&start
 reset
-tran 1p 28n 0 2p
+tran 1p 28n 0 5p
 let from = start + 3.5*period
 meas tran tother when v(ref)=$&vhalf rise=1 from=$&from
 meas tran tgate when v(xpfd.xref.ind)=$&vhalf rise=1 from=$&tother

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import machine
+
 PERIOD = 4e-9
 START = 1e-9                # leading clock's first edge at its source
 EDGE = 40e-12
@@ -93,7 +95,7 @@ def spice(work, name, lines, header, netlist):
     text = [f"pfdcp {name}", f".include {header}", f".include {netlist}", *lines, ".end", ""]
     deck.write_text("\n".join(text))
     log = work / f"{name}.log"
-    with open(log, "w") as out:
+    with machine.slot(), open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")

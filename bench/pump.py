@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import machine
+
 PERIOD = 4e-9
 START = 1e-9                # first source edge
 EDGE = 40e-12
@@ -137,7 +139,7 @@ def spice(setup, name, lines):
     text = [f"pump {name}", f".include {setup.header}", f".include {setup.netlist}", *lines, ".end", ""]
     deck.write_text("\n".join(text))
     log = setup.work / f"{name}.log"
-    with open(log, "w") as out:
+    with machine.slot(), open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.work, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
     setup.runs += 1

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import machine  # noqa: E402
 import oscillator  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,7 +65,7 @@ def spice(work, name, text):
     deck = work / f"{name}.sp"
     deck.write_text(text)
     log = work / f"{name}.log"
-    with open(log, "w") as out:
+    with machine.slot(), open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")

@@ -8,11 +8,25 @@ MEASURE_TESTS := $(patsubst measure/%.cpp,build/bin/%,$(wildcard measure/*_test.
 ALL := build/bin/pllmeas $(MEASURE_TESTS)
 UNIT := $(MEASURE_TESTS)
 
-.PHONY: all lock test unit signoff tables crossings clean
+.PHONY: all lock test unit signoff tables crossings layout-plot clean
 
 -include rtl/rtl.mk
 -include model/model.mk
 -include bench/bench.mk
+
+# LAYOUT
+# gdstk comes from PyPI into build/venv, which .ci/run makes. The script also writes the LVS copy of
+# the schematic, without its estimated wire loads.
+VENV_PYTHON := build/venv/bin/python
+ALL += build/gds/pfd.gds
+
+build/gds/pfd.gds build/lvs/pfd.spice &: layout/pfd_cp.py netlist/pfd.spice
+	@$(VENV_PYTHON) -c "import gdstk" 2>/dev/null || { echo "no gdstk in build/venv: /usr/bin/python3 -m venv build/venv && build/venv/bin/pip install gdstk==1.0.2" >&2; exit 1; }
+	$(VENV_PYTHON) layout/pfd_cp.py
+
+# The committed picture of the layout, rendered with KLayout's module.
+layout-plot: build/gds/pfd.gds
+	$(PYTHON_EXE) layout/render.py build/gds/pfd.gds doc/plots/pfd_layout.png
 
 all: $(ALL)
 

@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import os
 import re
@@ -51,13 +52,10 @@ class Corner:
         # the middle of echoed result lines.
         log = self.work / f"{name}.log"
         errors = self.work / f"{name}.err"
-        with machine.slot(), open(log, "w") as out, open(errors, "w") as err:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.work, stdout=out, stderr=err)
-            _, code, usage = os.wait4(process.pid, 0)
-            process.returncode = status = os.waitstatus_to_exitcode(code)
+        status, seconds = machine.ngspice(deck, log, errors)
         with self.lock:
             self.runs += 1
-            self.cpu[part or name] = self.cpu.get(part or name, 0.0) + usage.ru_utime + usage.ru_stime
+            self.cpu[part or name] = self.cpu.get(part or name, 0.0) + seconds
         text = log.read_text(errors="replace")
         bad = [line for line in (text + errors.read_text(errors="replace")).splitlines() if FAILURE.search(line)]
         if status != 0 or bad:
@@ -125,8 +123,6 @@ Cclkout clkout 0 50f
 Iac outn outp dc 0 ac 1
 .control
 set num_threads=1
-* Every point of the sweep falls back to gmin stepping, so it is entered at once.
-option noopiter itl2=10
 let code = 0
 while code < 16
   alter vb3 dc = {vdd} * floor(code / 8)
@@ -191,13 +187,35 @@ end
 # One pump held up and one held down on a swept vctrl, each behind a 0 V sense source, and one enabled
 # idle pump for the leakage into vctrl between pulses. The trim is stepped in the control section,
 # because 33 pumps in one circuit took ten minutes and 6 GB for a sweep. Each point needs gmin
-# stepping, so the sweep is coarse.
+# stepping, so the sweep is coarse. The codes are split over four decks that run side by side.
 
 PUMP_STEP = 0.2
 PUMP_SWEEP = [round(0.3 + PUMP_STEP * k, 3) for k in range(7)]
+PUMP_DECKS = 4
 
 
 def pump_currents(corner, sweep=PUMP_SWEEP):
+    size = 16 // PUMP_DECKS
+    with concurrent.futures.ThreadPoolExecutor(PUMP_DECKS) as pool:
+        parts = [pool.submit(pump_code_currents, corner, sweep, range(first, first + size), f"pump_dc{first // size}")
+                 for first in range(0, 16, size)]
+        texts = [part.result() for part in parts]
+    up = {code: [None] * len(sweep) for code in range(16)}
+    down = {code: [None] * len(sweep) for code in range(16)}
+    idle = {code: [None] * len(sweep) for code in range(16)}
+    index = {f"{v:.3f}": i for i, v in enumerate(sweep)}
+    for text in texts:
+        for code, v, iu, id_, ii in re.findall(r"^pump (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M):
+            code, i = int(float(code)), index[f"{float(v):.3f}"]
+            # A sense source reads the current from the pump's output into vctrl, so pump-down current reads negative.
+            up[code][i], down[code][i], idle[code][i] = float(iu), -float(id_), float(ii)
+    for table in (up, down, idle):
+        if any(value is None for row in table.values() for value in row):
+            raise BenchError("pump_dc: not every trim and voltage was measured")
+    return sweep, up, down, idle
+
+
+def pump_code_currents(corner, sweep, codes, name):
     vdd = corner.vdd
     body = f"""
 Vdd vdd 0 {vdd}
@@ -222,8 +240,10 @@ Xd off on on off t3 t2 t1 t0 on vd vdd 0 cp
 Xi off on off on t3 t2 t1 t0 on vi vdd 0 cp
 .control
 set num_threads=1
-let code = 0
-while code < 16
+* Every point of the sweep falls back to gmin stepping, so it is entered at once.
+option noopiter itl2=10
+let code = {codes[0]}
+while code < {codes[-1] + 1}
   alter vt3 dc = {vdd} * floor(code / 8)
   alter vt2 dc = {vdd} * (floor(code / 4) - 2 * floor(code / 8))
   alter vt1 dc = {vdd} * (floor(code / 2) - 2 * floor(code / 4))
@@ -243,19 +263,7 @@ while code < 16
 end
 .endc
 """
-    text = corner.spice("pump_dc", body)
-    up = {code: [None] * len(sweep) for code in range(16)}
-    down = {code: [None] * len(sweep) for code in range(16)}
-    idle = {code: [None] * len(sweep) for code in range(16)}
-    index = {f"{v:.3f}": i for i, v in enumerate(sweep)}
-    for code, v, iu, id_, ii in re.findall(r"^pump (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M):
-        code, i = int(float(code)), index[f"{float(v):.3f}"]
-        # A sense source reads the current from the pump's output into vctrl, so pump-down current reads negative.
-        up[code][i], down[code][i], idle[code][i] = float(iu), -float(id_), float(ii)
-    for table in (up, down, idle):
-        if any(value is None for row in table.values() for value in row):
-            raise BenchError("pump_dc: not every trim and voltage was measured")
-    return sweep, up, down, idle
+    return corner.spice(name, body, part="pump_dc")
 
 
 def read_table(path):

@@ -37,3 +37,7 @@ write ss_n40C_1v71 ss res_high__cap_high       -40 1.71 1.02 ss high high
 write ff_125C_1v71 ff res_low__cap_low         125 1.71 0.98 ff low low
 write ss_rclow_125C_1v71 ss res_low__cap_low   125 1.71 0.98 ss low low
 write ff_rchigh_n40C_1v89 ff res_high__cap_high -40 1.89 1.02 ff high high
+
+# START-UP FILE
+# The same settings that signoff gives ngspice; without hsa the kit's models read slightly differently.
+printf '%s\n' "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa" > "$out/.spiceinit"

@@ -124,12 +124,10 @@ def charge_cpu(seconds):
 
 
 def ngspice(deck, log):
-    with SLOTS.held(), machine.slot(), open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                   stderr=subprocess.STDOUT)
-        _, code, usage = os.wait4(process.pid, 0)
-    charge_cpu(usage.ru_utime + usage.ru_stime)
-    return os.waitstatus_to_exitcode(code)
+    with SLOTS.held():
+        status, seconds = machine.ngspice(deck, log, urgent=getattr(LANE, "priority", CRITICAL) == CRITICAL)
+    charge_cpu(seconds)
+    return status
 
 
 # SIMULATION

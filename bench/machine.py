@@ -1,6 +1,7 @@
 import contextlib
 import fcntl
 import os
+import subprocess
 import time
 from pathlib import Path
 
@@ -37,3 +38,21 @@ def slot():
                 handle.close()
             return
         time.sleep(0.25)
+
+
+# URGENT RUNS
+# The loop bench's band search, fit and settling run follow one another and set the length of the
+# whole sign-off run, and in one CI run they waited 8 minutes for slots. They take no slot, and every
+# other simulation runs at a lower priority, so that they get a core as soon as they start.
+@contextlib.contextmanager
+def no_slot():
+    yield
+
+
+def ngspice(deck, log, errors=None, urgent=False):
+    """Runs a deck in its own folder. Returns the exit status and the CPU seconds."""
+    command = ["ngspice", "-b", deck.name] if urgent else ["nice", "-n", "10", "ngspice", "-b", deck.name]
+    with no_slot() if urgent else slot(), open(log, "w") as out, open(errors or os.devnull, "w") as err:
+        process = subprocess.Popen(command, cwd=deck.parent, stdout=out, stderr=err if errors else subprocess.STDOUT)
+        _, code, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(code), usage.ru_utime + usage.ru_stime

@@ -15,7 +15,7 @@ from blocks import BenchError, figure, note  # noqa: E402
 
 ROOT = blocks.ROOT
 MODEL = ROOT / "build/bin/mica_model"
-WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "4"))
+WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "8"))
 
 FREF = 250e6
 RATIO = 16

@@ -157,9 +157,7 @@ wrdata {name}.txt tank tank_fall div2_out v(clk2g) q1_fall q2_fall v(fb)
 
 def simulate(deck):
     log = deck.with_suffix(".log")
-    with machine.slot(), open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+    status, _ = machine.ngspice(deck, log)
     text = log.read_text(errors="replace")
     # A gmin stepping that fails is followed by another method, so only its outcome counts.
     bad = [line for line in text.splitlines()

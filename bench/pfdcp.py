@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -95,9 +94,7 @@ def spice(work, name, lines, header, netlist):
     text = [f"pfdcp {name}", f".include {header}", f".include {netlist}", *lines, ".end", ""]
     deck.write_text("\n".join(text))
     log = work / f"{name}.log"
-    with machine.slot(), open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+    status, _ = machine.ngspice(deck, log)
     text = log.read_text(errors="replace")
     # A failed measurement is left to the judge as a missing point; anything else stops the bench.
     bad = [line for line in text.splitlines()

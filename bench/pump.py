@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import machine
@@ -139,9 +138,7 @@ def spice(setup, name, lines):
     text = [f"pump {name}", f".include {setup.header}", f".include {setup.netlist}", *lines, ".end", ""]
     deck.write_text("\n".join(text))
     log = setup.work / f"{name}.log"
-    with machine.slot(), open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.work, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+    status, _ = machine.ngspice(deck, log)
     setup.runs += 1
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()

@@ -5,7 +5,7 @@ set -u
 deck=$1 corner=$2 work=$3
 shift 3
 root=$(cd "$(dirname "$0")/.." && pwd)
-[ -f "$root/build/hand/$corner.spice" ] || (cd "$root" && bash bench/hand_header.sh)
+[ -f "$root/build/hand/$corner.spice" ] && [ -f "$root/build/hand/.spiceinit" ] || (cd "$root" && bash bench/hand_header.sh)
 mkdir -p "$work"
 name=$(basename "$deck" .sp)
 {
@@ -21,7 +21,7 @@ name=$(basename "$deck" .sp)
   tail -n +2 "$deck"
 } > "$work/$name.sp"
 cd "$work" || exit 2
-ngspice -b "$name.sp" > "$name.log" 2>&1
+SPICE_USERINIT_DIR=$root/build/hand ngspice -b "$name.sp" > "$name.log" 2>&1
 status=$?
 grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' "$name.log"
 grep -iE 'error|fail' "$name.log" | head -5

@@ -65,9 +65,7 @@ def spice(work, name, text):
     deck = work / f"{name}.sp"
     deck.write_text(text)
     log = work / f"{name}.log"
-    with machine.slot(), open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+    status, _ = machine.ngspice(deck, log)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)]

@@ -74,6 +74,18 @@ The table is written by `doc/results_table.py` from the report.json of a whole r
 
 The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which `make corner-sets` copies from the parameter files of model bench runs (`tests/cases/make_params.py`, each set naming its run).
 
+## Layout
+
+The detector is drawn by `layout/pfd_cp.py`, a gdstk script that places the kit's devices by hand in one row of pfets over one row of nfets, with the two input halves as mirror images on either side of the reset gate. `make` writes `build/gds/pfd.gds` and the LVS copy of the schematic without its estimated wire loads. `signoff/pfd.toml` checks the drawn detector alone at the three corners. The pump is not drawn yet, and the loop's benches still simulate the detector's schematic.
+
+| Block | Size | Area | DRC (Magic, KLayout) | LVS | Wiring on the extraction |
+|---|---|---|---|---|---|
+| pfd | 51.8 x 6.95 um | 356.1 um2 | 0, 0 errors | match, 80 devices | 95.5 fF |
+
+On its extraction the reset overlap (`bench/pfd_overlap.sp`) is 347 ps at tt_27C_1v80, 464 ps at ss_125C_1v71 and 274 ps at ff_n40C_1v89, so the slow corner misses the 400 ps limit (doc/failures/layout-pfd-overlap-wiring.md). These are figures from the extracted layout, run by `signoff run signoff/pfd.toml` on the working tree that became the commit below. `doc/plots/pfd_layout.png` is rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
+
+![pfd layout](doc/plots/pfd_layout.png)
+
 ## CI
 
 <!-- ci:begin -->
@@ -109,11 +121,12 @@ That run is 7.2 minutes over the CI budget of 40 minutes on 8 cores, and 82 CPU-
 | `make corner-sets MODEL_RUNS="FOLDER ..."` | Copies the parameter files of model bench runs (`signoff sim ... model --out FOLDER`) into the corner sets of `tests/cases/`. |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, summed up in `doc/crossings.md`. |
 | `make tuning` | The vco bench at the three corners and the tuning-curve plot `doc/plots/tuning.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
+| `make layout-plot` | Renders `doc/plots/pfd_layout.png` from the drawn detector with KLayout's Python module (`$PYTHON_EXE`). |
 | `make tables` | The gm/ID and delay tables under `build/tables/`, which the netlists' size comments cite. |
 
 ## Tools
 
-The project needs ngspice (45), g++, GNU make, Python 3 (standard library only, at `/usr/bin/python3`), Verilator (5.046), Icarus Verilog (13), Yosys with read_slang, patch, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` stops with a message when `PDK_ROOT` is unset or holds no sky130A, installs the Debian packages of the tools that are missing from PATH, and then runs `make all` and `make test`.
+The project needs ngspice (45), g++, GNU make, Python 3 (standard library only for the benches, at `/usr/bin/python3`), gdstk 1.0.2 from PyPI in `build/venv` for the layout script, Verilator (5.046), Icarus Verilog (13), Yosys with read_slang, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), patch, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` stops with a message when `PDK_ROOT` is unset or holds no sky130A, installs the Debian packages of the tools that are missing from PATH, makes `build/venv` with gdstk, and then runs `make all` and `make test`.
 
 ## Layout of the tree
 

@@ -55,4 +55,7 @@ def ngspice(deck, log, errors=None, urgent=False):
     with no_slot() if urgent else slot(), open(log, "w") as out, open(errors or os.devnull, "w") as err:
         process = subprocess.Popen(command, cwd=deck.parent, stdout=out, stderr=err if errors else subprocess.STDOUT)
         _, code, usage = os.wait4(process.pid, 0)
-    return os.waitstatus_to_exitcode(code), usage.ru_utime + usage.ru_stime
+    seconds = usage.ru_utime + usage.ru_stime
+    # beside the deck for the README's CI table (doc/ci_table.py)
+    deck.with_suffix(".cpu").write_text(f"{seconds:.3f}\n")
+    return os.waitstatus_to_exitcode(code), seconds

@@ -1,7 +1,9 @@
 #!/usr/bin/python3
 # Writes the README's CI table from the run folder of a whole signoff run.
 # usage: doc/ci_table.py RUN_FOLDER COMMIT CPU_MINUTES WALL_MINUTES
-# Each ngspice run is timed from its deck's last write to its log's last write; runs are single-threaded.
+# Runs that a bench script starts leave their CPU seconds beside the deck (bench/machine.py). signoff
+# runs the plain decks (biasstart, vcostart) itself, and for those the time from the deck's last write
+# to its log's last write stands in, which holds while a single-threaded run has a core of its own.
 import re
 import sys
 from collections import defaultdict
@@ -13,9 +15,11 @@ BEGIN, END = "<!-- ci:begin -->", "<!-- ci:end -->"
 
 def runs(folder):
     for deck in folder.rglob("*.sp"):
-        log = deck.with_suffix(".log")
-        if log.exists():
-            yield deck, max(log.stat().st_mtime - deck.stat().st_mtime, 0.0)
+        cpu, log = deck.with_suffix(".cpu"), deck.with_suffix(".log")
+        if cpu.exists():
+            yield deck, float(cpu.read_text().split()[0]), True
+        elif log.exists():
+            yield deck, max(log.stat().st_mtime - deck.stat().st_mtime, 0.0), False
 
 
 def group(deck, folder):
@@ -33,25 +37,29 @@ def main():
     folder, commit, cpu, wall = Path(sys.argv[1]), sys.argv[2], sys.argv[3], sys.argv[4]
     minutes = defaultdict(float)
     count = defaultdict(int)
+    measured = defaultdict(set)
     corners = defaultdict(set)
-    for deck, seconds in runs(folder):
+    for deck, seconds, timed in runs(folder):
         bench, corner = group(deck, folder)
         minutes[bench] += seconds / 60
         count[bench] += 1
+        measured[bench].add("CPU" if timed else "wall")
         if corner:
             corners[bench].add(re.sub(r"_temp_.*$", "", re.sub(r"_sample_\d+$", " samples", corner)))
     if not minutes:
         sys.exit(f"no ngspice runs under {folder}")
     lines = [BEGIN,
              f"Whole CI on a clean clone of commit {commit} with HOME empty, 8 cores: {wall} min wall, "
-             f"{cpu} CPU-min (user plus system of `time bash .ci/run`). The ngspice minutes of each bench are the sum "
-             "of its runs' times in that run, each run on one thread, so they include the wait for a core when "
-             "more runs than cores were going; they are not CPU time. Written by `doc/ci_table.py`.",
+             f"{cpu} CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU "
+             "time of its ngspice runs where a bench script started them, and the wall time of each run where "
+             "signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.",
              "",
-             "| Bench | Corners | ngspice runs | ngspice minutes |",
-             "|---|---|---|---|"]
+             "| Bench | Corners | ngspice runs | Minutes | Measured as |",
+             "|---|---|---|---|---|"]
     for bench in sorted(minutes, key=lambda name: -minutes[name]):
-        lines.append(f"| {bench} | {', '.join(sorted(corners[bench])) or 'none'} | {count[bench]} | {minutes[bench]:.1f} |")
+        kind = " and ".join(sorted(measured[bench]))
+        lines.append(f"| {bench} | {', '.join(sorted(corners[bench])) or 'none'} | {count[bench]} | "
+                     f"{minutes[bench]:.1f} | {kind} |")
     lines.append(END)
     readme = ROOT / "README.md"
     text = readme.read_text()

@@ -89,6 +89,37 @@ FilterState advance_filter(const Parameters& p, const FilterState& x, double cur
     return {final_value + m11 * d2 + m12 * d1, final_value + m21 * d2 + m22 * d1};
 }
 
+// PUMP AT THE RAILS
+// The pump's output devices leave saturation at 0 V and VDD, so the pump cannot drive vctrl past
+// a rail. The interval is split where vctrl reaches the rail, found by bisection on the closed form.
+// From there the pump holds vctrl at the rail while C1 discharges into it through R, or, with the
+// preset on, simply stops.
+FilterState advance_pumped(const Parameters& p, const FilterState& x, double current, const Preset& preset,
+                           double dt) {
+    const FilterState end = advance_filter(p, x, current, preset, dt);
+    const bool low = current < 0 && end.vctrl < 0;
+    const bool high = current > 0 && end.vctrl > p.vdd;
+    if (!low && !high)
+        return end;
+    const double rail = low ? 0.0 : p.vdd;
+    const auto past = [&](double v) { return low ? v < rail : v > rail; };
+
+    double before = 0;
+    if (!past(x.vctrl)) {
+        double after = dt;
+        for (int step = 0; step < 60; ++step) {
+            const double middle = (before + after) / 2;
+            (past(advance_filter(p, x, current, preset, middle).vctrl) ? after : before) = middle;
+        }
+    }
+    const FilterState at_rail = advance_filter(p, x, current, preset, before);
+    const double rest = dt - before;
+    if (preset.on)
+        return advance_filter(p, at_rail, 0.0, preset, rest);
+    const double vc1 = rail + (at_rail.vc1 - rail) * std::exp(-rest / (p.r_filter * p.c1));
+    return {rail, vc1};
+}
+
 // OSCILLATOR
 
 double vco_frequency(const Parameters& p, int band, double vctrl) {

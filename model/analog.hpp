@@ -28,6 +28,8 @@ double preset_resistance(const Parameters& p);
 FilterState advance_filter(const Parameters& p, const FilterState& x, double current, double dt);
 FilterState advance_filter(const Parameters& p, const FilterState& x, double current, const Preset& preset,
                            double dt);
+FilterState advance_pumped(const Parameters& p, const FilterState& x, double current, const Preset& preset,
+                           double dt);
 
 // OSCILLATOR
 

@@ -4,6 +4,7 @@
 #include "loop.hpp"
 #include "params.hpp"
 
+#include <iosfwd>
 #include <vector>
 
 // LINEARISED LOOP AT A LOCK POINT
@@ -22,6 +23,28 @@ struct LockPoint {
 
 LockPoint lock_point(const Parameters& p, int band, int trim, double fout);
 LinearLoop linear_loop(const Parameters& p, const LockPoint& lock);
+
+// PHASE NOISE BY SOURCE
+// One-sided output phase noise in rad^2/Hz, each source alone, through the linearised loop.
+
+class PhaseNoise {
+public:
+    PhaseNoise(const Parameters& p, const LinearLoop& loop);
+    double pump(double f) const;
+    double bias(double f) const;
+    double oscillator(double f) const;
+    double resistor(double f) const;
+
+private:
+    const Parameters& p_;
+    LinearLoop loop_;
+    double kt4r_;
+    double cs_;
+    std::vector<Point> log_axis_;
+};
+
+// Tab-separated, a header line and then 1 kHz to 100 MHz at ten offsets a decade, in dBc/Hz.
+void write_phase_noise(std::ostream& out, const Parameters& p, const LinearLoop& loop);
 
 // JITTER ESTIMATE
 

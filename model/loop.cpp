@@ -77,7 +77,7 @@ double Loop::phase_after(const FilterState& x, double current, double dt) const 
     double sum = 0;
     for (int i = 0; i <= panels; ++i) {
         const double weight = (i == 0 || i == panels) ? 1 : (i % 2 ? 4 : 2);
-        sum += weight * frequency_at(advance_filter(p_, x, current, preset_, i * h));
+        sum += weight * frequency_at(advance_pumped(p_, x, current, preset_, i * h));
     }
     return sum * h / 3;
 }
@@ -86,7 +86,7 @@ double Loop::crossing_time(const FilterState& x, double current, double dt, doub
     const double total = phase_after(x, current, dt);
     double tau = dt * std::clamp(target / total, 0.0, 1.0);
     for (int i = 0; i < 4; ++i) {
-        const double f = frequency_at(advance_filter(p_, x, current, preset_, tau));
+        const double f = frequency_at(advance_pumped(p_, x, current, preset_, tau));
         if (f <= 0)
             break;
         tau = std::clamp(tau - (phase_after(x, current, tau) - target) / f, 0.0, dt);
@@ -135,7 +135,7 @@ void Loop::step_to(double t1) {
 
     const double taken = end - time_;
     theta_ += end < t1 ? phase_after(filter_, current, taken) : advance;
-    filter_ = advance_filter(p_, filter_, current, preset_, taken);
+    filter_ = advance_pumped(p_, filter_, current, preset_, taken);
     time_ = end;
 }
 
@@ -186,8 +186,10 @@ void Loop::ref_edge(double t) {
     ref_index_ = index + 1;
 
     if (controls_.en_cp) {
-        if (recording_)
+        if (recording_) {
             ref_edges_.push_back(t);
+            ref_vctrl_.push_back(filter_.vctrl);
+        }
         detector_.ref_edge(t);
         detector_changed();
     }
@@ -244,7 +246,7 @@ void Loop::finish_cycle(const DetectorCycle& cycle) {
     const double span = cycle.reset_end - cycle.first;
     if (pulse_open_ && pulse_clean_ && span > 0 && charge_in_table(p_, trim, cycle.phase_error)) {
         const double charge = pump_charge(p_, trim, cycle.phase_error);
-        filter_ = advance_filter(p_, pulse_start_, charge / span + p_.pump_leakage, preset_, span);
+        filter_ = advance_pumped(p_, pulse_start_, charge / span + p_.pump_leakage, preset_, span);
     }
     pulse_open_ = false;
     lk_ = std::fabs(cycle.phase_error) < p_.lock_window;

@@ -64,6 +64,7 @@ public:
     const Controls& controls() const { return controls_; }
     const Detector& detector() const { return detector_; }
     const std::vector<double>& ref_edges() const { return ref_edges_; }
+    const std::vector<double>& ref_vctrl() const { return ref_vctrl_; }  // vctrl at each recorded reference edge
     const std::vector<double>& fb_edges() const { return fb_edges_; }
     const std::vector<DetectorCycle>& cycles() const { return cycles_; }
     long count_edges() const { return count_edges_; }
@@ -126,6 +127,7 @@ private:
 
     bool recording_ = false;
     std::vector<double> ref_edges_;
+    std::vector<double> ref_vctrl_;
     std::vector<double> fb_edges_;
     std::vector<DetectorCycle> cycles_;
 };

@@ -4,9 +4,13 @@
 #include "runs.hpp"
 #include "session.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <limits>
 #include <map>
 #include <set>
 #include <string>
@@ -31,6 +35,7 @@ struct Options {
     std::string file;
     bool calibrate = false;
     bool step = false;
+    std::string plots;
     std::map<std::string, double> values;
 };
 
@@ -43,6 +48,12 @@ Options parse(int argc, char** argv) {
             options.calibrate = true;
         } else if (word == "--step") {
             options.step = true;
+        } else if (word == "--plots") {
+            if (i + 1 >= argc)
+                throw UsageError("--plots needs a folder");
+            if (!options.plots.empty())
+                throw UsageError("--plots given twice");
+            options.plots = argv[++i];
         } else if (valued.count(word)) {
             if (i + 1 >= argc)
                 throw UsageError(word + " needs a value");
@@ -62,9 +73,11 @@ Options parse(int argc, char** argv) {
         }
     }
     if (options.file.empty())
-        throw UsageError("usage: mica_model FILE [--calibrate | --step --band B --trim T --vctrl V]");
-    if (options.calibrate && options.step)
-        throw UsageError("--calibrate and --step exclude each other");
+        throw UsageError("usage: mica_model FILE [--calibrate | --step --band B --trim T --vctrl V | --plots FOLDER]");
+    if (options.calibrate + options.step + !options.plots.empty() > 1)
+        throw UsageError("--calibrate, --step and --plots exclude each other");
+    if (!options.plots.empty() && !std::filesystem::is_directory(options.plots))
+        throw UsageError("--plots folder '" + options.plots + "' does not exist");
     if (!options.step && !options.values.empty())
         throw UsageError("--band, --trim, --vctrl, --error and --span belong to --step");
     return options;
@@ -152,7 +165,15 @@ struct LockRun {
     double final_error = 0;
 };
 
-LockRun lock_run(const Parameters& p, double fout, double vstart, double phase) {
+struct Trace {
+    std::vector<PhaseSample> errors;
+    std::vector<double> edges;
+    std::vector<double> vctrl;
+    double close_time = 0;
+    int band = 0;
+};
+
+LockRun lock_run(const Parameters& p, double fout, double vstart, double phase, Trace* trace = nullptr) {
     Session session(p, fout / p.ratio);
     session.vctrl_at_close = vstart;
     session.phase_at_close = phase;
@@ -162,6 +183,13 @@ LockRun lock_run(const Parameters& p, double fout, double vstart, double phase) 
     if (!calibration.done)
         return out;
     session.run_until([&] { return false; }, session.close_time + lock_span);
+    if (trace) {
+        trace->errors = session.loop.phase_errors();
+        trace->edges = session.loop.ref_edges();
+        trace->vctrl = session.loop.ref_vctrl();
+        trace->close_time = session.close_time;
+        trace->band = calibration.band;
+    }
 
     const Settle settle = settle_time(session.loop.phase_errors(), settle_tolerance, settle_window);
     out.locked = session.locked_time >= 0;
@@ -254,6 +282,106 @@ int full_mode(const Parameters& p) {
     return status;
 }
 
+
+// PLOT TABLES
+
+std::ofstream open_table(const std::string& folder, const std::string& name) {
+    const std::string path = folder + "/" + name;
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+    return out;
+}
+
+// The run named on the parameter file's first line, when it has one.
+std::string source_of(const std::string& file) {
+    std::ifstream in(file);
+    std::string first;
+    std::getline(in, first);
+    if (first.rfind("#", 0) != 0)
+        return file;
+    const std::size_t start = first.find_first_not_of("# ");
+    return start == std::string::npos ? file : file + " (" + first.substr(start) + ")";
+}
+
+int plots_mode(const Parameters& p, const Options& options) {
+    const double fout = targets[1];
+    const std::string heading = "# model estimate from the parameter file " + source_of(options.file) + "\n";
+    Calibration calibration;
+    if (!calibrate_target(p, fout, calibration))
+        return 1;
+    const LockPoint lock = lock_point(p, calibration.band, calibration.trim, fout);
+
+    // NOISE TABLE
+    std::ofstream noise = open_table(options.plots, "phase_noise.tsv");
+    noise << heading;
+    char note[300];
+    std::snprintf(note, sizeof note,
+                  "# %.2f GHz, band %d, trim %d, vlock %.3f V: L(f) single sideband through the linearised loop, "
+                  "as integrated for rj_estimate_ps\n",
+                  fout / 1e9, lock.band, lock.trim, lock.vlock);
+    noise << note;
+    write_phase_noise(noise, p, linear_loop(p, lock));
+    if (!noise)
+        throw std::runtime_error("cannot write phase_noise.tsv");
+    if (!lock.inside)
+        std::printf("note: band %d does not reach %.2f GHz within its table\n", lock.band, fout / 1e9);
+
+    // LOCK TRANSIENT
+    // The run behind lock_time_us from 0 V is the slowest of the eight feedback phases. A run that never
+    // locks counts as the slowest.
+    const double never = std::numeric_limits<double>::infinity();
+    Trace slowest;
+    LockRun worst;
+    double worst_time = -1;
+    int worst_phase = 0;
+    for (int k = 0; k < lock_phases; ++k) {
+        Trace trace;
+        const LockRun run = lock_run(p, fout, 0.0, k * p.ratio / static_cast<double>(lock_phases), &trace);
+        const double time = run.locked && run.settled ? lock_time(run.flag, run.settle) : never;
+        if (time > worst_time) {
+            worst_time = time;
+            worst = run;
+            worst_phase = k;
+            slowest = std::move(trace);
+        }
+    }
+
+    std::ofstream transient = open_table(options.plots, "lock_transient.tsv");
+    transient << heading;
+    char summary[400];
+    if (worst_time < never)
+        std::snprintf(summary, sizeof summary,
+                      "%.2f GHz from vctrl 0 V at band-search completion, %.0f oscillator cycles added at close "
+                      "(slowest of %d feedback phases): lock %.3f us (flag %.3f us, settling %.3f us), final phase "
+                      "error %.1f ps\n",
+                      fout / 1e9, worst_phase * p.ratio / static_cast<double>(lock_phases), lock_phases,
+                      worst_time * 1e6, worst.flag * 1e6, worst.settle * 1e6, worst.final_error * 1e12);
+    else
+        std::snprintf(summary, sizeof summary,
+                      "%.2f GHz from vctrl 0 V at band-search completion, %.0f oscillator cycles added at close: no "
+                      "lock flag or no settling within %.0f us\n",
+                      fout / 1e9, worst_phase * p.ratio / static_cast<double>(lock_phases), lock_span * 1e6);
+    transient << "# " << summary;
+    transient << "# vctrl and the feedback frequency against the reference as each reference edge arrives\n";
+    transient << "time_us\tvctrl_v\tphase_error_ps\tfeedback_error_ppm\n";
+    char line[200];
+    for (const PhaseSample& sample : slowest.errors) {
+        const auto edge = std::lower_bound(slowest.edges.begin(), slowest.edges.end(), sample.time);
+        const double vctrl = slowest.vctrl.at(edge - slowest.edges.begin());
+        const double frequency = vco_frequency(p, slowest.band, vctrl);
+        std::snprintf(line, sizeof line, "%.4f\t%.6f\t%.3f\t%.2f\n", (sample.time - slowest.close_time) * 1e6,
+                      vctrl, sample.error * 1e12, (frequency / fout - 1) * 1e6);
+        transient << line;
+    }
+    if (!transient)
+        throw std::runtime_error("cannot write lock_transient.tsv");
+
+    std::printf("note: wrote phase_noise.tsv and lock_transient.tsv into %s\n", options.plots.c_str());
+    std::printf("note: lock transient at %s", summary);
+    return worst_time < never ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -266,6 +394,8 @@ int main(int argc, char** argv) {
             return phase_step_mode(p, options);
         if (options.calibrate)
             return calibrate_mode(p);
+        if (!options.plots.empty())
+            return plots_mode(p, options);
         return full_mode(p);
     } catch (const UsageError& error) {
         std::fprintf(stderr, "mica_model: %s\n", error.what());

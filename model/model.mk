@@ -41,3 +41,11 @@ MODEL_RUNS ?= build/signoff/mica_lock.sim.model
 .PHONY: corner-sets
 corner-sets:
 	python3 tests/cases/make_params.py $(MODEL_RUNS)
+
+# MODEL PLOTS
+# Run by hand, not in CI: the lock transient and the phase noise by source of the tt parameter file.
+.PHONY: model-plots
+model-plots: build/bin/mica_model build/venv/matplotlib.stamp
+	@mkdir -p build/model/plots
+	build/bin/mica_model tests/cases/model_tt.par --plots build/model/plots
+	build/venv/bin/python doc/plot_model.py build/model/plots

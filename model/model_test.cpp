@@ -6,9 +6,14 @@
 
 #include "../measure/check.hpp"
 
+#include <sys/wait.h>
+
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <iterator>
 #include <map>
@@ -21,6 +26,8 @@ namespace {
 const double pi = 3.14159265358979323846;
 const double ps = 1e-12;
 const double ns = 1e-9;
+
+std::string model_path;  // mica_model, built beside this test
 
 // CHECKS
 
@@ -59,6 +66,9 @@ struct Text {
     double idn = 150e-6;
     double slope = 150e-6;
     double kvco = 100e6;
+    std::string pump_noise = "1e3 0\n1e9 0\n";
+    std::string bias_noise = "1e3 0\n1e9 0\n";
+    std::string vco_noise = "1e3 -120\n1e9 -120\n";
     std::string extra;
     std::string skip_table;
 
@@ -87,9 +97,9 @@ struct Text {
                     out << band << " " << v << " " << 4e9 + kvco * (v - 0.9) - 40e6 * (band - 8) << "\n";
             out << "end\n";
         }
-        out << "table pump_noise\n1e3 0\n1e9 0\nend\n";
-        out << "table bias_noise\n1e3 0\n1e9 0\nend\n";
-        out << "table vco_noise\n1e3 -120\n1e9 -120\nend\n";
+        out << "table pump_noise\n" << pump_noise << "end\n";
+        out << "table bias_noise\n" << bias_noise << "end\n";
+        out << "table vco_noise\n" << vco_noise << "end\n";
         out << extra;
         return out.str();
     }
@@ -200,6 +210,27 @@ void test_filter_pump(Check& check) {
     // Charge conservation: 150 uA for 2 ns into C1 + C2 once the difference has relaxed.
     const FilterState later = advance_filter(p, advance_filter(p, {0.9, 0.9}, 150e-6, 2 * ns), 0, 1e-6);
     check.near("settled step", later.vctrl, 0.9 + 300e-15 / (20e-12 + 1.192e-12), 1e-9);
+}
+
+void test_filter_rails(Check& check) {
+    const Parameters p = parameters(Text());
+    const Preset off;
+    const FilterState middle{0.9, 0.8};
+    for (double current : {150e-6, -90e-6}) {
+        const FilterState free = advance_filter(p, middle, current, 2 * ns);
+        check.near("vctrl inside the rails", advance_pumped(p, middle, current, off, 2 * ns).vctrl, free.vctrl, 1e-12);
+    }
+
+    // 200 uA for 4 ns moves C2 by about 0.67 V, so from 50 mV the pump meets the rail early in the pulse.
+    const FilterState low{0.05, 0.3};
+    const FilterState held = advance_pumped(p, low, -200e-6, off, 4 * ns);
+    check.near("vctrl held at 0 V", held.vctrl, 0.0, 1e-12);
+    check.truth("C1 discharging into the held rail", held.vc1 < 0.3 && held.vc1 > 0.3 * std::exp(-4 * ns / (p.r_filter * p.c1)));
+    const FilterState away = advance_pumped(p, low, 200e-6, off, 4 * ns);
+    check.near("up current from the low rail", away.vctrl, advance_filter(p, low, 200e-6, 4 * ns).vctrl, 1e-12);
+
+    const FilterState high{p.vdd - 0.05, p.vdd - 0.3};
+    check.near("vctrl held at VDD", advance_pumped(p, high, 200e-6, off, 4 * ns).vctrl, p.vdd, 1e-12);
 }
 
 void test_filter_preset(Check& check) {
@@ -556,14 +587,101 @@ void test_lock_time_order(Check& check) {
     check.near("settling after flag", lock_time(0.9e-6, 1.3e-6), 1.3e-6, 0);
 }
 
+
+// PLOT TABLES
+// The phase noise table, read back as written and integrated in power-law pieces between its
+// rows, must give the rms values of the jitter estimate at the same loop.
+
+void test_phase_noise_table(Check& check) {
+    Text text;
+    text.scalars["vco_bias_sensitivity"] = "5e10";
+    text.pump_noise = "1e3 1e-20\n1e5 1e-22\n1e9 1e-22\n";
+    text.bias_noise = "1e3 1e-15\n1e6 1e-18\n1e9 1e-18\n";
+    text.vco_noise = "1e3 -40\n1e9 -160\n";
+    const Parameters p = parameters(text);
+    LinearLoop loop;
+    loop.slope = 150e-6;
+    loop.kvco = 90e6;
+    loop.r = 15e3;
+    loop.c1 = 20e-12;
+    loop.c2 = 1.1e-12;
+    loop.delay = 2 * ns;
+
+    std::ostringstream table;
+    write_phase_noise(table, p, loop);
+    std::istringstream lines(table.str());
+    std::string header;
+    std::getline(lines, header);
+    check.truth("header names the offset and five columns",
+                header == "offset_hz\tpump_dbc_hz\tbias_dbc_hz\toscillator_dbc_hz\tresistor_dbc_hz\ttotal_dbc_hz");
+
+    std::vector<std::array<double, 6>> rows;
+    std::array<double, 6> row;
+    while (lines >> row[0] >> row[1] >> row[2] >> row[3] >> row[4] >> row[5])
+        rows.push_back(row);
+    check.equal("rows", static_cast<long>(rows.size()), 51);
+    if (rows.size() != 51)
+        return;
+    check.relative("first offset", rows.front()[0], 1e3, 1e-6);
+    check.relative("last offset", rows.back()[0], 100e6, 1e-6);
+
+    std::array<double, 6> variance{};
+    for (std::size_t i = 1; i < rows.size(); ++i) {
+        const double f1 = rows[i - 1][0];
+        const double f2 = rows[i][0];
+        if (f1 < 10e3 * (1 - 1e-6))
+            continue;
+        for (int column = 1; column < 6; ++column) {
+            const double s1 = 2 * std::pow(10.0, rows[i - 1][column] / 10);
+            const double s2 = 2 * std::pow(10.0, rows[i][column] / 10);
+            const double exponent = std::log(s2 / s1) / std::log(f2 / f1);
+            variance[column] += std::fabs(exponent + 1) < 1e-9
+                                    ? s1 * f1 * std::log(f2 / f1)
+                                    : s1 * f1 / (exponent + 1) * (std::pow(f2 / f1, exponent + 1) - 1);
+        }
+    }
+    const Jitter jitter = jitter_estimate(p, loop, 4e9);
+    const double to_seconds = 1 / (2 * pi * 4e9);
+    check.relative("pump", std::sqrt(variance[1]) * to_seconds, jitter.pump, 0.02);
+    check.relative("bias", std::sqrt(variance[2]) * to_seconds, jitter.bias, 0.02);
+    check.relative("oscillator", std::sqrt(variance[3]) * to_seconds, jitter.oscillator, 0.02);
+    check.relative("filter resistor", std::sqrt(variance[4]) * to_seconds, jitter.resistor, 0.02);
+    check.relative("total", std::sqrt(variance[5]) * to_seconds, jitter.total, 0.02);
+}
+
+// Fails before any simulation, with the usage status.
+void test_plots_missing_folder(Check& check) {
+    if (access(model_path.c_str(), X_OK) != 0) {
+        check.fail("no executable " + model_path);
+        return;
+    }
+    const std::string set = suite.folder + "/set.par";
+    const std::string errors = suite.folder + "/plots.err";
+    std::ofstream(set) << Text().str();
+    const std::string command =
+        "'" + model_path + "' '" + set + "' --plots '" + suite.folder + "/missing' > /dev/null 2> '" + errors + "'";
+    const int status = std::system(command.c_str());
+    check.equal("exit status", WIFEXITED(status) ? WEXITSTATUS(status) : -1, 2);
+    std::ifstream file(errors);
+    std::stringstream message;
+    message << file.rdbuf();
+    check.truth("message names the missing folder, got '" + message.str() + "'",
+                message.str().find("missing' does not exist") != std::string::npos);
+}
+
 }  // namespace
 
-int main() {
+int main(int, char** argv) {
+    if (!suite.open("model_test"))
+        return 1;
+    model_path = beside(argv[0], "mica_model");
+
     run("parameters_valid", test_parameters_valid);
     run("parameters_garbled", test_parameters_garbled);
     run("parameters_missing", test_parameters_missing);
     run("parameters_repeated_unknown_range", test_parameters_repeated_unknown_range);
     run("filter_pump", test_filter_pump);
+    run("filter_rails", test_filter_rails);
     run("filter_preset", test_filter_preset);
     run("oscillator", test_oscillator);
     run("pump_fallback", test_pump_fallback);
@@ -579,5 +697,7 @@ int main() {
     run("jitter_known", test_jitter_known);
     run("settle_order", test_settle_order);
     run("lock_time_order", test_lock_time_order);
+    run("phase_noise_table", test_phase_noise_table);
+    run("plots_missing_folder", test_plots_missing_folder);
     return suite.finish();
 }

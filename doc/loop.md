@@ -111,7 +111,7 @@ Halving the step moved the charge at the same error by about 0.26 fC (10 %) and 
 
 ## Run time
 
-The bench prints the CPU time of its own ngspice runs by lane as `cpu_*_min` figures, with pllmeas and the model counted under model inputs, and its wall time as wall_min. Every ngspice run waits for one of `LOOP_WORKERS` slots (4 by default). A free slot goes to the band search, the fit and the settling run first, then to the transistor runs, then to the model inputs, so the critical path is never queued behind a block measurement. With two slots the wall time is about half the CPU time. With four, the settling run bounds it, because the transistor runs and the model inputs together take less than the settling run on three slots.
+The bench prints the CPU time of its own ngspice runs by lane as `cpu_*_min` figures, with pllmeas and the model counted under model inputs, and its wall time as wall_min. Every ngspice run waits for one of `LOOP_WORKERS` slots (4 by default). A free slot goes to the band search, the fit and the settling run first, then to the transistor runs, then to the model inputs, so the critical path is never queued behind a block measurement. With two slots the wall time is about half the CPU time. With four, the settling run bounds it, because the transistor runs and the model inputs together take less than the settling run on three slots. Across benches the simulations also share the machine's slots, one per core (`bench/machine.py`). The band search, the fit and the settling run take none of those and run at normal priority, while every other simulation of the bench scripts runs at nice 10, so that the loop's longest chain is not held up by the other benches that signoff runs beside it (doc/failures/ci-run-time.md).
 
 | CPU minutes | tt_27C_1v80 | ss_125C_1v71, 2.01 us | ss_125C_1v71, 3 us | ff_n40C_1v89 |
 |---|---|---|---|---|

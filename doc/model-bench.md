@@ -115,7 +115,7 @@ The planted filter fault (`tests/faults/filter_resistor_1k5.patch`, R of 1.5 kΩ
 
 ## Cost
 
-Worker threads come from `MODEL_BENCH_WORKERS` (4 by default), and every run here used two. The bench prints the CPU minutes of each part in its last note. The figures below compare the bench before and after its cost was cut, both at tt from copies of commit 07fa541 (schematic), so that the netlists are the same in both.
+Worker threads come from `MODEL_BENCH_WORKERS` (8 by default, bounded by the machine's slots in `bench/machine.py`), and every run here used two. The pump's DC table runs as four decks side by side, and the noise runs go beside the pump curves. The bench prints the CPU minutes of each part in its last note. The figures below compare the bench before and after its cost was cut, both at tt from copies of commit 07fa541 (schematic), so that the netlists are the same in both.
 
 | Part (CPU-min) | before | after |
 |---|---|---|

@@ -68,6 +68,30 @@ The figure `rj_estimate_ps` is only as good as its noise inputs, and the model s
 
 Lock time runs from band-search completion, the clk_logic edge of CLOSE on which en_cp rises. At that edge the model forces both filter nodes to 0 V or to VDD. The oscillator phase at close is whatever calibration leaves, and it moves the lock time by more than half a microsecond, so each start is run eight times with the phase moved by 2 oscillator cycles (an eighth of a reference period) from run to run, and the slowest run counts. Each run continues for 8 µs and records the phase error at every reference edge (nearest feedback edge, as in the loop bench). The settling time is the first edge after which every error stays within ±10 ps of the final error, which is the mean over the last 0.5 µs. The lock time is the later of the lock flag and the settling time, and both are printed beside it. A start with a run that never shows the flag or never settles prints 1e9.
 
+## Plots
+
+The two plots below come from the model, run on the parameter file that the model bench of commit 9c1db5f wrote at tt_27C_1v80 (copied to `tests/cases/model_tt.par`). Both are model estimates. `make model-plots` writes the tables with `mica_model --plots` and renders them with `doc/plot_model.py`, and the PNGs are committed together with that script. The table columns are listed in the model's README (section "Plot tables").
+
+![Lock transient from vctrl 0 V at 4.00 GHz, model estimate, tt_27C_1v80](plots/lock_transient.png)
+
+The lock transient is the run behind `lock_time_us` from 0 V, which is the slowest of the eight feedback phases (8 oscillator cycles added at close). In that run the lock flag comes at 1.232 µs, the error settles at 1.252 µs, and the final phase error is 8.0 ps. At this phase the feedback edge comes first after close, so the detector gives dn pulses of about 3 ns until the slow feedback drifts past the reference, and the pump holds vctrl at 0 V for the first 0.2 µs. While cycles slip, the phase error is measured to the nearest feedback edge and wraps at ±2 ns.
+
+The pump cannot drive vctrl past a rail, because its output devices leave saturation there. The model splits a filter step where vctrl reaches 0 V or VDD, and from there holds vctrl at the rail while C1 discharges into it through R (with the preset on, the pump simply stops). Before this was added, vctrl fell to -1.45 V in this run and the lock from 0 V took 1.352 µs at tt_27C_1v80 on the same parameter file.
+
+![Output phase noise by source at 4.00 GHz, model estimate, tt_27C_1v80](plots/phase_noise.png)
+
+The phase noise is the estimate from the section "Jitter estimate", at the calibrated lock point (band 6, trim 6, vlock 0.812 V), as single-sideband L(f) = S(f) / 2. The pump dominates up to about 20 MHz. At 1 MHz the model gives the following values.
+
+| Source | L(1 MHz) (dBc/Hz) |
+|---|---|
+| Pump | -105.1 |
+| Bias | -108.5 |
+| Oscillator | -122.8 |
+| Filter resistor | -126.5 |
+| Total | -103.4 |
+
+Integrated from 10 kHz to 100 MHz, the same spectra give `rj_estimate_ps` = 0.698 ps in the full run of that parameter file (pump 0.595, bias 0.353, oscillator 0.081 and filter resistor 0.049 ps). A unit test checks that the table, integrated between its rows, gives each source's rms value within 2 %.
+
 ## Corner sets
 
 The logic bench runs on the parameter files of model bench runs, one per corner, copied into tests/cases by `make corner-sets`. The model's figures on those files are the model bench's own and are listed in its note, with the run that made them. They replace the provisional sets that were built by hand from the first loop's runs.

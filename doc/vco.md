@@ -64,6 +64,8 @@ At that operating point the tail sits at 0.17 V and carries 2.69 mA, and the pai
 
 Both runs are well within the 1024 ns of row vco_start_from_enable. The worst leaves 30 ns inside the bench's window. The two temperatures ran side by side and took 4.1 and 4.5 minutes of wall time. The bias block is unchanged, so biasstart was not rerun.
 
+The deck's step pacer now runs at 30 GHz in place of 90 GHz, which gives about 50 steps an oscillator cycle in the START windows. At ss_125C_1v71, -40 °C the start moved from 123.97 to 124.44 ns and the final swing from 606 to 604 mV, and the run took 101 CPU-s against 251 (hand runs of the same deck with signoff's ngspice settings).
+
 ## Band table
 
 ### Testbench

@@ -54,10 +54,34 @@ The phase error is t_fb - t_ref at the detector inputs, positive when the feedba
 | `mica_model FILE` | calibration, linearised loop, lock time and jitter estimate (below) |
 | `mica_model FILE --calibrate` | band, trim, gain count and lock voltage picked by the logic at 3.90, 4.00 and 4.10 GHz |
 | `mica_model FILE --step --band B --trim T --vctrl V [--error S] [--span S]` | phase-step response |
+| `mica_model FILE --plots FOLDER` | writes the lock transient and the phase noise by source at 4.00 GHz into FOLDER (below) |
 
 The bench that measures the blocks runs `--calibrate` first, measures the pump curve at each trim that it lists, and then runs the full model with those curves in the file.
 
-The figures go to standard output as `name = number`, detail as lines that start with `note:`. For each of the three target frequencies the full run prints `fout_ghz`, `band`, `trim`, `vlock_v`, `kvco_mhz_per_v`, `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg`, so each name appears three times, in the order 3.90, 4.00, 4.10 GHz. It then prints `lock_time_us` twice (vctrl from 0 V, then from VDD), each the slowest of eight runs with the feedback phase at close moved by an eighth of a reference period from run to run, and each followed by that run's `lock_flag_us` and `settle_us`. A start that fails to lock in any of its runs prints 1e9 for all three. Last comes `rj_estimate_ps` at 4.00 GHz. The phase-step mode starts the pump at the first reference edge with the feedback `--error` late (1e-9 by default), runs `--span` (2e-6), and prints one line `step TIME ERROR` per reference edge, both in seconds. The model exits with status 1 when a calibration ends in FAIL or the calibrated band can't reach its target, because a figure is then missing or meaningless, and with status 2 on a bad parameter file or command line.
+The figures go to standard output as `name = number`, detail as lines that start with `note:`. For each of the three target frequencies the full run prints `fout_ghz`, `band`, `trim`, `vlock_v`, `kvco_mhz_per_v`, `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg`, so each name appears three times, in the order 3.90, 4.00, 4.10 GHz. It then prints `lock_time_us` twice (vctrl from 0 V, then from VDD), each the slowest of eight runs with the feedback phase at close moved by an eighth of a reference period from run to run, and each followed by that run's `lock_flag_us` and `settle_us`. A start that fails to lock in any of its runs prints 1e9 for all three. Last comes `rj_estimate_ps` at 4.00 GHz. The phase-step mode starts the pump at the first reference edge with the feedback `--error` late (1e-9 by default), runs `--span` (2e-6), and prints one line `step TIME ERROR` per reference edge, both in seconds. The model exits with status 1 when a calibration ends in FAIL or the calibrated band can't reach its target, because a figure is then missing or meaningless, and with status 2 on a bad parameter file or command line, which includes a `--plots` folder that does not exist.
+
+## Plot tables
+
+`--plots` calibrates at 4.00 GHz and writes two tab-separated tables into FOLDER, which must exist. Each starts with comment lines (`#`), the first of which says that the figures are a model estimate and names the parameter file with its own first line. A header line with the column names follows.
+
+`lock_transient.tsv` holds the lock from vctrl 0 V that `lock_time_us` reports, which is the slowest of the eight feedback phases. A second comment line gives the phase added at close and that run's lock time, lock flag, settling time and final phase error. The table has one row per reference edge over the 8 µs of the run.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| `time_us` | µs | reference edge, from band-search completion |
+| `vctrl_v` | V | vctrl as the edge arrives |
+| `phase_error_ps` | ps | t_fb - t_ref to the nearest feedback edge, so it wraps at half a reference period |
+| `feedback_error_ppm` | ppm | feedback frequency at that vctrl against the reference |
+
+`phase_noise.tsv` holds the output phase noise of the linearised loop at the calibrated lock point, from the same sources and transfers that `rj_estimate_ps` integrates. There are 51 rows, from 1 kHz to 100 MHz at ten offsets a decade.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| `offset_hz` | Hz | offset from the carrier |
+| `pump_dbc_hz`, `bias_dbc_hz`, `oscillator_dbc_hz`, `resistor_dbc_hz` | dBc/Hz | each source alone |
+| `total_dbc_hz` | dBc/Hz | sum of the four |
+
+The values are single sideband, L(f) = S(f) / 2 with S(f) the one-sided phase noise in rad²/Hz, which is the convention of the `vco_noise` table. The rms phase is then the square root of 2 ∫ L(f) df.
 
 ## Logic bench
 
@@ -78,4 +102,6 @@ The corner sets in `tests/cases/` are the parameter files of model bench runs, c
 
 ## Build and test
 
-`make` builds `build/bin/model_test`, Verilates the logic into `build/model/logic` with two jobs and builds `build/bin/mica_model` and `build/bin/logic_bench`. `make unit` runs the known-answer tests, which need no logic. Each prints `pass NAME` or `FAIL NAME: reason`, then `N passed, N failed`, and the binary exits non-zero on a failure.
+`make` builds `build/bin/model_test`, Verilates the logic into `build/model/logic` with two jobs and builds `build/bin/mica_model` and `build/bin/logic_bench`. `make unit` runs the known-answer tests. They need no logic, except the check that `--plots` refuses a missing folder, which runs `build/bin/mica_model` and fails when it has not been built. Each prints `pass NAME` or `FAIL NAME: reason`, then `N passed, N failed`, and the binary exits non-zero on a failure.
+
+`make model-plots` runs `--plots` on `tests/cases/model_tt.par` into `build/model/plots` and renders the tables with `doc/plot_model.py` into `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png`. It makes `build/venv` with matplotlib when that is missing. The target is not part of `make all` or `make test`.

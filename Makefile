@@ -67,14 +67,10 @@ crossings:
 unit: all
 	@status=0; for test in $(UNIT); do $$test || status=1; done; exit $$status
 
-# signoff gets twice the cores as threads, so that the loop bench, far down its list, starts early.
-# The bench scripts' simulations stay within one slot per core (bench/machine.py).
-SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
-
 signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

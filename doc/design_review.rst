@@ -142,11 +142,11 @@ covers it. Figures are from the schematic with estimated wire loads.
      - div2_cml has an enable tied to en_vco that turns its tail mirror off. vcostart follows
        160 ns of each START window. The loop, vco and spur benches run the oscillator with its
        coil and real loads (bench/oscillator.py), each run from the state of one settled run
-       at the corner, counting over 10 ns.
-     - The README's CI table, from the whole CI run. By hand: vcostart 9.8 CPU-min for both
-       temperatures at ss_125C_1v71, with the same start times as before. Not yet within the
-       budget: the whole CI of 46dfa61 took 47.2 min and 322 CPU-min on 8 cores, after the loop
-       bench took on the model's inputs and the start-state bench was added.
+       at the corner, counting over 10 ns. The bench scripts share one simulation slot per core
+       (bench/machine.py), the loop's band search, fit and settling run go first, and three
+       decks lost their tight step limits or failed Newton starts (doc/failures/ci-run-time.md).
+     - The README's CI table, from the whole CI run of 1feba6e: 35.6 min and 238.4 CPU-min on 8
+       cores. Before the slots, the whole CI of 46dfa61 took 47.2 min and 322 CPU-min.
    * - R3-2
      - The ten-cycle run did not start in lock. The varactor bias still settled after the
        warm-up (feedback period 4000.5 to 3996.3 ps over ten cycles at tt), and at ss the start

@@ -19,10 +19,10 @@ bias (constant gm) --> vco tail, div2_cml, outbuf
 
 ## Results
 
-The macro is not signed off. The whole CI run of 46dfa61 ended in SIGNOFF OPEN: 32 of the 38 rows are met on the schematic and the model, the three planted faults fail their rows, and the rest stands on `signoff/pending` (bandwidth, static phase error under mismatch, the detector's start states, and the flow rows, which wait for the logic's OpenROAD flow). Nothing has been drawn yet, so no figure comes from an extracted layout.
+The macro is not signed off. The whole CI run of 1feba6e ended in SIGNOFF OPEN for both configurations. In `signoff/mica_lock.toml` 32 of the 38 rows are met on the schematic and the model, the three planted faults fail their rows, and the rest stands on `signoff/pending` (bandwidth, static phase error under mismatch, the detector's start states, and the flow rows, which wait for the logic's OpenROAD flow). The detector is drawn and clean in DRC and LVS (`signoff/pfd.toml`), but on its extraction the reset overlap misses its limit at ss_125C_1v71, and the loop's benches do not simulate the extraction yet, so every figure in the table below comes from the schematic or the model.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/mica_lock.toml` on commit 46dfa61. The whole CI run of that commit made them; model rows come from the loop model on the same corner's block measurements, the others from the schematic with estimated wire loads.
+Figures from `signoff run signoff/mica_lock.toml` on commit 1feba6e. The whole CI run of that commit made them; model rows come from the loop model on the same corner's block measurements, the others from the schematic with estimated wire loads.
 
 | Row | Limit | Figure | Worst value, corner | From | Status |
 |---|---|---|---|---|---|
@@ -38,10 +38,10 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 46dfa61. The whole C
 | static_phase_error | <= 50 ps | spe.static_phase_error_ps | 17.6635 at ss_125C_1v71 | schematic | met |
 | bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 3.59944 at tt_27C_1v80 | model | pending: the model bench gives 3.42 to 3.60 MHz at tt_27C_1v80, 3.26 to 3.57 at ss_125C_1v71 and 3.40 to 3.55 at ff_n40C_1v89 (3.90, 4.00, 4.10 GHz), over 3.5 MHz at 4.10 GHz at every corner: the net charge per ps of phase near lock is 1.05 to 1.22 Icp while the trim centres Icp x Kvco (pump_gain_ratio below) |
 | phase_margin | >= 55 deg | model.phase_margin_deg | 60.115 at ff_n40C_1v89 | model | met |
-| lock_time | <= 2.0 us | model.lock_time_us | 1.88 at ss_125C_1v71 | model | met |
-| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.88 at ss_125C_1v71 | model | stretch (gates nothing), missed |
-| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.697939 at tt_27C_1v80 | model | met |
-| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.697939 at tt_27C_1v80 | model | stretch (gates nothing), met |
+| lock_time | <= 2.0 us | model.lock_time_us | 1.812 at ss_125C_1v71 | model | met |
+| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.812 at ss_125C_1v71 | model | stretch (gates nothing), missed |
+| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.698027 at tt_27C_1v80 | model | met |
+| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.698027 at tt_27C_1v80 | model | stretch (gates nothing), met |
 | lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
 | lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
 | lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
@@ -50,7 +50,7 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 46dfa61. The whole C
 | lock_count | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
 | lock_sign | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
 | lock_corrections | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic | met |
-| model_agreement | <= 20 % | loop.model_error_pct | 7.32237 at ff_n40C_1v89 | schematic | met |
+| model_agreement | <= 20 % | loop.model_error_pct | 7.32277 at ff_n40C_1v89 | schematic | met |
 | power | <= 35 mW | loop.power_mw | 16.0611 at tt_27C_1v80 | schematic | met |
 | logic_bench | <= 0 | logic.failures | 0 at tt_27C_1v80 | logic with the model | met |
 | logic_cases | >= 6 | logic.cases | 12 at tt_27C_1v80 | logic with the model | met |
@@ -59,7 +59,7 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 46dfa61. The whole C
 | flow_setup | >= 0 ns | flow.setup_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | flow_hold | >= 0 ns | flow.hold_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
 | bias_start_from_enable | <= 4100 ns | biasstart.bias_start_ns | 37.0993 at ss_125C_1v71 temp=125 | schematic | met |
-| vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 123.966 at ss_125C_1v71 temp=-40 | schematic | met |
+| vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 124.443 at ss_125C_1v71 temp=-40 | schematic | met |
 | vco_swing_slow | >= 0.45 V | vco.swing_v | 0.467369 at ss_125C_1v71 | schematic | met |
 | edge_region_sign | <= 0 | pfdedge.sign_errors | 0 at tt_27C_1v80 | schematic | met |
 | edge_region_points | >= 24 | pfdedge.points | 24 at tt_27C_1v80 | schematic | met |
@@ -72,7 +72,7 @@ The table is written by `doc/results_table.py` from the report.json of a whole r
 
 ## Logic and model
 
-The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which `make corner-sets` copies from the parameter files of model bench runs (`tests/cases/make_params.py`, each set naming its run).
+The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which `make corner-sets` copies from the parameter files of model bench runs (`tests/cases/make_params.py`, each set naming its run). The model's lock transient from vctrl 0 V and its phase noise by source at 4.00 GHz, both model estimates at tt_27C_1v80, are plotted in `doc/model.md`.
 
 ## Layout
 
@@ -82,32 +82,32 @@ The detector is drawn by `layout/pfd_cp.py`, a gdstk script that places the kit'
 |---|---|---|---|---|---|
 | pfd | 51.8 x 6.95 um | 356.1 um2 | 0, 0 errors | match, 80 devices | 95.5 fF |
 
-On its extraction the reset overlap (`bench/pfd_overlap.sp`) is 347 ps at tt_27C_1v80, 464 ps at ss_125C_1v71 and 274 ps at ff_n40C_1v89, so the slow corner misses the 400 ps limit (doc/failures/layout-pfd-overlap-wiring.md). These are figures from the extracted layout, run by `signoff run signoff/pfd.toml` on the working tree that became the commit below. `doc/plots/pfd_layout.png` is rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
+On its extraction the reset overlap (`bench/pfd_overlap.sp`) is 347 ps at tt_27C_1v80, 464 ps at ss_125C_1v71 and 274 ps at ff_n40C_1v89, so the slow corner misses the 400 ps limit (doc/failures/layout-pfd-overlap-wiring.md). These figures come from the extracted layout, in `signoff run signoff/pfd.toml` of the whole CI run of 1feba6e. `doc/plots/pfd_layout.png` is rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
 
 ![pfd layout](doc/plots/pfd_layout.png)
 
 ## CI
 
 <!-- ci:begin -->
-Whole CI on a clean clone of commit 46dfa61 with HOME empty, 8 cores: 47.2 min wall, 322.1 CPU-min (user plus system of `time bash .ci/run`). The ngspice minutes of each bench are the sum of its runs' times in that run, each run on one thread, so they include the wait for a core when more runs than cores were going; they are not CPU time. Written by `doc/ci_table.py`.
+Whole CI on a clean clone of commit 1feba6e with HOME empty, 8 cores: 35.6 min wall, 238.4 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them, and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
 
-| Bench | Corners | ngspice runs | ngspice minutes |
-|---|---|---|---|
-| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 146 | 163.5 |
-| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 175 | 108.7 |
-| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 48.6 |
-| fault filter_resistor_1k5 | none | 175 | 47.8 |
-| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 45.9 |
-| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 253 | 40.6 |
-| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 40.3 |
-| fault detector_prediction_swap | none | 6 | 9.7 |
-| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 8.1 |
-| spur | ss_125C_1v71 | 13 | 6.6 |
-| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 57 | 4.4 |
-| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 1.6 |
+| Bench | Corners | ngspice runs | Minutes | Measured as |
+|---|---|---|---|---|
+| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 155 | 61.3 | CPU |
+| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 184 | 33.0 | CPU |
+| fault filter_resistor_1k5 | none | 184 | 31.2 | CPU |
+| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 253 | 29.2 | CPU |
+| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 24.9 | CPU |
+| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 20.1 | CPU |
+| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 11.1 | wall |
+| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 7.4 | CPU |
+| fault detector_prediction_swap | none | 6 | 7.1 | CPU |
+| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 57 | 3.9 | CPU |
+| spur | ss_125C_1v71 | 13 | 3.4 | CPU |
+| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.8 | wall |
 <!-- ci:end -->
 
-That run is 7.2 minutes over the CI budget of 40 minutes on 8 cores, and 82 CPU-min over the aim of 240, so the budget is not met. The loop bench now runs its settling run, ten cycles and the model's inputs side by side and takes 27 to 30 CPU-min a corner, of which 8 go on measuring the model's inputs (pump curve from -500 to +1000 ps, detector, filter) that the model bench also measures. The model bench takes 15 to 19 CPU-min a corner and runs again under the planted filter fault, the vcostart runs took 10 to 12 minutes each on the loaded machine, and pfdcp took 10 to 19 minutes a corner. Signoff starts more ngspice runs than there are cores, because the loop and model benches each run up to four at once, so the load stood near 18 on 8 cores for much of the run. These are where the time is to be cut.
+That run is within the CI budget of 40 minutes on 8 cores and under the aim of 240 CPU-min, so a 2-core machine would need about 119 minutes. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run, which follow one another and set the length of the run, take no slot and run ahead of every other simulation. The rows of `signoff/mica_lock.toml` took 26.7 minutes and the three planted faults 7.6 minutes more, because the faults run after the rows, with 2 of the 8 cores each. A trial with signoff given twice the cores as threads started the loop bench earlier but starved its other lanes, and its rows ran longer, so it was dropped. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`), with their results in `doc/`.
 
 ## Commands
 
@@ -121,6 +121,7 @@ That run is 7.2 minutes over the CI budget of 40 minutes on 8 cores, and 82 CPU-
 | `make corner-sets MODEL_RUNS="FOLDER ..."` | Copies the parameter files of model bench runs (`signoff sim ... model --out FOLDER`) into the corner sets of `tests/cases/`. |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, summed up in `doc/crossings.md`. |
 | `make tuning` | The vco bench at the three corners and the tuning-curve plot `doc/plots/tuning.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
+| `make model-plots` | Runs the model's `--plots` mode on `tests/cases/model_tt.par` (a copy of a model bench run's parameter file) and renders `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
 | `make layout-plot` | Renders `doc/plots/pfd_layout.png` from the drawn detector with KLayout's Python module (`$PYTHON_EXE`). |
 | `make tables` | The gm/ID and delay tables under `build/tables/`, which the netlists' size comments cite. |
 
@@ -138,6 +139,7 @@ The project needs ngspice (45), g++, GNU make, Python 3 (standard library only f
 | `rtl/`, `tb/` | The calibration logic and its Icarus testbenches |
 | `model/` | The loop model around the Verilated logic, the logic bench and their known-answer tests |
 | `tables/` | The decks and script that make the gm/ID and delay tables |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `layout/` | The layout script of the drawn blocks and the script that renders their pictures |
+| `signoff/` | The configurations, the locked limits and the pending list |
 | `tests/` | Corner sets for the logic bench (`cases/`) and the planted faults (`faults/`) |
 | `doc/` | Design review, block notes, failure notes, crossing runs, plots |

@@ -109,7 +109,7 @@ The bandwidth misses its upper limit at 4.10 GHz at every corner (3.55 to 3.60 M
 
 At tt the jitter estimate is 0.70 ps, of which the pump gives 0.59 ps, the tail current 0.35 ps, the oscillator's own noise 0.08 ps and the filter resistor 0.05 ps (summed in power). The tail current carries 0.18 nA/√Hz at 1 MHz, 30 µA taken from the tail moves the frequency by 1.78 MHz (59 MHz/mA), and the oscillator alone gives -116.6 dBc/Hz at 1 MHz.
 
-The sets in `tests/cases/` were later replaced by three runs of commit fa68b03 (all on the same netlists, `make corner-sets`), which gave bandwidth 3.42 to 3.60, 3.26 to 3.57 and 3.40 to 3.55 MHz, lock time up to 1.352, 1.88 and 1.172 µs and jitter 0.698 ps at tt, the same as the whole CI run of 46dfa61. With the earlier three sets, `sh bench/logic.sh` passed all 9 cases of that time, and the reset test shows no mismatch and no unknown. The three cases free_running_divider_CORNER, added afterwards at the rates of bench/div2_free_run.sp, pass on the fa68b03 sets, as do the other nine (12 cases, 0 failures).
+The sets in `tests/cases/` were later replaced by three runs of commit fa68b03 (all on the same netlists, `make corner-sets`), which gave bandwidth 3.42 to 3.60, 3.26 to 3.57 and 3.40 to 3.55 MHz, lock time up to 1.352, 1.88 and 1.172 µs and jitter 0.698 ps at tt, the same as the whole CI run of 46dfa61. With the earlier three sets, `sh bench/logic.sh` passed all 9 cases of that time, and the reset test shows no mismatch and no unknown. The three cases free_running_divider_CORNER, added afterwards at the rates of bench/div2_free_run.sp, pass on the fa68b03 sets, as do the other nine (12 cases, 0 failures). Since the model holds vctrl at the rails (commit 1feba6e), its whole CI run gives lock times up to 1.252, 1.812 and 1.008 µs at tt, ss and ff, with the other model figures unchanged, and the logic bench still passes all 12 cases on the same sets.
 
 The planted filter fault (`tests/faults/filter_resistor_1k5.patch`, R of 1.5 kΩ), run the same way at tt from a patched copy of the tree with the commit 179fed8 netlists, gives phase_margin_deg of 13.44 to 13.77, bandwidth_mhz of 1.70 to 1.74 and no lock within 8 µs, so it fails phase_margin as it must.
 

@@ -18,3 +18,5 @@ After the first repair (39a3457, below) the CPU total fell to 250 CPU-minutes, b
 - The loop bench's band search, fit and settling run take no slot, and every other simulation of the bench scripts runs at nice 10.
 - The pump's DC sweep enters gmin stepping at once and runs as four decks side by side. The detector timing deck runs at 5 ps, which moved no timing figure by more than 0.2 ps at tt and ff. The start-up pacer runs at 30 GHz, which moved the start at ss, -40 C by 0.5 ns and took 101 CPU-s against 251.
 - The model bench runs its noise measurements beside the pump curves and up to eight simulations at once, which shortens each of its runs under the planted filter fault.
+
+The whole CI of 1feba6e then took 35.6 minutes and 238.4 CPU-minutes. A trial that gave signoff twice the cores as threads (214cf00) started the loop bench three minutes earlier, but with more benches side by side the loop's ten-cycle and model-input lanes waited for slots, and one loop corner took 19.5 minutes, so the trial was stopped after 26 minutes of rows and reverted.

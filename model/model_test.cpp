@@ -521,7 +521,7 @@ void test_linear_delay(Check& check) {
 
 // Icp 150 uA, Kvco 90 MHz/V, R 15 kOhm, C1 20 pF and C2 1.1 pF give a crossover near 2.0 MHz and a
 // margin near 62 deg with the 2 ns delay (the frequency plan).
-void test_linear_plan(Check& check) {
+LinearLoop plan_loop() {
     LinearLoop loop;
     loop.slope = 150e-6;
     loop.kvco = 90e6;
@@ -529,6 +529,11 @@ void test_linear_plan(Check& check) {
     loop.c1 = 20e-12;
     loop.c2 = 1.1e-12;
     loop.delay = 2 * ns;
+    return loop;
+}
+
+void test_linear_plan(Check& check) {
+    const LinearLoop loop = plan_loop();
     const LoopFigures figures = loop_figures(loop);
     check.near("crossover of the plan", figures.crossover_hz, 2.0e6, 0.1e6);
     check.near("margin of the plan", figures.phase_margin_deg, 62, 1.5);
@@ -599,13 +604,7 @@ void test_phase_noise_table(Check& check) {
     text.bias_noise = "1e3 1e-15\n1e6 1e-18\n1e9 1e-18\n";
     text.vco_noise = "1e3 -40\n1e9 -160\n";
     const Parameters p = parameters(text);
-    LinearLoop loop;
-    loop.slope = 150e-6;
-    loop.kvco = 90e6;
-    loop.r = 15e3;
-    loop.c1 = 20e-12;
-    loop.c2 = 1.1e-12;
-    loop.delay = 2 * ns;
+    const LinearLoop loop = plan_loop();
 
     std::ostringstream table;
     write_phase_noise(table, p, loop);

@@ -15,13 +15,6 @@ XM2N out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 p
 Cwmid mid vss 1f
 .ends clkdriver
 
-* GATE LOAD
-* An inverter whose input gates stand in for the devices that a detector output drives.
-.subckt gateload in vdd vss wp=1 wn=0.42
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1
-.ends gateload
-
 * CLOCKS
 Vsup vdd 0 {vdd}
 Vrefsrc refsrc 0 pulse(0 {vdd} {start} 40p 40p {period/2-40p} {period})
@@ -37,14 +30,11 @@ Cwfb fb 0 10f
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 
 * LOADS
-* Pump input buffers: cp_bufp on up and upb, cp_bufn on dn and dnb. The lock detector adds
-* 2.1 um of pfet and 1.26 um of nfet gate on up and on dn.
-Xupbuf up vdd 0 gateload wp=6 wn=1.5
-Xupbbuf upb vdd 0 gateload wp=6 wn=1.5
-Xdnbuf dn vdd 0 gateload wp=3 wn=3
-Xdnbbuf dnb vdd 0 gateload wp=3 wn=3
-Xuplock up vdd 0 gateload wp=2.1 wn=1.26
-Xdnlock dn vdd 0 gateload wp=2.1 wn=1.26
+* The pump's input buffers at trim 7 with its output held at mid-supply, and the lock detector.
+Xcp up upb dn dnb 0 vdd vdd vdd vdd vctrl vdd 0 cp
+Vctrl vctrl 0 {vdd/2}
+Xlockdet up dn lk vdd 0 lockdet
+Clogic lk 0 5f
 
 * The flip-flop output nodes float while both clocks are low, so they start at their cleared level.
 .ic v(xpfd.xref.x)={vdd} v(xpfd.xfb.x)={vdd}

@@ -82,7 +82,7 @@ The detector is drawn by `layout/pfd_cp.py`, a gdstk script that places the kit'
 |---|---|---|---|---|---|
 | pfd | 51.8 x 6.95 um | 356.1 um2 | 0, 0 errors | match, 80 devices | 95.5 fF |
 
-On its extraction the reset overlap (`bench/pfd_overlap.sp`) is 347 ps at tt_27C_1v80, 464 ps at ss_125C_1v71 and 274 ps at ff_n40C_1v89, so the slow corner misses the 400 ps limit (doc/failures/layout-pfd-overlap-wiring.md). These figures come from the extracted layout, in `signoff run signoff/pfd.toml` of the whole CI run of 1feba6e. `doc/plots/pfd_layout.png` is rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
+On its extraction the reset overlap (`bench/pfd_overlap.sp`, the detector loaded by the schematics of the pump and the lock detector) is 348 ps at tt_27C_1v80, 465 ps at ss_125C_1v71 and 276 ps at ff_n40C_1v89, so the slow corner misses the 400 ps limit (doc/failures/layout-pfd-overlap-wiring.md). These figures come from the extracted detector, in a `signoff run signoff/pfd.toml` by hand on the commit that put the real loads into the bench. The whole CI run of 1feba6e, whose bench had inverter stand-ins for those loads, gave 347, 464 and 274 ps. `doc/plots/pfd_layout.png` is rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
 
 ![pfd layout](doc/plots/pfd_layout.png)
 

@@ -14,14 +14,27 @@ UNIT := $(MEASURE_TESTS)
 -include model/model.mk
 -include bench/bench.mk
 
-# LAYOUT
-# gdstk comes from PyPI into build/venv, which .ci/run makes. The script also writes the LVS copy of
-# the schematic, without its estimated wire loads.
+# PYTHON PACKAGES
+# gdstk and matplotlib come from PyPI into build/venv, so that HOME stays untouched. Each target
+# that needs one of them depends on its stamp.
 VENV_PYTHON := build/venv/bin/python
+
+$(VENV_PYTHON):
+	/usr/bin/python3 -m venv build/venv
+
+build/venv/gdstk.stamp: | $(VENV_PYTHON)
+	$(VENV_PYTHON) -m pip install --quiet gdstk==1.0.2
+	touch $@
+
+build/venv/matplotlib.stamp: | $(VENV_PYTHON)
+	$(VENV_PYTHON) -m pip install --quiet matplotlib
+	touch $@
+
+# LAYOUT
+# The script also writes the LVS copy of the schematic, without its estimated wire loads.
 ALL += build/gds/pfd.gds
 
-build/gds/pfd.gds build/lvs/pfd.spice &: layout/pfd_cp.py netlist/pfd.spice
-	@$(VENV_PYTHON) -c "import gdstk" 2>/dev/null || { echo "no gdstk in build/venv: /usr/bin/python3 -m venv build/venv && build/venv/bin/pip install gdstk==1.0.2" >&2; exit 1; }
+build/gds/pfd.gds build/lvs/pfd.spice &: layout/pfd_cp.py netlist/pfd.spice build/venv/gdstk.stamp
 	$(VENV_PYTHON) layout/pfd_cp.py
 
 # The committed picture of the layout, rendered with KLayout's module.

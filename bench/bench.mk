@@ -17,8 +17,3 @@ tuning: build/venv/matplotlib.stamp
 	  cp build/signoff/mica_lock.sim.vco/spec/vco/$$corner/tuning.txt build/vco/tuning_$$corner.txt; \
 	done
 	build/venv/bin/python bench/plot_tuning.py build/vco/tuning_*.txt
-
-build/venv/matplotlib.stamp:
-	python3 -m venv build/venv
-	build/venv/bin/pip install matplotlib
-	touch $@

@@ -30,7 +30,7 @@ Xdivref ref clk_logic vdd 0 div4_tspc
 Xdivfb fb clk_count vdd 0 div4_tspc
 
 * DETECTOR AND LOCK DETECTOR
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 * Pump switch buffers, estimated as their input capacitance
 Cpumpup up 0 6f
 Cpumpupb upb 0 6f

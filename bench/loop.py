@@ -297,7 +297,7 @@ Vdd vdd 0 {VDD}
 Vref refsrc 0 pulse(0 {VDD} {FIRST_REFERENCE - 20e-12:.4e} 40p 40p {TREF / 2 - 40e-12:.4e} {TREF:.4e})
 Rref refsrc refin 200
 Xrefbuf refin ref vdd 0 refbuf
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb en_cp up upb dn dnb vdd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
 Xcp up upb dn dnb t3 t2 t1 t0 en_cp vctrl vdd 0 cp
 Xlpf vctrl 0 lpf

@@ -33,7 +33,7 @@ Xdivref ref clk_logic vdd 0 div4_tspc
 Xdivfb fb clk_count vdd 0 div4_tspc
 
 * DETECTOR AND ITS LOADS
-Xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
+Xpfd ref fb vdd_pfd up upb dn dnb vdd_pfd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
 Clogic lk 0 5f
 * Trim 7, enabled, output held at mid-supply

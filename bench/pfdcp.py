@@ -77,7 +77,7 @@ Cdivref ref 0 3f
 Cdivfb fb 0 3f
 
 * DETECTOR, PUMP AND FILTER
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
 Clogic lk 0 5f
 * Trim 7 (0111) sets the pump to 8 uA x 19.

@@ -111,7 +111,7 @@ Cdivref ref 0 3f
 Cdivfb fb 0 3f
 
 * DETECTOR AND LOCK SAMPLER
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
 Clogic lk 0 5f
 

@@ -13,7 +13,7 @@ Rrefsrc refsrc refin 200
 
 * BUFFER AND ITS LOADS
 Xrefbuf refin ref vdd_buf 0 refbuf
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 Xdivref ref clk_logic vdd 0 div4_tspc
 Vfb fb 0 0
 * Pump switch buffers, estimated as their input capacitance

@@ -253,7 +253,7 @@ Clogic clk_logic 0 10f
 Ccount clk_count 0 10f
 
 * DETECTOR
-Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
 Clk lk 0 5f
 

@@ -62,7 +62,7 @@ CELL_TOP = 6.95
 # because every femtofarad on it lengthens the overlap, and tracks 3 and 9 stay empty beside
 # qup and qdn.
 TRACK = {
-    "b1": 0, "r1": 0,
+    "b1": 0, "r1": 0, "enb": 0,
     "f2": 1, "x1": 1,
     "rstx": 2, "vdd": 2,
     "qup": 4, "clk": 4, "out": 4,
@@ -70,14 +70,14 @@ TRACK = {
     "rstb": 6, "rstlate": 6, "x": 6, "ref": 6, "fb": 6, "ind": 6, "oa": 6,
     "qs": 7,
     "qdn": 8, "blk": 8, "outb": 8,
-    "rst": 10, "b3": 10, "vss": 10,
+    "rst": 10, "b3": 10, "vss": 10, "en": 10,
     "b2": 11,
     "f1": 12,
 }
 # ref and fb rise from the via on their gate contacts to met3 and run two tracks below and two
 # above the gate row, as qup and qdn do on met2, so that each pair sees the same wire.
-UPPER = {"ref": 4, "fb": 8}
-PORTS = ("ref", "fb", "up", "upb", "dn", "dnb", "vdd", "vss")
+UPPER = {"ref": 4, "fb": 8, "en": 13.5}
+PORTS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "vdd", "vss")
 
 
 # DRAWING HELPERS
@@ -247,8 +247,10 @@ def half_nets(prefix, ports):
 
 HALF = [
     (("q", "x", "vdd", 2.0), ("q", "x", "vss", 1.0)),               # flip-flop
-    (("x", "pre", "vdd", 1.2), ("x", "pre", "f2", 0.84)),
-    (("pre", "rst", "f1", 0.84), ("pre", "rst", "vss", 0.42)),
+    (("x", "pre", "vdd", 2.0), ("x", "pre", "f2", 0.84)),
+    (("pre", "rst", "f1", 0.84), ("pre", "rst", "vss", 1.0)),
+    (("vdd", "en", "x", 0.42), ("pre", "enb", "vss", 0.42)),       # clear
+    (("enb", "en", "vdd", 0.42), ("enb", "en", "vss", 0.42)),
     (("pass", "q", "b2", 1.0), ("pass", "q", "b1", 2.0)),           # predictor
     (("pass", "qx", "b3", 1.0), ("vss", "qx", "b1", 2.0)),
     (("qs", "x", "vdd", 2.0), ("qs", "x", "vss", 1.0)),
@@ -289,12 +291,12 @@ def reset(layout, axis):
         return (name, name)
 
     left = [
-        (("rstb", "qup", "vdd", 0.84), ("rstb", "qup", "r1", 0.84)),
-        (("rst", "rstb", "vdd", 1.5), ("rst", "rstb", "vss", 0.75)),
+        (("rstb", "qup", "vdd", 0.84), ("rstb", "qup", "r1", 1.2)),
+        (("rst", "rstb", "vdd", 2.0), ("rst", "rstb", "vss", 1.0)),
         (("rstx", "rstb", "vdd", 0.84), ("rstx", "rstb", "x1", 0.84)),
     ]
     right = [
-        (("rstb", "qdn", "vdd", 0.84), ("vss", "qdn", "r1", 0.84)),
+        (("rstb", "qdn", "vdd", 0.84), ("vss", "qdn", "r1", 1.2)),
         (("rstlate", "rst", "vdd", 0.84), ("rstlate", "rst", "vss", 0.42)),
         (("rstx", "rstlate", "vdd", 0.84), ("vss", "rstlate", "x1", 0.84)),
     ]
@@ -344,10 +346,10 @@ def main():
     reset(layout, axis)
     pfd_half(layout, axis, -1, "xref",
              {"in": "ref", "other": "fb", "q": "qup", "qx": "qdn", "rst": "rst", "rstx": "rstx",
-              "out": "up", "outb": "upb"})
+              "en": "en", "out": "up", "outb": "upb"})
     pfd_half(layout, axis, 1, "xfb",
              {"in": "fb", "other": "ref", "q": "qdn", "qx": "qup", "rst": "rst", "rstx": "rstx",
-              "out": "dn", "outb": "dnb"})
+              "en": "en", "out": "dn", "outb": "dnb"})
     layout.tracks(PORTS)
     supplies(layout, width)
 

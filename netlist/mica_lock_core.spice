@@ -3,7 +3,7 @@
 
 * REFERENCE AND DETECTOR
 Xrefbuf refin ref vdd vss refbuf
-Xpfd ref fb up upb dn dnb vdd vss pfd
+Xpfd ref fb en_cp up upb dn dnb vdd vss pfd
 Xlockdet up dn lk vdd vss lockdet
 
 * PUMP, FILTER, PRESETS

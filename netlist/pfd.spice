@@ -1,8 +1,8 @@
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb vdd vss
 
 * INPUT HALF
 * Both inputs go through this same half, so their paths match device for device and load for load.
-.subckt pfd_half in other q qx rst rstx out outb vdd vss
+.subckt pfd_half in other q qx rst rstx en out outb vdd vss
 
 * INPUT DELAY
 * The predictor alone shuts the gate 82 ps after the other edge at ss, past the 80 ps allowed, so both
@@ -21,12 +21,21 @@ XMTP ind blk clk vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 * The clk devices sit next to the rails, so the precharge and output nodes do not couple into a held clk.
 XMF1C f1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre recharged before the gate closes, pfd_recover_ps 154 ps at tt
 XMF1R pre rst f1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMF1N pre rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pre falls 43 ps after rst at tt, own run
-XMF2P x pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ x rises 44 ps after pre at tt, 0.84 um gave 397 ps overlap at ss
+XMF1N pre rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pre falls 43 ps after rst at tt, own run
+XMF2P x pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ x rises 44 ps after pre at tt, 0.84 um gave 397 ps overlap at ss
 XMF2N x pre f2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ x falls 54 ps after clk at tt, own run
 XMF2C f2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMQN q x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight gate loads and 3 fF, 83 ps at tt
 XMQP q x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CLEAR
+* While en is low, pre is held low and x high, so the flip-flop stays cleared whatever clk does, and
+* the blocking gate passes once both halves are cleared. pre and x belong to the reset loop, so both
+* devices are minimum size.
+XMCN pre enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCP x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PREDICTOR
 * pass = not (q (other + qx) + rstx), with q and qx taken ahead of the reset delay
@@ -60,27 +69,28 @@ XMOCP outb ot vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 Cwd1 d1 vss 0.5f
 Cwind ind vss 1f
 Cwclk clk vss 1f
-Cwpre pre vss 0.5f
-Cwx x vss 0.5f
+Cwpre pre vss 1.9f $ the drawn loop's wiring, extraction
+Cwx x vss 3.7f
 Cwq q vss 3f $ q runs to the other half and the reset gate
 Cwqs qs vss 0.5f
 Cwpass pass vss 1f
 Cwblk blk vss 1f
 Cwoa oa vss 0.5f
+Cwenb enb vss 1.5f
 Cwot ot vss 0.5f
 .ends pfd_half
 
 * HALVES
-Xref ref fb qup qdn rst rstx up upb vdd vss pfd_half
-Xfb fb ref qdn qup rst rstx dn dnb vdd vss pfd_half
+Xref ref fb qup qdn rst rstx en up upb vdd vss pfd_half
+Xfb fb ref qdn qup rst rstx en dn dnb vdd vss pfd_half
 
 * RESET
-XMRN1 rstb qup r1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overlap 287 ps at tt, 387 ps at ss, 227 ps at ff (pfd_overlap_ps)
-XMRN2 r1 qdn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRN1 rstb qup r1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ overlap 287 ps at tt, 387 ps at ss, 227 ps at ff (pfd_overlap_ps)
+XMRN2 r1 qdn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRP1 rstb qup vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRP2 rstb qdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRN rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.6/1.2 gave 389 ps at ss, 0.9/1.8 gave 208 ps at ff
-XMRP rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRN rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6/1.2 gave 389 ps at ss, 0.9/1.8 gave 208 ps at ff
+XMRP rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESET EXTENSION
 * rstx rises with the reset NAND and falls one inverter after rst, so the gates stay open until the
@@ -93,10 +103,10 @@ XMXP1 rstx rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=
 XMXP2 rstx rstlate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * WIRE LOADS
-Cwqup qup vss 2f
-Cwqdn qdn vss 2f
-Cwrstb rstb vss 1f
-Cwrst rst vss 3f $ rst and rstx reach both halves
+Cwqup qup vss 3.5f $ 6.4 and 6.7 fF on the drawn q with the 3 fF inside the half
+Cwqdn qdn vss 3.5f
+Cwrstb rstb vss 2.3f $ the drawn loop's wiring, extraction
+Cwrst rst vss 5f $ rst and rstx reach both halves, 4.8 fF drawn
 Cwrstlate rstlate vss 0.5f
 Cwrstx rstx vss 3f
 Cwup up vss 5f

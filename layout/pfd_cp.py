@@ -76,6 +76,7 @@ TRACK = {
 }
 # ref and fb rise from the via on their gate contacts to met3 and run two tracks below and two
 # above the gate row, as qup and qdn do on met2, so that each pair sees the same wire.
+# en joins the clear of both halves on met3 over the vdd rail, away from the reset loop's tracks.
 UPPER = {"ref": 4, "fb": 8, "en": 13.5}
 PORTS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "vdd", "vss")
 

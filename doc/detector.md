@@ -1,11 +1,12 @@
 # Phase-frequency detector
 
-The detector is a three-state detector with prediction-based edge blocking, after section III of K. Park and I.-C. Park, "Fast Frequency Acquisition Phase Frequency Detectors with Prediction-Based Edge Blocking". It is built from two identical halves, one for ref driving up and upb and one for fb driving dn and dnb, and a reset path. Each half contains an input delay of two inverters, a blocking gate (a transmission gate), a dynamic flip-flop with reset, and the output drivers. The reset is a NAND of both flip-flop outputs followed by one inverter.
+The detector is a three-state detector with prediction-based edge blocking, after section III of K. Park and I.-C. Park, "Fast Frequency Acquisition Phase Frequency Detectors with Prediction-Based Edge Blocking". It is built from two identical halves, one for ref driving up and upb and one for fb driving dn and dnb, and a reset path. Each half contains an input delay of two inverters, a blocking gate (a transmission gate), a dynamic flip-flop with reset and clear, and the output drivers. The reset is a NAND of both flip-flop outputs followed by one inverter.
 
 | Port | Direction | Function |
 |---|---|---|
 | ref | in | reference from refbuf |
 | fb | in | divided oscillator from div8_tspc |
+| en | in | en_cp from the logic; low clears both flip-flops |
 | up, upb | out | pump up switch and its complement |
 | dn, dnb | out | pump down switch and its complement |
 | vdd, vss | supply | 1.8 V |
@@ -22,19 +23,43 @@ The gate of the reference half blocks while up·(fb + dn) + rstx is high, and th
 
 Each input passes the two-inverter delay before its own gate, while the predictor of the other half takes it undelayed. The block is therefore in place before an edge that follows the other input reaches its gate.
 
-We ran `bench/pfd_timing.sp` by hand at the three corners with sign-off's models and settings (`bench/run_deck.sh`), on the schematic with estimated wire loads. The held-edge figures are from the case with ref leading by 340 deg. The slow, cold crossing (ss models with resistors and capacitors high, -40 C, 1.71 V) was run on the netlist before the output inverter of the next section was added and has not been rerun.
+## Clear
 
-| Figure (ps) | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V | ss, -40 C, 1.71 V (earlier netlist) |
-|---|---|---|---|---|
-| Reset overlap of up and dn (pfd_overlap_ps) | 287 | 387 | 227 | 343 |
-| Gate shut after the other pin's edge (pfd_predict_ps) | 58 | 79.7 | 44 | 74 |
-| Gate shut before the other input's delayed edge reaches that input's gate (pfd_block_ps) | 27 | 34 | 24 | 45 |
-| Gate passing again after the flip-flops recover (pfd_recover_ps) | 153 | 200 | 127 | 202 |
-| Held ref edge to up (pfd_regen_ps) | 977 | 1361 | 721 | 1425 |
-| Skew of each output against its complement (pfd_output_skew_ps) | 8 | 15 | 10 | |
-| Supply current (pfd_supply_ua, uA) | 132 | 124 | 137 | |
+While en is low, both flip-flops are held cleared. Each half has its own minimum inverter for enb, an nfet that pulls pre low and a pfet that pulls x high. With pre low the flip-flop can't set whatever its clock does, so the held state is dropped. Once both q are low, the reset NAND, rst and rstx return to rest and both blocking gates pass, so each clk node follows its delayed input and a held edge is released without reaching the flip-flop. In the macro en is en_cp, which the sequencer raises in CLOSE together with the pump's enable, so the loop always closes from the cleared state. Benches that do not exercise the clear tie en to the supply.
 
-From 50 ps after the gate shut until recovery, its controls stayed within 22 mV of their rails at the three corners (pfd_break_mv), so the block does not break between prediction and recovery.
+The clear fights the precharge on pre while clk is low (two 0.84 um pfets in series against the 0.42 um nfet). This costs current only while en is low, because x has no pull-down while clk is low. After en rises, pre has to charge before the flip-flop can take an edge, so an edge that arrives 100 ps after en sets the flip-flop 29 ps late at ss (bench pfdstates, release runs). The sequencer raises en about 1.3 ns after a reference edge at ss, and an edge held back this way shows up as a small phase error in one cycle only.
+
+pre and x belong to the reset loop, so the drains of the clear devices add to the loop's load. Their share is counted in the overlap below, which was brought back into its window by resizing the reset path (see Reset overlap).
+
+## Timing
+
+We ran `bench/pfd_timing.sp` by hand at the three corners with sign-off's models and settings (`bench/run_deck.sh`), on the schematic of commit 5c92357 with its estimated wire loads, which follow the drawn reset loop (6.5 fF on each q, 5 fF on rst, 2.3 fF on rstb, 3.7 fF on x, 1.9 fF on pre). The held-edge figures are from the case with ref leading by 340 deg.
+
+| Figure (ps) | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
+|---|---|---|---|
+| Reset overlap of up and dn (pfd_overlap_ps) | 272 | 359 | 216 |
+| Gate shut after the other pin's edge (pfd_predict_ps) | 58.2 | 79.5 | 44.0 |
+| Gate shut before the other input's delayed edge reaches that input's gate (pfd_block_ps) | 27 | 34 | 24 |
+| Gate passing again after the flip-flops recover (pfd_recover_ps) | 108 | 148 | 86 |
+| Held ref edge to up (pfd_regen_ps) | 1037 | 1436 | 761 |
+| Skew of each output against its complement (pfd_output_skew_ps) | 7.8 | 15.4 | 10.5 |
+| Supply current (pfd_supply_ua, uA) | 144 | 135 | 151 |
+
+The earlier table of this note, from the netlist before the clear with 5, 3 and 1 fF estimated on q, rst and rstb, gave an overlap of 287, 387 and 227 ps, a recovery of 153, 200 and 127 ps and a held-edge time of 977, 1361 and 721 ps. The faster reset path shortens the recovery, and the heavier flip-flop nodes lengthen the replay of a held edge by 40 to 75 ps. From 50 ps after the gate shut until recovery, its controls stayed within 21 mV of their rails at the three corners (pfd_break_mv), so the block does not break between prediction and recovery.
+
+## Reset overlap
+
+The reset overlap runs from the later flip-flop output through the NAND, the reset inverter, pre and x back to q, and it lengthens with every femtofarad on those nodes. On the drawn detector the row asks for 200 to 400 ps at every corner, and because the loop delay grows by about 1.7 from ff to ss, the overlap must sit near 370 ps at ss to keep ff above 200 ps. We reached it with the reset inverter at 1.0/2.0 um, MF1N at 1.0 um, MF2P at 2.0 um and the NAND's nfets at 1.2 um (the attempts are in `doc/attempts/pfd_reset_overlap.md`).
+
+`bench/pfd_overlap.sp` (configuration `signoff/pfd.toml`) runs the extracted detector with ref and fb in phase. Its loads are kit-device copies of what the detector drives: the first stage of each pump switch buffer (with its second stage as load), the lock detector's two input gates, and 5 fF of route on each output. The copies follow `netlist/cp.spice` and must be redone when the pump's buffers change.
+
+| Corner | Overlap on the extraction (ps) |
+|---|---|
+| tt_27C_1v80 | 279 |
+| ss_125C_1v71 | 369 |
+| ff_n40C_1v89 | 220 |
+
+These come from `signoff run signoff/pfd.toml` on commit OVERLAP_COMMIT. The drawn cell is 56.6 x 6.95 um with 109 fF of wiring, clean in both DRC decks and matched in LVS. The clear adds two slots to each half beside the flip-flop, and en joins both halves on met3 over the vdd rail.
 
 ## Gain near lock
 
@@ -67,6 +92,8 @@ lockdet, replaced by 2 fF on up and dn in the same deck, changed the rise figure
 
 ## Reference duty
 
+The duty limits below were searched on the netlist before the clear and have not been searched again. The held edge now takes 40 to 75 ps longer to replay (see Timing), which comes off the margin on the high time.
+
 The accepted reference duty is 40 to 60 % at 250 MHz, so the reference must stay high and low for at least 1.60 ns. At the worst crossing (ss, -40 C, 1.71 V) the detector needs 1.15 ns high and 0.62 ns low, which leaves a margin of 0.45 ns on the high time and 0.98 ns on the low time. There it gives the right sign from 28.75 to 84.5 % duty.
 
 The high time is set by the held edge. At +350 deg the ref edge arrives 111 ps after the fb edge and is held until the gate passes again, 1145 ps after the fb edge at the worst crossing. A held edge is replayed only if the input is still high when the gate passes, and for long enough after that to set the flip-flop. With a shorter high time the edge is lost, and the detector settles at -10 deg and pumps down.
@@ -94,15 +121,15 @@ At the worst crossing the low-time limit was the same at all six negative phases
 | edge_region_points | pfdedge.points | at least 24 | points judged |
 | edge_region_reset | pfdedge.stuck_points | at most 0 | points at which the judged periods hold a stretch of more than 1.5 periods without a reset |
 
-Results of `signoff sim signoff/mica_lock.toml pfdedge --corner X`, and of the same bench by hand at the slow, cold crossing, on the schematic with estimated wire loads. Only ss_125C_1v71 was rerun after the output inverter was added; the other rows are from the netlist before it.
+Results of `signoff sim signoff/mica_lock.toml pfdedge --corner X` on commit f7d1718 (the detector with its clear), on the schematic with estimated wire loads. The slow, cold crossing is from the netlist before the clear and the output inverter, by hand, and was not rerun.
 
 | Corner | sign_errors | points | stuck_points | Smallest charge | CPU time |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 0 | 24 | 0 | +511 fC, -615 fC | 2.5 min |
-| ss_125C_1v71 | 0 | 24 | 0 | +364 fC, -445 fC | 2.7 min |
-| ff_n40C_1v89 | 0 | 24 | 0 | +663 fC, -741 fC | 2.9 min |
-| ss, -40 C, 1.71 V (by hand) | 0 | 24 | 0 | +487 fC, -524 fC | 2.2 min |
+| tt_27C_1v80 | 0 | 24 | 0 | +504 fC, -609 fC | 2.4 min |
+| ss_125C_1v71 | 0 | 24 | 0 | +358 fC, -443 fC | 2.5 min |
+| ff_n40C_1v89 | 0 | 24 | 0 | +657 fC, -727 fC | 2.5 min |
+| ss, -40 C, 1.71 V (by hand, earlier netlist) | 0 | 24 | 0 | +487 fC, -524 fC | 2.2 min |
 
 ## Planted fault
 
-`tests/faults/detector_prediction_swap.patch` drives each blocking gate from the other half's prediction. That prediction is formed from the gate's own undelayed input, so once the other flip-flop is set the gate shuts ahead of its own delayed edge and holds it until the input falls. The edge is lost and the output that led stays on. At equal frequencies the side that led is the side of the right sign, so the fault leaves the sign row met. It is therefore aimed at edge_region_reset. On a patched copy of the current netlist, `signoff sim ... pfdedge --corner tt_27C_1v80` gave sign_errors 0 and stuck_points 24 (+714 fC at every positive phase), and the row failed.
+`tests/faults/detector_prediction_swap.patch` drives each blocking gate from the other half's prediction. That prediction is formed from the gate's own undelayed input, so once the other flip-flop is set the gate shuts ahead of its own delayed edge and holds it until the input falls. The edge is lost and the output that led stays on. At equal frequencies the side that led is the side of the right sign, so the fault leaves the sign row met. It is therefore aimed at edge_region_reset. The patch was made again for the netlist with the clear. On a patched copy of commit f7d1718, `signoff sim ... pfdedge --corner tt_27C_1v80` gave sign_errors 0 and stuck_points 24 (+714 fC at every positive phase, -705 fC at every negative one), and the row failed.

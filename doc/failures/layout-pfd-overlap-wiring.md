@@ -21,3 +21,5 @@ The cell is now 51.8 x 6.95 um with 96 fF of wiring. The loop carries 5.8 and 5.
 The layout alone will not close the last 64 ps, because the loop spans both halves and the schematic's estimates are below what this drawn loop reaches. Drawn and extracted with MRN/MRP at 1.0/2.0 um, MF1N at 1.0 um and MF2P at 2.0 um, the same layout gave 289 ps at tt, 384 ps at ss and 226 ps at ff. That sizing changes the schematic, so it is not drawn here. It leaves the prediction time unchanged. The drawn wiring lengthens that time too, and the detector timing bench gives 100 ps at ss on the extraction against the 80 ps allowed (71 ps with no wiring). Leaving out the wiring of pass or of blk shortened it by 17 and 12 ps.
 
 The figures above come from the bench with inverter stand-ins for the detector's loads. With the pump and the lock detector themselves as loads (their schematics, since they are not drawn), the overlap on the same extraction is 348, 465 and 276 ps.
+
+The detector has since been drawn with its clear and the resized reset path (doc/attempts/pfd_reset_overlap.md).

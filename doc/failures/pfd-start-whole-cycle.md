@@ -10,4 +10,4 @@ The edge blocking does what it is built for. With dn set, the ref edge sets up a
 
 ## Fix
 
-None yet. The detector has no clear input. Such a state is left by power-up, and by the band search, when the detector runs on ref and fb of different frequencies with the pump off. One way is to clear both flip-flops while the pump is disabled, so that the first enabled cycle starts from the cleared state. The case stays on `signoff/pending` as pfd_start_states.
+The detector is cleared while en (en_cp) is low, by minimum devices on pre and x of each flip-flop, so the loop closes from the cleared state (doc/detector.md, Clear). Bench pfdstates runs every start through the close (row pfd_close_states). A state reached in lock, after a glitch on ref, is still kept and worked off by a cycle slip, so the runs without the clear stay printed and on `signoff/pending` as pfd_start_states.

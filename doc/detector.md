@@ -59,7 +59,9 @@ The reset overlap runs from the later flip-flop output through the NAND, the res
 | ss_125C_1v71 | 369 |
 | ff_n40C_1v89 | 220 |
 
-These come from `signoff run signoff/pfd.toml` on commit OVERLAP_COMMIT. The drawn cell is 56.6 x 6.95 um with 109 fF of wiring, clean in both DRC decks and matched in LVS. The clear adds two slots to each half beside the flip-flop, and en joins both halves on met3 over the vdd rail.
+These come from `signoff run signoff/pfd.toml` (SIGNOFF PASS) on commit 5344aa2. The drawn cell is 56.6 x 6.95 um with 109 fF of wiring, clean in both DRC decks and matched in LVS. The clear adds two slots to each half beside the flip-flop, and en joins both halves on met3 over the vdd rail.
+
+The timing bench on the same extraction (by hand, with the pump and the lock detector as schematics) gives a prediction time of 75, 101 and 57 ps at tt, ss and ff, so the drawn detector still misses the architecture's 80 ps at ss, as it did before the clear. The held edge is replayed 1213, 1664 and 899 ps after it arrives, against 1037, 1436 and 761 ps on the schematic. The loop's benches still simulate the schematic, and this stays open as layout_pfd on `signoff/pending`. The wiring of pass (4.3 fF against 1 fF estimated) and rstx (8.1 fF against 3 fF) causes most of the difference, and the schematic's estimates for those nodes have not been raised.
 
 ## Gain near lock
 

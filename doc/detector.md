@@ -27,7 +27,7 @@ Each input passes the two-inverter delay before its own gate, while the predicto
 
 While en is low, both flip-flops are held cleared. Each half has its own minimum inverter for enb, an nfet that pulls pre low and a pfet that pulls x high. With pre low the flip-flop can't set whatever its clock does, so the held state is dropped. Once both q are low, the reset NAND, rst and rstx return to rest and both blocking gates pass, so each clk node follows its delayed input and a held edge is released without reaching the flip-flop. In the macro en is en_cp, which the sequencer raises in CLOSE together with the pump's enable, so the loop always closes from the cleared state. Benches that do not exercise the clear tie en to the supply.
 
-The clear fights the precharge on pre while clk is low (two 0.84 um pfets in series against the 0.42 um nfet). This costs current only while en is low, because x has no pull-down while clk is low. After en rises, pre has to charge before the flip-flop can take an edge, so an edge that arrives 100 ps after en sets the flip-flop 29 ps late at ss (bench pfdstates, release runs). The sequencer raises en about 1.3 ns after a reference edge at ss, and an edge held back this way shows up as a small phase error in one cycle only.
+The clear fights the precharge on pre while clk is low (two 0.84 um pfets in series against the 0.42 um nfet), which is harmless because x has no pull-down while clk is low. We ran the circuit of `bench/pfd_timing.sp` by hand with en tied low and both clocks at 250 MHz (schematic). At the three corners up and dn stayed below 11 uV, x above 1.70 V and pre below 0.27 V, and the detector drew 78, 66 and 94 uA at tt, ss and ff, against 144, 135 and 151 uA in lock. After en rises, pre has to charge before the flip-flop can take an edge, so an edge that arrives 100 ps after en sets the flip-flop 29 ps late at ss (bench pfdstates, release runs). The sequencer raises en about 1.3 ns after a reference edge at ss, and an edge held back this way shows up as a small phase error in one cycle only.
 
 pre and x belong to the reset loop, so the drains of the clear devices add to the loop's load. Their share is counted in the overlap below, which was brought back into its window by resizing the reset path (see Reset overlap).
 
@@ -61,7 +61,7 @@ The reset overlap runs from the later flip-flop output through the NAND, the res
 
 These come from `signoff run signoff/pfd.toml` (SIGNOFF PASS) on commit 5344aa2. The drawn cell is 56.6 x 6.95 um with 109 fF of wiring, clean in both DRC decks and matched in LVS. The clear adds two slots to each half beside the flip-flop, and en joins both halves on met3 over the vdd rail.
 
-The timing bench on the same extraction (by hand, with the pump and the lock detector as schematics) gives a prediction time of 75, 101 and 57 ps at tt, ss and ff, so the drawn detector still misses the architecture's 80 ps at ss, as it did before the clear. The held edge is replayed 1213, 1664 and 899 ps after it arrives, against 1037, 1436 and 761 ps on the schematic. The loop's benches still simulate the schematic, and this stays open as layout_pfd on `signoff/pending`. The wiring of pass (4.3 fF against 1 fF estimated) and rstx (8.1 fF against 3 fF) causes most of the difference, and the schematic's estimates for those nodes have not been raised.
+The timing bench on the same extraction (by hand, with the pump and the lock detector as schematics) gives a prediction time of 75, 101 and 57 ps at tt, ss and ff, so the drawn detector still misses the architecture's 80 ps at ss, as it did before the clear. The held edge is replayed 1213, 1664 and 899 ps after it arrives, against 1037, 1436 and 761 ps on the schematic. The loop's benches still simulate the schematic, and this stays open as layout_pfd on `signoff/pending`. The extraction carries 4.3 fF on each pass and 8.1 fF on rstx, where the schematic estimates 1 and 3 fF, and those estimates have not been raised.
 
 ## Gain near lock
 

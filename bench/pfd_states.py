@@ -55,7 +55,8 @@ def overridden(state, levels, vdd):
 # CIRCUIT
 # The bench's circuit with the detector's en on its own source. The pump stays enabled, so every
 # judged cycle shows the detector's outputs at full current. In the macro the pump is off while en_cp
-# is low, so only the cycles after the release count.
+# is low, so only the cycles after the release count. en starts high, because the runs start with
+# uic and a start state must not meet a clear that it has not asked for.
 def circuit(setup):
     text = pump.circuit(setup)
     tied = "Xpfd ref fb vdd up upb dn dnb vdd 0 pfd"
@@ -65,6 +66,7 @@ def circuit(setup):
 Ven ensrc 0 pulse({setup.vdd} {setup.vdd} 0 {EN_EDGE} {EN_EDGE} 1 2)
 Ren ensrc en 200
 Cwen en 0 5f
+.ic v(en)={setup.vdd}
 """
 
 

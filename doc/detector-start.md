@@ -42,7 +42,7 @@ The step is limited to 25 ps to keep a corner near 2.5 CPU minutes. Against a 10
 
 ## Results
 
-`signoff sim signoff/mica_lock.toml pfdstates --corner X` on commit f7d1718, on the schematic with estimated wire loads. The crossings were not run.
+`signoff sim signoff/mica_lock.toml pfdstates --corner X` on commit 1e276fa, on the schematic with estimated wire loads. The crossings were not run.
 
 | Figure | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
 |---|---|---|---|
@@ -60,7 +60,7 @@ The step is limited to 25 ps to keep a corner near 2.5 CPU minutes. Against a 10
 | Release before an edge, judged cycles (fC) | +7.2, +12.2 | +5.4, +9.7 | +14.0, +16.1 |
 | Release after an edge, judged cycles (fC) | -18.8, -19.1 | -12.6, -12.4 | -23.9, -24.7 |
 | release_errors | 0 | 0 | 0 |
-| CPU (s) | 144 | 139 | 155 |
+| CPU (s) | 141 | 136 | 159 |
 
 Without the clear, the detector resets promptly from every state. A start with both flip-flops set resets before the first edge, and every other start resets within 0.7 ns of it. The level of a clk node moves the charge of a judged cycle by 1 fC at most and changes no verdict.
 

@@ -78,7 +78,7 @@ The outputs now take their own inverter from x, the other input's pfet is 0.42 u
 | ss_125C_1v71 | 1.10 / 1.10 / 1.09 | 1.020 / 1.019 / 1.025 |
 | ff_n40C_1v89 | 1.18 / 1.18 / 1.17 | 1.065 / 1.062 / 1.041 |
 
-With the clear and the resized reset path (`signoff sim ... spe --samples 0` on commit 7f7b8b2) the width gain is 1.039, 1.040 and 1.045 at tt, 1.027, 1.027 and 1.025 at ss and 1.069, 1.064 and 1.048 at ff, at 0.55, 0.9 and 1.25 V, and the offset without mismatch is at most 15.0, 17.6 and 16.5 ps. At ff the gain is still above 1.05 at 0.55 and 0.9 V. At tt the remaining 0.035 is 0.019 at the clk nodes, from the predictor pfet, which is already at the kit's least width, and 0.016 in the falling edges. The pump's switch buffers add about 0.015 behind the detector outputs, which bench spe counts in the pump's part.
+With the clear and the resized reset path (`signoff sim ... spe --samples 0` on commit 88a52e7, schematic) the width gain is 1.039, 1.040 and 1.045 at tt, 1.027, 1.027 and 1.025 at ss and 1.069, 1.064 and 1.048 at ff, at 0.55, 0.9 and 1.25 V, and the offset without mismatch is at most 15.0, 17.6 and 16.5 ps. At ff the gain is still above 1.05 at 0.55 and 0.9 V. At tt the remaining 0.035 is 0.019 at the clk nodes, from the predictor pfet, which is already at the kit's least width, and 0.016 in the falling edges. The pump's switch buffers add about 0.015 behind the detector outputs, which bench spe counts in the pump's part.
 
 We measured the split by hand on the spe point deck at tt, vctrl 0.9 V, fb 0 and 20 ps late, with the edges of both halves read at VDD/2 (schematic):
 

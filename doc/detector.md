@@ -59,7 +59,7 @@ The reset overlap runs from the later flip-flop output through the NAND, the res
 | ss_125C_1v71 | 369 |
 | ff_n40C_1v89 | 220 |
 
-These come from `signoff run signoff/pfd.toml` (SIGNOFF PASS) on commit 5344aa2. The drawn cell is 56.6 x 6.95 um with 109 fF of wiring, clean in both DRC decks and matched in LVS. The clear adds two slots to each half beside the flip-flop, and en joins both halves on met3 over the vdd rail.
+These come from `signoff run signoff/pfd.toml` (SIGNOFF PASS) on commit 5344aa2. The same deck on the same extraction at the crossings, by hand with `bench/run_deck.sh`, gave 359 ps at ss, -40 C, 1.71 V, 279 ps at ff, 125 C, 1.71 V, 369 ps at ss with resistors and capacitors low, 125 C, 1.71 V, and 220 ps at ff with them high, -40 C, 1.89 V. The drawn cell is 56.6 x 6.95 um with 109 fF of wiring, clean in both DRC decks and matched in LVS. The clear adds two slots to each half beside the flip-flop, and en joins both halves on met3 over the vdd rail.
 
 The timing bench on the same extraction (by hand, with the pump and the lock detector as schematics) gives a prediction time of 75, 101 and 57 ps at tt, ss and ff, so the drawn detector still misses the architecture's 80 ps at ss, as it did before the clear. The held edge is replayed 1213, 1664 and 899 ps after it arrives, against 1037, 1436 and 761 ps on the schematic. The loop's benches still simulate the schematic, and this stays open as layout_pfd on `signoff/pending`. The extraction carries 4.3 fF on each pass and 8.1 fF on rstx, where the schematic estimates 1 and 3 fF, and those estimates have not been raised.
 

@@ -45,7 +45,7 @@ We ran `bench/pfd_timing.sp` by hand at the three corners with sign-off's models
 | Skew of each output against its complement (pfd_output_skew_ps) | 7.8 | 15.4 | 10.5 |
 | Supply current (pfd_supply_ua, uA) | 144 | 135 | 151 |
 
-The earlier table of this note, from the netlist before the clear with 5, 3 and 1 fF estimated on q, rst and rstb, gave an overlap of 287, 387 and 227 ps, a recovery of 153, 200 and 127 ps and a held-edge time of 977, 1361 and 721 ps. The faster reset path shortens the recovery, and the heavier flip-flop nodes lengthen the replay of a held edge by 40 to 75 ps. From 50 ps after the gate shut until recovery, its controls stayed within 21 mV of their rails at the three corners (pfd_break_mv), so the block does not break between prediction and recovery.
+The earlier table of this note, from the netlist before the clear with 5, 3 and 1 fF estimated on q, rst and rstb, gave an overlap of 287, 387 and 227 ps, a recovery of 153, 200 and 127 ps and a held-edge time of 977, 1361 and 721 ps. The recovery is now shorter and the replay of a held edge 40 to 75 ps longer. From 50 ps after the gate shut until recovery, its controls stayed within 21 mV of their rails at the three corners (pfd_break_mv), so the block does not break between prediction and recovery.
 
 ## Reset overlap
 

@@ -33,17 +33,17 @@ pre and x belong to the reset loop, so the drains of the clear devices add to th
 
 ## Timing
 
-We ran `bench/pfd_timing.sp` by hand at the three corners with sign-off's models and settings (`bench/run_deck.sh`), on the schematic of commit 5c92357 with its estimated wire loads, which follow the drawn reset loop (6.5 fF on each q, 5 fF on rst, 2.3 fF on rstb, 3.7 fF on x, 1.9 fF on pre). The held-edge figures are from the case with ref leading by 340 deg.
+We ran `bench/pfd_timing.sp` by hand at the three corners and the slow, cold crossing with sign-off's models and settings (`bench/run_deck.sh`), on the schematic of commit 5c92357 with its estimated wire loads, which follow the drawn reset loop (6.5 fF on each q, 5 fF on rst, 2.3 fF on rstb, 3.7 fF on x, 1.9 fF on pre). The held-edge figures are from the case with ref leading by 340 deg.
 
-| Figure (ps) | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V |
-|---|---|---|---|
-| Reset overlap of up and dn (pfd_overlap_ps) | 272 | 359 | 216 |
-| Gate shut after the other pin's edge (pfd_predict_ps) | 58.2 | 79.5 | 44.0 |
-| Gate shut before the other input's delayed edge reaches that input's gate (pfd_block_ps) | 27 | 34 | 24 |
-| Gate passing again after the flip-flops recover (pfd_recover_ps) | 108 | 148 | 86 |
-| Held ref edge to up (pfd_regen_ps) | 1037 | 1436 | 761 |
-| Skew of each output against its complement (pfd_output_skew_ps) | 7.8 | 15.4 | 10.5 |
-| Supply current (pfd_supply_ua, uA) | 144 | 135 | 151 |
+| Figure (ps) | tt, 27 C, 1.80 V | ss, 125 C, 1.71 V | ff, -40 C, 1.89 V | ss, -40 C, 1.71 V |
+|---|---|---|---|---|
+| Reset overlap of up and dn (pfd_overlap_ps) | 272 | 359 | 216 | 349 |
+| Gate shut after the other pin's edge (pfd_predict_ps) | 58.2 | 79.5 | 44.0 | 72.7 |
+| Gate shut before the other input's delayed edge reaches that input's gate (pfd_block_ps) | 27 | 34 | 24 | 46 |
+| Gate passing again after the flip-flops recover (pfd_recover_ps) | 108 | 148 | 86 | 134 |
+| Held ref edge to up (pfd_regen_ps) | 1037 | 1436 | 761 | 1458 |
+| Skew of each output against its complement (pfd_output_skew_ps) | 7.8 | 15.4 | 10.5 | 17.5 |
+| Supply current (pfd_supply_ua, uA) | 144 | 135 | 151 | 128 |
 
 The earlier table of this note, from the netlist before the clear with 5, 3 and 1 fF estimated on q, rst and rstb, gave an overlap of 287, 387 and 227 ps, a recovery of 153, 200 and 127 ps and a held-edge time of 977, 1361 and 721 ps. The recovery is now shorter and the replay of a held edge 40 to 75 ps longer. From 50 ps after the gate shut until recovery, its controls stayed within 21 mV of their rails at the three corners (pfd_break_mv), so the block does not break between prediction and recovery.
 

@@ -94,7 +94,7 @@ lockdet, replaced by 2 fF on up and dn in the same deck, changed the rise figure
 
 ## Reference duty
 
-The duty limits below were searched on the netlist before the clear and have not been searched again. The held edge now takes 40 to 75 ps longer to replay (see Timing), which comes off the margin on the high time.
+The duty limits below were searched on the netlist before the clear and have not been searched again. At the worst crossing the held edge now takes 1458 ps to replay against 1425 ps before (see Timing), and those 33 ps come off the margin on the high time.
 
 The accepted reference duty is 40 to 60 % at 250 MHz, so the reference must stay high and low for at least 1.60 ns. At the worst crossing (ss, -40 C, 1.71 V) the detector needs 1.15 ns high and 0.62 ns low, which leaves a margin of 0.45 ns on the high time and 0.98 ns on the low time. There it gives the right sign from 28.75 to 84.5 % duty.
 

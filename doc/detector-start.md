@@ -14,7 +14,7 @@ From each start, ref and fb run at 250 MHz with the fb pin 30 ps late and then 3
 
 The charge limit is there because a detector that keeps a whole-cycle offset pumps with the right sign at one of the two errors.
 
-Each start is then run a second time through the close. en starts low, so the clear acts on the start state at once, and rises at the logic's delay after the first reference edge. The same two cycles are judged, half a period before the next reference edge and on, by the same rules except that the first reset falls inside them. The logic's delay is the delay of div4_tspc from a reference edge to clk_logic, measured at the corner in the bench with the divider on ref, plus the clock-to-output of the flip-flop that drives en_cp. We take that from sky130_fd_sc_hd__dfrtp_1 in the kit's liberty files (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, rising Q at 10 fF and 50 to 80 ps of clock slew): 0.36, 0.72 and 0.24 ns. en reaches the detector from a source with 100 ps edges through 200 ohm and 5 fF of route. The pump stays enabled in these runs, so that each judged cycle shows the detector's outputs at full current. The clock tree of the logic is not built yet and will add its insertion delay, which only moves the release within the cycle.
+Each start is then run a second time through the close. en is driven low from the start, so the clear acts on the start state at once, and rises at the logic's delay after the first reference edge. The same two cycles are judged, half a period before the next reference edge and on, by the same rules except that the first reset falls inside them. The logic's delay is the delay of div4_tspc from a reference edge to clk_logic, measured at the corner in the bench with the divider on ref, plus the clock-to-output of the flip-flop that drives en_cp. We take that from sky130_fd_sc_hd__dfrtp_1 in the kit's liberty files (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, rising Q at 10 fF and 50 to 80 ps of clock slew): 0.36, 0.72 and 0.24 ns. en reaches the detector from a source with 100 ps edges through 200 ohm and 5 fF of route. The pump stays enabled in these runs, so that each judged cycle shows the detector's outputs at full current. The clock tree of the logic is not built yet and will add its insertion delay, which only moves the release within the cycle.
 
 Two more runs start from the cleared state and release en at a reference edge. In the first, en rises 100 ps before the second reference edge at the pin with fb 100 ps late, so that edge must be seen and the first judged cycle must pump up. In the second, en rises 100 ps after it with fb 100 ps early, so no edge may be made up at the release and the first judged cycle must pump down. A lost or an invented edge gives a cycle of the wrong sign. The error is 100 ps and not 30 ps, because an edge that follows the release closely is set about 30 ps late (see `doc/failures/pfd-release-first-edge.md`).
 

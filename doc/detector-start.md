@@ -38,7 +38,7 @@ Two more runs start from the cleared state and release en at a reference edge. I
 | pfd_close_states | close_wrong_sign | at most 0 |
 | pfd_release_edge | release_errors | at most 0 |
 
-The step is limited to 25 ps to keep a corner near 2.5 CPU minutes. Against a 10 ps limit at tt this moved the charges of the cleared start by up to 0.9 fC, with no change of sign. With the clear in place we ran the bench at tt once more with a 12.5 ps limit (`signoff sim` with MAX_STEP changed in a scratch copy of commit 1e276fa, schematic). The charges of the close runs moved by up to 0.9 fC, those of the release runs by up to 1.7 fC, those of the starts with both flip-flops alike by up to 1.3 fC and those of the one-set starts by up to 4.2 fC, and no verdict changed.
+The step is limited to 25 ps to keep a corner near 2.5 CPU minutes. Against a 10 ps limit at tt this moved the charges of the cleared start by up to 0.9 fC, with no change of sign. With the clear in place we ran the bench at tt once more with a 12.5 ps limit (`signoff sim` on commit 1e276fa with MAX_STEP changed by hand and not committed, schematic). The charges of the close runs moved by up to 0.9 fC, those of the release runs by up to 1.7 fC, those of the starts with both flip-flops alike by up to 1.3 fC and those of the one-set starts by up to 4.2 fC, and no verdict changed.
 
 ## Results
 

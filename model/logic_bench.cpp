@@ -55,12 +55,15 @@ double expected_gain(const Parameters& p, int band, double fref) {
     return (vco_frequency(p, band, 2 * p.vdd / 3) - vco_frequency(p, band, p.vdd / 3)) * 512 / fref;
 }
 
-// The trim that brings Icp Kvco nearest 13,500 uA MHz/V, with Icp = 8 uA (12 + trim) scaled by
-// VDD as the pump's reference is, which makes it 2073.6 / gain - 12 in counts.
+// The trim that brings g Icp Kvco nearest 13,500 uA MHz/V, with Icp = 8 uA (12 + trim) scaled by
+// VDD as the pump's reference is, which makes it 2073.6 / g / gain - 12 in counts.
+const double detector_pump_gain = 1.15;  // written by rtl/trim_table.py
+
 int expected_trim(double gain) {
+    const double target = 2073.6 / detector_pump_gain;
     int best = 0;
     for (int trim = 1; trim < 16; ++trim)
-        if (std::fabs(std::log(gain * (12 + trim) / 2073.6)) < std::fabs(std::log(gain * (12 + best) / 2073.6)))
+        if (std::fabs(std::log(gain * (12 + trim) / target)) < std::fabs(std::log(gain * (12 + best) / target)))
             best = trim;
     return best;
 }

@@ -5,7 +5,7 @@ RTL_TOP := mica_lock_logic
 ALL += build/tb/reset_test.vvp build/tb/logic_tb.vvp
 UNIT += tb/rtl_unit.sh
 
-.PHONY: reset-test logic-tb rtl-lint rtl-synth
+.PHONY: reset-test logic-tb rtl-lint rtl-synth trim-table trim-table-check
 
 # Icarus prints a "sorry" for each constant bit select inside an always_comb,
 # so the RTL keeps such selects in continuous assignments.
@@ -28,3 +28,12 @@ rtl-synth:
 	@mkdir -p build/rtl
 	yosys -p 'read_slang $(RTL); synth -top $(RTL_TOP); select -assert-none t:$$dlatch* t:$$adlatch* t:$$_DLATCH*; tee -o build/rtl/synth_stat.txt stat' > build/rtl/synth.log
 	@grep -E '^ +[0-9]+ +cells$$' build/rtl/synth_stat.txt | head -1
+
+# TRIM TABLE
+# The sequencer's threshold table and the detector-pump gain of both logic benches come from
+# rtl/trim_table.py. Change g there and run make trim-table.
+trim-table:
+	python3 rtl/trim_table.py
+
+trim-table-check:
+	python3 rtl/trim_table.py --check

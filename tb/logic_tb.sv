@@ -9,6 +9,7 @@ module logic_tb;
   localparam real VDD        = 1.8;
   localparam real PRESET_TAU = 740.0; // ns
   localparam real LOOP_TAU   = 300.0; // ns
+  localparam real DETECTOR_PUMP_GAIN = 1.15;  // written by rtl/trim_table.py
 
   logic       clk_logic = 1'b0;
   logic       clk_count = 1'b0;
@@ -145,7 +146,7 @@ module logic_tb;
 
   function automatic int trim_for(input real gain);
     for (int t = 0; t < 15; t++)
-      if (gain >= 2073.6 / $sqrt((12.0 + t) * (13.0 + t))) return t;
+      if (gain >= 2073.6 / DETECTOR_PUMP_GAIN / $sqrt((12.0 + t) * (13.0 + t))) return t;
     return 15;
   endfunction
 

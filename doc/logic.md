@@ -1,6 +1,6 @@
 # Calibration logic
 
-The logic starts the macro, picks the oscillator band, trims the pump from the band's measured gain and watches lock. It is synthesisable SystemVerilog in `rtl/`, clocked by clk_logic (62.5 MHz, the reference divided by 4), with the top module `mica_lock_logic`. It follows the Logic section of the MICA-Lock architecture with the fixes DR-4, DR-5, DR-6 and DR-8 of the design review of the plan.
+The logic starts the macro, picks the oscillator band, trims the pump from the band's measured gain and watches lock. It is synthesisable SystemVerilog in `rtl/`, clocked by clk_logic (62.5 MHz, the reference divided by 4), with the top module `mica_lock_logic`. It follows the Logic section of the MICA-Lock architecture with the fixes DR-4, DR-5, DR-6 and DR-8 of the design review of the plan, and DR-13 of the review of the corners (the trim on the loop gain).
 
 | File | Contents |
 |---|---|
@@ -8,6 +8,7 @@ The logic starts the macro, picks the oscillator band, trims the pump from the b
 | `rtl/mica_lock_sequencer.sv` | state machine, band search, band choice, trim table |
 | `rtl/mica_lock_counter.sv` | clk_count window counter and its crossing |
 | `rtl/mica_lock_monitor.sv` | lk synchroniser and lock runs |
+| `rtl/trim_table.py` | generator of the trim table from the detector-pump gain |
 
 ## Ports
 
@@ -69,32 +70,40 @@ Each count is acted on one cycle after it arrives, with its sum and difference w
 
 ### Trim table
 
-The gain g in counts converts to Kvco at nominal supply as
+The loop gain is g·Icp·Kvco, where g is the detector-pump gain, the net charge per ps of phase error over Icp near lock. The trim holds that product at 13,500 uA·MHz/V (the architecture's frequency plan table). g is a design constant taken at the typical lock point, and only its spread over corners, control voltage and mismatch is left in the bandwidth budget.
 
-Kvco = g x 64 x 62.5 MHz / 8192 / (1.8 V / 3) = 0.8138 MHz/V per count.
+The gain count n (the count difference between 2·VDD/3 and VDD/3 over 8192 cycles) converts to Kvco at nominal supply as
 
-The supply cancels from the trim, because Icp and the preset ladder both scale with VDD. The target Icp·Kvco = 13,500 uA·MHz/V then asks for trim = 2073.6 / g - 12. We place the boundary between codes t and t + 1 at the geometric mean of their ideal gains, g = 2073.6 / sqrt((12 + t)(13 + t)), rounded up, so that the ratio error is the same on both sides of a boundary (4.1 % at the boundary of codes 0 and 1, 1.9 % at that of codes 14 and 15). The trim is the lowest code whose entry the gain reaches.
+Kvco = n x 64 x 62.5 MHz / 8192 / (1.8 V / 3) = 0.8138 MHz/V per count.
 
-| Trim | Lowest gain (counts) | Kvco at that gain (MHz/V) | Icp (uA) |
+The supply cancels from the trim, because Icp and the preset ladder both scale with VDD. With Icp = 8 uA x (12 + trim) the target asks for
+
+n x (12 + trim) = 13,500 / (8 x 0.8138 x g) = 2073.6 / g,
+
+which is 1803.1 for g = 1.15, so trim = 1803.1 / n - 12. We place the boundary between codes t and t + 1 at the geometric mean of their ideal counts, 1803.1 / sqrt((12 + t)(13 + t)), rounded up, so that the ratio error is the same on both sides of a boundary (4.1 % at the boundary of codes 0 and 1, 1.9 % at that of codes 14 and 15). The trim is the lowest code whose entry the count reaches.
+
+We use g = 1.15, the middle of the 1.14 to 1.16 that the model bench measured as pump_gain_ratio at every lock point of the three corners (whole CI run of 1feba6e, the design review's finding DR-13). The pump is being reworked, and g must be measured again at the typical lock point on the extracted detector and pump with the clear in place. The table is therefore generated. `rtl/trim_table.py` holds g (DETECTOR_PUMP_GAIN) and writes the function `trim_floor` of the sequencer between its marker lines, together with the same g in the logic testbench and in the model's logic bench, which check the trim against the rule on their own. A new g is that one line changed and `make trim-table` run. `make trim-table-check`, which `make unit` runs through `tb/rtl_unit.sh`, fails when a committed file differs from what the committed g gives. With g = 1 the script gives the earlier table, which centred Icp·Kvco.
+
+| Trim | Lowest count | Kvco at that count (MHz/V) | Icp (uA) |
 |---|---|---|---|
-| 0 | 167 | 135.9 | 96 |
-| 1 | 154 | 125.3 | 104 |
-| 2 | 144 | 117.2 | 112 |
-| 3 | 134 | 109.1 | 120 |
-| 4 | 126 | 102.5 | 128 |
-| 5 | 119 | 96.8 | 136 |
-| 6 | 113 | 92.0 | 144 |
-| 7 | 107 | 87.1 | 152 |
-| 8 | 102 | 83.0 | 160 |
-| 9 | 97 | 78.9 | 168 |
-| 10 | 93 | 75.7 | 176 |
-| 11 | 89 | 72.4 | 184 |
-| 12 | 85 | 69.2 | 192 |
-| 13 | 82 | 66.7 | 200 |
-| 14 | 79 | 64.3 | 208 |
+| 0 | 145 | 118.0 | 96 |
+| 1 | 134 | 109.0 | 104 |
+| 2 | 125 | 101.7 | 112 |
+| 3 | 117 | 95.2 | 120 |
+| 4 | 110 | 89.5 | 128 |
+| 5 | 104 | 84.6 | 136 |
+| 6 | 98 | 79.8 | 144 |
+| 7 | 93 | 75.7 | 152 |
+| 8 | 88 | 71.6 | 160 |
+| 9 | 84 | 68.4 | 168 |
+| 10 | 81 | 65.9 | 176 |
+| 11 | 77 | 62.7 | 184 |
+| 12 | 74 | 60.2 | 192 |
+| 13 | 71 | 57.8 | 200 |
+| 14 | 69 | 56.2 | 208 |
 | 15 | 0 | | 216 |
 
-At the typical Kvco of 90 MHz/V a gain of 110.6 counts gives trim 7 and Icp·Kvco = 13,680.
+At the typical Kvco of 90 MHz/V a count of 110.6 gives trim 4, Icp = 128 uA and g·Icp·Kvco = 13,250. `python3 rtl/trim_table.py --list` prints the table for the committed g.
 
 ### Calibration failures
 
@@ -159,13 +168,14 @@ clk_logic (16 ns) and clk_count (up to 73 MHz, 13.6 ns at 4.7 GHz) are asynchron
 | Check | Command | Result |
 |---|---|---|
 | Verilator 5.046 lint, -Wall | `make rtl-lint` | no warning |
-| Yosys synthesis through read_slang | `make rtl-synth` | 1,716 generic cells, 369 flip-flops, no latch |
-| Yosys mapped onto sky130_fd_sc_hd, then OpenSTA, by hand | not a make target | 1,604 cells, 17,070 um²; clk_logic setup slack 4.22 ns at ss_100C_1v60, 10.27 ns at tt_025C_1v80, 11.41 ns at ff_n40C_1v95 |
+| Yosys synthesis through read_slang | `make rtl-synth` | 1,701 generic cells, 369 flip-flops, no latch |
+| Yosys mapped onto sky130_fd_sc_hd, then OpenSTA, by hand, with the earlier trim table | not a make target | 1,604 cells, 17,070 um²; clk_logic setup slack 4.22 ns at ss_100C_1v60, 10.27 ns at tt_025C_1v80, 11.41 ns at ff_n40C_1v95 |
 | Icarus 13 reset test | `make reset-test` | reset_unknowns = 0 over 12 checks |
 | Icarus 13 testbench | `make logic-tb` | 17 cases, 0 failures, 15 s on one core |
+| Trim table against its generator | `make trim-table-check` | matches g = 1.15 |
 
 The reset test starts with every flip-flop unknown and checks all 27 output bits (reg_rdata at all 16 addresses) at power-up without a clock, with clocks, and after release. It then asserts reset off the clock edges in SEARCH, in CHOOSE and in MANUAL, with both clocks running, and checks at once, while held and after release.
 
-The testbench drives clk_count from a behavioural oscillator whose frequency follows band and vctrl (16 bands of 46.7 MHz, Kvco 40 to 115 MHz/V), with vctrl following the presets through a 0.74 us time constant. It is not the model. It checks the band choice against the band nearest the target at VDD/2 (within the 0.5 MHz that one count of the mean resolves), the gain and trim, lock, the end bands 0 and 15, the failure cases, the count of a fixed 3.7 and 4.7 GHz input, a restart in CHOOSE, loss of lock with and without relock, manual mode and the registers. The same testbench also passes when built by Verilator 5.046 with `--binary --timing`. `tb/rtl_unit.sh` runs all four checks and is part of `make unit`.
+The testbench drives clk_count from a behavioural oscillator whose frequency follows band and vctrl (16 bands of 46.7 MHz, Kvco 40 to 115 MHz/V), with vctrl following the presets through a 0.74 us time constant. It is not the model. It checks the band choice against the band nearest the target at VDD/2 (within the 0.5 MHz that one count of the mean resolves), the gain and trim, lock, the end bands 0 and 15, the failure cases, the count of a fixed 3.7 and 4.7 GHz input, a restart in CHOOSE, loss of lock with and without relock, manual mode and the registers. The same testbench also passes when built by Verilator 5.046 with `--binary --timing`. `tb/rtl_unit.sh` runs these checks and is part of `make unit`.
 
 The timing run by hand mapped the netlist with abc at a 16 ns target and timed it in OpenSTA without placement, wires or clock tree, with the two clocks asynchronous, 2 ns of input and output delay on the register port, and the reset fan-out not yet buffered. The clk_count domain had 9.09 ns of slack at ss_100C_1v60 against a 13.6 ns period. The run only shows that no logic path is long, and the flow's figures are the ones that count.

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 
 double interpolate(const std::vector<Point>& points, double x) {
     if (points.empty())
@@ -219,6 +220,14 @@ void Detector::ref_edge(double t) {
 
 void Detector::fb_edge(double t) {
     arrive(false, t);
+}
+
+// A flip-flop set past its gate, as by a glitch on its input or a held edge replayed. Only an idle
+// detector takes it, because in reset or behind a shut gate the state is the gates' own.
+void Detector::set_flip_flop(bool reference, double t) {
+    if (!idle())
+        throw std::logic_error("a flip-flop can be set only while the detector is idle");
+    set(reference, t);
 }
 
 // An edge inside reset is lost by a plain detector. With gates, it is lost only while the gate is

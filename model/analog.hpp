@@ -63,6 +63,8 @@ public:
     void clear();
     void ref_edge(double t);
     void fb_edge(double t);
+    void set_flip_flop(bool reference, double t);
+    void set_block_latency(double latency) { block_latency_ = latency; }
 
     double next_event() const;
     void handle_event(double t);
@@ -70,6 +72,7 @@ public:
     bool up() const { return up_; }
     bool dn() const { return dn_; }
     bool in_reset() const { return resetting_; }
+    bool idle() const { return !up_ && !dn_ && !resetting_ && !blocking_; }
     int lost_edges() const { return lost_; }
     int held_edges() const { return held_count_; }
 

@@ -28,9 +28,9 @@ LockPoint lock_point(const Parameters& p, int band, int trim, double fout) {
     return lock;
 }
 
-LinearLoop linear_loop(const Parameters& p, const LockPoint& lock) {
+LinearLoop linear_loop(const Parameters& p, const LockPoint& lock, double slope_scale) {
     LinearLoop loop;
-    loop.slope = lock.slope;
+    loop.slope = lock.slope * slope_scale;
     loop.r = p.r_filter;
     loop.c1 = p.c1;
     loop.c2 = p.c2_total();

@@ -22,7 +22,8 @@ struct LockPoint {
 };
 
 LockPoint lock_point(const Parameters& p, int band, int trim, double fout);
-LinearLoop linear_loop(const Parameters& p, const LockPoint& lock);
+// slope_scale multiplies the pump slope, for a die whose pump gain differs from the data's.
+LinearLoop linear_loop(const Parameters& p, const LockPoint& lock, double slope_scale = 1);
 
 // PHASE NOISE BY SOURCE
 // One-sided output phase noise in rad^2/Hz, each source alone, through the linearised loop.

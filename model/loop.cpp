@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 
 Loop::Loop(const Parameters& p)
     : p_(p), detector_(p.reset_width, p.block_window, p.block_latency) {
@@ -42,6 +43,14 @@ void Loop::set_phase(double cycles) {
     fb_crossings_ = static_cast<long>(std::floor(cycles / p_.ratio));
     count_crossings_ = static_cast<long>(std::floor(cycles / (2.0 * p_.ratio)));
     pending_.clear();
+}
+
+// The detector's up (reference) or dn flip-flop set now, outside its inputs.
+void Loop::set_flip_flop(bool reference) {
+    if (!controls_.en_cp)
+        throw std::logic_error("the detector runs only with the pump enabled");
+    detector_.set_flip_flop(reference, time_);
+    detector_changed();
 }
 
 // OSCILLATOR

@@ -50,6 +50,8 @@ public:
         free_frequency_ = free_frequency;
     }
     void record(bool on) { recording_ = on; }
+    void set_flip_flop(bool reference);
+    void set_block_latency(double latency) { detector_.set_block_latency(latency); }
 
     // RUN
     void run_until(double t_end);

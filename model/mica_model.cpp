@@ -41,7 +41,7 @@ struct Options {
 
 Options parse(int argc, char** argv) {
     Options options;
-    const std::set<std::string> valued = {"--band", "--trim", "--vctrl", "--error", "--span"};
+    const std::set<std::string> valued = {"--band", "--trim", "--vctrl", "--error", "--span", "--slope-scale"};
     for (int i = 1; i < argc; ++i) {
         const std::string word = argv[i];
         if (word == "--calibrate") {
@@ -73,13 +73,17 @@ Options parse(int argc, char** argv) {
         }
     }
     if (options.file.empty())
-        throw UsageError("usage: mica_model FILE [--calibrate | --step --band B --trim T --vctrl V | --plots FOLDER]");
-    if (options.calibrate + options.step + !options.plots.empty() > 1)
-        throw UsageError("--calibrate, --step and --plots exclude each other");
+        throw UsageError("usage: mica_model FILE [--calibrate | --step --band B --trim T --vctrl V | --plots FOLDER | "
+                         "--slope-scale X]");
+    const bool scaled = options.values.count("--slope-scale") > 0;
+    if (options.calibrate + options.step + !options.plots.empty() + scaled > 1)
+        throw UsageError("--calibrate, --step, --plots and --slope-scale exclude each other");
     if (!options.plots.empty() && !std::filesystem::is_directory(options.plots))
         throw UsageError("--plots folder '" + options.plots + "' does not exist");
-    if (!options.step && !options.values.empty())
+    if (!options.step && options.values.size() > (scaled ? 1u : 0u))
         throw UsageError("--band, --trim, --vctrl, --error and --span belong to --step");
+    if (scaled && !(options.values.at("--slope-scale") >= 0.1 && options.values.at("--slope-scale") <= 10))
+        throw UsageError("--slope-scale must lie within 0.1 to 10");
     return options;
 }
 
@@ -200,11 +204,108 @@ LockRun lock_run(const Parameters& p, double fout, double vstart, double phase, 
     return out;
 }
 
+// CYCLE SLIP
+// The loop locks from band-search completion as in the lock runs. Just after a detector cycle has
+// ended, a glitch on ref sets the up flip-flop, an edge that the feedback does not match. While the
+// held-edge detector keeps it, it pumps up for most of each period until the loop has slipped one
+// feedback cycle. With the measured gate latency the next reference edge can fall into the gap
+// after the feedback edge and be lost, which drops the state. keep_state shuts the gates at once
+// from the glitch on, so the state lasts until the slip.
+
+struct SlipRun {
+    bool locked_before = false;
+    int whole_cycles = 0;       // detector cycles of more than half a period after the glitch
+    double slip_end = 0;        // end of the last of them, from the glitch
+    long slipped = 0;           // feedback edges over reference edges after the glitch
+    LockRun lock;               // times from the glitch
+};
+
+SlipRun slip_run(const Parameters& p, double fout, bool keep_state) {
+    Session session(p, fout / p.ratio);
+    session.record_from_close = true;
+    const Calibration calibration = calibrate(session);
+    SlipRun out;
+    if (!calibration.done)
+        return out;
+    session.run_until([&] { return false; }, session.close_time + lock_span);
+    Loop& loop = session.loop;
+    out.locked_before = session.locked_time >= 0 && session.logic.status().locked &&
+                        settle_time(loop.phase_errors(), settle_tolerance, settle_window).settled;
+    if (!out.locked_before)
+        return out;
+
+    const std::size_t done = loop.cycles().size();
+    while (loop.cycles().size() == done || !loop.detector().idle())
+        loop.run_until(loop.time() + 10e-12);
+    const double glitch = loop.time();
+
+    // The flag time is the start of the last run of the lock flag.
+    bool flag_high = true;
+    double flag = glitch;
+    session.logic.on_cycle = [&](double t) {
+        const bool locked = session.logic.status().locked;
+        if (locked && !flag_high)
+            flag = t;
+        flag_high = locked;
+    };
+    if (keep_state)
+        loop.set_block_latency(0);
+    loop.set_flip_flop(true);
+    session.run_for(lock_span);
+
+    for (const DetectorCycle& cycle : loop.cycles())
+        if (cycle.first >= glitch && std::fabs(cycle.phase_error) > 0.5 / p.fref) {
+            ++out.whole_cycles;
+            out.slip_end = cycle.reset_end - glitch;
+        }
+    const auto after = [glitch](const std::vector<double>& edges) {
+        return static_cast<long>(edges.end() - std::upper_bound(edges.begin(), edges.end(), glitch));
+    };
+    out.slipped = after(loop.fb_edges()) - after(loop.ref_edges());
+    std::vector<PhaseSample> errors;
+    for (const PhaseSample& sample : loop.phase_errors())
+        if (sample.time > glitch)
+            errors.push_back(sample);
+    const Settle settle = settle_time(errors, settle_tolerance, settle_window);
+    out.lock.locked = flag_high;
+    out.lock.settled = settle.settled;
+    out.lock.flag = flag - glitch;
+    out.lock.settle = settle.time - glitch;
+    out.lock.final_error = settle.final_error;
+    return out;
+}
+
+void report_slip(const Parameters& p, double fout) {
+    for (bool keep_state : {false, true}) {
+        const SlipRun slip = slip_run(p, fout, keep_state);
+        const char* how = keep_state ? "gates shut at once" : "measured gate latency";
+        const bool good = slip.locked_before && slip.lock.locked && slip.lock.settled;
+        if (!slip.locked_before)
+            std::printf("note: glitch on ref at %.2f GHz, %s: no lock within %.0f us of band-search completion to "
+                        "start from\n", fout / 1e9, how, lock_span * 1e6);
+        else if (!good)
+            std::printf("note: glitch on ref at %.2f GHz, %s: %d whole-cycle detector cycles, %ld feedback cycles "
+                        "slipped, lock flag %s, phase error %s within %.0f us\n",
+                        fout / 1e9, how, slip.whole_cycles, slip.slipped, slip.lock.locked ? "back" : "not back",
+                        slip.lock.settled ? "settled" : "not settled", lock_span * 1e6);
+        else
+            std::printf("note: glitch on ref at %.2f GHz, %s: %d whole-cycle detector cycles, the last ending "
+                        "%.3f us after the glitch, %ld feedback cycles slipped; lock %.3f us after the glitch (flag "
+                        "%.3f us, settling %.3f us), final phase error %.1f ps\n",
+                        fout / 1e9, how, slip.whole_cycles, slip.slip_end * 1e6, slip.slipped,
+                        lock_time(slip.lock.flag, slip.lock.settle) * 1e6, slip.lock.flag * 1e6,
+                        slip.lock.settle * 1e6, slip.lock.final_error * 1e12);
+        if (keep_state)
+            figure("slip_lock_time_us", good && slip.slipped == 1 ? lock_time(slip.lock.flag, slip.lock.settle) * 1e6
+                                                                  : 1e9);
+    }
+}
+
 // FULL RUN
 
-int full_mode(const Parameters& p) {
+// The linearised loop at each target, in the band and trim that calibration picks there.
+int linear_figures(const Parameters& p, double slope_scale, std::map<double, LockPoint>& locks) {
     int status = 0;
-    std::map<double, LockPoint> locks;
     for (double fout : targets) {
         Calibration calibration;
         if (!calibrate_target(p, fout, calibration)) {
@@ -212,24 +313,40 @@ int full_mode(const Parameters& p) {
             continue;
         }
         const LockPoint lock = lock_point(p, calibration.band, calibration.trim, fout);
-        const LoopFigures loop = loop_figures(linear_loop(p, lock));
+        const LinearLoop linear = linear_loop(p, lock, slope_scale);
+        const LoopFigures loop = loop_figures(linear);
         std::printf("note: %.2f GHz: lock at %.3f V%s, Kvco %.1f MHz/V, pump slope %.1f uA at %.1f ps (Icp %.1f uA), "
                     "crossover %.3f MHz, peaking %.2f dB, sampling delay %.2f ns as exp(-sT)\n",
                     fout / 1e9, lock.vlock, lock.inside ? "" : " (band end, out of reach)", lock.kvco / 1e6,
-                    lock.slope * 1e6, lock.rest_error * 1e12, lock.icp * 1e6, loop.crossover_hz / 1e6,
+                    linear.slope * 1e6, lock.rest_error * 1e12, lock.icp * 1e6, loop.crossover_hz / 1e6,
                     loop.peaking_db, p.sampling_delay * 1e9);
         figure("fout_ghz", fout / 1e9);
         figure("band", lock.band);
         figure("trim", lock.trim);
         figure("vlock_v", lock.vlock);
         figure("kvco_mhz_per_v", lock.kvco / 1e6);
-        figure("pump_gain_ratio", lock.slope / lock.icp);
+        figure("pump_gain_ratio", linear.slope / lock.icp);
         figure("bandwidth_mhz", loop.bandwidth_hz / 1e6);
         figure("phase_margin_deg", loop.phase_margin_deg);
         if (!lock.inside)
             status = 1;
         locks[fout] = lock;
     }
+    return status;
+}
+
+// The pump slope of the data multiplied by X in the linearised loop alone. Calibration does not
+// see the slope, so band and trim stay those of the data.
+int slope_scale_mode(const Parameters& p, double slope_scale) {
+    std::printf("note: linearised loop with the pump slope of the parameter file times %g\n", slope_scale);
+    figure("slope_scale", slope_scale);
+    std::map<double, LockPoint> locks;
+    return linear_figures(p, slope_scale, locks);
+}
+
+int full_mode(const Parameters& p) {
+    std::map<double, LockPoint> locks;
+    int status = linear_figures(p, 1, locks);
 
     const double fout = targets[1];
     // The phase at close is whatever calibration leaves, so each start is run at eight feedback
@@ -268,6 +385,8 @@ int full_mode(const Parameters& p) {
         figure("lock_flag_us", worst.flag * 1e6);
         figure("settle_us", worst.settle * 1e6);
     }
+
+    report_slip(p, fout);
 
     if (locks.count(fout)) {
         const Jitter jitter = jitter_estimate(p, linear_loop(p, locks.at(fout)), fout);
@@ -396,6 +515,8 @@ int main(int argc, char** argv) {
             return calibrate_mode(p);
         if (!options.plots.empty())
             return plots_mode(p, options);
+        if (options.values.count("--slope-scale"))
+            return slope_scale_mode(p, options.values.at("--slope-scale"));
         return full_mode(p);
     } catch (const UsageError& error) {
         std::fprintf(stderr, "mica_model: %s\n", error.what());

@@ -350,6 +350,96 @@ void test_detector_missing_edge(Check& check) {
     check.near("outside the region the error is -3.5 ns", a.errors.back(), -3.5 * ns, 1e-15);
 }
 
+// WHOLE-CYCLE STATE
+// The up flip-flop set at 0.5 ns by a glitch on ref, then reference edges at k 4 ns and feedback
+// edges `lead` earlier, each feedback period `gain` shorter than the reference's.
+
+EdgeRun glitch_run(Detector& detector, double lead, double gain, int cycles) {
+    std::vector<std::pair<double, bool>> edges;
+    for (int k = 1; k <= cycles; ++k) {
+        edges.push_back({k * 4 * ns, true});
+        edges.push_back({k * 4 * ns - lead - (k - 1) * gain, false});
+    }
+    std::sort(edges.begin(), edges.end());
+    EdgeRun run;
+    const auto settle = [&](double t) {
+        while (detector.next_event() <= t) {
+            detector.handle_event(detector.next_event());
+            if (detector.cycle_ready())
+                run.errors.push_back(detector.take_cycle().phase_error);
+        }
+    };
+    detector.set_flip_flop(true, 0.5 * ns);
+    for (const auto& [t, reference] : edges) {
+        settle(t);
+        reference ? detector.ref_edge(t) : detector.fb_edge(t);
+    }
+    settle(1);
+    run.lost = detector.lost_edges();
+    run.held = detector.held_edges();
+    return run;
+}
+
+// With the feedback 100 ps ahead, each reference edge lands in the reset that the feedback edge
+// starts. The blocking detector holds it and replays it 380 ps after the feedback edge, so every
+// cycle pumps up for 4 - 0.38 ns, the way of the set flip-flop, whatever the true error. The plain
+// detector loses that edge and reads the true -100 ps from the second cycle on. An edge within
+// the gate's latency (20 ps after the feedback edge) is lost even with blocking.
+void test_detector_whole_cycle(Check& check) {
+    Detector blocking(300 * ps, 80 * ps, 40 * ps);
+    const EdgeRun held = glitch_run(blocking, 100 * ps, 0, 8);
+    check.equal("cycles with blocking", static_cast<long>(held.errors.size()), 8);
+    check.truth("no edge lost with blocking", held.lost == 0 && held.held == 8);
+    check.near("first cycle, glitch to feedback edge", held.errors.front(), 3.4 * ns, 1e-15);
+    for (std::size_t k = 1; k < held.errors.size(); ++k)
+        check.near("whole-cycle error of cycle " + std::to_string(k + 1), held.errors[k], 3.62 * ns, 1e-15);
+
+    Detector plain(300 * ps, 0);
+    const EdgeRun dropped = glitch_run(plain, 100 * ps, 0, 8);
+    check.truth("plain detector loses one edge", plain.lost_edges() == 1);
+    check.near("plain detector from the second cycle", dropped.errors.back(), -100 * ps, 1e-15);
+
+    Detector late(300 * ps, 80 * ps, 40 * ps);
+    const EdgeRun gap = glitch_run(late, 20 * ps, 0, 8);
+    check.truth("edge inside the latency lost", gap.lost == 1 && gap.held == 0);
+    check.near("true error after the lost edge", gap.errors.back(), -20 * ps, 1e-15);
+
+    // Mirror: dn set with the reference 100 ps ahead pumps down every cycle.
+    Detector mirror(300 * ps, 80 * ps, 40 * ps);
+    mirror.set_flip_flop(false, 0.5 * ns);
+    for (int k = 1; k <= 4; ++k) {
+        const double ref = k * 4 * ns - 100 * ps;
+        while (mirror.next_event() <= ref)
+            mirror.handle_event(mirror.next_event());
+        mirror.ref_edge(ref);
+        while (mirror.next_event() <= k * 4 * ns)
+            mirror.handle_event(mirror.next_event());
+        mirror.fb_edge(k * 4 * ns);
+    }
+    while (mirror.next_event() < 1) {
+        mirror.handle_event(mirror.next_event());
+        if (mirror.cycle_ready())
+            check.near("dn cycle", mirror.take_cycle().phase_error, -3.62 * ns, 1e-15);
+    }
+    check.equal("held feedback edges", mirror.held_edges(), 4);
+}
+
+// The feedback gains 90 ps a period. The detector pumps up while it pairs each reference edge
+// with the next feedback edge, which holds until the feedback has gained a whole period less its
+// 100 ps lead: 3.9 ns / 90 ps = 43.3, so 43 such cycles after the glitch's own. The next feedback
+// edge comes 3.9 ns - 44 x 90 ps = 60 ps ahead of its reference edge, and from then on the detector
+// pairs edges of the same period and pumps down.
+void test_detector_slip(Check& check) {
+    Detector detector(300 * ps, 80 * ps, 40 * ps);
+    const EdgeRun run = glitch_run(detector, 100 * ps, 90 * ps, 60);
+    check.truth("no edge lost", run.lost == 0);
+    const auto turn = std::find_if(run.errors.begin(), run.errors.end(), [](double e) { return e < 0; });
+    check.equal("up cycles until the slip", turn - run.errors.begin(), 44);
+    check.truth("down from the slip on", std::all_of(turn, run.errors.end(), [](double e) { return e < 0; }));
+    if (turn != run.errors.end())
+        check.near("first error after the slip", *turn, 4 * ns - 100 * ps - 44 * 90 * ps, 1e-15);
+}
+
 // LOOP
 
 // One reference cycle with the feedback 200 ps late must add exactly the curve's charge to the
@@ -483,6 +573,51 @@ void test_loop_phase_step(Check& check) {
     }
 }
 
+// The loop of the frequency plan, locked at 4 GHz, takes a glitch on ref just after a detector
+// cycle. With the gate latency of 40 ps the next reference edge comes about 10 ps after the
+// feedback edge, inside the latency, so it is lost and no cycle slips. With the gates shut at
+// once it is held, and the loop slips exactly one feedback cycle and locks again.
+void test_loop_slip(Check& check) {
+    Text text;
+    text.scalars["block_window"] = "80e-12";
+    text.scalars["block_latency"] = "40e-12";
+    const Parameters p = parameters(text);
+    for (bool shut : {false, true}) {
+        Loop loop(p);
+        Controls controls;
+        controls.band = 8;
+        controls.trim = 3;
+        controls.en_bias = controls.en_vco = controls.en_cp = true;
+        loop.set_controls(controls);
+        loop.set_vctrl(0.9);
+        loop.set_reference(250e6, 1 * ns);
+        loop.set_phase(16 - 4e9 * (1 * ns + 5 * ps));
+        loop.record(true);
+        loop.run_until(200 * ns);
+        const std::size_t locked = loop.cycles().size();
+        while (loop.cycles().size() == locked || !loop.detector().idle())
+            loop.run_until(loop.time() + 10 * ps);
+        const double glitch = loop.time();
+        const std::size_t before = loop.cycles().size();
+        const long fb_before = static_cast<long>(loop.fb_edges().size());
+        const long ref_before = static_cast<long>(loop.ref_edges().size());
+        if (shut)
+            loop.set_block_latency(0);
+        loop.set_flip_flop(true);
+        loop.run_until(glitch + 4e-6);
+
+        const std::string how = shut ? "gates shut at once: " : "40 ps latency: ";
+        const long slipped = (static_cast<long>(loop.fb_edges().size()) - fb_before) -
+                             (static_cast<long>(loop.ref_edges().size()) - ref_before);
+        check.equal(how + "feedback cycles slipped", slipped, shut ? 1 : 0);
+        int whole = 0;
+        for (std::size_t k = before; k < loop.cycles().size(); ++k)
+            whole += loop.cycles()[k].phase_error > 2 * ns;
+        check.truth(how + "up for most of a period until the slip", shut ? whole > 10 : whole == 1);
+        check.near(how + "locked again", loop.cycles().back().phase_error, 0, 1 * ps);
+    }
+}
+
 // LINEARISED LOOP
 
 LinearLoop textbook() {
@@ -538,6 +673,95 @@ void test_linear_plan(Check& check) {
     check.near("crossover of the plan", figures.crossover_hz, 2.0e6, 0.1e6);
     check.near("margin of the plan", figures.phase_margin_deg, 62, 1.5);
     check.near("bandwidth of the plan", figures.bandwidth_hz, 2.95e6, 0.1e6);
+}
+
+// SCALED PUMP SLOPE
+// The textbook loop of test_linear_textbook built from a parameter set: C2 at the 1 fF floor, no
+// sampling delay, a straight pump curve of 126.33 uA and Kvco = 100 MHz/V give wn = 2 pi 1 MHz and
+// zeta = 1. Scaling the slope by s scales wn and zeta by sqrt(s). With zeta = 2 (s = 4) the
+// bandwidth is wn sqrt(9 + sqrt(82)) = 4.24917 wn and |G| = 1 at wc = sqrt(8 + sqrt(65)) wn
+// = 4.00779 wn, a margin of atan(4 wc / wn) = 86.432 deg. With zeta = 0.5 (s = 0.25) they are
+// sqrt(1.5 + sqrt(3.25)) = 1.81735 and atan(sqrt(0.5 + sqrt(1.25))) = 51.827 deg. The 1 fF of C2
+// puts a pole at 1 / (2 pi R Cs) = 10 GHz, which takes atan(wc R Cs) from each margin, 0.046 deg
+// at zeta = 2.
+void test_linear_slope_scale(Check& check) {
+    const double wn = 2 * pi * 1e6;
+    Text text;
+    text.iup = text.idn = text.slope = wn * wn * 16 * 20e-12 / 100e6;
+    text.scalars["r_filter"] = show(2 / (wn * 20e-12));
+    text.scalars["c2"] = "1e-15";
+    text.scalars["c_vctrl"] = "0";
+    text.scalars["sampling_delay"] = "0";
+    const Parameters p = parameters(text);
+    const LockPoint lock = lock_point(p, 8, 5, 4e9);
+    const double rcs = p.r_filter * p.c1 * p.c2_total() / (p.c1 + p.c2_total());
+    struct Case {
+        double scale;
+        double wn;
+        double bandwidth;
+        double crossover;
+        double margin;
+    };
+    for (const Case& known : {Case{1, wn, 2.48239, 2.05817, 76.345}, Case{4, 2 * wn, 4.24917, 4.00779, 86.432},
+                              Case{0.25, wn / 2, 1.81735, 1.27202, 51.827}}) {
+        const LoopFigures figures = loop_figures(linear_loop(p, lock, known.scale));
+        const std::string which = "slope x " + show(known.scale) + ": ";
+        const double pole = std::atan(known.crossover * known.wn * rcs) * 180 / pi;
+        check.relative(which + "bandwidth", figures.bandwidth_hz, known.bandwidth * known.wn / (2 * pi), 1e-3);
+        check.relative(which + "crossover", figures.crossover_hz, known.crossover * known.wn / (2 * pi), 1e-3);
+        check.near(which + "phase margin", figures.phase_margin_deg, known.margin - pole, 0.005);
+    }
+}
+
+std::string run_model(const std::string& arguments, int& status) {
+    const std::string output = suite.folder + "/model.out";
+    const std::string command = "'" + model_path + "' " + arguments + " > '" + output + "' 2>&1";
+    const int raw = std::system(command.c_str());
+    status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    std::ifstream file(output);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// On the plan's set every band has the same Kvco and every trim the same slope, so the command
+// line must give the in-process figures at slope x 4 at all three targets. A missing, garbled or
+// out-of-range factor is a usage error.
+void test_slope_scale_command(Check& check) {
+    if (access(model_path.c_str(), X_OK) != 0)
+        return check.fail("no executable " + model_path);
+    const std::string set = suite.folder + "/plan.par";
+    std::ofstream(set) << Text().str();
+    const Parameters p = parameters(Text());
+    const LoopFigures known = loop_figures(linear_loop(p, lock_point(p, 8, 5, 4e9), 4));
+    const LoopFigures plain = loop_figures(linear_loop(p, lock_point(p, 8, 5, 4e9), 1));
+    check.truth("x 4 moves the bandwidth", known.bandwidth_hz > 1.5 * plain.bandwidth_hz);
+
+    int status = 0;
+    const std::string text = run_model("'" + set + "' --slope-scale 4", status);
+    check.equal("exit status", status, 0);
+    std::vector<double> bandwidths, margins;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        double value = 0;
+        if (std::sscanf(line.c_str(), "bandwidth_mhz = %lf", &value) == 1)
+            bandwidths.push_back(value);
+        if (std::sscanf(line.c_str(), "phase_margin_deg = %lf", &value) == 1)
+            margins.push_back(value);
+    }
+    check.equal("bandwidth figures", static_cast<long>(bandwidths.size()), 3);
+    check.equal("phase margin figures", static_cast<long>(margins.size()), 3);
+    for (double bandwidth : bandwidths)
+        check.relative("bandwidth at slope x 4", bandwidth, known.bandwidth_hz / 1e6, 1e-5);
+    for (double margin : margins)
+        check.near("phase margin at slope x 4", margin, known.phase_margin_deg, 1e-4);
+
+    for (const char* bad : {"--slope-scale", "--slope-scale 0", "--slope-scale 12", "--slope-scale 1.2x",
+                            "--slope-scale 2 --calibrate"}) {
+        run_model("'" + set + "' " + bad, status);
+        check.equal(std::string("exit status of '") + bad + "'", status, 2);
+    }
 }
 
 // NOISE
@@ -686,12 +910,17 @@ int main(int, char** argv) {
     run("pump_fallback", test_pump_fallback);
     run("pump_rest", test_pump_rest);
     run("detector_missing_edge", test_detector_missing_edge);
+    run("detector_whole_cycle", test_detector_whole_cycle);
+    run("detector_slip", test_detector_slip);
     run("loop_pump_charge", test_loop_pump_charge);
     run("loop_pump_dc_only", test_loop_pump_dc_only);
     run("loop_phase_step", test_loop_phase_step);
+    run("loop_slip", test_loop_slip);
     run("linear_textbook", test_linear_textbook);
     run("linear_delay", test_linear_delay);
     run("linear_plan", test_linear_plan);
+    run("linear_slope_scale", test_linear_slope_scale);
+    run("slope_scale_command", test_slope_scale_command);
     run("noise_integral", test_noise_integral);
     run("jitter_known", test_jitter_known);
     run("settle_order", test_settle_order);

@@ -206,11 +206,11 @@ LockRun lock_run(const Parameters& p, double fout, double vstart, double phase, 
 
 // CYCLE SLIP
 // The loop locks from band-search completion as in the lock runs. Just after a detector cycle has
-// ended, a glitch on ref sets the up flip-flop, an edge that the feedback does not match. While the
-// held-edge detector keeps it, it pumps up for most of each period until the loop has slipped one
-// feedback cycle. With the measured gate latency the next reference edge can fall into the gap
-// after the feedback edge and be lost, which drops the state. keep_state shuts the gates at once
-// from the glitch on, so the state lasts until the slip.
+// ended, one flip-flop is set with no edge of the other input to match it, up as by a glitch on
+// ref or dn as by a glitch on fb. While the held-edge detector keeps that state, it pumps the way
+// of the set flip-flop for most of each period until the loop has slipped one feedback cycle.
+// The state lasts only while the set side's own edge comes after the other's and outside the
+// gate's latency, so each side runs with the measured latency and with the gates shut at once.
 
 struct SlipRun {
     bool locked_before = false;
@@ -220,7 +220,7 @@ struct SlipRun {
     LockRun lock;               // times from the glitch
 };
 
-SlipRun slip_run(const Parameters& p, double fout, bool keep_state) {
+SlipRun slip_run(const Parameters& p, double fout, bool reference, bool shut_at_once) {
     Session session(p, fout / p.ratio);
     session.record_from_close = true;
     const Calibration calibration = calibrate(session);
@@ -248,9 +248,9 @@ SlipRun slip_run(const Parameters& p, double fout, bool keep_state) {
             flag = t;
         flag_high = locked;
     };
-    if (keep_state)
+    if (shut_at_once)
         loop.set_block_latency(0);
-    loop.set_flip_flop(true);
+    loop.set_flip_flop(reference);
     session.run_for(lock_span);
 
     for (const DetectorCycle& cycle : loop.cycles())
@@ -275,30 +275,45 @@ SlipRun slip_run(const Parameters& p, double fout, bool keep_state) {
     return out;
 }
 
+// The figure is the slowest lock of the runs that slipped a cycle, and 1e9 when none did or one of
+// them did not lock again.
 void report_slip(const Parameters& p, double fout) {
-    for (bool keep_state : {false, true}) {
-        const SlipRun slip = slip_run(p, fout, keep_state);
-        const char* how = keep_state ? "gates shut at once" : "measured gate latency";
-        const bool good = slip.locked_before && slip.lock.locked && slip.lock.settled;
-        if (!slip.locked_before)
-            std::printf("note: glitch on ref at %.2f GHz, %s: no lock within %.0f us of band-search completion to "
-                        "start from\n", fout / 1e9, how, lock_span * 1e6);
-        else if (!good)
-            std::printf("note: glitch on ref at %.2f GHz, %s: %d whole-cycle detector cycles, %ld feedback cycles "
-                        "slipped, lock flag %s, phase error %s within %.0f us\n",
-                        fout / 1e9, how, slip.whole_cycles, slip.slipped, slip.lock.locked ? "back" : "not back",
-                        slip.lock.settled ? "settled" : "not settled", lock_span * 1e6);
-        else
-            std::printf("note: glitch on ref at %.2f GHz, %s: %d whole-cycle detector cycles, the last ending "
-                        "%.3f us after the glitch, %ld feedback cycles slipped; lock %.3f us after the glitch (flag "
-                        "%.3f us, settling %.3f us), final phase error %.1f ps\n",
-                        fout / 1e9, how, slip.whole_cycles, slip.slip_end * 1e6, slip.slipped,
-                        lock_time(slip.lock.flag, slip.lock.settle) * 1e6, slip.lock.flag * 1e6,
-                        slip.lock.settle * 1e6, slip.lock.final_error * 1e12);
-        if (keep_state)
-            figure("slip_lock_time_us", good && slip.slipped == 1 ? lock_time(slip.lock.flag, slip.lock.settle) * 1e6
-                                                                  : 1e9);
+    double slowest = -1;
+    bool failed = false;
+    for (bool reference : {true, false}) {
+        for (bool shut_at_once : {false, true}) {
+            const SlipRun slip = slip_run(p, fout, reference, shut_at_once);
+            const std::string how = std::string(reference ? "up set by a glitch on ref" : "dn set by a glitch on fb") +
+                                    (shut_at_once ? ", gates shut at once" : ", measured gate latency");
+            const bool good = slip.locked_before && slip.lock.locked && slip.lock.settled;
+            if (!slip.locked_before) {
+                std::printf("note: %.2f GHz, %s: no lock within %.0f us of band-search completion to start from\n",
+                            fout / 1e9, how.c_str(), lock_span * 1e6);
+                failed = true;
+                continue;
+            }
+            if (!good) {
+                std::printf("note: %.2f GHz, %s: %d whole-cycle detector cycles, %ld feedback cycles slipped, lock "
+                            "flag %s, phase error %s within %.0f us\n",
+                            fout / 1e9, how.c_str(), slip.whole_cycles, slip.slipped,
+                            slip.lock.locked ? "back" : "not back", slip.lock.settled ? "settled" : "not settled",
+                            lock_span * 1e6);
+                failed = true;
+                continue;
+            }
+            const double time = lock_time(slip.lock.flag, slip.lock.settle);
+            std::printf("note: %.2f GHz, %s: %d whole-cycle detector cycles, the last ending %.3f us after the "
+                        "glitch, %ld feedback cycles slipped; lock %.3f us after the glitch (flag %.3f us, settling "
+                        "%.3f us), final phase error %.1f ps\n",
+                        fout / 1e9, how.c_str(), slip.whole_cycles, slip.slip_end * 1e6, slip.slipped, time * 1e6,
+                        slip.lock.flag * 1e6, slip.lock.settle * 1e6, slip.lock.final_error * 1e12);
+            if (std::labs(slip.slipped) == 1)
+                slowest = std::max(slowest, time);
+            else if (slip.slipped != 0)
+                failed = true;
+        }
     }
+    figure("slip_lock_time_us", failed || slowest < 0 ? 1e9 : slowest * 1e6);
 }
 
 // FULL RUN

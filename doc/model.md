@@ -29,6 +29,8 @@ The detector is a three-state machine. The first edge sets up (reference) or dn 
 
 The model assumes that each input stays high longer than the block, which is the input requirement of the macro.
 
+Because no edge is lost, a flip-flop set with no edge of the other input to match it (up set by a glitch on ref in lock, for example) is a whole cycle of phase. The detector pairs each reference edge with the next feedback edge, and pumps up for most of each period until the oscillator has gained one feedback cycle. The next reference edge keeps the state only if it comes after the feedback edge and at least `block_latency` after it. An edge in the latency reaches a flip-flop that is still set and is lost, which drops the state.
+
 ## Pump
 
 During a pulse the pump runs on its DC currents: Iup while only up is high, -Idn while only dn is high and Iup - Idn during reset. When the cycle ends, the filter is advanced again from the start of the pulse with the measured net charge Q(φ) of the cycle spread evenly over the pulse, if φ lies inside the measured curve. Outside the curve the DC charge stands, which is Iup (φ + Treset) - Idn Treset for up first and the mirror for dn first. A trim with no curve in the file is outside it at every φ, so calibration runs on `pump_dc` alone. The oscillator phase inside the pulse is not integrated again. With the pump's currents and C2 of 1.19 pF this moves a feedback edge by well under 0.1 ps. The idle leakage `pump_leakage` flows at all times while the pump is enabled.
@@ -51,6 +53,8 @@ Here slope is the pump slope near lock in A (charge per second of phase error), 
 
 Each of the three figures (3.90, 4.00 and 4.10 GHz) uses the band and trim that the Verilated logic picks at that reference frequency. The pump curve must therefore be measured at each picked trim, which `mica_model --calibrate` lists before the curves are made.
 
+`mica_model FILE --slope-scale X` runs calibration and the linearised loop alone, with the slope multiplied by X. Calibration never sees the pump slope, so band, trim and lock voltage stay those of the file, and the figures are those of a die whose pump gain is X times the data's (for the mismatch samples, X is a sample's slope over the nominal slope of bench spe). A unit test builds the textbook loop (wn = 2π·1 MHz, ζ = 1, no delay) from a parameter set and checks bandwidth, crossover and margin at X = 0.25, 1 and 4, where wn and ζ both scale with √X, and a second test checks that the command line gives the same figures.
+
 ## Jitter estimate
 
 The estimate sums four sources as output phase noise S(f) in rad²/Hz and integrates from 10 kHz to 100 MHz (Simpson's rule in ln f, 400 points a decade). The rms jitter is the square root of the integral over 2π fout. H = G / (1 + G) and E = 1 / (1 + G).
@@ -68,32 +72,73 @@ The figure `rj_estimate_ps` is only as good as its noise inputs, and the model s
 
 Lock time runs from band-search completion, the clk_logic edge of CLOSE on which en_cp rises. At that edge the model forces both filter nodes to 0 V or to VDD. The oscillator phase at close is whatever calibration leaves, and it moves the lock time by more than half a microsecond, so each start is run eight times with the phase moved by 2 oscillator cycles (an eighth of a reference period) from run to run, and the slowest run counts. Each run continues for 8 µs and records the phase error at every reference edge (nearest feedback edge, as in the loop bench). The settling time is the first edge after which every error stays within ±10 ps of the final error, which is the mean over the last 0.5 µs. The lock time is the later of the lock flag and the settling time, and both are printed beside it. A start with a run that never shows the flag or never settles prints 1e9.
 
+## Cycle slip
+
+The detector is cleared while en_cp is low, so every lock run above starts from a cleared detector. In lock, a glitch can still set one flip-flop with no edge of the other input to match it (up after a glitch on ref, dn after a glitch on fb or a lost ref edge). While the detector keeps that whole-cycle state it pumps the way of the set flip-flop for most of each period, and the loop works it off by one cycle slip. `slip_lock_time_us` is the time that takes at 4.00 GHz.
+
+Each run calibrates and closes as the lock runs do, with vctrl and the feedback phase as calibration leaves them, and runs 8 µs, which must end with the lock flag up and the phase error settled. At the first 10 ps step after the next detector cycle at which the detector is idle (reset and block over, both flip-flops clear), the model sets one flip-flop and runs 8 µs more. From that moment the lock time is measured as in the section "Lock time": the later of the start of the last run of the lock flag and the settling of the phase error within ±10 ps of its final value. The run also counts the detector cycles of more than half a period and the feedback edges gained or lost against the reference edges, which is the slip.
+
+Whether the state lasts depends on where the set side's next edge lands. In lock the feedback edge comes 3 to 15 ps after the reference edge, and one period of full pump current moves the next feedback edge by about 10 ps. The set side's edge then comes within the gate's latency (`block_latency`, 44 to 79 ps over the corners) of the other edge, or before it. It reaches a flip-flop that is still set and is lost, so with the measured latency the model drops the state after one cycle at every corner, and no cycle slips. The start-state bench, on transistors, saw the detector keep the state at both signs of a 30 ps error, which lies inside that latency, so the two disagree. We therefore also run each side with the gates shut at once from the glitch on (`block_latency` 0 for the rest of the run), which keeps the state whenever the set side's edge comes second. The model makes four runs: up and dn, each with the measured latency and with the gates shut at once. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle, and each run is described in a note. Which of the two detectors is right needs a transistor run of a glitch in lock, which has not been made.
+
+The table gives the four runs on the committed corner sets (section "Corner sets"), run by hand with the model of commit 204405f. These are model figures on schematic block data. Times are from the glitch.
+
+| Run | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| rest error (feedback after reference) | 5.8 ps | 3.4 ps | 14.6 ps |
+| up, measured latency | dropped, lock 0.236 µs | dropped, 0.243 µs | dropped, 0.248 µs |
+| up, gates shut at once | 27 cycles, slip over by 0.106 µs, lock 1.120 µs | 30 cycles, 0.118 µs, 1.599 µs | dropped, 0.248 µs |
+| dn, measured latency | dropped, 0.368 µs | dropped, 0.243 µs | dropped, 0.456 µs |
+| dn, gates shut at once | 31 cycles, 0.124 µs, 1.200 µs | 27 cycles, 0.108 µs, 1.575 µs | 26 cycles, 0.104 µs, 1.192 µs |
+| `slip_lock_time_us` | 1.200 | 1.599 | 1.192 |
+
+The slip itself is over in about 0.1 µs, with vctrl at a rail, and the rest is the loop's recovery from that excursion, which takes about as long as the lock from a rail after band-search completion (1.232, 1.768 and 1.224 µs from 0 V in the same runs).
+
+Two unit tests cover the state on the detector alone. With the feedback 100 ps ahead of every reference edge, the blocking detector holds each reference edge through the reset and pumps up for 4 ns less reset and block in every cycle, the plain detector loses one edge and reads the true error from the second cycle, and an edge inside the latency is lost. The mirror case pumps down. With the feedback gaining 90 ps a period, the detector pumps up for exactly the 44 cycles until the feedback has gained a whole period and then turns to the true (negative) error. A third test runs the plan's loop from a glitch on ref in lock and counts one slipped feedback cycle with the gates shut at once and none with a 40 ps latency.
+
 ## Plots
 
-The two plots below come from the model, run on the parameter file that the model bench of commit 9c1db5f wrote at tt_27C_1v80 (copied to `tests/cases/model_tt.par`). Both are model estimates. `make model-plots` writes the tables with `mica_model --plots` and renders them with `doc/plot_model.py`, and the PNGs are committed together with that script. The table columns are listed in the model's README (section "Plot tables").
+The two plots below come from the model, run on the parameter file that the model bench of commit 80ceb6f wrote at tt_27C_1v80 with the trim table on the loop gain (copied to `tests/cases/model_tt.par`). Both are model estimates. `make model-plots` writes the tables with `mica_model --plots` and renders them with `doc/plot_model.py`, and the PNGs are committed together with that script. The table columns are listed in the model's README (section "Plot tables").
 
 ![Lock transient from vctrl 0 V at 4.00 GHz, model estimate, tt_27C_1v80](plots/lock_transient.png)
 
-The lock transient is the run behind `lock_time_us` from 0 V, which is the slowest of the eight feedback phases (8 oscillator cycles added at close). In that run the lock flag comes at 1.232 µs, the error settles at 1.252 µs, and the final phase error is 8.0 ps. At this phase the feedback edge comes first after close, so the detector gives dn pulses of about 3 ns until the slow feedback drifts past the reference, and the pump holds vctrl at 0 V for the first 0.2 µs. While cycles slip, the phase error is measured to the nearest feedback edge and wraps at ±2 ns.
+The lock transient is the run behind `lock_time_us` from 0 V, which is the slowest of the eight feedback phases (8 oscillator cycles added at close). In that run the lock flag comes at 1.232 µs, the error settles at 1.204 µs, and the final phase error is 5.8 ps. At this phase the feedback edge comes first after close, so the detector gives dn pulses of about 3 ns until the slow feedback drifts past the reference, and the pump holds vctrl at 0 V for the first 0.2 µs. While cycles slip, the phase error is measured to the nearest feedback edge and wraps at ±2 ns.
 
-The pump cannot drive vctrl past a rail, because its output devices leave saturation there. The model splits a filter step where vctrl reaches 0 V or VDD, and from there holds vctrl at the rail while C1 discharges into it through R (with the preset on, the pump simply stops). Before this was added, vctrl fell to -1.45 V in this run and the lock from 0 V took 1.352 µs at tt_27C_1v80 on the same parameter file.
+The pump cannot drive vctrl past a rail, because its output devices leave saturation there. The model splits a filter step where vctrl reaches 0 V or VDD, and from there holds vctrl at the rail while C1 discharges into it through R (with the preset on, the pump simply stops). Before this was added, vctrl fell to -1.45 V in the same run on the parameter file of commit 9c1db5f, and the lock from 0 V took 1.352 µs at tt_27C_1v80 against 1.252 µs with the rails held.
 
 ![Output phase noise by source at 4.00 GHz, model estimate, tt_27C_1v80](plots/phase_noise.png)
 
-The phase noise is the estimate from the section "Jitter estimate", at the calibrated lock point (band 6, trim 6, vlock 0.812 V), as single-sideband L(f) = S(f) / 2. The pump dominates up to about 20 MHz. At 1 MHz the model gives the following values.
+The phase noise is the estimate from the section "Jitter estimate", at the calibrated lock point (band 6, trim 4, vlock 0.812 V), as single-sideband L(f) = S(f) / 2. The pump dominates up to about 20 MHz. At 1 MHz the model gives the following values.
 
 | Source | L(1 MHz) (dBc/Hz) |
 |---|---|
-| Pump | -105.1 |
-| Bias | -108.5 |
-| Oscillator | -122.8 |
-| Filter resistor | -126.5 |
-| Total | -103.4 |
+| Pump | -105.0 |
+| Bias | -107.5 |
+| Oscillator | -121.8 |
+| Filter resistor | -125.5 |
+| Total | -103.0 |
 
-Integrated from 10 kHz to 100 MHz, the same spectra give `rj_estimate_ps` = 0.698 ps in the full run of that parameter file (pump 0.595, bias 0.353, oscillator 0.081 and filter resistor 0.049 ps). A unit test checks that the table, integrated between its rows, gives each source's rms value within 2 %.
+Integrated from 10 kHz to 100 MHz, the same spectra give `rj_estimate_ps` = 0.711 ps in the full run of that parameter file (pump 0.587, bias 0.389, oscillator 0.084 and filter resistor 0.051 ps). A unit test checks that the table, integrated between its rows, gives each source's rms value within 2 %.
 
 ## Corner sets
 
-The logic bench runs on the parameter files of model bench runs, one per corner, copied into tests/cases by `make corner-sets`. The model's figures on those files are the model bench's own and are listed in its note, with the run that made them. They replace the provisional sets that were built by hand from the first loop's runs.
+The logic bench runs on the parameter files of model bench runs, one per corner, copied into tests/cases by `make corner-sets`. They replace the provisional sets that were built by hand from the first loop's runs.
+
+The sets now in tests/cases come from one `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 -j 1` with the trim table on the loop gain (g = 1.15). Each set's header names its commit: bb4e38b at ss, with the model's loop code changed but not committed, and 80ceb6f at tt and ff, ff with a document changed. The netlists and bench scripts are the same in all three, and the same as at 5fb4d85. The sets of fa68b03 before them held pump curves only at the trims of the earlier table, so the model could not run its linearised loop on them with the new one. All blocks are schematics with estimated wire loads, nothing extracted, and the pump is the one before the rework. The figures below are the model of commit 204405f on the committed sets (hand run), and they equal those of the bench runs.
+
+| Corner | fout (GHz) | Band | Trim | Kvco (MHz/V) | pump_gain_ratio | bandwidth_mhz | phase_margin_deg |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 3.90 | 9 | 5 | 84.0 | 1.170 | 2.959 | 60.92 |
+| tt_27C_1v80 | 4.00 | 6 | 4 | 92.4 | 1.172 | 3.068 | 60.96 |
+| tt_27C_1v80 | 4.10 | 4 | 3 | 97.0 | 1.186 | 3.058 | 60.96 |
+| ss_125C_1v71 | 3.90 | 5 | 4 | 94.8 | 1.148 | 2.915 | 61.77 |
+| ss_125C_1v71 | 4.00 | 3 | 3 | 101.8 | 1.154 | 2.952 | 61.72 |
+| ss_125C_1v71 | 4.10 | 1 | 2 | 109.4 | 1.158 | 2.971 | 61.70 |
+| ff_n40C_1v89 | 3.90 | 13 | 6 | 74.3 | 1.174 | 2.975 | 59.31 |
+| ff_n40C_1v89 | 4.00 | 10 | 5 | 80.0 | 1.176 | 3.024 | 59.43 |
+| ff_n40C_1v89 | 4.10 | 7 | 4 | 87.0 | 1.168 | 3.074 | 59.55 |
+
+Every point lies in the architecture's 2.7 to 3.3 MHz and the specification's 2.5 to 3.5 MHz, with at least 59.3° of phase margin. With the earlier table the same pump gave 3.26 to 3.60 MHz. The lock times on the same sets are 1.232 and 1.040 µs at tt, 1.768 and 1.648 µs at ss and 1.224 and 1.076 µs at ff (from 0 V and from VDD), and `rj_estimate_ps` is 0.711 ps at tt.
+
+The same pump on `tests/cases/model_tt.par` with `--slope-scale 0.73` and `--slope-scale 1.28`, the extreme slopes over the mismatch samples of the first pump (the design review's finding DR-19), gives 2.19 to 2.26 MHz and 3.80 to 3.94 MHz over the three targets, with phase margins of 59.5 to 60.7°. Those dies would miss the bandwidth window, which is why the pump's slope spread is a target of its own.
 
 The model leaves out the pump current's dependence on vctrl within a cycle (its DC currents are given per trim, at the lock voltage for the trims that calibration picks) and all noise in the event runs.

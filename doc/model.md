@@ -78,7 +78,7 @@ The detector is cleared while en_cp is low, so every lock run above starts from 
 
 Each run calibrates and closes as the lock runs do, with vctrl and the feedback phase as calibration leaves them, and runs 8 µs, which must end with the lock flag up and the phase error settled. At the first 10 ps step after the next detector cycle at which the detector is idle (reset and block over, both flip-flops clear), the model sets one flip-flop and runs 8 µs more. From that moment the lock time is measured as in the section "Lock time": the later of the start of the last run of the lock flag and the settling of the phase error within ±10 ps of its final value. The run also counts the detector cycles of more than half a period and the feedback edges gained or lost against the reference edges, which is the slip.
 
-Whether the state lasts depends on where the set side's next edge lands. In lock the feedback edge comes 3 to 15 ps after the reference edge, and one period of full pump current moves the next feedback edge by about 10 ps. The set side's edge then comes within the gate's latency (`block_latency`, 44 to 79 ps over the corners) of the other edge, or before it. It reaches a flip-flop that is still set and is lost, so with the measured latency the model drops the state after one cycle at every corner, and no cycle slips. The start-state bench, on transistors, saw the detector keep the state at both signs of a 30 ps error, which lies inside that latency, so the two disagree. We therefore also run each side with the gates shut at once from the glitch on (`block_latency` 0 for the rest of the run), which keeps the state whenever the set side's edge comes second. The model makes four runs: up and dn, each with the measured latency and with the gates shut at once. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle, and each run is described in a note. Which of the two detectors is right needs a transistor run of a glitch in lock, which has not been made.
+Whether the state lasts depends on where the set side's next edge lands. In lock the feedback edge comes 3 to 15 ps after the reference edge, and one period of full pump current moves the next feedback edge by about 10 ps (9 ps in a run at tt). The set side's edge then comes within the gate's latency (`block_latency`, 44 to 79 ps over the corners) of the other edge, or before it. It reaches a flip-flop that is still set and is lost, so with the measured latency the model drops the state after one cycle at every corner, and no cycle slips. The start-state bench, on transistors, saw the detector keep the state at both signs of a 30 ps error, which lies inside that latency, so the two disagree. We therefore also run each side with the gates shut at once from the glitch on (`block_latency` 0 for the rest of the run), which keeps the state whenever the set side's edge comes second. The model makes four runs: up and dn, each with the measured latency and with the gates shut at once. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle, and each run is described in a note. Which of the two detectors is right needs a transistor run of a glitch in lock, which has not been made.
 
 The table gives the four runs on the committed corner sets (section "Corner sets"), run by hand with the model of commit 204405f. These are model figures on schematic block data. Times are from the glitch.
 
@@ -91,7 +91,7 @@ The table gives the four runs on the committed corner sets (section "Corner sets
 | dn, gates shut at once | 31 cycles, 0.124 µs, 1.200 µs | 27 cycles, 0.108 µs, 1.575 µs | 26 cycles, 0.104 µs, 1.192 µs |
 | `slip_lock_time_us` | 1.200 | 1.599 | 1.192 |
 
-The slip itself is over in about 0.1 µs, with vctrl at a rail, and the rest is the loop's recovery from that excursion, which takes about as long as the lock from a rail after band-search completion (1.232, 1.768 and 1.224 µs from 0 V in the same runs).
+The slip itself is over in about 0.1 µs, and the rest is the loop's recovery from that excursion, which takes about as long as the lock from a rail after band-search completion (1.232, 1.768 and 1.224 µs from 0 V in the same runs).
 
 Two unit tests cover the state on the detector alone. With the feedback 100 ps ahead of every reference edge, the blocking detector holds each reference edge through the reset and pumps up for 4 ns less reset and block in every cycle, the plain detector loses one edge and reads the true error from the second cycle, and an edge inside the latency is lost. The mirror case pumps down. With the feedback gaining 90 ps a period, the detector pumps up for exactly the 44 cycles until the feedback has gained a whole period and then turns to the true (negative) error. A third test runs the plan's loop from a glitch on ref in lock and counts one slipped feedback cycle with the gates shut at once and none with a 40 ps latency.
 

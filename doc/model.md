@@ -78,7 +78,7 @@ The detector is cleared while en_cp is low, so every lock run above starts from 
 
 Each run calibrates and closes as the lock runs do, with vctrl and the feedback phase as calibration leaves them, and runs 8 µs, which must end with the lock flag up and the phase error settled. At the first 10 ps step after the next detector cycle at which the detector is idle (reset and block over, both flip-flops clear), the model sets one flip-flop and runs 8 µs more. From that moment the lock time is measured as in the section "Lock time": the later of the start of the last run of the lock flag and the settling of the phase error within ±10 ps of its final value. The run also counts the detector cycles of more than half a period and the feedback edges gained or lost against the reference edges, which is the slip.
 
-Whether the state lasts depends on where the set side's next edge lands. In lock the feedback edge comes 3 to 15 ps after the reference edge, and one period of full pump current moves the next feedback edge by about 10 ps (9 ps in a run at tt). The set side's edge then comes within the gate's latency (`block_latency`, 44 to 79 ps over the corners) of the other edge, or before it. It reaches a flip-flop that is still set and is lost, so with the measured latency the model drops the state after one cycle at every corner, and no cycle slips. The start-state bench, on transistors, saw the detector keep the state at both signs of a 30 ps error, which lies inside that latency, so the two disagree. We therefore also run each side with the gates shut at once from the glitch on (`block_latency` 0 for the rest of the run), which keeps the state whenever the set side's edge comes second. The model makes four runs: up and dn, each with the measured latency and with the gates shut at once. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle, and each run is described in a note. Which of the two detectors is right needs a transistor run of a glitch in lock, which has not been made.
+Whether the state lasts depends on where the set side's next edge lands. In lock the feedback edge comes 3 to 15 ps after the reference edge, and one period of full pump current moves the next feedback edge by 6 to 13 ps (9.0, 5.6 and 13.1 ps at tt, ss and ff in the up runs with the measured latency). The set side's edge then comes within the gate's latency (`block_latency`, 44 to 79 ps over the corners) of the other edge, or before it. It reaches a flip-flop that is still set and is lost, so with the measured latency the model drops the state after one cycle at every corner, and no cycle slips. The start-state bench, on transistors, saw the detector keep the state at both signs of a 30 ps error, which lies inside that latency, so the two disagree. We therefore also run each side with the gates shut at once from the glitch on (`block_latency` 0 for the rest of the run), which keeps the state whenever the set side's edge comes second. The model makes four runs: up and dn, each with the measured latency and with the gates shut at once. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle, and each run is described in a note. Which of the two detectors is right needs a transistor run of a glitch in lock, which has not been made.
 
 The table gives the four runs on the committed corner sets (section "Corner sets"), run by hand with the model of commit 204405f. These are model figures on schematic block data. Times are from the glitch.
 

@@ -6,7 +6,7 @@ The first cycle-slip run of the loop model set the up flip-flop just after a det
 
 ## Cause
 
-In lock the feedback edge comes 3 to 15 ps after the reference edge. One period of up current moves the next feedback edge only about 10 ps earlier, so the next reference edge comes either first or within the gate's latency after the feedback edge (58 ps at tt). Either way it reaches the up flip-flop while it is still set and is lost, which drops the state. This follows the model's detector rule, which takes the latency from bench/pfd_timing.sp. The start-state bench on transistors kept the state with errors of both signs at 30 ps, inside that latency, so the model and the transistors disagree here.
+In lock the feedback edge comes 3 to 15 ps after the reference edge. One period of up current moves the next feedback edge only 6 to 13 ps earlier (9.0 ps at tt), so the next reference edge comes either first or within the gate's latency after the feedback edge (58 ps at tt). Either way it reaches the up flip-flop while it is still set and is lost, which drops the state. This follows the model's detector rule, which takes the latency from bench/pfd_timing.sp. The start-state bench on transistors kept the state with errors of both signs at 30 ps, inside that latency, so the model and the transistors disagree here.
 
 ## Fix
 

@@ -123,7 +123,7 @@ Integrated from 10 kHz to 100 MHz, the same spectra give `rj_estimate_ps` = 0.71
 
 The logic bench runs on the parameter files of model bench runs, one per corner, copied into tests/cases by `make corner-sets`. They replace the provisional sets that were built by hand from the first loop's runs.
 
-The sets now in tests/cases come from one `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 -j 1` with the trim table on the loop gain (g = 1.15). Each set's header names its commit: bb4e38b at ss, with the model's loop code changed but not committed, and 80ceb6f at tt and ff, ff with a document changed. The netlists and bench scripts are the same in all three, and the same as at 5fb4d85. The sets of fa68b03 before them held pump curves only at the trims of the earlier table, so the model could not run its linearised loop on them with the new one. All blocks are schematics with estimated wire loads, nothing extracted, and the pump is the one before the rework. The figures below are the model of commit 204405f on the committed sets (hand run), and they equal those of the bench runs.
+The sets now in tests/cases come from one `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 -j 1` with the trim table on the loop gain (g = 1.15). Each set's header names its commit: bb4e38b at ss, with the model's loop code changed but not committed, and 80ceb6f at tt and ff, ff with a document changed. The netlists and bench scripts are the same in all three, and the same as at 5fb4d85. The sets of fa68b03 before them held pump curves only at the trims of the earlier table, so the model could not run its linearised loop on them with the new one. All blocks are schematics with estimated wire loads, nothing extracted, and the pump is the one before the rework. The figures below are the model of commit 204405f on the committed sets (hand run), and they equal those of the bench runs. Later model bench runs of commit 72baa55 (tt) and 27e4ef2 (ss, ff), each `signoff sim ... model -j 1`, wrote parameter files identical to the sets below their first line, printed the same figures, and passed `slip_lock_time_us` through at 1.200, 1.599 and 1.192 µs.
 
 | Corner | fout (GHz) | Band | Trim | Kvco (MHz/V) | pump_gain_ratio | bandwidth_mhz | phase_margin_deg |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,7 @@
 import os
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import machine
 
@@ -14,9 +15,26 @@ MAX_STEP = 4e-12
 TRIMS = {"tt": 6, "ss": 4, "ff": 7}   # the first loop's calibrated codes
 VARACTOR = 442e-15          # varactor on vtune at the lock point, tt, loop bench fit
 
+# The pump's own vctrl switches, whose channel currents split the net charge into its two directions.
+# Over a whole cycle in periodic steady state their capacitive currents integrate to zero.
+UP_SWITCH = "@m.xcp.xsuo.msky130_fd_pr__pfet_01v8[id]"     # out of its drain into vctrl
+DN_SWITCH = "@m.xcp.xsdo.msky130_fd_pr__nfet_01v8[id]"     # into its drain from vctrl
+PROBES = ("xcp.sup", "xcp.sdn", "xcp.dummy")   # source nodes and the dummy node, reported as notes
+
 
 class BenchError(Exception):
     pass
+
+
+class Point(NamedTuple):
+    phase: float        # t_fb - t_ref at the detector pins (s)
+    charge: float       # net charge into vctrl in the read cycle (C)
+    width: float        # up width less dn width at the detector outputs (s)
+    up_width: float
+    dn_width: float
+    up_charge: float    # through the up vctrl switch into vctrl (C)
+    dn_charge: float    # through the down vctrl switch out of vctrl (C)
+    levels: tuple       # (start, lowest, highest) of each probe in the read cycle (V)
 
 
 def note(text):
@@ -73,12 +91,8 @@ def trim_levels(trim, vdd):
 
 
 def mim_side(capacitance):
-    # cap_mim_m3_1 is about 2.0 fF/um2 plus 0.38 fF/um of edge at tt
-    side = 10.0
-    for _ in range(30):
-        side = (capacitance * 1e15 - 4 * side * 0.38) / 2.0 / side
-        side = max(side, 1.0)
-    return side
+    # cap_mim_m3_1 is about 2.0 fF/um2 plus 0.38 fF/um of edge at tt, so 2 s^2 + 1.52 s = C in fF
+    return max((-1.52 + (1.52 ** 2 + 8 * capacitance * 1e15) ** 0.5) / 4, 1.0)
 
 
 def circuit(setup):
@@ -208,48 +222,96 @@ def charge_deck(setup, delays, tag):
     # outputs are quiet.
     vdd = setup.vdd
     stop = START + (WARM_CYCLES + READ_CYCLES) * PERIOD - PERIOD / 2
-    lines = [circuit(setup), *setup.state, ".save i(vhold) v(ref) v(fb) v(up) v(dn)", ".control",
-             "set num_threads=1"]
+    probes = " ".join(f"v({node})" for node in PROBES)
+    lines = [circuit(setup), *setup.state, f".save i(vhold) v(ref) v(fb) v(up) v(dn) {UP_SWITCH} {DN_SWITCH} {probes}",
+             ".control", "set num_threads=1"]
     for index, delay in enumerate(delays):
         lines += [pulse("vrefsrc", START + max(0.0, -delay), vdd), pulse("vfbsrc", START + max(0.0, delay), vdd),
-                  f"tran {STEP} {stop:.6e} 0 {setup.max_step} uic"]
+                  f"tran {STEP} {stop:.6e} 0 {setup.max_step} uic",
+                  f"let iupsw = {UP_SWITCH}", f"let idnsw = {DN_SWITCH}"]
         for cycle in range(READ_CYCLES):
             begin = START + (WARM_CYCLES + cycle) * PERIOD - PERIOD / 2
             lines.append(f"meas tran q{cycle} integ i(vhold) from={begin:.6e} to={begin + PERIOD:.6e}")
+            lines.append(f"meas tran qu{cycle} integ iupsw from={begin:.6e} to={begin + PERIOD:.6e}")
+            lines.append(f"meas tran qd{cycle} integ idnsw from={begin:.6e} to={begin + PERIOD:.6e}")
         begin = START + WARM_CYCLES * PERIOD - PERIOD / 2
+        end = begin + READ_CYCLES * PERIOD
         lines += [f"meas tran tr when v(ref)={vdd / 2} rise={WARM_CYCLES + 1}",
                   f"meas tran tf when v(fb)={vdd / 2} rise={WARM_CYCLES + 1}"]
         for port in ("up", "dn"):
             lines += [f"meas tran {port}r when v({port})={vdd / 2} rise=1 from={begin:.6e}",
                       f"meas tran {port}f when v({port})={vdd / 2} fall=1 from={begin:.6e}"]
-        lines += ["let width = (upf - upr) - (dnf - dnr)",
-                  f'echo "point {tag}{index} $&tr $&tf $&width ' + " ".join(f"$&q{c}" for c in range(READ_CYCLES)) + '"',
+        levels = []
+        for number, node in enumerate(PROBES):
+            lines += [f"meas tran n{number}s find v({node}) at={begin:.6e}",
+                      f"meas tran n{number}l min v({node}) from={begin:.6e} to={end:.6e}",
+                      f"meas tran n{number}h max v({node}) from={begin:.6e} to={end:.6e}"]
+            levels += [f"$&n{number}s", f"$&n{number}l", f"$&n{number}h"]
+        lines += ["let upw = upf - upr", "let dnw = dnf - dnr",
+                  f'echo "point {tag}{index} $&tr $&tf $&upw $&dnw '
+                  + " ".join(f"$&q{c} $&qu{c} $&qd{c}" for c in range(READ_CYCLES)) + " " + " ".join(levels) + '"',
                   "destroy all"]
     lines.append(".endc")
     return lines
 
 
 def charges(setup, delays, tag="p"):
-    # Per point: phase at the detector pins (s), mean net charge per cycle into vctrl (C), up width
-    # less dn width at the detector outputs (s)
+    # One Point per delay of the fb source, averaged over the read cycles
     if setup.state is None:
         start_state(setup)
     text = spice(setup, f"charge_{setup.label}_{tag}{setup.runs}", charge_deck(setup, delays, tag))
+    fields = 4 + 3 * READ_CYCLES + 3 * len(PROBES)
     found = {}
     for match in re.finditer(rf"^point {tag}(\d+) (.*)$", text, re.M):
         try:
             numbers = [float(field) for field in match.group(2).split()]
         except ValueError:
             continue
-        if len(numbers) == 3 + READ_CYCLES:
+        if len(numbers) == fields:
             found[int(match.group(1))] = numbers
     out = []
     for index in range(len(delays)):
         if index not in found:
             raise BenchError(f"no charge at point {index} ({setup.label})")
-        tr, tf, width, *cycle = found[index]
-        out.append((tf - tr, sum(cycle) / len(cycle), width))
+        tr, tf, up_width, dn_width, *rest = found[index]
+        cycles = [rest[3 * c:3 * c + 3] for c in range(READ_CYCLES)]
+        levels = tuple(tuple(rest[3 * READ_CYCLES + 3 * n:3 * READ_CYCLES + 3 * n + 3]) for n in range(len(PROBES)))
+        mean = [sum(cycle[k] for cycle in cycles) / READ_CYCLES for k in range(3)]
+        out.append(Point(tf - tr, mean[0], up_width - dn_width, up_width, dn_width, mean[1], mean[2], levels))
     return out
+
+
+# HELD CURRENTS
+# The deck of the charge points with the pump's inputs taken from sources, one direction held on at a time.
+# Mismatch values are drawn in the order of the instances, so this deck keeps every device of the charge
+# deck, in the same order, and a mismatch sample reads the currents of its own pump. The deck of two
+# pumps below draws other values, and a long held pulse in the charge deck upsets the bias through
+# the dummy node.
+
+def held_currents(setup):
+    vdd = setup.vdd
+    text = circuit(setup)
+    pump_line = re.compile(r"^(Xcp) up upb dn dnb ", re.M)
+    if len(pump_line.findall(text)) != 1:
+        raise BenchError("no single pump instance in the charge deck")
+    text = pump_line.sub(r"\1 hup hupb hdn hdnb ", text)
+    lines = [text, f"Vhup hup 0 {vdd}", "Vhupb hupb 0 0", "Vhdn hdn 0 0", f"Vhdnb hdnb 0 {vdd}",
+             ".control", "set num_threads=1", "op", 'echo "held up $&i(vhold)"',
+             "alter vhup dc=0", f"alter vhupb dc={vdd}", f"alter vhdn dc={vdd}", "alter vhdnb dc=0", "op",
+             'echo "held dn $&i(vhold)"', ".endc"]
+    text = spice(setup, f"held_{setup.label}", lines)
+    values = {}
+    for match in re.finditer(r"^held (up|dn) (\S+)\s*$", text, re.M):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            pass
+    if set(values) != {"up", "dn"}:
+        raise BenchError(f"no held current ({setup.label})")
+    iup, idn = values["up"], -values["dn"]
+    if iup <= 0 or idn <= 0:
+        raise BenchError(f"held current of the wrong sign: up {iup}, dn {idn}")
+    return iup, idn
 
 
 # DC CURRENT
@@ -287,7 +349,7 @@ Vhdn vdn 0 {setup.vctrl}
 
 class Offset:
     def __init__(self, history, delay):
-        (pa, qa, wa), (pb, qb, wb) = history[-2:]
+        (pa, qa, wa), (pb, qb, wb) = [point[:3] for point in history[-2:]]
         self.history = history
         self.slope = (qb - qa) / (pb - pa)          # C per s of pin phase
         self.phase = pb - qb / self.slope           # pin phase at zero net charge
@@ -301,7 +363,7 @@ def offset(setup, guess=-5e-12, spacing=10e-12, tolerance=0.1e-15, rounds=6):
     a, b = guess, guess + spacing
     history = charges(setup, [a, b], "s")
     for _ in range(rounds):
-        (pa, qa, _), (pb, qb, _) = history[-2:]
+        (pa, qa), (pb, qb) = [point[:2] for point in history[-2:]]
         if qb == qa:
             raise BenchError(f"flat charge in the offset search ({setup.label})")
         c = b - qb * (b - a) / (qb - qa)
@@ -329,7 +391,7 @@ def charge_curve(work, header, netlist, vdd, trim, vctrl, phases=CURVE_PHASES, n
     # the fb driver and refbuf differ in delay, so the sources are moved to put the pins on the grid
     skew = charges(setup, [0.0], "k")[0][0]
     points = charges(setup, [phase * 1e-12 - skew for phase in phases], "c")
-    curve = [(phase, charge) for phase, charge, _ in points]
+    curve = [point[:2] for point in points]
     inner = [(phase, charge) for phase, charge in curve if abs(phase) <= near * 1.05]
     if len(inner) < 3:
         raise BenchError(f"fewer than three curve points within {near * 1e12:g} ps of zero")

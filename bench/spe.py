@@ -5,6 +5,7 @@ from pathlib import Path
 import pump
 
 VCTRLS = (0.55, 0.9, 1.25)   # lock points that calibration can leave
+SIDE = 20e-12                # a side point lengthens one direction's pulse by this much
 
 
 def figure(name, value):
@@ -24,20 +25,51 @@ def main(arguments):
     ratios = []
     for vctrl in VCTRLS:
         setup = pump.Setup(work, header, netlist, vdd, trim, vctrl)
-        iup, idn = pump.dc_currents(setup)
+        iup, idn = pump.held_currents(setup)
         result = pump.offset(setup)
         current = (iup + idn) / 2
         ratio = result.slope / current
         tag = f"{vctrl:.2f}".replace(".", "v")
-        for phase, charge, width in result.history:
-            pump.note(f"vctrl {vctrl} V: {charge * 1e15:+.3f} fC at {phase * 1e12:+.2f} ps, "
-                      f"up less dn width {width * 1e12:+.2f} ps")
+        for point in result.history:
+            pump.note(f"vctrl {vctrl} V: {point.charge * 1e15:+.3f} fC at {point.phase * 1e12:+.2f} ps, "
+                      f"up less dn width {point.width * 1e12:+.2f} ps")
+
+        # EACH DIRECTION
+        # Charge per ps of a direction's own width, from the lock point to a point where that pulse is
+        # longer, and the charge that each direction delivers beyond its current times its width. A pulse
+        # lengthens only while its own edge leads, so each side point lies beyond zero phase as well as
+        # beyond the lock point. The search's own points serve where they reach far enough.
+        lock = result.history[-1]
+        up_target = max(lock.phase, 0.0) + SIDE
+        dn_target = min(lock.phase, 0.0) - SIDE
+        longest_up = max(result.history, key=lambda point: point.phase)
+        longest_dn = min(result.history, key=lambda point: point.phase)
+        if longest_up.phase < up_target - SIDE / 2:
+            longest_up = pump.charges(setup, [result.delay + up_target - lock.phase], "u")[0]
+        if longest_dn.phase > dn_target + SIDE / 2:
+            longest_dn = pump.charges(setup, [result.delay + dn_target - lock.phase], "d")[0]
+        if longest_up.up_width - lock.up_width < SIDE / 4 or longest_dn.dn_width - lock.dn_width < SIDE / 4:
+            raise pump.BenchError(f"side points do not lengthen one pulse each ({setup.label})")
+        up_ratio = (longest_up.up_charge - lock.up_charge) / (longest_up.up_width - lock.up_width) / iup
+        dn_ratio = (longest_dn.dn_charge - lock.dn_charge) / (longest_dn.dn_width - lock.dn_width) / idn
+        up_edge = lock.up_charge - iup * lock.up_width
+        dn_edge = lock.dn_charge - idn * lock.dn_width
+        pump.note(f"vctrl {vctrl} V at lock: up {lock.up_charge * 1e15:.3f} fC over {lock.up_width * 1e12:.2f} ps, "
+                  f"dn {lock.dn_charge * 1e15:.3f} fC over {lock.dn_width * 1e12:.2f} ps, switches less net "
+                  f"{(lock.up_charge - lock.dn_charge - lock.charge) * 1e15:+.3f} fC")
+        for node, (start, low, high) in zip(pump.PROBES, lock.levels):
+            pump.note(f"vctrl {vctrl} V at lock: {node} {start:.4f} V idle, {low:.4f} to {high:.4f} V in the cycle")
+
         figure(f"offset_{tag}_ps", result.phase * 1e12)
         figure(f"iup_{tag}_ua", iup * 1e6)
         figure(f"idn_{tag}_ua", idn * 1e6)
         figure(f"pump_gain_ratio_{tag}", ratio)
         figure(f"width_gain_{tag}", result.width_gain)
         figure(f"width_charge_ratio_{tag}", result.width_slope / current)
+        figure(f"up_charge_ratio_{tag}", up_ratio)
+        figure(f"dn_charge_ratio_{tag}", dn_ratio)
+        figure(f"up_edge_charge_{tag}_fc", up_edge * 1e15)
+        figure(f"dn_edge_charge_{tag}_fc", dn_edge * 1e15)
         offsets.append(result.phase)
         ratios.append(ratio)
 

@@ -13,6 +13,10 @@ XMS mid vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.5
 XMC out vnc mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, 2 uA/um, gm/ID 19 (gmid_nfet_01v8_L0p3)
 .ends cp_dn_unit
 
+.subckt cp_up_src out vp vdd
+XMS out vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ the unit's source device alone, 8 uA
+.ends cp_up_src
+
 * SWITCH BUFFERS
 * Each switch pair breaks before it makes, at every vctrl. The switches carry the body effect of their
 * common node, so the gate level where a switch turns moves by several hundred mV over vctrl, and a pair
@@ -215,28 +219,42 @@ XSDD dummy dnbs sdn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 p
 
 * DUMMY AMPLIFIER
 * Unity-gain follower of vctrl. Both input pairs are needed because vctrl spans 0.4 to 1.3 V, and they are
-* summed in a folded cascode so that neither pair sees a drain swing. Two plain five-transistor followers
-* left up to 20 mV of offset at the ends of the range, and every mV moves the net charge by about 0.1 fC.
-XMNI1 fa1 vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at vctrl 0.55 V, gm/ID 20
-XMNI2 fa2 dummy ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* summed in a folded cascode so that neither pair sees a drain swing. A class-A output stage follows, because
+* the idle difference of Iup and Idn flows into the dummy node: with the folded cascode alone it set the node
+* 2.6 mV per uA off vctrl, and each source node carried that offset into vctrl at every edge (about 2.2 ps of
+* static error per uA, bench spe at tt). The output stage's gain brings it under 0.1 mV per uA.
+XMNI1 fa1 dummy ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at vctrl 0.55 V, gm/ID 20
+XMNI2 fa2 vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNT ntail vnt vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 24 uA from the tail bias
-XMPI1 fc1 vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ gm/ID 13 at 15 uA
-XMPI2 fc2 dummy ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMPI1 fc1 dummy ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ gm/ID 13 at 15 uA
+XMPI2 fc2 vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPT ptail vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=12 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ about 30 uA, three unit sources
 XMP1 fa1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 32 uA, four units at the unit density
 XMP2 fa2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMPC1 fb1 vpc fa1 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ unit cascode density, so fa sits 0.2 V below vdd
-XMPC2 dummy vpc fa2 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=13.92 pd=102.96 ps=102.96
+XMPC2 fo vpc fa2 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=13.92 pd=102.96 ps=102.96
 XMNC1 fb1 vnc fc1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit cascode density
-XMNC2 dummy vnc fc2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMNC2 fo vnc fc2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMN1 fc1 fb1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 to 47 uA, gm/ID 16 at 32 uA (gmid_nfet_01v8_L0p5)
 XMN2 fc2 fb1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XCDUM dummy vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.16 pF, holds the dummy node through a switching edge
+XMOS dummy fo vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 64 uA, its gm keeps the second pole near 3 times the bandwidth (bench spe hand runs)
+XMOP1 dummy vp vdd cp_up_src
+XMOP2 dummy vp vdd cp_up_src
+XMOP3 dummy vp vdd cp_up_src
+XMOP4 dummy vp vdd cp_up_src
+XMOP5 dummy vp vdd cp_up_src
+XMOP6 dummy vp vdd cp_up_src
+XMOP7 dummy vp vdd cp_up_src
+XMOP8 dummy vp vdd cp_up_src
+XCC fz fo sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.48 pF Miller, 63 MHz at vctrl 0.4 V at ss (small-signal run of bench/cp_pulse.sp)
+XRZ dummy fz vss sky130_fd_pr__res_high_po w=0.35 l=1 $ about 1 kOhm, moves the Miller zero off the right half plane
+XCDUM dummy vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, cuts the step that a dummy switch leaves on the node at its edge
 
 * WIRE LOADS
 Cwsup sup vss 20f $ 27 unit drains and the switch bus
 Cwsdn sdn vss 20f
 Cwdum dummy vss 10f
+Cwfo fo vss 5f $ output stage gate
 Cwsw1 ups vss 3f $ buffer to switch gate
 Cwsw2 upbs vss 3f
 Cwsw3 dns vss 3f

@@ -44,9 +44,9 @@ def main(arguments):
         dn_target = min(lock.phase, 0.0) - SIDE
         longest_up = max(result.history, key=lambda point: point.phase)
         longest_dn = min(result.history, key=lambda point: point.phase)
-        if longest_up.phase < up_target - SIDE / 2:
+        if longest_up.phase < up_target - 0.6 * SIDE:
             longest_up = pump.charges(setup, [result.delay + up_target - lock.phase], "u")[0]
-        if longest_dn.phase > dn_target + SIDE / 2:
+        if longest_dn.phase > dn_target + 0.6 * SIDE:
             longest_dn = pump.charges(setup, [result.delay + dn_target - lock.phase], "d")[0]
         if longest_up.up_width - lock.up_width < SIDE / 4 or longest_dn.dn_width - lock.dn_width < SIDE / 4:
             raise pump.BenchError(f"side points do not lengthen one pulse each ({setup.label})")

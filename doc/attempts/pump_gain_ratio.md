@@ -1,6 +1,8 @@
-# pump_gain_ratio: charge per ps of phase near lock within 0.95 to 1.05 of Icp
+# pump_gain_ratio: detector-pump gain g within 5 % of its typical value
 
-The ratio is printed by bench spe at vctrl 0.55, 0.9 and 1.25 V. It is the product of the detector's width gain and the pump's charge per ps of width difference over its DC current. After the detector repair (see the detector note) the width gain is 1.02 to 1.04 at tt and ss and up to 1.065 at ff. The pump's part is 1.00 to 1.18, so the ratio is 1.05 to 1.22 and the target is missed at 0.9 and 1.25 V at every corner.
+g is the net charge per ps of phase near lock over Icp. The trim table holds g x Icp x Kvco with g measured at tt_27C_1v80 and vctrl 0.9 V, so the row asks g to stay within 5 % of that value at every corner and control voltage, and within 5 % over the mismatch samples (design review DR-19 and DR-20). Attempts 1 to 4 below were made against the earlier target of 0.95 to 1.05 of Icp, which the trim target on g replaced.
+
+g is printed by bench spe as pump_gain_ratio at vctrl 0.55, 0.9 and 1.25 V, for every mismatch sample too. It is the product of the detector's width gain and the pump's charge per ps of width difference over its DC current. After the detector repair (see the detector note) the width gain is 1.02 to 1.04 at tt and ss and up to 1.065 at ff. The pump's part is 1.00 to 1.18, so the ratio is 1.05 to 1.22 and the target is missed at 0.9 and 1.25 V at every corner.
 
 ## Cause
 
@@ -48,6 +50,30 @@ The followers were checked with the pump idle at trim 7 and vctrl forced (the sm
 The offset of dummy_dn rose to +12.2 mV at 0.4 V at tt (+5.4 mV on the shared node), and dummy_up reached -9.2 mV at 1.3 V at ss (-8.3 mV).
 
 Rejected, and the pump was left as it was. The split removes most of the excess at 0.9 and 1.25 V, but the pump's part moved away from 1 at 0.55 V at tt and ff, the offset at ss and 1.25 V rose to 45.6 ps, dummy_dn fell to 43.6 MHz at ss (most likely from the drains of its 27 replica up units), and the pump drew 0.62 mA at tt and trim 7 against its budget of 0.6 mA. Bench pfdcp and the mismatch run were not made. Unlike the shared node, each node loses its pair's current for the whole pulse while its replica keeps running, so the follower must recover it in every cycle. We expect this to cause the offset at ss, but the node was not probed there. With ideal followers the split still leaves 1.08 to 1.09 at ss at 0.55 and 0.9 V, so that part comes from sup and sdn and not from the dummy node.
+
+## Attempt 5: dummy follower with an output stage, 0.65 pF
+
+The follower got a class-A output stage for the static error under mismatch (see the failure note on the dummy node's idle mismatch), and with it the dummy capacitor could grow to 0.65 pF (18 x 18 um) with 0.48 pF of Miller capacitance, keeping 63, 107 and 85 MHz at 0.4, 0.9 and 1.3 V at ss_125C_1v71 (88, 176 and 141 MHz at tt, small-signal hand runs as in bench/cp_pulse.sp). Bench spe (schematic, commit b9f10b0) gave:
+
+| Corner | g at 0.55 / 0.9 / 1.25 V |
+|---|---|
+| tt_27C_1v80 | 1.081 / 1.078 / 1.181 |
+| ss_125C_1v71 | 1.142 / 1.197 / 1.233 |
+| ff_n40C_1v89 | 1.046 / 1.140 / 1.133 |
+
+Against g at tt and 0.9 V this is -3.0 % to +14.4 %. Over the 16 mismatch samples at tt, g ran -9.1 % to +8.5 % about its mean at 0.55 V, -5.1 % to +6.8 % at 0.9 V and -6.3 % to +9.5 % at 1.25 V. The up direction's charge per ps of its own width stayed at 1.19 at tt and 1.32 at ss at 1.25 V, while the down direction's was 1.02 to 1.11.
+
+## Attempt 6: up cascodes of 8 um
+
+The up source node sup carried about 360 fF, most of it the drains and gate overlaps of the 27 cascodes (24 x 1 um each) against about 95 fF on sdn, so the up pair took four times the down pair's share of the dummy node's step. The unit cascode went to 8 x 1 um, with its two replicas in the cascode bias and the follower's two cascodes (96 to 32 um) at the same density. Bench spe (schematic):
+
+| Corner | g at 0.55 / 0.9 / 1.25 V |
+|---|---|
+| tt_27C_1v80 | 1.143 / 1.070 / 1.106 |
+| ss_125C_1v71 | 1.104 / 1.133 / 1.170 |
+| ff_n40C_1v89 | 1.020 / 1.095 / 1.210 |
+
+This is -4.7 % to +13.1 % against g at tt and 0.9 V. The static error improved (see the pump note) and the pump was kept, but the row is still missed.
 
 ## Why it is not reached
 

@@ -77,4 +77,4 @@ This is -4.7 % to +13.1 % against g at tt and 0.9 V. The static error improved (
 
 ## Why it is not reached
 
-The step on the dummy node scales as the switch charge over the dummy capacitance. Bringing the pump's part within 1.05 at 1.25 V needs about 0.65 pF at tt, and the follower then needs about 1.5 times its present bandwidth at ss at both ends of the range to keep 50 MHz. Attempts 2 and 3 show that more gm in the present folded cascode buys bandwidth but not a smaller step. Attempt 4 shows that a node for each direction removes the coupling at 0.9 and 1.25 V, but it costs about Icp of supply current, and each node must then be held through a full pulse of its pair. Even with ideal followers it leaves 1.08 at ss, from the source nodes. At 0.55 V a second part remains with an ideal follower on the shared node (1.09 Iup at tt), from the up source node still draining its gap charge when the window ends. That part, and the one at ss, has to be removed at sup and sdn before the dummy node is worth changing again.
+With attempts 5 and 6 the pump has the dummy capacitance that attempt 1 found necessary, and sup has a third of its former load, yet g still rises towards 1.25 V at every corner (1.106 at tt, 1.170 at ss, 1.210 at ff against 1.070 at tt and 0.9 V). At 1.25 V the up direction delivers 1.12 (tt), 1.19 (ss) and 1.07 (ff) of Iup per ps of its own width, and at ff the detector's own width gain is 1.067. Both pairs still break before they make, so each source node floats at every edge and rises by about 0.1 V, and the charge it hands to the switch that comes on depends on how far the other pair's edge is away. Removing that needs a pair that never floats its source node at any vctrl, which the make-before-break trial in the pump note did not give with the present switches and buffers. Over the mismatch samples the spread of g comes from the same edges, so it follows the same fix.

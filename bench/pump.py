@@ -78,6 +78,7 @@ class Setup:
         self.max_step = max_step
         self.state = None
         self.runs = 0
+        self.split = False      # read each direction's switch current and the node probes too
 
     @property
     def label(self):
@@ -222,18 +223,25 @@ def charge_deck(setup, delays, tag):
     # outputs are quiet.
     vdd = setup.vdd
     stop = START + (WARM_CYCLES + READ_CYCLES) * PERIOD - PERIOD / 2
-    probes = " ".join(f"v({node})" for node in PROBES)
-    lines = [circuit(setup), *setup.state, f".save i(vhold) v(ref) v(fb) v(up) v(dn) {UP_SWITCH} {DN_SWITCH} {probes}",
+    # The switch and node names are the schematic's, so only bench spe asks for them.
+    probes = PROBES if setup.split else ()
+    saved = f" {UP_SWITCH} {DN_SWITCH} " + " ".join(f"v({node})" for node in probes) if setup.split else ""
+    lines = [circuit(setup), *setup.state, f".save i(vhold) v(ref) v(fb) v(up) v(dn){saved}",
              ".control", "set num_threads=1"]
     for index, delay in enumerate(delays):
         lines += [pulse("vrefsrc", START + max(0.0, -delay), vdd), pulse("vfbsrc", START + max(0.0, delay), vdd),
-                  f"tran {STEP} {stop:.6e} 0 {setup.max_step} uic",
-                  f"let iupsw = {UP_SWITCH}", f"let idnsw = {DN_SWITCH}"]
+                  f"tran {STEP} {stop:.6e} 0 {setup.max_step} uic"]
+        if setup.split:
+            lines += [f"let iupsw = {UP_SWITCH}", f"let idnsw = {DN_SWITCH}"]
         for cycle in range(READ_CYCLES):
             begin = START + (WARM_CYCLES + cycle) * PERIOD - PERIOD / 2
             lines.append(f"meas tran q{cycle} integ i(vhold) from={begin:.6e} to={begin + PERIOD:.6e}")
-            lines.append(f"meas tran qu{cycle} integ iupsw from={begin:.6e} to={begin + PERIOD:.6e}")
-            lines.append(f"meas tran qd{cycle} integ idnsw from={begin:.6e} to={begin + PERIOD:.6e}")
+            if setup.split:
+                lines.append(f"meas tran qu{cycle} integ iupsw from={begin:.6e} to={begin + PERIOD:.6e}")
+                lines.append(f"meas tran qd{cycle} integ idnsw from={begin:.6e} to={begin + PERIOD:.6e}")
+            else:
+                lines.append(f"let qu{cycle} = 0")
+                lines.append(f"let qd{cycle} = 0")
         begin = START + WARM_CYCLES * PERIOD - PERIOD / 2
         end = begin + READ_CYCLES * PERIOD
         lines += [f"meas tran tr when v(ref)={vdd / 2} rise={WARM_CYCLES + 1}",
@@ -242,7 +250,7 @@ def charge_deck(setup, delays, tag):
             lines += [f"meas tran {port}r when v({port})={vdd / 2} rise=1 from={begin:.6e}",
                       f"meas tran {port}f when v({port})={vdd / 2} fall=1 from={begin:.6e}"]
         levels = []
-        for number, node in enumerate(PROBES):
+        for number, node in enumerate(probes):
             lines += [f"meas tran n{number}s find v({node}) at={begin:.6e}",
                       f"meas tran n{number}l min v({node}) from={begin:.6e} to={end:.6e}",
                       f"meas tran n{number}h max v({node}) from={begin:.6e} to={end:.6e}"]
@@ -260,7 +268,8 @@ def charges(setup, delays, tag="p"):
     if setup.state is None:
         start_state(setup)
     text = spice(setup, f"charge_{setup.label}_{tag}{setup.runs}", charge_deck(setup, delays, tag))
-    fields = 4 + 3 * READ_CYCLES + 3 * len(PROBES)
+    probes = len(PROBES) if setup.split else 0
+    fields = 4 + 3 * READ_CYCLES + 3 * probes
     found = {}
     for match in re.finditer(rf"^point {tag}(\d+) (.*)$", text, re.M):
         try:
@@ -275,7 +284,7 @@ def charges(setup, delays, tag="p"):
             raise BenchError(f"no charge at point {index} ({setup.label})")
         tr, tf, up_width, dn_width, *rest = found[index]
         cycles = [rest[3 * c:3 * c + 3] for c in range(READ_CYCLES)]
-        levels = tuple(tuple(rest[3 * READ_CYCLES + 3 * n:3 * READ_CYCLES + 3 * n + 3]) for n in range(len(PROBES)))
+        levels = tuple(tuple(rest[3 * READ_CYCLES + 3 * n:3 * READ_CYCLES + 3 * n + 3]) for n in range(probes))
         mean = [sum(cycle[k] for cycle in cycles) / READ_CYCLES for k in range(3)]
         out.append(Point(tf - tr, mean[0], up_width - dn_width, up_width, dn_width, mean[1], mean[2], levels))
     return out

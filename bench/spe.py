@@ -25,6 +25,7 @@ def main(arguments):
     ratios = []
     for vctrl in VCTRLS:
         setup = pump.Setup(work, header, netlist, vdd, trim, vctrl)
+        setup.split = True
         iup, idn = pump.held_currents(setup)
         result = pump.offset(setup)
         current = (iup + idn) / 2
@@ -76,6 +77,7 @@ def main(arguments):
         if "--step-check" in arguments:
             fine_setup = pump.Setup(work, header, netlist, vdd, trim, vctrl, pump.MAX_STEP / 2)
             fine_setup.state = setup.state
+            fine_setup.split = True
             coarse = pump.charges(setup, [result.delay], "k")[0]
             fine = pump.charges(fine_setup, [result.delay], "k")[0]
             pump.note(f"step check at vctrl {vctrl} V: {coarse[1] * 1e15:+.3f} fC at "

@@ -63,7 +63,7 @@ The operating point is solved once for each vctrl, with the flip-flop output nod
 
 The offset is found by a secant on the fb source delay from -5 ps and +5 ps, which stops when the net charge is below 0.1 fC (about 0.6 ps). The offset is the zero of the line through the last two points, and the slope of that line over Icp is g. The currents come from an operating point of the same deck with the pump's switch inputs taken from sources, one direction held on at a time. It keeps every device in its place, because the kit draws mismatch in instance order, and a separate deck of two pumps read other devices under mismatch (see the failure note on the currents from other devices).
 
-Each point also integrates the drain current of the two vctrl switches over the read cycle, which splits the net charge into an up and a down part (over a whole periodic cycle their capacitive currents integrate to zero), and measures the width of up and of dn at the pfd outputs. A pulse lengthens only while its own edge leads, so each direction's charge per ps of its own width is taken between the lock point and a point at least 8 ps beyond both the lock point and zero phase on that direction's side. A search point serves where it reaches far enough, and otherwise the bench adds one 20 ps beyond. The source-node and dummy-node voltages at lock are printed as notes.
+Each point also integrates the drain current of the two vctrl switches over the read cycle, which splits the net charge into an up and a down part (over a whole periodic cycle their capacitive currents integrate to zero), and measures the width of up and of dn at the pfd outputs. A pulse lengthens only while its own edge leads, so each direction's charge per ps of its own width is taken between the lock point and a point at least 8 ps beyond both the lock point and zero phase on that direction's side. A search point serves where it reaches far enough, and otherwise the bench adds one 20 ps beyond. The source-node and dummy-node voltages at lock are printed as notes. These probes use the schematic's device and node names, so only bench spe asks for them (`Setup.split`), and the other benches that take their charge points from `bench/pump.py` read the holding source alone.
 
 | Figure | Meaning |
 |---|---|
@@ -93,15 +93,17 @@ Schematic with estimated wire loads, `signoff sim signoff/mica_lock.toml spe --c
 
 static_phase_error_ps is 8.4 ps at tt, 5.9 ps at ss and 12.3 ps at ff, within the architecture's 15 ps without mismatch. Iup and Idn agree within 1.7 % at the three vctrl and corners (101.1 against 102.9 uA at ss and 1.25 V is the widest).
 
-g at tt and 0.9 V is 1.070, the value the trim table takes. Against it g runs -4.7 % to +13.1 % over the corners and control voltages, so the row on g stays pending (see the attempts note on the pump gain ratio). The split into the two directions at 1.25 V shows where:
+g at tt and 0.9 V is 1.070, the value the trim table takes. Against it g runs -4.7 % to +13.1 % over the corners and control voltages, so the row on g stays pending (see the attempts note on the pump gain ratio). The split into the two directions shows where it rises at 1.25 V:
 
 | Corner | Width gain at 0.55 / 0.9 / 1.25 V | Up charge per ps of up width | Down charge per ps of down width | Up / down edge charge at 0.9 V (fC) |
 |---|---|---|---|---|
-| tt_27C_1v80 | 1.053 / 1.036 / 1.039 | 1.062 / 1.068 / 1.119 | 1.094 / 1.053 / 1.025 | -1.46 / -1.20 |
+| tt_27C_1v80 | 1.053 / 1.036 / 1.039 | 1.062 / 1.068 / 1.129 | 1.094 / 1.053 / 1.025 | -1.46 / -1.20 |
 | ss_125C_1v71 | 1.019 / 1.019 / 1.020 | 1.074 / 1.110 / 1.186 | 1.092 / 1.059 / 1.033 | -1.05 / -1.66 |
 | ff_n40C_1v89 | 1.065 / 1.063 / 1.067 | 1.027 / 1.032 / 1.072 | 1.031 / 1.032 / 1.003 | -1.50 / -0.71 |
 
-Before the follower's output stage and the narrow cascodes (commit 5fb4d85, same bench) the offsets were +2.7 / +8.5 / +14.8 ps at tt, +1.5 / +3.1 / +17.7 ps at ss and +5.0 / +8.4 / +16.6 ps at ff, and g ran 1.058 to 1.233.
+The tt row is from the bench as committed. The ss and ff rows are from the run before the bench took search points from 8 ps on as side points, which can move a direction's charge per ps by about 0.01 (1.119 against 1.129 for up at tt and 1.25 V); every other figure of this note is unchanged by it.
+
+Before the follower's output stage and the narrow cascodes (commit 5fb4d85, same bench) the offsets were +2.7 / +8.5 / +14.8 ps at tt, +1.5 / +3.1 / +17.7 ps at ss and +5.0 / +8.4 / +16.6 ps at ff, and g ran 1.031 to 1.233.
 
 ## Mismatch
 

@@ -75,6 +75,10 @@ The up source node sup carried about 360 fF, most of it the drains and gate over
 
 This is -4.7 % to +13.1 % against g at tt and 0.9 V. The static error improved (see the pump note) and the pump was kept, but the row is still missed.
 
+## Attempt 7: 1.3 pF on the dummy node
+
+On the pump of attempt 6 the dummy capacitor went to 25.5 x 25.5 um (about 1.3 pF) and the follower's output stage to sixteen unit sources with a 32 um common-source device (128 uA), which kept its bandwidth at 57, 109 and 85 MHz at 0.4, 0.9 and 1.3 V at ss_125C_1v71 (80, 190 and 146 MHz at tt) without peaking. The offset search of bench spe, run by hand with sign-off's models and settings (schematic), gave g of 1.052 at tt and 0.9 V, 1.065 at tt and 1.25 V, 1.121 at ss and 1.25 V and 1.129 at ff and 1.25 V, against 1.070, 1.106, 1.170 and 1.210 on the pump of attempt 6. The worst point is still 7.3 % above g at tt and 0.9 V, the pump would draw about 0.54 mA at tt with trim 7 and about 0.6 mA with trim 15, and the mismatch and corner runs were not repeated on it. Not adopted.
+
 ## Why it is not reached
 
-With attempts 5 and 6 the pump has the dummy capacitance that attempt 1 found necessary, and sup has a third of its former load, yet g still rises towards 1.25 V at every corner (1.106 at tt, 1.170 at ss, 1.210 at ff against 1.070 at tt and 0.9 V). At 1.25 V the up direction delivers 1.12 (tt), 1.19 (ss) and 1.07 (ff) of Iup per ps of its own width, and at ff the detector's own width gain is 1.067. Both pairs still break before they make, so each source node floats at every edge and rises by about 0.1 V, and the charge it hands to the switch that comes on depends on how far the other pair's edge is away. Removing that needs a pair that never floats its source node at any vctrl, which the make-before-break trial in the pump note did not give with the present switches and buffers. Over the mismatch samples the spread of g comes from the same edges, so it follows the same fix.
+With attempts 5 and 6 the pump has the dummy capacitance that attempt 1 found necessary, and sup has a third of its former load, yet g still rises towards 1.25 V at every corner (1.106 at tt, 1.170 at ss, 1.210 at ff against 1.070 at tt and 0.9 V). At 1.25 V the up direction delivers 1.12 (tt), 1.19 (ss) and 1.07 (ff) of Iup per ps of its own width, and at ff the detector's own width gain is 1.067. Attempt 7 halved the step on the dummy node again and brought the worst point from +13 % to +7 %, so the dummy node is not the whole of it. Both pairs still break before they make, so each source node floats at every edge and rises by about 0.1 V, and the charge it hands to the switch that comes on depends on how far the other pair's edge is away. Removing that needs a pair that never floats its source node at any vctrl, which the make-before-break trial in the pump note did not give with the present switches and buffers. Over the mismatch samples the spread of g comes from the same edges, so it follows the same fix.

@@ -5,7 +5,7 @@
 * The kit bins FETs by total width, so one device with nf=24 would not match 24 single units.
 .subckt cp_up_unit out vp vpc vdd
 XMS mid vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 0.5 uA/um keeps VDSAT near 0.1 V (own lvt sweep, no table)
-XMC out vpc mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 1 for DIBL, mismatch 6 % at L 0.35 (bench cp_dc); 8 um keeps its drain load on sup small
+XMC out vpc mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ L 1 for DIBL (bench cp_dc); 12 um halves its drain load on sup, 8 um left Iup 3.5 % low at ss, 1.3 V, trim 15
 .ends cp_up_unit
 
 .subckt cp_dn_unit out vn vnc vss
@@ -96,8 +96,8 @@ XOVP vp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * Each source sits at VDS = I x Rv = 0.2 V, because the diode below Rv replicates the cascode at the same density.
 * The up side runs at 16 uA so that vpc, which carries every cascode gate, slews down quickly at enable.
 XRVP vdd pc1 vss sky130_fd_pr__res_high_po w=0.35 l=11.6 $ 12.5 kOhm
-XMPCA vpc vpc pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two replicas of the up cascode
-XMPCB vpc vpc pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPCA vpc vpc pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ two replicas of the up cascode
+XMPCB vpc vpc pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMPSA vpc vnt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two tail-bias units, 16 uA
 XMPSB vpc vnt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOVPC vpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static pull-up, minimum size
@@ -231,8 +231,8 @@ XMPI2 fc2 vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as
 XMPT ptail vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=12 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ about 30 uA, three unit sources
 XMP1 fa1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 32 uA, four units at the unit density
 XMP2 fa2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
-XMPC1 fb1 vpc fa1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ unit cascode density, so fa sits 0.2 V below vdd
-XMPC2 fo vpc fa2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMPC1 fb1 vpc fa1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ unit cascode density, so fa sits 0.2 V below vdd
+XMPC2 fo vpc fa2 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=6.96 pd=51.48 ps=51.48
 XMNC1 fb1 vnc fc1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit cascode density
 XMNC2 fo vnc fc2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMN1 fc1 fb1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 to 47 uA, gm/ID 16 at 32 uA (gmid_nfet_01v8_L0p5)

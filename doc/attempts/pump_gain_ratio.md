@@ -63,7 +63,7 @@ The follower got a class-A output stage for the static error under mismatch (see
 
 Against g at tt and 0.9 V this is -3.0 % to +14.4 %. Over the 16 mismatch samples at tt, g ran -9.1 % to +8.5 % about its mean at 0.55 V, -5.1 % to +6.8 % at 0.9 V and -6.3 % to +9.5 % at 1.25 V. The up direction's charge per ps of its own width stayed at 1.19 at tt and 1.32 at ss at 1.25 V, while the down direction's was 1.02 to 1.11.
 
-## Attempt 6: up cascodes of 8 um
+## Attempt 6: narrower up cascodes
 
 The up source node sup carried about 360 fF, most of it the drains and gate overlaps of the 27 cascodes (24 x 1 um each) against about 95 fF on sdn, so the up pair took four times the down pair's share of the dummy node's step. The unit cascode went to 8 x 1 um, with its two replicas in the cascode bias and the follower's two cascodes (96 to 32 um) at the same density. Bench spe (schematic):
 
@@ -73,12 +73,20 @@ The up source node sup carried about 360 fF, most of it the drains and gate over
 | ss_125C_1v71 | 1.104 / 1.133 / 1.170 |
 | ff_n40C_1v89 | 1.020 / 1.095 / 1.210 |
 
-This is -4.7 % to +13.1 % against g at tt and 0.9 V. The static error improved (see the pump note) and the pump was kept, but the row is still missed.
+This is -4.7 % to +13.1 % against g at tt and 0.9 V. At 8 um, though, Iup fell 3.5 % below Idn at ss, 1.3 V and trim 15 (see the failure note on the cascode width), so the pump keeps 12 x 1 um cascodes (48 um in the follower). Bench spe on that pump (commit c5921cf, schematic):
+
+| Corner | g at 0.55 / 0.9 / 1.25 V |
+|---|---|
+| tt_27C_1v80 | 1.086 / 1.071 / 1.120 |
+| ss_125C_1v71 | 1.114 / 1.149 / 1.185 |
+| ff_n40C_1v89 | 1.024 / 1.075 / 1.244 |
+
+This is -4.4 % to +16.2 % against g at tt and 0.9 V, and over the 16 mismatch samples g ran -9.7 % to +9.3 % about its mean at tt and -7.3 % to +4.9 % at ss. The static error improved (see the pump note), but the row is still missed.
 
 ## Attempt 7: 1.3 pF on the dummy node
 
-On the pump of attempt 6 the dummy capacitor went to 25.5 x 25.5 um (about 1.3 pF) and the follower's output stage to sixteen unit sources with a 32 um common-source device (128 uA), which kept its bandwidth at 57, 109 and 85 MHz at 0.4, 0.9 and 1.3 V at ss_125C_1v71 (80, 190 and 146 MHz at tt) without peaking. The offset search of bench spe, run by hand with sign-off's models and settings (schematic), gave g of 1.052 at tt and 0.9 V, 1.065 at tt and 1.25 V, 1.121 at ss and 1.25 V and 1.129 at ff and 1.25 V, against 1.070, 1.106, 1.170 and 1.210 on the pump of attempt 6. The worst point is still 7.3 % above g at tt and 0.9 V, the pump would draw about 0.54 mA at tt with trim 7 and about 0.6 mA with trim 15, and the mismatch and corner runs were not repeated on it. Not adopted.
+On the pump of attempt 6 with 8 um cascodes the dummy capacitor went to 25.5 x 25.5 um (about 1.3 pF) and the follower's output stage to sixteen unit sources with a 32 um common-source device (128 uA), which kept its bandwidth at 57, 109 and 85 MHz at 0.4, 0.9 and 1.3 V at ss_125C_1v71 (80, 190 and 146 MHz at tt) without peaking. The offset search of bench spe, run by hand with sign-off's models and settings (schematic), gave g of 1.052 at tt and 0.9 V, 1.065 at tt and 1.25 V, 1.121 at ss and 1.25 V and 1.129 at ff and 1.25 V, against 1.070, 1.106, 1.170 and 1.210 on the pump of attempt 6. The worst point is still 7.3 % above g at tt and 0.9 V, the pump would draw about 0.54 mA at tt with trim 7 and about 0.6 mA with trim 15, and the mismatch and corner runs were not repeated on it. Not adopted.
 
 ## Why it is not reached
 
-With attempts 5 and 6 the pump has the dummy capacitance that attempt 1 found necessary, and sup has a third of its former load, yet g still rises towards 1.25 V at every corner (1.106 at tt, 1.170 at ss, 1.210 at ff against 1.070 at tt and 0.9 V). At 1.25 V the up direction delivers 1.12 (tt), 1.19 (ss) and 1.07 (ff) of Iup per ps of its own width, and at ff the detector's own width gain is 1.067. Attempt 7 halved the step on the dummy node again and brought the worst point from +13 % to +7 %, so the dummy node is not the whole of it. Both pairs still break before they make, so each source node floats at every edge and rises by about 0.1 V, and the charge it hands to the switch that comes on depends on how far the other pair's edge is away. Removing that needs a pair that never floats its source node at any vctrl, which the make-before-break trial in the pump note did not give with the present switches and buffers. Over the mismatch samples the spread of g comes from the same edges, so it follows the same fix.
+With attempts 5 and 6 the pump has the dummy capacitance that attempt 1 found necessary, and sup has about half of its former cascode load, yet g still rises towards 1.25 V at every corner (1.120 at tt, 1.185 at ss, 1.244 at ff against 1.071 at tt and 0.9 V). At 1.25 V the up direction delivers 1.15 (tt), 1.23 (ss) and 1.07 (ff) of Iup per ps of its own width, and at ff the detector's own width gain is 1.067. Attempt 7 halved the step on the dummy node again and brought the worst point from +13 % to +7 %, so the dummy node is not the whole of it. Both pairs still break before they make, so each source node floats at every edge and rises by about 0.1 V, and the charge it hands to the switch that comes on depends on how far the other pair's edge is away. Removing that needs a pair that never floats its source node at any vctrl, which the make-before-break trial in the pump note did not give with the present switches and buffers. Over the mismatch samples the spread of g comes from the same edges, so it follows the same fix.

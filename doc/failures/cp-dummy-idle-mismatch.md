@@ -23,4 +23,4 @@ A 6 uA current source into or out of the dummy node of the pump without mismatch
 
 ## Fix
 
-The follower got a class-A output stage (an nfet common source with unit sources as its load, Miller compensated), so its DC output impedance is its folded cascode's 1/gm divided by the output stage's gain. With four output units the same 6 uA moved the offset by 0.1 ps (+9.8 to +9.9 ps, hand runs as above). The pump keeps eight output units (64 uA) and 0.65 pF on the dummy node, with which the follower reaches 62 MHz at vctrl 0.4 V at ss_125C_1v71 and 86 MHz at tt (see the pump note). The mismatch run at tt then gave 2.1 to 44.0 ps (commit b9f10b0), and 2.0 to 31.3 ps with the narrower up cascodes that followed.
+The follower got a class-A output stage (an nfet common source with unit sources as its load, Miller compensated), so its DC output impedance is its folded cascode's 1/gm divided by the output stage's gain. With four output units the same 6 uA moved the offset by 0.1 ps (+9.8 to +9.9 ps, hand runs as above). The pump keeps eight output units (64 uA) and 0.65 pF on the dummy node, with which the follower reaches 62 MHz at vctrl 0.4 V at ss_125C_1v71 and 86 MHz at tt (see the pump note). The mismatch run at tt then gave 2.1 to 44.0 ps (commit b9f10b0), and 1.5 to 34.3 ps with the 12 um up cascodes that followed (commit c5921cf).

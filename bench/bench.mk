@@ -17,3 +17,16 @@ tuning: build/venv/matplotlib.stamp
 	  cp build/signoff/mica_lock.sim.vco/spec/vco/$$corner/tuning.txt build/vco/tuning_$$corner.txt; \
 	done
 	build/venv/bin/python bench/plot_tuning.py build/vco/tuning_*.txt
+
+# STATIC PHASE ERROR UNDER MISMATCH AT THE SLOW CORNER
+# Run by hand, not in CI: bench spe's 16 mismatch samples at ss_125C_1v71, where the reset overlap is
+# longest and Icp smallest, then each sample's figures and the spread of the loop gain over the samples.
+SPE_SS := build/signoff/spe_mismatch_ss
+
+.PHONY: spe-mismatch-ss
+spe-mismatch-ss: all
+	@slots=$${MICA_SIMULATION_SLOTS:-$$(nproc)}; MICA_SIMULATION_SLOTS=$$slots signoff sim signoff/mica_lock.toml spe --corner ss_125C_1v71 \
+	  --samples 16 -j $$slots --out $(SPE_SS) > build/spe_mismatch_ss.txt 2>&1; status=$$?; \
+	grep '^row static_phase_error' build/spe_mismatch_ss.txt; \
+	sh bench/spe_samples.sh $(SPE_SS)/spec/spe ss_125C_1v71 || exit 1; \
+	exit $$status

@@ -44,10 +44,16 @@ COMPARED = 2e-6
 CURVE_PHASES = (-500, -200, -100, -50, -30, -20, -10, 0, 10, 20, 30, 50, 70, 100, 200, 350, 500, 750, 1000)
 TEN_ERRORS = (30e-12, -30e-12)
 START_PPM = 20.0
-CORRECTION_RUNS = 5
-CORRECTION_SPAN = 14e-9     # four feedback edges
 FIRST_FB = 1.3e-9           # first feedback edge of a core run after its start
-REFERENCE = 0.5e-9          # first reference edge at its source in the correction runs
+REFERENCE = 0.5e-9          # first reference edge at its source in the pump-off runs
+TANK_SPAN = 60e-9           # from the band search's settled state with its gates moved onto their bias
+RESETTLE_SPAN = 30e-9       # from the previous tank state, at the next vctrl
+START_ROUNDS = 3
+PREDICT_PPM = 8.0
+TANK_RUNS = 4               # settled tank runs a round
+PROBE_FROM = 4              # tank crossing
+OPERATING_ITERATIONS = 500  # direct Newton for the macro's operating point; gmin stepping cost 15 s a run
+CHECK_SPAN = FIRST_FB + 11 * TREF + 0.3e-9   # the eleven feedback cycles of a ten-cycle run
 CORE_STEP = 4e-12           # step limit of the whole-macro runs
 WORKERS = max(1, int(os.environ.get("LOOP_WORKERS", "4")))
 
@@ -266,13 +272,18 @@ def model_inputs(corner, trim, vlock, capacitance):
     # The deck's own estimate of the varactor and pump on vctrl is replaced by this corner's measurement.
     found = dict(corner.deck("bench/vpreset_dc.sp", [("Cvco vctrl 0 0.3p", f"Cvco vctrl 0 {capacitance:.4e}")],
                              ["vpreset_tau_us"], "vpreset_dc"))
+    # The step run reads the pump at its own trim only, so that code alone is measured, at two points
+    # because the deck indexes the sweep as a vector.
     with SLOTS.held():
-        # two points, because the deck indexes the sweep as a vector
-        sweep, up, down, idle = blocks.pump_currents(corner, [round(vlock, 3), round(vlock + blocks.PUMP_STEP, 3)])
+        text = blocks.pump_code_currents(corner, [round(vlock, 3), round(vlock + blocks.PUMP_STEP, 3)], [trim],
+                                         "pump_dc")
+    idle = re.findall(r"^pump \S+ (\S+) \S+ \S+ (\S+)\s*$", text, re.M)
+    if not idle or abs(float(idle[0][0]) - round(vlock, 3)) > 1e-6:
+        raise BenchError(f"pump_dc: no idle current at {vlock:.3f} V")
     work = WORK / "pump"
     work.mkdir(exist_ok=True)
     curve, ratio, iup, idn = pump.charge_curve(work, HEADER, NETLIST, VDD, trim, vlock, CURVE_PHASES)
-    return found, {code: (up[code][0], down[code][0]) for code in range(16)}, idle[trim][0], curve, ratio, (iup, idn)
+    return found, float(idle[0][1]), curve, ratio, (iup, idn)
 
 
 # SETTLING RUN
@@ -365,12 +376,12 @@ def final_value(path, column, span):
 
 
 # MODEL
-# The parameter file holds this corner's measurements. Only the chosen band was fitted, so every
-# band repeats its table; the phase-step run never leaves that band. The noise tables do not enter
-# the step and hold the format's floor.
+# The parameter file holds this corner's measurements. Only the chosen band was fitted and only the
+# chosen trim measured, so every band and every trim repeats them; the phase-step run never leaves
+# either. The noise tables do not enter the step and hold the format's floor.
 def parameter_text(scalars, pump_dc, curve, trim, band, band_table):
     lines = [f"{key} = {value:.9g}" for key, value in scalars.items()]
-    lines += ["", "table pump_dc"]
+    lines += ["", f"# trim {trim} measured at this corner, repeated for every trim", "table pump_dc"]
     lines += [f"  {code} {iup:.6e} {idn:.6e}" for code, (iup, idn) in sorted(pump_dc.items())]
     lines += ["end", "", "table pump_charge"]
     lines += [f"  {trim} {phase:.6e} {charge:.6e}" for phase, charge in curve]
@@ -425,28 +436,39 @@ def compare(settled, modelled, step):
 
 
 # SETTLED TANK
-# The oscillator with its loads is settled at the lock band and voltage, and its state is taken at
-# the peak of the coil current that puts the next feedback edge FIRST_FB after the start. The
+# The oscillator with its loads is settled at the lock band and a given vctrl, and its state is taken
+# at the peak of the coil current that puts the next feedback edge FIRST_FB after the start. The
 # detector then gets its first reference edge well clear of time zero, and the first judged edge
 # lies a whole reference period later.
 INSTANCES = {"xbuf": "xoutbuf", "xcount": "xdivcount"}
 PORTS = {"clkout", "clk_count"}
 
 
-def tank_start(band, vctrl):
-    oscillator.settled_run(band=band, vctrl=vctrl, work=WORK, header=HEADER, netlist=NETLIST, vdd=VDD,
-                           name="tank")
-    record = oscillator.read_raw(WORK / "tank.raw")
+def settle_tank(name, band, vctrl, initial, span):
+    start = span - TREF - 3e-9
+    control = f"""
+set filetype=binary
+tran 1p {span:.4e} {start:.4e} {oscillator.MAX_STEP:.4e}
+write {name}.raw
+"""
+    deck = WORK / f"{name}.sp"
+    deck.write_text(oscillator.deck_text(name, band, vctrl, initial, span, start, HEADER, NETLIST, VDD, control))
+    oscillator.simulate(deck)
+    record = oscillator.read_raw(WORK / f"{name}.raw")
     times = record["time"]
     coil = next((values for key, values in record.items() if key.lower().startswith("l.xcoil.")
                  or key.lower() == "i(l.xcoil.lcoil)"), None)
     if coil is None or "v(fb)" not in record:
-        raise BenchError("coil current or feedback missing from the settled record")
+        raise BenchError(f"{name}: coil current or feedback missing from the settled record")
     fb = rising(times, record["v(fb)"], VDD / 2)
     usable = [t for t in fb if t + TREF - FIRST_FB + 1e-9 < times[-1]]
     if not usable:
-        raise BenchError("no feedback edge in the settled record to start from")
+        raise BenchError(f"{name}: no feedback edge in the settled record to start from")
     instant = oscillator.coil_peak(times, coil, usable[-1] + TREF - FIRST_FB)
+    tank = rising(times, [p - n for p, n in zip(record["v(outp)"], record["v(outn)"])], 0.0)
+    if len(tank) < RATIO + 1:
+        raise BenchError(f"{name}: {len(tank)} tank crossings in the settled record")
+    frequency = (len(tank) - 1) / (tank[-1] - tank[0])
 
     conditions = {}
     for key, values in record.items():
@@ -455,8 +477,8 @@ def tank_start(band, vctrl):
         node = oscillator.node_name(key)
         if oscillator.FREE_NODES.fullmatch(node):
             continue
-        conditions[core_node(node)] = oscillator.interpolate(times, values, instant)
-    return conditions
+        conditions[node] = oscillator.interpolate(times, values, instant)
+    return conditions, frequency
 
 
 def core_node(node):
@@ -477,9 +499,11 @@ def rising(times, values, threshold):
 
 # CORE DECK
 # The whole transistor macro with a reference source behind 200 ohm and the logic's loads, started
-# from the settled tank with the detector cleared.
-def core_deck(band, trim, en_cp, reference, vctrl, initial):
-    conditions = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(initial.items()))
+# from the settled tank with the detector cleared. The filter's zero node starts at vctrl, and vctrl
+# itself starts offset lower by the jump that the varactors give it in the first tank cycle, so that
+# its cycle average starts at vctrl and the filter carries no settling current.
+def core_deck(band, trim, en_cp, reference, vctrl, offset, tank, hold=0.0):
+    conditions = "\n".join(f".ic v({core_node(node)})={value:.6f}" for node, value in sorted(tank.items()))
     return f"""
 Vdd vdd 0 {VDD}
 Vref refsrc 0 {reference}
@@ -491,49 +515,156 @@ Cclkout clkout 0 50f
 Clogic clk_logic 0 10f
 Ccount clk_count 0 10f
 Clk lk 0 5f
-.ic v(vctrl)={vctrl:.5f} v(xcore.xpfd.xref.x)={VDD} v(xcore.xpfd.xfb.x)={VDD}
+.ic v(vctrl)={vctrl - offset:.5f} v(xcore.xlpf.zero)={vctrl + hold:.5f}
+.ic v(xcore.xpfd.xref.x)={VDD} v(xcore.xpfd.xfb.x)={VDD}
 {conditions}
 """
 
 
 # START IN LOCK
-# vctrl is corrected by Newton steps with the fitted Kvco until the feedback period of the core
-# lies within START_PPM of the reference period. The pump is off in these runs.
-def correction_run(index, band, trim, vctrl, initial):
-    name = f"correct{index}"
-    spice(name, core_deck(band, trim, 0, clock(REFERENCE), vctrl, initial) + f"""
+# Pump-off runs of the whole macro measure the feedback period over each feedback cycle from the tank
+# itself: RATIO tank periods from the tank crossing just ahead of each feedback edge. A single feedback
+# edge carries a few tenths of a picosecond of interpolation noise, which is 100 ppm of one period.
+def pump_off_run(name, band, trim, vctrl, offset, hold, tank, span):
+    spice(name, core_deck(band, trim, 0, clock(REFERENCE), vctrl, offset, tank, hold) + f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
-save v(xcore.outp) v(xcore.outn) v(xcore.ref) v(xcore.fb)
-tran 1p {CORRECTION_SPAN:.4e} 0 {CORE_STEP:.1e}
-wrdata {name}.txt v(xcore.outp) v(xcore.outn) v(xcore.ref) v(xcore.fb)
+option method=trap itl1={OPERATING_ITERATIONS}
+save v(xcore.outp) v(xcore.outn) v(xcore.ref) v(xcore.fb) v(vctrl) v(xcore.xlpf.zero)
+tran 1p {span:.4e} 0 {CORE_STEP:.1e}
+let tank = v(xcore.outp) - v(xcore.outn)
+wrdata {name}.txt tank v(xcore.ref) v(xcore.fb) v(vctrl) v(xcore.xlpf.zero)
 .endc
 """, [CORE])
     data = WORK / f"{name}.txt"
     fb = edges(data, "v(xcore.fb)")
     ref = edges(data, "v(xcore.ref)")
-    if len(fb) < 3 or not ref:
-        raise BenchError(f"{name}: {len(fb)} feedback and {len(ref)} reference edges")
-    values, _ = measure("freq", data, "--col", "v(xcore.outp)", "--col2", "v(xcore.outn)", "--vth", 0,
-                        "--from", fb[0])
-    return fb, RATIO / values["freq_hz"], ref[0] - REFERENCE
+    tank = edges(data, "tank", 0.0)
+    if len(tank) < 2:
+        raise BenchError(f"{name}: {len(tank)} tank crossings")
+    table = oscillator.read_table(data)
+    times, control = table["time"], table["v(vctrl)"]
+
+    periods = []
+    for start, stop in zip(fb, fb[1:]):
+        if tank[0] >= start:
+            continue
+        index = max(k for k, t in enumerate(tank) if t < start)
+        if index + RATIO >= len(tank):
+            break
+        after = tank[index + RATIO + 1] if index + RATIO + 1 < len(tank) else math.inf
+        if not tank[index + RATIO] < stop <= after:
+            raise BenchError(f"{name}: the feedback cycle from {start * 1e9:.3f} ns does not hold {RATIO} tank periods")
+        first, last = tank[index], tank[index + RATIO]
+        periods.append((last - first, oscillator.cycle_average(times, control, first, last)))
+    jump = oscillator.cycle_average(times, control, tank[0], tank[1]) - (vctrl - offset)
+    latency = ref[0] - REFERENCE if ref else None
+    first, last = tank[-RATIO - 1], tank[-1]
+    drop = (oscillator.cycle_average(times, table["v(xcore.xlpf.zero)"], first, last)
+            - oscillator.cycle_average(times, control, first, last))
+    return fb, periods, jump, latency, drop
 
 
-# The period is taken as RATIO tank periods over the run, because single feedback edges carry a few
-# tenths of a picosecond of interpolation noise, which is 100 ppm of one period.
-def start_in_lock(band, trim, vctrl, kvco, initial):
-    for index in range(1, CORRECTION_RUNS + 1):
-        fb, period, latency = correction_run(index, band, trim, vctrl, initial)
-        ppm = (period / TREF - 1) * 1e6
-        note(f"correction run {index}: vctrl {vctrl:.5f} V, feedback period {period * 1e12:.3f} ps "
-             f"({ppm:+.1f} ppm) from the tank, feedback edges at {', '.join(f'{t * 1e9:.4f}' for t in fb)} ns")
-        if abs(ppm) <= START_PPM:
-            return vctrl, fb, period, ppm, latency, index
-        vctrl += (FTARGET - RATIO / period) / kvco
-    raise BenchError(f"the feedback period is not within {START_PPM:g} ppm after {CORRECTION_RUNS} runs")
+# A short pump-off run: the jump of vctrl's mean in the first tank cycle, and the tank period over
+# RATIO tank periods from PROBE_FROM with vctrl's mean over them. The first nanosecond after the
+# start read 7 ppm apart from the feedback periods that follow it.
+def probe_run(name, band, trim, vctrl, offset, tank, span):
+    spice(name, core_deck(band, trim, 0, clock(REFERENCE), vctrl, offset, tank) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap itl1={OPERATING_ITERATIONS}
+save v(xcore.outp) v(xcore.outn) v(vctrl)
+tran 1p {span:.4e} 0 {CORE_STEP:.1e}
+let tank = v(xcore.outp) - v(xcore.outn)
+wrdata {name}.txt tank v(vctrl)
+.endc
+""", [CORE])
+    data = WORK / f"{name}.txt"
+    crossings = edges(data, "tank", 0.0)
+    if len(crossings) < 2:
+        raise BenchError(f"{name}: {len(crossings)} tank crossings")
+    table = oscillator.read_table(data)
+    times, control = table["time"], table["v(vctrl)"]
+    jump = oscillator.cycle_average(times, control, crossings[0], crossings[1]) - (vctrl - offset)
+    if len(crossings) < PROBE_FROM + RATIO + 1:
+        return jump, None, None
+    first, last = crossings[PROBE_FROM], crossings[PROBE_FROM + RATIO]
+    return jump, (last - first) / RATIO, oscillator.cycle_average(times, control, first, last)
+
+
+def ppm(period):
+    return (period / TREF - 1) * 1e6
+
+
+def local_slope(band_table, vctrl):
+    for (v1, f1), (v2, f2) in zip(band_table, band_table[1:]):
+        if vctrl <= v2:
+            break
+    return (f2 - f1) / (v2 - v1)
+
+
+# The tank is settled at the fit's vctrl, and a short run of the macro there gives the jump of vctrl
+# in the first tank cycle and the macro's frequency offset from the oscillator with its loads. The
+# tank is then settled again at each new vctrl, from its last state, until that offset puts it within
+# PREDICT_PPM, and a pump-off run as long as the ten cycles checks it. Both its first and its last
+# feedback period must lie within START_PPM of the reference period.
+def start_in_lock(band, trim, vstart, band_table, initial):
+    state = oscillator.corrected_conditions(band, vstart, initial, "tank_probe", work=WORK, header=HEADER,
+                                            netlist=NETLIST, vdd=VDD)
+    state, tank_frequency = settle_tank("tank0", band, vstart, state, TANK_SPAN)
+    offset, _, _ = probe_run("jump", band, trim, vstart, 0.0, state, 0.6e-9)
+    jump, cycle, level = probe_run("probe", band, trim, vstart, offset, state, (PROBE_FROM + RATIO + 1.5) / FTARGET)
+    if cycle is None:
+        raise BenchError(f"probe: fewer than {PROBE_FROM + RATIO + 1} tank crossings")
+    slope = local_slope(band_table, level)
+    difference = 1 / cycle - slope * (level - vstart) - tank_frequency
+    note(f"start probe at vctrl {vstart:.5f} V: vctrl jumped {offset * 1e3:+.2f} mV in the first tank cycle, and "
+         f"{(jump - offset) * 1e3:+.2f} mV from its target with that offset; the tank period is "
+         f"{ppm(cycle * RATIO):+.1f} ppm at a mean vctrl of {level:.5f} V, {difference / FTARGET * 1e6:+.1f} ppm in "
+         "frequency from the oscillator with its loads")
+    vctrl, frequency = vstart, tank_frequency
+    runs, tanks, hold = 1, 1, 0.0
+
+    for count in range(1, START_ROUNDS + 1):
+        for attempt in range(TANK_RUNS + 1):
+            error = frequency + difference - FTARGET
+            if attempt and abs(error) <= PREDICT_PPM * 1e-6 * FTARGET:
+                break
+            if attempt == TANK_RUNS:
+                raise BenchError(f"the settled tank is not within {PREDICT_PPM:g} ppm after {TANK_RUNS} runs")
+            vctrl -= error / slope
+            state, frequency = settle_tank(f"tank{tanks}", band, vctrl, state, RESETTLE_SPAN)
+            note(f"tank settled at vctrl {vctrl:.5f} V: {frequency / 1e9:.6f} GHz, "
+                 f"a feedback period of {ppm(RATIO / (frequency + difference)):+.1f} ppm expected on the macro")
+            tanks += 1
+            # Neighbouring settled runs differ by the tank's own slow drift, so the slope spans the whole way.
+            if abs(vctrl - vstart) > 1e-3:
+                slope = (frequency - tank_frequency) / (vctrl - vstart)
+
+        fb, periods, jump, latency, drop = pump_off_run(f"check{count}", band, trim, vctrl, offset, hold, state,
+                                                        CHECK_SPAN)
+        runs += 1
+        if len(periods) < 11 or latency is None:
+            raise BenchError(f"check{count}: {len(periods)} feedback cycles and no reference edge")
+        first, final = ppm(periods[0][0]), ppm(periods[-1][0])
+        note(f"start check {count} at vctrl {vctrl:.5f} V (initial condition {vctrl - offset:.5f} V): feedback periods "
+             + " ".join(f"{ppm(p):+.1f}" for p, _ in periods) + " ppm, mean vctrl "
+             + " ".join(f"{v:.5f}" for _, v in periods[:1] + periods[-1:]) + " V in the first and last")
+        if abs(first) <= START_PPM and abs(final) <= START_PPM:
+            return vctrl, offset, hold, fb, latency, state, first, final - first, runs, slope
+
+        # the check's own mean period gives the macro's offset again
+        mean = sum(p for p, _ in periods) / len(periods)
+        level = sum(v for _, v in periods) / len(periods)
+        difference = RATIO / mean - slope * (level - vctrl) - frequency
+        offset = jump
+        hold = drop
+    raise BenchError(f"the first and last feedback periods are not within {START_PPM:g} ppm after {START_ROUNDS} "
+                     "checks")
 
 
 # TEN-CYCLE RUNS
@@ -583,7 +714,7 @@ CYCLE = re.compile(r"cycle at ([-+0-9.eE]+) ns error ([-+0-9.eE]+) ps charge ([-
 # Reference edges are placed ERROR ahead of the feedback edges of the last correction run, from the
 # first one on, because a feedback edge without its reference edge would pump down for a whole period.
 def ten_cycles(error, band, trim, start):
-    vctrl, fb, period, latency, initial = start
+    vctrl, offset, hold, fb, latency, tank = start
     label = "late" if error > 0 else "early"
     first = fb[0] - error
     delay = first - latency
@@ -595,7 +726,7 @@ def ten_cycles(error, band, trim, start):
     probes = pump_probes()
     pump = " + ".join(f"({sign})*{vector}" for vector, sign in probes)
     saves = " ".join(vector for vector, _ in probes)
-    text = spice(name, core_deck(band, trim, 1, clock(delay), vctrl, initial) + f"""
+    text = spice(name, core_deck(band, trim, 1, clock(delay), vctrl, offset, tank, hold) + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -620,7 +751,38 @@ meas tran ivdd avg i(vdd) from={last - 8 * TREF:.5e} to={last:.5e}
         raise BenchError(f"{name}: unreadable cycle detail from pllmeas")
     values["power_mw"] = -float(match.group(1)) * VDD * 1e3
     values["first_error_ps"] = float(cycles[0].group(2))
+
+    # charge of the unjudged first cycle, ahead of the first judged window
+    table = oscillator.read_table(WORK / f"{name}.txt")
+    times, current = table["time"], table["icp"]
+    stop = judged - TREF / 2
+    values["early_charge"] = sum((current[k] + current[k - 1]) / 2 * (times[k] - times[k - 1])
+                                 for k in range(1, len(times)) if times[k] <= stop)
+    values["first_reference"] = first
     return label, values, cycles
+
+
+# The errors that the measured charges alone give. Each cycle's net charge, taken as a kick at its
+# reference edge, goes into C2 with the capacitance on vctrl, beside R in series with C1. The tank
+# frequency follows vctrl through the local Kvco, and each feedback edge moves by the integral of
+# that frequency change over the tank frequency.
+def charge_trajectory(values, cycles, kvco, resistance, c1, c2):
+    total = c1 + c2
+    tau = resistance * c1 * c2 / total
+    kicks = [(values["first_reference"], values["early_charge"])]
+    kicks += [(float(cycle.group(1)) * 1e-9, float(cycle.group(3)) * 1e-15) for cycle in cycles]
+
+    def shift(instant):
+        moved = 0.0
+        for kick_time, charge in kicks:
+            if kick_time < instant - 1e-12:
+                elapsed = instant - kick_time
+                moved += charge * (elapsed / total + c1 / (c2 * total) * tau * (1 - math.exp(-elapsed / tau)))
+        return -kvco / FTARGET * moved
+
+    start = float(cycles[0].group(1)) * 1e-9
+    first = float(cycles[0].group(2)) * 1e-12
+    return [first + shift(float(cycle.group(1)) * 1e-9) - shift(start) for cycle in cycles]
 
 
 def report_cycles(label, error, values, cycles):
@@ -686,7 +848,8 @@ def main():
         # The settling run, the transistor runs and the model's inputs all start from the fit.
         print("stage: settling run, ten cycles and model inputs", flush=True)
         settling = lanes.submit(in_lane, CRITICAL, "settling run", settling_run, band_table, trim, cin, tdiv, vstart)
-        transistor = lanes.submit(in_lane, TRANSISTOR, "ten cycles", transistor_runs, band, trim, vstart, kvco)
+        transistor = lanes.submit(in_lane, TRANSISTOR, "ten cycles", transistor_runs, band, trim, vstart, band_table,
+                                 initial)
         inputs = lanes.submit(in_lane, INPUTS, "model inputs", model_inputs, corner, trim, vstart, c_vctrl)
         decks = {"bench/pfd_timing.sp": ["pfd_overlap_ps", "pfd_recover_ps", "pfd_predict_ps"],
                  "bench/lockdet_window.sp": ["lockdet_window_ps"],
@@ -702,12 +865,12 @@ def main():
         figure("vlock_v", vlock)
         note(f"settling run: first error {settled[0] * 1e12:.2f} ps at the detector's pins with the pump on")
 
-        found, pump_dc, leakage, curve, ratio, (iup, idn) = inputs.result()
+        found, leakage, curve, ratio, (iup, idn) = inputs.result()
         for job in early:
             found.update(job.result())
         note(f"pump at trim {trim}, {vstart:.3f} V: Iup {iup * 1e6:.2f} uA, Idn {idn * 1e6:.2f} uA, slope near zero "
              f"{ratio:.3f} of Icp; " + " ".join(f"{p * 1e12:+.1f}ps:{q * 1e15:+.2f}fC" for p, q in curve))
-        pump_dc[trim] = (iup, idn)
+        pump_dc = {code: (iup, idn) for code in range(16)}
         scalars = {
             "vdd": VDD, "temperature": corner.temp, "fref": FREF, "ratio": RATIO,
             "reset_width": found["pfd_overlap_ps"] * 1e-12,
@@ -729,13 +892,23 @@ def main():
         figure("model_peak_pct", peak_pct)
         figure("model_error_pct", max(rms_pct, peak_pct))
 
-        ppm, runs, vctrl, results = transistor.result()
-    figure("start_ppm", ppm)
+        start_ppm, drift_ppm, runs, vctrl, slope, results = transistor.result()
+    figure("start_ppm", start_ppm)
+    figure("drift_ppm", drift_ppm)
     figure("correction_runs", runs)
     figure("start_vctrl_v", vctrl)
+    worst = 0.0
     for error, (label, values, cycles) in zip(TEN_ERRORS, results):
         report_cycles(label, error, values, cycles)
         figure("first_error_ps", values["first_error_ps"])
+        expected = charge_trajectory(values, cycles, slope, found["lpf_r_kohm"] * 1e3, found["lpf_c1_pf"] * 1e-12,
+                                     found["lpf_c2_pf"] * 1e-12 + c_vctrl)
+        measured = [float(cycle.group(2)) * 1e-12 for cycle in cycles]
+        note(f"{label}: errors {' '.join(f'{e * 1e12:.2f}' for e in measured)} ps, from the charges alone "
+             f"{' '.join(f'{e * 1e12:.2f}' for e in expected)} ps (Kvco {slope / 1e6:.2f} MHz/V, "
+             f"{values['early_charge'] * 1e15:+.3f} fC before the first judged cycle)")
+        worst = max(worst, max(abs(m - e) for m, e in zip(measured, expected)))
+    figure("charge_trajectory_ps", worst * 1e12)
     for name in ("count_errors", "wrong_sign", "corrections"):
         figure(name, sum(values[name] for _, values, _ in results))
     figure("power_mw", max(values["power_mw"] for _, values, _ in results))
@@ -750,15 +923,15 @@ def main():
     figure("wall_min", (time.time() - started) / 60)
 
 
-# The settled tank, the correction runs and the ten cycles, which need the fit and not the settling run
-def transistor_runs(band, trim, vstart, kvco):
-    tank = tank_start(band, vstart)
-    vctrl, fb, period, ppm, latency, runs = start_in_lock(band, trim, vstart, kvco, tank)
-    start = (vctrl, fb, period, latency, tank)
+# The settled tank, its pump-off checks and the ten cycles, which need the fit and not the settling run
+def transistor_runs(band, trim, vstart, band_table, initial):
+    vctrl, offset, hold, fb, latency, tank, first, drift, runs, slope = start_in_lock(band, trim, vstart,
+                                                                                      band_table, initial)
+    start = (vctrl, offset, hold, fb, latency, tank)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = [pool.submit(in_lane, TRANSISTOR, "ten cycles", ten_cycles, error, band, trim, start)
                 for error in TEN_ERRORS]
-        return ppm, runs, vctrl, [job.result() for job in jobs]
+        return first, drift, runs, vctrl, slope, [job.result() for job in jobs]
 
 
 if __name__ == "__main__":

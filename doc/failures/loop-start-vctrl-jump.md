@@ -1,0 +1,38 @@
+# loop: ten-cycle start drifting under an averaged period
+
+## What failed
+
+The ten-cycle runs were started from a tank settled at the fit's vctrl, with vctrl then corrected on the macro until the feedback period, averaged over each 14 ns correction run, was within 20 ppm. In the CI run of the corners the averages read -11.8, +1.1 and -1.2 ppm at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89, but over each feedback period of the late run the tank went from -120 to -80 ppm at tt, -67 to -17 ppm at ss and -112 to +121 ppm at ff. At ff the late run's error grew from 28.9 to 32.1 ps while the pump pushed the right way.
+
+We measured the same start again at tt_27C_1v80 (bench loop, schematic, commit 5fb4d85), this time period by period from the tank's own crossings (16 tank periods from the crossing ahead of each feedback edge):
+
+| Run | vctrl | Feedback periods |
+|---|---|---|
+| correction 1 | 0.80585 V | +201.3, +253.1, +293.5 ppm |
+| correction 2 | 0.81676 V | -66.6, -14.1, +27.7 ppm (mean -11.8) |
+| ten cycles, late | 0.81676 V | -112.1 to -80.6 ppm |
+| ten cycles, early | 0.81676 V | +17.0 to +539.1 ppm |
+
+With the pump off, every run lengthened its period by about 45 ppm per feedback cycle.
+
+## Cause
+
+vctrl itself moved. A hand run of the second correction deck that saved vctrl and the filter's internal node showed vctrl's cycle mean at 0.8293 V in the first tank cycle against its initial condition of 0.8168 V, while the zero node (between R and C1) stayed at 0.8168 V. The mean then fell back through R with a time constant near 19 ns (R = 15 kOhm against C2 and the capacitance on vctrl).
+
+The jump comes from the varactors. The tank's state is taken at a peak of the coil current, where the two tank nodes are nearly equal and the varactor charge on vtune is at an extreme of its ripple at twice the tank frequency. The operating point holds vctrl at its initial condition at that instant, so the ripple's mean lands higher, by 12.5 mV in that run and by 13.9 mV from the tank state of the fix below (tt, 0.806 V). In the oscillator bench vtune is a source, and the effect does not show.
+
+Two smaller effects added to it:
+
+- The tank had been settled at the fit's vctrl, 11 mV from where the runs were made.
+- The tail gate sits behind a filter of about 6 us. A tank settled from a kick left it 2.6 mV above the mirror diode (ibias_vco), where the running oscillator puts its mean, so the old start ran a tail current that the macro never reaches after calibration.
+
+An average over the run hid all of this.
+
+## Fix
+
+- The filter's zero node gets vctrl as its initial condition, and vctrl gets it less the jump, which a 0.6 ns run of the macro measures at the start of the correction. vctrl's cycle mean then starts at its target, and the filter carries no settling current.
+- The tank is settled from the band search's state with its gates moved onto their bias, and settled again at every new vctrl from its last state. The tail gate's initial condition is moved onto the mean of ibias_vco.
+- A probe of the macro gives its frequency offset from the oscillator bench at the fit's vctrl, and the settled tank runs find the vctrl that the offset puts within 8 ppm.
+- A pump-off run of the macro as long as the ten cycles (11 feedback cycles) checks the start. Its first and its last feedback period must both lie within 20 ppm of 4 ns. The bench prints start_ppm from the first and drift_ppm as the last less the first, and fails if three checks do not get there.
+
+At tt_27C_1v80 the check read +10.2 ppm in its first feedback period and +16.2 ppm in its last, at vctrl 0.77552 V (bench loop by hand on the schematic, before the tail gate's correction). The remaining drift is vctrl settling about 0.2 mV below the zero node, as a current of about 13 nA out of vctrl through R would give with the pump off. We have not traced that current. The measured figures of the bench after the fix are in the loop note.

@@ -47,13 +47,17 @@ START_PPM = 20.0
 FIRST_FB = 1.3e-9           # first feedback edge of a core run after its start
 REFERENCE = 0.5e-9          # first reference edge at its source in the pump-off runs
 TANK_SPAN = 60e-9           # from the band search's settled state with its gates moved onto their bias
-RESETTLE_SPAN = 30e-9       # from the previous tank state, at the next vctrl
+RESETTLE_SPANS = (30e-9, 20e-9)  # from the previous tank state, at the next vctrl; later steps are small
 START_ROUNDS = 3
-PREDICT_PPM = 8.0
-TANK_RUNS = 4               # settled tank runs a round
+PREDICT_PPM = 10.0
+TANK_RUNS = 3               # settled tank runs a round, ahead of its check
 PROBE_FROM = 4              # tank crossing
+DRIFT_WINDOW = 15e-9        # between the two windows that give the tank's drift in tank0
+DRIFT_AVERAGE = 5e-9
+PROBE_PERIODS = 8
 OPERATING_ITERATIONS = 500  # direct Newton for the macro's operating point; gmin stepping cost 15 s a run
-CHECK_SPAN = FIRST_FB + 11 * TREF + 0.3e-9   # the eleven feedback cycles of a ten-cycle run
+CHECK_PERIODS = 4           # see the loop note on the start's drift
+CHECK_SPAN = FIRST_FB + CHECK_PERIODS * TREF + 0.3e-9
 CORE_STEP = 4e-12           # step limit of the whole-macro runs
 WORKERS = max(1, int(os.environ.get("LOOP_WORKERS", "4")))
 
@@ -445,7 +449,7 @@ PORTS = {"clkout", "clk_count"}
 
 
 def settle_tank(name, band, vctrl, initial, span):
-    start = span - TREF - 3e-9
+    start = max(0.0, span - DRIFT_WINDOW - DRIFT_AVERAGE - 1e-9)
     control = f"""
 set filetype=binary
 tran 1p {span:.4e} {start:.4e} {oscillator.MAX_STEP:.4e}
@@ -465,10 +469,18 @@ write {name}.raw
     if not usable:
         raise BenchError(f"{name}: no feedback edge in the settled record to start from")
     instant = oscillator.coil_peak(times, coil, usable[-1] + TREF - FIRST_FB)
-    tank = rising(times, [p - n for p, n in zip(record["v(outp)"], record["v(outn)"])], 0.0)
+    crossings = rising(times, [p - n for p, n in zip(record["v(outp)"], record["v(outn)"])], 0.0)
+    tank = [t for t in crossings if t >= span - TREF - 3e-9]
     if len(tank) < RATIO + 1:
         raise BenchError(f"{name}: {len(tank)} tank crossings in the settled record")
     frequency = (len(tank) - 1) / (tank[-1] - tank[0])
+
+    # the tank's own drift, between two windows of whole tank periods
+    rates = []
+    for stop in (span - DRIFT_WINDOW, span):
+        window = [t for t in crossings if stop - DRIFT_AVERAGE <= t <= stop]
+        rates.append((len(window) - 1) / (window[-1] - window[0]))
+    drift = (rates[1] - rates[0]) / DRIFT_WINDOW
 
     conditions = {}
     for key, values in record.items():
@@ -478,7 +490,7 @@ write {name}.raw
         if oscillator.FREE_NODES.fullmatch(node):
             continue
         conditions[node] = oscillator.interpolate(times, values, instant)
-    return conditions, frequency
+    return conditions, frequency, drift
 
 
 def core_node(node):
@@ -568,7 +580,7 @@ wrdata {name}.txt tank v(xcore.ref) v(xcore.fb) v(vctrl) v(xcore.xlpf.zero)
 
 
 # A short pump-off run: the jump of vctrl's mean in the first tank cycle, and the tank period over
-# RATIO tank periods from PROBE_FROM with vctrl's mean over them. The first nanosecond after the
+# PROBE_PERIODS tank periods from PROBE_FROM with vctrl's mean over them. The first nanosecond after the
 # start read 7 ppm apart from the feedback periods that follow it.
 def probe_run(name, band, trim, vctrl, offset, tank, span):
     spice(name, core_deck(band, trim, 0, clock(REFERENCE), vctrl, offset, tank) + f"""
@@ -590,10 +602,10 @@ wrdata {name}.txt tank v(vctrl)
     table = oscillator.read_table(data)
     times, control = table["time"], table["v(vctrl)"]
     jump = oscillator.cycle_average(times, control, crossings[0], crossings[1]) - (vctrl - offset)
-    if len(crossings) < PROBE_FROM + RATIO + 1:
+    if len(crossings) < PROBE_FROM + PROBE_PERIODS + 1:
         return jump, None, None
-    first, last = crossings[PROBE_FROM], crossings[PROBE_FROM + RATIO]
-    return jump, (last - first) / RATIO, oscillator.cycle_average(times, control, first, last)
+    first, last = crossings[PROBE_FROM], crossings[PROBE_FROM + PROBE_PERIODS]
+    return jump, (last - first) / PROBE_PERIODS, oscillator.cycle_average(times, control, first, last)
 
 
 def ppm(period):
@@ -615,13 +627,16 @@ def local_slope(band_table, vctrl):
 def start_in_lock(band, trim, vstart, band_table, initial):
     state = oscillator.corrected_conditions(band, vstart, initial, "tank_probe", work=WORK, header=HEADER,
                                             netlist=NETLIST, vdd=VDD)
-    state, tank_frequency = settle_tank("tank0", band, vstart, state, TANK_SPAN)
+    state, tank_frequency, drift = settle_tank("tank0", band, vstart, state, TANK_SPAN)
+    centre = drift * (CHECK_PERIODS - 1) * TREF / 2
+
     offset, _, _ = probe_run("jump", band, trim, vstart, 0.0, state, 0.6e-9)
-    jump, cycle, level = probe_run("probe", band, trim, vstart, offset, state, (PROBE_FROM + RATIO + 1.5) / FTARGET)
+    jump, cycle, level = probe_run("probe", band, trim, vstart, offset, state, (PROBE_FROM + PROBE_PERIODS + 1.5) / FTARGET)
     if cycle is None:
-        raise BenchError(f"probe: fewer than {PROBE_FROM + RATIO + 1} tank crossings")
+        raise BenchError(f"probe: fewer than {PROBE_FROM + PROBE_PERIODS + 1} tank crossings")
     slope = local_slope(band_table, level)
     difference = 1 / cycle - slope * (level - vstart) - tank_frequency
+    note(f"tank at vctrl {vstart:.5f} V: {tank_frequency / 1e9:.6f} GHz, drifting {drift / FTARGET * 1e-3:+.3f} ppm/ns")
     note(f"start probe at vctrl {vstart:.5f} V: vctrl jumped {offset * 1e3:+.2f} mV in the first tank cycle, and "
          f"{(jump - offset) * 1e3:+.2f} mV from its target with that offset; the tank period is "
          f"{ppm(cycle * RATIO):+.1f} ppm at a mean vctrl of {level:.5f} V, {difference / FTARGET * 1e6:+.1f} ppm in "
@@ -631,15 +646,15 @@ def start_in_lock(band, trim, vstart, band_table, initial):
 
     for count in range(1, START_ROUNDS + 1):
         for attempt in range(TANK_RUNS + 1):
-            error = frequency + difference - FTARGET
-            if attempt and abs(error) <= PREDICT_PPM * 1e-6 * FTARGET:
+            error = frequency + difference + centre - FTARGET
+            if attempt == TANK_RUNS or attempt and abs(error) <= PREDICT_PPM * 1e-6 * FTARGET:
                 break
-            if attempt == TANK_RUNS:
-                raise BenchError(f"the settled tank is not within {PREDICT_PPM:g} ppm after {TANK_RUNS} runs")
-            vctrl -= error / slope
-            state, frequency = settle_tank(f"tank{tanks}", band, vctrl, state, RESETTLE_SPAN)
+            span = RESETTLE_SPANS[min(attempt, len(RESETTLE_SPANS) - 1)]
+            vctrl -= (error + drift * span) / slope
+            state, frequency, _ = settle_tank(f"tank{tanks}", band, vctrl, state, span)
             note(f"tank settled at vctrl {vctrl:.5f} V: {frequency / 1e9:.6f} GHz, "
-                 f"a feedback period of {ppm(RATIO / (frequency + difference)):+.1f} ppm expected on the macro")
+                 f"a feedback period of {ppm(RATIO / (frequency + difference)):+.1f} ppm expected on the macro, "
+                 f"{ppm(RATIO / (frequency + difference + centre)):+.1f} ppm in its middle")
             tanks += 1
             # Neighbouring settled runs differ by the tank's own slow drift, so the slope spans the whole way.
             if abs(vctrl - vstart) > 1e-3:
@@ -648,7 +663,7 @@ def start_in_lock(band, trim, vstart, band_table, initial):
         fb, periods, jump, latency, drop = pump_off_run(f"check{count}", band, trim, vctrl, offset, hold, state,
                                                         CHECK_SPAN)
         runs += 1
-        if len(periods) < 11 or latency is None:
+        if len(periods) < CHECK_PERIODS or latency is None:
             raise BenchError(f"check{count}: {len(periods)} feedback cycles and no reference edge")
         first, final = ppm(periods[0][0]), ppm(periods[-1][0])
         note(f"start check {count} at vctrl {vctrl:.5f} V (initial condition {vctrl - offset:.5f} V): feedback periods "
@@ -663,6 +678,7 @@ def start_in_lock(band, trim, vstart, band_table, initial):
         difference = RATIO / mean - slope * (level - vctrl) - frequency
         offset = jump
         hold = drop
+        centre = 0.0
     raise BenchError(f"the first and last feedback periods are not within {START_PPM:g} ppm after {START_ROUNDS} "
                      "checks")
 

@@ -7,7 +7,7 @@ The loop bench (`bench/loop.py`, bench `loop` in the signoff configuration) show
 | band search | oscillator with its coil and loads | band, fmid_ghz |
 | fit | the same, five vctrl points in the chosen band, and the capacitance on vctrl | kvco_mhz_per_v, trim, div_delay_ps, vtune_cap_ff, vfit_v |
 | settling run | detector, pump, filter, presets and bias on transistors, behavioural oscillator and divider | settled, settle_us, final_error_ps, fb_ppm, vlock_v |
-| ten cycles | the whole macro | start_ppm, correction_runs, start_vctrl_v, first_error_ps, count_errors, wrong_sign, corrections, power_mw |
+| ten cycles | the whole macro, after a settled tank and pump-off runs | start_ppm, drift_ppm, correction_runs, start_vctrl_v, first_error_ps, charge_trajectory_ps, count_errors, wrong_sign, corrections, power_mw |
 | model inputs and model | detector, filter, lock detector, presets and pump decks, then `mica_model --step` | model_rms_pct, model_peak_pct, model_error_pct |
 
 ## Oscillator runs
@@ -31,7 +31,7 @@ The model's parameter file (`loop_model.par` in the run folder) is written from 
 | lock_window | `bench/lockdet_window.sp` |
 | preset_tau | `bench/vpreset_dc.sp` with the measured capacitance on vctrl |
 | c_vctrl | varactor and idle pump at vfit_v |
-| pump_dc, pump_leakage | `blocks.pump_currents` at vfit_v, and `pump.charge_curve`'s own DC currents at the chosen trim |
+| pump_dc, pump_leakage | `pump.charge_curve`'s own DC currents at the chosen trim, repeated for every trim, and the idle current of `blocks.pump_code_currents` at the chosen trim and vfit_v |
 | pump_charge | `pump.charge_curve` at the chosen trim and vfit_v, from -500 to +1000 ps |
 | vco_freq, div_delay | the fit of the chosen band, extended to 0 V and VDD along its end segments, and repeated for every band |
 | sampling_delay | half a reference period, as in the model bench |
@@ -49,18 +49,25 @@ The pump curve is measured with vctrl held, but in the settling run vctrl rises 
 
 ## Start in lock
 
-The ten-cycle runs must start in lock, with a settled tank and the feedback period on 4 ns. We start them as follows:
+The ten-cycle runs must start in lock, with a settled tank and the feedback period on 4 ns over the whole run. Every run on the macro starts from the state of the oscillator with its loads (tank, varactor gates, tail, dividers), taken at the peak of the coil current that puts the next fb edge about 1.3 ns after the start. The coil's inner node gets no initial condition (see the loop note on the coil's initial condition), and the detector starts cleared, with the node x of both flip-flops at VDD.
 
-- The oscillator with its loads is settled at the lock band and vfit_v. Its state (tank, varactor gates, tail, dividers) is taken at the peak of the coil current that puts the next fb edge about 1.3 ns after the start, and becomes the initial condition of the whole macro. The coil's inner node gets none (see the loop note on the coil's initial condition).
-- The detector starts cleared, with the node x of both flip-flops at VDD.
-- vctrl is corrected on the whole macro with the pump off. Each correction run lasts 14 ns, and its feedback period is taken as 16 tank periods averaged from the first fb edge to the end, because a single fb edge carries a few tenths of a picosecond of interpolation noise. A Newton step with the fitted Kvco follows until the period is within 20 ppm of 4 ns (start_ppm). The number of runs is printed as correction_runs.
-- The reference edges are placed 30 ps before (late run) or after (early run) the fb edges of the last correction run, from the first fb edge on, because an fb edge without its reference edge would pump down for a whole period. The second reference edge is the first judged one, and its measured error is printed as first_error_ps.
+vctrl needs care of its own. At that instant the two tank nodes are nearly equal and the varactor charge on vtune sits at an extreme of its ripple, so vctrl's cycle mean jumps above its initial condition in the first tank cycle (13.9 mV at tt_27C_1v80) and then runs back through R into C1 with a time constant near 19 ns. The filter's zero node therefore starts at the target vctrl and vctrl itself starts lower by the jump, which the bench measures on the macro (see the loop note on the start's vctrl jump). The start goes as follows:
 
-The two runs are independent and run in parallel. The settled tank starts from vfit_v, so none of these runs waits for the settling run.
+1. The oscillator with its loads is started at the lock band and vfit_v from the band search's settled state, with its gates moved onto their bias by two short probes, and runs 60 ns (tank0).
+2. A 0.6 ns run of the macro with the pump off measures the jump. A 3.4 ns run with the jump taken out (the probe) measures 8 tank periods from the fourth tank crossing. The first nanosecond after the start read 7 ppm apart from the feedback periods that follow, so it is skipped. The probe's frequency less the oscillator's at the same vctrl is the macro's offset from the oscillator bench, +785 ppm at tt_27C_1v80. About 480 ppm of that is the step limit (the oscillator bench's 5 ps against the macro's 4 ps, shown by a hand run of a settled tank at both), and the rest comes from vctrl's ripple and the macro's own loads.
+3. The tank is settled again at each new vctrl from its last state, for 30 ns after the first step and 20 ns after the smaller ones that follow. A Newton step with the band table's local slope and then the slope measured from vfit_v to the last settled vctrl finds the vctrl at which the oscillator's frequency and the offset put the macro within 8 ppm (at most four runs).
+4. A pump-off run of the macro as long as the ten cycles (45.6 ns, 11 feedback cycles), started from the last settled state at that vctrl, is the check. Its feedback period is taken from the tank over each feedback cycle, as 16 tank periods from the tank crossing just ahead of each fb edge, because a single fb edge carries a few tenths of a picosecond of interpolation noise. Both its first and its last feedback period must lie within 20 ppm of 4 ns. start_ppm is the first and drift_ppm the last less the first.
+5. If the check misses, its own mean period gives the offset again, its end gives the jump again, and the zero node is started above the target by the drop of vctrl below it that the check showed at its end. Steps 3 and 4 then repeat. The bench fails after three checks, or after four settled tank runs in one round.
+
+correction_runs counts the runs of the macro (the probe and the checks). The reference edges of the ten-cycle runs are placed 30 ps before (late run) or after (early run) the fb edges of the last check, from the first fb edge on, because an fb edge without its reference edge would pump down for a whole period. Both runs start from exactly the check's initial conditions. The second reference edge is the first judged one, and its measured error is printed as first_error_ps.
+
+The two runs are independent and run in parallel. The tank starts from vfit_v, so none of these runs waits for the settling run.
 
 ## Judgement
 
 Each of the ten judged cycles is read by `pllmeas cycles` (see Loop measurements, Definitions). Its count is the number of oscillator cycles from its fb edge to the next fb edge, which is the divider's count. The number of oscillator crossings between its reference edges is printed beside it and not judged. A cycle is judged when its error is at least 5 ps, and its net pump charge over one reference period centred on the reference edge must have the sign of the error. count_errors, wrong_sign and corrections are summed over both runs, and power_mw is the larger of the two runs' supply power over their last eight cycles. The detail of every cycle and each wrong-sign cycle, with its error and charge, is printed as notes.
+
+The errors must also follow the charges. Each cycle's net charge is taken as a kick at its reference edge into C2 with the capacitance on vctrl, beside R in series with C1 (the lpf_ac figures of the same bench), and the feedback edges move by the integral of Kvco times vctrl over the tank frequency. The charge of the unjudged first cycle is integrated from the start of the run. Kvco is the slope that the start measured from vfit_v to the lock vctrl. The errors that the charges alone give are printed beside the measured ones, and charge_trajectory_ps is the largest difference over both runs. It is printed, not judged.
 
 ## Results
 

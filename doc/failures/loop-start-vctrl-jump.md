@@ -21,18 +21,17 @@ vctrl itself moved. A hand run of the second correction deck that saved vctrl an
 
 The jump comes from the varactors. The tank's state is taken at a peak of the coil current, where the two tank nodes are nearly equal and the varactor charge on vtune is at an extreme of its ripple at twice the tank frequency. The operating point holds vctrl at its initial condition at that instant, so the ripple's mean lands higher, by 12.5 mV in that run and by 13.9 mV from the tank state of the fix below (tt, 0.806 V). In the oscillator bench vtune is a source, and the effect does not show.
 
-Two smaller effects added to it:
-
-- The tank had been settled at the fit's vctrl, 11 mV from where the runs were made.
-- The tail gate sits behind a filter of about 6 us. A tank settled from a kick left it 2.6 mV above the mirror diode (ibias_vco), where the running oscillator puts its mean, so the old start ran a tail current that the macro never reaches after calibration.
-
-An average over the run hid all of this.
+The tank had also been settled at the fit's vctrl, 11 mV from where the runs were made. An average over the run hid both.
 
 ## Fix
 
 - The filter's zero node gets vctrl as its initial condition, and vctrl gets it less the jump, which a 0.6 ns run of the macro measures at the start of the correction. vctrl's cycle mean then starts at its target, and the filter carries no settling current.
-- The tank is settled from the band search's state with its gates moved onto their bias, and settled again at every new vctrl from its last state. The tail gate's initial condition is moved onto the mean of ibias_vco.
+- The tank is settled from the band search's state with its gates moved onto their bias, and settled again at every new vctrl from its last state.
 - A probe of the macro gives its frequency offset from the oscillator bench at the fit's vctrl, and the settled tank runs find the vctrl that the offset puts within 8 ppm.
 - A pump-off run of the macro as long as the ten cycles (11 feedback cycles) checks the start. Its first and its last feedback period must both lie within 20 ppm of 4 ns. The bench prints start_ppm from the first and drift_ppm as the last less the first, and fails if three checks do not get there.
 
-At tt_27C_1v80 the check read +10.2 ppm in its first feedback period and +16.2 ppm in its last, at vctrl 0.77552 V (bench loop by hand on the schematic, before the tail gate's correction). The remaining drift is vctrl settling about 0.2 mV below the zero node, as a current of about 13 nA out of vctrl through R would give with the pump off. We have not traced that current. The measured figures of the bench after the fix are in the loop note.
+At tt_27C_1v80 the check read +9.9 ppm in its first feedback period and +16.2 ppm in its last, at vctrl 0.77552 V (bench loop on the schematic, commit dfb07b4). The remaining drift is vctrl settling about 0.2 mV below the zero node, as a current of about 13 nA out of vctrl through R would give with the pump off. We have not traced that current. The measured figures of the bench after the fix are in the loop note.
+
+## Tail gate
+
+The tail gate sits behind a filter of about 6 us, so no run of the bench settles it. A tank settled from a kick left its mean 2.6 mV above the mirror diode (ibias_vco), where the running oscillator puts it after calibration. The band search's state with its gates corrected leaves 0.57 mV. Moving that last 0.57 mV onto the bias moved the tank by about 275 ppm (a hand run of the start at tt_27C_1v80), which shows how much the old start's operating point differed. The offset drifts by about 2 % over the whole start, so the runs see a steady tail current, and we leave it.

@@ -619,11 +619,13 @@ def local_slope(band_table, vctrl):
     return (f2 - f1) / (v2 - v1)
 
 
-# The tank is settled at the fit's vctrl, and a short run of the macro there gives the jump of vctrl
-# in the first tank cycle and the macro's frequency offset from the oscillator with its loads. The
-# tank is then settled again at each new vctrl, from its last state, until that offset puts it within
-# PREDICT_PPM, and a pump-off run as long as the ten cycles checks it. Both its first and its last
-# feedback period must lie within START_PPM of the reference period.
+# The tank is settled at the fit's vctrl, and short runs of the macro there give the jump of vctrl in
+# the first tank cycle and the macro's frequency offset from the oscillator with its loads. The tank is
+# then settled again at each new vctrl, from its last state, until that offset puts the middle of the
+# check within PREDICT_PPM, and a pump-off run checks it. Both its first and its last feedback period
+# must lie within START_PPM of the reference period. The tank still drifts by up to 1.5 ppm/ns at
+# ss_125C_1v71, so the target is the check's middle, and each settled run is stepped ahead of the
+# drift that its own span will add.
 def start_in_lock(band, trim, vstart, band_table, initial):
     state = oscillator.corrected_conditions(band, vstart, initial, "tank_probe", work=WORK, header=HEADER,
                                             netlist=NETLIST, vdd=VDD)

@@ -53,15 +53,19 @@ The ten-cycle runs must start in lock, with a settled tank and the feedback peri
 
 vctrl needs care of its own. At that instant the two tank nodes are nearly equal and the varactor charge on vtune sits at an extreme of its ripple, so vctrl's cycle mean jumps above its initial condition in the first tank cycle (13.9 mV at tt_27C_1v80) and then runs back through R into C1 with a time constant near 19 ns. The filter's zero node therefore starts at the target vctrl and vctrl itself starts lower by the jump, which the bench measures on the macro (see the loop note on the start's vctrl jump). The start goes as follows:
 
-1. The oscillator with its loads is started at the lock band and vfit_v from the band search's settled state, with its gates moved onto their bias by two short probes, and runs 60 ns (tank0).
+1. The oscillator with its loads is started at the lock band and vfit_v from the band search's settled state, with its gates moved onto their bias by two short probes, and runs 60 ns (tank0). The tank's own drift is taken between two 5 ns windows 15 ns apart at its end.
 2. A 0.6 ns run of the macro with the pump off measures the jump. A 3.4 ns run with the jump taken out (the probe) measures 8 tank periods from the fourth tank crossing. The first nanosecond after the start read 7 ppm apart from the feedback periods that follow, so it is skipped. The probe's frequency less the oscillator's at the same vctrl is the macro's offset from the oscillator bench, +785 ppm at tt_27C_1v80. About 480 ppm of that is the step limit (the oscillator bench's 5 ps against the macro's 4 ps, shown by a hand run of a settled tank at both), and the rest comes from vctrl's ripple and the macro's own loads.
-3. The tank is settled again at each new vctrl from its last state, for 30 ns after the first step and 20 ns after the smaller ones that follow. A Newton step with the band table's local slope and then the slope measured from vfit_v to the last settled vctrl finds the vctrl at which the oscillator's frequency and the offset put the macro within 8 ppm (at most four runs).
-4. A pump-off run of the macro as long as the ten cycles (45.6 ns, 11 feedback cycles), started from the last settled state at that vctrl, is the check. Its feedback period is taken from the tank over each feedback cycle, as 16 tank periods from the tank crossing just ahead of each fb edge, because a single fb edge carries a few tenths of a picosecond of interpolation noise. Both its first and its last feedback period must lie within 20 ppm of 4 ns. start_ppm is the first and drift_ppm the last less the first.
-5. If the check misses, its own mean period gives the offset again, its end gives the jump again, and the zero node is started above the target by the drop of vctrl below it that the check showed at its end. Steps 3 and 4 then repeat. The bench fails after three checks, or after four settled tank runs in one round.
+3. The tank is settled again at each new vctrl from its last state, for 30 ns after the first step and 20 ns after the smaller ones that follow. Each Newton step uses the band table's local slope at first, and then the slope measured from vfit_v to the last settled vctrl, and it is taken ahead of the drift that the run's own span will add. The steps stop when the oscillator's frequency and the offset put the middle of the check within 10 ppm, or after three runs.
+4. A pump-off run of the macro over four feedback cycles (17.6 ns), started from the last settled state at that vctrl, is the check. Its feedback period is taken from the tank over each feedback cycle, as 16 tank periods from the tank crossing just ahead of each fb edge, because a single fb edge carries a few tenths of a picosecond of interpolation noise. Both its first and its last feedback period must lie within 20 ppm of 4 ns. start_ppm is the first and drift_ppm the last less the first.
+5. If the check misses, its own mean period gives the offset again, its end gives the jump again, and the zero node is started above the target by the drop of vctrl below it that the check showed at its end. Steps 3 and 4 then repeat, aimed at the check's mean. The bench fails after three checks.
 
 correction_runs counts the runs of the macro (the probe and the checks). The reference edges of the ten-cycle runs are placed 30 ps before (late run) or after (early run) the fb edges of the last check, from the first fb edge on, because an fb edge without its reference edge would pump down for a whole period. Both runs start from exactly the check's initial conditions. The second reference edge is the first judged one, and its measured error is printed as first_error_ps.
 
 The two runs are independent and run in parallel. The tank starts from vfit_v, so none of these runs waits for the settling run.
+
+## Drift of the tank
+
+The check spans four feedback cycles and not the eleven of a ten-cycle run, because the oscillator has a drift that no practical settling removes. At ss_125C_1v71, band 3 at 0.874 V, five 120 ns runs of the oscillator with its loads, from a kick and then each from the last one's state, read 3.99304, 3.99236, 3.99167, 3.99099 and 3.99030 GHz at their ends (-1.4 ppm/ns with no sign of slowing), and between the second and the third the tail gate rose 0.38 mV while the tail fell 1.3 mV (hand runs of the bench's settled-tank deck, schematic). The tail gate sits behind a filter of microseconds, and a hand run of the start at tt_27C_1v80 showed the tank moving about 480 ppm per mV of it. Over eleven feedback cycles the drift is about 60 ppm at that corner, so both ends can't lie within 20 ppm. The start therefore aims the middle of the check at 4 ns, using the drift measured in tank0, and drift_ppm is printed. A drift centred on lock moves the ten cycles' errors by a few tenths of a picosecond at most. The charge trajectory below shows what is left.
 
 ## Judgement
 

@@ -47,17 +47,17 @@ START_PPM = 20.0
 FIRST_FB = 1.3e-9           # first feedback edge of a core run after its start
 REFERENCE = 0.5e-9          # first reference edge at its source in the pump-off runs
 TANK_SPAN = 60e-9           # from the band search's settled state with its gates moved onto their bias
-RESETTLE_SPANS = (30e-9, 20e-9)  # from the previous tank state, at the next vctrl; later steps are small
-START_ROUNDS = 3
-PREDICT_PPM = 10.0
-TANK_RUNS = 3               # settled tank runs a round, ahead of its check
-PROBE_FROM = 4              # tank crossing
+RESETTLE_SPANS = (30e-9, 20e-9)  # from the previous tank state; the steps after the first are small
 DRIFT_WINDOW = 15e-9        # between the two windows that give the tank's drift in tank0
 DRIFT_AVERAGE = 5e-9
+PROBE_FROM = 64             # tank crossing, after the varactor gates settle from the oscillator's state
 PROBE_PERIODS = 8
-OPERATING_ITERATIONS = 500  # direct Newton for the macro's operating point; gmin stepping cost 15 s a run
-CHECK_PERIODS = 4           # see the loop note on the start's drift
-CHECK_SPAN = FIRST_FB + CHECK_PERIODS * TREF + 0.3e-9
+PREDICT_PPM = 10.0
+TANK_RUNS = 2               # settled tank runs a round, ahead of its check
+START_ROUNDS = 3
+CHECK_PERIODS = 4           # see the loop note on the tank's drift
+MACRO_SETTLE = 24e-9        # on the macro, about three time constants of the varactor gates
+OPERATING_ITERATIONS = 500  # with the pump off the macro's operating point converges without gmin stepping
 CORE_STEP = 4e-12           # step limit of the whole-macro runs
 WORKERS = max(1, int(os.environ.get("LOOP_WORKERS", "4")))
 
@@ -511,11 +511,9 @@ def rising(times, values, threshold):
 
 # CORE DECK
 # The whole transistor macro with a reference source behind 200 ohm and the logic's loads, started
-# from the settled tank with the detector cleared. The filter's zero node starts at vctrl, and vctrl
-# itself starts offset lower by the jump that the varactors give it in the first tank cycle, so that
-# its cycle average starts at vctrl and the filter carries no settling current.
-def core_deck(band, trim, en_cp, reference, vctrl, offset, tank, hold=0.0):
-    conditions = "\n".join(f".ic v({core_node(node)})={value:.6f}" for node, value in sorted(tank.items()))
+# from a settled state with the detector cleared.
+def core_deck(band, trim, en_cp, reference, conditions):
+    held = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(conditions.items()))
     return f"""
 Vdd vdd 0 {VDD}
 Vref refsrc 0 {reference}
@@ -527,41 +525,30 @@ Cclkout clkout 0 50f
 Clogic clk_logic 0 10f
 Ccount clk_count 0 10f
 Clk lk 0 5f
-.ic v(vctrl)={vctrl - offset:.5f} v(xcore.xlpf.zero)={vctrl + hold:.5f}
 .ic v(xcore.xpfd.xref.x)={VDD} v(xcore.xpfd.xfb.x)={VDD}
-{conditions}
+{held}
 """
+
+
+# The oscillator's state on the macro. The filter's zero node starts at vctrl, and vctrl itself starts
+# lower by the jump that the varactors give it in the first tank cycle, so that its cycle mean starts
+# at vctrl and the filter carries no settling current.
+def from_tank(tank, vctrl, offset):
+    conditions = {core_node(node): value for node, value in tank.items()}
+    conditions["vctrl"] = vctrl - offset
+    conditions["xcore.xlpf.zero"] = vctrl
+    return conditions
 
 
 # START IN LOCK
 # Pump-off runs of the whole macro measure the feedback period over each feedback cycle from the tank
 # itself: RATIO tank periods from the tank crossing just ahead of each feedback edge. A single feedback
 # edge carries a few tenths of a picosecond of interpolation noise, which is 100 ppm of one period.
-def pump_off_run(name, band, trim, vctrl, offset, hold, tank, span):
-    spice(name, core_deck(band, trim, 0, clock(REFERENCE), vctrl, offset, tank, hold) + f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option method=trap itl1={OPERATING_ITERATIONS}
-save v(xcore.outp) v(xcore.outn) v(xcore.ref) v(xcore.fb) v(vctrl) v(xcore.xlpf.zero)
-tran 1p {span:.4e} 0 {CORE_STEP:.1e}
-let tank = v(xcore.outp) - v(xcore.outn)
-wrdata {name}.txt tank v(xcore.ref) v(xcore.fb) v(vctrl) v(xcore.xlpf.zero)
-.endc
-""", [CORE])
-    data = WORK / f"{name}.txt"
-    fb = edges(data, "v(xcore.fb)")
-    ref = edges(data, "v(xcore.ref)")
-    tank = edges(data, "tank", 0.0)
-    if len(tank) < 2:
-        raise BenchError(f"{name}: {len(tank)} tank crossings")
-    table = oscillator.read_table(data)
-    times, control = table["time"], table["v(vctrl)"]
-
+def feedback_periods(name, times, tank_wave, control, fb):
+    tank = rising(times, tank_wave, 0.0)
     periods = []
     for start, stop in zip(fb, fb[1:]):
-        if tank[0] >= start:
+        if not tank or tank[0] >= start:
             continue
         index = max(k for k, t in enumerate(tank) if t < start)
         if index + RATIO >= len(tank):
@@ -571,19 +558,14 @@ wrdata {name}.txt tank v(xcore.ref) v(xcore.fb) v(vctrl) v(xcore.xlpf.zero)
             raise BenchError(f"{name}: the feedback cycle from {start * 1e9:.3f} ns does not hold {RATIO} tank periods")
         first, last = tank[index], tank[index + RATIO]
         periods.append((last - first, oscillator.cycle_average(times, control, first, last)))
-    jump = oscillator.cycle_average(times, control, tank[0], tank[1]) - (vctrl - offset)
-    latency = ref[0] - REFERENCE if ref else None
-    first, last = tank[-RATIO - 1], tank[-1]
-    drop = (oscillator.cycle_average(times, table["v(xcore.xlpf.zero)"], first, last)
-            - oscillator.cycle_average(times, control, first, last))
-    return fb, periods, jump, latency, drop
+    return periods
 
 
 # A short pump-off run: the jump of vctrl's mean in the first tank cycle, and the tank period over
-# PROBE_PERIODS tank periods from PROBE_FROM with vctrl's mean over them. The first nanosecond after the
-# start read 7 ppm apart from the feedback periods that follow it.
+# PROBE_PERIODS tank periods from PROBE_FROM with vctrl's mean over them. At ff_n40C_1v89 the period
+# read from the first nanoseconds was 21 ppm away from the settled macro's.
 def probe_run(name, band, trim, vctrl, offset, tank, span):
-    spice(name, core_deck(band, trim, 0, clock(REFERENCE), vctrl, offset, tank) + f"""
+    spice(name, core_deck(band, trim, 0, clock(REFERENCE), from_tank(tank, vctrl, offset)) + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -606,6 +588,48 @@ wrdata {name}.txt tank v(vctrl)
         return jump, None, None
     first, last = crossings[PROBE_FROM], crossings[PROBE_FROM + PROBE_PERIODS]
     return jump, (last - first) / PROBE_PERIODS, oscillator.cycle_average(times, control, first, last)
+
+
+# The check runs the macro with the pump off from the oscillator's state, so that the varactor gates,
+# vctrl and the filter settle together, and takes the macro's own state at the peak of the coil
+# current that puts the next feedback edge FIRST_FB later. The ten cycles start from that state, and
+# the check judges the same run's next CHECK_PERIODS feedback cycles. At ff_n40C_1v89 the jump is
+# 26 mV, and a check started straight from the oscillator's state drifted 27 ppm over three feedback
+# cycles while its gates settled to the new vctrl.
+def macro_check(name, band, trim, vctrl, offset, tank):
+    conditions = from_tank(tank, vctrl, offset)
+    saves = " ".join(f"v({node})" for node in sorted(conditions))
+    span = MACRO_SETTLE + 2 * TREF + CHECK_PERIODS * TREF
+    spice(name, core_deck(band, trim, 0, clock(REFERENCE), conditions) + f"""
+.control
+set num_threads=1
+set filetype=binary
+option method=trap itl1={OPERATING_ITERATIONS}
+save {saves} v(xcore.fb) v(xcore.ref) l.xcore.xcoil.lcoil#branch
+tran 1p {span:.4e} {MACRO_SETTLE - TREF:.4e} {CORE_STEP:.1e}
+write {name}.raw
+.endc
+""", [CORE])
+    record = oscillator.read_raw(WORK / f"{name}.raw")
+    times = record["time"]
+    coil = next((values for key, values in record.items() if key.lower() in
+                 ("i(l.xcore.xcoil.lcoil)", "l.xcore.xcoil.lcoil#branch")), None)
+    missing = [node for node in conditions if f"v({node})" not in record]
+    if coil is None or "v(xcore.fb)" not in record or "v(xcore.ref)" not in record or missing:
+        raise BenchError(f"{name}: coil current, fb, ref or {', '.join(missing[:3])} missing from the record")
+    fb = rising(times, record["v(xcore.fb)"], VDD / 2)
+    ref = rising(times, record["v(xcore.ref)"], VDD / 2)
+    edge = next((t for t in fb if t >= MACRO_SETTLE - TREF / 2), None)
+    if edge is None or not ref:
+        raise BenchError(f"{name}: no feedback or reference edge after the settling part")
+    instant = oscillator.coil_peak(times, coil, edge + TREF - FIRST_FB)
+    state = {node: oscillator.interpolate(times, record[f"v({node})"], instant) for node in conditions}
+
+    tank_wave = [p - n for p, n in zip(record["v(xcore.outp)"], record["v(xcore.outn)"])]
+    later = [t for t in fb if t > instant]
+    periods = feedback_periods(name, times, tank_wave, record["v(vctrl)"], later)
+    latency = (ref[-1] - REFERENCE) % TREF
+    return state, [t - instant for t in later], periods, latency
 
 
 def ppm(period):
@@ -643,8 +667,9 @@ def start_in_lock(band, trim, vstart, band_table, initial):
          f"{(jump - offset) * 1e3:+.2f} mV from its target with that offset; the tank period is "
          f"{ppm(cycle * RATIO):+.1f} ppm at a mean vctrl of {level:.5f} V, {difference / FTARGET * 1e6:+.1f} ppm in "
          "frequency from the oscillator with its loads")
+    offset = jump
     vctrl, frequency = vstart, tank_frequency
-    runs, tanks, hold = 1, 1, 0.0
+    runs, tanks = 2, 1
 
     for count in range(1, START_ROUNDS + 1):
         for attempt in range(TANK_RUNS + 1):
@@ -662,24 +687,22 @@ def start_in_lock(band, trim, vstart, band_table, initial):
             if abs(vctrl - vstart) > 1e-3:
                 slope = (frequency - tank_frequency) / (vctrl - vstart)
 
-        fb, periods, jump, latency, drop = pump_off_run(f"check{count}", band, trim, vctrl, offset, hold, state,
-                                                        CHECK_SPAN)
+        conditions, fb, periods, latency = macro_check(f"check{count}", band, trim, vctrl, offset, state)
         runs += 1
-        if len(periods) < CHECK_PERIODS or latency is None:
-            raise BenchError(f"check{count}: {len(periods)} feedback cycles and no reference edge")
+        if len(periods) < CHECK_PERIODS:
+            raise BenchError(f"check{count}: {len(periods)} feedback cycles after the settled state")
+        periods = periods[:CHECK_PERIODS]
         first, final = ppm(periods[0][0]), ppm(periods[-1][0])
-        note(f"start check {count} at vctrl {vctrl:.5f} V (initial condition {vctrl - offset:.5f} V): feedback periods "
+        note(f"start check {count} at vctrl {vctrl:.5f} V (initial condition {conditions['vctrl']:.5f} V): feedback periods "
              + " ".join(f"{ppm(p):+.1f}" for p, _ in periods) + " ppm, mean vctrl "
              + " ".join(f"{v:.5f}" for _, v in periods[:1] + periods[-1:]) + " V in the first and last")
         if abs(first) <= START_PPM and abs(final) <= START_PPM:
-            return vctrl, offset, hold, fb, latency, state, first, final - first, runs, slope
+            return vctrl, fb, latency, conditions, first, final - first, runs, slope
 
         # the check's own mean period gives the macro's offset again
         mean = sum(p for p, _ in periods) / len(periods)
         level = sum(v for _, v in periods) / len(periods)
         difference = RATIO / mean - slope * (level - vctrl) - frequency
-        offset = jump
-        hold = drop
         centre = 0.0
     raise BenchError(f"the first and last feedback periods are not within {START_PPM:g} ppm after {START_ROUNDS} "
                      "checks")
@@ -732,7 +755,7 @@ CYCLE = re.compile(r"cycle at ([-+0-9.eE]+) ns error ([-+0-9.eE]+) ps charge ([-
 # Reference edges are placed ERROR ahead of the feedback edges of the last correction run, from the
 # first one on, because a feedback edge without its reference edge would pump down for a whole period.
 def ten_cycles(error, band, trim, start):
-    vctrl, offset, hold, fb, latency, tank = start
+    fb, latency, conditions = start
     label = "late" if error > 0 else "early"
     first = fb[0] - error
     delay = first - latency
@@ -744,7 +767,7 @@ def ten_cycles(error, band, trim, start):
     probes = pump_probes()
     pump = " + ".join(f"({sign})*{vector}" for vector, sign in probes)
     saves = " ".join(vector for vector, _ in probes)
-    text = spice(name, core_deck(band, trim, 1, clock(delay), vctrl, offset, tank, hold) + f"""
+    text = spice(name, core_deck(band, trim, 1, clock(delay), conditions) + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -943,9 +966,9 @@ def main():
 
 # The settled tank, its pump-off checks and the ten cycles, which need the fit and not the settling run
 def transistor_runs(band, trim, vstart, band_table, initial):
-    vctrl, offset, hold, fb, latency, tank, first, drift, runs, slope = start_in_lock(band, trim, vstart,
-                                                                                      band_table, initial)
-    start = (vctrl, offset, hold, fb, latency, tank)
+    vctrl, fb, latency, conditions, first, drift, runs, slope = start_in_lock(band, trim, vstart, band_table,
+                                                                              initial)
+    start = (fb, latency, conditions)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = [pool.submit(in_lane, TRANSISTOR, "ten cycles", ten_cycles, error, band, trim, start)
                 for error in TEN_ERRORS]

@@ -657,7 +657,8 @@ def start_in_lock(band, trim, vstart, band_table, initial):
     centre = drift * (CHECK_PERIODS - 1) * TREF / 2
 
     offset, _, _ = probe_run("jump", band, trim, vstart, 0.0, state, 0.6e-9)
-    jump, cycle, level = probe_run("probe", band, trim, vstart, offset, state, (PROBE_FROM + PROBE_PERIODS + 1.5) / FTARGET)
+    span = (PROBE_FROM + PROBE_PERIODS + 1.5) / FTARGET
+    jump, cycle, level = probe_run("probe", band, trim, vstart, offset, state, span)
     if cycle is None:
         raise BenchError(f"probe: fewer than {PROBE_FROM + PROBE_PERIODS + 1} tank crossings")
     slope = local_slope(band_table, level)
@@ -693,8 +694,8 @@ def start_in_lock(band, trim, vstart, band_table, initial):
             raise BenchError(f"check{count}: {len(periods)} feedback cycles after the settled state")
         periods = periods[:CHECK_PERIODS]
         first, final = ppm(periods[0][0]), ppm(periods[-1][0])
-        note(f"start check {count} at vctrl {vctrl:.5f} V (initial condition {conditions['vctrl']:.5f} V): feedback periods "
-             + " ".join(f"{ppm(p):+.1f}" for p, _ in periods) + " ppm, mean vctrl "
+        note(f"start check {count} at vctrl {vctrl:.5f} V (vctrl {conditions['vctrl']:.5f} V in the ten cycles' state): "
+             "feedback periods " + " ".join(f"{ppm(p):+.1f}" for p, _ in periods) + " ppm, mean vctrl "
              + " ".join(f"{v:.5f}" for _, v in periods[:1] + periods[-1:]) + " V in the first and last")
         if abs(first) <= START_PPM and abs(final) <= START_PPM:
             return vctrl, fb, latency, conditions, first, final - first, runs, slope

@@ -49,23 +49,23 @@ The pump curve is measured with vctrl held, but in the settling run vctrl rises 
 
 ## Start in lock
 
-The ten-cycle runs must start in lock, with a settled tank and the feedback period on 4 ns over the whole run. Every run on the macro starts from the state of the oscillator with its loads (tank, varactor gates, tail, dividers), taken at the peak of the coil current that puts the next fb edge about 1.3 ns after the start. The coil's inner node gets no initial condition (see the loop note on the coil's initial condition), and the detector starts cleared, with the node x of both flip-flops at VDD.
+The ten-cycle runs must start in lock, with a settled tank and the feedback period on 4 ns over the whole run. The runs of the macro that lead up to them start from the state of the oscillator with its loads (tank, varactor gates, tail, dividers), and the ten cycles from the macro's own state in the last check (below). Each state is taken at the peak of the coil current that puts the next fb edge about 1.3 ns after the start. The coil's inner node gets no initial condition (see the loop note on the coil's initial condition), and the detector starts cleared, with the node x of both flip-flops at VDD.
 
 vctrl needs care of its own. At that instant the two tank nodes are nearly equal and the varactor charge on vtune sits at an extreme of its ripple, so vctrl's cycle mean jumps above its initial condition in the first tank cycle (13.9 mV at tt_27C_1v80) and then runs back through R into C1 with a time constant near 19 ns. The filter's zero node therefore starts at the target vctrl and vctrl itself starts lower by the jump, which the bench measures on the macro (see the loop note on the start's vctrl jump). The start goes as follows:
 
 1. The oscillator with its loads is started at the lock band and vfit_v from the band search's settled state, with its gates moved onto their bias by two short probes, and runs 60 ns (tank0). The tank's own drift is taken between two 5 ns windows 15 ns apart at its end.
-2. A 0.6 ns run of the macro with the pump off measures the jump. A 3.4 ns run with the jump taken out (the probe) measures 8 tank periods from the fourth tank crossing. The first nanosecond after the start read 7 ppm apart from the feedback periods that follow, so it is skipped. The probe's frequency less the oscillator's at the same vctrl is the macro's offset from the oscillator bench, +785 ppm at tt_27C_1v80. About 480 ppm of that is the step limit (the oscillator bench's 5 ps against the macro's 4 ps, shown by a hand run of a settled tank at both), and the rest comes from vctrl's ripple and the macro's own loads.
-3. The tank is settled again at each new vctrl from its last state, for 30 ns after the first step and 20 ns after the smaller ones that follow. Each Newton step uses the band table's local slope at first, and then the slope measured from vfit_v to the last settled vctrl, and it is taken ahead of the drift that the run's own span will add. The steps stop when the oscillator's frequency and the offset put the middle of the check within 10 ppm, or after three runs.
-4. A pump-off run of the macro over four feedback cycles (17.6 ns), started from the last settled state at that vctrl, is the check. Its feedback period is taken from the tank over each feedback cycle, as 16 tank periods from the tank crossing just ahead of each fb edge, because a single fb edge carries a few tenths of a picosecond of interpolation noise. Both its first and its last feedback period must lie within 20 ppm of 4 ns. start_ppm is the first and drift_ppm the last less the first.
-5. If the check misses, its own mean period gives the offset again, its end gives the jump again, and the zero node is started above the target by the drop of vctrl below it that the check showed at its end. Steps 3 and 4 then repeat, aimed at the check's mean. The bench fails after three checks.
+2. A 0.6 ns run of the macro with the pump off measures the jump. An 18.4 ns run with the jump taken out (the probe) measures 8 tank periods from the 64th tank crossing, after the varactor gates have settled from the oscillator's state (at ff_n40C_1v89 the first nanoseconds read 21 ppm away from the settled macro). The probe's frequency less the oscillator's at the same vctrl is the macro's offset from the oscillator bench. At tt_27C_1v80 it is about +785 ppm, of which about 480 ppm is the step limit (the oscillator bench's 5 ps against the macro's 4 ps, shown by a hand run of a settled tank at both), and the rest comes from vctrl's ripple and the macro's own loads.
+3. The tank is settled again at each new vctrl from its last state, for 30 ns after the first step and 20 ns after the second. Each Newton step uses the band table's local slope at first, and then the slope measured from vfit_v to the last settled vctrl, and it is taken ahead of the drift that the run's own span will add. The steps stop when the oscillator's frequency and the offset put the middle of the check within 10 ppm, or after two runs.
+4. The check runs the macro with the pump off from the last settled state for 24 ns, so that the gates, vctrl and the filter settle together on the macro, and takes the macro's state at the peak of the coil current that puts the next fb edge about 1.3 ns later. The ten cycles start from that state. The same run goes on for four more feedback cycles, which are judged. Their period is taken from the tank, as 16 tank periods from the tank crossing just ahead of each fb edge, because a single fb edge carries a few tenths of a picosecond of interpolation noise. Both the first and the last must lie within 20 ppm of 4 ns. start_ppm is the first and drift_ppm the last less the first.
+5. If the check misses, its own mean period gives the offset again, and steps 3 and 4 repeat, aimed at the check's mean. The bench fails after three checks.
 
-correction_runs counts the runs of the macro (the probe and the checks). The reference edges of the ten-cycle runs are placed 30 ps before (late run) or after (early run) the fb edges of the last check, from the first fb edge on, because an fb edge without its reference edge would pump down for a whole period. Both runs start from exactly the check's initial conditions. The second reference edge is the first judged one, and its measured error is printed as first_error_ps.
+correction_runs counts the runs of the macro before the ten cycles (the jump, the probe and the checks). The reference edges of the ten-cycle runs are placed 30 ps before (late run) or after (early run) the fb edges that follow the state in the last check, from the first fb edge on, because an fb edge without its reference edge would pump down for a whole period. Both runs start from that state. The second reference edge is the first judged one, and its measured error is printed as first_error_ps.
 
 The two runs are independent and run in parallel. The tank starts from vfit_v, so none of these runs waits for the settling run.
 
 ## Drift of the tank
 
-The check spans four feedback cycles and not the eleven of a ten-cycle run, because the oscillator has a drift that no practical settling removes. At ss_125C_1v71, band 3 at 0.874 V, five 120 ns runs of the oscillator with its loads, from a kick and then each from the last one's state, read 3.99304, 3.99236, 3.99167, 3.99099 and 3.99030 GHz at their ends (-1.4 ppm/ns with no sign of slowing), and between the second and the third the tail gate rose 0.38 mV while the tail fell 1.3 mV (hand runs of the bench's settled-tank deck, schematic). The tail gate sits behind a filter of microseconds, and a hand run of the start at tt_27C_1v80 showed the tank moving about 480 ppm per mV of it. Over eleven feedback cycles the drift is about 60 ppm at that corner, so both ends can't lie within 20 ppm. The start therefore aims the middle of the check at 4 ns, using the drift measured in tank0, and drift_ppm is printed. A drift centred on lock moves the ten cycles' errors by a few tenths of a picosecond at most. The charge trajectory below shows what is left.
+The check spans four feedback cycles and not the eleven of a ten-cycle run, because the oscillator has a drift that no practical settling removes. At ss_125C_1v71, band 3 at 0.874 V, five 120 ns runs of the oscillator with its loads, from a kick and then each from the last one's state, read 3.99304, 3.99236, 3.99167, 3.99099 and 3.99030 GHz at their ends (-1.4 ppm/ns with no sign of slowing), and between the second and the third the tail gate rose 0.38 mV while the tail fell 1.3 mV (hand runs of the bench's settled-tank deck, schematic). The tail gate sits behind a filter of microseconds, and a hand run of the start at tt_27C_1v80 showed the tank moving about 480 ppm per mV of it. Over eleven feedback cycles the drift is about 60 ppm at that corner, so both ends can't lie within 20 ppm. The start therefore aims the middle of the check at 4 ns, using the drift measured in tank0, and drift_ppm is printed. A drift of 60 ppm centred on lock moves the ten cycles' errors by a few tenths of a picosecond, where a start 60 ppm off would move them by 2.4 ps. The charge trajectory below shows what is left.
 
 ## Judgement
 
@@ -75,39 +75,45 @@ The errors must also follow the charges. Each cycle's net charge is taken as a k
 
 ## Results
 
-Figures from `signoff sim signoff/mica_lock.toml loop --corner CORNER -j 2` with `LOOP_WORKERS=2`, one corner at a time, schematic with estimated wire loads. The bench changed between these runs, so each column names its settling span and whether the model's table was extended. The machine was shared with other simulations, so the wall times are upper bounds.
+Figures from `signoff sim signoff/mica_lock.toml loop --corner CORNER -j 2` with `LOOP_WORKERS=2` and `MICA_SIMULATION_SLOTS=2`, one corner at a time, on commit 27431a1 (tt and ff) and 53d12e0 (ss), whose bench differs only in the wording of a note, schematic with estimated wire loads. The machine was shared with other simulations, so the wall times are upper bounds.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|---|
-| settling span | 2.1 us | 2.01 us | 3 us | 2.01 us |
-| model table extended | no | yes | yes | no |
-| band | 6 | 3 | 3 | 10 |
-| trim | 6 | 5 | 5 | 8 |
-| kvco_mhz_per_v | 93.41 | 101.81 | 101.81 | 84.63 |
-| div_delay_ps | 678.6 | 898.4 | 898.4 | 515.8 |
-| vtune_cap_ff | 458.7 | 445.1 | 445.1 | 412.2 |
-| vfit_v | 0.8119 | 0.8736 | 0.8736 | 1.0661 |
-| settled | 1 | 0 | 1 | 1 |
-| settle_us | 0.785 | 1.313 | 1.941 | 0.721 |
-| final_error_ps | 15.17 | 15.61 | 20.82 | 22.28 |
-| fb_ppm | -0.11 | -11.61 | -0.05 | 0.22 |
-| vlock_v | 0.8119 | 0.8731 | 0.8736 | 1.0665 |
-| model_rms_pct | 7.79 | 5.74 | 5.74 | 45.17 |
-| model_peak_pct | 2.93 | 3.66 | 3.66 | 25.79 |
-| model_error_pct | 7.79 | 5.74 | 5.74 | 45.17 |
-| start_ppm | -11.9 | +1.1 | +1.1 | -0.8 |
-| correction_runs | 2 | 3 | 3 | 3 |
-| start_vctrl_v | 0.8224 | 0.9066 | 0.9066 | 1.0102 |
-| first_error_ps, late and early | 28.80, -30.78 | 28.80, -30.92 | 28.80, -30.92 | 28.89, -30.52 |
-| count_errors | 0 | 0 | 0 | 0 |
-| wrong_sign | 0 | 0 | 0 | 0 |
-| corrections | 20 | 20 | 20 | 20 |
-| power_mw | 16.14 | 14.43 | 14.43 | 18.18 |
-| wall_min | 11.3 | 9.3 | 10.4 | 11.7 |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band | 6 | 3 | 10 |
+| trim | 6 | 5 | 8 |
+| kvco_mhz_per_v | 93.46 | 101.81 | 84.61 |
+| div_delay_ps | 678.6 | 898.4 | 515.8 |
+| vtune_cap_ff | 459.9 | 445.1 | 413.3 |
+| vfit_v | 0.8058 | 0.8736 | 1.0611 |
+| settled | 1 | 1 | 1 |
+| settle_us | 0.777 | 1.941 | 0.721 |
+| final_error_ps | 15.22 | 20.82 | 22.41 |
+| fb_ppm | -0.00 | -0.05 | -0.25 |
+| vlock_v | 0.8059 | 0.8736 | 1.0614 |
+| model_rms_pct | 7.24 | 5.74 | 7.32 |
+| model_peak_pct | 2.95 | 3.66 | 4.65 |
+| model_error_pct | 7.24 | 5.74 | 7.32 |
+| start_ppm | +6.2 | -9.7 | -3.9 |
+| drift_ppm | +3.8 | +7.9 | +1.6 |
+| correction_runs | 3 | 3 | 3 |
+| start_vctrl_v | 0.7757 | 0.8533 | 1.0231 |
+| first_error_ps, late and early | 29.23, -30.35 | 30.86, -28.87 | 30.34, -29.07 |
+| last error, late and early (ps) | 23.49, -18.47 | 26.39, -18.82 | 27.62, -10.78 |
+| last error from the charges, late and early (ps) | 21.63, -19.18 | 26.25, -16.58 | 28.10, -10.27 |
+| charge, first and last cycle, late (fC) | 3.56, 2.90 | 2.02, 1.54 | 1.42, 0.92 |
+| charge, first and last cycle, early (fC) | -5.48, -3.37 | -4.50, -3.86 | -10.93, -7.77 |
+| charge_trajectory_ps | 1.86 | 2.24 | 0.71 |
+| count_errors | 0 | 0 | 0 |
+| wrong_sign | 0 | 0 | 0 |
+| corrections | 20 | 20 | 20 |
+| power_mw | 15.95 | 14.26 | 18.26 |
+| cpu_ten_cycles_min | 4.67 | 4.60 | 5.98 |
+| cpu_total_min | 15.98 | 15.35 | 20.58 |
+| wall_min | 9.28 | 8.43 | 11.48 |
 
-The detector's output drivers were changed just before the tt run, and the oscillator netlist after it, so the ss and ff runs used a later oscillator than tt. The ff run was made before the model's table was extended (see the loop note on the table's ends), and its run folder was not kept, so model_agreement at ff has not been judged with the extended table.
+The ten cycles now follow their charges. In the late run at tt the error falls from 29.23 to 23.49 ps while the net charge per cycle falls from 3.56 to 2.90 fC, and the charges alone give 21.63 ps at the last cycle. In the early run it rises from -30.35 to -18.47 ps with charges from -5.48 to -3.37 fC, against -19.18 ps from the charges. The measured errors alternate by about 0.6 ps from one cycle to the next, which the charges do not show. The charges are larger in the early run than in the late run at the same error, because the net charge crosses zero at a positive error, as the settling run's final error also shows. At ss the late run goes from 30.86 to 26.39 ps (26.25 ps from the charges) and the early run from -28.87 to -18.82 ps (-16.58 ps). At ff, where the net charge is small at +30 ps because the offset lies near +22 ps, the late run goes from 30.34 to 27.62 ps with charges of 1.42 to 0.92 fC (28.10 ps from the charges), and the early run from -29.07 to -10.78 ps with charges of -10.93 to -7.77 fC (-10.27 ps). With the start before this one (commit 5fb4d85) the late run at tt fell only from 28.81 to 26.35 ps with much the same charges, and the late run at ff grew from 28.9 to 32.1 ps (see the loop note on the start's vctrl jump).
 
-At tt the two responses agree closely up to 500 ns (347.0 against 330.0 ps at 100 ns, -141.6 against -157.7 ps at 300 ns). The largest difference is +29.3 ps at 56 ns, in the large-signal part. Later the settling run holds 15.2 ps and the model 5.5 ps. The model's offset is where the held curve crosses zero (+5.6 ps), and we have not traced where the other 10 ps of the settling run come from. This offset makes up most of the rms difference. At ss the picture is the same (377.5 against 354.7 ps at 100 ns, largest difference +36.6 ps at 52 ns).
+At tt the settling run and the model agree closely up to 500 ns (348.1 against 329.8 ps at 100 ns, -141.6 against -157.8 ps at 300 ns). The largest difference is +29.5 ps at 56 ns, in the large-signal part. Later the settling run holds 14.6 ps and the model 5.4 ps. The model's offset is where the held curve crosses zero, and we have not traced where the other 10 ps of the settling run come from. This offset makes up most of the rms difference. At ss the picture is the same (377.5 against 354.7 ps at 100 ns, largest difference +36.6 ps at 52 ns).
 
 ## Step limit
 
@@ -124,16 +130,44 @@ Halving the step moved the charge at the same error by about 0.26 fC (10 %) and 
 
 The bench prints the CPU time of its own ngspice runs by lane as `cpu_*_min` figures, with pllmeas and the model counted under model inputs, and its wall time as wall_min. Every ngspice run waits for one of `LOOP_WORKERS` slots (4 by default). A free slot goes to the band search, the fit and the settling run first, then to the transistor runs, then to the model inputs, so the critical path is never queued behind a block measurement. With two slots the wall time is about half the CPU time. With four, the settling run bounds it, because the transistor runs and the model inputs together take less than the settling run on three slots. Across benches the simulations also share the machine's slots, one per core (`bench/machine.py`). The band search, the fit and the settling run take none of those and run at normal priority, while every other simulation of the bench scripts runs at nice 10, so that the loop's longest chain is not held up by the other benches that signoff runs beside it (doc/failures/ci-run-time.md).
 
-| CPU minutes | tt_27C_1v80 | ss_125C_1v71, 2.01 us | ss_125C_1v71, 3 us | ff_n40C_1v89 |
-|---|---|---|---|---|
-| band search | 2.07 | 1.87 | 1.76 | 2.06 |
-| fit | 0.86 | 0.77 | 0.79 | 0.95 |
-| settling run | 4.64 | 3.80 | 6.01 | 6.05 |
-| ten cycles | 4.82 | 4.22 | 4.61 | 5.97 |
-| model inputs | 5.41 | 5.24 | 5.31 | 6.00 |
-| total | 17.80 | 15.91 | 18.49 | 21.03 |
+Every ngspice run of the bench leaves its CPU seconds beside its deck (`*.cpu`). At tt_27C_1v80, before this start (commit 5fb4d85) and after it (commit 27431a1), the stages took:
 
-At ff the critical path was 2.1 minutes of band search and fit and 7 minutes of settling run on a loaded machine, and the other two lanes ended 1.4 and 2.6 minutes after it with two slots. With four slots they share three, so the bench should end with the settling run. The last CI run took 18.5 minutes at ff with a 3 us settling run of 8.5 CPU minutes.
+| Stage | Runs | CPU s before | CPU s after |
+|---|---|---|---|
+| settling run, 3 us | 1 | 355.7 | 323.7 |
+| ten-cycle runs | 2 | 164.4 | 143.1 |
+| pump charge curve (model input) | 4 | 139.9 | 139.7 |
+| ten-cycle start | 3, then 8 | 100.1 | 137.1 |
+| band search, band runs | 18 | 66.1 | 58.5 |
+| fit | 12 | 45.1 | 39.3 |
+| pfd_timing (model input) | 1 | 42.0 | 40.2 |
+| band search, settled oscillator | 1 | 42.0 | 39.5 |
+| pump DC currents (model input) | 4, then 1 | 34.6 | 2.9 |
+| lockdet_window (model input) | 1 | 32.5 | 28.0 |
+| vctrl_cap, vpreset_dc, lpf_ac, settling probe | 4 | 6.4 | 5.8 |
+| total | | 1028.7 | 957.7 |
+
+| Figure at tt_27C_1v80 | before | after |
+|---|---|---|
+| cpu_band_search_min | 1.80 | 1.63 |
+| cpu_fit_min | 0.75 | 0.65 |
+| cpu_settling_run_min | 5.96 | 5.42 |
+| cpu_ten_cycles_min | 4.41 | 4.67 |
+| cpu_model_inputs_min | 3.65 | 3.60 |
+| cpu_total_min | 17.95 | 15.98 |
+| wall_min | 9.60 | 9.28 |
+| `signoff sim` wall, user plus system | 9.61 min, 17.2 CPU-min | 9.30 min, 16.0 CPU-min |
+
+The machine was shared, and the same deck took different CPU time from run to run: the settling run took 355.7, 336.4 and 323.7 s in three runs at tt, and one ten-cycle run 84.5 and 72.9 s. Differences under about 10 % in one stage are noise.
+
+Two cuts change no figure:
+
+- The pump's DC currents are measured at the chosen trim only. The model's step run reads the pump at its own trim, whose up and down currents come from the charge curve's own DC deck, so the other fifteen codes and the second point fed nothing but the parameter file's format. model_error_pct read 7.2399 % at tt before and after, and 5.74 % at ss as in the earlier runs of this note.
+- The pump-off runs of the macro enter their operating point with up to 500 Newton iterations (itl1). A 0.5 ns run of the same pump-off deck took 18.9 s with the default, which falls into gmin stepping, and 4.6 s without it, with the same waveforms to the last printed digit (hand runs at tt). With the pump on, or at ff_n40C_1v89, the direct Newton fails and gmin stepping follows as before, so the ten-cycle runs are unchanged.
+
+The new start costs 137.1 CPU s at tt against 100.1 s for the old one, so it does not meet the aim of costing no more. Its check alone, a 48 ns run of the macro, takes 62.4 s, and the probe 30.9 s. The settling run, the pump's charge curve and the ten-cycle runs themselves were left as they are. The settling run's step limit is set by its own check (see the loop note on its step limit), and its operating point takes 1.5 s. The charge curve's 19 phases all enter the model.
+
+The band search, the fit and the settling run follow one another and set the bench's length. The settling run ended 7.1 minutes after the start at tt, and the model inputs, which run last on two slots, 9.3 minutes after it. At ff_n40C_1v89 the start took 191.0 CPU s, because its runs of the macro cost about twice as much there and fall back to gmin stepping, and the ten cycles ended 11.5 minutes after the start, 1.4 minutes after the settling run, with two slots. We have not run the whole CI, so its length with this bench is not known.
 
 ## Running it
 

@@ -14,3 +14,7 @@ The run started from a 0.1 V kick on the tank, warmed up for 40 ns with the pump
 ## Fix
 
 The whole-macro run now starts from the state of a settled oscillator with its loads (tank, varactor gates, tail, dividers) at the lock band and voltage. vctrl is then corrected on the transistor core with the pump off, by Newton steps with the fitted Kvco, until the feedback period is within 20 ppm of 4 ns. At tt this took two runs (-559.5 ppm, then -4.8 ppm). The reference edges are placed 30 ps either side of the feedback edges of the last correction run.
+
+## Later
+
+The fix above judged the start by the feedback period averaged over each correction run, which hid a tank that was still settling. The loop note on the start's vctrl jump describes what that hid and how the start is judged now.

@@ -25,12 +25,12 @@ The tank had also been settled at the fit's vctrl, 11 mV from where the runs wer
 
 ## Fix
 
-- The filter's zero node gets vctrl as its initial condition, and vctrl gets it less the jump, which a 0.6 ns run of the macro measures at the start of the correction. vctrl's cycle mean then starts at its target, and the filter carries no settling current.
-- The tank is settled from the band search's state with its gates moved onto their bias, and settled again at every new vctrl from its last state.
-- A probe of the macro gives its frequency offset from the oscillator bench at the fit's vctrl, and the settled tank runs find the vctrl that the offset puts within 10 ppm.
-- A pump-off run of the macro over four feedback cycles checks the start. Its first and its last feedback period must both lie within 20 ppm of 4 ns. The bench prints start_ppm from the first and drift_ppm as the last less the first, and fails if three checks do not get there. After a missed check the next one starts its zero node above vctrl by the drop that the missed one showed at its end.
+- The filter's zero node gets vctrl as its initial condition, and vctrl gets it less the jump, which a 0.6 ns run of the macro measures. vctrl's cycle mean then starts at its target, and the filter carries no settling current.
+- The tank is settled from the band search's state with its gates moved onto their bias, and settled again at every new vctrl from its last state. A probe of the macro, read after its gates have settled, gives the macro's frequency offset from the oscillator bench, and the settled tank runs find the vctrl that the offset puts at 4 ns.
+- Even with the jump taken out, the macro started from the oscillator's state is not settled. The jump is 26 mV at ff_n40C_1v89, and a check started straight from the oscillator's state drifted 27 ppm over three feedback cycles while its gates settled to the new vctrl. The check therefore runs the macro with the pump off for 24 ns first, and the ten cycles start from the macro's own state at the end of that time.
+- The same pump-off run goes on for four feedback cycles, which are the check. Both the first and the last feedback period must lie within 20 ppm of 4 ns. The bench prints start_ppm from the first and drift_ppm as the last less the first, and fails if three checks do not get there.
 
-A first version checked over all eleven feedback cycles of a ten-cycle run. At tt_27C_1v80 it read +9.9 ppm in its first feedback period and +16.2 ppm in its last, at vctrl 0.77552 V (bench loop on the schematic, commit dfb07b4). There the remaining drift is vctrl settling about 0.2 mV below the zero node, as a current of about 13 nA out of vctrl through R would give with the pump off. We have not traced that current. At ss_125C_1v71 the same check could not pass, because the tank itself drifts (next section), so the check now spans four feedback cycles and aims its middle at 4 ns. The figures of the bench after the fix are in the loop note.
+A first version checked over all eleven feedback cycles of a ten-cycle run, started from the oscillator's state. At tt_27C_1v80 it read +9.9 ppm in its first feedback period and +16.2 ppm in its last, at vctrl 0.77552 V (bench loop on the schematic, commit dfb07b4), and the ten cycles' errors followed their charges within 2.2 ps. There the remaining drift was vctrl settling about 0.2 mV below the zero node, as a current of about 13 nA out of vctrl through R would give with the pump off. We have not traced that current. At ss_125C_1v71 that check could not pass, because the tank itself drifts (next section), and at ff_n40C_1v89 the gates' settling above made three checks miss. The figures of the bench after the fix are in the loop note.
 
 ## Drift of the tank at the slow corner
 

@@ -65,7 +65,7 @@ The two runs are independent and run in parallel. The tank starts from vfit_v, s
 
 ## Drift of the tank
 
-The check spans four feedback cycles and not the eleven of a ten-cycle run, because the oscillator has a drift that no practical settling removes. At ss_125C_1v71, band 3 at 0.874 V, five 120 ns runs of the oscillator with its loads, from a kick and then each from the last one's state, read 3.99304, 3.99236, 3.99167, 3.99099 and 3.99030 GHz at their ends (-1.4 ppm/ns with no sign of slowing), and between the second and the third the tail gate rose 0.38 mV while the tail fell 1.3 mV (hand runs of the bench's settled-tank deck, schematic). The tail gate sits behind a filter of microseconds, and a hand run of the start at tt_27C_1v80 showed the tank moving about 480 ppm per mV of it. Over eleven feedback cycles the drift is about 60 ppm at that corner, so both ends can't lie within 20 ppm. The start therefore aims the middle of the check at 4 ns, using the drift measured in tank0, and drift_ppm is printed. A drift of 60 ppm centred on lock moves the ten cycles' errors by a few tenths of a picosecond, where a start 60 ppm off would move them by 2.4 ps. The charge trajectory below shows what is left.
+The check spans four feedback cycles and not the eleven of a ten-cycle run, because the oscillator has a drift that no practical settling removes. At ss_125C_1v71, band 3 at 0.874 V, five 120 ns runs of the oscillator with its loads, from a kick and then each from the last one's state, read 3.99304, 3.99236, 3.99167, 3.99099 and 3.99030 GHz at their ends (-1.4 ppm/ns with no sign of slowing), and between the second and the third the tail gate rose 0.38 mV while the tail fell 1.3 mV (hand runs of the bench's settled-tank deck, schematic). The tail gate sits behind a filter of microseconds, and a hand run of the start at tt_27C_1v80 showed the tank moving about 480 ppm per mV of it. Over eleven feedback cycles that drift comes to about 60 ppm, so a check started straight from the oscillator's state, as the first version was, could not pass there. The start therefore aims the middle of the check at 4 ns, using the drift measured in tank0, and drift_ppm is printed. On the macro, after the check's own settling, the four judged cycles at ss drifted +7.9 ppm, which would be about 26 ppm over eleven. A check over eleven cycles of that settled run has not been tried. A drift of 60 ppm centred on lock moves the ten cycles' errors by a few tenths of a picosecond, where a start 60 ppm off would move them by 2.4 ps. The charge trajectory below shows what is left.
 
 ## Judgement
 

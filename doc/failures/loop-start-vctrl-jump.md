@@ -2,7 +2,7 @@
 
 ## What failed
 
-The ten-cycle runs were started from a tank settled at the fit's vctrl, with vctrl then corrected on the macro until the feedback period, averaged over each 14 ns correction run, was within 20 ppm. In the CI run of the corners the averages read -11.8, +1.1 and -1.2 ppm at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89, but over each feedback period of the late run the tank went from -120 to -80 ppm at tt, -67 to -17 ppm at ss and -112 to +121 ppm at ff. At ff the late run's error grew from 28.9 to 32.1 ps while the pump pushed the right way.
+The ten-cycle runs were started from a tank settled at the fit's vctrl, with vctrl then corrected on the macro until the feedback period, averaged over each 14 ns correction run, was within 20 ppm. In the whole CI run that the design review's finding DR-16 reads, the averages read -11.8, +1.1 and -1.2 ppm at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89, but over each feedback period of the late run the tank went from -120 to -80 ppm at tt, -67 to -17 ppm at ss and -112 to +121 ppm at ff. At ff the late run's error grew from 28.9 to 32.1 ps while the pump pushed the right way.
 
 We measured the same start again at tt_27C_1v80 (bench loop, schematic, commit 5fb4d85), this time period by period from the tank's own crossings (16 tank periods from the crossing ahead of each feedback edge):
 

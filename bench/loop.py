@@ -20,6 +20,9 @@ import machine  # noqa: E402
 import oscillator  # noqa: E402
 import pump  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
+from trim_table import DETECTOR_PUMP_GAIN, LOOP_GAIN_TARGET  # noqa: E402
+
 ROOT = Path.cwd()
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -34,7 +37,6 @@ FREF = 250e6
 TREF = 1 / FREF
 RATIO = 16
 FTARGET = RATIO * FREF
-ICP_KVCO = 13500.0          # uA MHz/V, the trim target
 SETTLE_SPAN = 3e-6          # the settled row at ss_125C_1v71 failed its 10 ppm with 2.01 us
 SETTLE_STEP = 50e-12        # edges of the behavioural divider within about 10 ps of a 10 ps limit
 INITIAL_ERROR = 1e-9
@@ -872,7 +874,8 @@ def main():
             note(f"band {band}: {f / 1e9:.5f} GHz at vctrl {v:.3f} V")
         kvco = (table[grid[3]] - table[grid[1]]) / (grid[3] - grid[1])
         kvco_mhz = abs(kvco) / 1e6
-        trim = min(max(round(ICP_KVCO / kvco_mhz / 8 - 12), 0), 15)
+        # the logic's rule, g Icp Kvco on its target, with g from the trim table's generator
+        trim = min(max(round(LOOP_GAIN_TARGET / DETECTOR_PUMP_GAIN / kvco_mhz / 8 - 12), 0), 15)
         tdiv = middle.divider_delay_s
         vstart = lock_voltage(band_table)
         caps = capacitance.result()

@@ -39,15 +39,17 @@ def main(arguments):
         # Charge per ps of a direction's own width, from the lock point to a point where that pulse is
         # longer, and the charge that each direction delivers beyond its current times its width. A pulse
         # lengthens only while its own edge leads, so each side point lies beyond zero phase as well as
-        # beyond the lock point. The search's own points serve where they reach far enough.
+        # beyond the lock point. A search point serves only where it reaches within 4 ps of that target,
+        # because near lock the other pulse shortens too: in one mismatch sample at tt a search point
+        # 10 ps beyond the lock point lengthened up by 4.4 ps.
         lock = result.history[-1]
         up_target = max(lock.phase, 0.0) + SIDE
         dn_target = min(lock.phase, 0.0) - SIDE
         longest_up = max(result.history, key=lambda point: point.phase)
         longest_dn = min(result.history, key=lambda point: point.phase)
-        if longest_up.phase < up_target - 0.6 * SIDE:
+        if longest_up.phase < up_target - 0.2 * SIDE:
             longest_up = pump.charges(setup, [result.delay + up_target - lock.phase], "u")[0]
-        if longest_dn.phase > dn_target + 0.6 * SIDE:
+        if longest_dn.phase > dn_target + 0.2 * SIDE:
             longest_dn = pump.charges(setup, [result.delay + dn_target - lock.phase], "d")[0]
         if longest_up.up_width - lock.up_width < SIDE / 4 or longest_dn.dn_width - lock.dn_width < SIDE / 4:
             raise pump.BenchError(f"side points do not lengthen one pulse each ({setup.label})")

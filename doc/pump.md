@@ -63,7 +63,7 @@ The operating point is solved once for each vctrl, with the flip-flop output nod
 
 The offset is found by a secant on the fb source delay from -5 ps and +5 ps, which stops when the net charge is below 0.1 fC (about 0.6 ps). The offset is the zero of the line through the last two points, and the slope of that line over Icp is g. The currents come from an operating point of the same deck with the pump's switch inputs taken from sources, one direction held on at a time. It keeps every device in its place, because the kit draws mismatch in instance order, and a separate deck of two pumps read other devices under mismatch (see the failure note on the currents from other devices).
 
-Each point also integrates the drain current of the two vctrl switches over the read cycle, which splits the net charge into an up and a down part (over a whole periodic cycle their capacitive currents integrate to zero), and measures the width of up and of dn at the pfd outputs. A pulse lengthens only while its own edge leads, so each direction's charge per ps of its own width is taken between the lock point and a point at least 8 ps beyond both the lock point and zero phase on that direction's side. A search point serves where it reaches far enough, and otherwise the bench adds one 20 ps beyond. The source-node and dummy-node voltages at lock are printed as notes. These probes use the schematic's device and node names, so only bench spe asks for them (`Setup.split`), and the other benches that take their charge points from `bench/pump.py` read the holding source alone.
+Each point also integrates the drain current of the two vctrl switches over the read cycle, which splits the net charge into an up and a down part (over a whole periodic cycle their capacitive currents integrate to zero), and measures the width of up and of dn at the pfd outputs. A pulse lengthens only while its own edge leads, so each direction's charge per ps of its own width is taken between the lock point and a point 20 ps beyond both the lock point and zero phase on that direction's side. A search point serves where it reaches within 4 ps of that, and otherwise the bench adds one. With search points from 8 ps beyond, one mismatch sample at tt failed the bench, because near lock the other pulse shortens as well and up lengthened by only 4.4 ps over 10 ps of phase (merged detector and pump, hand run of the 16 samples). The source-node and dummy-node voltages at lock are printed as notes. These probes use the schematic's device and node names, so only bench spe asks for them (`Setup.split`), and the other benches that take their charge points from `bench/pump.py` read the holding source alone.
 
 | Figure | Meaning |
 |---|---|

@@ -251,3 +251,167 @@ covers it. Figures are from the schematic with estimated wire loads.
        plates and tail gate are moved onto their bias by two 2.5 ns probes. At tt the started
        runs agree with 150 ns kicked runs within 500 ppm.
      - The vco bench at every corner (4 to 5 min wall each by hand) and the README's CI table.
+
+Review of the corners
+---------------------
+
+The findings R4-1 to R4-7 come from the clean-clone CI run of 5fb4d85 and its waveforms, and
+DR-13 to DR-20 from the review of the changed plan. The repairs of R4-1 to R4-5 were made on the
+schematic, before the pump is drawn, because each changes what the layout freezes. Figures are from
+the schematic with estimated wire loads unless an entry says extraction or model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 14 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The 16 mismatch samples of bench spe at tt gave 2.9 to 86.0 ps, three over 50 ps, and 6.2
+       to 109.9 ps at ss. The pump's charge per ps of width over its DC current ran 0.73 to 1.28
+       over the samples, while the DC mirrors explain about 8 ps.
+     - Blocks static_phase_error_mismatch
+     - Two causes were found. Bench spe read Iup and Idn from a deck of two pumps, whose devices
+       draw other mismatch values, so the figures it gave for a sample were not that sample's
+       own; the currents now come from the charge deck itself. Between pulses the dummy follower
+       carries Iup less Idn, and it sat 2.6 mV per uA off vctrl, which each source node carried
+       into vctrl at every edge (about 2.2 ps per uA). The follower now has a class-A output
+       stage (64 uA), 0.65 pF on the dummy node and 0.48 pF of Miller compensation (at least
+       62 MHz at every corner), and the up cascodes went from 24 to 12 um, which halves the
+       load on sup. A group split of the worst sample then left 10.7 ps to the detector, 7.3 ps
+       to the units, 6.8 ps to the follower, 6.6 ps to the switches and 1.4 ps to the switch
+       buffers, so no group carries it alone. The switch pairs still break before they make:
+       a make-before-break trial moved the offset from -34.8 to +3.5 ps over vctrl, so the
+       architecture's rule that no source node floats is not met. Bench spe prints each
+       direction's charge ratio and edge charge at each vctrl.
+     - static_phase_error_mismatch at tt (16 samples) and static_phase_error at every corner in
+       CI. `make spe-mismatch-ss` runs the 16 samples at ss. Figures and the budget are in
+       doc/pump.md, the attempts on g in doc/attempts/pump_gain_ratio.md.
+   * - R4-2
+     - The model bench gave 3.26 to 3.60 MHz over its nine points, over 3.5 MHz at 4.10 GHz at
+       every corner, because the trim centred Icp Kvco while the loop sees g Icp Kvco with g
+       1.14 to 1.16.
+     - Blocks bandwidth
+     - The sequencer's threshold table holds g Icp Kvco = 13,500 uA MHz/V. rtl/trim_table.py
+       writes it, and the same g into both logic testbenches, from one constant, and
+       `make trim-table-check` (part of `make unit`) fails when a committed file differs from
+       its output. The loop bench takes its trim by the same rule. The derivation is in
+       doc/logic.md.
+     - bandwidth and phase_margin at nine points in the model bench (CI), the logic bench on
+       corner sets from model bench runs of the repaired blocks.
+   * - R4-3
+     - From the 8 start states with one flip-flop set the detector kept a whole-cycle error and
+       pumped 182 to 484 fC a cycle the way of that flip-flop, whatever the sign of the error.
+       The band search can leave any state at close.
+     - Blocks lock from a state the band search leaves
+     - pfd has an en port (en_cp in the macro). While it is low, a minimum nfet holds each
+       flip-flop's pre node low and a minimum pfet holds its x node high, so both flip-flops are
+       cleared and, with q low, the blocking gates pass and release the held clocks. Bench
+       pfdstates takes each of the 16 starts through the close, with en raised at the delay of
+       div4_tspc and a flip-flop after a reference edge, and releases en 100 ps before and after
+       a reference edge.
+     - pfd_close_states and pfd_release_edge at every corner (0, 0 and 0). The 16 starts
+       without the clear stay printed and pending (pfd_start_states). The model prints
+       slip_lock_time_us beside lock_time_us.
+   * - R4-4
+     - On its extraction the drawn detector's reset overlap was 348, 465 and 276 ps at tt, ss
+       and ff against 200 to 400 ps, and the row read "missed on the schematic" because its
+       bench listed the pump and the lock detector as cells.
+     - Blocks reset_overlap in the detector's configuration
+     - The reset inverter went to 1.0/2.0 um, MF1N to 1.0 um, MF2P to 2.0 um and the reset
+       NAND's nfets to 1.2 um, with the clear's load counted, and the detector was drawn again
+       (56.6 x 6.95 um). bench/pfd_overlap.sp loads it with kit-device copies of the pump's
+       input stages and the lock detector's input gates, so the row stands on the drawn
+       detector alone. The schematic's wire loads follow the drawn reset loop.
+     - reset_overlap in signoff/pfd.toml on the extraction: 279, 369 and 220 ps (DRC clean in
+       both decks, LVS match). pfdcp and pfdedge were rerun at the three corners on the
+       resized schematic with every row met. The extracted prediction time, 101 ps at ss
+       against 80 ps, stays listed (layout_pfd).
+   * - R4-5
+     - The ten-cycle runs took the feedback period as an average over a correction run while
+       the tank still settled, so start_ppm read -11.8, +1.1 and -1.2 ppm where the tank
+       itself ran -120 to -80 ppm at tt and -112 to +121 ppm at ff.
+     - Weakens every ten-cycle row
+     - The main cause was vctrl, whose mean jumps by 9 to 26 mV in the first tank cycle and
+       relaxes through R for about 19 ns. The filter's zero node now starts at the target and
+       vctrl lower by the measured jump, the tank is settled again at each corrected vctrl, and
+       a pump-off run of the macro settles 24 ns and hands its state to the ten cycles. The
+       first and the last of its four judged feedback periods must both be within 20 ppm, and
+       the bench fails after three checks. Four periods and not eleven are judged, because the
+       oscillator at ss drifts 1.4 ppm/ns from its bench state.
+     - The loop bench at every corner prints start_ppm and drift_ppm, and a note gives each
+       cycle's error from the measured charges alone beside the simulated one
+       (charge_trajectory_ps). Figures by corner are in doc/loop.md.
+   * - R4-6
+     - On a fresh clone with an empty HOME, make lock stopped after a minute with "no gdstk in
+       build/venv", because only .ci/run made the venv.
+     - Degrades use
+     - Make builds build/venv itself, with gdstk and matplotlib each behind its own stamp, and
+       .ci/run leaves it to make. The README opens its commands with the two that a new user
+       needs.
+     - make lock and .ci/run on clean clones.
+   * - R4-7
+     - The clean-clone CI run of 5fb4d85 took 44.2 min on 8 cores, over the budget of 40.
+     - Blocks the CI budget
+     - The loop bench measures the pump's DC currents at the chosen trim only and solves the
+       pump-off operating point of the macro by direct Newton, which moves no figure. The
+       per-bench times of the final run are in the README's CI table.
+     - The README's CI table.
+   * - DR-13
+     - See R4-2.
+     - Blocks bandwidth at every corner
+     - See R4-2.
+     - bandwidth and phase_margin (model bench, nine points).
+   * - DR-14
+     - See R4-3.
+     - Blocks lock from a state the band search leaves
+     - See R4-3. With the measured gate latency the model drops a whole-cycle state after one
+       cycle at every corner, while the transistor detector kept it at +-30 ps, so the model
+       also runs each side with the gates shut at once, and slip_lock_time_us is the slowest run
+       that slips. A transistor run of a glitch in lock has not been made
+       (doc/failures/model-slip-state-dropped.md).
+     - pfd_close_states, pfd_release_edge, and slip_lock_time_us in the model bench.
+   * - DR-15
+     - See R4-1.
+     - Blocks static_phase_error_mismatch
+     - See R4-1.
+     - static_phase_error_mismatch (16 samples at tt).
+   * - DR-16
+     - See R4-5.
+     - Weakens every ten-cycle row
+     - See R4-5.
+     - start_ppm and drift_ppm in the loop bench at every corner.
+   * - DR-17
+     - A pump that just meets 40 ps at tt reads 56 to 64 ps at ss on the drawn detector, whose
+       overlap is 1.6 times longer while g Icp is 0.75 of its typical value.
+     - Blocks the static error at ss on the extraction
+     - The edge-charge budget is printed by bench spe (up and down edge charge at each vctrl).
+       Over the 16 samples at tt the edge mismatch reached 2.7 fC a cycle, at the top of the
+       2.2 to 3.0 fC that the budget allows. The samples at ss are a make target.
+     - `make spe-mismatch-ss` on the schematic, with its figures in doc/pump.md. The run on the
+       extraction waits for the drawn pump.
+   * - DR-18
+     - See R4-4.
+     - Blocks the reset overlap on the extraction
+     - See R4-4. The clear's devices are minimum size, and their drain load is counted.
+     - reset_overlap in signoff/pfd.toml, and pfdcp at every corner.
+   * - DR-19
+     - The pump's slope over the 16 samples at tt spread -27 % to +28 %, which puts single dies
+       at 2.2 to 3.8 MHz.
+     - Moves single dies out of the bandwidth window
+     - Bench spe prints each sample's g at each vctrl, and `make spe-mismatch-ss` prints the
+       spread. The model's linearised loop takes a scaled slope (`mica_model FILE
+       --slope-scale X`). The spread is now about -10 % to +9 % at tt, so the plus or minus
+       5 % target is not met (pending pump_gain_ratio).
+     - Bench spe's per-sample figures and the recorded model runs in doc/pump.md.
+   * - DR-20
+     - The pump row still asked for g within 0.95 to 1.05 of Icp while the trim table assumes
+       g = 1.15.
+     - Contradicts the trim table
+     - The row now asks for g within 5 % of its value at the typical lock point, at every corner
+       and vctrl. The table is regenerated from that value, and the drawn pump will regenerate
+       it from the extraction.
+     - Pending pump_gain_ratio (bench spe at every corner).

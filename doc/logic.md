@@ -82,7 +82,7 @@ n x (12 + trim) = 13,500 / (8 x 0.8138 x g) = 2073.6 / g,
 
 which is 1803.1 for g = 1.15, so trim = 1803.1 / n - 12. We place the boundary between codes t and t + 1 at the geometric mean of their ideal counts, 1803.1 / sqrt((12 + t)(13 + t)), rounded up, so that the ratio error is the same on both sides of a boundary (4.1 % at the boundary of codes 0 and 1, 1.9 % at that of codes 14 and 15). The trim is the lowest code whose entry the count reaches.
 
-We use g = 1.15, the middle of the 1.14 to 1.16 that the model bench measured as pump_gain_ratio at every lock point of the three corners (whole CI run of 1feba6e, the design review's finding DR-13). The pump is being reworked, and g must be measured again at the typical lock point on the extracted detector and pump with the clear in place. The table is therefore generated. `rtl/trim_table.py` holds g (DETECTOR_PUMP_GAIN) and writes the function `trim_floor` of the sequencer between its marker lines, together with the same g in the logic testbench and in the model's logic bench, which check the trim against the rule on their own. A new g is that one line changed and `make trim-table` run. `make trim-table-check`, which `make unit` runs through `tb/rtl_unit.sh`, fails when a committed file differs from what the committed g gives. With g = 1 the script gives the earlier table, which centred Icp·Kvco.
+We use g = 1.15. Before the pump's rework the model bench measured 1.14 to 1.16 as pump_gain_ratio at every lock point of the three corners (whole CI run of 1feba6e, the design review's finding DR-13). On the reworked pump with the detector's clear (schematic, model bench runs of commits 1726524 at tt and f015d54 at ss and ff), the slope at the typical lock point (4.00 GHz, trim 4, 0.812 V) is 1.143, within 1 % of the table's g, and the nine points run 1.12 to 1.17. Bench spe's secant at vctrl 0.9 V reads 1.103 at tt on the same blocks. It measures the slope within a fraction of a ps of the zero-charge phase, where the model bench fits three points 10 ps apart, and the loop's bandwidth follows the model bench's curve, so the table keeps the model bench's figure. The bandwidth with this table is 2.88 to 2.99 MHz at tt, 2.95 to 2.99 MHz at ss and 2.85 to 2.96 MHz at ff over 3.90, 4.00 and 4.10 GHz (model, same runs). g must be measured again at the typical lock point on the extracted detector and pump. The table is therefore generated. `rtl/trim_table.py` holds g (DETECTOR_PUMP_GAIN) and writes the function `trim_floor` of the sequencer between its marker lines, together with the same g in the logic testbench and in the model's logic bench, which check the trim against the rule on their own. A new g is that one line changed and `make trim-table` run. `make trim-table-check`, which `make unit` runs through `tb/rtl_unit.sh`, fails when a committed file differs from what the committed g gives. With g = 1 the script gives the earlier table, which centred Icp·Kvco.
 
 | Trim | Lowest count | Kvco at that count (MHz/V) | Icp (uA) |
 |---|---|---|---|

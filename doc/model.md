@@ -70,7 +70,7 @@ The figure `rj_estimate_ps` is only as good as its noise inputs, and the model s
 
 ## Lock time
 
-Lock time runs from band-search completion, the clk_logic edge of CLOSE on which en_cp rises. At that edge the model forces both filter nodes to 0 V or to VDD. The oscillator phase at close is whatever calibration leaves, and it moves the lock time by more than half a microsecond, so each start is run eight times with the phase moved by 2 oscillator cycles (an eighth of a reference period) from run to run, and the slowest run counts. Each run continues for 8 µs and records the phase error at every reference edge (nearest feedback edge, as in the loop bench). The settling time is the first edge after which every error stays within ±10 ps of the final error, which is the mean over the last 0.5 µs. The lock time is the later of the lock flag and the settling time, and both are printed beside it. A start with a run that never shows the flag or never settles prints 1e9.
+Lock time runs from band-search completion, the clk_logic edge of CLOSE on which en_cp rises. At that edge the model forces both filter nodes to 0 V or to VDD. The oscillator phase at close is whatever calibration leaves, and it moves the lock time by up to a quarter of a microsecond on the present corner sets (0.992 to 1.200 µs from 0 V and 0.784 to 1.040 µs from VDD at tt, section "Corner sets"), so each start is run eight times with the phase moved by 2 oscillator cycles (an eighth of a reference period) from run to run, and the slowest run counts. Each run continues for 8 µs and records the phase error at every reference edge (nearest feedback edge, as in the loop bench). The settling time is the first edge after which every error stays within ±10 ps of the final error, which is the mean over the last 0.5 µs. The lock time is the later of the lock flag and the settling time, and both are printed beside it. A start with a run that never shows the flag or never settles prints 1e9.
 
 ## Cycle slip
 
@@ -78,67 +78,67 @@ The detector is cleared while en_cp is low, so every lock run above starts from 
 
 Each run calibrates and closes as the lock runs do, with vctrl and the feedback phase as calibration leaves them, and runs 8 µs, which must end with the lock flag up and the phase error settled. At the first 10 ps step after the next detector cycle at which the detector is idle (reset and block over, both flip-flops clear), the model sets one flip-flop and runs 8 µs more. From that moment the lock time is measured as in the section "Lock time": the later of the start of the last run of the lock flag and the settling of the phase error within ±10 ps of its final value. The run also counts the detector cycles of more than half a period and the feedback edges gained or lost against the reference edges, which is the slip.
 
-Whether the state lasts depends on where the set side's next edge lands. In lock the feedback edge comes 3 to 15 ps after the reference edge, and one period of full pump current moves the next feedback edge by 6 to 13 ps (9.0, 5.6 and 13.1 ps at tt, ss and ff in the up runs with the measured latency). The set side's edge then comes within the gate's latency (`block_latency`, 44 to 79 ps over the corners) of the other edge, or before it. It reaches a flip-flop that is still set and is lost, so with the measured latency the model drops the state after one cycle at every corner, and no cycle slips. The start-state bench, on transistors, saw the detector keep the state at both signs of a 30 ps error, which lies inside that latency, so the two disagree. We therefore also run each side with the gates shut at once from the glitch on (`block_latency` 0 for the rest of the run), which keeps the state whenever the set side's edge comes second. The model makes four runs: up and dn, each with the measured latency and with the gates shut at once. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle, and each run is described in a note. Which of the two detectors is right needs a transistor run of a glitch in lock, which has not been made.
+Whether the state lasts depends on where the set side's next edge lands. In lock the feedback edge comes between 3.2 ps before (ss) and 11.0 ps after (ff) the reference edge. One period of full pump current moved the next feedback edge by 6 to 13 ps in the up runs with the measured latency on the earlier corner sets (9.0, 5.6 and 13.1 ps at tt, ss and ff, model of commit 27e4ef2), and this move was not measured again on the present sets. The set side's edge then comes within the gate's latency (`block_latency`, 44 to 79 ps over the corners) of the other edge, or before it. It reaches a flip-flop that is still set and is lost, so with the measured latency the model drops the state after one cycle at every corner, and no cycle slips. The start-state bench, on transistors, saw the detector keep the state at both signs of a 30 ps error, which lies inside that latency, so the two disagree. We therefore also run each side with the gates shut at once from the glitch on (`block_latency` 0 for the rest of the run), which keeps the state whenever the set side's edge comes second. The model makes four runs: up and dn, each with the measured latency and with the gates shut at once. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle, and each run is described in a note. Which of the two detectors is right needs a transistor run of a glitch in lock, which has not been made.
 
-The table gives the four runs on the committed corner sets (section "Corner sets"), run by hand with the model of commit 204405f. These are model figures on schematic block data. Times are from the glitch.
+The table gives the four runs on the committed corner sets (section "Corner sets"). They are the model figures that the model bench printed in the runs that wrote those sets (commit 1726524 at tt, f015d54 at ss and ff), on schematic block data, and a hand run of the model of commit 4060967 on the committed sets gives the same lines. Times are from the glitch.
 
 | Run | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| rest error (feedback after reference) | 5.8 ps | 3.4 ps | 14.6 ps |
-| up, measured latency | dropped, lock 0.236 µs | dropped, 0.243 µs | dropped, 0.248 µs |
-| up, gates shut at once | 27 cycles, slip over by 0.106 µs, lock 1.120 µs | 30 cycles, 0.118 µs, 1.599 µs | dropped, 0.248 µs |
-| dn, measured latency | dropped, 0.368 µs | dropped, 0.243 µs | dropped, 0.456 µs |
-| dn, gates shut at once | 31 cycles, 0.124 µs, 1.200 µs | 27 cycles, 0.108 µs, 1.575 µs | 26 cycles, 0.104 µs, 1.192 µs |
-| `slip_lock_time_us` | 1.200 | 1.599 | 1.192 |
+| rest error (feedback after reference) | 2.6 ps | -3.2 ps | 11.0 ps |
+| up, measured latency | dropped, lock 0.240 µs | dropped, 0.239 µs | dropped, 0.368 µs |
+| up, gates shut at once | 27 cycles, slip over by 0.106 µs, lock 1.132 µs | 30 cycles, 0.118 µs, 1.615 µs | 37 cycles, 0.146 µs, 1.296 µs |
+| dn, measured latency | dropped, 0.368 µs | dropped, 0.231 µs | dropped, 0.400 µs |
+| dn, gates shut at once | 31 cycles, 0.124 µs, 1.176 µs | 27 cycles, 0.108 µs, 1.595 µs | 26 cycles, 0.104 µs, 1.188 µs |
+| `slip_lock_time_us` | 1.176 | 1.615 | 1.296 |
 
-The slip itself is over in about 0.1 µs, and the rest is the loop's recovery from that excursion, which takes about as long as the lock from a rail after band-search completion (1.232, 1.768 and 1.224 µs from 0 V in the same runs).
+The slip itself is over in 0.10 to 0.15 µs, and the rest is the loop's recovery from that excursion, which takes about as long as the lock from a rail after band-search completion (1.200, 1.788 and 1.232 µs from 0 V in the same runs). At ff the up run with the gates shut at once now slips a cycle as well. On the earlier ff set, with the feedback 14.6 ps late at rest, it dropped the state after one cycle, and the earlier sets gave `slip_lock_time_us` of 1.200, 1.599 and 1.192 µs.
 
 Two unit tests cover the state on the detector alone. With the feedback 100 ps ahead of every reference edge, the blocking detector holds each reference edge through the reset and pumps up for 4 ns less reset and block in every cycle, the plain detector loses one edge and reads the true error from the second cycle, and an edge inside the latency is lost. The mirror case pumps down. With the feedback gaining 90 ps a period, the detector pumps up for exactly the 44 cycles until the feedback has gained a whole period and then turns to the true (negative) error. A third test runs the plan's loop from a glitch on ref in lock and counts one slipped feedback cycle with the gates shut at once and none with a 40 ps latency.
 
 ## Plots
 
-The two plots below come from the model, run on the parameter file that the model bench of commit 80ceb6f wrote at tt_27C_1v80 with the trim table on the loop gain (copied to `tests/cases/model_tt.par`). Both are model estimates. `make model-plots` writes the tables with `mica_model --plots` and renders them with `doc/plot_model.py`, and the PNGs are committed together with that script. The table columns are listed in the model's README (section "Plot tables").
+The two plots below come from the model of commit 4060967, run on the parameter file that the model bench of commit 1726524 wrote at tt_27C_1v80 on the repaired detector and pump (copied to `tests/cases/model_tt.par`, schematic block data). Both are model estimates. `make model-plots` writes the tables with `mica_model --plots` and renders them with `doc/plot_model.py`, and the PNGs are committed together with that script. The table columns are listed in the model's README (section "Plot tables").
 
 ![Lock transient from vctrl 0 V at 4.00 GHz, model estimate, tt_27C_1v80](plots/lock_transient.png)
 
-The lock transient is the run behind `lock_time_us` from 0 V, which is the slowest of the eight feedback phases (8 oscillator cycles added at close). In that run the lock flag comes at 1.232 µs, the error settles at 1.204 µs, and the final phase error is 5.8 ps. At this phase the feedback edge comes first after close, so the detector gives dn pulses of about 3 ns until the slow feedback drifts past the reference, and the pump holds vctrl at 0 V for the first 0.2 µs. While cycles slip, the phase error is measured to the nearest feedback edge and wraps at ±2 ns.
+The lock transient is the run behind `lock_time_us` from 0 V, which is the slowest of the eight feedback phases (8 oscillator cycles added at close). In that run the lock flag comes at 1.200 µs, the error settles at 1.188 µs, and the final phase error is 2.6 ps. At this phase the feedback edge comes first after close, so the detector gives dn pulses of about 3 ns until the slow feedback (17,100 ppm below the reference at 0 V) drifts past the reference, and the pump holds vctrl at 0 V for the first 0.19 µs. vctrl then overshoots to about 0.93 V near 0.5 µs and settles at 0.812 V. While cycles slip, the phase error is measured to the nearest feedback edge and wraps at ±2 ns.
 
 The pump cannot drive vctrl past a rail, because its output devices leave saturation there. The model splits a filter step where vctrl reaches 0 V or VDD, and from there holds vctrl at the rail while C1 discharges into it through R (with the preset on, the pump simply stops). Before this was added, vctrl fell to -1.45 V in the same run on the parameter file of commit 9c1db5f, and the lock from 0 V took 1.352 µs at tt_27C_1v80 against 1.252 µs with the rails held.
 
 ![Output phase noise by source at 4.00 GHz, model estimate, tt_27C_1v80](plots/phase_noise.png)
 
-The phase noise is the estimate from the section "Jitter estimate", at the calibrated lock point (band 6, trim 4, vlock 0.812 V), as single-sideband L(f) = S(f) / 2. The pump dominates up to about 20 MHz. At 1 MHz the model gives the following values.
+The phase noise is the estimate from the section "Jitter estimate", at the calibrated lock point (band 6, trim 4, vlock 0.812 V), as single-sideband L(f) = S(f) / 2. The pump dominates up to about 20 MHz, and the bias current above. At 1 MHz the model gives the following values.
 
 | Source | L(1 MHz) (dBc/Hz) |
 |---|---|
 | Pump | -105.0 |
-| Bias | -107.5 |
-| Oscillator | -121.8 |
-| Filter resistor | -125.5 |
-| Total | -103.0 |
+| Bias | -107.3 |
+| Oscillator | -121.6 |
+| Filter resistor | -125.3 |
+| Total | -102.9 |
 
-Integrated from 10 kHz to 100 MHz, the same spectra give `rj_estimate_ps` = 0.711 ps in the full run of that parameter file (pump 0.587, bias 0.389, oscillator 0.084 and filter resistor 0.051 ps). A unit test checks that the table, integrated between its rows, gives each source's rms value within 2 %.
+Integrated from 10 kHz to 100 MHz, the same spectra give `rj_estimate_ps` = 0.712 ps in the full run of that parameter file (pump 0.582, bias 0.398, oscillator 0.085 and filter resistor 0.052 ps), as the model bench printed in the run of commit 1726524. A unit test checks that the table, integrated between its rows, gives each source's rms value within 2 %.
 
 ## Corner sets
 
 The logic bench runs on the parameter files of model bench runs, one per corner, copied into tests/cases by `make corner-sets`. They replace the provisional sets that were built by hand from the first loop's runs.
 
-The sets now in tests/cases come from one `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 -j 1` with the trim table on the loop gain (g = 1.15). Each set's header names its commit: bb4e38b at ss, with the model's loop code changed but not committed, and 80ceb6f at tt and ff, ff with a document changed. The netlists and bench scripts are the same in all three, and the same as at 5fb4d85. The sets of fa68b03 before them held pump curves only at the trims of the earlier table, so the model could not run its linearised loop on them with the new one. All blocks are schematics with estimated wire loads, nothing extracted, and the pump is the one before the rework. The figures below are the model of commit 204405f on the committed sets (hand run), and they equal those of the bench runs. Later model bench runs of commit 72baa55 (tt) and 27e4ef2 (ss, ff), each `signoff sim ... model -j 1`, wrote parameter files identical to the sets below their first line, printed the same figures, and passed `slip_lock_time_us` through at 1.200, 1.599 and 1.192 µs.
+The sets now in tests/cases come from two `signoff sim signoff/mica_lock.toml model` runs on the detector with its clear at close and resized reset and on the pump with the dummy node's follower and output stage and 12 µm up cascodes. The tt set is from a run of commit 1726524, and the ss and ff sets are from one run of commit f015d54, whose header says "with local changes" because doc/design_review.rst, a document, was not yet committed. The two commits differ only in bench/spe.py and the pump note, which the model bench does not use, so the netlists and the bench are the same in all three. All blocks are schematics with estimated wire loads, nothing extracted. The figures below are those that the model bench printed in these runs (model, on schematic block data), and the model of commit 4060967 gives the same figures on the committed sets (hand run).
 
 | Corner | fout (GHz) | Band | Trim | Kvco (MHz/V) | pump_gain_ratio | bandwidth_mhz | phase_margin_deg |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 3.90 | 9 | 5 | 84.0 | 1.170 | 2.959 | 60.92 |
-| tt_27C_1v80 | 4.00 | 6 | 4 | 92.4 | 1.172 | 3.068 | 60.96 |
-| tt_27C_1v80 | 4.10 | 4 | 3 | 97.0 | 1.186 | 3.058 | 60.96 |
-| ss_125C_1v71 | 3.90 | 5 | 4 | 94.8 | 1.148 | 2.915 | 61.77 |
-| ss_125C_1v71 | 4.00 | 3 | 3 | 101.8 | 1.154 | 2.952 | 61.72 |
-| ss_125C_1v71 | 4.10 | 1 | 2 | 109.4 | 1.158 | 2.971 | 61.70 |
-| ff_n40C_1v89 | 3.90 | 13 | 6 | 74.3 | 1.174 | 2.975 | 59.31 |
-| ff_n40C_1v89 | 4.00 | 10 | 5 | 80.0 | 1.176 | 3.024 | 59.43 |
-| ff_n40C_1v89 | 4.10 | 7 | 4 | 87.0 | 1.168 | 3.074 | 59.55 |
+| tt_27C_1v80 | 3.90 | 9 | 5 | 84.0 | 1.139 | 2.880 | 60.87 |
+| tt_27C_1v80 | 4.00 | 6 | 4 | 92.4 | 1.143 | 2.994 | 60.93 |
+| tt_27C_1v80 | 4.10 | 4 | 3 | 97.0 | 1.155 | 2.979 | 60.93 |
+| ss_125C_1v71 | 3.90 | 5 | 4 | 94.8 | 1.162 | 2.952 | 61.73 |
+| ss_125C_1v71 | 4.00 | 3 | 3 | 101.8 | 1.167 | 2.984 | 61.69 |
+| ss_125C_1v71 | 4.10 | 1 | 2 | 109.4 | 1.166 | 2.991 | 61.68 |
+| ff_n40C_1v89 | 3.90 | 13 | 6 | 74.3 | 1.122 | 2.852 | 58.98 |
+| ff_n40C_1v89 | 4.00 | 10 | 5 | 80.0 | 1.132 | 2.920 | 59.17 |
+| ff_n40C_1v89 | 4.10 | 7 | 4 | 87.0 | 1.122 | 2.961 | 59.28 |
 
-Every point lies in the architecture's 2.7 to 3.3 MHz and the specification's 2.5 to 3.5 MHz, with at least 59.3° of phase margin. With the earlier table the same pump gave 3.26 to 3.60 MHz. The lock times on the same sets are 1.232 and 1.040 µs at tt, 1.768 and 1.648 µs at ss and 1.224 and 1.076 µs at ff (from 0 V and from VDD), and `rj_estimate_ps` is 0.711 ps at tt.
+Every point lies in the architecture's 2.7 to 3.3 MHz and the specification's 2.5 to 3.5 MHz, with at least 58.98° of phase margin. Band, trim and Kvco are those of the earlier sets (the pump before its repair, commits 80ceb6f and bb4e38b), which gave 2.915 to 3.074 MHz and at least 59.31°. The lock times on the present sets are 1.200 and 1.040 µs at tt, 1.788 and 1.664 µs at ss and 1.232 and 1.080 µs at ff (from 0 V and from VDD), against 1.232 and 1.040, 1.768 and 1.648, and 1.224 and 1.076 µs on the earlier sets. `rj_estimate_ps` is 0.712 ps at tt (0.711 ps before), and the bench withholds it at ss and ff.
 
-The same pump on `tests/cases/model_tt.par` with `--slope-scale 0.73` and `--slope-scale 1.28`, the extreme slopes over the mismatch samples of the first pump (the design review's finding DR-19), gives 2.19 to 2.26 MHz and 3.80 to 3.94 MHz over the three targets, with phase margins of 59.5 to 60.7°. Those dies would miss the bandwidth window, which is why the pump's slope spread is a target of its own.
+The slope spread of the repaired pump is given in the pump note (section "With the detector's clear"). Over the 16 mismatch samples of the merged detector and pump at tt, g runs from 0.891 to 1.146 of the typical run's g. `build/bin/mica_model tests/cases/model_tt.par --slope-scale X` then gives 2.57, 2.67 and 2.66 MHz at 3.90, 4.00 and 4.10 GHz for X = 0.891, and 3.30, 3.43 and 3.42 MHz for X = 1.146, with phase margins of 60.5 to 61.0° (model of commit 4060967, hand run). Both extremes stay inside the specification's 2.5 to 3.5 MHz, but the low one falls below the architecture's 2.7 MHz at every target and the high one reaches 3.3 MHz or more, so the window leaves no margin for the drawn blocks. The samples at ss have not been run on the merged blocks. On the earlier tt set, the first pump's extreme slopes (X = 0.73 and 1.28, the design review's finding DR-19) gave 2.19 to 2.26 MHz and 3.80 to 3.94 MHz, outside the specification's window, which is why the pump's slope spread became a target of its own.
 
 The model leaves out the pump current's dependence on vctrl within a cycle (its DC currents are given per trim, at the lock voltage for the trims that calibration picks) and all noise in the event runs.

@@ -67,7 +67,7 @@ The bench exits non-zero when any simulation, measurement or model run fails. Th
 The logic bench reads one parameter file per corner from `tests/cases/`. These are copies of `model.par` from model bench runs, made by
 
 ```
-make corner-sets MODEL_RUNS="build/h5/sim_model_tt build/h5/sim_model build/h5/sim_model_ff"
+make corner-sets MODEL_RUNS="build/model_runs/tt/spec/model/tt_27C_1v80 build/model_runs/ssff/spec/model/ss_125C_1v71 build/model_runs/ssff/spec/model/ff_n40C_1v89"
 ```
 
 (the runs of the results below), where each folder is a corner's run folder or the `--out` folder of `signoff sim` (default `build/signoff/mica_lock.sim.model`, where the specification run leaves them). `tests/cases/make_params.py` refuses a file without the bench's first line and puts the run folder, corner and commit in the set's header.
@@ -86,32 +86,33 @@ Note that the held-tank noise runs leave the varactor gates at their DC bias, so
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, nothing extracted), through `signoff sim signoff/mica_lock.toml model --corner CORNER`, one corner at a time, with the bench as described here. The tt and ff runs used the netlists of commit 179fed8. The ss run started before the detector and oscillator changes of that commit had reached the tree, so it used their earlier state. Bandwidth, phase margin, lock time and jitter come from the model on that corner's parameter file.
+Every figure below is from the schematic (estimated wire loads, nothing extracted), through `signoff sim signoff/mica_lock.toml model`, with the bench as described here, on the detector with its clear at close and resized reset and the pump with the dummy node's follower and output stage and 12 µm up cascodes. The tt figures are from a run of commit 1726524. The ss and ff figures are from one run of commit f015d54, marked "with local changes" because doc/design_review.rst, a document, was not yet committed. The two commits differ only in bench/spe.py and the pump note, so the netlists and this bench are the same in both. Bandwidth, phase margin, lock time, slip lock time and jitter come from the model on that corner's parameter file, and these files are the corner sets now in `tests/cases/`.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | R, C1, C2 (kΩ, pF, pF) | 15.00, 20.00, 0.760 | 17.81, 22.44, 0.855 | 12.64, 17.69, 0.671 |
-| reset width, block window, latency (ps) | 288, 153, 58 | 388, 201, 79 | 227, 124, 44 |
-| lock window (ps) | 113 | 160 | 99 |
+| reset width, block window, latency (ps) | 272, 108, 58 | 359, 148, 79 | 216, 86, 44 |
+| lock window (ps) | 113 | 159 | 98 |
 | preset tau (µs), switch (kΩ) | 0.78, 0.87 | 1.04, 1.22 | 0.58, 0.60 |
 | divider delay (ps) | 679 | 898 | 516 |
-| Kvco band 1, band 13, 0.55 to 1.25 V (MHz/V) | 108.6, 74.7 | 109.4, 74.6 | 105.6, 75.4 |
-| band, trim at 3.90 / 4.00 / 4.10 GHz | 9, 8 / 6, 6 / 4, 6 | 5, 6 / 3, 6 / 1, 5 | 13, 9 / 10, 8 / 7, 7 |
-| lock voltage (V) | 1.061 / 0.812 / 0.955 | 0.893 / 0.898 / 0.841 | 1.092 / 1.075 / 0.939 |
-| pump_gain_ratio | 1.158 / 1.161 / 1.161 | 1.139 / 1.139 / 1.137 | 1.158 / 1.158 / 1.144 |
-| bandwidth_mhz (2.5 to 3.5) | 3.449 / 3.423 / 3.599 | 3.266 / 3.511 / 3.556 | 3.397 / 3.481 / 3.552 |
-| phase_margin_deg (at least 55) | 60.91 / 60.92 / 60.83 | 61.30 / 60.87 / 60.78 | 60.12 / 60.22 / 60.30 |
-| lock_time_us from 0 V, from VDD (at most 2) | 1.352, 1.096 | 1.920, 1.700 | 1.172, 0.912 |
-| pump_step_change_fc | 0.027 | 0.011 | 0.059 |
-| rj_estimate_ps (at most 1.5, tt only) | 0.698 | withheld | withheld |
+| Kvco band 1, band 13, 0.55 to 1.25 V (MHz/V) | 108.6, 74.7 | 109.5, 74.6 | 105.6, 75.4 |
+| band, trim at 3.90 / 4.00 / 4.10 GHz | 9, 5 / 6, 4 / 4, 3 | 5, 4 / 3, 3 / 1, 2 | 13, 6 / 10, 5 / 7, 4 |
+| lock voltage (V) | 1.061 / 0.812 / 0.955 | 0.886 / 0.891 / 0.835 | 1.092 / 1.075 / 0.939 |
+| pump_gain_ratio | 1.139 / 1.143 / 1.155 | 1.162 / 1.167 / 1.166 | 1.122 / 1.132 / 1.122 |
+| bandwidth_mhz (2.5 to 3.5) | 2.880 / 2.994 / 2.979 | 2.952 / 2.984 / 2.991 | 2.852 / 2.920 / 2.961 |
+| phase_margin_deg (at least 55) | 60.87 / 60.93 / 60.93 | 61.73 / 61.69 / 61.68 | 58.98 / 59.17 / 59.28 |
+| lock_time_us from 0 V, from VDD (at most 2) | 1.200, 1.040 | 1.788, 1.664 | 1.232, 1.080 |
+| slip_lock_time_us | 1.176 | 1.615 | 1.296 |
+| pump_step_change_fc | 0.023 | 0.003 | 0.039 |
+| rj_estimate_ps (at most 1.5, tt only) | 0.712 | withheld | withheld |
 
-The bandwidth misses its upper limit at 4.10 GHz at every corner (3.55 to 3.60 MHz) and at 4.00 GHz at ss (3.51 MHz), with the phase margin near 60° everywhere. The pump's slope near lock is 1.14 to 1.16 times Icp, and the trim centres Icp·Kvco, so the loop still runs 14 to 16 % hot (DR-9 of the design review).
+Every bandwidth lies in 2.85 to 2.99 MHz, inside the architecture's 2.7 to 3.3 MHz, with the phase margin between 59.0 and 61.7°. The trim table holds g·Icp·Kvco with g = 1.15, so the pump's slope of 1.12 to 1.17 times Icp no longer makes the loop run hot, as it did while the table centred Icp·Kvco alone (DR-9 of the design review). The lock time meets its limit of 2 µs at every corner and misses the 1 µs stretch at every corner (1.200, 1.788 and 1.232 µs from 0 V). The model on the committed sets (commit 4060967, hand run) prints the same figures as these runs, and `build/bin/logic_bench` passes all 12 cases on them (0 failures, hand run on commit 4060967).
 
-At tt the jitter estimate is 0.70 ps, of which the pump gives 0.59 ps, the tail current 0.35 ps, the oscillator's own noise 0.08 ps and the filter resistor 0.05 ps (summed in power). The tail current carries 0.18 nA/√Hz at 1 MHz, 30 µA taken from the tail moves the frequency by 1.78 MHz (59 MHz/mA), and the oscillator alone gives -116.6 dBc/Hz at 1 MHz.
+At tt the jitter estimate is 0.71 ps, of which the pump gives 0.58 ps, the tail current 0.40 ps, the oscillator's own noise 0.085 ps and the filter resistor 0.052 ps (summed in power). The tail current carries 0.18 nA/√Hz at 1 MHz, 30 µA taken from the tail moves the frequency by 1.78 MHz (59 MHz/mA), and the oscillator alone gives -116.6 dBc/Hz at 1 MHz. The pump's cycle-averaged noise into vctrl is 9.55 pA/√Hz at 1 MHz.
 
-The sets in `tests/cases/` were later replaced by three runs of commit fa68b03 (all on the same netlists, `make corner-sets`), which gave bandwidth 3.42 to 3.60, 3.26 to 3.57 and 3.40 to 3.55 MHz, lock time up to 1.352, 1.88 and 1.172 µs and jitter 0.698 ps at tt, the same as the whole CI run of 46dfa61. With the earlier three sets, `sh bench/logic.sh` passed all 9 cases of that time, and the reset test shows no mismatch and no unknown. The three cases free_running_divider_CORNER, added afterwards at the rates of bench/div2_free_run.sp, pass on the fa68b03 sets, as do the other nine (12 cases, 0 failures). Since the model holds vctrl at the rails (commit 1feba6e), its whole CI run gives lock times up to 1.252, 1.812 and 1.008 µs at tt, ss and ff, with the other model figures unchanged, and the logic bench still passes all 12 cases on the same sets.
+Before these, the corner sets came from runs with the trim table on the loop gain and the pump before its repair (commits 80ceb6f at tt and ff and bb4e38b at ss, same bench), which gave 2.915 to 3.074 MHz, phase margins of at least 59.31°, lock times up to 1.232, 1.768 and 1.224 µs at tt, ss and ff, and 0.711 ps at tt. The first runs of this bench, on the netlists of commit 179fed8 and with a trim table that centred Icp·Kvco alone, gave 3.27 to 3.60 MHz and missed the 3.5 MHz limit at 4.10 GHz at every corner. The sets of commit fa68b03 that followed them, on the same netlists, gave 3.26 to 3.60 MHz.
 
-The planted filter fault (`tests/faults/filter_resistor_1k5.patch`, R of 1.5 kΩ), run the same way at tt from a patched copy of the tree with the commit 179fed8 netlists, gives phase_margin_deg of 13.44 to 13.77, bandwidth_mhz of 1.70 to 1.74 and no lock within 8 µs, so it fails phase_margin as it must.
+The planted filter fault (`tests/faults/filter_resistor_1k5.patch`, R of 1.5 kΩ), run the same way at tt from a patched copy of the tree with the commit 179fed8 netlists, gives phase_margin_deg of 13.44 to 13.77, bandwidth_mhz of 1.70 to 1.74 and no lock within 8 µs, so it fails phase_margin as it must. It has not been rerun on the repaired blocks.
 
 ## Cost
 
@@ -145,16 +146,15 @@ The whole bench is 8 % cheaper at tt, which is short of the third we aimed for. 
 - the settled oscillator run (about 45 s) and the 14 oscillator points (about 10 s each, of which the two probe runs take a fifth, see above).
 - at tt, the two 55 ns impulse sensitivity runs (45 to 55 s each).
 
-The three corner runs of the results above cost:
+The runs of the results above cost the following, as the bench's last note gives them. The bench now reports the pump curves and the noise as one part.
 
 | Part (CPU-min) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| blocks and oscillator runs | 7.69 | 7.87 | 9.02 |
+| blocks and oscillator runs | 6.59 | 6.30 | 6.86 |
 | calibration | 0.02 | 0.01 | 0.02 |
-| pump curves and step check | 3.32 | 2.69 | 4.54 |
-| noise | 2.18 | 0.00 | 0.00 |
-| loop model | 0.10 | 0.08 | 0.12 |
-| user and system time of `signoff sim` | 13.4 | 10.7 | 13.7 |
-| wall time (min) | 13.3 (one thread) | 5.6 | 7.5 |
+| pump curves, step check and noise | 5.60 | 3.84 | 3.90 |
+| loop model | 0.13 | 0.11 | 0.13 |
+| total of the parts | 12.34 | 10.26 | 10.91 |
+| wall time of the parts (s) | 635 | 356 | 419 |
 
-At ff calibration picked three different trims (9, 8 and 7), so three curves were measured there, and at ss two. The tt run used one worker thread while another model bench ran beside it.
+Calibration picked three different trims at every corner, so three curves were measured at each.

@@ -76,13 +76,13 @@ The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary ban
 
 ## Layout
 
-The detector is drawn by `layout/pfd_cp.py`, a gdstk script that places the kit's devices by hand in one row of pfets over one row of nfets, with the two input halves as mirror images on either side of the reset gate. `make` writes `build/gds/pfd.gds` and the LVS copy of the schematic without its estimated wire loads. `signoff/pfd.toml` checks the drawn detector alone at the three corners. The pump is not drawn yet, and the loop's benches still simulate the detector's schematic.
+The detector is drawn by `layout/pfd_cp.py`, a gdstk script that places the kit's devices by hand in one row of pfets over one row of nfets, with the two input halves as mirror images on either side of the reset gate and en (en_cp) on metal 3 over the supply rail. `make` writes `build/gds/pfd.gds` and the LVS copy of the schematic without its estimated wire loads. `signoff/pfd.toml` checks the drawn detector alone at the three corners, loaded in `bench/pfd_overlap.sp` by kit-device copies of the pump's input stages and the lock detector's input gates. The pump is not drawn yet, and the loop's benches still simulate the detector's schematic, whose wire loads follow the drawn reset loop.
 
 | Block | Size | Area | DRC (Magic, KLayout) | LVS | Wiring on the extraction |
 |---|---|---|---|---|---|
-| pfd | 51.8 x 6.95 um | 356.1 um2 | 0, 0 errors | match, 80 devices | 95.5 fF |
+| pfd | 56.6 x 6.95 um | 389.1 um2 | 0, 0 errors | match, 88 devices | 109.1 fF |
 
-On its extraction the reset overlap (`bench/pfd_overlap.sp`, the detector loaded by the schematics of the pump and the lock detector) is 348 ps at tt_27C_1v80, 465 ps at ss_125C_1v71 and 276 ps at ff_n40C_1v89, so the slow corner misses the 400 ps limit (doc/failures/layout-pfd-overlap-wiring.md). These figures come from the extracted detector, in a `signoff run signoff/pfd.toml` by hand on the commit that put the real loads into the bench. The whole CI run of 1feba6e, whose bench had inverter stand-ins for those loads, gave 347, 464 and 274 ps. `doc/plots/pfd_layout.png` is rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
+On its extraction the reset overlap is 279 ps at tt_27C_1v80, 369 ps at ss_125C_1v71 and 220 ps at ff_n40C_1v89, inside 200 to 400 ps, and `signoff run signoff/pfd.toml` ends in SIGNOFF PASS (hand run on commit 5344aa2; doc/detector.md has the crossings). `doc/plots/pfd_layout.png` is rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
 
 ![pfd layout](doc/plots/pfd_layout.png)
 
@@ -111,13 +111,24 @@ That run is within the CI budget of 40 minutes on 8 cores and under the aim of 2
 
 ## Commands
 
+On a fresh clone with the kit under `$PDK_ROOT`, two commands cover the main job and the tests:
+
+```
+make lock    # the closed loop on transistors at the typical corner, about 8 min
+make test    # what CI runs: the known-answer tests, then signoff on every configuration
+```
+
+Each target builds what it needs first, `build/venv` with gdstk and matplotlib from PyPI included. `make unit` runs the known-answer tests alone in about a minute.
+
 | Command | What it does |
 |---|---|
 | `make` | Builds the measurement tools, the loop model and logic bench (with Verilator) and the Icarus testbenches under `build/`. |
 | `make test` | Everything that CI runs: the known-answer tests and the logic's own checks (`make unit`), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. |
-| `make lock` | Runs the loop bench at the typical corner through `signoff sim`, shows each stage (band search, fit, settling run, ten cycles) as it starts, and exits 0 when every lock row is met. It takes about 11 minutes. |
+| `make lock` | Runs the loop bench at the typical corner through `signoff sim`, shows each stage (band search, fit, settling run, ten cycles) as it starts, and exits 0 when every lock row is met. From a clean clone with an empty HOME it took 7.7 minutes on 8 cores, the build included (commit 5ac56c3). |
 | `make reset-test`, `make logic-tb` | The Icarus reset test and the logic's own testbench. |
 | `make rtl-lint`, `make rtl-synth` | Verilator lint and a Yosys synthesis of the logic. |
+| `make trim-table`, `make trim-table-check` | Writes the sequencer's trim table, and the same g into both logic testbenches, from the detector-pump gain in `rtl/trim_table.py`, or checks that the committed files match it. |
+| `make spe-mismatch-ss` | Bench spe's 16 mismatch samples at ss_125C_1v71, with each sample's figures and the spread of g over the samples (`bench/spe_samples.sh`). |
 | `make corner-sets MODEL_RUNS="FOLDER ..."` | Copies the parameter files of model bench runs (`signoff sim ... model --out FOLDER`) into the corner sets of `tests/cases/`. |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, summed up in `doc/crossings.md`. |
 | `make tuning` | The vco bench at the three corners and the tuning-curve plot `doc/plots/tuning.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
@@ -127,7 +138,7 @@ That run is within the CI budget of 40 minutes on 8 cores and under the aim of 2
 
 ## Tools
 
-The project needs ngspice (45), g++, GNU make, Python 3 (standard library only for the benches, at `/usr/bin/python3`), gdstk 1.0.2 from PyPI in `build/venv` for the layout script, Verilator (5.046), Icarus Verilog (13), Yosys with read_slang, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), patch, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` stops with a message when `PDK_ROOT` is unset or holds no sky130A, installs the Debian packages of the tools that are missing from PATH, makes `build/venv` with gdstk, and then runs `make all` and `make test`.
+The project needs ngspice (45), g++, GNU make, Python 3 (standard library only for the benches, at `/usr/bin/python3`), gdstk 1.0.2 from PyPI in `build/venv` for the layout script (and matplotlib there for the plots), Verilator (5.046), Icarus Verilog (13), Yosys with read_slang, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), patch, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` stops with a message when `PDK_ROOT` is unset or holds no sky130A, installs the Debian packages of the tools that are missing from PATH, and then runs `make all` and `make test`, which make `build/venv` with gdstk themselves.
 
 ## Layout of the tree
 

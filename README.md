@@ -124,7 +124,7 @@ Each target builds what it needs first, `build/venv` with gdstk and matplotlib f
 |---|---|
 | `make` | Builds the measurement tools, the loop model and logic bench (with Verilator) and the Icarus testbenches under `build/`. |
 | `make test` | Everything that CI runs: the known-answer tests and the logic's own checks (`make unit`), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. |
-| `make lock` | Runs the loop bench at the typical corner through `signoff sim`, shows each stage (band search, fit, settling run, ten cycles) as it starts, and exits 0 when every lock row is met. From a clean clone with an empty HOME it took 7.7 minutes on 8 cores, the build included (commit 5ac56c3). |
+| `make lock` | Runs the loop bench at the typical corner through `signoff sim`, shows each stage (band search, fit, settling run, ten cycles) as it starts, and exits 0 when every lock row is met. From a clean clone with an empty HOME it took 7.7 minutes on 8 cores, the build included (commit 4060967). |
 | `make reset-test`, `make logic-tb` | The Icarus reset test and the logic's own testbench. |
 | `make rtl-lint`, `make rtl-synth` | Verilator lint and a Yosys synthesis of the logic. |
 | `make trim-table`, `make trim-table-check` | Writes the sequencer's trim table, and the same g into both logic testbenches, from the detector-pump gain in `rtl/trim_table.py`, or checks that the committed files match it. |

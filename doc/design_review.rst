@@ -47,8 +47,8 @@ First review
      - The trim holds Icp times Kvco at 13,500 uA MHz/V with Icp = 8 uA x (12 + trim). The loop
        bench picks its trim code by the same rule from the measured gain.
      - Covered by the model bench's bandwidth and phase_margin rows at every corner and the
-       planted 1.5 kOhm filter resistor. The bandwidth row is pending, because the slope of
-       detector and pump near lock is 1.05 to 1.22 of Icp (DR-9).
+       planted 1.5 kOhm filter resistor. The slope of detector and pump near lock is above Icp
+       (DR-9), so the trim now holds g Icp Kvco (DR-13), and the bandwidth row is met.
    * - DR-4
      - The band search can keep a band that locks at 0.275 V, outside the pump's range and the
        varactor's flat region.
@@ -225,8 +225,9 @@ covers it. Figures are from the schematic with estimated wire loads.
    * - DR-9
      - See R3-5.
      - Blocks bandwidth at every corner
-     - See R3-5. The trim keeps the architecture's 13,500 uA MHz/V, because the slope varies
-       from 1.05 to 1.22 with corner and vctrl and no single factor centres it.
+     - See R3-5. The trim kept the architecture's 13,500 uA MHz/V on Icp Kvco at first. The
+       corners' review replaced it with g Icp Kvco (DR-13), and the pump row with g within 5 %
+       of its design value (DR-20).
      - Pending (pump_gain_ratio), bench spe, and bandwidth in the model bench.
    * - DR-10
      - A model built on the small-signal varactor curve misses the large-signal averaging of the

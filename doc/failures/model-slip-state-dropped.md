@@ -6,8 +6,8 @@ The first cycle-slip run of the loop model set the up flip-flop just after a det
 
 ## Cause
 
-In lock the feedback edge comes 3 to 15 ps after the reference edge. One period of up current moves the next feedback edge only 6 to 13 ps earlier (9.0 ps at tt), so the next reference edge comes either first or within the gate's latency after the feedback edge (58 ps at tt). Either way it reaches the up flip-flop while it is still set and is lost, which drops the state. This follows the model's detector rule, which takes the latency from bench/pfd_timing.sp. The start-state bench on transistors kept the state with errors of both signs at 30 ps, inside that latency, so the model and the transistors disagree here.
+In lock the feedback edge came 3 to 15 ps after the reference edge on the sets of that time. One period of up current moves the next feedback edge only 6 to 13 ps earlier (9.0 ps at tt), so the next reference edge comes either first or within the gate's latency after the feedback edge (58 ps at tt). Either way it reaches the up flip-flop while it is still set and is lost, which drops the state. This follows the model's detector rule, which takes the latency from bench/pfd_timing.sp. The start-state bench on transistors kept the state with errors of both signs at 30 ps, inside that latency, so the model and the transistors disagree here.
 
 ## Fix
 
-The model now sets either flip-flop (up as by a glitch on ref, dn as by a glitch on fb) and runs each with the measured latency and with the gates shut at once from the glitch on. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle: 1.200, 1.599 and 1.192 µs at tt, ss and ff on the committed corner sets (model, schematic block data, hand run of 204405f). The dn run with the gates shut at once is the only one that slips at ff, where the rest error is 14.6 ps. A transistor run of a glitch in lock has not been made, and it would tell which detector rule holds.
+The model now sets either flip-flop (up as by a glitch on ref, dn as by a glitch on fb) and runs each with the measured latency and with the gates shut at once from the glitch on. `slip_lock_time_us` is the slowest lock of the runs that slip a cycle: 1.200, 1.599 and 1.192 µs at tt, ss and ff on the corner sets of the pump before its rework (model, schematic block data, hand run of 204405f), where only the dn run with the gates shut at once slipped at ff (rest error 14.6 ps). On the corner sets of the repaired detector and pump it is 1.176, 1.615 and 1.296 µs, with rest errors of 2.6, -3.2 and 11.0 ps (doc/model.md, section "Cycle slip"). A transistor run of a glitch in lock has not been made, and it would tell which detector rule holds.

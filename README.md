@@ -17,6 +17,26 @@ refclk -->| refbuf |--+->| pfd |--+--->| cp |--+--->| vco          |--+------->|
 bias (constant gm) --> vco tail, div2_cml, outbuf
 ```
 
+## Blocks
+
+One subcircuit a file in `netlist/`, instantiated by the top level `netlist/mica_lock_core.spice`.
+
+| Block | Ports | What it is |
+|---|---|---|
+| refbuf | refin ref vdd vss | reference input buffer |
+| pfd | ref fb en up upb dn dnb vdd vss | edge-blocking detector; en (en_cp) low clears both flip-flops and releases the held clocks (`doc/detector.md`) |
+| cp | up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss | current-steering pump, Icp = 8 uA x (12 + trim), with its dummy follower (`doc/pump.md`) |
+| lpf | vctrl vss | R = 15 kOhm, C1 = 20 pF, C2 = 0.76 pF |
+| vpreset | vctrl sel_lo sel_mid sel_hi vdd vss | VDD/3, VDD/2 and 2·VDD/3 presets for calibration |
+| vco | outp outn vtune band3 band2 band1 band0 en ibias vdd vss | NMOS-PMOS LC core with the 4-bit MIM bank and sliced varactors |
+| coil | a b vss | pi model of the coil, outside every drawn cell |
+| div2_cml | inp inn outp outn ibias en vdd vss | CML divide-by-2, tail off while en_vco is low |
+| cml2cmos | inp inn out vdd vss | CML to CMOS converter |
+| div8_tspc, div4_tspc | clk out vdd vss | TSPC dividers (feedback, logic clock, count clock) |
+| outbuf | inp inn en ibias clkout vdd vss | CML-to-CMOS output buffer |
+| bias | en ibias_vco ibias_div ibias_c2c ibias_out vdd vss | constant-gm bias with start-up |
+| lockdet | up dn lk vdd vss | lock detector, a flip-flop that samples up·dn at (up + dn) delayed by about 120 ps |
+
 ## Results
 
 The macro is not signed off. The whole CI run of 1feba6e ended in SIGNOFF OPEN for both configurations. In `signoff/mica_lock.toml` 32 of the 38 rows are met on the schematic and the model, the three planted faults fail their rows, and the rest stands on `signoff/pending` (bandwidth, static phase error under mismatch, the detector's start states, and the flow rows, which wait for the logic's OpenROAD flow). The detector is drawn and clean in DRC and LVS (`signoff/pfd.toml`), but on its extraction the reset overlap misses its limit at ss_125C_1v71, and the loop's benches do not simulate the extraction yet, so every figure in the table below comes from the schematic or the model.

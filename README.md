@@ -39,10 +39,10 @@ One subcircuit a file in `netlist/`, instantiated by the top level `netlist/mica
 
 ## Results
 
-The macro is not signed off. The whole CI run of 1feba6e ended in SIGNOFF OPEN for both configurations. In `signoff/mica_lock.toml` 32 of the 38 rows are met on the schematic and the model, the three planted faults fail their rows, and the rest stands on `signoff/pending` (bandwidth, static phase error under mismatch, the detector's start states, and the flow rows, which wait for the logic's OpenROAD flow). The detector is drawn and clean in DRC and LVS (`signoff/pfd.toml`), but on its extraction the reset overlap misses its limit at ss_125C_1v71, and the loop's benches do not simulate the extraction yet, so every figure in the table below comes from the schematic or the model.
+The macro is not signed off. The whole CI run of 9855848 ended in SIGNOFF OPEN for `signoff/mica_lock.toml` and SIGNOFF PASS for `signoff/pfd.toml`. Every row of the specification that is built is met on the schematic and the model at every corner, bandwidth and static phase error under mismatch included, the three planted faults fail their rows, and what stays on `signoff/pending` is the detector's start states without the clear, the flow rows, the pump's layout, the spread of g and the datasheet and porting note. The detector is drawn and meets its overlap on its extraction, but the loop's benches do not simulate the extraction yet, so every figure in the table below comes from the schematic or the model.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/mica_lock.toml` on commit 1feba6e. The whole CI run of that commit made them; model rows come from the loop model on the same corner's block measurements, the others from the schematic with estimated wire loads.
+Figures from `signoff run signoff/mica_lock.toml` on commit 9855848. 
 
 | Row | Limit | Figure | Worst value, corner | From | Status |
 |---|---|---|---|---|---|
@@ -53,15 +53,15 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 1feba6e. The whole C
 | phase_points | >= 140 | pfdcp.phase_points | 140 at tt_27C_1v80 | schematic | met |
 | frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at tt_27C_1v80 | schematic | met |
 | frequency_points | >= 15 | pfdcp.freq_points | 15 at tt_27C_1v80 | schematic | met |
-| reference_spur | <= -42 dBc | spur.ref_spur_dbc | -79.2375 at ss_125C_1v71 | schematic | met |
-| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 85.9604 at tt_27C_1v80 | schematic | pending: 3 of 16 samples at tt_27C_1v80 exceed 50 ps (2.9 to 86.0 ps, sigma 22 ps, bench spe): the pump's charge per ps of width ranges 0.73 to 1.28 over the samples while the detector's width gain stays within 0.01, so the spread comes from the pump's switch edges (pump_gain_ratio below) |
-| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 17.6635 at ss_125C_1v71 | schematic | met |
-| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 3.59944 at tt_27C_1v80 | model | pending: the model bench gives 3.42 to 3.60 MHz at tt_27C_1v80, 3.26 to 3.57 at ss_125C_1v71 and 3.40 to 3.55 at ff_n40C_1v89 (3.90, 4.00, 4.10 GHz), over 3.5 MHz at 4.10 GHz at every corner: the net charge per ps of phase near lock is 1.05 to 1.22 Icp while the trim centres Icp x Kvco (pump_gain_ratio below) |
-| phase_margin | >= 55 deg | model.phase_margin_deg | 60.115 at ff_n40C_1v89 | model | met |
-| lock_time | <= 2.0 us | model.lock_time_us | 1.812 at ss_125C_1v71 | model | met |
-| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.812 at ss_125C_1v71 | model | stretch (gates nothing), missed |
-| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.698027 at tt_27C_1v80 | model | met |
-| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.698027 at tt_27C_1v80 | model | stretch (gates nothing), met |
+| reference_spur | <= -42 dBc | spur.ref_spur_dbc | -78.3765 at ss_125C_1v71 | schematic | met |
+| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 28.2582 at tt_27C_1v80 | schematic | met |
+| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 12.3612 at ff_n40C_1v89 | schematic | met |
+| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 2.85231 at ff_n40C_1v89 | model | met |
+| phase_margin | >= 55 deg | model.phase_margin_deg | 58.9758 at ff_n40C_1v89 | model | met |
+| lock_time | <= 2.0 us | model.lock_time_us | 1.788 at ss_125C_1v71 | model | met |
+| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.788 at ss_125C_1v71 | model | stretch (gates nothing), missed |
+| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.71195 at tt_27C_1v80 | model | met |
+| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.71195 at tt_27C_1v80 | model | stretch (gates nothing), met |
 | lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
 | lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
 | lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
@@ -70,8 +70,8 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 1feba6e. The whole C
 | lock_count | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
 | lock_sign | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
 | lock_corrections | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic | met |
-| model_agreement | <= 20 % | loop.model_error_pct | 7.32277 at ff_n40C_1v89 | schematic | met |
-| power | <= 35 mW | loop.power_mw | 16.0611 at tt_27C_1v80 | schematic | met |
+| model_agreement | <= 20 % | loop.model_error_pct | 14.0538 at ff_n40C_1v89 | schematic | met |
+| power | <= 35 mW | loop.power_mw | 16.1345 at tt_27C_1v80 | schematic | met |
 | logic_bench | <= 0 | logic.failures | 0 at tt_27C_1v80 | logic with the model | met |
 | logic_cases | >= 6 | logic.cases | 12 at tt_27C_1v80 | logic with the model | met |
 | logic_reset | <= 0 | logic.reset_unknowns | 0 at tt_27C_1v80 | logic with the model | met |
@@ -85,7 +85,9 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 1feba6e. The whole C
 | edge_region_points | >= 24 | pfdedge.points | 24 at tt_27C_1v80 | schematic | met |
 | edge_region_reset | <= 0 | pfdedge.stuck_points | 0 at tt_27C_1v80 | schematic | met |
 | pfd_start_reset | <= 0 | pfdstates.late_resets | 0 at tt_27C_1v80 | schematic | met |
-| pfd_start_states | <= 0 | pfdstates.wrong_sign | 16 at tt_27C_1v80 | schematic | pending: 16 of 32 runs at every corner (bench pfdstates): from the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps 182 to 484 fC a cycle the way of the set flip-flop; the detector has no clear, and the loop must slip a cycle after such a close (doc/failures/pfd-start-whole-cycle.md) |
+| pfd_start_states | <= 0 | pfdstates.wrong_sign | 16 at tt_27C_1v80 | schematic | pending: 16 of 32 runs at every corner without the clear (bench pfdstates, schematic): from the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps 177 to 480 fC a cycle the way of the set flip-flop; the detector is now cleared while en_cp is low and every start closes right (pfd_close_states and pfd_release_edge met at every corner), but a glitch on ref in lock can still leave such a state, which the loop works off by a cycle slip (doc/failures/pfd-start-whole-cycle.md) |
+| pfd_close_states | <= 0 | pfdstates.close_wrong_sign | 0 at tt_27C_1v80 | schematic | met |
+| pfd_release_edge | <= 0 | pfdstates.release_errors | 0 at tt_27C_1v80 | schematic | met |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` from the report.json of a whole run.
@@ -109,25 +111,24 @@ On its extraction the reset overlap is 279 ps at tt_27C_1v80, 369 ps at ss_125C_
 ## CI
 
 <!-- ci:begin -->
-Whole CI on a clean clone of commit 1feba6e with HOME empty, 8 cores: 35.6 min wall, 238.4 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them, and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
+Whole CI on a clean clone of commit 9855848 with HOME empty, 8 cores: 35.4 min wall, 253.3 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them, and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
 
 | Bench | Corners | ngspice runs | Minutes | Measured as |
 |---|---|---|---|---|
-| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 155 | 61.3 | CPU |
-| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 184 | 33.0 | CPU |
-| fault filter_resistor_1k5 | none | 184 | 31.2 | CPU |
-| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 253 | 29.2 | CPU |
-| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 24.9 | CPU |
-| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 20.1 | CPU |
-| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 11.1 | wall |
-| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 7.4 | CPU |
-| fault detector_prediction_swap | none | 6 | 7.1 | CPU |
-| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 57 | 3.9 | CPU |
-| spur | ss_125C_1v71 | 13 | 3.4 | CPU |
-| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.8 | wall |
+| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 376 | 72.2 | CPU |
+| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 159 | 58.8 | CPU |
+| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 331 | 38.2 | CPU |
+| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 23.3 | CPU |
+| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 18.2 | CPU |
+| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 12 | 15.2 | CPU |
+| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 10.2 | wall |
+| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 8.4 | CPU |
+| spur | ss_125C_1v71 | 13 | 3.3 | CPU |
+| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.7 | wall |
+| overlap | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 3 | 0.2 | wall |
 <!-- ci:end -->
 
-That run is within the CI budget of 40 minutes on 8 cores and under the aim of 240 CPU-min, so a 2-core machine would need about 119 minutes. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run, which follow one another and set the length of the run, take no slot and run ahead of every other simulation. The rows of `signoff/mica_lock.toml` took 26.7 minutes and the three planted faults 7.6 minutes more, because the faults run after the rows, with 2 of the 8 cores each. A trial with signoff given twice the cores as threads started the loop bench earlier but starved its other lanes, and its rows ran longer, so it was dropped. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`), with their results in `doc/`.
+That run is within the CI budget of 40 minutes on 8 cores but over the aim of 240 CPU-min (253.3), so a 2-core machine would need about 127 minutes, over CI's limit. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run take no slot and run ahead of every other simulation. The model bench runs six times (three corners, and again under the filter fault). The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`), with their results in `doc/`.
 
 ## Commands
 

@@ -3,6 +3,11 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MEASURE := $(filter-out measure/pllmeas.cpp measure/%_test.cpp,$(wildcard measure/*.cpp))
 MEASURE_TESTS := $(patsubst measure/%.cpp,build/bin/%,$(wildcard measure/*_test.cpp))
+# signoff runs half as many benches again as there are cores. The bench scripts hold one ngspice slot per
+# core (bench/machine.py), so the extra benches only wait, the loop bench starts ahead of the mismatch
+# samples, and signoff's share of cores for each fault (jobs over faults) runs its three corners at once.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) + $(CORES) / 2 )))
 
 # Each part adds its own targets to ALL and UNIT.
 ALL := build/bin/pllmeas $(MEASURE_TESTS)
@@ -83,7 +88,7 @@ unit: all
 signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -187,22 +187,23 @@ end
 # One pump held up and one held down on a swept vctrl, each behind a 0 V sense source, and one enabled
 # idle pump for the leakage into vctrl between pulses. The trim is stepped in the control section,
 # because 33 pumps in one circuit took ten minutes and 6 GB for a sweep. Each point needs gmin
-# stepping, so the sweep is coarse. The codes are split over four decks that run side by side.
+# stepping, so the sweep is coarse. The codes are split over decks that run side by side.
 
 PUMP_STEP = 0.2
 PUMP_SWEEP = [round(0.3 + PUMP_STEP * k, 3) for k in range(7)]
 PUMP_DECKS = 4
 
 
-def pump_currents(corner, sweep=PUMP_SWEEP):
-    size = 16 // PUMP_DECKS
-    with concurrent.futures.ThreadPoolExecutor(PUMP_DECKS) as pool:
-        parts = [pool.submit(pump_code_currents, corner, sweep, range(first, first + size), f"pump_dc{first // size}")
-                 for first in range(0, 16, size)]
+def pump_currents(corner, sweep=PUMP_SWEEP, codes=tuple(range(16)), name="pump_dc", decks=PUMP_DECKS):
+    codes = sorted(codes)
+    decks = max(1, min(decks, len(codes)))
+    groups = [codes[k::decks] for k in range(decks)]
+    with concurrent.futures.ThreadPoolExecutor(decks) as pool:
+        parts = [pool.submit(pump_code_currents, corner, sweep, group, f"{name}{k}") for k, group in enumerate(groups)]
         texts = [part.result() for part in parts]
-    up = {code: [None] * len(sweep) for code in range(16)}
-    down = {code: [None] * len(sweep) for code in range(16)}
-    idle = {code: [None] * len(sweep) for code in range(16)}
+    up = {code: [None] * len(sweep) for code in codes}
+    down = {code: [None] * len(sweep) for code in codes}
+    idle = {code: [None] * len(sweep) for code in codes}
     index = {f"{v:.3f}": i for i, v in enumerate(sweep)}
     for text in texts:
         for code, v, iu, id_, ii in re.findall(r"^pump (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M):
@@ -211,12 +212,28 @@ def pump_currents(corner, sweep=PUMP_SWEEP):
             up[code][i], down[code][i], idle[code][i] = float(iu), -float(id_), float(ii)
     for table in (up, down, idle):
         if any(value is None for row in table.values() for value in row):
-            raise BenchError("pump_dc: not every trim and voltage was measured")
+            raise BenchError(f"{name}: not every trim and voltage was measured")
     return sweep, up, down, idle
 
 
 def pump_code_currents(corner, sweep, codes, name):
     vdd = corner.vdd
+    codes_text = "\n".join(f"""let code = {code}
+alter vt3 dc = {vdd * (code >> 3 & 1)}
+alter vt2 dc = {vdd * (code >> 2 & 1)}
+alter vt1 dc = {vdd * (code >> 1 & 1)}
+alter vt0 dc = {vdd * (code & 1)}
+dc vvc {sweep[0]:.3f} {sweep[-1] + 0.001:.3f} {PUMP_STEP:.3f}
+let k = 0
+while k < length(v(vctrl))
+  let volts = v(vctrl)[k]
+  let up = i(vsu)[k]
+  let down = i(vsd)[k]
+  let idle = i(vsi)[k]
+  echo "pump $&code $&volts $&up $&down $&idle"
+  let k = k + 1
+end
+destroy all""" for code in codes)
     body = f"""
 Vdd vdd 0 {vdd}
 .subckt drive_inv in out vdd vss
@@ -242,25 +259,7 @@ Xi off on off on t3 t2 t1 t0 on vi vdd 0 cp
 set num_threads=1
 * Every point of the sweep falls back to gmin stepping, so it is entered at once.
 option noopiter itl2=10
-let code = {codes[0]}
-while code < {codes[-1] + 1}
-  alter vt3 dc = {vdd} * floor(code / 8)
-  alter vt2 dc = {vdd} * (floor(code / 4) - 2 * floor(code / 8))
-  alter vt1 dc = {vdd} * (floor(code / 2) - 2 * floor(code / 4))
-  alter vt0 dc = {vdd} * (code - 2 * floor(code / 2))
-  dc vvc {sweep[0]:.3f} {sweep[-1] + 0.001:.3f} {PUMP_STEP:.3f}
-  let k = 0
-  while k < length(v(vctrl))
-    let volts = v(vctrl)[k]
-    let up = i(vsu)[k]
-    let down = i(vsd)[k]
-    let idle = i(vsi)[k]
-    echo "pump $&code $&volts $&up $&down $&idle"
-    let k = k + 1
-  end
-  destroy all
-  let code = code + 1
-end
+{codes_text}
 .endc
 """
     return corner.spice(name, body, part="pump_dc")

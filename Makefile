@@ -13,6 +13,7 @@ UNIT := $(MEASURE_TESTS)
 -include rtl/rtl.mk
 -include model/model.mk
 -include bench/bench.mk
+-include flow/flow.mk
 
 # PYTHON PACKAGES
 # gdstk and matplotlib come from PyPI into build/venv, so that HOME stays untouched. Each target

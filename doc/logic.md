@@ -161,7 +161,7 @@ Other addresses read 0. GAIN holds the kept band's gain after a calibration, and
 
 ## Timing constraints for the flow
 
-clk_logic (16 ns) and clk_count (up to 73 MHz, 13.6 ns at 4.7 GHz) are asynchronous. The crossings are the window flip-flop into `counter.enable_chain`, the gray register into `counter.gray_meta`, lk into `monitor.lk_meta`, and rst_n into both synchronisers. They need false paths, and the gray bus should be kept to a skew below one clk_count period.
+clk_logic (16 ns) and clk_count (up to 73 MHz, 13.6 ns at 4.7 GHz) are asynchronous. The crossings are the window flip-flop into `counter.enable_chain`, the gray register into `counter.gray_meta`, lk into `monitor.lk_meta`, and rst_n into both synchronisers. The SDC in `flow/` bounds each of them by a maximum delay with no hold check, which keeps the gray bus's skew far below one clk_count period (`doc/flow.md`).
 
 ## Verification
 

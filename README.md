@@ -37,6 +37,16 @@ One subcircuit a file in `netlist/`, instantiated by the top level `netlist/mica
 | bias | en ibias_vco ibias_div ibias_c2c ibias_out vdd vss | constant-gm bias with start-up |
 | lockdet | up dn lk vdd vss | lock detector, a flip-flop that samples up·dn at (up + dn) delayed by about 120 ps |
 
+## Logic block
+
+The calibration logic is placed and routed by the stock ORFS flow on sky130hd (`flow/`, described in `doc/flow.md`), with no routing violation and no negative slack at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 under a 5 % derate.
+
+| Cells | Cell area | Tap cells | Die |
+|---|---|---|---|
+| 2,008 | 20,635 um² | 607 | 219.92 x 219.92 um |
+
+The cells and their area leave out the tap and fill cells. The figures come from bench flow through `signoff sim` on commit af25c45 (extracted layout of the logic).
+
 ## Results
 
 The macro is not signed off. The whole CI run of 9855848 ended in SIGNOFF OPEN for `signoff/mica_lock.toml` and SIGNOFF PASS for `signoff/pfd.toml`. Every row of the specification that is built is met on the schematic and the model at every corner, bandwidth and static phase error under mismatch included, the three planted faults fail their rows, and what stays on `signoff/pending` is the detector's start states without the clear, the flow rows, the pump's layout, the spread of g and the datasheet and porting note. The detector is drawn and meets its overlap on its extraction, but the loop's benches do not simulate the extraction yet, so every figure in the table below comes from the schematic or the model.
@@ -156,10 +166,11 @@ Each target builds what it needs first, `build/venv` with gdstk and matplotlib f
 | `make model-plots` | Runs the model's `--plots` mode on `tests/cases/model_tt.par` (a copy of a model bench run's parameter file) and renders `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
 | `make layout-plot` | Renders `doc/plots/pfd_layout.png` from the drawn detector with KLayout's Python module (`$PYTHON_EXE`). |
 | `make tables` | The gm/ID and delay tables under `build/tables/`, which the netlists' size comments cite. |
+| `make flow` | Runs the logic through the stock ORFS flow into `build/flow/` on two OpenROAD threads and prints bench flow's figures (`bench/flow.py`, log in `build/flow.log`), in about 3.7 minutes. |
 
 ## Tools
 
-The project needs ngspice (45), g++, GNU make, Python 3 (standard library only for the benches, at `/usr/bin/python3`), gdstk 1.0.2 from PyPI in `build/venv` for the layout script (and matplotlib there for the plots), Verilator (5.046), Icarus Verilog (13), Yosys with read_slang, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), patch, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` stops with a message when `PDK_ROOT` is unset or holds no sky130A, installs the Debian packages of the tools that are missing from PATH, and then runs `make all` and `make test`, which make `build/venv` with gdstk themselves.
+The project needs ngspice (45), g++, GNU make, Python 3 (standard library only for the benches, at `/usr/bin/python3`), gdstk 1.0.2 from PyPI in `build/venv` for the layout script (and matplotlib there for the plots), Verilator (5.046), Icarus Verilog (13), Yosys with read_slang, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), OpenROAD-flow-scripts at `$FLOW_HOME` with its OpenROAD for the logic flow, patch, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` stops with a message when `PDK_ROOT` is unset or holds no sky130A, installs the Debian packages of the tools that are missing from PATH, and then runs `make all` and `make test`, which make `build/venv` with gdstk themselves.
 
 ## Layout of the tree
 
@@ -169,9 +180,10 @@ The project needs ngspice (45), g++, GNU make, Python 3 (standard library only f
 | `bench/` | Bench decks and scripts; `bench/behav/` holds behavioural stand-ins that only benches use |
 | `measure/` | C++ measurements that `.meas` can't make, with their known-answer tests |
 | `rtl/`, `tb/` | The calibration logic and its Icarus testbenches |
+| `flow/` | The logic's ORFS configuration, SDC and run script |
 | `model/` | The loop model around the Verilated logic, the logic bench and their known-answer tests |
 | `tables/` | The decks and script that make the gm/ID and delay tables |
 | `layout/` | The layout script of the drawn blocks and the script that renders their pictures |
 | `signoff/` | The configurations, the locked limits and the pending list |
-| `tests/` | Corner sets for the logic bench (`cases/`) and the planted faults (`faults/`) |
+| `tests/` | Corner sets for the logic bench and report excerpts for the flow's reader (`cases/`), the planted faults (`faults/`) and the reader's test |
 | `doc/` | Design review, block notes, failure notes, crossing runs, plots |

@@ -38,7 +38,7 @@ The recovery and removal checks on the synchronised resets stay in their own clo
 
 ## Results
 
-The figures come from `signoff sim signoff/mica_lock.toml flow -j 2` on commit af25c45 (bench flow, tt_27C_1v80 in name only, extracted layout of the logic). A hand run of `make flow` just before that commit gave the same figures to the last digit.
+The figures come from `signoff sim signoff/mica_lock.toml flow -j 2` on commit af25c45 (bench flow, tt_27C_1v80 in name only, extracted layout of the logic). A hand run of `make flow` just before that commit, and one in a fresh clone of commit 9ac47df with an empty HOME, gave the same figures to the last digit.
 
 | Figure | Value |
 |---|---|
@@ -56,4 +56,5 @@ The worst setup path is the Gray crossing against its own 4 ns bound at slow_col
 ## Not covered
 
 - The routing figure is the detailed router's own count and the flow's antenna check. Neither Magic nor KLayout DRC has been run on the logic's GDS, and no LVS.
+- The netlist holds a conb_1 tie cell, which can break the kit's npc.2 rule beside some cells unless it is padded before each legalisation. No placement padding is set, so a DRC deck may find it.
 - The logic is not a configuration of kind block, so signoff does not time it, check its equivalence or read its SDC. The crossings above are taken from the RTL.

@@ -367,8 +367,10 @@ class Offset:
         self.width_slope = (qb - qa) / (wb - wa)    # C per s of width difference
 
 
-def offset(setup, guess=-5e-12, spacing=10e-12, tolerance=0.1e-15, rounds=6):
-    # Secant on the fb source delay, ended when the net charge is below the tolerance
+def offset(setup, guess=-25e-12, spacing=50e-12, tolerance=0.1e-15, rounds=6):
+    # Secant on the fb source delay, ended when the net charge is below the tolerance. The first two
+    # points lie about 25 ps either side of zero, so that near lock they also serve bench spe as its
+    # side points and spare it a run of its own in each direction.
     a, b = guess, guess + spacing
     history = charges(setup, [a, b], "s")
     for _ in range(rounds):

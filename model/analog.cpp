@@ -237,12 +237,13 @@ void Detector::arrive(bool reference, double t) {
         set(reference, t);
         return;
     }
+    ++(resetting_ ? edges_.in_reset : edges_.after_reset);
     if (block_window_ > 0 && t >= reset_start_ + block_latency_) {
         (reference ? held_ref_ : held_fb_) = true;
-        ++held_count_;
+        ++edges_.held;
         return;
     }
-    ++lost_;
+    ++edges_.lost;
 }
 
 void Detector::set(bool reference, double t) {

@@ -55,6 +55,15 @@ struct DetectorCycle {
     double phase_error = 0;
 };
 
+// Edges that reached a detector input while its flip-flops were in reset, or behind the gates'
+// block after it. Each is either held and replayed as the gate passes, or lost.
+struct EdgeCounts {
+    int in_reset = 0;
+    int after_reset = 0;  // inside the block that follows the reset
+    int held = 0;
+    int lost = 0;
+};
+
 class Detector {
 public:
     Detector(double reset_width, double block_window, double block_latency = 0)
@@ -73,8 +82,9 @@ public:
     bool dn() const { return dn_; }
     bool in_reset() const { return resetting_; }
     bool idle() const { return !up_ && !dn_ && !resetting_ && !blocking_; }
-    int lost_edges() const { return lost_; }
-    int held_edges() const { return held_count_; }
+    int lost_edges() const { return edges_.lost; }
+    int held_edges() const { return edges_.held; }
+    const EdgeCounts& edges() const { return edges_; }
 
     bool cycle_ready() const { return ready_; }
     DetectorCycle take_cycle() {
@@ -99,8 +109,7 @@ private:
     bool blocking_ = false;
     bool held_ref_ = false;
     bool held_fb_ = false;
-    int lost_ = 0;
-    int held_count_ = 0;
+    EdgeCounts edges_;
     bool ready_ = false;
     DetectorCycle cycle_;
 };

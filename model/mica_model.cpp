@@ -35,6 +35,8 @@ struct Options {
     std::string file;
     bool calibrate = false;
     bool step = false;
+    bool cases = false;
+    bool plain = false;
     std::string plots;
     std::map<std::string, double> values;
 };
@@ -48,6 +50,12 @@ Options parse(int argc, char** argv) {
             options.calibrate = true;
         } else if (word == "--step") {
             options.step = true;
+        } else if (word == "--detector-cases") {
+            options.cases = true;
+        } else if (word == "--plain-detector") {
+            if (options.plain)
+                throw UsageError("--plain-detector given twice");
+            options.plain = true;
         } else if (word == "--plots") {
             if (i + 1 >= argc)
                 throw UsageError("--plots needs a folder");
@@ -74,10 +82,10 @@ Options parse(int argc, char** argv) {
     }
     if (options.file.empty())
         throw UsageError("usage: mica_model FILE [--calibrate | --step --band B --trim T --vctrl V | --plots FOLDER | "
-                         "--slope-scale X]");
+                         "--slope-scale X | --detector-cases] [--plain-detector]");
     const bool scaled = options.values.count("--slope-scale") > 0;
-    if (options.calibrate + options.step + !options.plots.empty() + scaled > 1)
-        throw UsageError("--calibrate, --step, --plots and --slope-scale exclude each other");
+    if (options.calibrate + options.step + !options.plots.empty() + scaled + options.cases > 1)
+        throw UsageError("--calibrate, --step, --plots, --slope-scale and --detector-cases exclude each other");
     if (!options.plots.empty() && !std::filesystem::is_directory(options.plots))
         throw UsageError("--plots folder '" + options.plots + "' does not exist");
     if (!options.step && options.values.size() > (scaled ? 1u : 0u))
@@ -218,7 +226,22 @@ struct SlipRun {
     double slip_end = 0;        // end of the last of them, from the glitch
     long slipped = 0;           // feedback edges over reference edges after the glitch
     LockRun lock;               // times from the glitch
+    EdgeCounts edges;           // edges that met a reset after the glitch
+    double peak_error = 0;      // largest detector-cycle error after the glitch
 };
+
+EdgeCounts edges_since(const EdgeCounts& now, const EdgeCounts& before) {
+    return {now.in_reset - before.in_reset, now.after_reset - before.after_reset, now.held - before.held,
+            now.lost - before.lost};
+}
+
+double peak_error(const std::vector<DetectorCycle>& cycles, double from) {
+    double peak = 0;
+    for (const DetectorCycle& cycle : cycles)
+        if (cycle.first >= from)
+            peak = std::max(peak, std::fabs(cycle.phase_error));
+    return peak;
+}
 
 SlipRun slip_run(const Parameters& p, double fout, bool reference, bool shut_at_once) {
     Session session(p, fout / p.ratio);
@@ -250,14 +273,17 @@ SlipRun slip_run(const Parameters& p, double fout, bool reference, bool shut_at_
     };
     if (shut_at_once)
         loop.set_block_latency(0);
+    const EdgeCounts before = loop.detector().edges();
     loop.set_flip_flop(reference);
     session.run_for(lock_span);
+    out.edges = edges_since(loop.detector().edges(), before);
 
     for (const DetectorCycle& cycle : loop.cycles())
         if (cycle.first >= glitch && std::fabs(cycle.phase_error) > 0.5 / p.fref) {
             ++out.whole_cycles;
             out.slip_end = cycle.reset_end - glitch;
         }
+    out.peak_error = peak_error(loop.cycles(), glitch);
     const auto after = [glitch](const std::vector<double>& edges) {
         return static_cast<long>(edges.end() - std::upper_bound(edges.begin(), edges.end(), glitch));
     };
@@ -417,6 +443,218 @@ int full_mode(const Parameters& p) {
 }
 
 
+// DETECTOR CASES
+// Acquisition at 4.00 GHz in cases that bring edges into the reset, for comparing the edge-blocking
+// detector with the plain one (--plain-detector). Each case prints one line with its lock time and
+// the edges that met a reset, held or lost.
+
+struct CaseRun {
+    bool started = false;  // calibration closed, and for events in lock the loop was locked first
+    LockRun lock;
+    EdgeCounts edges;
+    double peak_error = 0;  // largest detector-cycle error, t_fb - t_ref either way
+};
+
+double case_time(const CaseRun& run) {
+    return run.started && run.lock.locked && run.lock.settled ? lock_time(run.lock.flag, run.lock.settle) : 1e9;
+}
+
+// From close with vctrl forced to a rail. A band offset other than 0 sets band and trim by hand
+// (CTRL manual), the band that many codes from the calibrated one, so the loop closes at the end
+// of START without a search.
+CaseRun close_run(const Parameters& p, double fout, const Calibration& calibrated, int band_offset, double vstart,
+                  int flip_flop, double phase) {
+    Session session(p, fout / p.ratio);
+    session.vctrl_at_close = vstart;
+    session.phase_at_close = phase;
+    session.record_from_close = true;
+    if (flip_flop)
+        session.at_close = [flip_flop](Loop& loop) { loop.set_flip_flop(flip_flop > 0); };
+    CaseRun out;
+    if (band_offset) {
+        session.logic.write(BAND_SET, calibrated.band + band_offset);
+        session.logic.write(TRIM_SET, calibrated.trim);
+        session.logic.write(CTRL, CTRL_ENABLE | CTRL_MANUAL);
+        session.run_until([&] { return session.close_time >= 0; }, 100e-6);
+        out.started = session.close_time >= 0 && session.loop.controls().band == calibrated.band + band_offset;
+    } else {
+        out.started = calibrate(session).done;
+    }
+    if (!out.started)
+        return out;
+    session.run_until([&] { return false; }, session.close_time + lock_span);
+
+    const Settle settle = settle_time(session.loop.phase_errors(), settle_tolerance, settle_window);
+    out.lock.locked = session.locked_time >= 0 && session.logic.status().locked;
+    out.lock.settled = settle.settled;
+    out.lock.flag = session.locked_time - session.close_time;
+    out.lock.settle = settle.time - session.close_time;
+    out.lock.final_error = settle.final_error;
+    out.edges = session.loop.detector().edges();
+    out.peak_error = peak_error(session.loop.cycles(), session.close_time);
+    return out;
+}
+
+// The reference moves by `step` (a fraction) at a reference edge, lock_span after close, with the
+// loop locked by then. Times run from that edge, the flag time being the start of the flag's last run.
+CaseRun step_run(const Parameters& p, double fout, double step) {
+    Session session(p, fout / p.ratio);
+    session.record_from_close = true;
+    CaseRun out;
+    if (!calibrate(session).done)
+        return out;
+    session.run_until([&] { return false; }, session.close_time + lock_span);
+    Loop& loop = session.loop;
+    out.started = session.locked_time >= 0 && session.logic.status().locked &&
+                  settle_time(loop.phase_errors(), settle_tolerance, settle_window).settled;
+    if (!out.started)
+        return out;
+
+    const double from = loop.time();
+    bool flag_high = true;
+    double flag = from;
+    session.logic.on_cycle = [&](double t) {
+        const bool locked = session.logic.status().locked;
+        if (locked && !flag_high)
+            flag = t;
+        flag_high = locked;
+    };
+    const EdgeCounts before = loop.detector().edges();
+    loop.change_reference(fout / p.ratio * (1 + step));
+    session.run_for(lock_span);
+    session.logic.on_cycle = nullptr;
+
+    std::vector<PhaseSample> errors;
+    for (const PhaseSample& sample : loop.phase_errors())
+        if (sample.time > from)
+            errors.push_back(sample);
+    const Settle settle = settle_time(errors, settle_tolerance, settle_window);
+    out.lock.locked = flag_high;
+    out.lock.settled = settle.settled;
+    out.lock.flag = flag - from;
+    out.lock.settle = settle.time - from;
+    out.lock.final_error = settle.final_error;
+    out.edges = edges_since(loop.detector().edges(), before);
+    out.peak_error = peak_error(loop.cycles(), from);
+    return out;
+}
+
+void print_case(const std::string& name, const std::vector<CaseRun>& runs) {
+    const CaseRun* worst = nullptr;
+    double total = 0;
+    int locked = 0;
+    EdgeCounts all;
+    double peak = 0;
+    for (const CaseRun& run : runs) {
+        peak = std::max(peak, run.peak_error);
+        const double time = case_time(run);
+        if (time < 1e9) {
+            ++locked;
+            total += time;
+        }
+        if (!worst || time > case_time(*worst))
+            worst = &run;
+        all.in_reset += run.edges.in_reset;
+        all.after_reset += run.edges.after_reset;
+        all.held += run.edges.held;
+        all.lost += run.edges.lost;
+    }
+    const double slowest = case_time(*worst);
+    std::printf("case %s lock_us %.4g mean_us %.4g locked %d runs %zu in_reset %d after_reset %d held %d lost %d "
+                "all_in_reset %d all_after_reset %d all_held %d all_lost %d peak_error_ns %.3f\n",
+                name.c_str(), slowest < 1e9 ? slowest * 1e6 : 1e9,
+                locked == static_cast<int>(runs.size()) ? total / locked * 1e6 : 1e9, locked, runs.size(),
+                worst->edges.in_reset, worst->edges.after_reset, worst->edges.held, worst->edges.lost, all.in_reset,
+                all.after_reset, all.held, all.lost, peak * 1e9);
+}
+
+int detector_cases_mode(const Parameters& p) {
+    const double fout = targets[1];
+    Calibration calibrated;
+    if (!calibrate_target(p, fout, calibrated))
+        return 1;
+    std::printf("note: detector with block_window %.1f ps and block_latency %.1f ps, reset_width %.1f ps; each case "
+                "runs %.0f us, and a case that does not lock in that span prints 1e9\n",
+                p.block_window * 1e12, p.block_latency * 1e12, p.reset_width * 1e12, lock_span * 1e6);
+
+    // FROM THE RAILS
+    // The calibrated band, then a band one code off on the side that puts the rail far from its
+    // lock point: one code up (lower frequency) from 0 V, one code down from VDD.
+    struct Rail {
+        const char* name;
+        int band_offset;
+        double vstart;
+    };
+    const Rail rails[] = {
+        {"calibrated_band_from_0v", 0, 0.0},
+        {"calibrated_band_from_vdd", 0, p.vdd},
+        {"band_up_one_from_0v", 1, 0.0},
+        {"band_down_one_from_vdd", -1, p.vdd},
+    };
+    for (const Rail& rail : rails) {
+        const int band = calibrated.band + rail.band_offset;
+        if (band < 0 || band > 15) {
+            std::printf("note: case %s: band %d does not exist\n", rail.name, band);
+            print_case(rail.name, {CaseRun()});
+            continue;
+        }
+        bool inside = false;
+        const double vlock = lock_voltage(p, band, fout, &inside);
+        std::printf("note: case %s: band %d, trim %d, vctrl %.2f V at close, lock point %.3f V%s, %d feedback "
+                    "phases\n",
+                    rail.name, band, calibrated.trim, rail.vstart, vlock, inside ? "" : " (out of the band's reach)",
+                    lock_phases);
+        std::vector<CaseRun> runs;
+        for (int k = 0; k < lock_phases; ++k)
+            runs.push_back(close_run(p, fout, calibrated, rail.band_offset, rail.vstart, 0,
+                                     k * p.ratio / static_cast<double>(lock_phases)));
+        print_case(rail.name, runs);
+    }
+
+    // REFERENCE STEPS IN LOCK
+    for (double step : {0.01, -0.01, 0.02, -0.02}) {
+        char name[40];
+        std::snprintf(name, sizeof name, "reference_step_%s%.0fpct", step > 0 ? "plus" : "minus", std::fabs(step) * 100);
+        bool inside = false;
+        const double vlock = lock_voltage(p, calibrated.band, fout * (1 + step), &inside);
+        std::printf("note: case %s: reference %+.0f %% in lock, band %d, new lock point %.3f V%s\n", name,
+                    step * 100, calibrated.band, vlock, inside ? "" : " (out of the band's reach)");
+        print_case(name, {step_run(p, fout, step)});
+    }
+
+    // WHOLE-CYCLE STATE
+    // One flip-flop set at close, as a start without the clear would leave it, with vctrl where
+    // calibration leaves it; then the same state in lock (the slip runs of slip_lock_time_us).
+    for (int flip_flop : {1, -1}) {
+        const std::string name = flip_flop > 0 ? "whole_cycle_up_at_close" : "whole_cycle_dn_at_close";
+        std::printf("note: case %s: %s set at band-search completion, %d feedback phases\n", name.c_str(),
+                    flip_flop > 0 ? "up" : "dn", lock_phases);
+        std::vector<CaseRun> runs;
+        for (int k = 0; k < lock_phases; ++k)
+            runs.push_back(
+                close_run(p, fout, calibrated, 0, -1, flip_flop, k * p.ratio / static_cast<double>(lock_phases)));
+        print_case(name, runs);
+    }
+    for (bool reference : {true, false}) {
+        for (bool shut_at_once : {false, true}) {
+            const std::string name = std::string(reference ? "whole_cycle_up_in_lock" : "whole_cycle_dn_in_lock") +
+                                     (shut_at_once ? "_shut_at_once" : "");
+            const SlipRun slip = slip_run(p, fout, reference, shut_at_once);
+            std::printf("note: case %s: %s set in lock%s; %d whole-cycle detector cycles, %ld feedback cycles "
+                        "slipped\n",
+                        name.c_str(), reference ? "up" : "dn", shut_at_once ? ", gate latency 0 from then on" : "",
+                        slip.whole_cycles, slip.slipped);
+            CaseRun run;
+            run.started = slip.locked_before;
+            run.lock = slip.lock;
+            run.edges = slip.edges;
+            run.peak_error = slip.peak_error;
+            print_case(name, {run});
+        }
+    }
+    return 0;
+}
+
 // PLOT TABLES
 
 std::ofstream open_table(const std::string& folder, const std::string& name) {
@@ -523,7 +761,12 @@ int main(int argc, char** argv) {
         const Options options = parse(argc, argv);
         ReadOptions read;
         read.pump_charge_optional = options.calibrate;
-        const Parameters p = read_parameters(options.file, read);
+        Parameters p = read_parameters(options.file, read);
+        if (options.plain) {
+            std::printf("note: plain three-state detector, block_window 0 in place of the file's %.1f ps\n",
+                        p.block_window * 1e12);
+            p.block_window = 0;
+        }
         if (options.step)
             return phase_step_mode(p, options);
         if (options.calibrate)
@@ -532,6 +775,8 @@ int main(int argc, char** argv) {
             return plots_mode(p, options);
         if (options.values.count("--slope-scale"))
             return slope_scale_mode(p, options.values.at("--slope-scale"));
+        if (options.cases)
+            return detector_cases_mode(p);
         return full_mode(p);
     } catch (const UsageError& error) {
         std::fprintf(stderr, "mica_model: %s\n", error.what());

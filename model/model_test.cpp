@@ -350,6 +350,73 @@ void test_detector_missing_edge(Check& check) {
     check.near("outside the region the error is -3.5 ns", a.errors.back(), -3.5 * ns, 1e-15);
 }
 
+// EDGES IN RESET
+// The feedback runs 100 ps a period faster than the reference (3.9 against 4 ns), 2.05 ns after
+// it at the start, with a 300 ps reset. The detector reads up pulses that shrink by 100 ps a
+// period, then dn pulses that grow, so the feedback edge that follows each reference edge comes
+// 0.35, 0.25, 0.15 and 0.05 ns after it in four periods out of every 39. Over 100 reference periods
+// that happens twice:
+// - plain: the edge at 0.25 ns lands in the reset and is lost, and the next two cycles read up
+//   (the wrong sign, 0.15 and 0.05 ns) before the dn pulses come back
+// - blocking (80 ps window): the edges at 0.25, 0.15 and 0.05 ns are held in the reset and the one
+//   at 0.35 ns behind the block after it, and every cycle from the first dn on reads dn
+// - blocking with a 100 ps latency: as above, but the edge at 0.05 ns is lost
+
+struct CountRun {
+    EdgeCounts edges;
+    int up_cycles = 0;
+};
+
+CountRun offset_run(Detector& detector) {
+    std::vector<std::pair<double, bool>> edges;
+    for (int k = 0; k < 100; ++k)
+        edges.push_back({k * 4 * ns, true});
+    for (int n = 0; 2.05 * ns + n * 3.9 * ns < 400 * ns; ++n)
+        edges.push_back({2.05 * ns + n * 3.9 * ns, false});
+    std::sort(edges.begin(), edges.end());
+    CountRun run;
+    const auto settle = [&](double t) {
+        while (detector.next_event() <= t) {
+            detector.handle_event(detector.next_event());
+            if (detector.cycle_ready())
+                run.up_cycles += detector.take_cycle().phase_error > 0;
+        }
+    };
+    for (const auto& [t, reference] : edges) {
+        settle(t);
+        reference ? detector.ref_edge(t) : detector.fb_edge(t);
+    }
+    settle(1);
+    run.edges = detector.edges();
+    return run;
+}
+
+void test_detector_edge_counts(Check& check) {
+    Detector plain(300 * ps, 0);
+    const CountRun a = offset_run(plain);
+    check.equal("plain: edges in reset", a.edges.in_reset, 2);
+    check.equal("plain: edges after reset", a.edges.after_reset, 0);
+    check.equal("plain: held", a.edges.held, 0);
+    check.equal("plain: lost", a.edges.lost, 2);
+    check.equal("plain: up cycles", a.up_cycles, 21 + 2 * 2);
+
+    Detector blocking(300 * ps, 80 * ps, 40 * ps);
+    const CountRun b = offset_run(blocking);
+    check.equal("blocking: edges in reset", b.edges.in_reset, 6);
+    check.equal("blocking: edges after reset", b.edges.after_reset, 2);
+    check.equal("blocking: held", b.edges.held, 8);
+    check.equal("blocking: lost", b.edges.lost, 0);
+    check.equal("blocking: up cycles", b.up_cycles, 21);
+
+    Detector late(300 * ps, 80 * ps, 100 * ps);
+    const CountRun c = offset_run(late);
+    check.equal("100 ps latency: edges in reset", c.edges.in_reset, 6);
+    check.equal("100 ps latency: edges after reset", c.edges.after_reset, 2);
+    check.equal("100 ps latency: held", c.edges.held, 6);
+    check.equal("100 ps latency: lost", c.edges.lost, 2);
+    check.equal("100 ps latency: up cycles", c.up_cycles, 21);
+}
+
 // WHOLE-CYCLE STATE
 // The up flip-flop set at 0.5 ns by a glitch on ref, then reference edges at k 4 ns and feedback
 // edges `lead` earlier, each feedback period `gain` shorter than the reference's.
@@ -764,6 +831,47 @@ void test_slope_scale_command(Check& check) {
     }
 }
 
+// Band 15 from vctrl at VDD runs at 3.81 GHz, out of reach of 4 GHz, so the feedback slips about
+// 2.4 periods in 0.2 us and reference edges land in the reset. The blocking set holds them and
+// loses none. With --plain-detector the same file loses them and holds none, and the window is
+// named as replaced.
+void test_plain_detector_command(Check& check) {
+    if (access(model_path.c_str(), X_OK) != 0)
+        return check.fail("no executable " + model_path);
+    Text text;
+    text.scalars["block_window"] = "80e-12";
+    text.scalars["block_latency"] = "40e-12";
+    const std::string set = suite.folder + "/blocking.par";
+    std::ofstream(set) << text.str();
+
+    const auto counts = [&](const std::string& output, int& lost, int& held) {
+        lost = held = -1;
+        std::istringstream lines(output);
+        std::string line;
+        while (std::getline(lines, line)) {
+            const std::size_t at = line.find("; ");
+            if (line.rfind("note: phase step", 0) == 0 && at != std::string::npos)
+                std::sscanf(line.c_str() + at, "; %d edges lost, %d held", &lost, &held);
+        }
+    };
+    const std::string step = "'" + set + "' --step --band 15 --trim 5 --vctrl 1.8 --error 0.5e-9 --span 0.2e-6";
+    int status = 0, lost = 0, held = 0;
+    counts(run_model(step, status), lost, held);
+    check.equal("blocking exit status", status, 0);
+    check.equal("blocking: lost", lost, 0);
+    check.truth("blocking: held " + std::to_string(held), held >= 1);
+
+    const std::string output = run_model(step + " --plain-detector", status);
+    counts(output, lost, held);
+    check.equal("plain exit status", status, 0);
+    check.truth("plain: lost " + std::to_string(lost), lost >= 1);
+    check.equal("plain: held", held, 0);
+    check.truth("plain: window named", output.find("block_window 0 in place of the file's 80.0 ps") != std::string::npos);
+
+    run_model(step + " --plain-detector --plain-detector", status);
+    check.equal("exit status of --plain-detector twice", status, 2);
+}
+
 // NOISE
 
 void test_noise_integral(Check& check) {
@@ -910,6 +1018,7 @@ int main(int, char** argv) {
     run("pump_fallback", test_pump_fallback);
     run("pump_rest", test_pump_rest);
     run("detector_missing_edge", test_detector_missing_edge);
+    run("detector_edge_counts", test_detector_edge_counts);
     run("detector_whole_cycle", test_detector_whole_cycle);
     run("detector_slip", test_detector_slip);
     run("loop_pump_charge", test_loop_pump_charge);
@@ -921,6 +1030,7 @@ int main(int, char** argv) {
     run("linear_plan", test_linear_plan);
     run("linear_slope_scale", test_linear_slope_scale);
     run("slope_scale_command", test_slope_scale_command);
+    run("plain_detector_command", test_plain_detector_command);
     run("noise_integral", test_noise_integral);
     run("jitter_known", test_jitter_known);
     run("settle_order", test_settle_order);

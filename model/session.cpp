@@ -16,6 +16,8 @@ Session::Session(const Parameters& parameters, double fref, Oscillator oscillato
                 running.set_vctrl(vctrl_at_close);
             if (phase_at_close != 0)
                 running.set_phase(running.phase() + phase_at_close);
+            if (at_close)
+                at_close(running);
             if (record_from_close)
                 running.record(true);
         }

@@ -24,6 +24,7 @@ public:
     double lost_time = -1;        // first lock_lost flag
     double vctrl_at_close = -1;   // forced onto both filter nodes at close when >= 0
     double phase_at_close = 0;    // oscillator cycles added at close
+    std::function<void(Loop&)> at_close;  // after the forced vctrl and phase
     int closes = 0;
     bool record_from_close = false;
 };

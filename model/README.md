@@ -56,10 +56,37 @@ The phase error is t_fb - t_ref at the detector inputs, positive when the feedba
 | `mica_model FILE --step --band B --trim T --vctrl V [--error S] [--span S]` | phase-step response |
 | `mica_model FILE --plots FOLDER` | writes the lock transient and the phase noise by source at 4.00 GHz into FOLDER (below) |
 | `mica_model FILE --slope-scale X` | calibration and the linearised loop only, with the pump slope of the file times X (0.1 to 10) |
+| `mica_model FILE --detector-cases` | lock times and the edges that met a reset in the acquisition cases of the detector comparison (below) |
+| `mica_model FILE ... --plain-detector` | any of the above with `block_window` set to 0 for that run, which gives a plain three-state detector |
 
 The bench that measures the blocks runs `--calibrate` first, measures the pump curve at each trim that it lists, and then runs the full model with those curves in the file.
 
 The figures go to standard output as `name = number`, detail as lines that start with `note:`. For each of the three target frequencies the full run prints `fout_ghz`, `band`, `trim`, `vlock_v`, `kvco_mhz_per_v`, `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg`, so each name appears three times, in the order 3.90, 4.00, 4.10 GHz. It then prints `lock_time_us` twice (vctrl from 0 V, then from VDD), each the slowest of eight runs with the feedback phase at close moved by an eighth of a reference period from run to run, and each followed by that run's `lock_flag_us` and `settle_us`. A start that fails to lock in any of its runs prints 1e9 for all three. Then comes `slip_lock_time_us`, the lock time at 4.00 GHz from a whole-cycle state of the detector reached in lock, the slowest of the runs that slip one cycle (doc/model.md, section "Cycle slip"). It is 1e9 when no run slips, or when a run does not lock again or slips more than one cycle. Last comes `rj_estimate_ps` at 4.00 GHz. The phase-step mode starts the pump at the first reference edge with the feedback `--error` late (1e-9 by default), runs `--span` (2e-6), and prints one line `step TIME ERROR` per reference edge, both in seconds. `--slope-scale X` prints `slope_scale` and then, for each target, the same eight figures as the full run, with `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg` at the scaled slope. Band and trim are those of the file's own data, because calibration never sees the pump slope, so the figures are those of a die whose pump gain is X times the data's (the extreme slopes of the mismatch samples, for example). The model exits with status 1 when a calibration ends in FAIL or the calibrated band can't reach its target, because a figure is then missing or meaningless, and with status 2 on a bad parameter file or command line, which includes a `--plots` folder that does not exist.
+
+## Detector cases
+
+`--detector-cases` calibrates at 4.00 GHz and runs the cases below, each for 8 µs. With `--plain-detector` the same cases run on a plain three-state detector, and everything else in the file stays as it is. `make detector-comparison` runs both on the comparison's parameter files and puts them side by side (doc/detector.md, section "Edge blocking against a plain detector").
+
+| Case | Start | Runs |
+|---|---|---|
+| `calibrated_band_from_0v`, `calibrated_band_from_vdd` | as `lock_time_us`: calibrated band and trim, vctrl forced to a rail at close | 8 feedback phases |
+| `band_up_one_from_0v`, `band_down_one_from_vdd` | band set by hand (CTRL manual) one code above or below the calibrated one, with the calibrated trim, vctrl forced to the rail farther from that band's lock point | 8 feedback phases |
+| `reference_step_plus1pct` and the minus and 2 % cases | the reference frequency moved at a reference edge, 8 µs after close with the loop locked | 1 |
+| `whole_cycle_up_at_close`, `whole_cycle_dn_at_close` | one flip-flop set at close, vctrl where calibration leaves it | 8 feedback phases |
+| `whole_cycle_up_in_lock`, `whole_cycle_dn_in_lock` and the `_shut_at_once` cases | the slip runs of `slip_lock_time_us` | 1 |
+
+Each case prints one line, `case NAME` followed by pairs of a key and a value:
+
+| Key | Meaning |
+|---|---|
+| `lock_us` | the slowest run's lock time in µs, from close or from the event, measured as for `lock_time_us`; 1e9 when a run does not lock or its start was never reached |
+| `mean_us` | mean lock time over the runs, 1e9 unless every run locked |
+| `locked`, `runs` | runs that locked, runs made |
+| `in_reset`, `after_reset`, `held`, `lost` | edges of the slowest run (or of the first that did not lock) that came while the flip-flops were in reset, or behind the block after it, and of those the ones held and replayed, and the ones lost |
+| `all_in_reset` and the other `all_` keys | the same edges summed over all runs |
+| `peak_error_ns` | largest detector-cycle error of any run, either sign |
+
+An edge held in the block after the reset would have set its flip-flop at once in a plain detector, so `in_reset` is the count to compare between the two detectors.
 
 ## Plot tables
 

@@ -560,6 +560,15 @@ void print_case(const std::string& name, const std::vector<CaseRun>& runs) {
         all.lost += run.edges.lost;
     }
     const double slowest = case_time(*worst);
+    if (slowest >= 1e9)
+        std::printf("note: case %s: %s\n", name.c_str(),
+                    !worst->started ? "its start was never reached"
+                                    : (std::string("lock flag ") + (worst->lock.locked ? "up" : "not up") +
+                                       " and phase error " + (worst->lock.settled ? "settled" : "not settled") +
+                                       " at the end of the run, final error " +
+                                       std::to_string(static_cast<int>(std::lround(worst->lock.final_error * 1e12))) +
+                                       " ps")
+                                          .c_str());
     std::printf("case %s lock_us %.4g mean_us %.4g locked %d runs %zu in_reset %d after_reset %d held %d lost %d "
                 "all_in_reset %d all_after_reset %d all_held %d all_lost %d peak_error_ns %.3f\n",
                 name.c_str(), slowest < 1e9 ? slowest * 1e6 : 1e9,

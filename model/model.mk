@@ -49,3 +49,10 @@ model-plots: build/bin/mica_model build/venv/matplotlib.stamp
 	@mkdir -p build/model/plots
 	build/bin/mica_model tests/cases/model_tt.par --plots build/model/plots
 	build/venv/bin/python doc/plot_model.py build/model/plots
+
+# DETECTOR COMPARISON
+# Run by hand, not in CI: the detector cases with edge blocking and with a plain detector on
+# tests/cases/detector_CORNER.par, side by side in build/detector_comparison/comparison.md.
+.PHONY: detector-comparison
+detector-comparison: build/bin/mica_model
+	python3 bench/detector_comparison.py

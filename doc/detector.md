@@ -135,3 +135,68 @@ Results of `signoff sim signoff/mica_lock.toml pfdedge --corner X` on commit f7d
 ## Planted fault
 
 `tests/faults/detector_prediction_swap.patch` drives each blocking gate from the other half's prediction. That prediction is formed from the gate's own undelayed input, so once the other flip-flop is set the gate shuts ahead of its own delayed edge and holds it until the input falls. The edge is lost and the output that led stays on. At equal frequencies the side that led is the side of the right sign, so the fault leaves the sign row met. It is therefore aimed at edge_region_reset. The patch was made again for the netlist with the clear. On a patched copy of commit f7d1718, `signoff sim ... pfdedge --corner tt_27C_1v80` gave sign_errors 0 and stuck_points 24 (+714 fC at every positive phase, -705 fC at every negative one), and the row failed.
+
+## Edge blocking against a plain detector
+
+We compared the edge-blocking detector with a plain three-state detector in the loop model. The plain detector is the same model with `block_window` set to 0 for the run (`mica_model --plain-detector`). It loses every edge that arrives while its flip-flops are in reset, where the blocking detector holds the edge and replays it when the gates pass, and loses it only when it comes within `block_latency` of the edge that starts the reset. Calibration, pump, filter and oscillator are the same in both. `make detector-comparison` (`bench/detector_comparison.py`) runs the cases of `mica_model --detector-cases` with both detectors on the parameter files that the model bench wrote at each corner in the whole CI run of commit 9855848, kept as `tests/cases/detector_CORNER.par`. Their block data are from the schematic, and their contents are those of the corner sets `tests/cases/model_CORNER.params`. The cases and their output are listed in the model's README (section "Detector cases"). Every case runs at 4.00 GHz, and lock time is measured as for `lock_time_us`, as the later of the lock flag and the settling of the phase error within ±10 ps, from close or from the event.
+
+| Corner | Reset overlap | Block after reset | Gate latency | Missing-edge region starts at |
+|---|---|---|---|---|
+| tt_27C_1v80 | 272 ps (6.8 % of the period) | 108 ps | 58 ps | 3.73 ns, 335.5 deg |
+| ss_125C_1v71 | 359 ps (9.0 %) | 148 ps | 79 ps | 3.64 ns, 327.7 deg |
+| ff_n40C_1v89 | 216 ps (5.4 %) | 86 ps | 44 ps | 3.78 ns, 340.6 deg |
+
+The table below gives the lock times, the slowest of 8 feedback phases for the rail and close cases and a single run for the others, as blocking / plain, with the ratio of the plain time to the blocking time. These are model figures from `make detector-comparison` on commit 8a86f31 (hand run, 41 s on two cores).
+
+| Case | tt_27C_1v80 (us) | ss_125C_1v71 (us) | ff_n40C_1v89 (us) |
+|---|---|---|---|
+| calibrated band from 0 V | 1.200 / 1.200 (1.000) | 1.788 / 1.788 (1.000) | 1.232 / 1.232 (1.000) |
+| calibrated band from VDD | 1.040 / 1.040 (1.000) | 1.664 / 1.664 (1.000) | 1.080 / 1.080 (1.000) |
+| band one code up from 0 V | 1.428 / 1.428 (1.000) | 1.732 / 1.732 (1.000) | 1.424 / 1.424 (1.000) |
+| band one code down from VDD | 1.356 / 1.356 (1.000) | 1.512 / 1.512 (1.000) | 1.092 / 1.092 (1.000) |
+| reference +1 % in lock | 0.903 / 0.903 (1.000) | 1.295 / 1.295 (1.000) | 1.101 / 1.101 (1.000) |
+| reference -1 % in lock | 0.921 / 0.921 (1.000) | 1.430 / 1.430 (1.000) | 0.982 / 0.982 (1.000) |
+| reference +2 % in lock | no lock / no lock | no lock / no lock | no lock / no lock |
+| reference -2 % in lock | no lock / no lock | 4.359 / 4.359 (1.000) | 4.796 / 4.796 (1.000) |
+| up set at close | 1.168 / 1.136 (0.973) | 1.684 / 1.640 (0.974) | 1.288 / 1.288 (1.000) |
+| dn set at close | 1.104 / 1.100 (0.996) | 1.424 / 1.344 (0.944) | 1.144 / 1.144 (1.000) |
+| up set in lock, measured latency | 0.240 / 0.244 (1.017) | 0.239 / 0.240 (1.000) | 0.368 / 0.368 (1.000) |
+| up set in lock, gates shut at once | 1.132 / 0.244 (0.215) | 1.615 / 0.240 (0.148) | 1.296 / 0.368 (0.284) |
+| dn set in lock, measured latency | 0.368 / 0.368 (1.000) | 0.232 / 0.232 (1.000) | 0.400 / 0.456 (1.140) |
+| dn set in lock, gates shut at once | 1.176 / 0.368 (0.313) | 1.595 / 0.232 (0.145) | 1.188 / 0.456 (0.384) |
+
+The band one code off is set by hand with the calibrated trim, on the side that puts the rail far from that band's lock point. Its lock points are 1.267, 1.457 and 1.557 V from 0 V and 0.346, 0.401 and 0.647 V from VDD at tt, ss and ff, several of them outside the usable range of 0.4 to 1.3 V, where the oscillator table is extended along the fit's end segments. In the cases that lock from a rail, no edge reached a reset with either detector. The edges that did are listed below, summed over the runs of each case, as edges in reset for the blocking detector (held, lost) and for the plain detector (all lost). The blocking detector also held the edges that came in the block after a reset (53, 85 and 42 in the slipping steps), which a plain detector takes at once.
+
+| Case | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| reference +2 % in lock | 0 / 0 | 165 (162 held, 3 lost) / 4 | 95 (84 held, 11 lost) / 11 |
+| reference -2 % in lock | 112 (106 held, 6 lost) / 6 | 0 / 0 | 0 / 0 |
+| up set at close | 1 (1 held) / 1 | 2 (2 held) / 1 | 0 / 0 |
+| dn set at close | 0 / 0 | 5 (5 held) / 1 | 0 / 0 |
+| up or dn set in lock, measured latency | 1 (1 lost) / 1 | 1 (1 lost) / 1 | 1 (1 lost) / 1 |
+| up set in lock, gates shut at once | 5 (5 held) / 1 | 7 (7 held) / 1 | 5 (5 held) / 1 |
+| dn set in lock, gates shut at once | 5 (5 held) / 1 | 6 (6 held) / 1 | 3 (3 held) / 1 |
+
+The cases without lock stay in as listed misses. Each is a 2 % step whose new lock point lies beyond a rail (tt -2 %, ss +2 % and ff +2 %) or 9 mV below VDD (tt +2 %, where the model clips vctrl at the rail and the loop ends the run with a 529 ps error). Both detectors miss them alike. In the product the lock monitor then reports loss of lock, and with relock set the logic searches the band again.
+
+### What the technique buys in this loop
+
+In acquisition after the band search it buys nothing that the model can see. The blocking acts only on an edge that comes within the reset of the cycle before, which needs a phase error of 3.64 to 3.78 ns, nearly a whole period. In every case that started from a cleared detector and locked, the largest detector error stayed below that, at most 3.55, 3.41 and 3.51 ns at tt, ss and ff (both band-off cases from VDD). From the worst start the oscillator is 2.4 to 3.3 % off frequency, so the phase moves 94 to 131 ps a period (from the files' oscillator tables at the rail), and the loop turns the frequency around before the phase has run through a period. The loop does not slip, so no edge is lost and the two detectors give identical times.
+
+We read this as the effect of two figures of this design. The band search closes the loop 0.4 to 0.9 % off frequency (vctrl at 2·VDD/3 in the chosen band, from the files' tables), and a band covers only 3.4 to 4.0 % of 4 GHz from 0 V to VDD, so no start inside a band is far off frequency. Icp·R at the calibrated trim is 1.93 V at tt (128.5 uA into 15.0 kOhm), 1.72 V at ss (96.6 uA into 17.8 kOhm) and 2.15 V at ff (169.8 uA into 12.6 kOhm), as large as the whole control range or larger, so the long pulses of the first cycles move the oscillator across most of a band before the phase error has grown to a period.
+
+The loop slips only when the new frequency lies beyond the reach of the band (the 2 % steps that did not lock). There the blocking detector held 106 to 162 edges in reset in 8 us and lost 3 to 11 within its gate latency, while the plain detector lost 4 to 11, about one a slipped cycle. The blocking detector thus replays the edges that the plain one loses, as section III of the reference paper intends, but no detector can reach a frequency that the band does not cover.
+
+The one place where the two differ in lock time is the whole-cycle state, and there the technique costs time. With the gates shut at once the blocking detector keeps the state and slips a cycle, which takes 1.13 to 1.62 us against 0.23 to 0.46 us for the plain detector, which loses the held edge and drops the state in its first cycle. With the measured latency both drop it in the first cycle, and the times agree within 0.06 us. At close, which the clear prevents in the product, the blocking detector was up to 6 % slower (dn set at ss). Which latency holds on transistors is open (section "Cycle slip" of the model note).
+
+What the detector does buy here is its sign near ±360 deg. By section II of the reference paper, a plain detector with these overlaps gives the wrong sign from the start of the missing-edge region in the first table up to ±350 deg, inside the range of the specification's phase sign row, which bench pfdedge runs on the blocking detector. We have not run a plain detector on transistors, and these model runs do not show the sign, because in this loop the region is reached only while cycles slip.
+
+### Against the reference paper
+
+The reference paper reports lock in 28.25 us against 40.14 us for a plain detector, 42.1 % faster ((40.14 - 28.25) / 28.25), in 0.18 um with a 373 MHz reference and an oscillator of 1.2 to 1.8 GHz divided by 4 to 1.49 GHz (section IV). Its loop tracks for tens of microseconds with the control voltage ramping, so the phase runs through many whole periods, and at each slip the plain detector loses an edge and pumps the wrong way for a cycle or more (its section II). Its C model shows acquisition lengthening with missing-edge rates of 2 to 10 %. Our loop differs on each of these counts:
+
+- the band search closes the loop under 1 % off frequency and the worst start of the lock-time row (a rail) is 1.4 to 2.1 % off, where the paper's oscillator spans -19.5 to +20.8 % of its target under fine and coarse tuning
+- the loop locks in 1 to 2 us, about 250 to 450 reference periods, and in that time it does not slip once
+- the reset overlap is 5.4 to 9.0 % of our 4 ns period, so each slip would put about one edge in the reset, as in the paper, but there are no slips to multiply it
+
+The paper's 42 % therefore does not carry over to this loop, and the lock-time rows of the specification are met on the plain detector's figures as well. The technique's gain would show in a loop that must acquire without a band search or over a wide tuning range, which is not the case here.

@@ -128,7 +128,7 @@ Whole CI on a clean clone of commit 9855848 with HOME empty, 8 cores: 35.4 min w
 | overlap | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 3 | 0.2 | wall |
 <!-- ci:end -->
 
-That run is within the CI budget of 40 minutes on 8 cores but over the aim of 240 CPU-min (253.3), so a 2-core machine would need about 127 minutes, over CI's limit. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run take no slot and run ahead of every other simulation. The model bench runs six times (three corners, and again under the filter fault). The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`), with their results in `doc/`.
+That run is within the CI budget of 40 minutes on 8 cores but over the aim of 240 CPU-min (253.3), so a 2-core machine would need about 127 minutes, over CI's limit. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run take no slot and run ahead of every other simulation. The model bench runs six times (three corners, and again under the filter fault). The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
 
 ## Commands
 

@@ -56,3 +56,12 @@ model-plots: build/bin/mica_model build/venv/matplotlib.stamp
 .PHONY: detector-comparison
 detector-comparison: build/bin/mica_model
 	python3 bench/detector_comparison.py
+
+# The plain detector's bench netlist through the settling deck that the loop bench wrote at a corner,
+# after a run of that bench (signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80).
+LOOP_RUN ?= build/signoff/mica_lock.sim.loop/spec/loop/tt_27C_1v80
+
+.PHONY: detector-plain-settle
+detector-plain-settle: build/bin/pllmeas
+	python3 bench/pfd_plain.py
+	python3 bench/plain_settle.py $(LOOP_RUN)

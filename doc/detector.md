@@ -191,6 +191,21 @@ The one place where the two differ in lock time is the whole-cycle state, and th
 
 What the detector does buy here is its sign near ±360 deg. By section II of the reference paper, a plain detector with these overlaps gives the wrong sign from the start of the missing-edge region in the first table up to ±350 deg, inside the range of the specification's phase sign row, which bench pfdedge runs on the blocking detector. We have not run a plain detector on transistors, and these model runs do not show the sign, because in this loop the region is reached only while cycles slip.
 
+### On transistors
+
+`bench/pfd_plain.spice` is the detector with both blocking gates held conducting, the nfet's gate on vdd and the pfet's on vss. `bench/pfd_plain.py` writes it from `netlist/pfd.spice`, so it follows every change of the detector. The predictor still drives its own nodes, so the flip-flops and the reset see the loads they see in the macro. It is a bench netlist of this comparison and never part of the macro.
+
+We first ran `bench/pfd_timing.sp` by hand on it at tt_27C_1v80 (`bench/run_deck.sh` with pfd replaced by pfd_plain, schematic). Its reset overlap is 272.2 ps, the same as the detector's in the loop bench's run of that deck. At ±340 deg it pumps the wrong way, as a plain detector must: with the reference leading, mean up was 0.115 V against 0.209 V on dn over the two periods after the feedback edge, and pfd_kept_p340 and pfd_kept_m340 read 0 where the blocking detector gives 1.
+
+`make detector-plain-settle` then takes the settling deck that the loop bench wrote at tt_27C_1v80 (`signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80` on commit 51c3d01), puts pfd_plain in place of pfd and runs it again (`bench/plain_settle.py`, hand run of the target on commit 18a59eb). Both runs have the detector, pump, filter, presets and bias on transistors (schematic) and the behavioural oscillator and divider fitted by that loop bench run, and start from band 6, trim 4, vctrl 0.806 V and a 1 ns phase error.
+
+| Detector | settled | settle_us | final_error_ps | fb_ppm | CPU |
+|---|---|---|---|---|---|
+| edge blocking (loop bench) | 1 | 1.105 | 28.4 | +0.22 | 5.7 min |
+| plain (bench/pfd_plain.spice) | 1 | 1.081 | 27.8 | -0.70 | 5.7 min |
+
+The phase errors of the two runs differ by at most 4.9 ps at any of the 749 reference edges (1.0 ps rms). From this start no edge reaches a reset, as in the model, and the two detectors settle alike within 24 ns. A run from a rail or with a band off on transistors has not been made.
+
 ### Against the reference paper
 
 The reference paper reports lock in 28.25 us against 40.14 us for a plain detector, 42.1 % faster ((40.14 - 28.25) / 28.25), in 0.18 um with a 373 MHz reference and an oscillator of 1.2 to 1.8 GHz divided by 4 to 1.49 GHz (section IV). Its loop tracks for tens of microseconds with the control voltage ramping, so the phase runs through many whole periods, and at each slip the plain detector loses an edge and pumps the wrong way for a cycle or more (its section II). Its C model shows acquisition lengthening with missing-edge rates of 2 to 10 %. Our loop differs on each of these counts:

@@ -119,7 +119,12 @@ int phase_step_mode(const Parameters& p, const Options& options) {
     if (std::fabs(error) >= 1 / p.fref || span <= 0 || span > 1e-3)
         throw UsageError("--error must be under one reference period and --span 0 to 1 ms");
 
-    const StepRun run = phase_step(p, band, trim, vctrl, error, span);
+    StepRun run;
+    try {
+        run = phase_step(p, band, trim, vctrl, error, span);
+    } catch (const std::invalid_argument& why) {
+        throw UsageError(why.what());
+    }
     for (const PhaseSample& sample : run.errors)
         std::printf("step %.6e %.6e\n", sample.time, sample.error);
     const Settle settle = settle_time(run.errors, settle_tolerance, std::min(settle_window, span / 4));

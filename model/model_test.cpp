@@ -3,6 +3,7 @@
 #include "linear.hpp"
 #include "loop.hpp"
 #include "params.hpp"
+#include "runs.hpp"
 
 #include "../measure/check.hpp"
 
@@ -685,6 +686,19 @@ void test_loop_slip(Check& check) {
     }
 }
 
+// With the first reference edge at 1 ns and no divider delay, a feedback edge 2.9 ns late is the
+// first edge of the run, about 12 ps early because the up pulse speeds the oscillator until it
+// comes. At 3.9 ns late the oscillator would cross once before the first reference edge, so the run
+// would start 100 ps early instead, and the step is refused.
+void test_phase_step_range(Check& check) {
+    const Parameters p = parameters(Text());
+    const StepRun run = phase_step(p, 8, 5, 0.9, 2.9 * ns, 20 * ns);
+    if (run.errors.empty())
+        return check.fail("no phase samples");
+    check.near("first error of a 2.9 ns step", run.errors.front().error, 2.9 * ns, 30 * ps);
+    check.raises<std::invalid_argument>("3.9 ns step", [&] { phase_step(p, 8, 5, 0.9, 3.9 * ns, 20 * ns); });
+}
+
 // LINEARISED LOOP
 
 LinearLoop textbook() {
@@ -1025,6 +1039,7 @@ int main(int, char** argv) {
     run("loop_pump_dc_only", test_loop_pump_dc_only);
     run("loop_phase_step", test_loop_phase_step);
     run("loop_slip", test_loop_slip);
+    run("phase_step_range", test_phase_step_range);
     run("linear_textbook", test_linear_textbook);
     run("linear_delay", test_linear_delay);
     run("linear_plan", test_linear_plan);

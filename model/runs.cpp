@@ -20,6 +20,9 @@ StepRun phase_step(const Parameters& p, int band, int trim, double vctrl, double
     const double crossing = first_ref + error - p.div_delay;
     if (crossing <= 0)
         throw std::invalid_argument("phase step earlier than the divider delay allows");
+    // A later crossing would leave a whole feedback period before it, and that edge would come first.
+    if (f * crossing > p.ratio)
+        throw std::invalid_argument("phase step later than one feedback period after the first reference edge allows");
     loop.set_phase(p.ratio - f * crossing);
     loop.record(true);
     loop.run_until(first_ref + span + 0.5 / p.fref);

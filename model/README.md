@@ -61,7 +61,7 @@ The phase error is t_fb - t_ref at the detector inputs, positive when the feedba
 
 The bench that measures the blocks runs `--calibrate` first, measures the pump curve at each trim that it lists, and then runs the full model with those curves in the file.
 
-The figures go to standard output as `name = number`, detail as lines that start with `note:`. For each of the three target frequencies the full run prints `fout_ghz`, `band`, `trim`, `vlock_v`, `kvco_mhz_per_v`, `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg`, so each name appears three times, in the order 3.90, 4.00, 4.10 GHz. It then prints `lock_time_us` twice (vctrl from 0 V, then from VDD), each the slowest of eight runs with the feedback phase at close moved by an eighth of a reference period from run to run, and each followed by that run's `lock_flag_us` and `settle_us`. A start that fails to lock in any of its runs prints 1e9 for all three. Then comes `slip_lock_time_us`, the lock time at 4.00 GHz from a whole-cycle state of the detector reached in lock, the slowest of the runs that slip one cycle (doc/model.md, section "Cycle slip"). It is 1e9 when no run slips, or when a run does not lock again or slips more than one cycle. Last comes `rj_estimate_ps` at 4.00 GHz. The phase-step mode starts the pump at the first reference edge with the feedback `--error` late (1e-9 by default), runs `--span` (2e-6), and prints one line `step TIME ERROR` per reference edge, both in seconds. The first reference edge comes at 1 ns, so `--error` must lie between the divider delay less 1 ns and 3 ns plus the divider delay (with `ratio` cycles of the starting frequency as the period), or the command stops with status 2, because otherwise another feedback edge would come first. `--slope-scale X` prints `slope_scale` and then, for each target, the same eight figures as the full run, with `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg` at the scaled slope. Band and trim are those of the file's own data, because calibration never sees the pump slope, so the figures are those of a die whose pump gain is X times the data's (the extreme slopes of the mismatch samples, for example). The model exits with status 1 when a calibration ends in FAIL or the calibrated band can't reach its target, because a figure is then missing or meaningless, and with status 2 on a bad parameter file or command line, which includes a `--plots` folder that does not exist.
+The figures go to standard output as `name = number`, detail as lines that start with `note:`. For each of the three target frequencies the full run prints `fout_ghz`, `band`, `trim`, `vlock_v`, `kvco_mhz_per_v`, `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg`, so each name appears three times, in the order 3.90, 4.00, 4.10 GHz. It then prints `lock_time_us` twice (vctrl from 0 V, then from VDD), each the slowest of eight runs with the feedback phase at close moved by an eighth of a reference period from run to run, and each followed by that run's `lock_flag_us` and `settle_us`. A start that fails to lock in any of its runs prints 1e9 for all three. Then comes `slip_lock_time_us`, the lock time at 4.00 GHz from a whole-cycle state of the detector reached in lock, the slowest of the runs that slip one cycle (doc/model.md, section "Cycle slip"). It is 1e9 when no run slips, or when a run does not lock again or slips more than one cycle. Last comes `rj_estimate_ps` at 4.00 GHz. The phase-step mode starts the pump at the first reference edge with the feedback `--error` late (1e-9 by default), runs `--span` (2e-6), and prints one line `step TIME ERROR` per reference edge, both in seconds. The first reference edge comes at 1 ns, so `--error` must lie above the divider delay less 1 ns and at most one feedback period (`ratio` cycles at the starting frequency) less 1 ns plus the divider delay, or the command stops with status 2, because otherwise another feedback edge would come first. `--slope-scale X` prints `slope_scale` and then, for each target, the same eight figures as the full run, with `pump_gain_ratio`, `bandwidth_mhz` and `phase_margin_deg` at the scaled slope. Band and trim are those of the file's own data, because calibration never sees the pump slope, so the figures are those of a die whose pump gain is X times the data's (the extreme slopes of the mismatch samples, for example). The model exits with status 1 when a calibration ends in FAIL or the calibrated band can't reach its target, because a figure is then missing or meaningless, and with status 2 on a bad parameter file or command line, which includes a `--plots` folder that does not exist.
 
 ## Detector cases
 

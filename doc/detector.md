@@ -189,7 +189,7 @@ The loop slips only when the new frequency lies beyond the reach of the band (th
 
 The one place where the two differ in lock time is the whole-cycle state, and there the technique costs time. With the gates shut at once the blocking detector keeps the state and slips a cycle, which takes 1.13 to 1.62 us against 0.23 to 0.46 us for the plain detector, which loses the held edge and drops the state in its first cycle. With the measured latency both drop it in the first cycle, and the times agree within 0.06 us. At close, which the clear prevents in the product, the blocking detector was up to 6 % slower (dn set at ss). Which latency holds on transistors is open (section "Cycle slip" of the model note).
 
-What the detector does buy here is its sign near ±360 deg. By section II of the reference paper, a plain detector with these overlaps gives the wrong sign from the start of the missing-edge region in the first table up to ±350 deg, inside the range of the specification's phase sign row, which bench pfdedge runs on the blocking detector. We have not run a plain detector on transistors, and these model runs do not show the sign, because in this loop the region is reached only while cycles slip.
+What the detector does buy here is its sign near ±360 deg. A plain detector with these overlaps gives the wrong sign from the start of the missing-edge region in the first table up to ±350 deg (section II of the reference paper), inside the range of the specification's phase sign row. The plain netlist below does so at ±340 deg on transistors, where the blocking detector keeps the sign, as it does at every point of bench pfdedge. The model runs above do not show it, because in this loop the region is reached only while cycles slip.
 
 ### On transistors
 
@@ -212,6 +212,6 @@ The reference paper reports lock in 28.25 us against 40.14 us for a plain detect
 
 - the band search closes the loop under 1 % off frequency and the worst start of the lock-time row (a rail) is 1.4 to 2.1 % off, where the paper's oscillator spans -19.5 to +20.8 % of its target under fine and coarse tuning
 - the loop locks in 1 to 2 us, about 250 to 450 reference periods, and in that time it does not slip once
-- the reset overlap is 5.4 to 9.0 % of our 4 ns period, so each slip would put about one edge in the reset, as in the paper, but there are no slips to multiply it
+- the reset overlap is 5.4 to 9.0 % of our 4 ns period, so each slip would put about one edge in the reset, but there are no slips to multiply it
 
 The paper's 42 % therefore does not carry over to this loop, and the lock-time rows of the specification are met on the plain detector's figures as well. The technique's gain would show in a loop that must acquire without a band search or over a wide tuning range, which is not the case here.

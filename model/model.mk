@@ -49,3 +49,19 @@ model-plots: build/bin/mica_model build/venv/matplotlib.stamp
 	@mkdir -p build/model/plots
 	build/bin/mica_model tests/cases/model_tt.par --plots build/model/plots
 	build/venv/bin/python doc/plot_model.py build/model/plots
+
+# DETECTOR COMPARISON
+# Run by hand, not in CI: the detector cases with edge blocking and with a plain detector on
+# tests/cases/detector_CORNER.par, side by side in build/detector_comparison/comparison.md.
+.PHONY: detector-comparison
+detector-comparison: build/bin/mica_model
+	python3 bench/detector_comparison.py
+
+# The plain detector's bench netlist through the settling deck that the loop bench wrote at a corner,
+# after a run of that bench (signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80).
+LOOP_RUN ?= build/signoff/mica_lock.sim.loop/spec/loop/tt_27C_1v80
+
+.PHONY: detector-plain-settle
+detector-plain-settle: build/bin/pllmeas
+	python3 bench/pfd_plain.py
+	python3 bench/plain_settle.py $(LOOP_RUN)

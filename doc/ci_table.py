@@ -22,6 +22,16 @@ def runs(folder):
             yield deck, max(log.stat().st_mtime - deck.stat().st_mtime, 0.0), False
 
 
+# The flow bench runs OpenROAD and no ngspice, and prints its own CPU time into the bench's log.
+FLOW_LINE = re.compile(r"^flow: ([0-9.]+) min wall, ([0-9.]+) CPU-min", re.M)
+
+
+def flow_runs(folder):
+    for log in folder.rglob("command.log"):
+        for match in FLOW_LINE.finditer(log.read_text(errors="replace")):
+            yield log, float(match.group(2)) * 60
+
+
 def group(deck, folder):
     parts = deck.relative_to(folder).parts
     if parts[0] == "faults" and len(parts) > 1:
@@ -46,15 +56,21 @@ def main():
         measured[bench].add("CPU" if timed else "wall")
         if corner:
             corners[bench].add(re.sub(r"_temp_.*$", "", re.sub(r"_sample_\d+$", " samples", corner)))
+    for log, seconds in flow_runs(folder):
+        bench, _ = group(log, folder)
+        minutes[bench] += seconds / 60
+        count[bench] += 1
+        measured[bench].add("CPU")
     if not minutes:
         sys.exit(f"no ngspice runs under {folder}")
     lines = [BEGIN,
              f"Whole CI on a clean clone of commit {commit} with HOME empty, 8 cores: {wall} min wall, "
              f"{cpu} CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU "
-             "time of its ngspice runs where a bench script started them, and the wall time of each run where "
+             "time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), "
+             "and the wall time of each run where "
              "signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.",
              "",
-             "| Bench | Corners | ngspice runs | Minutes | Measured as |",
+             "| Bench | Corners | Runs | Minutes | Measured as |",
              "|---|---|---|---|---|"]
     for bench in sorted(minutes, key=lambda name: -minutes[name]):
         kind = " and ".join(sorted(measured[bench]))

@@ -172,6 +172,11 @@ Each target builds what it needs first, `build/venv` with gdstk and matplotlib f
 
 The project needs ngspice (45), g++, GNU make, Python 3 (standard library only for the benches, at `/usr/bin/python3`), gdstk 1.0.2 from PyPI in `build/venv` for the layout script (and matplotlib there for the plots), Verilator (5.046), Icarus Verilog (13), Yosys with read_slang, Magic, Netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), OpenROAD-flow-scripts at `$FLOW_HOME` with its OpenROAD for the logic flow, patch, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every figure against the specification's limits and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, and the work is not signed off. `.ci/run` stops with a message when `PDK_ROOT` is unset or holds no sky130A, installs the Debian packages of the tools that are missing from PATH, and then runs `make all` and `make test`, which make `build/venv` with gdstk themselves.
 
+## Datasheet and porting note
+
+- `doc/datasheet.md` gives the macro as its user reads it: pins, registers, operating conditions, calibration and results by corner.
+- `doc/porting.md` records what changed from the 0.18 um original of the detector's reference paper, and why.
+
 ## Layout of the tree
 
 | Folder | Contents |
@@ -186,4 +191,4 @@ The project needs ngspice (45), g++, GNU make, Python 3 (standard library only f
 | `layout/` | The layout script of the drawn blocks and the script that renders their pictures |
 | `signoff/` | The configurations, the locked limits and the pending list |
 | `tests/` | Corner sets for the logic bench and report excerpts for the flow's reader (`cases/`), the planted faults (`faults/`) and the reader's test |
-| `doc/` | Design review, block notes, failure notes, crossing runs, plots |
+| `doc/` | Datasheet, porting note, design review, block notes, failure notes, crossing runs, plots |

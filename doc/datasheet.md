@@ -2,7 +2,7 @@
 
 MICA-Lock is a 4.0 GHz integer-N charge-pump PLL hard macro in SKY130 (sky130A, 1.8 V devices). A 250 MHz reference is compared with the oscillator divided by 16 in a prediction-based edge-blocking phase-frequency detector, which holds a reference or feedback edge that arrives during reset and replays it afterwards instead of losing it. A current-steering pump with a 4-bit trim drives a passive second-order filter, which tunes an NMOS-PMOS cross-coupled LC oscillator with a 4-bit MIM bank and MOS varactors. On-chip logic at 62.5 MHz starts the macro, picks the band, trims the pump from the band's measured gain and reports lock through a small register port.
 
-Every figure below comes from the schematics of the analog blocks with estimated wire loads, or from the loop model built on them, apart from the drawn detector's reset overlap, which is also given on its extraction, and the figures will be refreshed from the extraction once the pump is drawn.
+Every figure below comes from the schematic of each analog block, with estimated wire loads, or from the loop model built on those schematics (the drawn detector's reset overlap is also given on its extraction), and will be refreshed from the extraction once the pump is drawn.
 
 ## Pins
 
@@ -12,7 +12,7 @@ The macro is the analog core (`mica_lock_core`) and the logic (`mica_lock_logic`
 |---|---|---|---|
 | refin | in | analog, vdd | 250 MHz reference, into refbuf |
 | clkout | out | analog, vdd | 4.0 GHz CMOS clock from outbuf, loaded by 50 fF in the benches |
-| clk_logic | out | clock | register port clock, the reference divided by 4 (62.5 MHz) |
+| clk_logic | out | clock | register port clock, the reference divided by 4 (62.5 MHz), which also clocks the logic |
 | rst_n | in | asynchronous | reset of the logic, asserted asynchronously and released on clk_logic |
 | reg_addr[3:0] | in | clk_logic | register address |
 | reg_wdata[7:0] | in | clk_logic | write data |
@@ -27,9 +27,8 @@ The macro is the analog core (`mica_lock_core`) and the logic (`mica_lock_logic`
 | lk | core (lockdet) | logic | high while the phase error is inside the lock window |
 | band[3:0] | logic | vco | bank code, 0 has every capacitor off (highest frequency) |
 | trim[3:0] | logic | cp | pump current, Icp = 8 uA x (12 + trim), 96 to 216 uA |
-| en_bias, en_vco, en_cp, en_out | logic | bias, vco and dividers, pfd and cp, outbuf | block enables; en_cp low also clears the detector |
+| en_bias, en_vco, en_cp, en_out | logic | bias, vco and dividers, pfd and cp, outbuf | block enables, and en_cp low also clears the detector |
 | sel_lo, sel_mid, sel_hi | logic | vpreset | vctrl presets of VDD/3, VDD/2 and 2·VDD/3 |
-| vctrl | cp | lpf, vpreset, vco | control voltage |
 
 The coil is a pi model (1.5 nH, Q of 10 at 4 GHz and 27 C) across the tank and lies outside every drawn cell.
 
@@ -39,7 +38,7 @@ The coil is a pi model (1.5 nH, Q of 10 at 4 GHz and 27 C) across the tank and l
 |---|---|---|
 | Supply | 1.71 to 1.89 V | the specification |
 | Temperature | -40 to 125 C | the specification |
-| Reference frequency | 250 MHz for 4.00 GHz; bandwidth and phase margin are judged at 243.75, 250 and 256.25 MHz (3.90, 4.00 and 4.10 GHz) | the specification, the architecture's model section |
+| Reference frequency | 250 MHz for 4.00 GHz, with bandwidth and phase margin judged at 243.75, 250 and 256.25 MHz (3.90, 4.00 and 4.10 GHz) | the specification, the architecture's model section |
 | Reference duty | 40 to 60 %, so the reference stays high and low for at least 1.60 ns | detector note, section Reference duty |
 | Reference drive in the benches | 200 ohm source, 40 ps edges | detector note |
 
@@ -55,7 +54,7 @@ Writing CTRL.enable starts the sequence. Every step is counted in clk_logic cycl
 | 1 | BIAS | bias on | 256 cycles (4.1 us) |
 | 2 | START | oscillator, dividers and output on, band 8, trim 8, vctrl preset to VDD/2 | 64 cycles, to MANUAL if CTRL.manual is set |
 | 3 | SEARCH | binary band search, MSB first, counting clk_count over 512 cycles at VDD/2 | four counts |
-| 4 | CHOOSE | the search result and its neighbour each counted over 8192 cycles at VDD/3 and 2·VDD/3; the band whose mean count is nearer the target is kept, and its count difference is its gain | four counts |
+| 4 | CHOOSE | the search result and its neighbour each counted over 8192 cycles at VDD/3 and 2·VDD/3, and the band whose mean count is nearer the target is kept, with its count difference as its gain | four counts |
 | 5 | CLOSE | trim from the gain, preset off, pump on and detector released, all in one cycle | 1 cycle |
 | 6 | ACQUIRE | lock monitor runs | 16 good lk samples in a row (LOCKED), or 1024 cycles (one retry from SEARCH, then FAIL) |
 | 7 | LOCKED | lock monitor runs | loss with CTRL.relock set, or a start command (to SEARCH) |
@@ -131,8 +130,8 @@ The sign-off rows beside the specification's are these.
 | Missing-edge region: wrong sign, points, stuck | 0, at least 24, 0 | 0, 24, 0 | 0, 24, 0 | 0, 24, 0 | schematic, pfdedge | met |
 | Detector start states: late resets, states through the close, release edges | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, pfdstates | met |
 | Detector start states without the clear | 0 | 16 | 16 | 16 | schematic, pfdstates | not met |
-| Detector reset overlap on the extraction | 200 to 400 ps | 279 | 369 | 220 | extracted layout, pfd.toml | met |
-| Logic routing violations, setup and hold slack | 0, at least 0, at least 0 | 0, 2.728 ns, 0.102 ns | | | extracted routed logic, flow | met |
+| Detector reset overlap on the extraction | 200 to 400 ps | 279 | 369 | 220 | extracted layout, pfd.toml | met in a hand run |
+| Logic routing violations, setup and hold slack | 0, at least 0, at least 0 | 0, 2.728 ns, 0.102 ns | | | extracted routed logic, flow | met in a hand run |
 
 The bias and oscillator start rows run at -40 and 125 C at each corner, and the table gives the worse of the two. The overlap row is from `signoff run signoff/pfd.toml` (SIGNOFF PASS), a hand run on commit 5344aa2. The logic's flow rows were not measured in the CI run of 9855848, and their figures are from `signoff sim signoff/mica_lock.toml flow` on commit af25c45, the worst over the flow's slow, slow-cold and fast corners with a 5 % derate (the flow note).
 
@@ -144,10 +143,10 @@ These items stand on the pending list, and the macro is not signed off while the
 
 | Item | State |
 |---|---|
-| Detector layout in the loop | drawn, clean in DRC and LVS, overlap met on the extraction, but the loop's benches still simulate its schematic; its prediction time on the extraction is 101 ps at ss_125C_1v71 against the architecture's 80 ps |
+| Detector layout in the loop | drawn, clean in DRC and LVS, overlap met on the extraction, but the loop's benches still simulate its schematic, and its prediction time on the extraction is 101 ps at ss_125C_1v71 against the architecture's 80 ps |
 | Pump layout | not drawn, so the extraction is not run back in the loop and the planted via fault waits for it |
-| Detector-pump gain g | must stay within 5 % of 1.15; bench spe gives -9.0 % to +3.7 % over corners and 0.55 to 1.25 V, and -10.6 % to +8.4 % over the 16 samples at tt (hand runs, commit f015d54) |
-| Oscillator start-up loop gain | 2.16 in band 15 at ss_125C_1v71 and 1.62 at ss, -40 C, 1.71 V against the architecture's 2.5; the oscillator still starts (124 ns at ss, -40 C) |
+| Detector-pump gain g | must stay within 5 % of 1.15, where bench spe gives -9.0 % to +3.7 % over corners and 0.55 to 1.25 V, and -10.6 % to +8.4 % over the 16 samples at tt (hand runs, commit f015d54) |
+| Oscillator start-up loop gain | 2.16 in band 15 at ss_125C_1v71 and 1.62 at ss, -40 C, 1.71 V against the architecture's 2.5, though the oscillator still starts (124 ns at ss, -40 C) |
 | Cycle slip on transistors | whether a whole-cycle state from a glitch in lock lasts has not been run on transistors |
 | Ten-cycle start span | the pump-off check judges four feedback periods, not the eleven that the ten cycles span |
 

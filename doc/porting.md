@@ -7,7 +7,7 @@ MICA-Lock takes its detector from K. Park and I.-C. Park, "Fast Frequency Acquis
 | Process | 0.18 um CMOS | sky130A, 1.8 V devices only |
 | Oscillator | 1.2 to 1.8 GHz, three capacitors for coarse tuning, varactors for fine tuning | LC, 16 bands of a 4-bit cap_mim_m3_1 bank, sliced MOS varactors |
 | Reference, division, output | 373 MHz, divide-by-4, 1.49 GHz | 250 MHz, divide-by-16, 4.00 GHz |
-| Acquisition | tracking with the control voltage ramping, 28.25 us against 40.14 us for a plain detector | band search by counting, then lock in 1.04 to 1.79 us |
+| Acquisition | tracking with the control voltage ramping, 28.25 us against 40.14 us for a plain detector | band search by counting, then lock in 1.04 to 1.788 us (model) |
 | Detector | switch opened by the reset, with an estimate of the reset while U is high and D low | gates blocked on up·(fb + dn) plus the reset until recovery, input delays, and a clear |
 
 ## Frequency plan
@@ -30,7 +30,7 @@ The original's three coarse capacitors become a 4-bit MIM bank. Sixteen bands of
 
 Every transistor is a 1.8 V device (nfet_01v8, pfet_01v8 and their lvt forms), and the passives are the kit's res_high_po and cap_mim_m3_1. The macro contains no thick-oxide device. The supply is 1.8 V within 5 % (the MICA-Lock specification), so a 5 V device would add no range. The kit's model of a fully-on nfet_g5v0d10v5 also gives negative thermal noise, so .noise reads low or nan with such a switch, and the jitter estimate rests on .noise.
 
-The 1.8 V devices set three limits that the original did not meet in the same form:
+The kit's 1.8 V devices set three limits on the design:
 - At ss, -40 C and 1.71 V the regular thresholds of 0.84 and 0.86 V add up to the supply, and a self-biased inverter runs at almost no overdrive. The output buffer's slicers and the two linear stages of cml2cmos are lvt for that reason (crossing runs).
 - The kit's lvt pfet has no model bin below L 0.35, and its narrow lvt nfet bins stop ngspice with a negative pclm. The varactor is therefore nfet_01v8_lvt at L 0.5 with fingers of about 5 um, and the core keeps pfet_01v8 at L 0.15.
 - The pump's cascoded sources and sinks need headroom at both ends of vctrl. The usable control range is 0.4 to 1.3 V (the architecture, section Frequency plan and loop), and the band edges are taken there, never at the rails. At tt and trim 4, Iup holds 128.48 uA at 0.9 V and 127.16 uA at 1.3 V, and falls to 120.61 uA at 1.5 V (model bench, CI run of 9855848, schematic). Calibration places the lock point within about ±0.35 V of VDD/2, inside 0.55 to 1.25 V.
@@ -44,15 +44,15 @@ The original tunes its coarse capacitors and then tracks. Here the logic picks t
 - The search result and its neighbour are counted at VDD/3 and 2·VDD/3 over 8192 cycles each. The band whose mean count is nearer the target is kept, which keeps the lock point near VDD/2 and counts both end bands (DR-4, DR-8).
 - The kept band's count difference is its gain. A 16-entry table turns it into the trim that holds g·Icp·Kvco at 13,500 uA·MHz/V, where g = 1.15 is the detector-pump gain at the typical lock point (DR-13).
 
-The trim follows the loop gain and not Icp alone, because the loop sees the pump's slope near lock, 1.12 to 1.17 of Icp at the nine lock points of the model bench. While the table centred Icp·Kvco the bandwidth ran 3.26 to 3.60 MHz, and with the present table it runs 2.8523 to 2.9937 MHz at the three corners (model, CI run of 9855848). Calibration takes about 0.6 ms, and lock follows in 1.04 to 1.788 us (same run).
+The trim follows the loop gain and not Icp alone, because the loop sees the pump's slope near lock, 1.12 to 1.17 of Icp at the nine lock points of the model bench (the model bench note). While the table centred Icp·Kvco the bandwidth ran 3.26 to 3.60 MHz, and with the present table it runs 2.8523 to 2.9937 MHz at the three corners (model, CI run of 9855848). Calibration takes about 0.6 ms, and lock follows in 1.04 to 1.788 us (same run).
 
 ## Detector
 
-The reference paper opens the switch on the reset and adds an estimate that predicts the reset while U is high and D is low. In this process and at a 4 ns period that is not enough, and the detector differs in four ways (the detector note, section Edge blocking):
-- The gate of the reference half blocks on up·(fb + dn) + rstx, and the feedback half mirrors it. With a gate driven by up·dn̄·fb alone, the block ended when dn rose, before the reset cleared the flip-flops, and an edge in that gap was lost from ±325 to ±350 deg (DR-1). up·dn keeps the block once both are set, and rstx holds it until the flip-flops have recovered.
+The reference paper opens the switch on the reset and adds an estimate that predicts the reset while U is high and D is low. Our detector differs from it in four ways (the detector note, section Edge blocking):
+- The gate of the reference half blocks on up·(fb + dn) + rstx, and the feedback half mirrors it. A gate driven by up·dn̄·fb alone, as the plan first had it, stopped blocking when dn rose, while the reset cleared the flip-flops only 300 ps or more after the fb edge, and an edge in that gap was lost from ±325 to ±350 deg (DR-1). up·dn keeps the block once both are set, and rstx holds it until the flip-flops have recovered.
 - Each input passes two inverters before its own gate, while the other half's predictor takes it undelayed. The block is therefore in place before the delayed edge reaches the gate.
 - en_cp low clears both flip-flops and releases the held clocks. A held edge survives every reset, so a state with one flip-flop set is a whole cycle of phase that the detector never drops while the frequencies match (DR-14). The band search runs the detector on clocks of different frequency with the pump off, so the loop closes from the cleared state. The clear's devices load the reset loop, and the reset path was resized to keep the overlap in its window (DR-18).
-- A held edge is replayed only if its input is still high when the gate passes. The paper needs no rule on this, because it treats the reset as very short. Here a held reference edge at +340 deg reaches up 1458 ps after it arrives at the slow, cold crossing (schematic), so the reference duty must stay within 40 to 60 % (the datasheet's operating conditions).
+- A held edge is replayed only if its input is still high when the gate passes. The paper sets no rule on the input's duty, and it dismisses leakage on the held node because the reset is short. Here a held reference edge at +340 deg reaches up 1458 ps after it arrives at the slow, cold crossing (schematic), so the reference duty must stay within 40 to 60 % (the datasheet's operating conditions).
 
 | Delay (ps) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|
@@ -65,4 +65,4 @@ The architecture (section Blocks) asks for the gate to shut within 80 ps of the 
 
 ## What the blocking does here
 
-The paper reports a 42.1 % faster acquisition, from a loop that tracks for 28.25 us while its phase slips through many periods. In this loop the band search closes the loop within a band, and it locks in under 2 us without that long tracking. The detector note's section on edge blocking against a plain detector compares the two detectors in this loop, in the model and on transistors. What the technique secures in this macro is the sign of the detector output up to ±350 deg, which benches pfdcp and pfdedge check at every corner, and its cost is the whole-cycle state that the clear removes at close.
+The paper reports a 42.1 % faster acquisition, from a loop that tracks for 28.25 us with its control voltage ramping (section IV). In this loop the band search closes the loop within a band, and it locks in under 2 us without that long tracking. The detector note's section on edge blocking against a plain detector compares the two detectors in this loop, in the model and on transistors. What the technique secures in this macro is the sign of the detector output up to ±350 deg, which benches pfdcp and pfdedge check at every corner, and its cost is the whole-cycle state that the clear removes at close.

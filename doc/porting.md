@@ -65,4 +65,4 @@ The architecture (section Blocks) asks for the gate to shut within 80 ps of the 
 
 ## What the blocking does here
 
-The paper reports a 42.1 % faster acquisition, from a loop that tracks for 28.25 us with its control voltage ramping (section IV). In this loop the band search closes the loop within a band, and it locks in under 2 us without that long tracking. The detector note's section on edge blocking against a plain detector compares the two detectors in this loop, in the model and on transistors. What the technique secures in this macro is the sign of the detector output up to ±350 deg, which benches pfdcp and pfdedge check at every corner, and its cost is the whole-cycle state that the clear removes at close.
+The paper reports a 42.1 % faster acquisition, from a loop that tracks for 28.25 us with its control voltage ramping (section IV). In this loop the band search closes the loop within a band, and it locks in under 2 us without that long tracking. The detector note (section "Edge blocking against a plain detector") compares the two detectors in this loop, in the model and on transistors, and its part "Against the reference paper" explains why the paper's gain in acquisition does not carry over. What the technique secures in this macro is the sign of the detector output up to ±350 deg, which benches pfdcp and pfdedge check at every corner, and its cost is the whole-cycle state that the clear removes at close.

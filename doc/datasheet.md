@@ -74,7 +74,7 @@ The port is reg_addr, reg_wdata, reg_we and reg_rdata in the clk_logic domain. A
 | Address | Register | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
 | 0x0 | CTRL | 0 | 0 | rw | enable |
-| | | 1 | 0 | w, self-clearing, reads 0 | start a calibration at SEARCH |
+| | | 1 | 0 | w, self-clearing, reads 0 | restart the calibration at SEARCH (acted on from SEARCH through LOCKED) |
 | | | 2 | 0 | rw | manual band and trim |
 | | | 3 | 0 | rw | relock on loss |
 | | | 4 | 0 | w, self-clearing, reads 0 | clear lock_lost |

@@ -358,9 +358,16 @@ the schematic with estimated wire loads unless an entry says extraction or model
      - The clean-clone CI run of 5fb4d85 took 44.2 min on 8 cores, over the budget of 40.
      - Blocks the CI budget
      - The loop bench measures the pump's DC currents at the chosen trim only and solves the
-       pump-off operating point of the macro by direct Newton, which moves no figure. The
-       per-bench times of the final run are in the README's CI table.
-     - The README's CI table.
+       pump-off operating point of the macro by direct Newton. The model bench reads all sixteen
+       trims at VDD/2 for calibration and sweeps over vctrl only the trims that calibration picks,
+       and its pump curves lose the points at -50 and +50 ps (bandwidth at 4.00 GHz 2.994 to
+       2.990 MHz at tt, the other loop figures unchanged). Bench spe opens its offset search
+       25 ps either side of zero, so near lock its first points also serve as side points (219
+       transients against 247 over tt and its 16 samples, static phase errors within the
+       search's 0.1 fC). signoff runs 12 benches on 8 cores, so the loop bench starts early and
+       each fault runs its three corners at once.
+     - Whole CI of 477c87a on a clean clone: 31.2 min, 229.9 CPU-min, the flow bench included
+       (the README's CI table).
    * - DR-13
      - See R4-2.
      - Blocks bandwidth at every corner

@@ -28,6 +28,8 @@ def source(bench, measured):
         return "model"
     if bench == "logic":
         return "logic with the model"
+    if bench == "flow":
+        return "routed logic, extracted"
     return "schematic"
 
 

@@ -49,10 +49,10 @@ The cells and their area leave out the tap and fill cells. The figures come from
 
 ## Results
 
-The macro is not signed off. The whole CI run of 9855848 ended in SIGNOFF OPEN for `signoff/mica_lock.toml` and SIGNOFF PASS for `signoff/pfd.toml`. Every row of the specification that is built is met on the schematic and the model at every corner, bandwidth and static phase error under mismatch included, the three planted faults fail their rows, and what stays on `signoff/pending` is the detector's start states without the clear, the flow rows, the pump's layout, the spread of g and the datasheet and porting note. The detector is drawn and meets its overlap on its extraction, but the loop's benches do not simulate the extraction yet, so every figure in the table below comes from the schematic or the model.
+The macro is not signed off. The whole CI run of 477c87a ended in SIGNOFF OPEN for `signoff/mica_lock.toml` and SIGNOFF PASS for `signoff/pfd.toml`. Every row of the specification that is built is met on the schematic and the model at every corner, the flow rows on the routed logic included, and the three planted faults fail their rows. What stays on `signoff/pending` is the detector's start states without the clear, the pump's layout and its fault, the spread of g, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check and the datasheet's refresh from the extraction. The detector is drawn and meets its overlap on its extraction, but the loop's benches do not simulate the extraction yet, so every analog figure in the table below comes from the schematic or the model.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/mica_lock.toml` on commit 9855848. 
+Figures from `signoff run signoff/mica_lock.toml` on commit 477c87a. 
 
 | Row | Limit | Figure | Worst value, corner | From | Status |
 |---|---|---|---|---|---|
@@ -64,14 +64,14 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9855848.
 | frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at tt_27C_1v80 | schematic | met |
 | frequency_points | >= 15 | pfdcp.freq_points | 15 at tt_27C_1v80 | schematic | met |
 | reference_spur | <= -42 dBc | spur.ref_spur_dbc | -78.3765 at ss_125C_1v71 | schematic | met |
-| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 28.2582 at tt_27C_1v80 | schematic | met |
-| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 12.3612 at ff_n40C_1v89 | schematic | met |
-| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 2.85231 at ff_n40C_1v89 | model | met |
+| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 28.2547 at tt_27C_1v80 | schematic | met |
+| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 12.3467 at ff_n40C_1v89 | schematic | met |
+| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 2.79291 at ss_125C_1v71 | model | met |
 | phase_margin | >= 55 deg | model.phase_margin_deg | 58.9758 at ff_n40C_1v89 | model | met |
 | lock_time | <= 2.0 us | model.lock_time_us | 1.788 at ss_125C_1v71 | model | met |
 | lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.788 at ss_125C_1v71 | model | stretch (gates nothing), missed |
-| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.71195 at tt_27C_1v80 | model | met |
-| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.71195 at tt_27C_1v80 | model | stretch (gates nothing), met |
+| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.712807 at tt_27C_1v80 | model | met |
+| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.712807 at tt_27C_1v80 | model | stretch (gates nothing), met |
 | lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
 | lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
 | lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
@@ -85,9 +85,9 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 9855848.
 | logic_bench | <= 0 | logic.failures | 0 at tt_27C_1v80 | logic with the model | met |
 | logic_cases | >= 6 | logic.cases | 12 at tt_27C_1v80 | logic with the model | met |
 | logic_reset | <= 0 | logic.reset_unknowns | 0 at tt_27C_1v80 | logic with the model | met |
-| flow_routing | <= 0 | flow.route_violations | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
-| flow_setup | >= 0 ns | flow.setup_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
-| flow_hold | >= 0 ns | flow.hold_slack_ns | none | none yet | pending: the OpenROAD flow of the logic is not built yet |
+| flow_routing | <= 0 | flow.route_violations | 0 at tt_27C_1v80 | routed logic, extracted | met |
+| flow_setup | >= 0 ns | flow.setup_slack_ns | 2.7283 at tt_27C_1v80 | routed logic, extracted | met |
+| flow_hold | >= 0 ns | flow.hold_slack_ns | 0.1017 at tt_27C_1v80 | routed logic, extracted | met |
 | bias_start_from_enable | <= 4100 ns | biasstart.bias_start_ns | 37.0993 at ss_125C_1v71 temp=125 | schematic | met |
 | vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 124.443 at ss_125C_1v71 temp=-40 | schematic | met |
 | vco_swing_slow | >= 0.45 V | vco.swing_v | 0.467369 at ss_125C_1v71 | schematic | met |
@@ -121,24 +121,26 @@ On its extraction the reset overlap is 279 ps at tt_27C_1v80, 369 ps at ss_125C_
 ## CI
 
 <!-- ci:begin -->
-Whole CI on a clean clone of commit 9855848 with HOME empty, 8 cores: 35.4 min wall, 253.3 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them, and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
+Whole CI on a clean clone of commit 477c87a with HOME empty, 8 cores: 31.2 min wall, 229.9 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
 
-| Bench | Corners | ngspice runs | Minutes | Measured as |
+| Bench | Corners | Runs | Minutes | Measured as |
 |---|---|---|---|---|
-| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 376 | 72.2 | CPU |
-| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 159 | 58.8 | CPU |
-| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 331 | 38.2 | CPU |
-| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 23.3 | CPU |
-| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 18.2 | CPU |
-| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 12 | 15.2 | CPU |
-| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 10.2 | wall |
-| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 8.4 | CPU |
-| spur | ss_125C_1v71 | 13 | 3.3 | CPU |
-| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.7 | wall |
-| overlap | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 3 | 0.2 | wall |
+| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 159 | 53.3 | CPU |
+| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 302 | 33.7 | CPU |
+| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 197 | 28.1 | CPU |
+| fault filter_resistor_1k5 | none | 197 | 28.1 | CPU |
+| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 22.6 | CPU |
+| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 17.8 | CPU |
+| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 10.0 | wall |
+| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 7.2 | CPU |
+| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 7.2 | CPU |
+| fault detector_prediction_swap | none | 6 | 6.9 | CPU |
+| flow | none | 1 | 6.0 | CPU |
+| spur | ss_125C_1v71 | 13 | 3.2 | CPU |
+| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.6 | wall |
 <!-- ci:end -->
 
-That run is within the CI budget of 40 minutes on 8 cores but over the aim of 240 CPU-min (253.3), so a 2-core machine would need about 127 minutes, over CI's limit. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run take no slot and run ahead of every other simulation. The model bench runs six times (three corners, and again under the filter fault). The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
+That run is within the CI budget of 35 minutes on 8 cores and under the aim of 240 CPU-min, so a 2-core machine would need about 115 minutes. `make test` runs signoff with half as many benches again as there are cores (12 on 8), and the bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), so the extra benches only wait for a slot. The loop bench thus starts early, and each fault, which signoff gives its share of those jobs, runs its three corners at once. The loop bench's band search, fit and settling run take no slot and run ahead of every other simulation. The model bench runs six times (three corners, and again under the filter fault). The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
 
 ## Commands
 

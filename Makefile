@@ -38,14 +38,15 @@ build/venv/matplotlib.stamp: | $(VENV_PYTHON)
 
 # LAYOUT
 # The script also writes the LVS copy of the schematic, without its estimated wire loads.
-ALL += build/gds/pfd.gds
+ALL += build/gds/pfd.gds build/gds/cp.gds
 
-build/gds/pfd.gds build/lvs/pfd.spice &: layout/pfd_cp.py netlist/pfd.spice build/venv/gdstk.stamp
+build/gds/pfd.gds build/lvs/pfd.spice build/gds/cp.gds build/lvs/cp.spice &: layout/pfd_cp.py netlist/pfd.spice netlist/cp.spice build/venv/gdstk.stamp
 	$(VENV_PYTHON) layout/pfd_cp.py
 
-# The committed picture of the layout, rendered with KLayout's module.
-layout-plot: build/gds/pfd.gds
+# The committed pictures of the layouts, rendered with KLayout's module.
+layout-plot: build/gds/pfd.gds build/gds/cp.gds
 	$(PYTHON_EXE) layout/render.py build/gds/pfd.gds doc/plots/pfd_layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/cp.gds doc/plots/cp_layout.png
 
 all: $(ALL)
 

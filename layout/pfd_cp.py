@@ -337,6 +337,772 @@ def schematic_for_lvs(source, target):
     target.write_text("".join(line for line in lines if not re.match(r"\s*Cw", line)))
 
 
+# PASSIVES
+# res_high_po and cap_mim_m3_1 as the kit's generators draw them
+
+POLY_RES = (66, 13)    # poly resistor id, over the body only
+RPM = (86, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+
+# res_high_po, as the kit's generator writes it
+RES_HEAD = 2.08        # poly past each end of the body
+RES_SLOT = (0.19, 2.0) # the head's one licon, from the body's end outward
+RES_LI_BACK = 0.08     # li back over the body from its end
+RES_M1_BACK = 0.055
+RES_M1_END = 2.05
+RES_M1_SIDE = 0.05     # met1 inside the poly's edges
+RES_CUT_FIRST = {1: 0.095, -1: 0.100}  # first mcon centre past the top and the bottom end
+RES_CUT_PITCH = 0.36
+RES_CUTS = 6
+RES_SPACE = 0.48       # stripe to stripe in the generator's arrays, and poly.9 to other poly
+RES_SPACE_NPC = 0.46   # least space with one npc box for each stripe
+RES_SPACE_MIN = 0.21   # poly.2, with npc merged over the field
+RPM_END = 0.20
+RPM_HALF = 0.635       # about each stripe's centre, for rpm's 1.27 um minimum width
+PSDM_SIDE = 0.11
+NPC_SIDE = 0.095
+
+# cap_mim_m3_1, as the kit's generator writes it
+MIM_CUT = 0.20         # via3
+MIM_CUT_PITCH = 0.40
+MIM_CAPM_CUT = 0.25    # capm edge to the area of the top plate's vias
+MIM_TOP_IN = 0.195     # met4 top plate inside capm
+MIM_BOTTOM_OUT = 0.20  # met3 past capm
+MIM_STRIP = (1.16, 1.64)  # met4 over the bottom plate's via column, from capm's right edge
+MIM_STRIP_END = 0.14
+MIM_STRIP_CUTS = 0.04  # the strip's via column past capm's ends
+MIM_RIGHT = 1.66       # met3 past capm's right edge
+MIM_GAP_Y = 1.60       # capm to capm in the generator's arrays, above each other
+MIM_GAP_X = 3.06       # and side by side, over the bottom plate's strip
+MIM_KEEPOUT = 1.34     # capm to any met3 but its own plate (capm.11)
+
+
+
+def cut_row(low, high, size, pitch):
+    count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    return [round(first + i * pitch, 3) for i in range(count)]
+
+
+# RES_HIGH_PO
+
+def res_high_po_length(l):
+    return l + 2 * RES_HEAD
+
+
+def res_high_po_implants(cell, x1, x2, y, w, l):
+    # rpm and psdm over stripes centred from x1 to x2, their bodies from y to y + l
+    bottom, top = y - RES_HEAD, y + l + RES_HEAD
+    half = max(RPM_HALF, w / 2 + RPM_END)
+    box(cell, RPM, x1 - half, bottom - RPM_END, x2 + half, top + RPM_END)
+    box(cell, PSDM, x1 - w / 2 - PSDM_SIDE, bottom - PSDM_SIDE, x2 + w / 2 + PSDM_SIDE, top + PSDM_SIDE)
+
+
+def res_high_po(cell, x, y, w, l, implants=True):
+    """A vertical stripe centred on x, its body from y to y + l. Returns the met1 heads' centres,
+    bottom first."""
+    half = w / 2
+    bottom, top = y - RES_HEAD, y + l + RES_HEAD
+    box(cell, POLY, x - half, bottom, x + half, top)
+    box(cell, POLY_RES, x - half, y, x + half, y + l)
+    box(cell, NPC, x - half - NPC_SIDE, bottom - NPC_SIDE, x + half + NPC_SIDE, top + NPC_SIDE)
+    if implants:
+        res_high_po_implants(cell, x, x, y, w, l)
+
+    columns = cut_row(x - half, x + half, CUT, RES_CUT_PITCH)
+    pads = []
+    for end, out in ((y, -1), (y + l, 1)):
+        box(cell, LICON, x - RES_SLOT[0] / 2, end, x + RES_SLOT[0] / 2, end + out * RES_SLOT[1])
+        box(cell, LI, x - half, end - out * RES_LI_BACK, x + half, end + out * RES_HEAD)
+        for i in range(RES_CUTS):
+            for column in columns:
+                square(cell, MCON, column, end + out * (RES_CUT_FIRST[out] + i * RES_CUT_PITCH), CUT)
+        box(cell, MET1, x - half + RES_M1_SIDE, end - out * RES_M1_BACK, x + half - RES_M1_SIDE,
+            end + out * RES_M1_END)
+        pads.append((x, round(end + out * (RES_M1_END - RES_M1_BACK) / 2, 3)))
+    return pads[0], pads[1]
+
+
+def res_high_po_field(cell, x, y, w, l, count, space=RES_SPACE):
+    """count stripes from x rightward, under one rpm and one psdm. Returns the heads of each
+    stripe, left to right."""
+    pitch = w + space
+    heads = [res_high_po(cell, x + i * pitch, y, w, l, implants=False) for i in range(count)]
+    res_high_po_implants(cell, x, x + (count - 1) * pitch, y, w, l)
+
+    # Below 0.46 um the stripes' own npc boxes fall under npc.2, so one box covers the field.
+    if space < RES_SPACE_NPC:
+        box(cell, NPC, x - w / 2 - NPC_SIDE, y - RES_HEAD - NPC_SIDE,
+            x + (count - 1) * pitch + w / 2 + NPC_SIDE, y + l + RES_HEAD + NPC_SIDE)
+    return heads
+
+
+def res_high_po_series(cell, x, y, w, l, segments, dummies=True, space=RES_SPACE):
+    """One resistor of total body length l, folded into segments joined on met1 at alternate
+    ends. Returns its two terminals and the dummies' heads (the caller ties both ends of every
+    dummy to vss)."""
+    first = 1 if dummies else 0
+    count = segments + 2 * first
+    heads = res_high_po_field(cell, x, y, w, l / segments, count, space)
+    active = heads[first:first + segments]
+    for i, (left, right) in enumerate(zip(active, active[1:])):
+        end = 1 if i % 2 == 0 else 0
+        y_pad = left[end][1]
+        box(cell, MET1, left[end][0], y_pad - 0.2, right[end][0], y_pad + 0.2)
+    start = active[0][0]
+    finish = active[-1][1] if segments % 2 == 1 else active[-1][0]
+    dummy_heads = heads[:first] + heads[first + segments:]
+    return start, finish, dummy_heads
+
+
+# CAP_MIM_M3_1
+
+def mim(cell, x, y, w, l):
+    """capm from (x, y) to (x + w, y + l). Returns the centres of the top plate on met4 and of
+    the bottom plate's strip to the right of capm, which is on both met3 and met4."""
+    box(cell, CAPM, x, y, x + w, y + l)
+
+    # top plate
+    box(cell, MET4, x + MIM_TOP_IN, y + MIM_TOP_IN, x + w - MIM_TOP_IN, y + l - MIM_TOP_IN)
+    inner = MIM_CAPM_CUT
+    for cx in cut_row(x + inner, x + w - inner, MIM_CUT, MIM_CUT_PITCH):
+        for cy in cut_row(y + inner, y + l - inner, MIM_CUT, MIM_CUT_PITCH):
+            square(cell, VIA3, cx, cy, MIM_CUT)
+
+    # bottom plate
+    box(cell, MET3, x - MIM_BOTTOM_OUT, y - MIM_BOTTOM_OUT, x + w + MIM_RIGHT, y + l + MIM_BOTTOM_OUT)
+
+    # bottom plate up to met4
+    strip_x = x + w + (MIM_STRIP[0] + MIM_STRIP[1]) / 2
+    box(cell, MET4, x + w + MIM_STRIP[0], y - MIM_STRIP_END, x + w + MIM_STRIP[1], y + l + MIM_STRIP_END)
+    for cy in cut_row(y - MIM_STRIP_CUTS, y + l + MIM_STRIP_CUTS, MIM_CUT, MIM_CUT_PITCH):
+        square(cell, VIA3, strip_x, cy, MIM_CUT)
+    return (x + w / 2, y + l / 2), (strip_x, y + l / 2)
+
+
+# PUMP
+# Every device is drawn as a strip of vertical fingers in a row: source and drain columns on
+# their own met1 stubs up or down to the row's met2 tracks, the fingers of one gate joined
+# by a poly bar under the diffusion with its contact at the strip's end. Nets that leave a
+# row run on met3 spines in a zone at the left of the rows, and the tracks reach them there.
+
+PUMP_PITCH = 0.46      # least source-drain column pitch, kept for the met1 pads
+GATE_COLUMN = 0.45     # gate contact past the last source-drain column
+STRIP_GAP = 0.45
+ROW_GAP = 0.8
+DIFF_UP = 0.65         # diffusion bottom above the row base, under it the gate bars
+TAP_ABOVE = 0.35       # tap strip above the row's diffusion height
+SPINE_PITCH = 0.7
+LVTN = (125, 44)
+NWELL_MARGIN = 0.6
+
+
+def pump_devices(path):
+    # the netlist flattened: name -> (model, nets, parameters); local nets take the instance name
+    subckts, top, current = {}, [], None
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            subckts[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif words[0][0] in "XC":
+            (subckts[current][1] if current and current != "cp" else top).append(words)
+    devices = {}
+
+    def expand(words, prefix, ports):
+        name = prefix + words[0]
+        parameters = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+        plain = [w for w in words[1:] if "=" not in w]
+        if words[0].startswith("Cw"):
+            return
+        if plain[-1] in subckts and plain[-1] != "cp":
+            pins, body = subckts[plain[-1]]
+            local = dict(zip(pins, (ports.get(n, prefix + n if prefix else n) for n in plain[:-1])))
+            for inner in body:
+                nets = {}
+                for n in inner[1:]:
+                    if "=" in n or n.startswith("sky130"):
+                        continue
+                    nets[n] = local.get(n, f"{name}.{n}")
+                expand(inner, name + ".", nets)
+            return
+        nets = [ports.get(n, n) if prefix else n for n in plain[:-1]]
+        devices[name] = (plain[-1], nets, parameters)
+
+    for words in top:
+        expand(words, "", {})
+    return devices
+
+
+class Strip:
+    def __init__(self, name, kind, width, columns, gates, lvt=False, tap=False):
+        self.name, self.kind, self.width = name, kind, width
+        self.columns, self.gates, self.lvt, self.tap = columns, gates, lvt, tap
+
+    def pitch(self, index):
+        return max(PUMP_PITCH, round(self.gates[index][1] + 0.29, 2))
+
+    def groups(self):
+        # runs of fingers with one gate net; the first is contacted on the left if there are two
+        runs = []
+        for index, (net, length) in enumerate(self.gates):
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = index
+            else:
+                runs.append([net, index, index])
+        assert len(runs) <= 2, self.name
+        return runs
+
+
+def single(devices, name, flip=False):
+    model, nets, p = devices[name]
+    d, g, s, b = nets
+    nf = int(p.get("nf", 1))
+    if flip:
+        d, s = s, d
+    columns = [d if i % 2 == 0 else s for i in range(nf + 1)]
+    kind = "p" if "pfet" in model else "n"
+    return Strip(name, kind, round(p["w"] / nf, 3), columns, [(g, p["l"])] * nf, lvt="lvt" in model)
+
+
+def unit_up(devices, name):
+    # source fingers and cascode fingers on one diffusion, sharing a mid column
+    _, (mid, vp, vdd, _), _ = devices[name + ".XMS"]
+    _, (out, vpc, _, _), _ = devices[name + ".XMC"]
+    columns = [mid, vdd, mid, vdd, mid, out, mid, out]
+    return Strip(name, "p", 4.0, columns, [(vp, 0.5)] * 4 + [(vpc, 1.0)] * 3, lvt=True)
+
+
+def unit_dn(devices, name):
+    _, (mid, vn, vss, _), _ = devices[name + ".XMS"]
+    _, (out, vnc, _, _), _ = devices[name + ".XMC"]
+    columns = [mid, vss, mid, out, mid]
+    return Strip(name, "n", 2.0, columns, [(vn, 0.5)] * 2 + [(vnc, 0.3)] * 2)
+
+
+def dummy(template, name):
+    # a row-end dummy: the template's fingers with every terminal on the row's supply
+    rail = "vdd" if template.kind == "p" else "vss"
+    return Strip(name, template.kind, template.width, [rail] * len(template.columns),
+                 [(rail, length) for _, length in template.gates], lvt=template.lvt)
+
+
+def tap_column(name):
+    return Strip(name, None, 0, [], [], tap=True)
+
+
+class PumpRow:
+    def __init__(self, name, kind, height, strips, tracks):
+        self.name, self.kind, self.height, self.strips = name, kind, height, strips
+        self.tracks = {net: index for index, net in enumerate(tracks) if net}
+        self.rail = "vdd" if kind == "p" else "vss"
+
+    def place(self, y0):
+        self.y0 = y0
+        self.diff = y0 + DIFF_UP
+        self.tap = (self.diff + self.height + TAP_ABOVE, self.diff + self.height + TAP_ABOVE + 0.34)
+        self.rail_y = (self.tap[0] - 0.09, self.tap[1] + 0.09)
+        self.top = self.rail_y[1]
+        limit = self.rail_y[0] - 0.3
+        for net, index in self.tracks.items():
+            if self.track_y(net) > limit:
+                raise ValueError(f"row {self.name}: no room for track {index} ({net})")
+
+    def key(self, net):
+        if net in self.tracks:
+            return net
+        local = net.split(".")[-1]
+        if "." in net and local in self.tracks:
+            return local
+        raise KeyError(f"row {self.name} has no track for {net}")
+
+    def track_y(self, net):
+        return round(self.y0 + 0.2 + 0.4 * self.tracks[self.key(net)], 3)
+
+
+class Pump:
+    def __init__(self, devices):
+        self.cell = gdstk.Cell("cp")
+        self.devices = devices
+        self.drawn = set()
+        self.pins = {}       # (row, net) -> x of each via on the net's track
+        self.columns = []    # (x, y1, y2, net) of every vertical met1 piece
+        self.risers = {}     # net -> [(row, y)] where a track meets its spine
+
+    # ROWS
+
+    def row(self, row, x0):
+        c = self.cell
+        x = x0 + 0.3
+        taps, lvt_runs = [], []
+        previous_lvt = None
+        for strip in row.strips:
+            if strip.tap:
+                self.tap_column(row, x + 0.2)
+                taps.append(x + 0.2)
+                x += 0.4 + STRIP_GAP
+                continue
+            if previous_lvt is not None and previous_lvt != strip.lvt:
+                x += 0.8   # lvtn kept clear of the other devices' gates
+            previous_lvt = strip.lvt
+            x_end = self.strip(row, strip, x)[0]
+            if strip.lvt:
+                if lvt_runs and lvt_runs[-1][1] >= x - STRIP_GAP - 0.01:
+                    lvt_runs[-1][1] = x_end
+                else:
+                    lvt_runs.append([x - 0.2, x_end])
+            x = x_end + STRIP_GAP
+        x1 = x
+        row.x = (x0, x1)
+
+        # tap strip, rail and implants
+        y1, y2 = row.tap
+        implant_diff, implant_tap = (PSDM, NSDM) if row.kind == "p" else (NSDM, PSDM)
+        box(c, TAP, x0, y1, x1, y2)
+        box(c, LI, x0, y1 + 0.005, x1, y2 - 0.005)
+        box(c, MET1, x0, row.rail_y[0], x1, row.rail_y[1])
+        box(c, NPC, x0, row.y0 - 0.1, x1, row.y0 + 0.45)
+        middle = row.diff + row.height + TAP_ABOVE / 2
+        box(c, implant_tap, x0 - IMPLANT, middle, x1 + IMPLANT, y2 + IMPLANT)
+        cut = x0 + 0.25
+        while cut < x1 - 0.25:
+            square(c, LICON, cut, (y1 + y2) / 2, CUT)
+            square(c, MCON, cut, (y1 + y2) / 2, CUT)
+            cut += 0.48
+        edges = [x0 - IMPLANT] + [e for t in taps for e in (t - 0.17 - IMPLANT, t + 0.17 + IMPLANT)] + [x1 + IMPLANT]
+        for left, right in zip(edges[::2], edges[1::2]):
+            box(c, implant_diff, left, row.diff - IMPLANT, right, middle)
+        for left, right in lvt_runs:
+            box(c, LVTN, left - 0.2, row.y0 - 0.2, right + 0.2, row.diff + row.height + 0.25)
+        if row.kind == "p":
+            box(c, NWELL, x0 - NWELL_MARGIN, row.y0 - ROW_GAP / 2, x1 + NWELL_MARGIN, row.top + ROW_GAP / 2)
+        return x1
+
+    def tap_column(self, row, x):
+        c = self.cell
+        implant = NSDM if row.kind == "p" else PSDM
+        box(c, TAP, x - 0.17, row.diff, x + 0.17, row.tap[0])
+        box(c, implant, x - 0.17 - IMPLANT, row.diff - IMPLANT, x + 0.17 + IMPLANT, row.tap[0])
+        box(c, LI, x - 0.085, row.diff + 0.05, x + 0.085, row.tap[1] - 0.005)
+        y = row.diff + 0.25
+        while y < row.tap[0] - 0.2:
+            square(c, LICON, x, y, CUT)
+            y += 0.48
+
+    def strip(self, row, strip, x):
+        assert strip.kind == row.kind, strip.name
+        self.drawn.add(strip.name)
+        groups = strip.groups()
+        left_contact = len(groups) == 2
+        if left_contact:
+            x += GATE_COLUMN
+        xs = [x]
+        for index in range(len(strip.gates)):
+            xs.append(round(xs[-1] + strip.pitch(index), 3))
+        y1, y2 = row.diff, row.diff + strip.width
+        c = self.cell
+        box(c, DIFF, xs[0] - CUT / 2 - DIFF_CUT, y1, xs[-1] + CUT / 2 + DIFF_CUT, y2)
+        for x_column, net in zip(xs, strip.columns):
+            self.terminal(row, x_column, y1, y2, net)
+
+        # fingers, gate bars and their contacts
+        for number, (net, first, last) in enumerate(groups):
+            contact = xs[0] - GATE_COLUMN if number == 0 and left_contact else xs[-1] + GATE_COLUMN
+            fingers = []
+            for index in range(first, last + 1):
+                length = strip.gates[index][1]
+                middle = (xs[index] + xs[index + 1]) / 2
+                fingers.append((middle - length / 2, middle + length / 2))
+                box(c, POLY, middle - length / 2, row.y0, middle + length / 2, y2 + GATE_END)
+            left = min(fingers[0][0], contact - 0.165)
+            right = max(fingers[-1][1], contact + 0.165)
+            box(c, POLY, left, row.y0, right, row.y0 + 0.35)
+            self.gate_contact(row, contact, net)
+        return xs[-1] + GATE_COLUMN + 0.165, xs[0], xs[-1]
+
+    def terminal(self, row, x, y1, y2, net):
+        c = self.cell
+        count = max(1, int((y2 - y1 - 2 * DIFF_CUT - CUT) / CUT_PITCH + 1e-6) + 1)
+        span = count * CUT + (count - 1) * (CUT_PITCH - CUT)
+        first = (y1 + y2) / 2 - span / 2 + CUT / 2
+        cuts = [first + i * CUT_PITCH for i in range(count)]
+        for y in cuts:
+            square(c, LICON, x, y, CUT)
+        low, high = cuts[0] - CUT / 2 - LI_END, cuts[-1] + CUT / 2 + LI_END
+        if net == row.rail:
+            box(c, LI, x - CUT / 2, low, x + CUT / 2, row.tap[1] - 0.005)
+            return
+        box(c, LI, x - CUT / 2, low, x + CUT / 2, high)
+        y = min(max(row.track_y(net), low + CUT / 2), high - CUT / 2)
+        y = round(y / 0.005) * 0.005
+        square(c, MCON, x, y, CUT)
+        self.stub(row, x, y - CUT / 2 - M1_END, y + CUT / 2 + M1_END, net)
+
+    def gate_contact(self, row, x, net):
+        c = self.cell
+        y = row.y0 + 0.175
+        square(c, LICON, x, y, CUT)
+        box(c, LI, x - 0.085, y - 0.175, x + 0.085, y + 0.175)
+        square(c, MCON, x, y, CUT)
+        if net == row.rail:
+            # a dummy's gate goes straight up to the rail
+            box(c, MET1, x - PAD / 2, y - 0.145, x + PAD / 2, row.rail_y[0] + 0.2)
+            self.columns.append((x, y - 0.145, row.rail_y[0], net))
+            return
+        self.stub(row, x, y - 0.145, y + 0.145, net)
+
+    def stub(self, row, x, y1, y2, net):
+        y_track = row.track_y(net)
+        box(self.cell, MET1, x - PAD / 2, y1, x + PAD / 2, y2)
+        box(self.cell, MET1, x - PAD / 2, y_track - VIA_END_M1, x + PAD / 2, y_track + VIA_END_M1)
+        low, high = min(y1, y_track - VIA_END_M1), max(y2, y_track + VIA_END_M1)
+        gap = max(y1, y_track - VIA_END_M1) - min(y2, y_track + VIA_END_M1)
+        width = PAD if gap < 0.3 else WIRE
+        box(self.cell, MET1, x - width / 2, low, x + width / 2, high)
+        self.columns.append((x, low, high, net))
+        xs = self.pins.setdefault((row.name, net), [])
+        if x not in xs:
+            xs.append(x)
+            square(self.cell, VIA, x, y_track, VIA_CUT)
+
+    # TRACKS AND SPINES
+
+    def tracks(self, rows, spines):
+        end = VIA_CUT / 2 + VIA_END
+        by_name = {row.name: row for row in rows}
+        pieces = {}
+        for (row_name, net), xs in self.pins.items():
+            row = by_name[row_name]
+            y = row.track_y(net)
+            low, high = min(xs), max(xs)
+            if net in spines:
+                low = min(low, spines[net])
+                self.risers.setdefault(net, []).append(y)
+            pieces.setdefault((row_name, y), []).append((low - end, high + end, net))
+            for x in xs:
+                box(self.cell, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
+            xs = sorted(set(xs) | ({spines[net]} if net in spines else set()))
+            for left, right in zip(xs, xs[1:]):
+                width = PAD if right - left < 2 * end + 0.3 else WIRE
+                box(self.cell, MET2, left, y - width / 2, right, y + width / 2)
+            if net in spines:
+                self.via2(spines[net], y)
+        for place, group in pieces.items():
+            for i, (low, high, net) in enumerate(group):
+                for other_low, other_high, other in group[i + 1:]:
+                    if low < other_high + 0.14 and other_low < high + 0.14:
+                        raise ValueError(f"{net} and {other} meet on track {place}")
+        columns = {}
+        for x, y1, y2, net in self.columns:
+            columns.setdefault(round(x, 3), []).append((y1, y2, net))
+        for x, group in columns.items():
+            for i, (low, high, net) in enumerate(group):
+                for other_low, other_high, other in group[i + 1:]:
+                    if net != other and low < other_high + 0.14 and other_low < high + 0.14:
+                        raise ValueError(f"{net} and {other} meet on the column at {x}")
+
+    def via2(self, x, y):
+        box(self.cell, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        square(self.cell, VIA2, x, y, 0.2)
+        box(self.cell, MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def spines(self, spines, ports):
+        for net, x in spines.items():
+            ys = self.risers.get(net, [])
+            if not ys:
+                raise ValueError(f"spine {net} reaches nothing")
+            box(self.cell, MET3, x - 0.15, min(ys) - 0.4, x + 0.15, max(ys) + 0.4)
+            if net in ports:
+                self.cell.add(gdstk.Label(net, (x, min(ys)), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
+
+    def supply(self, rows, net, x, width, ports):
+        # rails run left to their supply's wide spine, with a stack of vias at each
+        ys = []
+        for row in rows:
+            if row.rail != net:
+                continue
+            y1, y2 = row.rail_y
+            box(self.cell, MET1, x - width / 2, y1, row.x[0], y2)
+            y = (y1 + y2) / 2
+            for k in range(-1, 2):
+                xv = x + k * 0.4
+                square(self.cell, VIA, xv, y, VIA_CUT)
+            box(self.cell, MET2, x - width / 2, y1, x + width / 2, y2)
+            for k in (-0.25, 0.25):
+                square(self.cell, VIA2, x + k, y, 0.2)
+            ys.append(y)
+        ys += self.risers.get(net, [])
+        box(self.cell, MET3, x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
+        self.cell.add(gdstk.Label(net, (x, min(ys)), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
+        return min(ys), max(ys)
+
+
+# FLOORPLAN
+
+# The output units are spread so that every trim group covers the rows evenly.
+UP_OUTPUTS = ["XUF01", "XUT3A", "XUF02", "XUT2A", "XUF03", "XUT3B", "XUF04", "XUT1A", "XUF05",
+              "XUT3C", "XUF06", "XUT2B", "XUF07", "XUT3D", "XUF08", "XUT0", "XUF09", "XUT3E",
+              "XUF10", "XUT2C", "XUF11", "XUT3F", "XUF12", "XUT1B", "XUT3G", "XUT2D", "XUT3H"]
+DN_OUTPUTS = [name.replace("XU", "XD") for name in UP_OUTPUTS]
+
+# Reference (R), down-mirror (N) and replica (C) units sit among the outputs of their rows,
+# so a gradient along a row moves the reference and its outputs alike.
+UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F R F F C F F N F", "F N F F R F F F F"]
+DN_ROWS = ["F F F N F F F F N F F F F N F F", "F F F F N F F F F F N F F F F F"]
+
+
+def unit_rows(devices, patterns, outputs, special, make):
+    outputs, special = list(outputs), {key: list(names) for key, names in special.items()}
+    rows = []
+    for pattern in patterns:
+        names = [outputs.pop(0) if key == "F" else special[key].pop(0) for key in pattern.split()]
+        strips = [make(devices, name) for name in names]
+        # dummy units at both ends of every row
+        rows.append([dummy(strips[0], f"DUM_{names[0]}_L")] + strips + [dummy(strips[0], f"DUM_{names[0]}_R")])
+    assert not outputs and not any(special.values())
+    return rows
+
+
+def floorplan(devices):
+    def s(name, flip=False):
+        return single(devices, name, flip)
+
+    up = unit_rows(devices, UP_ROWS, UP_OUTPUTS,
+                   {"R": [f"XUR{i}" for i in range(1, 6)], "N": [f"XUN{i}" for i in range(1, 6)],
+                    "C": ["XUNC"]}, unit_up)
+    dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn)
+    dn[1].insert(-1, s("XMNC"))
+
+    # Switches in the middle of their rows, each with its driver's last stage beside it and the
+    # two directions drawn alike: dummy-side driver, dummy switch, vctrl switch, vctrl-side driver.
+    switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T1"), s("XBUP.XP2"), tap_column("T2"),
+                s("XSUD"), s("XSUO"), tap_column("T3"), s("XBUPB.XP2"), tap_column("T4"),
+                s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T5"),
+                s("XBDN.XP1A"), s("XBDN.XP1B"), s("XBDN.XP2"), tap_column("T6"),
+                s("XBDNB.XP1A"), s("XBDNB.XP1B"), s("XBDNB.XP2"), tap_column("T7"),
+                s("XIEP"), s("XI3P"), s("XI2P"), s("XI1P"), s("XI0P"), s("XSD"), tap_column("T8"),
+                s("XST"), s("XOVP"), s("XOVPC"), s("XTP3P"), s("XTP2P"), s("XTP1P"), s("XTP0P"), tap_column("T9"),
+                s("XTP3U"), s("XTP2U"), s("XTP1U"), s("XTP0U"), s("XTN3P"), s("XTN2P"), s("XTN1P"), s("XTN0P"),
+                tap_column("T10")]
+    switch_n = [s("XBDNB.XN1A"), s("XBDNB.XN1B"), tap_column("T1"), s("XBDNB.XN2"), tap_column("T2"),
+                s("XSDD"), s("XSDO"), tap_column("T3"), s("XBDN.XN2"), tap_column("T4"),
+                s("XBDN.XN1B"), s("XBDN.XN1A"), tap_column("T5"),
+                s("XBUP.XN1A"), s("XBUP.XN1B"), s("XBUP.XN2"), tap_column("T6"),
+                s("XBUPB.XN1A"), s("XBUPB.XN1B"), s("XBUPB.XN2"), tap_column("T7"),
+                s("XIEN"), s("XI3N"), s("XI2N"), s("XI1N"), s("XI0N"), s("XOT"), tap_column("T8"),
+                s("XOVNC"), s("XOVN"), s("XTP3N"), s("XTP2N"), s("XTP1N"), s("XTP0N"), tap_column("T9"),
+                s("XTN3N"), s("XTN2N"), s("XTN1N"), s("XTN0N"), s("XTN3D"), s("XTN2D"), s("XTN1D"), s("XTN0D"),
+                tap_column("T10")]
+
+    # amplifier and bias nfets, the lvt inputs together under one implant
+    amp_n = [s("XMNI1"), s("XMNI2"), s("XMO1"), s("XMO2"),
+             s("XMNT"), s("XMNC1"), s("XMNC2"), s("XMN1"), s("XMN2"), s("XMOS"),
+             s("XMT"), s("XMO5A"), s("XMO5B"), s("XMPSA"), s("XMPSB")]
+    amp_p1 = [s(f"XMOP{i}.XMS") for i in range(1, 9)] + [s("XMPT"), s("XMPI1"), s("XMPI2"), s("XMO3"), s("XMO4")]
+    amp_p2 = [s("XMP1"), s("XMP2"), s("XMPC1"), s("XMPC2"), s("XMXR"), s("XMNR"), s("XMPCA"), s("XMPCB")]
+    return up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2
+
+
+# TRACKS, from the gate bars up
+UNIT_TRACKS = ["vp", "vpc", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "mid", "xr", "vnr", "sup"]
+SINK_TRACKS = ["vn", "vnc", "cgn0", "cgn1", "cgn2", "cgn3", "nc1", "mid", "sdn"]
+BUFFERS = ["XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid", "stack"]
+TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
+GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
+# vp, vpc and vnc lie at the far end of the switch rows from the edge nets
+SWITCH_P_TRACKS = (["up", "upb", "dn", "dnb"] + BUFFERS + ["ups", "upbs", "dns", "dnbs", "sup", "dummy", "vctrl",
+                   "en", "enb", "vss"] + TRIM + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp"])
+SWITCH_N_TRACKS = (["up", "upb", "dn", "dnb"] + BUFFERS + ["ups", "upbs", "dns", "dnbs", "sdn", "dummy", "vctrl",
+                   "en", "enb", "vdd"] + TRIM + ["vnt"] + GROUPS + ["vn", "vnc", "vpc"])
+AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
+                "fo", "dummy", "vctrl"]
+AMP_P1_TRACKS = ["vp", "vctrl", "dummy", "ptail", "fc1", "fc2", "o1"]
+AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr", "vnr"]
+
+# Spines from left to right. The edge nets and the source nodes lie nearest the rows, so
+# their tracks stay short and the bias spines never run beside them.
+SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
+           "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS + ["en", "enb"] + TRIM +
+          ["up", "upb", "dn", "dnb", "XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid",
+           "dummy", "vctrl", "sup", "sdn", "ups", "upbs", "dns", "dnbs"])
+PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
+
+
+def draw_pump(devices):
+    up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2 = floorplan(devices)
+    rows = ([PumpRow(f"D{i}", "n", 3.0, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
+            [PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS),
+             PumpRow("SN", "n", 15.2, switch_n, SWITCH_N_TRACKS),
+             PumpRow("SP", "p", 15.2, switch_p, SWITCH_P_TRACKS)] +
+            [PumpRow(f"U{i}", "p", 4.0, strips, UNIT_TRACKS) for i, strips in enumerate(up)] +
+            [PumpRow("AP1", "p", 4.0, amp_p1, AMP_P1_TRACKS), PumpRow("AP2", "p", 4.0, amp_p2, AMP_P2_TRACKS)])
+
+    supply_x = {"vdd": 21.2, "vss": 22.8}
+    spine_x0 = 24.4
+    spines = {net: round(spine_x0 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES)}
+    spines.update(supply_x)
+    x_rows = spine_x0 + SPINE_PITCH * len(SPINES) + 1.0
+
+    pump = Pump(devices)
+    y = 0.0
+    for row in rows:
+        row.place(y)
+        pump.row(row, x_rows)
+        y = row.top + ROW_GAP
+    pump.tracks(rows, spines)
+    field = resistors(pump, x_rows)
+    field.finish(spines)
+    for net, x, y_strap in mims(pump, 0.5):
+        strap(pump, net, x, y_strap, spines[net])
+    pump.spines({n: x for n, x in spines.items() if n not in supply_x}, PUMP_PORTS)
+    for net, x in supply_x.items():
+        pump.supply(rows, net, x, 1.2, PUMP_PORTS)
+    missing = [n for n, (model, _, _) in devices.items() if ("fet" in model or "mim" in model)
+               and n not in pump.drawn and n.rsplit(".", 1)[0] not in pump.drawn]
+    if missing:
+        raise ValueError(f"not drawn: {missing}")
+    return pump, rows
+
+
+# RESISTOR FIELD
+# Stripes stand under the rows, every body starting at one height. Bottom heads reach their
+# nets on met2 lanes under the field, top heads on lanes between the field and the rows, and
+# every lane runs left to its net's spine. vss heads drop onto a met1 strip under the lanes.
+
+RES_BODY = -24.0
+RES_GROUP_GAP = 2.0
+BOTTOM_LANES = ["dtop", "vref", "ttop", "x", "nc1", "pc1", "fz"]
+TOP_LANES = ["vnt", "vdd", "dummy", "vss"]
+
+
+class Field:
+    def __init__(self, pump, x):
+        self.pump, self.x = pump, x
+        self.lanes = {}   # net -> x of every via on its lane
+
+    def group(self, w, length, count):
+        heads = res_high_po_field(self.pump.cell, self.x, RES_BODY, w, length, count)
+        self.x += (count - 1) * (w + RES_SPACE) + w + RES_GROUP_GAP
+        return heads
+
+    def lane_y(self, net, top):
+        if top:
+            return -0.6 - 0.4 * TOP_LANES.index(net)
+        return RES_BODY - 2.3 - 0.4 * BOTTOM_LANES.index(net)
+
+    def tie(self, head, net, top):
+        x, y = head
+        c = self.pump.cell
+        if net == "vss" and not top:
+            y_to = RES_BODY - 2.3 - 0.4 * len(BOTTOM_LANES) - 0.3
+            box(c, MET1, x - 0.125, y_to, x + 0.125, y)
+            return
+        y_lane = self.lane_y(net, top)
+        box(c, MET1, x - 0.125, min(y, y_lane), x + 0.125, max(y, y_lane))
+        box(c, MET1, x - PAD / 2, y_lane - VIA_END_M1, x + PAD / 2, y_lane + VIA_END_M1)
+        square(c, VIA, x, y_lane, VIA_CUT)
+        self.lanes.setdefault((net, top), []).append(x)
+
+    def link(self, first, second):
+        box(self.pump.cell, MET1, first[0] - 0.125, first[1] - 0.2, second[0] + 0.125, first[1] + 0.2)
+
+    def chain(self, heads, start, finish, taps=()):
+        # stripes joined at alternate ends, from the bottom of the first
+        for i, (one, two) in enumerate(zip(heads, heads[1:])):
+            end = 1 if i % 2 == 0 else 0
+            self.link(one[end], two[end])
+        self.tie(heads[0][0], start, False)
+        end = len(heads) % 2   # a chain of odd count ends on top
+        self.tie(heads[-1][end], finish, end == 1)
+        for index, net in taps:
+            self.tie(heads[index][(index + 1) % 2], net, (index + 1) % 2 == 1)
+
+    def finish(self, spines):
+        end = VIA_CUT / 2 + VIA_END
+        c = self.pump.cell
+        top = RES_BODY - 2.3 - 0.4 * len(BOTTOM_LANES) - 0.3
+        x_vss = spines["vss"]
+        box(c, MET1, x_vss - 0.6, top - 0.5, self.x, top)
+        for k in (-0.4, 0, 0.4):
+            square(c, VIA, x_vss + k, top - 0.25, VIA_CUT)
+        box(c, MET2, x_vss - 0.6, top - 0.5, x_vss + 0.6, top)
+        for k in (-0.25, 0.25):
+            square(c, VIA2, x_vss + k, top - 0.25, 0.2)
+        self.pump.risers.setdefault("vss", []).append(top - 0.25)
+        for (net, top), xs in self.lanes.items():
+            y = self.lane_y(net, top)
+            x_spine = spines[net]
+            for x in xs:
+                box(c, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
+            box(c, MET2, x_spine, y - WIRE / 2, max(xs), y + WIRE / 2)
+            self.pump.via2(x_spine, y)
+            self.pump.risers.setdefault(net, []).append(y)
+
+
+def resistors(pump, x):
+    field = Field(pump, x)
+    zero = field.group(0.35, 1.0, 1)[0]
+    field.tie(zero[0], "fz", False)
+    field.tie(zero[1], "dummy", True)
+    cascode = field.group(0.35, 11.6, 1)[0]
+    field.tie(cascode[0], "pc1", False)
+    field.tie(cascode[1], "vdd", True)
+    field.chain(field.group(0.35, 12.0, 2), "nc1", "vss")
+
+    # XRREF between two dummy stripes of its own width, tied to vss at both ends
+    reference = field.group(0.69, 30.73 / 2, 4)
+    field.chain(reference[1:3], "x", "vss")
+    for dummy_heads in (reference[0], reference[3]):
+        field.tie(dummy_heads[0], "vss", False)
+        field.tie(dummy_heads[1], "vss", True)
+
+    field.chain(field.group(0.35, 20.0, 7), "ttop", "vnt")
+    # the divider: six stripes for each of its three resistors, vref after the twelfth
+    field.chain(field.group(0.35, 20.0, 18), "dtop", "vss", taps=[(11, "vref")])
+    return field
+
+
+# MIM COLUMN
+# The capacitors stand left of the spines, one above the other, so their met3 plates block no
+# strap. Each plate reaches its spine on met4: the bottom plate from its via column at capm's
+# right, the top plate over a neck above capm.
+
+MIMS = [("XCREF", 11.0, "vref", "vss"), ("XCC", 15.0, "fz", "fo"), ("XCDUM", 18.0, "dummy", "vss"),
+        ("XCVP", 18.0, "vp", "vdd")]
+MIM_X = 0.5
+MIM_PITCH_GAP = 3.2
+
+
+def mims(pump, y):
+    straps = []
+    for name, size, top, bottom in MIMS:
+        (top_x, _), (strip_x, strip_y) = mim(pump.cell, MIM_X, y, size, size)
+        right = MIM_X + size
+        neck = (right - 2.2, right - 1.2)
+        strap_y = y + size + 1.2
+        box(pump.cell, MET4, neck[0], y + size - 1.0, neck[1], strap_y + 0.3)
+        straps.append((top, neck[0], strap_y))
+        straps.append((bottom, strip_x - 0.24, strip_y))
+        pump.drawn.add(name)
+        y += size + MIM_PITCH_GAP
+    return straps
+
+
+def strap(pump, net, x, y, x_spine):
+    c = pump.cell
+    box(c, MET4, x, y - 0.3, x_spine + 0.2, y + 0.3)
+    square(c, VIA3, x_spine, y, MIM_CUT)
+    box(c, MET3, x_spine - 0.2, y - 0.2, x_spine + 0.2, y + 0.2)
+    pump.risers.setdefault(net, []).append(y)
+
+
 def main():
     out = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds"
     half_width = 3 * SLOT + GAP + len(HALF) * SLOT + 0.3
@@ -360,6 +1126,14 @@ def main():
     library.write_gds(out / "pfd.gds")
     schematic_for_lvs(ROOT / "netlist" / "pfd.spice", ROOT / "build" / "lvs" / "pfd.spice")
     print(f"pfd {width:.2f} x {CELL_TOP:.2f} um")
+
+    pump, _ = draw_pump(pump_devices(ROOT / "netlist" / "cp.spice"))
+    library = gdstk.Library("cp", unit=1e-6, precision=5e-9)
+    library.add(pump.cell)
+    library.write_gds(out / "cp.gds")
+    schematic_for_lvs(ROOT / "netlist" / "cp.spice", ROOT / "build" / "lvs" / "cp.spice")
+    (x1, y1), (x2, y2) = pump.cell.bounding_box()
+    print(f"cp {x2 - x1:.2f} x {y2 - y1:.2f} um")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import re
 import sys
@@ -957,8 +958,7 @@ def draw_pump(devices):
         pump.row(row, x_rows)
         y = row.top + ROW_GAP
     pump.tracks(rows, spines)
-    field = resistors(pump, x_rows)
-    field.finish(spines)
+    resistors(pump).finish(spines)
     for net, x, y_strap in mims(pump, 0.5):
         strap(pump, net, x, y_strap, spines[net])
     pump.spines({n: x for n, x in spines.items() if n not in supply_x}, PUMP_PORTS)
@@ -971,102 +971,120 @@ def draw_pump(devices):
     return pump, rows
 
 
-# RESISTOR FIELD
-# Stripes stand under the rows, every body starting at one height. Bottom heads reach their
-# nets on met2 lanes under the field, top heads on lanes between the field and the rows, and
-# every lane runs left to its net's spine. vss heads drop onto a met1 strip under the lanes.
+# RESISTOR BAND
+# Every resistor is one straight stripe, as in the schematic, because each extra head adds its
+# contact resistance. The stripes lie along x under the rows, left heads at the block's left edge:
+# XRT on top, the divider below it, then XRREF between two dummies of its width, with the short
+# cascode-bias and zero resistors beside them. A left head reaches its spine on a met2 lane at
+# its own stripe's height. Right heads drop on met1 to lanes under the band or to the vss strip.
 
-RES_BODY = -24.0
-RES_GROUP_GAP = 2.0
-BOTTOM_LANES = ["dtop", "vref", "ttop", "x", "nc1", "pc1", "fz"]
-TOP_LANES = ["vnt", "vdd", "dummy", "vss"]
+RES_X = 2.5            # left end of every body
+RES_TOP = -1.8         # XRT's centre
+RETURN_LANES = ["vnt", "vdd", "dummy"]
 
 
-class Field:
-    def __init__(self, pump, x):
-        self.pump, self.x = pump, x
-        self.lanes = {}   # net -> x of every via on its lane
+class Band:
+    def __init__(self, pump):
+        self.pump = pump
+        self.lanes = []      # (net, x of the via, y)
+        self.drops = []      # (x, y of the head) of every vss head
 
-    def group(self, w, length, count):
-        heads = res_high_po_field(self.pump.cell, self.x, RES_BODY, w, length, count)
-        self.x += (count - 1) * (w + RES_SPACE) + w + RES_GROUP_GAP
-        return heads
+    def field(self, x, y, w, l, count):
+        # the kit's vertical stripes turned a quarter clockwise, stacked downward from y
+        scratch = gdstk.Cell("stripe")
+        heads = res_high_po_field(scratch, 0, 0, w, l, count)
+        for polygon in scratch.polygons:
+            polygon.rotate(-math.pi / 2)
+            polygon.translate(x, y)
+            self.pump.cell.add(polygon)
+        return [tuple((round(hy + x, 3), round(-hx + y, 3)) for hx, hy in stripe) for stripe in heads]
 
-    def lane_y(self, net, top):
-        if top:
-            return -0.6 - 0.4 * TOP_LANES.index(net)
-        return RES_BODY - 2.3 - 0.4 * BOTTOM_LANES.index(net)
-
-    def tie(self, head, net, top):
+    def via(self, head, net):
         x, y = head
-        c = self.pump.cell
-        if net == "vss" and not top:
-            y_to = RES_BODY - 2.3 - 0.4 * len(BOTTOM_LANES) - 0.3
-            box(c, MET1, x - 0.125, y_to, x + 0.125, y)
+        box(self.pump.cell, MET1, x - VIA_END_M1, y - PAD / 2, x + VIA_END_M1, y + PAD / 2)
+        square(self.pump.cell, VIA, x, y, VIA_CUT)
+        self.lanes.append((net, x, y))
+
+    def drop(self, head, net):
+        x, y = head
+        if net == "vss":
+            self.drops.append((x, y))
             return
-        y_lane = self.lane_y(net, top)
-        box(c, MET1, x - 0.125, min(y, y_lane), x + 0.125, max(y, y_lane))
-        box(c, MET1, x - PAD / 2, y_lane - VIA_END_M1, x + PAD / 2, y_lane + VIA_END_M1)
-        square(c, VIA, x, y_lane, VIA_CUT)
-        self.lanes.setdefault((net, top), []).append(x)
+        y_lane = self.lane_y(net)
+        box(self.pump.cell, MET1, x - PAD / 2, y_lane, x + PAD / 2, y)
+        self.via((x, y_lane), net)
 
-    def link(self, first, second):
-        box(self.pump.cell, MET1, first[0] - 0.125, first[1] - 0.2, second[0] + 0.125, first[1] + 0.2)
+    def join(self, one, two):
+        box(self.pump.cell, MET1, one[0] - PAD / 2, min(one[1], two[1]), one[0] + PAD / 2, max(one[1], two[1]))
 
-    def chain(self, heads, start, finish, taps=()):
-        # stripes joined at alternate ends, from the bottom of the first
-        for i, (one, two) in enumerate(zip(heads, heads[1:])):
-            end = 1 if i % 2 == 0 else 0
-            self.link(one[end], two[end])
-        self.tie(heads[0][0], start, False)
-        end = len(heads) % 2   # a chain of odd count ends on top
-        self.tie(heads[-1][end], finish, end == 1)
-        for index, net in taps:
-            self.tie(heads[index][(index + 1) % 2], net, (index + 1) % 2 == 1)
+    def lane_y(self, net):
+        return round(self.bottom - 1.3 - 0.4 * RETURN_LANES.index(net), 3)
 
     def finish(self, spines):
-        end = VIA_CUT / 2 + VIA_END
         c = self.pump.cell
-        top = RES_BODY - 2.3 - 0.4 * len(BOTTOM_LANES) - 0.3
+        end = VIA_CUT / 2 + VIA_END
+        for net, x, y in self.lanes:
+            x_spine = spines[net]
+            box(c, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
+            box(c, MET2, min(x, x_spine), y - WIRE / 2, max(x, x_spine), y + WIRE / 2)
+            self.pump.via2(x_spine, y)
+            self.pump.risers.setdefault(net, []).append(y)
+
+        # vss strip under the lanes
+        top = self.lane_y(RETURN_LANES[-1]) - 0.6
         x_vss = spines["vss"]
-        box(c, MET1, x_vss - 0.6, top - 0.5, self.x, top)
+        for x, y in self.drops:
+            box(c, MET1, x - PAD / 2, top - 0.1, x + PAD / 2, y)
+        xs = [x for x, _ in self.drops] + [x_vss]
+        box(c, MET1, min(xs) - 0.6, top - 0.5, max(xs) + 0.6, top)
         for k in (-0.4, 0, 0.4):
             square(c, VIA, x_vss + k, top - 0.25, VIA_CUT)
         box(c, MET2, x_vss - 0.6, top - 0.5, x_vss + 0.6, top)
         for k in (-0.25, 0.25):
             square(c, VIA2, x_vss + k, top - 0.25, 0.2)
         self.pump.risers.setdefault("vss", []).append(top - 0.25)
-        for (net, top), xs in self.lanes.items():
-            y = self.lane_y(net, top)
-            x_spine = spines[net]
-            for x in xs:
-                box(c, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
-            box(c, MET2, x_spine, y - WIRE / 2, max(xs), y + WIRE / 2)
-            self.pump.via2(x_spine, y)
-            self.pump.risers.setdefault(net, []).append(y)
 
 
-def resistors(pump, x):
-    field = Field(pump, x)
-    zero = field.group(0.35, 1.0, 1)[0]
-    field.tie(zero[0], "fz", False)
-    field.tie(zero[1], "dummy", True)
-    cascode = field.group(0.35, 11.6, 1)[0]
-    field.tie(cascode[0], "pc1", False)
-    field.tie(cascode[1], "vdd", True)
-    field.chain(field.group(0.35, 12.0, 2), "nc1", "vss")
+def resistors(pump):
+    band = Band(pump)
+    pitch = 0.69 + RES_SPACE
+    y_divider = RES_TOP - 2.5
+    y_reference = y_divider - 2 * 0.83 - 2.5 - 2 * pitch
+    band.bottom = y_reference - pitch
+    (ttop, vnt), = band.field(RES_X, RES_TOP, 0.35, 140.0, 1)
+    band.via(ttop, "ttop")
+    band.drop(vnt, "vnt")
 
-    # XRREF between two dummy stripes of its own width, tied to vss at both ends
-    reference = field.group(0.69, 30.73 / 2, 4)
-    field.chain(reference[1:3], "x", "vss")
-    for dummy_heads in (reference[0], reference[3]):
-        field.tie(dummy_heads[0], "vss", False)
-        field.tie(dummy_heads[1], "vss", True)
+    # the divider, its three stripes side by side
+    first, second, third = band.field(RES_X, y_divider, 0.35, 120.0, 3)
+    band.via(first[0], "dtop")
+    band.join(first[1], second[1])
+    band.via(second[0], "vref")
+    band.join(second[0], third[0])
+    band.drop(third[1], "vss")
 
-    field.chain(field.group(0.35, 20.0, 7), "ttop", "vnt")
-    # the divider: six stripes for each of its three resistors, vref after the twelfth
-    field.chain(field.group(0.35, 20.0, 18), "dtop", "vss", taps=[(11, "vref")])
-    return field
+    # XRREF between dummy stripes of its own width, both ends of each dummy on vss
+    upper, reference, lower = band.field(RES_X, y_reference + pitch, 0.69, 30.73, 3)
+    band.via(reference[0], "x")
+    band.join(upper[1], lower[1])
+    band.drop(lower[1], "vss")
+    band.drop(lower[0], "vss")
+    loop = upper[0][1] + 0.8
+    for head in upper:
+        box(pump.cell, MET1, head[0] - PAD / 2, head[1], head[0] + PAD / 2, loop)
+    box(pump.cell, MET1, upper[0][0] - PAD / 2, loop - PAD, upper[1][0] + PAD / 2, loop)
+
+    # cascode-bias and zero resistors, each at a height where its lane passes no other via
+    x = upper[1][0] + RES_HEAD / 2 + 2.0 + RES_HEAD
+    for name, net_left, net_right, length, y_stripe in (
+            ("XRVN", "nc1", "vss", 24.0, y_reference + pitch),
+            ("XRVP", "pc1", "vdd", 11.6, y_reference - pitch),
+            ("XRZ", "fz", "dummy", 1.0, y_reference + 2 * pitch)):
+        (left, right), = band.field(x, y_stripe, 0.35, length, 1)
+        band.via(left, net_left)
+        band.drop(right, net_right)
+        x = right[0] + RES_HEAD / 2 + 2.0 + RES_HEAD
+    return band
 
 
 # MIM COLUMN

@@ -591,8 +591,10 @@ def unit_dn(devices, name):
 def dummy(template, name):
     # a row-end dummy: the template's fingers with every terminal on the row's supply
     rail = "vdd" if template.kind == "p" else "vss"
-    return Strip(name, template.kind, template.width, [rail] * len(template.columns),
-                 [(rail, length) for _, length in template.gates], lvt=template.lvt)
+    strip = Strip(name, template.kind, template.width, [rail] * len(template.columns),
+                  [(rail, length) for _, length in template.gates], lvt=template.lvt)
+    strip.devices = [name + "S", name + "C"]   # its source and cascode in the netlist
+    return strip
 
 
 def tap_column(name):
@@ -699,7 +701,7 @@ class Pump:
 
     def strip(self, row, strip, x):
         assert strip.kind == row.kind, strip.name
-        self.drawn.add(strip.name)
+        self.drawn.update(getattr(strip, "devices", [strip.name]))
         groups = strip.groups()
         left_contact = len(groups) == 2
         if left_contact:
@@ -859,14 +861,15 @@ UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F R F F C F F N F", "F
 DN_ROWS = ["F F F N F F F F N F F F F N F F", "F F F F N F F F F F N F F F F F"]
 
 
-def unit_rows(devices, patterns, outputs, special, make):
+def unit_rows(devices, patterns, outputs, special, make, dummies):
     outputs, special = list(outputs), {key: list(names) for key, names in special.items()}
     rows = []
-    for pattern in patterns:
+    for number, pattern in enumerate(patterns):
         names = [outputs.pop(0) if key == "F" else special[key].pop(0) for key in pattern.split()]
         strips = [make(devices, name) for name in names]
         # dummy units at both ends of every row
-        rows.append([dummy(strips[0], f"DUM_{names[0]}_L")] + strips + [dummy(strips[0], f"DUM_{names[0]}_R")])
+        rows.append([dummy(strips[0], f"{dummies}{2 * number + 1}")] + strips +
+                    [dummy(strips[0], f"{dummies}{2 * number + 2}")])
     assert not outputs and not any(special.values())
     return rows
 
@@ -877,8 +880,8 @@ def floorplan(devices):
 
     up = unit_rows(devices, UP_ROWS, UP_OUTPUTS,
                    {"R": [f"XUR{i}" for i in range(1, 6)], "N": [f"XUN{i}" for i in range(1, 6)],
-                    "C": ["XUNC"]}, unit_up)
-    dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn)
+                    "C": ["XUNC"]}, unit_up, "XDMU")
+    dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn, "XDMN")
     dn[1].insert(-1, s("XMNC"))
 
     # Switches in the middle of their rows, each with its driver's last stage beside it and the
@@ -924,7 +927,7 @@ SWITCH_N_TRACKS = (["up", "upb", "dn", "dnb"] + BUFFERS + ["ups", "upbs", "dns",
                    "en", "enb", "vdd"] + TRIM + ["vnt"] + GROUPS + ["vn", "vnc", "vpc"])
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
                 "fo", "dummy", "vctrl"]
-AMP_P1_TRACKS = ["vp", "vctrl", "dummy", "ptail", "fc1", "fc2", "o1"]
+AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
 AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr", "vnr"]
 
 # Spines from left to right. The edge nets and the source nodes lie nearest the rows, so

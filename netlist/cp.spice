@@ -250,6 +250,36 @@ XCC fz fo sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.48 pF Miller, 63 MHz at vctrl
 XRZ dummy fz vss sky130_fd_pr__res_high_po w=0.35 l=1 $ about 1 kOhm, moves the Miller zero off the right half plane
 XCDUM dummy vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, cuts the step that a dummy switch leaves on the node at its edge
 
+* ROW-END DUMMIES
+* The layout ends every unit row with a dummy unit and flanks XRREF with a stripe of its size on each side.
+* Every terminal is on the supply, so they carry no current and LVS drops them on both sides.
+XDMU1S vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ an up unit's source and cascode, as drawn at a row end
+XDMU1C vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XDMU2S vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XDMU2C vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XDMU3S vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XDMU3C vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XDMU4S vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XDMU4C vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XDMU5S vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XDMU5C vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XDMU6S vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XDMU6C vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XDMU7S vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XDMU7C vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XDMU8S vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XDMU8C vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XDMN1S vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a down unit's sink and cascode, as drawn at a row end
+XDMN1C vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMN2S vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMN2C vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMN3S vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMN3C vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMN4S vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMN4C vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDM1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ XRREF's width and length, so its edges see the same neighbours
+XRDM2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+
 * WIRE LOADS
 Cwsup sup vss 20f $ 27 unit drains and the switch bus
 Cwsdn sdn vss 20f

@@ -602,8 +602,8 @@ def tap_column(name):
 
 
 class PumpRow:
-    def __init__(self, name, kind, height, strips, tracks):
-        self.name, self.kind, self.height, self.strips = name, kind, height, strips
+    def __init__(self, name, kind, height, strips, tracks, flip=False):
+        self.name, self.kind, self.height, self.strips, self.flip = name, kind, height, strips, flip
         self.tracks = {net: index for index, net in enumerate(tracks) if net}
         self.rail = "vdd" if kind == "p" else "vss"
 
@@ -628,6 +628,10 @@ class PumpRow:
 
     def track_y(self, net):
         return round(self.y0 + 0.2 + 0.4 * self.tracks[self.key(net)], 3)
+
+    def outer(self, y):
+        # where a height drawn in the row's own frame lands in the block
+        return round(self.y0 + self.top - y, 3) if self.flip else y
 
 
 class Pump:
@@ -783,7 +787,7 @@ class Pump:
         pieces = {}
         for (row_name, net), xs in self.pins.items():
             row = by_name[row_name]
-            y = row.track_y(net)
+            y = row.outer(row.track_y(net))
             low, high = min(xs), max(xs)
             if net in spines:
                 low = min(low, spines[net])
@@ -831,7 +835,7 @@ class Pump:
         for row in rows:
             if row.rail != net:
                 continue
-            y1, y2 = row.rail_y
+            y1, y2 = sorted(row.outer(y) for y in row.rail_y)
             box(self.cell, MET1, x - width / 2, y1, row.x[0], y2)
             y = (y1 + y2) / 2
             for k in range(-1, 2):
@@ -920,11 +924,14 @@ SINK_TRACKS = ["vn", "vnc", "cgn0", "cgn1", "cgn2", "cgn3", "nc1", "mid", "sdn"]
 BUFFERS = ["XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid", "stack"]
 TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
 GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
-# vp, vpc and vnc lie at the far end of the switch rows from the edge nets
-SWITCH_P_TRACKS = (["up", "upb", "dn", "dnb"] + BUFFERS + ["ups", "upbs", "dns", "dnbs", "sup", "dummy", "vctrl",
-                   "en", "enb", "vss"] + TRIM + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp"])
-SWITCH_N_TRACKS = (["up", "upb", "dn", "dnb"] + BUFFERS + ["ups", "upbs", "dns", "dnbs", "sdn", "dummy", "vctrl",
-                   "en", "enb", "vdd"] + TRIM + ["vnt"] + GROUPS + ["vn", "vnc", "vpc"])
+# The switch rows face each other, the nfet row turned over, and both count their tracks from
+# the gate bars in the middle. The edge nets take the tracks nearest the middle, so their spines
+# are about a micron long, and vp, vpc, vn and vnc lie at the far ends. sup and sdn take the
+# outermost tracks, next to the unit rows they come from, one empty track away from the bias.
+SWITCH_P_TRACKS = (["ups", "upbs", "dns", "dnbs"] + BUFFERS[:4] + ["up", "upb", "dn", "dnb", "stack", "dummy",
+                   "vctrl", "en", "enb", "vss"] + TRIM + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
+SWITCH_N_TRACKS = (["ups", "upbs", "dns", "dnbs"] + BUFFERS[:4] + ["up", "upb", "dn", "dnb", "stack", "dummy",
+                   "vctrl", "en", "enb", "vdd"] + TRIM + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
                 "fo", "dummy", "vctrl"]
 AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
@@ -943,8 +950,8 @@ def draw_pump(devices):
     up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2 = floorplan(devices)
     rows = ([PumpRow(f"D{i}", "n", 3.0, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
             [PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS),
-             PumpRow("SN", "n", 15.2, switch_n, SWITCH_N_TRACKS),
-             PumpRow("SP", "p", 15.2, switch_p, SWITCH_P_TRACKS)] +
+             PumpRow("SN", "n", 15.2, switch_n, SWITCH_N_TRACKS, flip=True),
+             PumpRow("SP", "p", 15.6, switch_p, SWITCH_P_TRACKS)] +
             [PumpRow(f"U{i}", "p", 4.0, strips, UNIT_TRACKS) for i, strips in enumerate(up)] +
             [PumpRow("AP1", "p", 4.0, amp_p1, AMP_P1_TRACKS), PumpRow("AP2", "p", 4.0, amp_p2, AMP_P2_TRACKS)])
 
@@ -958,7 +965,16 @@ def draw_pump(devices):
     y = 0.0
     for row in rows:
         row.place(y)
-        pump.row(row, x_rows)
+        if row.flip:
+            # drawn upright, then turned over about the row's own middle
+            block, pump.cell = pump.cell, gdstk.Cell("flipped")
+            pump.row(row, x_rows)
+            middle = (row.y0 + row.top) / 2
+            for polygon in pump.cell.polygons:
+                block.add(polygon.mirror((0, middle), (1, middle)))
+            pump.cell = block
+        else:
+            pump.row(row, x_rows)
         y = row.top + ROW_GAP
     pump.tracks(rows, spines)
     resistors(pump).finish(spines)

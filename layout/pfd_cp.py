@@ -359,7 +359,6 @@ RES_CUT_PITCH = 0.36
 RES_CUTS = 6
 RES_SPACE = 0.48       # stripe to stripe in the generator's arrays, and poly.9 to other poly
 RES_SPACE_NPC = 0.46   # least space with one npc box for each stripe
-RES_SPACE_MIN = 0.21   # poly.2, with npc merged over the field
 RPM_END = 0.20
 RPM_HALF = 0.635       # about each stripe's centre, for rpm's 1.27 um minimum width
 PSDM_SIDE = 0.11
@@ -375,9 +374,6 @@ MIM_STRIP = (1.16, 1.64)  # met4 over the bottom plate's via column, from capm's
 MIM_STRIP_END = 0.14
 MIM_STRIP_CUTS = 0.04  # the strip's via column past capm's ends
 MIM_RIGHT = 1.66       # met3 past capm's right edge
-MIM_GAP_Y = 1.60       # capm to capm in the generator's arrays, above each other
-MIM_GAP_X = 3.06       # and side by side, over the bottom plate's strip
-MIM_KEEPOUT = 1.34     # capm to any met3 but its own plate (capm.11)
 
 
 
@@ -388,10 +384,6 @@ def cut_row(low, high, size, pitch):
 
 
 # RES_HIGH_PO
-
-def res_high_po_length(l):
-    return l + 2 * RES_HEAD
-
 
 def res_high_po_implants(cell, x1, x2, y, w, l):
     # rpm and psdm over stripes centred from x1 to x2, their bodies from y to y + l
@@ -440,24 +432,6 @@ def res_high_po_field(cell, x, y, w, l, count, space=RES_SPACE):
     return heads
 
 
-def res_high_po_series(cell, x, y, w, l, segments, dummies=True, space=RES_SPACE):
-    """One resistor of total body length l, folded into segments joined on met1 at alternate
-    ends. Returns its two terminals and the dummies' heads (the caller ties both ends of every
-    dummy to vss)."""
-    first = 1 if dummies else 0
-    count = segments + 2 * first
-    heads = res_high_po_field(cell, x, y, w, l / segments, count, space)
-    active = heads[first:first + segments]
-    for i, (left, right) in enumerate(zip(active, active[1:])):
-        end = 1 if i % 2 == 0 else 0
-        y_pad = left[end][1]
-        box(cell, MET1, left[end][0], y_pad - 0.2, right[end][0], y_pad + 0.2)
-    start = active[0][0]
-    finish = active[-1][1] if segments % 2 == 1 else active[-1][0]
-    dummy_heads = heads[:first] + heads[first + segments:]
-    return start, finish, dummy_heads
-
-
 # CAP_MIM_M3_1
 
 def mim(cell, x, y, w, l):
@@ -501,44 +475,39 @@ NWELL_MARGIN = 0.6
 
 
 def pump_devices(path):
-    # the netlist flattened: name -> (model, nets, parameters); local nets take the instance name
+    # the netlist flattened: name -> (model, nets, parameters); a subcircuit's own nets take its instance name
     subckts, top, current = {}, [], None
     for line in path.read_text().splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*") or words[0].startswith("Cw"):
             continue
-        words = line.split()
         if words[0] == ".subckt":
             current = words[1]
             subckts[current] = (words[2:], [])
         elif words[0] == ".ends":
             current = None
-        elif words[0][0] in "XC":
-            (subckts[current][1] if current and current != "cp" else top).append(words)
-    devices = {}
+        elif current and current != "cp":
+            subckts[current][1].append(words)
+        elif words[0].startswith("X"):
+            top.append(words)
 
-    def expand(words, prefix, ports):
-        name = prefix + words[0]
-        parameters = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+    def split(words):
         plain = [w for w in words[1:] if "=" not in w]
-        if words[0].startswith("Cw"):
-            return
-        if plain[-1] in subckts and plain[-1] != "cp":
-            pins, body = subckts[plain[-1]]
-            local = dict(zip(pins, (ports.get(n, prefix + n if prefix else n) for n in plain[:-1])))
-            for inner in body:
-                nets = {}
-                for n in inner[1:]:
-                    if "=" in n or n.startswith("sky130"):
-                        continue
-                    nets[n] = local.get(n, f"{name}.{n}")
-                expand(inner, name + ".", nets)
-            return
-        nets = [ports.get(n, n) if prefix else n for n in plain[:-1]]
-        devices[name] = (plain[-1], nets, parameters)
+        parameters = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+        return plain[:-1], plain[-1], parameters
 
+    devices = {}
     for words in top:
-        expand(words, "", {})
+        nets, model, parameters = split(words)
+        if model not in subckts:
+            devices[words[0]] = (model, nets, parameters)
+            continue
+        pins, body = subckts[model]
+        ports = dict(zip(pins, nets))
+        for inner in body:
+            inner_nets, inner_model, inner_parameters = split(inner)
+            devices[f"{words[0]}.{inner[0]}"] = (
+                inner_model, [ports.get(n, f"{words[0]}.{n}") for n in inner_nets], inner_parameters)
     return devices
 
 
@@ -546,6 +515,7 @@ class Strip:
     def __init__(self, name, kind, width, columns, gates, lvt=False, tap=False):
         self.name, self.kind, self.width = name, kind, width
         self.columns, self.gates, self.lvt, self.tap = columns, gates, lvt, tap
+        self.devices = [name]
 
     def pitch(self, index):
         return max(PUMP_PITCH, round(self.gates[index][1] + 0.29, 2))
@@ -562,12 +532,9 @@ class Strip:
         return runs
 
 
-def single(devices, name, flip=False):
-    model, nets, p = devices[name]
-    d, g, s, b = nets
+def single(devices, name):
+    model, (d, g, s, _), p = devices[name]
     nf = int(p.get("nf", 1))
-    if flip:
-        d, s = s, d
     columns = [d if i % 2 == 0 else s for i in range(nf + 1)]
     kind = "p" if "pfet" in model else "n"
     return Strip(name, kind, round(p["w"] / nf, 3), columns, [(g, p["l"])] * nf, lvt="lvt" in model)
@@ -641,7 +608,7 @@ class Pump:
         self.drawn = set()
         self.pins = {}       # (row, net) -> x of each via on the net's track
         self.columns = []    # (x, y1, y2, net) of every vertical met1 piece
-        self.risers = {}     # net -> [(row, y)] where a track meets its spine
+        self.risers = {}     # net -> heights where its tracks, lanes and straps meet its spine
 
     # ROWS
 
@@ -659,7 +626,7 @@ class Pump:
             if previous_lvt is not None and previous_lvt != strip.lvt:
                 x += 0.8   # lvtn kept clear of the other devices' gates
             previous_lvt = strip.lvt
-            x_end = self.strip(row, strip, x)[0]
+            x_end = self.strip(row, strip, x)
             if strip.lvt:
                 if lvt_runs and lvt_runs[-1][1] >= x - STRIP_GAP - 0.01:
                     lvt_runs[-1][1] = x_end
@@ -705,7 +672,7 @@ class Pump:
 
     def strip(self, row, strip, x):
         assert strip.kind == row.kind, strip.name
-        self.drawn.update(getattr(strip, "devices", [strip.name]))
+        self.drawn.update(strip.devices)
         groups = strip.groups()
         left_contact = len(groups) == 2
         if left_contact:
@@ -732,7 +699,7 @@ class Pump:
             right = max(fingers[-1][1], contact + 0.165)
             box(c, POLY, left, row.y0, right, row.y0 + 0.35)
             self.gate_contact(row, contact, net)
-        return xs[-1] + GATE_COLUMN + 0.165, xs[0], xs[-1]
+        return xs[-1] + GATE_COLUMN + 0.165
 
     def terminal(self, row, x, y1, y2, net):
         c = self.cell
@@ -879,8 +846,8 @@ def unit_rows(devices, patterns, outputs, special, make, dummies):
 
 
 def floorplan(devices):
-    def s(name, flip=False):
-        return single(devices, name, flip)
+    def s(name):
+        return single(devices, name)
 
     up = unit_rows(devices, UP_ROWS, UP_OUTPUTS,
                    {"R": [f"XUR{i}" for i in range(1, 6)], "N": [f"XUN{i}" for i in range(1, 6)],
@@ -955,6 +922,7 @@ def draw_pump(devices):
             [PumpRow(f"U{i}", "p", 4.0, strips, UNIT_TRACKS) for i, strips in enumerate(up)] +
             [PumpRow("AP1", "p", 4.0, amp_p1, AMP_P1_TRACKS), PumpRow("AP2", "p", 4.0, amp_p2, AMP_P2_TRACKS)])
 
+    # clear of the largest MIM's bottom plate, and of its capm by more than the 1.34 um keep-out
     supply_x = {"vdd": 21.2, "vss": 22.8}
     spine_x0 = 24.4
     spines = {net: round(spine_x0 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES)}

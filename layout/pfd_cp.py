@@ -893,11 +893,12 @@ TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb
 GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # The switch rows face each other, the nfet row turned over, and both count their tracks from
 # the gate bars in the middle. The edge nets take the tracks nearest the middle, so their spines
-# are about a micron long, and vp, vpc, vn and vnc lie at the far ends. sup and sdn take the
+# are about a micron long, and vp, vpc, vn and vnc lie at the far ends. Their order pairs the
+# gates of the two vctrl switches (upbs, dns) and of the two dummy switches (dnbs, ups). sup and sdn take the
 # outermost tracks, next to the unit rows they come from, one empty track away from the bias.
-SWITCH_P_TRACKS = (["ups", "upbs", "dns", "dnbs"] + BUFFERS[:4] + ["up", "upb", "dn", "dnb", "stack", "dummy",
+SWITCH_P_TRACKS = (["upbs", "dns", "dnbs", "ups"] + BUFFERS[:4] + ["up", "upb", "dn", "dnb", "stack", "dummy",
                    "vctrl", "en", "enb", "vss"] + TRIM + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
-SWITCH_N_TRACKS = (["ups", "upbs", "dns", "dnbs"] + BUFFERS[:4] + ["up", "upb", "dn", "dnb", "stack", "dummy",
+SWITCH_N_TRACKS = (["upbs", "dns", "dnbs", "ups"] + BUFFERS[:4] + ["up", "upb", "dn", "dnb", "stack", "dummy",
                    "vctrl", "en", "enb", "vdd"] + TRIM + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
                 "fo", "dummy", "vctrl"]

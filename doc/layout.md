@@ -1,0 +1,65 @@
+## Pump layout
+
+The pump is drawn by the same script as the detector (`layout/pfd_cp.py`), from netlist/cp.spice as it stands, into `build/gds/cp.gds`. Every transistor is a strip of vertical fingers placed by hand in a row. Source and drain columns reach the row's met2 tracks on their own met1 stubs, and the fingers of one gate are joined by a poly bar under the diffusion with one contact at the strip's end. A net that leaves its row runs on a met3 spine in a zone at the left of the rows. The resistors are the kit's res_high_po stripes and the capacitors its cap_mim_m3_1, drawn as the kit's generators draw them.
+
+### Floorplan
+
+The rows, from the bottom of the block up:
+
+| Row | Devices | Finger height |
+|---|---|---|
+| resistor band | XRT, the divider XRD1 to XRD3, XRREF between its two dummies, XRVN, XRVP, XRZ | |
+| D0, D1 | the 32 down units (27 outputs, 5 XDN) and XMNC, a dummy unit at each end | 2 um |
+| AN | the follower's and the bias nfets, lvt inputs under one implant | 4 um |
+| SN (turned over) | the nfet switches XSDO and XSDD, every buffer's nfets, the control inverters and trim gates | up to 8 um |
+| SP | the pfet switches XSUO and XSUD, every buffer's pfets, the pull-ups and the pfets of the trim gates | up to 12 um |
+| U0 to U3 | the 38 up units (27 outputs, 5 XUR, 5 XUN, XUNC), a dummy unit at each end | 4 um |
+| AP1, AP2 | the follower sources XMOP, XMPT, XMP1/2, XMPC1/2, XMPI1/2, the two lift diodes and the cascode replicas | 4 um |
+
+The four MIMs stand one above the other at the left edge, left of the spines, so that their met3 bottom plates block no strap. Each plate reaches its spine on met4. Every row has its tap strip along its full length. The tall switch rows also have a tap column every two or three devices, because Magic checks the latch-up distance at 6 um in a block without the chip marker.
+
+### Matching
+
+- Up and down units sit in interleaved rows with a dummy unit at both ends of each row. The dummies are in the schematic with every terminal on the supply (XDMU, XDMN), so they carry no current and LVS drops them.
+- The reference units XUR, the mirror units XUN and the replica XUNC are spread among the output units of the same rows, and XDN among the down outputs, so that a gradient along a row moves a mirror and its outputs alike. The trim groups are spread over all rows in the same way.
+- The switch rows face each other across their gate bars. The two switches of each direction stand side by side between their last buffer stages, drawn in the same order on both rows (dummy-side driver, dummy switch, vctrl switch, vctrl-side driver).
+- XRREF is one straight stripe with a dummy stripe of its own width and length on each side (XRDM1, XRDM2 in the schematic, both ends on vss). The three divider resistors lie side by side in one field.
+- Every resistor is one straight stripe of the schematic's length. A stripe split into segments adds one head resistance per segment (see the failure note on the split reference resistor).
+
+The edge nets ups, upbs, dns and dnbs take the four tracks nearest the middle of the switch rows, so their spines are about a micron long. vp, vpc, vn and vnc lie at the far ends of those rows and, in the spine zone, far left of the switch nets. sup and sdn take the outermost tracks of the switch rows, next to the unit rows that they come from.
+
+### Checks and area
+
+| Block | Size | Area | DRC (Magic, KLayout) | LVS |
+|---|---|---|---|---|
+| cp | 166.2 x 106.7 um | 17,727 um2 | 0 errors in both | 284 devices and 12 ports match |
+
+The figures come from `signoff run signoff/cp.toml --only drc,lvs` on commit 5be2dd6 (hand run). The MIM column takes about 20 x 75 um and the 55 spines a zone 38 um wide. The switch rows are sized by their 40 met2 tracks, not by their devices.
+
+### Extraction
+
+Magic writes every finger as a device of its own, with no nf and no m. An up unit's source (w=16 nf=4 in the schematic) becomes four pfet_01v8_lvt of w=4, and the extraction holds 723 transistors where the schematic has 270 with its dummies. The kit picks its model bin from the device's width, so each finger is simulated in the w=4 bin, not in the bin of w=16 (see the failure note on the pump's model bins). The reference loop sets the unit current through XRREF, so the per-unit current hardly moves:
+
+| Unit current at trim 7, vctrl 0.9 V | Schematic | Extraction |
+|---|---|---|
+| up (Iup / 19) | 8.022 uA | 8.027 uA |
+| down (Idn / 19) | 8.004 uA | 8.010 uA |
+
+These come from a hand deck at tt_27C_1v80 with sign-off's models and settings (operating point, one pump held up and one held down, schematic against `signoff extract` of commit 5be2dd6). Ratios and gm outside the reference loop can still differ by bin, and the loop's benches have not run the extraction yet.
+
+The extraction holds 2.52 pF of wiring. The nets that the schematic gives an estimated load:
+
+| Net | Schematic estimate | Extraction |
+|---|---|---|
+| sup | 20 fF | 94.4 fF |
+| sdn | 20 fF | 47.0 fF |
+| ups / upbs | 3 fF each | 11.1 / 9.2 fF |
+| dns / dnbs | 3 fF each | 11.5 / 11.1 fF |
+| vctrl | 15 fF | 38.4 fF |
+| dummy | 10 fF | 100.9 fF |
+| vp | 10 fF | 260.8 fF |
+| vn | 10 fF | 111.5 fF |
+| x | 5 fF | 52.4 fF |
+| fo | 5 fF | 80.5 fF |
+
+sup carries twice the wiring of sdn because the up units are twice as wide and fill four rows against two. The largest coupling of an edge net onto a mirror gate is sup onto vp (9.9 fF) and onto vpc (6.5 fF), where the sup tracks cross the units' own gate fingers. Moving sup next to the gate bars raised it to 24.2 fF, so it stays on the top track of each unit row.

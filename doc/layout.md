@@ -62,4 +62,4 @@ The extraction holds 2.52 pF of wiring. The nets that the schematic gives an est
 | x | 5 fF | 52.4 fF |
 | fo | 5 fF | 80.5 fF |
 
-sup carries twice the wiring of sdn because the up units are twice as wide and fill four rows against two. The largest coupling of an edge net onto a mirror gate is sup onto vp (9.9 fF) and onto vpc (6.5 fF), where the sup tracks cross the units' own gate fingers. Moving sup next to the gate bars raised it to 24.2 fF, so it stays on the top track of each unit row.
+sup carries twice the wiring of sdn because it reaches 54 drain columns of 4 um between cascode fingers, against 27 columns of 2 um for sdn, and its units fill four rows against two. Moving both source nodes onto 0.3 um met3 above their tracks gave 89.3 and 44.2 fF with more coupling of sup onto vpc (10.1 fF), so they stay on met2. The largest coupling of an edge net onto a mirror gate is sup onto vp (9.9 fF) and onto vpc (6.5 fF), where the sup tracks cross the units' own gate fingers. Moving sup next to the gate bars raised it to 24.2 fF, so it stays on the top track of each unit row.

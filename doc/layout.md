@@ -40,12 +40,13 @@ The figures come from `signoff run signoff/cp.toml --only drc,lvs` on commit 5be
 
 Magic writes every finger as a device of its own, with no nf and no m. An up unit's source (w=16 nf=4 in the schematic) becomes four pfet_01v8_lvt of w=4, and the extraction holds 723 transistors where the schematic has 270 with its dummies. The kit picks its model bin from the device's width, so each finger is simulated in the w=4 bin, not in the bin of w=16 (see the failure note on the pump's model bins). The reference loop sets the unit current through XRREF, so the per-unit current hardly moves:
 
-| Unit current at trim 7, vctrl 0.9 V | Schematic | Extraction |
-|---|---|---|
-| up (Iup / 19) | 8.022 uA | 8.027 uA |
-| down (Idn / 19) | 8.004 uA | 8.010 uA |
+| Corner | Up unit, schematic | Up unit, extraction | Down unit, schematic | Down unit, extraction |
+|---|---|---|---|---|
+| tt_27C_1v80 | 8.022 uA | 8.027 uA | 8.004 uA | 8.010 uA |
+| ss_125C_1v71 | 6.437 uA | 6.436 uA | 6.430 uA | 6.428 uA |
+| ff_n40C_1v89 | 9.988 uA | 9.997 uA | 9.968 uA | 9.978 uA |
 
-These come from a hand deck at tt_27C_1v80 with sign-off's models and settings (operating point, one pump held up and one held down, schematic against `signoff extract` of commit 5be2dd6). Ratios and gm outside the reference loop can still differ by bin, and the loop's benches have not run the extraction yet.
+A unit's current is Iup or Idn over 19, at trim 7 and vctrl 0.9 V, from a hand deck with sign-off's models and settings at each corner (operating point, one pump held up and one held down, schematic against `signoff extract` of commit 5be2dd6). Ratios and gm outside the reference loop can still differ by bin, and the loop's benches have not run the extraction yet.
 
 The extraction holds 2.52 pF of wiring. The nets that the schematic gives an estimated load:
 

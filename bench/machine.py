@@ -1,6 +1,7 @@
 import contextlib
 import fcntl
 import os
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -49,8 +50,32 @@ def no_slot():
     yield
 
 
+# EXTRACTED CELLS
+# Magic's netlist of a drawn cell is flat, so the schematic's inner net xpfd.xref.x is xpfd.xref_x
+# there. Every deck is renamed to match before it runs, and an .ic on a net that the netlist lacks
+# fails the run, because ngspice ignores it with no more than a warning.
+INSTANCES = {"pfd": "xpfd", "cp": "xcp"}
+MISSING_NET = re.compile(r"IC on non-existent node", re.I)
+
+
+def flat_names(text):
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        return text
+    cells = Path(netlist).read_text(errors="replace")
+    for cell, instance in INSTANCES.items():
+        if re.search(rf"^\* {cell}, extracted by Magic", cells, re.M):
+            text = re.sub(rf"\b{instance}\.(\w+(?:\.\w+)+)",
+                          lambda match: f"{instance}.{match.group(1).replace('.', '_')}", text)
+    return text
+
+
 def ngspice(deck, log, errors=None, urgent=False):
     """Runs a deck in its own folder. Returns the exit status and the CPU seconds."""
+    text = deck.read_text()
+    renamed = flat_names(text)
+    if renamed != text:
+        deck.write_text(renamed)
     command = ["ngspice", "-b", deck.name] if urgent else ["nice", "-n", "10", "ngspice", "-b", deck.name]
     with no_slot() if urgent else slot(), open(log, "w") as out, open(errors or os.devnull, "w") as err:
         process = subprocess.Popen(command, cwd=deck.parent, stdout=out, stderr=err if errors else subprocess.STDOUT)
@@ -58,4 +83,10 @@ def ngspice(deck, log, errors=None, urgent=False):
     seconds = usage.ru_utime + usage.ru_stime
     # beside the deck for the README's CI table (doc/ci_table.py)
     deck.with_suffix(".cpu").write_text(f"{seconds:.3f}\n")
-    return os.waitstatus_to_exitcode(code), seconds
+    status = os.waitstatus_to_exitcode(code)
+    output = Path(log).read_text(errors="replace") + (Path(errors).read_text(errors="replace") if errors else "")
+    if MISSING_NET.search(output):
+        with open(log, "a") as out:
+            out.write("error: an .ic names a net that the netlist does not hold\n")
+        status = status or 1
+    return status, seconds

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import machine
 import pump
 from pump import BenchError, note
 
@@ -42,6 +43,7 @@ def start_states():
 
 
 def overridden(state, levels, vdd):
+    levels = {machine.flat_names(node): level for node, level in levels.items()}
     lines = []
     for line in state:
         match = re.match(r"\.ic v\((.*)\)=", line)

@@ -65,19 +65,6 @@ XMOBP out oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 XMOCN outb ot vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOCP outb ot vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE LOADS
-Cwd1 d1 vss 0.5f
-Cwind ind vss 1f
-Cwclk clk vss 1f
-Cwpre pre vss 1.9f $ the drawn loop's wiring, extraction
-Cwx x vss 3.7f
-Cwq q vss 3f $ q runs to the other half and the reset gate
-Cwqs qs vss 0.5f
-Cwpass pass vss 1f
-Cwblk blk vss 1f
-Cwoa oa vss 0.5f
-Cwenb enb vss 1.5f
-Cwot ot vss 0.5f
 .ends pfd_half
 
 * HALVES
@@ -101,17 +88,5 @@ XMXN1 rstx rstb x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XMXN2 x1 rstlate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMXP1 rstx rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMXP2 rstx rstlate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* WIRE LOADS
-Cwqup qup vss 3.5f $ 6.4 and 6.7 fF on the drawn q with the 3 fF inside the half
-Cwqdn qdn vss 3.5f
-Cwrstb rstb vss 2.3f $ the drawn loop's wiring, extraction
-Cwrst rst vss 5f $ rst and rstx reach both halves, 4.8 fF drawn
-Cwrstlate rstlate vss 0.5f
-Cwrstx rstx vss 3f
-Cwup up vss 5f
-Cwupb upb vss 5f
-Cwdn dn vss 5f
-Cwdnb dnb vss 5f
 
 .ends pfd

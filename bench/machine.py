@@ -64,10 +64,18 @@ def flat_names(text):
         return text
     cells = Path(netlist).read_text(errors="replace")
     for cell, instance in INSTANCES.items():
-        if re.search(rf"^\* {cell}, extracted by Magic", cells, re.M):
+        found = re.search(rf"^\* {cell}, extracted by Magic\n(.*?)^\.ends", cells, re.M | re.S)
+        if found:
+            # Inner nodes of the kit's device models (xcp.x80.x0.rb) keep their dots.
+            nets = set(found.group(1).split())
             text = re.sub(rf"\b{instance}\.(\w+(?:\.\w+)+)",
-                          lambda match: f"{instance}.{match.group(1).replace('.', '_')}", text)
+                          lambda match: rename(match, instance, nets), text)
     return text
+
+
+def rename(match, instance, nets):
+    flat = match.group(1).replace(".", "_")
+    return f"{instance}.{flat}" if flat in nets else match.group(0)
 
 
 def ngspice(deck, log, errors=None, urgent=False):

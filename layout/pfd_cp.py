@@ -792,7 +792,7 @@ class Pump:
             ys = self.risers.get(net, [])
             if not ys:
                 raise ValueError(f"spine {net} reaches nothing")
-            box(self.cell, MET3, x - 0.15, min(ys) - 0.4, x + 0.15, max(ys) + 0.4)
+            box(self.cell, MET3, x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
             if net in ports:
                 self.cell.add(gdstk.Label(net, (x, min(ys)), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
 
@@ -886,8 +886,8 @@ def floorplan(devices):
 
 
 # TRACKS, from the gate bars up
-UNIT_TRACKS = ["vp", "vpc", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "mid", "xr", "vnr", "sup"]
-SINK_TRACKS = ["vn", "vnc", "cgn0", "cgn1", "cgn2", "cgn3", "nc1", "mid", "sdn"]
+UNIT_TRACKS = ["vp", "vpc", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "", "sup", "xr", "vnr", "mid"]
+SINK_TRACKS = ["vn", "vnc", "cgn0", "cgn1", "cgn2", "cgn3", "", "sdn", "nc1", "mid"]
 BUFFERS = ["XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid", "stack"]
 TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
 GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
@@ -916,7 +916,7 @@ PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 def draw_pump(devices):
     up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2 = floorplan(devices)
-    rows = ([PumpRow(f"D{i}", "n", 3.0, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
+    rows = ([PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
             [PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS),
              PumpRow("SN", "n", 15.2, switch_n, SWITCH_N_TRACKS, flip=True),
              PumpRow("SP", "p", 15.6, switch_p, SWITCH_P_TRACKS)] +

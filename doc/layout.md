@@ -16,6 +16,8 @@ The rows, from the bottom of the block up:
 | U0 to U3 | the 38 up units (27 outputs, 5 XUR, 5 XUN, XUNC), a dummy unit at each end | 4 um |
 | AP1, AP2 | the follower sources XMOP, XMPT, XMP1/2, XMPC1/2, XMPI1/2, the two lift diodes and the cascode replicas | 4 um |
 
+![pump layout](plots/cp_layout.png)
+
 The four MIMs stand one above the other at the left edge, left of the spines, so that their met3 bottom plates block no strap. Each plate reaches its spine on met4. Every row has its tap strip along its full length. The tall switch rows also have a tap column every two or three devices, because Magic checks the latch-up distance at 6 um in a block without the chip marker.
 
 ### Matching
@@ -32,9 +34,9 @@ The edge nets ups, upbs, dns and dnbs take the four tracks nearest the middle of
 
 | Block | Size | Area | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|---|
-| cp | 166.2 x 106.7 um | 17,727 um2 | 0 errors in both | 284 devices and 12 ports match |
+| cp | 166.2 x 107.1 um | 17,794 um2 | 0 errors in both | 284 devices and 12 ports match |
 
-The figures come from `signoff run signoff/cp.toml --only drc,lvs` on commit 5be2dd6 (hand run). The MIM column takes about 20 x 75 um and the 55 spines a zone 38 um wide. The switch rows are sized by their 40 met2 tracks, not by their devices.
+The figures come from `signoff run signoff/cp.toml --only drc,lvs` on commit 81244c8 (hand run). The MIM column takes about 20 x 75 um and the 55 spines a zone 38 um wide. The switch rows are sized by their 40 met2 tracks, not by their devices.
 
 ### Extraction
 
@@ -46,21 +48,32 @@ Magic writes every finger as a device of its own, with no nf and no m. An up uni
 | ss_125C_1v71 | 6.437 uA | 6.436 uA | 6.430 uA | 6.428 uA |
 | ff_n40C_1v89 | 9.988 uA | 9.997 uA | 9.968 uA | 9.978 uA |
 
-A unit's current is Iup or Idn over 19, at trim 7 and vctrl 0.9 V, from a hand deck with sign-off's models and settings at each corner (operating point, one pump held up and one held down, schematic against `signoff extract` of commit 5be2dd6). Ratios and gm outside the reference loop can still differ by bin, and the loop's benches have not run the extraction yet.
+A unit's current is Iup or Idn over 19, at trim 7 and vctrl 0.9 V, from a hand deck with sign-off's models and settings at each corner (operating point, one pump held up and one held down, schematic against `signoff extract` of commit 81244c8). Ratios and gm outside the reference loop can still differ by bin, and the loop's benches have not run the extraction yet.
 
-The extraction holds 2.52 pF of wiring. The nets that the schematic gives an estimated load:
+The extraction of commit 81244c8 holds 2.56 pF of wiring. The nets that the schematic gives an estimated load:
 
 | Net | Schematic estimate | Extraction |
 |---|---|---|
-| sup | 20 fF | 94.4 fF |
-| sdn | 20 fF | 47.0 fF |
-| ups / upbs | 3 fF each | 11.1 / 9.2 fF |
-| dns / dnbs | 3 fF each | 11.5 / 11.1 fF |
-| vctrl | 15 fF | 38.4 fF |
-| dummy | 10 fF | 100.9 fF |
-| vp | 10 fF | 260.8 fF |
-| vn | 10 fF | 111.5 fF |
-| x | 5 fF | 52.4 fF |
-| fo | 5 fF | 80.5 fF |
+| sup | 20 fF | 94.7 fF |
+| sdn | 20 fF | 47.3 fF |
+| ups / upbs | 3 fF each | 11.2 / 9.3 fF |
+| dns / dnbs | 3 fF each | 11.6 / 11.1 fF |
+| vctrl | 15 fF | 39.9 fF |
+| dummy | 10 fF | 102.7 fF |
+| vp | 10 fF | 264.3 fF |
+| vn | 10 fF | 113.6 fF |
+| x | 5 fF | 54.5 fF |
+| fo | 5 fF | 82.6 fF |
 
-sup carries twice the wiring of sdn because it reaches 54 drain columns of 4 um between cascode fingers, against 27 columns of 2 um for sdn, and its units fill four rows against two. Moving both source nodes onto 0.3 um met3 above their tracks gave 89.3 and 44.2 fF with more coupling of sup onto vpc (10.1 fF), so they stay on met2. The largest coupling of an edge net onto a mirror gate is sup onto vp (9.9 fF) and onto vpc (6.5 fF), where the sup tracks cross the units' own gate fingers. Moving sup next to the gate bars raised it to 24.2 fF, so it stays on the top track of each unit row.
+sup carries twice the wiring of sdn because it reaches 54 drain columns of 4 um between cascode fingers, against 27 columns of 2 um for sdn, and its units fill four rows against two. Moving both source nodes onto 0.3 um met3 above their tracks gave 89.3 and 44.2 fF with more coupling of sup onto vpc (hand trial on commit 5be2dd6, sup then on the top track), so they stay on met2.
+
+In the unit rows sup and sdn run one track clear of the bias gates, in the middle of the row. On the top track, next to the rail and the gate bars of the row above, sup picked up 9.9 fF onto vp (extraction of commit 5be2dd6), and next to its own gate bars 24.2 fF (hand trial). The couplings of the edge nets onto the mirror gates are now:
+
+| Pair | Coupling |
+|---|---|
+| sup to vpc / vp / vnc | 7.0 / 3.7 / 3.1 fF |
+| sdn to vn / vnc | 1.7 / 1.4 fF |
+| dummy to vp | 4.4 fF |
+| vctrl to vp | 1.4 fF |
+
+Most of what is left sits inside the units, where the drain columns run between the gate fingers, and in the follower sources, whose drains are the dummy node.

@@ -827,8 +827,9 @@ UP_OUTPUTS = ["XUF01", "XUT3A", "XUF02", "XUT2A", "XUF03", "XUT3B", "XUF04", "XU
 DN_OUTPUTS = [name.replace("XU", "XD") for name in UP_OUTPUTS]
 
 # Reference (R), down-mirror (N) and replica (C) units sit among the outputs of their rows,
-# so a gradient along a row moves the reference and its outputs alike.
-UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F R F F C F F N F", "F N F F R F F F F"]
+# so a gradient along a row moves the reference and its outputs alike. The mean place of the
+# R units and of the N units lies within a third of a unit of the rows' middles.
+UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F N F F C F F R F", "F F F F R F F N F"]
 DN_ROWS = ["F F F N F F F F N F F F F N F F", "F F F F N F F F F F N F F F F F"]
 
 

@@ -36,7 +36,7 @@ The edge nets ups, upbs, dns and dnbs take the four tracks nearest the middle of
 |---|---|---|---|---|
 | cp | 166.2 x 107.1 um | 17,794 um2 | 0 errors in both | 284 devices and 12 ports match |
 
-The figures come from `signoff run signoff/cp.toml --only drc,lvs` on commit 81244c8 (hand run). The MIM column takes about 20 x 75 um and the 55 spines a zone 38 um wide. The switch rows are sized by their 40 met2 tracks, not by their devices.
+The figures come from `signoff run signoff/cp.toml --only drc,lvs` on commit 01d7410 (hand run). The MIM column takes about 20 x 75 um and the 55 spines a zone 38 um wide. The switch rows are sized by their 40 met2 tracks, not by their devices.
 
 ### Extraction
 
@@ -48,19 +48,19 @@ Magic writes every finger as a device of its own, with no nf and no m. An up uni
 | ss_125C_1v71 | 6.437 uA | 6.436 uA | 6.430 uA | 6.428 uA |
 | ff_n40C_1v89 | 9.988 uA | 9.997 uA | 9.968 uA | 9.978 uA |
 
-A unit's current is Iup or Idn over 19, at trim 7 and vctrl 0.9 V, from a hand deck with sign-off's models and settings at each corner (operating point, one pump held up and one held down, schematic against `signoff extract` of commit 81244c8). Ratios and gm outside the reference loop can still differ by bin, and the loop's benches have not run the extraction yet.
+A unit's current is Iup or Idn over 19, at trim 7 and vctrl 0.9 V, from a hand deck with sign-off's models and settings at each corner (operating point, one pump held up and one held down, schematic against `signoff extract` of commit 01d7410). Ratios and gm outside the reference loop can still differ by bin, and the loop's benches have not run the extraction yet.
 
-The extraction of commit 81244c8 holds 2.56 pF of wiring. The nets that the schematic gives an estimated load:
+The extraction of commit 01d7410 holds 2.56 pF of wiring. The nets that the schematic gives an estimated load:
 
 | Net | Schematic estimate | Extraction |
 |---|---|---|
-| sup | 20 fF | 94.7 fF |
+| sup | 20 fF | 96.9 fF |
 | sdn | 20 fF | 47.3 fF |
 | ups / upbs | 3 fF each | 11.2 / 9.3 fF |
 | dns / dnbs | 3 fF each | 11.6 / 11.1 fF |
 | vctrl | 15 fF | 39.9 fF |
 | dummy | 10 fF | 102.7 fF |
-| vp | 10 fF | 264.3 fF |
+| vp | 10 fF | 265.6 fF |
 | vn | 10 fF | 113.6 fF |
 | x | 5 fF | 54.5 fF |
 | fo | 5 fF | 82.6 fF |
@@ -71,7 +71,7 @@ In the unit rows sup and sdn run one track clear of the bias gates, in the middl
 
 | Pair | Coupling |
 |---|---|
-| sup to vpc / vp / vnc | 7.0 / 3.7 / 3.1 fF |
+| sup to vpc / vp / vnc | 7.0 / 3.5 / 3.1 fF |
 | sdn to vn / vnc | 1.7 / 1.4 fF |
 | dummy to vp | 4.4 fF |
 | vctrl to vp | 1.4 fF |

@@ -856,8 +856,9 @@ def floorplan(devices):
     dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn, "XDMN")
     dn[1].insert(-1, s("XMNC"))
 
-    # Switches in the middle of their rows, each with its driver's last stage beside it and the
-    # two directions drawn alike: dummy-side driver, dummy switch, vctrl switch, vctrl-side driver.
+    # Switches at the start of their rows, next to the edge nets' spines, each with its driver's
+    # last stage beside it and the two directions drawn alike: dummy-side driver, dummy switch,
+    # vctrl switch, vctrl-side driver.
     switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T1"), s("XBUP.XP2"), tap_column("T2"),
                 s("XSUD"), s("XSUO"), tap_column("T3"), s("XBUPB.XP2"), tap_column("T4"),
                 s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T5"),

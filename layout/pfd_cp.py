@@ -792,7 +792,7 @@ class Pump:
             ys = self.risers.get(net, [])
             if not ys:
                 raise ValueError(f"spine {net} reaches nothing")
-            box(self.cell, MET3, x - 0.15, min(ys) - 0.4, x + 0.15, max(ys) + 0.4)
+            box(self.cell, MET3, x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
             if net in ports:
                 self.cell.add(gdstk.Label(net, (x, min(ys)), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
 
@@ -827,8 +827,9 @@ UP_OUTPUTS = ["XUF01", "XUT3A", "XUF02", "XUT2A", "XUF03", "XUT3B", "XUF04", "XU
 DN_OUTPUTS = [name.replace("XU", "XD") for name in UP_OUTPUTS]
 
 # Reference (R), down-mirror (N) and replica (C) units sit among the outputs of their rows,
-# so a gradient along a row moves the reference and its outputs alike.
-UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F R F F C F F N F", "F N F F R F F F F"]
+# so a gradient along a row moves the reference and its outputs alike. The mean place of the
+# R units and of the N units lies within a third of a unit of the rows' middles.
+UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F N F F C F F R F", "F F F F R F F N F"]
 DN_ROWS = ["F F F N F F F F N F F F F N F F", "F F F F N F F F F F N F F F F F"]
 
 
@@ -855,8 +856,9 @@ def floorplan(devices):
     dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn, "XDMN")
     dn[1].insert(-1, s("XMNC"))
 
-    # Switches in the middle of their rows, each with its driver's last stage beside it and the
-    # two directions drawn alike: dummy-side driver, dummy switch, vctrl switch, vctrl-side driver.
+    # Switches at the start of their rows, next to the edge nets' spines, each with its driver's
+    # last stage beside it and the two directions drawn alike: dummy-side driver, dummy switch,
+    # vctrl switch, vctrl-side driver.
     switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T1"), s("XBUP.XP2"), tap_column("T2"),
                 s("XSUD"), s("XSUO"), tap_column("T3"), s("XBUPB.XP2"), tap_column("T4"),
                 s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T5"),
@@ -886,8 +888,8 @@ def floorplan(devices):
 
 
 # TRACKS, from the gate bars up
-UNIT_TRACKS = ["vp", "vpc", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "mid", "xr", "vnr", "sup"]
-SINK_TRACKS = ["vn", "vnc", "cgn0", "cgn1", "cgn2", "cgn3", "nc1", "mid", "sdn"]
+UNIT_TRACKS = ["vp", "vpc", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "", "sup", "xr", "vnr", "mid"]
+SINK_TRACKS = ["vn", "vnc", "cgn0", "cgn1", "cgn2", "cgn3", "", "sdn", "nc1", "mid"]
 BUFFERS = ["XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid", "stack"]
 TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
 GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
@@ -916,7 +918,7 @@ PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 def draw_pump(devices):
     up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2 = floorplan(devices)
-    rows = ([PumpRow(f"D{i}", "n", 3.0, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
+    rows = ([PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
             [PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS),
              PumpRow("SN", "n", 15.2, switch_n, SWITCH_N_TRACKS, flip=True),
              PumpRow("SP", "p", 15.6, switch_p, SWITCH_P_TRACKS)] +

@@ -38,10 +38,16 @@ build/venv/matplotlib.stamp: | $(VENV_PYTHON)
 
 # LAYOUT
 # The script also writes the LVS copy of the schematic, without its estimated wire loads.
-ALL += build/gds/pfd.gds build/gds/cp.gds
+ALL += build/gds/pfd.gds build/gds/cp.gds build/extracted/cp_devices.spice
 
 build/gds/pfd.gds build/lvs/pfd.spice build/gds/cp.gds build/lvs/cp.spice &: layout/pfd_cp.py netlist/pfd.spice netlist/cp.spice build/venv/gdstk.stamp
 	$(VENV_PYTHON) layout/pfd_cp.py
+
+# The pump's extraction with its fingers joined into the schematic's devices, which the models
+# configuration simulates (layout/cp_devices.py says why).
+build/extracted/cp_devices.spice: build/gds/cp.gds build/lvs/cp.spice layout/cp_devices.py signoff/cp.toml
+	signoff extract signoff/cp.toml cp
+	python3 layout/cp_devices.py build/extracted/cp.spice build/lvs/cp.spice $@
 
 # The committed pictures of the layouts, rendered with KLayout's module.
 layout-plot: build/gds/pfd.gds build/gds/cp.gds

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The planted fault `tests/faults/detector_prediction_swap.patch` changes `netlist/pfd.spice` only. Since the detector is simulated as its extraction, the patched schematic is no longer what the benches run. On a patched copy of commit 501faca, `signoff sim signoff/mica_lock.toml pfdedge --corner tt_27C_1v80` matched nothing in LVS, simulated the unpatched drawn cell with Magic's own net names (net_16_365_3_305), and the bench stopped on the start deck's .ic on xpfd.xref_x, so edge_region_reset was not measured (hand run).
+The planted fault `tests/faults/detector_prediction_swap.patch` changes `netlist/pfd.spice` only. Since the detector is simulated as its extraction, the patched schematic is no longer what the benches run. On a patched copy of commit 501faca, `signoff sim signoff/mica_lock.toml pfdedge --corner tt_27C_1v80` simulated the unpatched drawn cell, whose netlist came with Magic's own net names (net_16_365_3_305) and no LVS report, and the bench stopped on the start deck's .ic on xpfd.xref_x, so edge_region_reset was not measured (hand run).
 
 ## Cause
 

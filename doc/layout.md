@@ -1,0 +1,90 @@
+# Layout
+
+## Schematic against extraction
+
+Every bench of `signoff/mica_lock.toml` simulates the drawn detector as Magic's capacitance-only extraction of `build/gds/pfd.gds`, because the cell pfd has its layout key there. `netlist/pfd.spice` has lost its estimated wire loads, so it is now the LVS schematic as it stands. The pump and every other block are still schematics. The extraction is flat, and `bench/machine.py` renames the detector's inner nets in every deck (xpfd.xref.x becomes xpfd.xref_x) and fails a run whose .ic names a missing net (see the failure note on inner net names).
+
+We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BENCH --corner CORNER` at the three corners, bench spe with `--samples 0`. The extraction runs are hand runs on commit 501faca. The schematic runs are hand runs on commit 83d46f8, whose netlists and benches are those of the CI run of 477c87a. Where the README's results table gives a row's worst figure from that CI run, the schematic runs give the same value (static phase error 12.3467 ps at ff, bandwidth 2.79291 MHz at ss, phase margin 58.9758 deg at ff, lock time 1.788 us at ss, jitter 0.712807 ps). Figures are given as tt_27C_1v80 / ss_125C_1v71 / ff_n40C_1v89. The reset overlap row itself is judged in `signoff/pfd.toml` with `bench/pfd_overlap.sp`, whose kit-device loads and 5 fF of route give 279, 369 and 220 ps on the same extraction (detector note), while the table gives the model bench's timing deck with the pump and lock detector as loads.
+
+| Figure | Limit | Schematic | pfd extracted | pfd and cp extracted | Bench |
+|---|---|---|---|---|---|
+| Reset overlap (pfd_overlap_ps) | 200 to 400 ps on the extraction | 272.2 / 358.8 / 215.7 ps | 279.5 / 364.1 / 224.1 ps | | model (bench/pfd_timing.sp) |
+| Blocking window, gate passing after recovery (pfd_recover_ps) | | 108.3 / 147.7 / 85.7 ps | 185.6 / 245.9 / 149.6 ps | | model |
+| Prediction time, gate shut after the other pin's edge (pfd_predict_ps) | architecture: 80 ps at ss | 58.2 / 79.5 / 44.0 ps | 75.1 / 100.7 / 57.3 ps | | model |
+| Gate shut ahead of the delayed edge (pfd_block_ps) | | 27.3 / 34.1 / 23.9 ps | 25.1 / 31.7 / 22.5 ps | | model |
+| Held edge replayed after it arrives (pfd_regen_ps) | | 1037 / 1436 / 761 ps | 1213 / 1664 / 899 ps | | model |
+| Output to complement skew (pfd_output_skew_ps) | | 7.8 / 15.4 / 10.5 ps | 16.7 / 17.0 / 18.7 ps | | model |
+| Detector supply current (pfd_supply_ua) | | 144 / 135 / 151 uA | 153 / 141 / 162 uA | | model |
+| Wrong-sign phases of 140, wrong-sign frequencies of 15 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | pfdcp |
+| Missing-edge region: wrong sign, stuck points, of 24 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | pfdedge |
+| Start states: late resets, wrong sign without the clear, through the close, release errors | 0, 0, 0, 0 | 0, 16, 0, 0 at every corner (CI 477c87a) | 0, 16, 0, 0 at every corner | | pfdstates |
+| Iup / Idn at 0.9 V | | 144.5 / 144.2, 103.0 / 102.9, 189.9 / 189.6 uA | the same | | spe |
+| Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | | spe |
+| g at 0.55 / 0.9 / 1.25 V, tt | | 1.088 / 1.116 / 1.157 | 1.168 / 1.207 / 1.216 | | spe (pump_gain_ratio) |
+| g at 0.55 / 0.9 / 1.25 V, ss | | 1.112 / 1.158 / 1.176 | 1.217 / 1.269 / 1.288 | | spe |
+| g at 0.55 / 0.9 / 1.25 V, ff | | 1.086 / 0.852 / 1.125 | 0.977 / 1.152 / 0.911 | | spe |
+| Width gain at 0.9 V | | 1.043 / 1.031 / 1.106 | 1.128 / 1.136 / 1.127 | | spe |
+| Pump slope at the lock point over Icp, 3.90 / 4.00 / 4.10 GHz, tt | | 1.139 / 1.142 / 1.155 | 1.308 / 1.270 / 1.318 | | model (pump_gain_ratio) |
+| The same, ss | | 1.101 / 1.105 / 1.115 | 1.196 / 1.200 / 1.224 | | model |
+| The same, ff | | 1.122 / 1.132 / 1.122 | 1.254 / 1.254 / 1.281 | | model |
+| Bandwidth, 3.90 / 4.00 / 4.10 GHz, tt | 2.5 to 3.5 MHz | 2.880 / 2.990 / 2.979 MHz | 3.309 / 3.328 / 3.401 MHz | | model |
+| The same, ss | | 2.793 / 2.822 / 2.858 MHz | 3.039 / 3.073 / 3.145 MHz | | model |
+| The same, ff | | 2.852 / 2.920 / 2.961 MHz | 3.163 / 3.213 / 3.355 MHz | | model |
+| Phase margin, least of the three frequencies | 55 deg | 60.87 / 61.83 / 58.98 deg | 60.93 / 61.47 / 59.73 deg | | model |
+| Lock time from vctrl 0 V / VDD | 2 us | 1.200 / 1.040, 1.788 / 1.704, 1.236 / 1.084 us | 1.200 / 1.056, 1.748 / 1.696, 1.212 / 1.064 us | | model |
+| Jitter estimate at tt | 1.5 ps | 0.713 ps | 0.657 ps | | model |
+| Reference spur at ss | -42 dBc | -78.38 dBc (CI 477c87a) | -77.78 dBc (-78.53 at tt, -78.00 at ff) | | spur |
+| Settling run, count errors, wrong sign, cycles judged, at ss | 1, 0, 0, at least 8 | 1 (settled in 1.349 us), 0, 0, 20 | 1 (settled in 1.125 us), 0, 0, 20 | | loop |
+| Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | | loop |
+| Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | | loop |
+
+The column for the detector and the pump both extracted is filled once the pump is drawn and has its own layout key. The static phase error over the 16 mismatch samples was not run on the extraction, and neither was the loop bench at tt or ff.
+
+Every row of the specification stays within its limit on the detector's extraction at the three corners. What moved is below.
+
+### Detector-pump gain and bandwidth
+
+The detector's width gain at 0.9 V (up width less dn width, per ps of phase at the pins) rises from 1.03 to 1.11 on the schematic to 1.13 to 1.14 on the extraction, and the slope of the pump charge follows it. With the trim table still holding g at 1.15, the model's bandwidth rises by 9 to 15 %, to 3.40 MHz at tt and 4.10 GHz, which leaves 0.1 MHz to the limit.
+
+We found the cause by hand on the deck of one spe point at tt and vctrl 0.9 V, with fb 10 ps early and 10 ps late at its source, on the extraction of commit 501faca with some of its coupling capacitors moved to ground (each at its full value on both nets):
+
+| Extraction | Width gain |
+|---|---|
+| as extracted | 1.149 |
+| couplings of ref and fb to the other half's nets moved to ground | 1.079 |
+| couplings of qup and qdn to the other half's nets moved to ground | 1.123 |
+| the same for qdn to the reference half's x and qup to the feedback half's x alone | 1.110 |
+| every coupling between the two halves moved to ground | 1.055 |
+| every coupling moved to ground | 1.047 |
+
+The extra gain comes from coupling between the halves. ref and fb run undelayed on met3 to the other half's predictor, and qup and qdn run on met2 across both halves (0.51 fF from qdn to the reference half's x, 0.33 fF from qup to the feedback half's pass, 0.18 fF from ref to the feedback half's pass). Such a coupling moves an edge only while the other half's edge lies within a transition time of it, so it changes the width difference near lock and not far from it.
+
+At ff, g from bench spe jumps between control voltages on both netlists (0.85 to 1.15), while the model's slope at the three lock points stays within 3 %, so the spe figure at ff reads the slope poorly.
+
+No row is missed, so the layout is not changed for it. The architecture measures g on the extraction of both cells with the clear in place and regenerates the trim table from it, which brings the bandwidth back to its centre. Until then the nominal bandwidth sits 0.1 MHz below its limit at tt, and the spread of g over the mismatch samples (design review, finding DR-19) would take single dies past it.
+
+### Blocking window, prediction time and replay
+
+The extraction carries 4.3 fF on each pass node and 8.1 fF on rstx, where the schematic estimated 1 and 3 fF, and 3.6 fF on each qs node against 0.5 fF. The gates therefore pass again 64 to 98 ps later after recovery, and a held edge is replayed 138 to 228 ps later. The missing-edge bench still runs the reference at 40 and 60 % duty without a wrong sign or a stuck point at every corner. The duty limits of the detector note were searched on the schematic at the slow, cold crossing and have not been searched on the extraction, and the longer replay comes off their margin on the high time.
+
+The prediction time is 100.7 ps at ss against the architecture's 80 ps. The input delay ahead of each gate slows with it, so the gate still shuts 31.7 ps before the delayed edge reaches it at ss, against 34.1 ps on the schematic, and the sign and missing-edge rows are met. It is not mended, and it stays on `signoff/pending` under layout_pfd.
+
+### Outputs
+
+Each output carried 5 fF of estimated wire to the pump and lock detector on the schematic. The extraction holds only the 0.8 to 0.9 fF inside the cell, and the route between the drawn detector and the pump is in no netlist now. The skew of each output against its complement doubles at tt, from 7.8 to 16.7 ps, which moves the edges that the pump's switch pairs see.
+
+### CPU time
+
+Minutes are the CPU time of the ngspice runs that each bench started, summed over the three corners.
+
+| Bench | CI of 477c87a, schematic | Hand runs, schematic | Hand runs, pfd extracted |
+|---|---|---|---|
+| pfdcp | 22.6 | | 23.6 |
+| pfdedge | 7.2 | | 7.5 |
+| pfdstates | 7.2 | | 7.7 |
+| spe, no mismatch | | 5.4 | 5.6 |
+| spur, ss only | 3.2 | | 3.2 |
+| model | 28.1 | 28.0 | 28.9 |
+| loop, ss only | | 15.7 | 16.6 |
+
+The extraction costs 3 to 7 % more a bench. Scaled to the CI's own minutes, with the filter fault's model runs, the mismatch samples of spe and the loop at three corners, that is about 8 CPU-min more than the 229.9 CPU-min of the CI run of 477c87a, which leaves little of the aim of 240.

@@ -20,6 +20,8 @@ We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BEN
 | Start states: late resets, wrong sign without the clear, through the close, release errors | 0, 0, 0, 0 | 0, 16, 0, 0 at every corner (CI 477c87a) | 0, 16, 0, 0 at every corner | | pfdstates |
 | Iup / Idn at 0.9 V | | 144.5 / 144.2, 103.0 / 102.9, 189.9 / 189.6 uA | the same | | spe |
 | Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | | spe |
+| Static phase error over the 16 mismatch samples at tt | 50 ps | 28.25 ps worst (CI 477c87a) | 2.16 to 33.62 ps (sample 5) | | spe |
+| g at 0.9 V over the 16 mismatch samples at tt | | | 1.075 to 1.653 | | spe |
 | g at 0.55 / 0.9 / 1.25 V, tt | | 1.088 / 1.116 / 1.157 | 1.168 / 1.207 / 1.216 | | spe (pump_gain_ratio) |
 | g at 0.55 / 0.9 / 1.25 V, ss | | 1.112 / 1.158 / 1.176 | 1.217 / 1.269 / 1.288 | | spe |
 | g at 0.55 / 0.9 / 1.25 V, ff | | 1.086 / 0.852 / 1.125 | 0.977 / 1.152 / 0.911 | | spe |
@@ -38,7 +40,7 @@ We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BEN
 | Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | | loop |
 | Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | | loop |
 
-The column for the detector and the pump both extracted is filled once the pump is drawn and has its own layout key. The static phase error over the 16 mismatch samples was not run on the extraction, and neither was the loop bench at tt or ff.
+The column for the detector and the pump both extracted is filled once the pump is drawn and has its own layout key. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
 
 Every row of the specification stays within its limit on the detector's extraction at the three corners. What moved is below.
 
@@ -83,8 +85,9 @@ Minutes are the CPU time of the ngspice runs that each bench started, summed ove
 | pfdedge | 7.2 | | 7.5 |
 | pfdstates | 7.2 | | 7.7 |
 | spe, no mismatch | | 5.4 | 5.6 |
+| spe, all corners and the samples at tt | 33.7 | | 37.9 |
 | spur, ss only | 3.2 | | 3.2 |
 | model | 28.1 | 28.0 | 28.9 |
 | loop, ss only | | 15.7 | 16.6 |
 
-The extraction costs 3 to 7 % more a bench. Scaled to the CI's own minutes, with the filter fault's model runs, the mismatch samples of spe and the loop at three corners, that is about 8 CPU-min more than the 229.9 CPU-min of the CI run of 477c87a, which leaves little of the aim of 240.
+The extraction costs 3 to 7 % more for most benches and 12 % more for spe with its samples, which ran five at a time beside other simulations on the machine and so may read high. Scaled to the CI's own minutes, with the filter fault's model runs and the loop at three corners, that is about 11 CPU-min more than the 229.9 CPU-min of the CI run of 477c87a, which would put the whole CI at about 241 CPU-min, just over the aim of 240. The wall time of 31.2 min should grow by about a minute, within the 35-minute working budget.

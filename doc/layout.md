@@ -63,7 +63,7 @@ The extra gain comes from coupling between the halves. ref and fb run undelayed 
 
 At ff, g from bench spe jumps between control voltages on both netlists (0.85 to 1.15), while the model's slope at the three lock points stays within 3 %, so the spe figure at ff reads the slope poorly.
 
-No row is missed, so the layout is not changed for it. The architecture measures g on the extraction of both cells with the clear in place and regenerates the trim table from it, which brings the bandwidth back to its centre. Until then the nominal bandwidth sits 0.1 MHz below its limit at tt, and the spread of g over the mismatch samples (design review, finding DR-19) would take single dies past it.
+No row is missed, so the layout is not changed for it. The architecture measures g on the extraction of both cells with the clear in place and regenerates the trim table from it, which brings the bandwidth back to its centre. Until then the nominal bandwidth sits 0.1 MHz below its limit at tt, and the spread of g over the mismatch samples (design review, finding DR-19) would take single dies past it. On the extraction that spread is wider still: g at 0.9 V runs 1.075 to 1.653 over the 16 samples at tt, with 11 of them within 1.15 to 1.25 and samples 8 and 3 at 1.447 and 1.653.
 
 ### Blocking window, prediction time and replay
 
@@ -90,4 +90,4 @@ Minutes are the CPU time of the ngspice runs that each bench started, summed ove
 | model | 28.1 | 28.0 | 28.9 |
 | loop, ss only | | 15.7 | 16.6 |
 
-The extraction costs 3 to 7 % more for most benches and 12 % more for spe with its samples, which ran five at a time beside other simulations on the machine and so may read high. Scaled to the CI's own minutes, with the filter fault's model runs and the loop at three corners, that is about 11 CPU-min more than the 229.9 CPU-min of the CI run of 477c87a, which would put the whole CI at about 241 CPU-min, just over the aim of 240. The wall time of 31.2 min should grow by about a minute, within the 35-minute working budget.
+The extraction costs 3 to 7 % more for most benches and 12 % more for spe with its samples, which ran five at a time beside other simulations on the machine and so may read high. Scaled to the CI's own minutes, with the filter fault's model runs and the loop at three corners, that is about 11 CPU-min more than the 229.9 CPU-min of the CI run of 477c87a, which would put the whole CI at about 241 CPU-min, just over the aim of 240. The loop bench at ss took 8.1 min of wall time on the extraction against 6.8 min on the schematic, the two run side by side on three shared simulation slots.

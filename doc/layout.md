@@ -4,7 +4,7 @@
 
 Every bench of `signoff/mica_lock.toml` simulates the drawn detector as Magic's capacitance-only extraction of `build/gds/pfd.gds`, because the cell pfd has its layout key there. `netlist/pfd.spice` has lost its estimated wire loads, so it is now the LVS schematic as it stands. The pump and every other block are still schematics. The extraction is flat, and `bench/machine.py` renames the detector's inner nets in every deck (xpfd.xref.x becomes xpfd.xref_x) and fails a run whose .ic names a missing net (see the failure note on inner net names).
 
-We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BENCH --corner CORNER` at the three corners, bench spe with `--samples 0`. The extraction runs are hand runs on commit 501faca. The schematic runs are hand runs on commit 83d46f8, whose netlists and benches are those of the CI run of 477c87a. Where the README's results table gives a row's worst figure from that CI run, the schematic runs give the same value (static phase error 12.3467 ps at ff, bandwidth 2.79291 MHz at ss, phase margin 58.9758 deg at ff, lock time 1.788 us at ss, jitter 0.712807 ps). Figures are given as tt_27C_1v80 / ss_125C_1v71 / ff_n40C_1v89. The reset overlap row itself is judged in `signoff/pfd.toml` with `bench/pfd_overlap.sp`, whose kit-device loads and 5 fF of route give 279, 369 and 220 ps on the same extraction (detector note), while the table gives the model bench's timing deck with the pump and lock detector as loads.
+We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BENCH --corner CORNER` at the three corners, bench spe with `--samples 0`. The extraction runs are hand runs on commit 501faca (the commits after it up to 6f85d62 change documents and the pending list only). The schematic runs are hand runs on commit 83d46f8, whose netlists and benches are those of the CI run of 477c87a. Where the README's results table gives a row's worst figure from that CI run, the schematic runs give the same value (static phase error 12.3467 ps at ff, bandwidth 2.79291 MHz at ss, phase margin 58.9758 deg at ff, lock time 1.788 us at ss, jitter 0.712807 ps). Figures are given as tt_27C_1v80 / ss_125C_1v71 / ff_n40C_1v89. The reset overlap row itself is judged in `signoff/pfd.toml` with `bench/pfd_overlap.sp`, whose kit-device loads and 5 fF of route give 279, 369 and 220 ps on the same extraction (detector note), while the table gives the model bench's timing deck with the pump and lock detector as loads.
 
 | Figure | Limit | Schematic | pfd extracted | pfd and cp extracted | Bench |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BEN
 
 The column for the detector and the pump both extracted is filled once the pump is drawn and has its own layout key. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
 
-Every row of the specification stays within its limit on the detector's extraction at the three corners. What moved is below.
+Every row of the specification stays within its limit on the detector's extraction at the three corners, the loop's rows at ss alone. What moved is below.
 
 ### Detector-pump gain and bandwidth
 
@@ -59,7 +59,7 @@ We found the cause by hand on the deck of one spe point at tt and vctrl 0.9 V, w
 | every coupling between the two halves moved to ground | 1.055 |
 | every coupling moved to ground | 1.047 |
 
-The extra gain comes from coupling between the halves. ref and fb run undelayed on met3 to the other half's predictor, and qup and qdn run on met2 across both halves (0.51 fF from qdn to the reference half's x, 0.33 fF from qup to the feedback half's pass, 0.18 fF from ref to the feedback half's pass). Such a coupling moves an edge only while the other half's edge lies within a transition time of it, so it changes the width difference near lock and not far from it.
+The extra gain comes from coupling between the halves. ref and fb run undelayed on met3 to the other half's predictor, and qup and qdn run on met2 across both halves (0.51 fF from qdn to the reference half's x, 0.33 fF from qup to the feedback half's pass, 0.18 fF from ref to the feedback half's pass). We take the mechanism to be that such a coupling moves an edge only while the other half's edge lies within a transition time of it, so it changes the width difference near lock and not far from it.
 
 At ff, g from bench spe jumps between control voltages on both netlists (0.85 to 1.15), while the model's slope at the three lock points stays within 3 %, so the spe figure at ff reads the slope poorly.
 
@@ -67,7 +67,7 @@ No row is missed, so the layout is not changed for it. The architecture measures
 
 ### Blocking window, prediction time and replay
 
-The extraction carries 4.3 fF on each pass node and 8.1 fF on rstx, where the schematic estimated 1 and 3 fF, and 3.6 fF on each qs node against 0.5 fF. The gates therefore pass again 64 to 98 ps later after recovery, and a held edge is replayed 138 to 228 ps later. The missing-edge bench still runs the reference at 40 and 60 % duty without a wrong sign or a stuck point at every corner. The duty limits of the detector note were searched on the schematic at the slow, cold crossing and have not been searched on the extraction, and the longer replay comes off their margin on the high time.
+The extraction carries 4.3 fF on each pass node and 8.1 fF on rstx, where the schematic estimated 1 and 3 fF, and 3.6 fF on each qs node against 0.5 fF. The gates therefore pass again 64 to 98 ps later after the flip-flops recover, and a held edge is replayed 138 to 228 ps later. The missing-edge bench still runs the reference at 40 and 60 % duty without a wrong sign or a stuck point at every corner. The duty limits of the detector note were searched on the schematic at the slow, cold crossing and have not been searched on the extraction, and the longer replay comes off their margin on the high time.
 
 The prediction time is 100.7 ps at ss against the architecture's 80 ps. The input delay ahead of each gate slows with it, so the gate still shuts 31.7 ps before the delayed edge reaches it at ss, against 34.1 ps on the schematic, and the sign and missing-edge rows are met. It is not mended, and it stays on `signoff/pending` under layout_pfd.
 

@@ -64,7 +64,7 @@ def flat_names(text):
         return text
     cells = Path(netlist).read_text(errors="replace")
     for cell, instance in INSTANCES.items():
-        found = re.search(rf"^\* {cell}, extracted by Magic\n(.*?)^\.ends", cells, re.M | re.S)
+        found = re.search(rf"^\* {cell}, extracted by (?:Magic|the project)\n(.*?)^\.ends", cells, re.M | re.S)
         if found:
             # Inner nodes of the kit's device models (xcp.x80.x0.rb) keep their dots.
             nets = set(found.group(1).split())

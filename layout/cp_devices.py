@@ -30,7 +30,7 @@ def is_fet(words):
 
 # SCHEMATIC
 def flatten(path, top):
-    """Every transistor of the top cell as (model, l, finger w, nf, d, g, s, b), with flat net names."""
+    """Every transistor of the top cell as (model, l, finger w, nf, d, g, s, b, name), with flat names."""
     # netlist/cp.spice defines its unit cells inside the pump's own .subckt
     cells, open_cells = {}, []
     for line in Path(path).read_text().splitlines():
@@ -57,7 +57,7 @@ def flatten(path, top):
                 fingers = int(params.get("nf", "1"))
                 width = number(params["w"]) / fingers
                 yield (words[5], number(params["l"]), round(width, 4), fingers,
-                       *(name(net) for net in words[1:5]))
+                       *(name(net) for net in words[1:5]), prefix + words[0].lower())
             elif words[-1] in cells:
                 child = words[-1]
                 yield from walk(child, [name(net) for net in words[1:-1]],
@@ -77,29 +77,37 @@ def group_key(model, length, width, gate, bulk, drain, source):
 def partitions(schematic):
     """The schematic's devices grouped as the extraction groups its fingers."""
     groups = defaultdict(list)
-    for model, length, width, fingers, drain, gate, source, bulk in schematic:
-        groups[group_key(model, length, width, gate, bulk, drain, source)].append(fingers)
+    for model, length, width, fingers, drain, gate, source, bulk, name in schematic:
+        groups[group_key(model, length, width, gate, bulk, drain, source)].append((fingers, name, drain, source))
     return groups
 
 
-def match(key, count, schematic):
-    # Nets that Magic named after a label must agree; the rest are free.
+def match(key, count, schematic, used):
+    # Nets that Magic named after a label must agree; the rest are free. Of groups alike in every
+    # way the first not yet taken lends its devices' names, so that benches can probe them.
     model, length, width, gate, bulk, pair = key
     found = []
-    for (s_model, s_length, s_width, s_gate, s_bulk, s_pair), fingers in schematic.items():
-        if (s_model, s_length, s_width) != (model, length, width) or sum(fingers) != count:
+    for s_key, devices in schematic.items():
+        s_model, s_length, s_width, s_gate, s_bulk, s_pair = s_key
+        if (s_model, s_length, s_width) != (model, length, width) or sum(device[0] for device in devices) != count:
             continue
         nets = [(gate, s_gate), (bulk, s_bulk)]
         if all(not named(a) or a == b for a, b in nets) and any(
                 all(not named(a) or a == b for a, b in zip(pair, order)) for order in (s_pair, s_pair[::-1])):
-            found.append(tuple(sorted(fingers)))
+            found.append(s_key)
     if not found:
         raise MergeError(f"no schematic device for {count} fingers of {model} l={length} w={width} "
                          f"on gate {gate}, bulk {bulk}, {pair[0]} and {pair[1]}")
-    if len(set(found)) > 1:
+    cuts = {tuple(sorted(device[0] for device in schematic[s_key])) for s_key in found}
+    if len(cuts) > 1:
         raise MergeError(f"the schematic cuts {count} fingers of {model} l={length} w={width} on gate {gate} "
-                         f"in more than one way: {sorted(set(found))}")
-    return list(found[0])
+                         f"in more than one way: {sorted(cuts)}")
+    free = [s_key for s_key in found if s_key not in used]
+    if not free:
+        raise MergeError(f"more groups of {count} fingers of {model} l={length} w={width} on gate {gate} "
+                         f"than the schematic has")
+    used.add(free[0])
+    return schematic[free[0]]
 
 
 # EXTRACTION
@@ -119,21 +127,22 @@ def merge(extracted, schematic):
         else:
             out.append(line)
 
-    schematic = partitions(schematic)
-    index = 0
-    for key, fingers in groups.items():
+    # Groups whose nets all carry names are placed first, so that none is left to a free match.
+    schematic, used = partitions(schematic), set()
+    free_nets = lambda key: sum(not named(net) for net in (key[3], key[4], *key[5]))
+    for key, fingers in sorted(groups.items(), key=lambda item: free_nets(item[0])):
         model, length, width, gate, bulk, _ = key
-        cuts = match(key, len(fingers), schematic)
         lines, start = [], 0
-        for count in cuts:
+        for count, name, s_drain, s_source in match(key, len(fingers), schematic, used):
             chunk = fingers[start:start + count]
             start += count
             total = {name: sum(number(f[2][name]) for f in chunk) for name in ("w", "ad", "as", "pd", "ps")}
             drain, source = chunk[0][0], chunk[0][1]
-            lines.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={total['w']:.6g} "
+            if source == s_drain or drain == s_source:
+                drain, source = source, drain  # the schematic's drain, for probes of id
+            lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total['w']:.6g} "
                          f"l={length:.6g} nf={count} ad={total['ad']:.6g} as={total['as']:.6g} "
                          f"pd={total['pd']:.6g} ps={total['ps']:.6g}")
-            index += 1
         out[places[key]] = "\n".join(lines)
     return "\n".join(out) + "\n"
 
@@ -145,7 +154,7 @@ def main():
     except MergeError as error:
         sys.exit(f"cp_devices: {error}")
     Path(target).write_text(text)
-    devices = sum(1 for line in text.splitlines() if line.startswith("XM"))
+    devices = sum(1 for line in text.splitlines() if is_fet(line.split()))
     print(f"cp_devices: {devices} transistors in {target}")
 
 

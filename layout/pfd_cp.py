@@ -895,24 +895,27 @@ TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb
 GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # The switch rows face each other, the nfet row turned over, and both count their tracks from
 # the gate bars in the middle. The edge nets take the tracks nearest the middle, so their spines
-# are about a micron long, and vp, vpc, vn and vnc lie at the far ends. Their order pairs the
-# gates of the two vctrl switches (upbs, dns) and of the two dummy switches (dnbs, ups). sup and sdn take the
-# outermost tracks, next to the unit rows they come from, one empty track away from the bias.
-SWITCH_P_TRACKS = (["upbs", "dns", "dnbs", "ups"] + BUFFERS[:4] + ["up", "upb", "dn", "dnb", "stack", "dummy",
-                   "vctrl", "en", "enb", "vss"] + TRIM + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
-SWITCH_N_TRACKS = (["upbs", "dns", "dnbs", "ups"] + BUFFERS[:4] + ["up", "upb", "dn", "dnb", "stack", "dummy",
-                   "vctrl", "en", "enb", "vdd"] + TRIM + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
+# are about a micron long, and vp, vpc, vn and vnc lie at the far ends. A net of the up path and
+# one of the down path never lie side by side: a static trim or enable track stands between them,
+# because near lock both paths switch together and each edge would move the other by the phase.
+# sup and sdn take the outermost tracks, next to the unit rows they come from.
+EDGE_TRACKS = ["upbs", "ups", "trim3", "dns", "dnbs", "trim2", "XBUP.mid", "XBUPB.mid", "trim1", "XBDN.mid",
+               "XBDNB.mid", "trim0", "up", "upb", "en", "dn", "dnb", "enb", "stack", "dummy", "vctrl"]
+SWITCH_P_TRACKS = (EDGE_TRACKS + ["vss"] + TRIM[4:] + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
+SWITCH_N_TRACKS = (EDGE_TRACKS + ["vdd"] + TRIM[4:] + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
                 "fo", "dummy", "vctrl"]
 AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
 AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr", "vnr"]
 
 # Spines from left to right. The edge nets and the source nodes lie nearest the rows, so
-# their tracks stay short and the bias spines never run beside them.
+# their tracks stay short and the bias spines never run beside them. The up and down paths are
+# kept apart by static spines, as on the tracks.
 SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
-           "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS + ["en", "enb"] + TRIM +
-          ["up", "upb", "dn", "dnb", "XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid",
-           "dummy", "vctrl", "sup", "sdn", "ups", "upbs", "dns", "dnbs"])
+           "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
+          ["up", "upb", "XBUP.mid", "XBUPB.mid", "trim3", "dn", "dnb", "XBDN.mid", "XBDNB.mid", "trim2",
+           "en", "enb", "trim1", "trim0", "trimb3", "trimb2", "dummy", "vctrl", "trimb1",
+           "sup", "ups", "upbs", "trimb0", "sdn", "dns", "dnbs"])
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 

@@ -1,13 +1,39 @@
-# Planted detector fault no longer reaches the simulated detector
+# Planted detector fault on the drawn detector
 
 ## What failed
 
-The planted fault `tests/faults/detector_prediction_swap.patch` changes `netlist/pfd.spice` only. Since the detector is simulated as its extraction, the patched schematic is no longer what the benches run. On a patched copy of commit 501faca, `signoff sim signoff/mica_lock.toml pfdedge --corner tt_27C_1v80` simulated the unpatched drawn cell, whose netlist came with Magic's own net names (net_16_365_3_305) and no LVS report, and the bench stopped on the start deck's .ic on xpfd.xref_x, so edge_region_reset was not measured (hand run).
+The planted fault `tests/faults/detector_prediction_swap.patch` changed `netlist/pfd.spice` only. Since every bench of `signoff/mica_lock.toml` simulates the detector as its extraction, the patched schematic was no longer what the benches ran. On a patched copy of commit 501faca, `signoff sim signoff/mica_lock.toml pfdedge --corner tt_27C_1v80` simulated the unpatched drawn cell, whose netlist came with Magic's own net names (net_16_365_3_305) and no LVS report. The bench stopped on the start deck's .ic on xpfd.xref_x, so edge_region_reset was not measured (hand run).
 
 ## Cause
 
-A [[fault]] patch is applied to the sources, and the drawn cell is made by `layout/pfd_cp.py` from its own placement and wiring. The patch leaves that script alone and names no build step, so the GDS is the unpatched detector, and its extraction no longer matches the patched schematic.
+A [[fault]] patch is applied to the sources, and the drawn cell is made by `layout/pfd_cp.py` from its own placement and wiring. The patch left that script alone and named no build step, so the GDS stayed the healthy detector and no longer matched the patched schematic in LVS. Without the .ic check in `bench/machine.py` the bench would have run the healthy cell, found no stuck point and let the fault through.
 
-## Open
+## Fix
 
-Without the .ic check in `bench/machine.py` the bench would have run the healthy drawn cell, found no stuck point and let the fault pass uncaught. With the check the row is not measured, which fails it for the wrong reason. The fault must plant the same swap in the drawn detector (the blocking gates of each half wired to the other half's pass and blk in `layout/pfd_cp.py`, with `build = "make all"`), so that the extraction matches the patched schematic and the row fails on the circuit. That change is not made here.
+The patch now draws the same swap in `layout/pfd_cp.py`, and the fault entry has `build = "make all"`, which remakes the GDS and the LVS copy of the schematic in the fault's copy (2.3 s there, the pump's extraction included). In each half the two gate contacts of the blocking gate take the other half's pass (XMTN) and blk (XMTP) instead of its own.
+
+The met2 tracks are shared by height over the whole cell, and ref, fb and en run on met3 at their own heights, so only met2 tracks 3 and 9 and the met3 below the ref run are free from one half to the other. The four crossing wires are drawn there:
+
+| Net | Gate | Route |
+|---|---|---|
+| xfb.pass | xref XMTN | met3 at the height of track 2, below the ref run, to the gate contact of xfb slot 11 |
+| xfb.blk | xref XMTP | met2 track 9 to the blk drains of xfb slot 11 |
+| xref.pass | xfb XMTN | met2 track 3 to the pass drains of xref slot 5 |
+| xref.blk | xfb XMTP | met2 track 8 out to 22.07 um from the axis on each side, met3 at the height of track 0 between them |
+
+The ref and fb runs lie over xref.blk's drains and over the right gate, so xref.blk changes layers beyond their outer ends. In the product, tracks 3 and 9 stay empty to keep coupling off qup and qdn. The faulty copy uses them because its detector is broken anyway.
+
+## Results
+
+The patch was applied to a copy of commit f499fe4 (the patch as committed in f3b3641) and built with `make build/gds/pfd.gds`. The clean figures come from the tree at f3b3641, whose product files are those of f499fe4. Every figure below is a hand run on the Magic extraction of the drawn detector and pump, with refbuf, lpf and lockdet as schematics.
+
+| Check | Patched copy | Clean tree |
+|---|---|---|
+| `signoff run signoff/pfd.toml --only drc,lvs`, DRC (Magic and KLayout) | no violation | |
+| same run, LVS against the patched schematic | 88 devices and 9 ports match | |
+| pfdedge at tt_27C_1v80, stuck_points (edge_region_reset) | 24, missed | 0, met |
+| same run, sign_errors (edge_region_sign) | 0, met | 0, met |
+| same run, net charge per point | +710.9 fC at every positive phase, -720.7 fC at every negative one | +563.3 to +565.1 fC, -739.3 to -744.2 fC |
+| same run, longest gap between resets | 12.00 ns (no reset in the judged cycles) | 4.00 ns |
+
+As a check that the swap is really drawn, the patched GDS against the clean schematic fails LVS on Xref/XMTN and Xfb/XMTN. Each pfdedge run took about 3.3 min with two simulation slots.

@@ -36,4 +36,6 @@ The patch was applied to a copy of commit f499fe4 (the patch as committed in f3b
 | same run, net charge per point | +710.9 fC at every positive phase, -720.7 fC at every negative one | +563.3 to +565.1 fC, -739.3 to -744.2 fC |
 | same run, longest gap between resets | 12.00 ns (no reset in the judged cycles) | 4.00 ns |
 
+The same patched copy, after `make all`, gave stuck_points 24 and sign_errors 0 at ss_125C_1v71 (+638.9 to +639.0 fC and -679.5 fC) and at ff_n40C_1v89 (+832.5 and -834.9 fC), with no reset in the judged cycles at any point, so the fault is caught at every corner. The clean tree was run at tt_27C_1v80 only.
+
 As a check that the swap is really drawn, the patched GDS against the clean schematic fails LVS on Xref/XMTN and Xfb/XMTN. Each pfdedge run took about 3.3 min with two simulation slots.

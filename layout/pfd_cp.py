@@ -896,11 +896,13 @@ GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # The switch rows face each other, the nfet row turned over, and both count their tracks from
 # the gate bars in the middle. The edge nets take the tracks nearest the middle, so their spines
 # are about a micron long, and vp, vpc, vn and vnc lie at the far ends. A net of the up path and
-# one of the down path never lie side by side: a static trim or enable track stands between them,
-# because near lock both paths switch together and each edge would move the other by the phase.
+# one of the down path never lie side by side, because near lock both paths switch together and
+# each edge would move the other by the phase. A trim bit or en stands between them: all are driven
+# from outside and static in lock. enb comes from a small inverter and feeds a buffer, so it lies
+# away from every edge net.
 # sup and sdn take the outermost tracks, next to the unit rows they come from.
 EDGE_TRACKS = ["upbs", "ups", "trim3", "dns", "dnbs", "trim2", "XBUP.mid", "XBUPB.mid", "trim1", "XBDN.mid",
-               "XBDNB.mid", "trim0", "up", "upb", "en", "dn", "dnb", "enb", "stack", "dummy", "vctrl"]
+               "XBDNB.mid", "trim0", "up", "upb", "en", "dn", "dnb", "", "stack", "dummy", "vctrl", "enb"]
 SWITCH_P_TRACKS = (EDGE_TRACKS + ["vss"] + TRIM[4:] + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
 SWITCH_N_TRACKS = (EDGE_TRACKS + ["vdd"] + TRIM[4:] + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
@@ -913,9 +915,9 @@ AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr",
 # kept apart by static spines, as on the tracks.
 SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
            "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
-          ["up", "upb", "XBUP.mid", "XBUPB.mid", "trim3", "dn", "dnb", "XBDN.mid", "XBDNB.mid", "trim2",
-           "en", "enb", "trim1", "trim0", "trimb3", "trimb2", "dummy", "vctrl", "trimb1",
-           "sup", "ups", "upbs", "trimb0", "sdn", "dns", "dnbs"])
+          ["enb"] + TRIM[4:] + ["en", "up", "upb", "XBUP.mid", "XBUPB.mid", "trim3", "dn", "dnb", "XBDN.mid",
+                                "XBDNB.mid", "trim2", "dummy", "vctrl", "trim1", "sup", "ups", "upbs", "trim0",
+                                "sdn", "dns", "dnbs"])
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 
@@ -923,15 +925,15 @@ def draw_pump(devices):
     up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2 = floorplan(devices)
     rows = ([PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
             [PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS),
-             PumpRow("SN", "n", 15.2, switch_n, SWITCH_N_TRACKS, flip=True),
-             PumpRow("SP", "p", 15.6, switch_p, SWITCH_P_TRACKS)] +
+             PumpRow("SN", "n", 15.6, switch_n, SWITCH_N_TRACKS, flip=True),
+             PumpRow("SP", "p", 16.0, switch_p, SWITCH_P_TRACKS)] +
             [PumpRow(f"U{i}", "p", 4.0, strips, UNIT_TRACKS) for i, strips in enumerate(up)] +
             [PumpRow("AP1", "p", 4.0, amp_p1, AMP_P1_TRACKS), PumpRow("AP2", "p", 4.0, amp_p2, AMP_P2_TRACKS)])
 
     # clear of the largest MIM's bottom plate, and of its capm by more than the 1.34 um keep-out
     supply_x = {"vdd": 21.2, "vss": 22.8}
     spine_x0 = 24.4
-    spines = {net: round(spine_x0 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES)}
+    spines = {net: round(spine_x0 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES) if net}
     spines.update(supply_x)
     x_rows = spine_x0 + SPINE_PITCH * len(SPINES) + 1.0
 

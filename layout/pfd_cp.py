@@ -897,14 +897,20 @@ GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # the gate bars in the middle. The edge nets take the tracks nearest the middle, so their spines
 # are about a micron long, and vp, vpc, vn and vnc lie at the far ends. A net of the up path and
 # one of the down path never lie side by side, because near lock both paths switch together and
-# each edge would move the other by the phase. A trim bit or en stands between them: all are driven
-# from outside and static in lock. enb comes from a small inverter and feeds a buffer, so it lies
-# away from every edge net.
+# each edge would move the other by the phase. Nor do two edge nets of one path, because each
+# coupling slows the detector's outputs and the switch gates, and the loop gain grows with it near
+# lock. A trim bit, en, a rail or an empty track stands between them: all are driven from outside
+# and static in lock. enb comes from a small inverter and feeds a buffer, so it lies away from
+# every edge net.
 # sup and sdn take the outermost tracks, next to the unit rows they come from.
-EDGE_TRACKS = ["upbs", "ups", "trim3", "dns", "dnbs", "trim2", "XBUP.mid", "XBUPB.mid", "trim1", "XBDN.mid",
-               "XBDNB.mid", "trim0", "up", "upb", "en", "dn", "dnb", "", "stack", "dummy", "vctrl", "enb"]
-SWITCH_P_TRACKS = (EDGE_TRACKS + ["vss"] + TRIM[4:] + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
-SWITCH_N_TRACKS = (EDGE_TRACKS + ["vdd"] + TRIM[4:] + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
+def edge_tracks(rail):
+    return ["upbs", "trim3", "ups", "trim2", "dns", "trim1", "dnbs", "trim0", "XBUP.mid", "", "XBUPB.mid", "en",
+            "XBDN.mid", "", "XBDNB.mid", "", "up", "", "upb", rail, "dn", "", "dnb", "", "stack", "dummy", "vctrl",
+            "enb"]
+
+
+SWITCH_P_TRACKS = (edge_tracks("vss") + TRIM[4:] + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
+SWITCH_N_TRACKS = (edge_tracks("vdd") + TRIM[4:] + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
                 "fo", "dummy", "vctrl"]
 AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
@@ -915,9 +921,9 @@ AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr",
 # kept apart by static spines, as on the tracks.
 SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
            "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
-          ["enb"] + TRIM[4:] + ["en", "up", "upb", "XBUP.mid", "XBUPB.mid", "trim3", "dn", "dnb", "XBDN.mid",
-                                "XBDNB.mid", "trim2", "dummy", "vctrl", "trim1", "sup", "ups", "upbs", "trim0",
-                                "sdn", "dns", "dnbs"])
+          ["enb"] + TRIM[4:] + ["en", "up", "trim3", "upb", "", "XBUP.mid", "trim2", "XBUPB.mid", "", "dn", "trim1",
+                                "dnb", "", "XBDN.mid", "trim0", "XBDNB.mid", "", "dummy", "vctrl", "", "sup", "ups",
+                                "", "upbs", "", "sdn", "dns", "", "dnbs"])
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 
@@ -925,8 +931,8 @@ def draw_pump(devices):
     up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2 = floorplan(devices)
     rows = ([PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
             [PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS),
-             PumpRow("SN", "n", 15.6, switch_n, SWITCH_N_TRACKS, flip=True),
-             PumpRow("SP", "p", 16.0, switch_p, SWITCH_P_TRACKS)] +
+             PumpRow("SN", "n", 18.0, switch_n, SWITCH_N_TRACKS, flip=True),
+             PumpRow("SP", "p", 18.4, switch_p, SWITCH_P_TRACKS)] +
             [PumpRow(f"U{i}", "p", 4.0, strips, UNIT_TRACKS) for i, strips in enumerate(up)] +
             [PumpRow("AP1", "p", 4.0, amp_p1, AMP_P1_TRACKS), PumpRow("AP2", "p", 4.0, amp_p2, AMP_P2_TRACKS)])
 

@@ -6,15 +6,21 @@
 .subckt cp_up_unit out vp vpc vdd
 XMS mid vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 0.5 uA/um keeps VDSAT near 0.1 V (own lvt sweep, no table)
 XMC out vpc mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ L 1 for DIBL (bench cp_dc); 12 um halves its drain load on sup, 8 um left Iup 3.5 % low at ss, 1.3 V, trim 15
+
+
 .ends cp_up_unit
 
 .subckt cp_dn_unit out vn vnc vss
 XMS mid vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA/um, VGS 0.69 V, gm/ID 16 (gmid_nfet_01v8_L0p5)
 XMC out vnc mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, 2 uA/um, gm/ID 19 (gmid_nfet_01v8_L0p3)
+
+
 .ends cp_dn_unit
 
 .subckt cp_up_src out vp vdd
 XMS out vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ the unit's source device alone, 8 uA
+
+
 .ends cp_up_src
 
 * SWITCH BUFFERS
@@ -33,6 +39,8 @@ XN1A mid in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 
 XN1B mid hold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast rise turns the pfet switch off first
 XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow fall, gap at vctrl 0.55 to 1.25 V (bench spe); 6 um overlapped at 0.55 V
+
+
 .ends cp_bufp
 
 .subckt cp_bufn in pass out vdd vss
@@ -42,6 +50,8 @@ XN1A mid in stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd
 XN1B stack pass vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow rise turns the nfet switch on last (bench spe)
 XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast fall turns the nfet switch off first
+
+
 .ends cp_bufn
 
 * CONTROL INVERTERS
@@ -279,5 +289,21 @@ XDMN4S vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd
 XDMN4C vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRDM1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ XRREF's width and length, so its edges see the same neighbours
 XRDM2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+
+
+
+* WIRE LOADS
+Cwsup sup vss 20f $ 27 unit drains and the switch bus
+Cwsdn sdn vss 20f
+Cwdum dummy vss 10f
+Cwfo fo vss 5f $ output stage gate
+Cwsw1 ups vss 3f $ buffer to switch gate
+Cwsw2 upbs vss 3f
+Cwsw3 dns vss 3f
+Cwsw4 dnbs vss 3f
+Cwvc vctrl vss 15f $ pump output to the filter
+Cwvp vp vss 10f
+Cwvn vn vss 10f
+Cwx x vss 5f
 
 .ends cp

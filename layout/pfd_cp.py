@@ -859,20 +859,18 @@ def floorplan(devices):
     # Switches at the start of their rows, next to the edge nets' spines, each with its driver's
     # last stage beside it and the two directions drawn alike: dummy-side driver, dummy switch,
     # vctrl switch, vctrl-side driver.
-    switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T1"), s("XBUP.XP2"), tap_column("T2"),
-                s("XSUD"), s("XSUO"), tap_column("T3"), s("XBUPB.XP2"), tap_column("T4"),
-                s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T5"),
-                s("XBDN.XP1A"), s("XBDN.XP1B"), s("XBDN.XP2"), tap_column("T6"),
-                s("XBDNB.XP1A"), s("XBDNB.XP1B"), s("XBDNB.XP2"), tap_column("T7"),
+    switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T0"), s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T1"),
+                s("XBDN.XP1A"), s("XBDN.XP1B"), tap_column("T2"), s("XBDNB.XP1A"), s("XBDNB.XP1B"), tap_column("T3"),
+                s("XBUP.XP2"), tap_column("T4"), s("XSUD"), s("XSUO"), tap_column("T5"), s("XBUPB.XP2"), tap_column("T6"),
+                s("XBDN.XP2"), s("XBDNB.XP2"), tap_column("T7"),
                 s("XIEP"), s("XI3P"), s("XI2P"), s("XI1P"), s("XI0P"), s("XSD"), tap_column("T8"),
                 s("XST"), s("XOVP"), s("XOVPC"), s("XTP3P"), s("XTP2P"), s("XTP1P"), s("XTP0P"), tap_column("T9"),
                 s("XTP3U"), s("XTP2U"), s("XTP1U"), s("XTP0U"), s("XTN3P"), s("XTN2P"), s("XTN1P"), s("XTN0P"),
                 tap_column("T10")]
-    switch_n = [s("XBDNB.XN1A"), s("XBDNB.XN1B"), tap_column("T1"), s("XBDNB.XN2"), tap_column("T2"),
-                s("XSDD"), s("XSDO"), tap_column("T3"), s("XBDN.XN2"), tap_column("T4"),
-                s("XBDN.XN1B"), s("XBDN.XN1A"), tap_column("T5"),
-                s("XBUP.XN1A"), s("XBUP.XN1B"), s("XBUP.XN2"), tap_column("T6"),
-                s("XBUPB.XN1A"), s("XBUPB.XN1B"), s("XBUPB.XN2"), tap_column("T7"),
+    switch_n = [s("XBDNB.XN1A"), s("XBDNB.XN1B"), tap_column("T0"), s("XBDN.XN1B"), s("XBDN.XN1A"), tap_column("T1"),
+                s("XBUP.XN1A"), s("XBUP.XN1B"), tap_column("T2"), s("XBUPB.XN1A"), s("XBUPB.XN1B"), tap_column("T3"),
+                s("XBDNB.XN2"), tap_column("T4"), s("XSDD"), s("XSDO"), tap_column("T5"), s("XBDN.XN2"), tap_column("T6"),
+                s("XBUP.XN2"), s("XBUPB.XN2"), tap_column("T7"),
                 s("XIEN"), s("XI3N"), s("XI2N"), s("XI1N"), s("XI0N"), s("XOT"), tap_column("T8"),
                 s("XOVNC"), s("XOVN"), s("XTP3N"), s("XTP2N"), s("XTP1N"), s("XTP0N"), tap_column("T9"),
                 s("XTN3N"), s("XTN2N"), s("XTN1N"), s("XTN0N"), s("XTN3D"), s("XTN2D"), s("XTN1D"), s("XTN0D"),
@@ -921,9 +919,9 @@ AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr",
 # kept apart by static spines, as on the tracks.
 SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
            "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
-          ["enb"] + TRIM[4:] + ["en", "up", "trim3", "upb", "", "XBUP.mid", "trim2", "XBUPB.mid", "", "dn", "trim1",
-                                "dnb", "", "XBDN.mid", "trim0", "XBDNB.mid", "", "dummy", "vctrl", "", "sup", "ups",
-                                "", "upbs", "", "sdn", "dns", "", "dnbs"])
+          ["enb"] + TRIM[4:] + ["", "XBUP.mid", "trim2", "XBUPB.mid", "", "XBDN.mid", "trim0", "XBDNB.mid", "",
+                                "dummy", "vctrl", "", "sup", "ups", "", "upbs", "", "sdn", "dns", "", "dnbs", "",
+                                "up", "trim3", "upb", "en", "dn", "trim1", "dnb"])
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 

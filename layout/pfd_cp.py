@@ -856,9 +856,11 @@ def floorplan(devices):
     dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn, "XDMN")
     dn[1].insert(-1, s("XMNC"))
 
-    # Switches at the start of their rows, next to the edge nets' spines, each with its driver's
-    # last stage beside it and the two directions drawn alike: dummy-side driver, dummy switch,
-    # vctrl switch, vctrl-side driver.
+    # The first stages of all four buffers open their rows, next to the input spines, so the
+    # detector's outputs (w=2/1 um inverters) drive a few microns of track and the first stages
+    # drive the mid nodes the rest of the way. Each row takes its own switches' path first. The
+    # switches follow, each with its driver's last stage beside it and the two directions drawn
+    # alike: dummy-side driver, dummy switch, vctrl switch, vctrl-side driver.
     switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T0"), s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T1"),
                 s("XBDN.XP1A"), s("XBDN.XP1B"), tap_column("T2"), s("XBDNB.XP1A"), s("XBDNB.XP1B"), tap_column("T3"),
                 s("XBUP.XP2"), tap_column("T4"), s("XSUD"), s("XSUO"), tap_column("T5"), s("XBUPB.XP2"), tap_column("T6"),
@@ -899,24 +901,26 @@ GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # coupling slows the detector's outputs and the switch gates, and the loop gain grows with it near
 # lock. A trim bit, en, a rail or an empty track stands between them: all are driven from outside
 # and static in lock. enb comes from a small inverter and feeds a buffer, so it lies away from
-# every edge net.
+# every edge net. The shields of the mid nodes are trimb bits, because their spines lie left of the
+# mid spines and so they shield the whole run. The inputs keep empty tracks where they can, since
+# a shield beside an input is load on the detector.
 # sup and sdn take the outermost tracks, next to the unit rows they come from.
 def edge_tracks(rail):
-    return ["upbs", "trim3", "ups", "trim2", "dns", "trim1", "dnbs", "trim0", "XBUP.mid", "", "XBUPB.mid", "en",
-            "XBDN.mid", "", "XBDNB.mid", "", "up", "", "upb", rail, "dn", "", "dnb", "", "stack", "dummy", "vctrl",
-            "enb"]
+    return ["upbs", "trim3", "ups", "trim2", "dns", "trim1", "dnbs", "trim0", "XBUP.mid", "trimb3", "XBUPB.mid", "trimb0",
+            "XBDN.mid", "trimb2", "XBDNB.mid", "trimb1", "up", "", "upb", rail, "dn", "", "dnb", "", "stack",
+            "dummy", "vctrl", "enb", "en"]
 
 
-SWITCH_P_TRACKS = (edge_tracks("vss") + TRIM[4:] + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
-SWITCH_N_TRACKS = (edge_tracks("vdd") + TRIM[4:] + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
+SWITCH_P_TRACKS = (edge_tracks("vss") + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
+SWITCH_N_TRACKS = (edge_tracks("vdd") + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
                 "fo", "dummy", "vctrl"]
 AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
 AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr", "vnr"]
 
 # Spines from left to right. The edge nets and the source nodes lie nearest the rows, so
-# their tracks stay short and the bias spines never run beside them. The up and down paths are
-# kept apart by static spines, as on the tracks.
+# their tracks stay short and the bias spines never run beside them, and the pump's four inputs
+# lie last of all. The up and down paths are kept apart by static spines, as on the tracks.
 SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
            "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
           ["enb"] + TRIM[4:] + ["", "XBUP.mid", "trim2", "XBUPB.mid", "", "XBDN.mid", "trim0", "XBDNB.mid", "",

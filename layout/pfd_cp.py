@@ -894,8 +894,9 @@ BUFFERS = ["XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid", "stack"]
 TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
 GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # The switch rows face each other, the nfet row turned over, and both count their tracks from
-# the gate bars in the middle. The edge nets take the tracks nearest the middle, so their spines
-# are about a micron long, and vp, vpc, vn and vnc lie at the far ends. A net of the up path and
+# the gate bars in the middle. The pump's inputs take the tracks nearest the middle, so their
+# spines are a micron or two long, then the buffers' mid nodes and the switch gates. vp, vpc, vn
+# and vnc lie at the far ends. A net of the up path and
 # one of the down path never lie side by side, because near lock both paths switch together and
 # each edge would move the other by the phase. Nor do two edge nets of one path, because each
 # coupling slows the detector's outputs and the switch gates, and the loop gain grows with it near
@@ -906,9 +907,9 @@ GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # a shield beside an input is load on the detector.
 # sup and sdn take the outermost tracks, next to the unit rows they come from.
 def edge_tracks(rail):
-    return ["upbs", "trim3", "ups", "trim2", "dns", "trim1", "dnbs", "trim0", "XBUP.mid", "trimb3", "XBUPB.mid", "trimb0",
-            "XBDN.mid", "trimb2", "XBDNB.mid", "trimb1", "up", "", "upb", rail, "dn", "", "dnb", "", "stack",
-            "dummy", "vctrl", "enb", "en"]
+    return ["up", "", "upb", "trim3", "dn", "", "dnb", "trim2", "XBUP.mid", "trimb3", "XBUPB.mid", "trimb0",
+            "XBDN.mid", "trimb2", "XBDNB.mid", "trimb1", "ups", "trim1", "upbs", rail, "dns", "trim0", "dnbs", "",
+            "stack", "dummy", "vctrl", "enb", "en"]
 
 
 SWITCH_P_TRACKS = (edge_tracks("vss") + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
@@ -923,9 +924,9 @@ AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr",
 # lie last of all. The up and down paths are kept apart by static spines, as on the tracks.
 SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
            "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
-          ["enb"] + TRIM[4:] + ["", "XBUP.mid", "trim2", "XBUPB.mid", "", "XBDN.mid", "trim0", "XBDNB.mid", "",
-                                "dummy", "vctrl", "", "sup", "ups", "", "upbs", "", "sdn", "dns", "", "dnbs", "",
-                                "up", "trim3", "upb", "en", "dn", "trim1", "dnb"])
+          ["enb"] + TRIM[4:] + ["trim1", "en", "", "XBUP.mid", "trim2", "XBUPB.mid", "", "XBDN.mid", "trim0",
+                                "XBDNB.mid", "", "dummy", "vctrl", "", "sup", "ups", "", "upbs", "", "sdn", "dns", "",
+                                "dnbs", "", "up", "", "upb", "trim3", "dn", "", "dnb"])
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 

@@ -25,3 +25,16 @@ So three things add up: the load on the detector's outputs, the capacitance insi
 ## Fix
 
 Every edge net has a static net (a trim bit, en, a rail) or an empty track beside it on the switch rows, and the spines of the two paths are kept apart the same way, at the cost of six tracks (2.4 um) on each switch row. The same deck gives a width gain of 1.374 and g of 1.52 (hand run on the layout of this note). The remaining excess over the detector alone comes from the load on its outputs and from the pump's source nodes, and the trim table is regenerated from g measured at the typical lock point on this extraction.
+
+The remaining load on the detector's outputs came from the length of the input wiring. Each input ran from its spine, 20 um left of the rows, along both switch rows to its buffer's first stage, and the first stages of one path sat halfway along the other path's row. We moved the first stages of all four buffers to the start of both switch rows, so that the mid nodes (driven by the first stage) carry the distance to the last stages. The input spines now stand last in the spine zone, and the inputs take the four tracks nearest the middle of the switch rows, so each spine is a micron or two long. The mid nodes have trimb bits between them, because the trimb spines lie left of the mid spines and shield their whole run. The same deck gives, on the extraction of each commit (hand runs, tt_27C_1v80, vctrl 0.9 V):
+
+| Commit | Layout | Width gain | g | Wiring on up / upb / dn / dnb |
+|---|---|---|---|---|
+| 0cdf1c8 | as above | 1.374 | 1.522 | 13.4 / 16.9 / 15.9 / 13.1 fF |
+| df366f8 | first stages at the start of the rows, input spines last | 1.245 | 1.512 | 8.7 / 10.5 / 10.3 / 9.1 fF |
+| 9d9971e | trimb bits between the mid nodes | 1.241 | 1.425 | 9.8 / 11.1 / 10.9 / 9.4 fF |
+| 1ad289b | inputs on the middle tracks | 1.172 | 1.354 | 3.4 / 6.2 / 6.0 / 5.4 fF |
+
+The coupling between the mid nodes of one path fell from 3.6 and 3.1 fF to 0.28 and 0.25 fF, and no input couples to another by more than 1.4 fF (up to upb). The switch gates ups, upbs, dns and dnbs now carry 18.8 to 21.4 fF each against 10.3 to 13.0 fF, because they reach the switches across the first stages and their tracks lie further from the middle. What is left of g over the 1.2 of the devices alone lives mostly on those nets and on sup and sdn. Three other arrangements did not help on the same deck: en in place of the rail between ups/upbs and dns/dnbs (1.172, 1.372), the switch-gate spines right of the input spines (1.191, 1.381) and empty tracks instead of trim3 between the two input pairs (1.201, 1.371).
+
+On 1ad289b, `signoff run signoff/cp.toml -j 2` passes DRC, LVS and the pump's match row (2.28 % at ss_125C_1v71 against 3 %, 0.63 to 2.28 % over the three corners). The block grows to 19,513 um2.

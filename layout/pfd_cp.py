@@ -858,25 +858,27 @@ def floorplan(devices):
 
     # The first stages of all four buffers open their rows, next to the input spines, so the
     # detector's outputs (w=2/1 um inverters) drive a few microns of track and the first stages
-    # drive the mid nodes the rest of the way. Each row takes its own switches' path first. The
-    # switches follow, each with its driver's last stage beside it and the two directions drawn
-    # alike: dummy-side driver, dummy switch, vctrl switch, vctrl-side driver.
+    # drive the mid nodes the rest of the way. Each row opens with its own path's first stages.
+    # The other path's follow, each with its last stage of this row beside it, so their switch
+    # gates leave the row early. The switches come next, each with its driver's last stage beside
+    # it and the two directions drawn alike: dummy-side driver, dummy switch, vctrl switch,
+    # vctrl-side driver.
     switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T0"), s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T1"),
-                s("XBDN.XP1A"), s("XBDN.XP1B"), tap_column("T2"), s("XBDNB.XP1A"), s("XBDNB.XP1B"), tap_column("T3"),
+                s("XBDN.XP1A"), s("XBDN.XP1B"), s("XBDN.XP2"), tap_column("T2"),
+                s("XBDNB.XP1A"), s("XBDNB.XP1B"), s("XBDNB.XP2"), tap_column("T3"),
                 s("XBUP.XP2"), tap_column("T4"), s("XSUD"), s("XSUO"), tap_column("T5"), s("XBUPB.XP2"), tap_column("T6"),
-                s("XBDN.XP2"), s("XBDNB.XP2"), tap_column("T7"),
-                s("XIEP"), s("XI3P"), s("XI2P"), s("XI1P"), s("XI0P"), s("XSD"), tap_column("T8"),
-                s("XST"), s("XOVP"), s("XOVPC"), s("XTP3P"), s("XTP2P"), s("XTP1P"), s("XTP0P"), tap_column("T9"),
+                s("XIEP"), s("XI3P"), s("XI2P"), s("XI1P"), s("XI0P"), s("XSD"), tap_column("T7"),
+                s("XST"), s("XOVP"), s("XOVPC"), s("XTP3P"), s("XTP2P"), s("XTP1P"), s("XTP0P"), tap_column("T8"),
                 s("XTP3U"), s("XTP2U"), s("XTP1U"), s("XTP0U"), s("XTN3P"), s("XTN2P"), s("XTN1P"), s("XTN0P"),
-                tap_column("T10")]
+                tap_column("T9")]
     switch_n = [s("XBDNB.XN1A"), s("XBDNB.XN1B"), tap_column("T0"), s("XBDN.XN1B"), s("XBDN.XN1A"), tap_column("T1"),
-                s("XBUP.XN1A"), s("XBUP.XN1B"), tap_column("T2"), s("XBUPB.XN1A"), s("XBUPB.XN1B"), tap_column("T3"),
+                s("XBUP.XN1A"), s("XBUP.XN1B"), s("XBUP.XN2"), tap_column("T2"),
+                s("XBUPB.XN1A"), s("XBUPB.XN1B"), s("XBUPB.XN2"), tap_column("T3"),
                 s("XBDNB.XN2"), tap_column("T4"), s("XSDD"), s("XSDO"), tap_column("T5"), s("XBDN.XN2"), tap_column("T6"),
-                s("XBUP.XN2"), s("XBUPB.XN2"), tap_column("T7"),
-                s("XIEN"), s("XI3N"), s("XI2N"), s("XI1N"), s("XI0N"), s("XOT"), tap_column("T8"),
-                s("XOVNC"), s("XOVN"), s("XTP3N"), s("XTP2N"), s("XTP1N"), s("XTP0N"), tap_column("T9"),
+                s("XIEN"), s("XI3N"), s("XI2N"), s("XI1N"), s("XI0N"), s("XOT"), tap_column("T7"),
+                s("XOVNC"), s("XOVN"), s("XTP3N"), s("XTP2N"), s("XTP1N"), s("XTP0N"), tap_column("T8"),
                 s("XTN3N"), s("XTN2N"), s("XTN1N"), s("XTN0N"), s("XTN3D"), s("XTN2D"), s("XTN1D"), s("XTN0D"),
-                tap_column("T10")]
+                tap_column("T9")]
 
     # amplifier and bias nfets, the lvt inputs together under one implant
     amp_n = [s("XMNI1"), s("XMNI2"), s("XMO1"), s("XMO2"),

@@ -34,7 +34,8 @@ The remaining load on the detector's outputs came from the length of the input w
 | df366f8 | first stages at the start of the rows, input spines last | 1.245 | 1.512 | 8.7 / 10.5 / 10.3 / 9.1 fF |
 | 9d9971e | trimb bits between the mid nodes | 1.241 | 1.425 | 9.8 / 11.1 / 10.9 / 9.4 fF |
 | 1ad289b | inputs on the middle tracks | 1.172 | 1.354 | 3.4 / 6.2 / 6.0 / 5.4 fF |
+| f58154c | the other path's last stage of each row beside its first stages | 1.171 | 1.308 | 3.4 / 6.4 / 6.0 / 5.7 fF |
 
-The coupling between the mid nodes of one path fell from 3.6 and 3.1 fF to 0.28 and 0.25 fF, and no input couples to another by more than 1.4 fF (up to upb). The switch gates ups, upbs, dns and dnbs now carry 18.8 to 21.4 fF each against 10.3 to 13.0 fF, because they reach the switches across the first stages and their tracks lie further from the middle. We have not yet split the remaining excess of g over the 1.2 of the devices alone on this layout, and the longer switch-gate wiring is the first suspect. Four other arrangements did not help on the same deck: en in place of the rail between ups/upbs and dns/dnbs (1.172, 1.372), the switch-gate spines right of the input spines (1.191, 1.381) empty tracks instead of trim3 between the two input pairs (1.201, 1.371) and the switch gates on the tracks just outside the inputs, with the mid nodes beyond them (1.172, 1.454).
+On f58154c the coupling between the mid nodes of one path is 0.17 and 0.16 fF, against 3.6 and 3.1 fF before, and no input couples to another by more than 1.4 fF (up to upb). The switch gates ups, upbs, dns and dnbs carry 17.5 to 19.2 fF each against 10.3 to 13.0 fF, because they reach the switches across the first stages and their tracks lie further from the middle. We have not yet split the remaining excess of g over the 1.2 of the devices alone on this layout, and the longer switch-gate wiring is the first suspect. Four other arrangements, each tried on 1ad289b, did not help on the same deck (width gain, g): en in place of the rail between ups/upbs and dns/dnbs (1.172, 1.372), the switch-gate spines right of the input spines (1.191, 1.381), empty tracks instead of trim3 between the two input pairs (1.201, 1.371) and the switch gates on the tracks just outside the inputs, with the mid nodes beyond them (1.172, 1.454).
 
-On 1ad289b, `signoff run signoff/cp.toml -j 2` passes DRC, LVS and the pump's match row (2.28 % at ss_125C_1v71 against 3 %, 0.63 to 2.28 % over the three corners). The block grows to 19,513 um2.
+On f58154c, `signoff run signoff/cp.toml -j 2` passes DRC, LVS and the pump's match row (2.28 % at ss_125C_1v71 against 3 %, 0.63 to 2.28 % over the three corners, as on 1ad289b). The block grows to 19,513 um2.

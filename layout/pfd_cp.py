@@ -856,27 +856,29 @@ def floorplan(devices):
     dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn, "XDMN")
     dn[1].insert(-1, s("XMNC"))
 
-    # Switches at the start of their rows, next to the edge nets' spines, each with its driver's
-    # last stage beside it and the two directions drawn alike: dummy-side driver, dummy switch,
-    # vctrl switch, vctrl-side driver.
-    switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T1"), s("XBUP.XP2"), tap_column("T2"),
-                s("XSUD"), s("XSUO"), tap_column("T3"), s("XBUPB.XP2"), tap_column("T4"),
-                s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T5"),
-                s("XBDN.XP1A"), s("XBDN.XP1B"), s("XBDN.XP2"), tap_column("T6"),
-                s("XBDNB.XP1A"), s("XBDNB.XP1B"), s("XBDNB.XP2"), tap_column("T7"),
-                s("XIEP"), s("XI3P"), s("XI2P"), s("XI1P"), s("XI0P"), s("XSD"), tap_column("T8"),
-                s("XST"), s("XOVP"), s("XOVPC"), s("XTP3P"), s("XTP2P"), s("XTP1P"), s("XTP0P"), tap_column("T9"),
+    # The first stages of all four buffers open their rows, next to the input spines, so the
+    # detector's outputs (w=2/1 um inverters) drive a few microns of track and the first stages
+    # drive the mid nodes the rest of the way. Each row opens with its own path's first stages.
+    # The other path's follow, each with its last stage of this row beside it, so their switch
+    # gates leave the row early. The switches come next, each with its driver's last stage beside
+    # it and the two directions drawn alike: dummy-side driver, dummy switch, vctrl switch,
+    # vctrl-side driver.
+    switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T0"), s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T1"),
+                s("XBDN.XP1A"), s("XBDN.XP1B"), s("XBDN.XP2"), tap_column("T2"),
+                s("XBDNB.XP1A"), s("XBDNB.XP1B"), s("XBDNB.XP2"), tap_column("T3"),
+                s("XBUP.XP2"), tap_column("T4"), s("XSUD"), s("XSUO"), tap_column("T5"), s("XBUPB.XP2"), tap_column("T6"),
+                s("XIEP"), s("XI3P"), s("XI2P"), s("XI1P"), s("XI0P"), s("XSD"), tap_column("T7"),
+                s("XST"), s("XOVP"), s("XOVPC"), s("XTP3P"), s("XTP2P"), s("XTP1P"), s("XTP0P"), tap_column("T8"),
                 s("XTP3U"), s("XTP2U"), s("XTP1U"), s("XTP0U"), s("XTN3P"), s("XTN2P"), s("XTN1P"), s("XTN0P"),
-                tap_column("T10")]
-    switch_n = [s("XBDNB.XN1A"), s("XBDNB.XN1B"), tap_column("T1"), s("XBDNB.XN2"), tap_column("T2"),
-                s("XSDD"), s("XSDO"), tap_column("T3"), s("XBDN.XN2"), tap_column("T4"),
-                s("XBDN.XN1B"), s("XBDN.XN1A"), tap_column("T5"),
-                s("XBUP.XN1A"), s("XBUP.XN1B"), s("XBUP.XN2"), tap_column("T6"),
-                s("XBUPB.XN1A"), s("XBUPB.XN1B"), s("XBUPB.XN2"), tap_column("T7"),
-                s("XIEN"), s("XI3N"), s("XI2N"), s("XI1N"), s("XI0N"), s("XOT"), tap_column("T8"),
-                s("XOVNC"), s("XOVN"), s("XTP3N"), s("XTP2N"), s("XTP1N"), s("XTP0N"), tap_column("T9"),
+                tap_column("T9")]
+    switch_n = [s("XBDNB.XN1A"), s("XBDNB.XN1B"), tap_column("T0"), s("XBDN.XN1B"), s("XBDN.XN1A"), tap_column("T1"),
+                s("XBUP.XN1A"), s("XBUP.XN1B"), s("XBUP.XN2"), tap_column("T2"),
+                s("XBUPB.XN1A"), s("XBUPB.XN1B"), s("XBUPB.XN2"), tap_column("T3"),
+                s("XBDNB.XN2"), tap_column("T4"), s("XSDD"), s("XSDO"), tap_column("T5"), s("XBDN.XN2"), tap_column("T6"),
+                s("XIEN"), s("XI3N"), s("XI2N"), s("XI1N"), s("XI0N"), s("XOT"), tap_column("T7"),
+                s("XOVNC"), s("XOVN"), s("XTP3N"), s("XTP2N"), s("XTP1N"), s("XTP0N"), tap_column("T8"),
                 s("XTN3N"), s("XTN2N"), s("XTN1N"), s("XTN0N"), s("XTN3D"), s("XTN2D"), s("XTN1D"), s("XTN0D"),
-                tap_column("T10")]
+                tap_column("T9")]
 
     # amplifier and bias nfets, the lvt inputs together under one implant
     amp_n = [s("XMNI1"), s("XMNI2"), s("XMO1"), s("XMO2"),
@@ -894,36 +896,39 @@ BUFFERS = ["XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid", "stack"]
 TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
 GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # The switch rows face each other, the nfet row turned over, and both count their tracks from
-# the gate bars in the middle. The edge nets take the tracks nearest the middle, so their spines
-# are about a micron long, and vp, vpc, vn and vnc lie at the far ends. A net of the up path and
+# the gate bars in the middle. The pump's inputs take the tracks nearest the middle, so their
+# spines are a micron or two long, then the buffers' mid nodes and the switch gates. vp, vpc, vn
+# and vnc lie at the far ends. A net of the up path and
 # one of the down path never lie side by side, because near lock both paths switch together and
 # each edge would move the other by the phase. Nor do two edge nets of one path, because each
 # coupling slows the detector's outputs and the switch gates, and the loop gain grows with it near
 # lock. A trim bit, en, a rail or an empty track stands between them: all are driven from outside
 # and static in lock. enb comes from a small inverter and feeds a buffer, so it lies away from
-# every edge net.
+# every edge net. The shields of the mid nodes are trimb bits, because their spines lie left of the
+# mid spines and so they shield the whole run. The inputs keep empty tracks where they can, since
+# a shield beside an input is load on the detector.
 # sup and sdn take the outermost tracks, next to the unit rows they come from.
 def edge_tracks(rail):
-    return ["upbs", "trim3", "ups", "trim2", "dns", "trim1", "dnbs", "trim0", "XBUP.mid", "", "XBUPB.mid", "en",
-            "XBDN.mid", "", "XBDNB.mid", "", "up", "", "upb", rail, "dn", "", "dnb", "", "stack", "dummy", "vctrl",
-            "enb"]
+    return ["up", "", "upb", "trim3", "dn", "", "dnb", "trim2", "XBUP.mid", "trimb3", "XBUPB.mid", "trimb0",
+            "XBDN.mid", "trimb2", "XBDNB.mid", "trimb1", "ups", "trim1", "upbs", rail, "dns", "trim0", "dnbs", "",
+            "stack", "dummy", "vctrl", "enb", "en"]
 
 
-SWITCH_P_TRACKS = (edge_tracks("vss") + TRIM[4:] + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
-SWITCH_N_TRACKS = (edge_tracks("vdd") + TRIM[4:] + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
+SWITCH_P_TRACKS = (edge_tracks("vss") + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
+SWITCH_N_TRACKS = (edge_tracks("vdd") + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
                 "fo", "dummy", "vctrl"]
 AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
 AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr", "vnr"]
 
 # Spines from left to right. The edge nets and the source nodes lie nearest the rows, so
-# their tracks stay short and the bias spines never run beside them. The up and down paths are
-# kept apart by static spines, as on the tracks.
+# their tracks stay short and the bias spines never run beside them, and the pump's four inputs
+# lie last of all. The up and down paths are kept apart by static spines, as on the tracks.
 SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
            "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
-          ["enb"] + TRIM[4:] + ["en", "up", "trim3", "upb", "", "XBUP.mid", "trim2", "XBUPB.mid", "", "dn", "trim1",
-                                "dnb", "", "XBDN.mid", "trim0", "XBDNB.mid", "", "dummy", "vctrl", "", "sup", "ups",
-                                "", "upbs", "", "sdn", "dns", "", "dnbs"])
+          ["enb"] + TRIM[4:] + ["trim1", "en", "", "XBUP.mid", "trim2", "XBUPB.mid", "", "XBDN.mid", "trim0",
+                                "XBDNB.mid", "", "dummy", "vctrl", "", "sup", "ups", "", "upbs", "", "sdn", "dns", "",
+                                "dnbs", "", "up", "", "upb", "trim3", "dn", "", "dnb"])
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 

@@ -38,13 +38,14 @@ build/venv/matplotlib.stamp: | $(VENV_PYTHON)
 
 # LAYOUT
 # The script also writes the LVS copy of the schematic, without its estimated wire loads.
-ALL += build/gds/pfd.gds build/gds/cp.gds build/extracted/cp_devices.spice
+ALL += build/gds/pfd.gds build/gds/cp.gds
 
 build/gds/pfd.gds build/lvs/pfd.spice build/gds/cp.gds build/lvs/cp.spice &: layout/pfd_cp.py netlist/pfd.spice netlist/cp.spice build/venv/gdstk.stamp
 	$(VENV_PYTHON) layout/pfd_cp.py
 
-# The pump's extraction with its fingers joined into the schematic's devices, which the models
-# configuration simulates (layout/cp_devices.py says why).
+# The pump's extraction with its fingers joined into the schematic's devices (layout/cp_devices.py says
+# why), for hand runs of the loop's decks on the drawn pump. The models configuration does not use it
+# yet (signoff/pending, layout_cp).
 build/extracted/cp_devices.spice: build/gds/cp.gds build/lvs/cp.spice layout/cp_devices.py signoff/cp.toml
 	signoff extract signoff/cp.toml cp
 	python3 layout/cp_devices.py build/extracted/cp.spice build/lvs/cp.spice $@

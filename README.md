@@ -104,7 +104,7 @@ The table is written by `doc/results_table.py` from the report.json of a whole r
 
 ## Logic and model
 
-The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The trim table holds g·Icp·Kvco at 13,500 uA·MHz/V, where g is the detector-pump gain at the typical lock point, and `rtl/trim_table.py` writes it from that one figure (g = 1.15). The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which `make corner-sets` copies from the parameter files of model bench runs (`tests/cases/make_params.py`, each set naming its run). The model's lock transient from vctrl 0 V and its phase noise by source at 4.00 GHz, both model estimates at tt_27C_1v80, are plotted in `doc/model.md`.
+The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The trim table holds g·Icp·Kvco at 13,500 uA·MHz/V, where g is the detector-pump gain at the typical lock point, and `rtl/trim_table.py` writes it from that one figure (g = 1.32, measured with the drawn detector extracted). The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which `make corner-sets` copies from the parameter files of model bench runs (`tests/cases/make_params.py`, each set naming its run). The model's lock transient from vctrl 0 V and its phase noise by source at 4.00 GHz, both model estimates at tt_27C_1v80, are plotted in `doc/model.md`.
 
 ## Layout
 

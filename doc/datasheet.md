@@ -90,7 +90,7 @@ The port is reg_addr, reg_wdata, reg_we and reg_rdata in the clk_logic domain. A
 | 0x6, 0x7 | GAIN | 7:0, 7:0 | 0 | ro | kept band's gain count in two's complement, low and high byte |
 | 0x8, 0x9 | COUNT | 7:0, 7:0 | 0 | ro | last count, low and high byte |
 
-One gain count is 0.8138 MHz/V of oscillator gain at nominal supply. The trim holds g·Icp·Kvco at 13,500 uA·MHz/V with the detector-pump gain g = 1.15 (the logic note's trim table).
+One gain count is 0.8138 MHz/V of oscillator gain at nominal supply. The trim holds g·Icp·Kvco at 13,500 uA·MHz/V with the detector-pump gain g = 1.32, measured with the drawn detector extracted (the logic note's trim table).
 
 ## Results
 

@@ -42,9 +42,9 @@ The pump's unit current is VDD/3 across a res_high_po resistor of the filter res
 The original tunes its coarse capacitors and then tracks. Here the logic picks the band and trims the pump before the loop closes (the logic note):
 - A binary search counts the oscillator divided by 64 over 512 logic cycles at VDD/2, and needs no divider, because at the target the window holds exactly 512 counts.
 - The search result and its neighbour are counted at VDD/3 and 2·VDD/3 over 8192 cycles each. The band whose mean count is nearer the target is kept, which keeps the lock point near VDD/2 and counts both end bands (DR-4, DR-8).
-- The kept band's count difference is its gain. A 16-entry table turns it into the trim that holds g·Icp·Kvco at 13,500 uA·MHz/V, where g = 1.15 is the detector-pump gain at the typical lock point (DR-13).
+- The kept band's count difference is its gain. A 16-entry table turns it into the trim that holds g·Icp·Kvco at 13,500 uA·MHz/V, where g is the detector-pump gain at the typical lock point (DR-13, DR-20), now 1.32 as measured with the drawn detector simulated as its extraction.
 
-The trim follows the loop gain and not Icp alone, because the loop sees the pump's slope near lock, 1.12 to 1.17 of Icp at the nine lock points of the model bench (the model bench note). While the table centred Icp·Kvco the bandwidth ran 3.26 to 3.60 MHz, and with the present table it runs 2.8523 to 2.9937 MHz at the three corners (model, CI run of 9855848). Calibration takes about 0.6 ms, and lock follows in 1.04 to 1.788 us (same run).
+The trim follows the loop gain and not Icp alone, because the loop sees the pump's slope near lock, 1.12 to 1.17 of Icp at the nine lock points of the model bench (the model bench note). While the table centred Icp·Kvco the bandwidth ran 3.26 to 3.60 MHz, with the table for g = 1.15 of the schematics it ran 2.8523 to 2.9937 MHz at the three corners (model, CI run of 9855848), and with the table for g = 1.32 it runs 2.68 to 2.99 MHz on the detector's extraction (model bench, hand runs of commit 261a542). Calibration takes about 0.6 ms, and lock follows in 1.04 to 1.788 us (same run).
 
 ## Detector
 

@@ -26,23 +26,23 @@ The four MIMs stand one above the other at the left edge, left of the spines, so
 
 - Up and down units sit in interleaved rows with a dummy unit at both ends of each row. The dummies are in the schematic with every terminal on the supply (XDMU, XDMN), so they carry no current and LVS drops them.
 - The reference units XUR, the mirror units XUN and the replica XUNC are spread among the output units of the same rows, and XDN among the down outputs, so that a gradient along a row moves a mirror and its outputs alike. The trim groups are spread over all rows in the same way.
-- The switch rows face each other across their gate bars. The two switches of each direction stand side by side between their last buffer stages, drawn in the same order on both rows (dummy-side driver, dummy switch, vctrl switch, vctrl-side driver).
+- The switch rows face each other across their gate bars. The first stages of all four buffers stand at the start of both rows, next to the spines. The two switches of each direction stand side by side between their last buffer stages, drawn in the same order on both rows (dummy-side driver, dummy switch, vctrl switch, vctrl-side driver).
 - XRREF is one straight stripe with a dummy stripe of its own width and length on each side (XRDM1, XRDM2 in the schematic, both ends on vss). The three divider resistors lie side by side in one field.
 - Every resistor is one straight stripe of the schematic's length. A stripe split into segments adds one head resistance per segment (see the failure note on the split reference resistor).
 
-The edge nets ups, upbs, dns and dnbs take the four tracks nearest the middle of the switch rows, so their spines are about a micron long. vp, vpc, vn and vnc lie at the far ends of those rows and, in the spine zone, far left of the switch nets. sup and sdn take the outermost tracks of the switch rows, next to the unit rows that they come from.
+The pump's inputs up, upb, dn and dnb take the four tracks nearest the middle of the switch rows, and their spines stand last in the spine zone, so each input reaches its first stages over a few microns. The buffers' mid nodes carry the distance to the last stages, and the switch gates ups, upbs, dns and dnbs lie beyond them. No two edge nets lie side by side: a trim bit, en, a rail or an empty track stands between them on the tracks, and the spines are kept apart the same way. This is what holds the loop gain near lock (see the failure note on edge coupling). vp, vpc, vn and vnc lie at the far ends of the switch rows and, in the spine zone, far left of the switch nets. sup and sdn take the outermost tracks of the switch rows, next to the unit rows that they come from.
 
 ### Checks and area
 
 | Block | Size | Area | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|---|
-| cp | 166.2 x 107.1 um | 17,794 um2 | 0 errors in both | 284 devices and 12 ports match |
+| cp | 173.2 x 112.7 um | 19,513 um2 | 0 errors in both | 284 devices and 12 ports match |
 
-The figures come from `signoff run signoff/cp.toml --only drc,lvs` on commit 01d7410 (hand run). The MIM column takes about 20 x 75 um and the 55 spines a zone 38 um wide. The switch rows are sized by their 40 met2 tracks, not by their devices.
+The figures come from `signoff run signoff/cp.toml -j 2` on commit f58154c (hand run, SIGNOFF PASS, with the pump_match row met at the three corners, 0.63 to 2.28 % against 3 %). The MIM column takes about 20 x 75 um and the spines a zone of about 45 um. The switch rows are sized by their 47 met2 tracks, not by their devices.
 
 ### Extraction
 
-Magic writes every finger as a device of its own, with no nf and no m. An up unit's source (w=16 nf=4 in the schematic) becomes four pfet_01v8_lvt of w=4, and the extraction holds 723 transistors where the schematic has 270 with its dummies. The kit picks its model bin from the device's width, so each finger is simulated in the w=4 bin, not in the bin of w=16 (see the failure note on the pump's model bins). The reference loop sets the unit current through XRREF, so the per-unit current hardly moves:
+Magic writes every finger as a device of its own, with no nf and no m. An up unit's source (w=16 nf=4 in the schematic) becomes four pfet_01v8_lvt of w=4, and the extraction holds 723 transistors where the schematic has 270 with its dummies. Each finger is then simulated in the kit's model bin for w=4, not for the device's total width, and the loop's benches take about three times as long (see the failure note on the finger-split extraction). `layout/cp_devices.py` joins the fingers back into the schematic's devices, names them as the schematic does, and keeps every wiring capacitor, and `make build/extracted/cp_devices.spice` writes that netlist after `signoff extract`. The reference loop sets the unit current through XRREF, so the per-unit current hardly moves between schematic and extraction:
 
 | Corner | Up unit, schematic | Up unit, extraction | Down unit, schematic | Down unit, extraction |
 |---|---|---|---|---|
@@ -50,43 +50,37 @@ Magic writes every finger as a device of its own, with no nf and no m. An up uni
 | ss_125C_1v71 | 6.437 uA | 6.436 uA | 6.430 uA | 6.428 uA |
 | ff_n40C_1v89 | 9.988 uA | 9.997 uA | 9.968 uA | 9.978 uA |
 
-A unit's current is Iup or Idn over 19, at trim 7 and vctrl 0.9 V, from a hand deck with sign-off's models and settings at each corner (operating point, one pump held up and one held down, schematic against `signoff extract` of commit 01d7410). Ratios and gm outside the reference loop can still differ by bin, and the loop's benches have not run the extraction yet.
+A unit's current is Iup or Idn over 19, at trim 7 and vctrl 0.9 V, from a hand deck with sign-off's models and settings at each corner (operating point, one pump held up and one held down, schematic against Magic's extraction of commit 01d7410).
 
-The extraction of commit 01d7410 holds 2.56 pF of wiring. The nets that the schematic gives an estimated load:
+The extraction of commit f58154c holds 2.69 pF of wiring. The nets that the schematic gives an estimated load:
 
 | Net | Schematic estimate | Extraction |
 |---|---|---|
-| sup | 20 fF | 96.9 fF |
-| sdn | 20 fF | 47.3 fF |
-| ups / upbs | 3 fF each | 11.2 / 9.3 fF |
-| dns / dnbs | 3 fF each | 11.6 / 11.1 fF |
-| vctrl | 15 fF | 39.9 fF |
-| dummy | 10 fF | 102.7 fF |
-| vp | 10 fF | 265.6 fF |
-| vn | 10 fF | 113.6 fF |
-| x | 5 fF | 54.5 fF |
-| fo | 5 fF | 82.6 fF |
+| up / upb / dn / dnb | | 3.4 / 6.4 / 6.0 / 5.7 fF |
+| sup | 20 fF | 104.4 fF |
+| sdn | 20 fF | 52.2 fF |
+| ups / upbs | 3 fF each | 19.0 / 19.2 fF |
+| dns / dnbs | 3 fF each | 18.3 / 17.5 fF |
+| vctrl | 15 fF | 56.0 fF |
+| dummy | 10 fF | 118.5 fF |
+| vp | 10 fF | 276.3 fF |
+| vn | 10 fF | 119.5 fF |
+| x | 5 fF | 58.0 fF |
+| fo | 5 fF | 86.5 fF |
 
-sup carries twice the wiring of sdn because it reaches 54 drain columns of 4 um between cascode fingers, against 27 columns of 2 um for sdn, and its units fill four rows against two. Moving both source nodes onto 0.3 um met3 above their tracks gave 89.3 and 44.2 fF with more coupling of sup onto vpc (hand trial on commit 5be2dd6, sup then on the top track), so they stay on met2.
+sup carries twice the wiring of sdn because it reaches 54 drain columns of 4 um between cascode fingers, against 27 columns of 2 um for sdn, and its units fill four rows against two. Moving both source nodes onto 0.3 um met3 above their tracks gave 89.3 and 44.2 fF with more coupling of sup onto vpc (hand trial on commit 5be2dd6), so they stay on met2. In the unit rows sup and sdn run one track clear of the bias gates, in the middle of the row.
 
-In the unit rows sup and sdn run one track clear of the bias gates, in the middle of the row. On the top track, next to the rail and the gate bars of the row above, sup picked up 9.9 fF onto vp (extraction of commit 5be2dd6), and next to its own gate bars 24.2 fF (hand trial). The couplings of the edge nets onto the mirror gates are now:
+### The pump's extraction in the loop
 
-| Pair | Coupling |
-|---|---|
-| sup to vpc / vp / vnc | 7.0 / 3.5 / 3.1 fF |
-| sdn to vn / vnc | 1.7 / 1.4 fF |
-| dummy to vp | 4.4 fF |
-| vctrl to vp | 1.4 fF |
-
-Most of what is left sits inside the units, where the drain columns run between the gate fingers, and in the follower sources, whose drains are the dummy node.
+The loop's benches still simulate the pump as its schematic with the estimated loads above, because its extraction raises the detector-pump gain g near lock beyond what the trim can take. With the first layout (commit 0cdf1c8 and before) in the models configuration, bench spe gave g of 3.41 to 3.55 at tt and the model bench 3.45 Icp per ps at the 4.00 GHz lock point, and after the first separation of the two paths (commit 540d975) the model bench gave 2.00 and a bandwidth of 5.17 to 5.28 MHz at tt (hand runs). The detector's outputs are inverters of w=2/1 um, and every femtofarad of the pump's input wiring, and every coupling between edge nets, moves their edges by the phase when the up and down edges come together near lock. The failure note on edge coupling gives the hand runs that split the gain into its parts. The redrawn switch rows brought one spe deck at tt and 0.9 V from g = 1.52 to 1.31, against 1.21 with the pump's devices and no wiring at all (hand runs on commits 0cdf1c8 to f58154c). The trim's lowest code gives 96 uA, which holds the bandwidth only for g up to about 1.4 at the slow-Kvco lock points, and the model bench reads about a third more than that deck near lock, so the extraction stays out of the loop until the detector's output stage or the pump's input stage is changed. This is on `signoff/pending` as layout_cp.
 
 ## Schematic against extraction
 
-Every bench of `signoff/mica_lock.toml` simulates the drawn detector as Magic's capacitance-only extraction of `build/gds/pfd.gds`, because the cell pfd has its layout key there. `netlist/pfd.spice` has lost its estimated wire loads, so it is now the LVS schematic as it stands. The pump and every other block are still schematics. The extraction is flat, and `bench/machine.py` renames the detector's inner nets in every deck (xpfd.xref.x becomes xpfd.xref_x) and fails a run whose .ic names a missing net (see the failure note on inner net names).
+Every bench of `signoff/mica_lock.toml` simulates the drawn detector as Magic's capacitance-only extraction of `build/gds/pfd.gds`, because the cell pfd has its layout key there. `netlist/pfd.spice` has lost its estimated wire loads, so it is now the LVS schematic as it stands. The pump and every other block are still schematics, the pump for the reason above. The extraction is flat, and `bench/machine.py` renames the detector's inner nets in every deck (xpfd.xref.x becomes xpfd.xref_x) and fails a run whose .ic names a missing net (see the failure note on inner net names).
 
 We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BENCH --corner CORNER` at the three corners, bench spe with `--samples 0`. The extraction runs are hand runs on commit 501faca (the commits after it up to 6f85d62 change documents and the pending list only). The schematic runs are hand runs on commit 83d46f8, whose netlists and benches are those of the CI run of 477c87a. Where the README's results table gives a row's worst figure from that CI run, the schematic runs give the same value (static phase error 12.3467 ps at ff, bandwidth 2.79291 MHz at ss, phase margin 58.9758 deg at ff, lock time 1.788 us at ss, jitter 0.712807 ps). Figures are given as tt_27C_1v80 / ss_125C_1v71 / ff_n40C_1v89. The reset overlap row itself is judged in `signoff/pfd.toml` with `bench/pfd_overlap.sp`, whose kit-device loads and 5 fF of route give 279, 369 and 220 ps on the same extraction (detector note), while the table gives the model bench's timing deck with the pump and lock detector as loads.
 
-| Figure | Limit | Schematic | pfd extracted | pfd and cp extracted | Bench |
+| Figure | Limit | Schematic | pfd extracted | pfd extracted, trim table for g = 1.32 | Bench |
 |---|---|---|---|---|---|
 | Reset overlap (pfd_overlap_ps) | 200 to 400 ps on the extraction | 272.2 / 358.8 / 215.7 ps | 279.5 / 364.1 / 224.1 ps | | model (bench/pfd_timing.sp) |
 | Blocking window, gate passing after recovery (pfd_recover_ps) | | 108.3 / 147.7 / 85.7 ps | 185.6 / 245.9 / 149.6 ps | | model |
@@ -120,7 +114,7 @@ We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BEN
 | Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | | loop |
 | Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | | loop |
 
-The column for the detector and the pump both extracted is filled once the pump is drawn and has its own layout key. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
+The last column is the whole CI run of the commit named in the README, with the trim table regenerated for the model's slope on the detector's extraction (g = 1.32, the logic note), where it differs from the column before. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
 
 Every row of the specification stays within its limit on the detector's extraction at the three corners, the loop's rows at ss alone. What moved is below.
 
@@ -143,7 +137,7 @@ The extra gain comes from coupling between the halves. ref and fb run undelayed 
 
 At ff, g from bench spe jumps between control voltages on both netlists (0.85 to 1.15), while the model's slope at the three lock points stays within 3 %, so the spe figure at ff reads the slope poorly.
 
-No row is missed, so the layout is not changed for it. The architecture measures g on the extraction of both cells with the clear in place and regenerates the trim table from it, which brings the bandwidth back to its centre. Until then the nominal bandwidth sits 0.1 MHz below its limit at tt, and the spread of g over the mismatch samples (design review, finding DR-19) would take single dies past it. On the extraction that spread is wider still: g at 0.9 V runs 1.075 to 1.653 over the 16 samples at tt, with 11 of them within 1.15 to 1.25 and samples 8 and 3 at 1.447 and 1.653.
+No row is missed, so the layout is not changed for it. The trim table is regenerated from the model bench's slope at the typical lock point on this extraction, g = 1.32 (the logic note), which brings the bandwidth to 2.93 to 2.98 MHz at tt, 2.68 to 2.92 MHz at ss and 2.85 to 2.99 MHz at ff (model bench, hand runs of commit 261a542). The spread of g over the mismatch samples (design review, finding DR-19) would still take single dies past the bandwidth's limits. On the extraction that spread is wider still: g at 0.9 V runs 1.075 to 1.653 over the 16 samples at tt, with 11 of them within 1.15 to 1.25 and samples 8 and 3 at 1.447 and 1.653.
 
 ### Blocking window, prediction time and replay
 

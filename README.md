@@ -108,15 +108,18 @@ The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary ban
 
 ## Layout
 
-The detector is drawn by `layout/pfd_cp.py`, a gdstk script that places the kit's devices by hand in one row of pfets over one row of nfets, with the two input halves as mirror images on either side of the reset gate and en (en_cp) on metal 3 over the supply rail. `make` writes `build/gds/pfd.gds` and the LVS copy of the schematic without its estimated wire loads. `signoff/pfd.toml` checks the drawn detector alone at the three corners, loaded in `bench/pfd_overlap.sp` by kit-device copies of the pump's input stages and the lock detector's input gates. The pump is not drawn yet, and the loop's benches still simulate the detector's schematic, whose wire loads follow the drawn reset loop.
+The detector and the pump are drawn by `layout/pfd_cp.py`, a gdstk script that places the kit's devices by hand in rows with hand-drawn straps, and `make` writes `build/gds/pfd.gds`, `build/gds/cp.gds` and the LVS copies of their schematics. The detector has one row of pfets over one row of nfets, with the two input halves as mirror images on either side of the reset gate. The pump has interleaved rows of up and down units with dummies at the row ends, two facing switch rows, a resistor band and a column of MIMs (`doc/layout.md`). Each block has its own configuration, `signoff/pfd.toml` and `signoff/cp.toml`, with one row on the drawn block alone at the three corners: the detector's reset overlap (`bench/pfd_overlap.sp`) and the pump's up and down current match at trim 7 (`bench/cp_match.sp`, loaded with the filter and the varactor's capacitance as kit devices and driven by copies of the detector's output stages). A via left out of the pump is the planted fault of `signoff/cp.toml`, and LVS catches it.
 
 | Block | Size | Area | DRC (Magic, KLayout) | LVS | Wiring on the extraction |
 |---|---|---|---|---|---|
 | pfd | 56.6 x 6.95 um | 389.1 um2 | 0, 0 errors | match, 88 devices | 109.1 fF |
+| cp | 173.2 x 112.7 um | 19,513 um2 | 0, 0 errors | match, 284 devices | 2.69 pF |
 
-On its extraction the reset overlap is 279 ps at tt_27C_1v80, 369 ps at ss_125C_1v71 and 220 ps at ff_n40C_1v89, inside 200 to 400 ps, and `signoff run signoff/pfd.toml` ends in SIGNOFF PASS (hand run on commit 5344aa2; doc/detector.md has the crossings). `doc/plots/pfd_layout.png` is rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
+Every bench of `signoff/mica_lock.toml` simulates the detector's capacitance-only extraction. The pump's extraction is not in the loop yet: its input and switch-gate wiring loads the detector's outputs and raises the loop gain near lock past what the trim can take (`doc/layout.md`, section "The pump's extraction in the loop", and `signoff/pending`), so the loop's benches simulate the pump's schematic with its estimated wire loads. The pictures are rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
 
 ![pfd layout](doc/plots/pfd_layout.png)
+
+![cp layout](doc/plots/cp_layout.png)
 
 ## CI
 
@@ -166,7 +169,8 @@ Each target builds what it needs first, `build/venv` with gdstk and matplotlib f
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, summed up in `doc/crossings.md`. |
 | `make tuning` | The vco bench at the three corners and the tuning-curve plot `doc/plots/tuning.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
 | `make model-plots` | Runs the model's `--plots` mode on `tests/cases/model_tt.par` (a copy of a model bench run's parameter file) and renders `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
-| `make layout-plot` | Renders `doc/plots/pfd_layout.png` from the drawn detector with KLayout's Python module (`$PYTHON_EXE`). |
+| `make layout-plot` | Renders `doc/plots/pfd_layout.png` and `doc/plots/cp_layout.png` from the drawn blocks with KLayout's Python module (`$PYTHON_EXE`). |
+| `make build/extracted/cp_devices.spice` | The pump's extraction with its fingers joined into the schematic's devices, for hand runs of the loop's decks on the drawn pump. |
 | `make tables` | The gm/ID and delay tables under `build/tables/`, which the netlists' size comments cite. |
 | `make flow` | Runs the logic through the stock ORFS flow into `build/flow/` on two OpenROAD threads and prints bench flow's figures (`bench/flow.py`, log in `build/flow.log`), in about 3.7 minutes. |
 
@@ -190,7 +194,7 @@ The project needs ngspice (45), g++, GNU make, Python 3 (standard library only f
 | `flow/` | The logic's ORFS configuration, SDC and run script |
 | `model/` | The loop model around the Verilated logic, the logic bench and their known-answer tests |
 | `tables/` | The decks and script that make the gm/ID and delay tables |
-| `layout/` | The layout script of the drawn blocks and the script that renders their pictures |
+| `layout/` | The layout script of the drawn blocks, the script that joins the fingers of the pump's extraction into its devices, and the script that renders their pictures |
 | `signoff/` | The configurations, the locked limits and the pending list |
 | `tests/` | Corner sets for the logic bench and report excerpts for the flow's reader (`cases/`), the planted faults (`faults/`) and the reader's test |
 | `doc/` | Datasheet, porting note, design review, block notes, failure notes, crossing runs, plots |

@@ -420,6 +420,8 @@ the schematic with estimated wire loads unless an entry says extraction or model
        g = 1.15.
      - Contradicts the trim table
      - The row now asks for g within 5 % of its value at the typical lock point, at every corner
-       and vctrl. The table is regenerated from that value, and the drawn pump will regenerate
-       it from the extraction.
+       and vctrl. The table is regenerated from that value: g = 1.32, the model bench's slope at
+       the typical lock point with the drawn detector extracted, which puts the nine bandwidths
+       at 2.68 to 2.99 MHz. The pump's extraction raised g to 2.0 near lock and is not in the
+       loop yet (doc/layout.md, pending layout_cp); it will regenerate the table again.
      - Pending pump_gain_ratio (bench spe at every corner).

@@ -21,16 +21,18 @@ def limit_text(row):
     return f"<= {row['max']}{unit}"
 
 
-def source(bench, measured):
+def source(bench, measured, drawn):
+    # drawn: the cells of the bench that the models configuration simulates as their extraction
     if not measured:
         return "none yet"
-    if bench == "model":
-        return "model"
-    if bench == "logic":
-        return "logic with the model"
     if bench == "flow":
         return "routed logic, extracted"
-    return "schematic"
+    if bench == "logic":
+        return "logic with the model"
+    extracted = f", {' and '.join(drawn)} extracted" if drawn else ""
+    if bench == "model":
+        return "model" + (f" on blocks measured with {' and '.join(drawn)} extracted" if drawn else "")
+    return "schematic" + extracted
 
 
 def main():
@@ -39,6 +41,8 @@ def main():
     limits = tomllib.loads((ROOT / "signoff/mica_lock.limits.toml").read_text())
     own = tomllib.loads((ROOT / "signoff/mica_lock.toml").read_text())
     limits["spec"] += own.get("spec", [])
+    laid_out = {cell["name"] for cell in own.get("cell", []) if cell.get("layout")}
+    cells = {bench["name"]: bench.get("cell", []) for bench in own.get("bench", [])}
     pending = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         key, _, reason = line.partition(" ")
@@ -74,7 +78,7 @@ def main():
             status = f"{item['status'] if item else 'not run'}: {text}"
         if row.get("stretch"):
             status = "stretch (gates nothing), " + status
-        lines.append(f"| {name} | {limit_text(row)} | {row['figure']} | {worst} | {source(bench, bool(match))} | {status} |")
+        lines.append(f"| {name} | {limit_text(row)} | {row['figure']} | {worst} | {source(bench, bool(match), [c for c in cells.get(bench, []) if c in laid_out])} | {status} |")
 
     readme = (ROOT / "README.md").read_text()
     head, rest = readme.split(BEGIN)

@@ -49,55 +49,55 @@ The cells and their area leave out the tap and fill cells. The figures come from
 
 ## Results
 
-The macro is not signed off. The whole CI run of 477c87a ended in SIGNOFF OPEN for `signoff/mica_lock.toml` and SIGNOFF PASS for `signoff/pfd.toml`. Every row of the specification that is built is met on the schematic and the model at every corner, the flow rows on the routed logic included, and the three planted faults fail their rows. What stays on `signoff/pending` is the detector's start states without the clear, the pump's layout and its fault, the spread of g, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check and the datasheet's refresh from the extraction. The detector is drawn and meets its overlap on its extraction, but the loop's benches do not simulate the extraction yet, so every analog figure in the table below comes from the schematic or the model.
+The macro is not signed off. The whole CI run of 05a9b1c ended in SIGNOFF OPEN for `signoff/mica_lock.toml` and SIGNOFF PASS for `signoff/pfd.toml` and `signoff/cp.toml`. Every row of the specification that is built is met at every corner, the flow rows on the routed logic included, and the four planted faults fail their items. The detector is simulated as its extraction in every bench that holds it, and the trim table holds the detector-pump gain measured on it (g = 1.32). The pump is drawn and checked on its own, but the loop's benches still simulate its schematic, because its extraction raises the loop gain near lock past the trim's range. What stays on `signoff/pending` is the detector's start states without the clear, the pump's extraction in the loop and the detector's prediction time, the spread of g, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check and the datasheet's refresh. The From column says which cells were simulated as extractions.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/mica_lock.toml` on commit 477c87a. 
+Figures from `signoff run signoff/mica_lock.toml` on commit 05a9b1c. 
 
 | Row | Limit | Figure | Worst value, corner | From | Status |
 |---|---|---|---|---|---|
 | range_low | <= 3.9 GHz | vco.cover_low_ghz | 3.7873 at ff_n40C_1v89 | schematic | met |
 | range_high | >= 4.1 GHz | vco.cover_high_ghz | 4.20697 at ss_125C_1v71 | schematic | met |
 | band_overlap | >= 30 % | vco.band_overlap_pct | 43.918 at ss_125C_1v71 | schematic | met |
-| phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at tt_27C_1v80 | schematic | met |
-| phase_points | >= 140 | pfdcp.phase_points | 140 at tt_27C_1v80 | schematic | met |
-| frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at tt_27C_1v80 | schematic | met |
-| frequency_points | >= 15 | pfdcp.freq_points | 15 at tt_27C_1v80 | schematic | met |
-| reference_spur | <= -42 dBc | spur.ref_spur_dbc | -78.3765 at ss_125C_1v71 | schematic | met |
-| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 28.2547 at tt_27C_1v80 | schematic | met |
-| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 12.3467 at ff_n40C_1v89 | schematic | met |
-| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 2.79291 at ss_125C_1v71 | model | met |
-| phase_margin | >= 55 deg | model.phase_margin_deg | 58.9758 at ff_n40C_1v89 | model | met |
-| lock_time | <= 2.0 us | model.lock_time_us | 1.788 at ss_125C_1v71 | model | met |
-| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.788 at ss_125C_1v71 | model | stretch (gates nothing), missed |
-| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.712807 at tt_27C_1v80 | model | met |
-| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.712807 at tt_27C_1v80 | model | stretch (gates nothing), met |
-| lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
-| lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
-| lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
-| lock_corrections_typical | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic | met |
-| lock_settled | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic | met |
-| lock_count | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic | met |
-| lock_sign | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic | met |
-| lock_corrections | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic | met |
-| model_agreement | <= 20 % | loop.model_error_pct | 14.0538 at ff_n40C_1v89 | schematic | met |
-| power | <= 35 mW | loop.power_mw | 16.1345 at tt_27C_1v80 | schematic | met |
+| phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| phase_points | >= 140 | pfdcp.phase_points | 140 at tt_27C_1v80 | schematic, pfd extracted | met |
+| frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| frequency_points | >= 15 | pfdcp.freq_points | 15 at tt_27C_1v80 | schematic, pfd extracted | met |
+| reference_spur | <= -42 dBc | spur.ref_spur_dbc | -77.7755 at ss_125C_1v71 | schematic, pfd extracted | met |
+| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 33.6155 at tt_27C_1v80 | schematic, pfd extracted | met |
+| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 11.6778 at ff_n40C_1v89 | schematic, pfd extracted | met |
+| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 2.68012 at ss_125C_1v71 | model on blocks measured with pfd extracted | met |
+| phase_margin | >= 55 deg | model.phase_margin_deg | 58.9576 at ff_n40C_1v89 | model on blocks measured with pfd extracted | met |
+| lock_time | <= 2.0 us | model.lock_time_us | 1.636 at ss_125C_1v71 | model on blocks measured with pfd extracted | met |
+| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.636 at ss_125C_1v71 | model on blocks measured with pfd extracted | stretch (gates nothing), missed |
+| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.679075 at tt_27C_1v80 | model on blocks measured with pfd extracted | met |
+| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.679075 at tt_27C_1v80 | model on blocks measured with pfd extracted | stretch (gates nothing), met |
+| lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic, pfd extracted | met |
+| lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| lock_corrections_typical | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic, pfd extracted | met |
+| lock_settled | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic, pfd extracted | met |
+| lock_count | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| lock_sign | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| lock_corrections | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic, pfd extracted | met |
+| model_agreement | <= 20 % | loop.model_error_pct | 11.1233 at ff_n40C_1v89 | schematic, pfd extracted | met |
+| power | <= 35 mW | loop.power_mw | 16.1343 at tt_27C_1v80 | schematic, pfd extracted | met |
 | logic_bench | <= 0 | logic.failures | 0 at tt_27C_1v80 | logic with the model | met |
 | logic_cases | >= 6 | logic.cases | 12 at tt_27C_1v80 | logic with the model | met |
 | logic_reset | <= 0 | logic.reset_unknowns | 0 at tt_27C_1v80 | logic with the model | met |
 | flow_routing | <= 0 | flow.route_violations | 0 at tt_27C_1v80 | routed logic, extracted | met |
-| flow_setup | >= 0 ns | flow.setup_slack_ns | 2.7283 at tt_27C_1v80 | routed logic, extracted | met |
-| flow_hold | >= 0 ns | flow.hold_slack_ns | 0.1017 at tt_27C_1v80 | routed logic, extracted | met |
+| flow_setup | >= 0 ns | flow.setup_slack_ns | 2.7214 at tt_27C_1v80 | routed logic, extracted | met |
+| flow_hold | >= 0 ns | flow.hold_slack_ns | 0.0897 at tt_27C_1v80 | routed logic, extracted | met |
 | bias_start_from_enable | <= 4100 ns | biasstart.bias_start_ns | 37.0993 at ss_125C_1v71 temp=125 | schematic | met |
 | vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 124.443 at ss_125C_1v71 temp=-40 | schematic | met |
 | vco_swing_slow | >= 0.45 V | vco.swing_v | 0.467369 at ss_125C_1v71 | schematic | met |
-| edge_region_sign | <= 0 | pfdedge.sign_errors | 0 at tt_27C_1v80 | schematic | met |
-| edge_region_points | >= 24 | pfdedge.points | 24 at tt_27C_1v80 | schematic | met |
-| edge_region_reset | <= 0 | pfdedge.stuck_points | 0 at tt_27C_1v80 | schematic | met |
-| pfd_start_reset | <= 0 | pfdstates.late_resets | 0 at tt_27C_1v80 | schematic | met |
-| pfd_start_states | <= 0 | pfdstates.wrong_sign | 16 at tt_27C_1v80 | schematic | pending: 16 of 32 runs at every corner without the clear (bench pfdstates, schematic): from the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps 177 to 480 fC a cycle the way of the set flip-flop; the detector is now cleared while en_cp is low and every start closes right (pfd_close_states and pfd_release_edge met at every corner), but a glitch on ref in lock can still leave such a state, which the loop works off by a cycle slip (doc/failures/pfd-start-whole-cycle.md) |
-| pfd_close_states | <= 0 | pfdstates.close_wrong_sign | 0 at tt_27C_1v80 | schematic | met |
-| pfd_release_edge | <= 0 | pfdstates.release_errors | 0 at tt_27C_1v80 | schematic | met |
+| edge_region_sign | <= 0 | pfdedge.sign_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| edge_region_points | >= 24 | pfdedge.points | 24 at tt_27C_1v80 | schematic, pfd extracted | met |
+| edge_region_reset | <= 0 | pfdedge.stuck_points | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| pfd_start_reset | <= 0 | pfdstates.late_resets | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| pfd_start_states | <= 0 | pfdstates.wrong_sign | 16 at tt_27C_1v80 | schematic, pfd extracted | pending: 16 of 32 runs at every corner without the clear (bench pfdstates, schematic): from the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps 177 to 480 fC a cycle the way of the set flip-flop; the detector is now cleared while en_cp is low and every start closes right (pfd_close_states and pfd_release_edge met at every corner), but a glitch on ref in lock can still leave such a state, which the loop works off by a cycle slip (doc/failures/pfd-start-whole-cycle.md) |
+| pfd_close_states | <= 0 | pfdstates.close_wrong_sign | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| pfd_release_edge | <= 0 | pfdstates.release_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` from the report.json of a whole run.
@@ -124,26 +124,26 @@ Every bench of `signoff/mica_lock.toml` simulates the detector's capacitance-onl
 ## CI
 
 <!-- ci:begin -->
-Whole CI on a clean clone of commit 477c87a with HOME empty, 8 cores: 31.2 min wall, 229.9 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
+Whole CI on a clean clone of commit 05a9b1c with HOME empty, 8 cores: 49.6 min wall, 356.9 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
 
 | Bench | Corners | Runs | Minutes | Measured as |
 |---|---|---|---|---|
-| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 159 | 53.3 | CPU |
-| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 302 | 33.7 | CPU |
-| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 197 | 28.1 | CPU |
-| fault filter_resistor_1k5 | none | 197 | 28.1 | CPU |
-| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 22.6 | CPU |
-| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 17.8 | CPU |
-| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 10.0 | wall |
-| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 7.2 | CPU |
-| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 7.2 | CPU |
-| fault detector_prediction_swap | none | 6 | 6.9 | CPU |
-| flow | none | 1 | 6.0 | CPU |
-| spur | ss_125C_1v71 | 13 | 3.2 | CPU |
-| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.6 | wall |
+| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 159 | 87.8 | CPU |
+| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 306 | 56.0 | CPU |
+| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 194 | 43.6 | CPU |
+| fault filter_resistor_1k5 | none | 194 | 37.3 | CPU |
+| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 33.8 | CPU |
+| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 24.1 | CPU |
+| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 13.2 | wall |
+| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 11.9 | CPU |
+| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 11.5 | CPU |
+| fault detector_prediction_swap | none | 6 | 10.5 | CPU |
+| flow | none | 1 | 9.4 | CPU |
+| spur | ss_125C_1v71 | 13 | 4.7 | CPU |
+| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.7 | wall |
 <!-- ci:end -->
 
-That run is within the CI budget of 35 minutes on 8 cores and under the aim of 240 CPU-min, so a 2-core machine would need about 115 minutes. `make test` runs signoff with half as many benches again as there are cores (12 on 8), and the bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), so the extra benches only wait for a slot. The loop bench thus starts early, and each fault, which signoff gives its share of those jobs, runs its three corners at once. The loop bench's band search, fit and settling run take no slot and run ahead of every other simulation. The model bench runs six times (three corners, and again under the filter fault). The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
+That run is over the CI budget of 35 minutes on 8 cores and the aim of 240 CPU-min. Most of the rise over the 31.2 min and 229.9 CPU-min of 477c87a came from the machine: the benches that the change does not touch took 35 % (vco) and 57 % (flow) more CPU, and bench vco at tt_27C_1v80 rerun by hand on the same machine right after took 6.46 CPU-min against 8.21 in the CI run. The detector's extraction itself costs 3 to 7 % on most benches (doc/layout.md, CPU time). A whole CI run on a quiet machine has not been made on this commit. `make test` runs signoff with half as many benches again as there are cores (12 on 8), and the bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), so the extra benches only wait for a slot. The loop bench thus starts early, and each fault, which signoff gives its share of those jobs, runs its three corners at once. The loop bench's band search, fit and settling run take no slot and run ahead of every other simulation. The model bench runs six times (three corners, and again under the filter fault). The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
 
 ## Commands
 

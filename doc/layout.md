@@ -93,7 +93,7 @@ We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BEN
 | Missing-edge region: wrong sign, stuck points, of 24 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | pfdedge |
 | Start states: late resets, wrong sign without the clear, through the close, release errors | 0, 0, 0, 0 | 0, 16, 0, 0 at every corner (CI 477c87a) | 0, 16, 0, 0 at every corner | | pfdstates |
 | Iup / Idn at 0.9 V | | 144.5 / 144.2, 103.0 / 102.9, 189.9 / 189.6 uA | the same | | spe |
-| Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | | spe |
+| Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | 8.4 / 2.1 / 11.7 ps | spe |
 | Static phase error over the 16 mismatch samples at tt | 50 ps | 28.25 ps worst (CI 477c87a) | 2.16 to 33.62 ps (sample 5) | | spe |
 | g at 0.9 V over the 16 mismatch samples at tt | | | 1.075 to 1.653 | | spe |
 | g at 0.55 / 0.9 / 1.25 V, tt | | 1.088 / 1.116 / 1.157 | 1.168 / 1.207 / 1.216 | | spe (pump_gain_ratio) |
@@ -103,18 +103,18 @@ We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BEN
 | Pump slope at the lock point over Icp, 3.90 / 4.00 / 4.10 GHz, tt | | 1.139 / 1.142 / 1.155 | 1.308 / 1.270 / 1.318 | | model (pump_gain_ratio) |
 | The same, ss | | 1.101 / 1.105 / 1.115 | 1.196 / 1.200 / 1.224 | | model |
 | The same, ff | | 1.122 / 1.132 / 1.122 | 1.254 / 1.254 / 1.281 | | model |
-| Bandwidth, 3.90 / 4.00 / 4.10 GHz, tt | 2.5 to 3.5 MHz | 2.880 / 2.990 / 2.979 MHz | 3.309 / 3.328 / 3.401 MHz | | model |
-| The same, ss | | 2.793 / 2.822 / 2.858 MHz | 3.039 / 3.073 / 3.145 MHz | | model |
-| The same, ff | | 2.852 / 2.920 / 2.961 MHz | 3.163 / 3.213 / 3.355 MHz | | model |
-| Phase margin, least of the three frequencies | 55 deg | 60.87 / 61.83 / 58.98 deg | 60.93 / 61.47 / 59.73 deg | | model |
-| Lock time from vctrl 0 V / VDD | 2 us | 1.200 / 1.040, 1.788 / 1.704, 1.236 / 1.084 us | 1.200 / 1.056, 1.748 / 1.696, 1.212 / 1.064 us | | model |
-| Jitter estimate at tt | 1.5 ps | 0.713 ps | 0.657 ps | | model |
+| Bandwidth, 3.90 / 4.00 / 4.10 GHz, tt | 2.5 to 3.5 MHz | 2.880 / 2.990 / 2.979 MHz | 3.309 / 3.328 / 3.401 MHz | 2.938 / 2.927 / 2.978 MHz | model |
+| The same, ss | | 2.793 / 2.822 / 2.858 MHz | 3.039 / 3.073 / 3.145 MHz | 2.680 / 2.714 / 2.921 MHz | model |
+| The same, ff | | 2.852 / 2.920 / 2.961 MHz | 3.163 / 3.213 / 3.355 MHz | 2.846 / 2.874 / 2.991 MHz | model |
+| Phase margin, least of the three frequencies | 55 deg | 60.87 / 61.83 / 58.98 deg | 60.93 / 61.47 / 59.73 deg | 60.90 / 61.76 / 58.96 deg | model |
+| Lock time from vctrl 0 V / VDD | 2 us | 1.200 / 1.040, 1.788 / 1.704, 1.236 / 1.084 us | 1.200 / 1.056, 1.748 / 1.696, 1.212 / 1.064 us | 1.216 / 1.080, 1.636 / 1.592, 1.312 / 1.164 us | model |
+| Jitter estimate at tt | 1.5 ps | 0.713 ps | 0.657 ps | 0.679 ps | model |
 | Reference spur at ss | -42 dBc | -78.38 dBc (CI 477c87a) | -77.78 dBc (-78.53 at tt, -78.00 at ff) | | spur |
-| Settling run, count errors, wrong sign, cycles judged, at ss | 1, 0, 0, at least 8 | 1 (settled in 1.349 us), 0, 0, 20 | 1 (settled in 1.125 us), 0, 0, 20 | | loop |
-| Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | | loop |
-| Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | | loop |
+| Settling run, count errors, wrong sign, cycles judged, at ss | 1, 0, 0, at least 8 | 1 (settled in 1.349 us), 0, 0, 20 | 1 (settled in 1.125 us), 0, 0, 20 | 1 (settled in 1.133 us), 0, 0, 20; tt and ff the same with 0.769 and 0.785 us | loop |
+| Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | 3.91 % (4.66 at tt, 11.12 at ff) | loop |
+| Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | 14.401 mW (16.134 at tt) | loop |
 
-The last column is the whole CI run of the commit named in the README, with the trim table regenerated for the model's slope on the detector's extraction (g = 1.32, the logic note), where it differs from the column before. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
+The last column is the whole CI run of 05a9b1c, with the trim table regenerated for the model bench's slope on the detector's extraction (g = 1.32, the logic note), given for the rows that the table moves and for the loop bench at every corner. The other rows of that run are in the README's results table. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
 
 Every row of the specification stays within its limit on the detector's extraction at the three corners, the loop's rows at ss alone. What moved is below.
 

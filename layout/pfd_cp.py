@@ -94,6 +94,17 @@ def square(cell, layer, x, y, size):
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def contact_column(cell, x, y1, y2):
+    # licon cuts centred on a diffusion edge from y1 to y2, at the pitch that fits
+    count = max(1, int((y2 - y1 - 2 * DIFF_CUT - CUT) / CUT_PITCH + 1e-6) + 1)
+    span = count * CUT + (count - 1) * (CUT_PITCH - CUT)
+    first = (y1 + y2) / 2 - span / 2 + CUT / 2
+    cuts = [first + i * CUT_PITCH for i in range(count)]
+    for y in cuts:
+        square(cell, LICON, x, y, CUT)
+    return cuts
+
+
 def track_y(name):
     return TRACK0 + TRACK_PITCH * TRACK[name]
 
@@ -134,12 +145,7 @@ class Layout:
     def terminal(self, kind, x_column, x_cut, y1, y2, net):
         # contact column on one side of a gate, tied to a rail or taken to a track
         c = self.cell
-        count = max(1, int((y2 - y1 - 2 * DIFF_CUT - CUT) / CUT_PITCH + 1e-6) + 1)
-        span = count * CUT + (count - 1) * (CUT_PITCH - CUT)
-        first = (y1 + y2) / 2 - span / 2 + CUT / 2
-        cuts = [first + i * CUT_PITCH for i in range(count)]
-        for y in cuts:
-            square(c, LICON, x_cut, y, CUT)
+        cuts = contact_column(c, x_cut, y1, y2)
         low, high = cuts[0] - CUT / 2 - LI_END, cuts[-1] + CUT / 2 + LI_END
         if net in ("vdd", "vss"):
             if kind == "p":
@@ -703,12 +709,7 @@ class Pump:
 
     def terminal(self, row, x, y1, y2, net):
         c = self.cell
-        count = max(1, int((y2 - y1 - 2 * DIFF_CUT - CUT) / CUT_PITCH + 1e-6) + 1)
-        span = count * CUT + (count - 1) * (CUT_PITCH - CUT)
-        first = (y1 + y2) / 2 - span / 2 + CUT / 2
-        cuts = [first + i * CUT_PITCH for i in range(count)]
-        for y in cuts:
-            square(c, LICON, x, y, CUT)
+        cuts = contact_column(c, x, y1, y2)
         low, high = cuts[0] - CUT / 2 - LI_END, cuts[-1] + CUT / 2 + LI_END
         if net == row.rail:
             box(c, LI, x - CUT / 2, low, x + CUT / 2, row.tap[1] - 0.005)

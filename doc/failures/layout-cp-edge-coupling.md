@@ -24,7 +24,7 @@ So three things add up: the load on the detector's outputs, the capacitance insi
 
 ## Fix
 
-Every edge net has a static net (a trim bit, en, a rail) or an empty track beside it on the switch rows, and the spines of the two paths are kept apart the same way, at the cost of six tracks (2.4 um) on each switch row. The same deck gives a width gain of 1.374 and g of 1.52 (hand run on the layout of this note). The remaining excess over the detector alone comes from the load on its outputs and from the pump's source nodes, and the trim table is regenerated from g measured at the typical lock point on this extraction.
+Every edge net has a static net (a trim bit, en, a rail) or an empty track beside it on the switch rows, and the spines of the two paths are kept apart the same way, at the cost of six tracks (2.4 um) on each switch row. The same deck gives a width gain of 1.374 and g of 1.52 (hand run on the layout of this note). The remaining excess over the detector alone comes from the load on its outputs and from the pump's source nodes.
 
 The remaining load on the detector's outputs came from the length of the input wiring. Each input ran from its spine, 20 um left of the rows, along both switch rows to its buffer's first stage, and the first stages of one path sat halfway along the other path's row. We moved the first stages of all four buffers to the start of both switch rows, so that the mid nodes (driven by the first stage) carry the distance to the last stages. The input spines now stand last in the spine zone, and the inputs take the four tracks nearest the middle of the switch rows, so each spine is a micron or two long. The mid nodes have trimb bits between them, because the trimb spines lie left of the mid spines and shield their whole run. The same deck gives, on the extraction of each commit (hand runs, tt_27C_1v80, vctrl 0.9 V):
 
@@ -39,3 +39,7 @@ The remaining load on the detector's outputs came from the length of the input w
 On f58154c the coupling between the mid nodes of one path is 0.17 and 0.16 fF, against 3.6 and 3.1 fF before, and no input couples to another by more than 1.4 fF (up to upb). The switch gates ups, upbs, dns and dnbs carry 17.5 to 19.2 fF each against 10.3 to 13.0 fF, because they reach the switches across the first stages and their tracks lie further from the middle. We have not yet split the remaining excess of g over the 1.2 of the devices alone on this layout, and the longer switch-gate wiring is the first suspect. Four other arrangements, each tried on 1ad289b, did not help on the same deck (width gain, g): en in place of the rail between ups/upbs and dns/dnbs (1.172, 1.372), the switch-gate spines right of the input spines (1.191, 1.381), empty tracks instead of trim3 between the two input pairs (1.201, 1.371) and the switch gates on the tracks just outside the inputs, with the mid nodes beyond them (1.172, 1.454).
 
 On f58154c, `signoff run signoff/cp.toml -j 2` passes DRC, LVS and the pump's match row (2.28 % at ss_125C_1v71 against 3 %, 0.63 to 2.28 % over the three corners, as on 1ad289b). The block grows to 19,513 um2.
+
+## Open
+
+The last layout still reads g = 1.31 on that deck, and the model bench reads more than the deck near lock, which is beyond the trim's lowest code. The loop's benches therefore keep the pump's schematic (signoff/pending, layout_cp), and the trim table holds g = 1.32 measured with the detector alone extracted. The detector's output inverters (w=2/1 um) or the pump's first stages must change before the pump's extraction goes into the loop.

@@ -537,6 +537,13 @@ class Strip:
         assert len(runs) <= 2, self.name
         return runs
 
+    def advance(self):
+        # x taken in the row, gap included
+        if self.tap:
+            return 0.4 + STRIP_GAP
+        left = GATE_COLUMN if len(self.groups()) == 2 else 0
+        return left + sum(self.pitch(i) for i in range(len(self.gates))) + GATE_COLUMN + 0.165 + STRIP_GAP
+
 
 def single(devices, name):
     model, (d, g, s, _), p = devices[name]
@@ -544,6 +551,21 @@ def single(devices, name):
     columns = [d if i % 2 == 0 else s for i in range(nf + 1)]
     kind = "p" if "pfet" in model else "n"
     return Strip(name, kind, round(p["w"] / nf, 3), columns, [(g, p["l"])] * nf, lvt="lvt" in model)
+
+
+def pair(devices, left, right):
+    # A buffer's first stage: two devices of one size side by side on one diffusion, the left one's
+    # gate contacted on the left. A series node between them gets no contact.
+    model, left_nets, parameters = devices[left]
+    right_nets = devices[right][1]
+    ends = [{nets[0], nets[2]} for nets in (left_nets, right_nets)]
+    shared = ends[0] & ends[1]
+    middle = (shared - {"vdd", "vss"}).pop() if len(shared) == 2 else shared.pop()
+    columns = [(ends[0] - {middle}).pop(), None if middle.endswith(".stack") else middle, (ends[1] - {middle}).pop()]
+    gates = [(left_nets[1], parameters["l"]), (right_nets[1], parameters["l"])]
+    strip = Strip(left, "p" if "pfet" in model else "n", parameters["w"], columns, gates)
+    strip.devices = [left, right]
+    return strip
 
 
 def unit_up(devices, name):
@@ -577,7 +599,8 @@ def tap_column(name):
 class PumpRow:
     def __init__(self, name, kind, height, strips, tracks, flip=False):
         self.name, self.kind, self.height, self.strips, self.flip = name, kind, height, strips, flip
-        self.tracks = {net: index for index, net in enumerate(tracks) if net}
+        self.tracks = {net: index for index, entry in enumerate(tracks) for net in entry.split()}
+        self.shields = [net for net in self.tracks if net.startswith("shield")]
         self.rail = "vdd" if kind == "p" else "vss"
 
     def place(self, y0):
@@ -615,6 +638,7 @@ class Pump:
         self.pins = {}       # (row, net) -> x of each via on the net's track
         self.columns = []    # (x, y1, y2, net) of every vertical met1 piece
         self.risers = {}     # net -> heights where its tracks, lanes and straps meet its spine
+        self.taps = {}       # tap column name -> x
 
     # ROWS
 
@@ -624,9 +648,17 @@ class Pump:
         taps, lvt_runs = [], []
         previous_lvt = None
         for strip in row.strips:
+            if isinstance(strip, float):
+                x += strip
+                continue
+            if strip == "core":
+                row.core_x = x + 0.1
+                x += 0.6
+                continue
             if strip.tap:
                 self.tap_column(row, x + 0.2)
                 taps.append(x + 0.2)
+                self.taps[strip.name] = round(x + 0.2, 3)
                 x += 0.4 + STRIP_GAP
                 continue
             if previous_lvt is not None and previous_lvt != strip.lvt:
@@ -641,6 +673,8 @@ class Pump:
             x = x_end + STRIP_GAP
         x1 = x
         row.x = (x0, x1)
+        if row.shields:
+            self.shields(row, row.core_x, x1 - 0.1)
 
         # tap strip, rail and implants
         y1, y2 = row.tap
@@ -664,6 +698,15 @@ class Pump:
         if row.kind == "p":
             box(c, NWELL, x0 - NWELL_MARGIN, row.y0 - ROW_GAP / 2, x1 + NWELL_MARGIN, row.top + ROW_GAP / 2)
         return x1
+
+    def shields(self, row, x1, x2):
+        # grounded tracks over the core, tied to the row's rail at the core's left end
+        ys = [row.track_y(name) for name in row.shields]
+        box(self.cell, MET1, x1 - PAD / 2, min(ys) - VIA_END_M1, x1 + PAD / 2, row.rail_y[1])
+        self.columns.append((x1, min(ys) - VIA_END_M1, row.rail_y[1], row.rail))
+        for name, y in zip(row.shields, ys):
+            square(self.cell, VIA, x1, y, VIA_CUT)
+            self.pins[(row.name, name)] = [x1, x2]
 
     def tap_column(self, row, x):
         c = self.cell
@@ -690,7 +733,8 @@ class Pump:
         c = self.cell
         box(c, DIFF, xs[0] - CUT / 2 - DIFF_CUT, y1, xs[-1] + CUT / 2 + DIFF_CUT, y2)
         for x_column, net in zip(xs, strip.columns):
-            self.terminal(row, x_column, y1, y2, net)
+            if net:
+                self.terminal(row, x_column, y1, y2, net)
 
         # fingers, gate bars and their contacts
         for number, (net, first, last) in enumerate(groups):
@@ -833,6 +877,33 @@ DN_OUTPUTS = [name.replace("XU", "XD") for name in UP_OUTPUTS]
 UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F N F F C F F R F", "F F F F R F F N F"]
 DN_ROWS = ["F F F N F F F F N F F F F N F F", "F F F F N F F F F F N F F F F F"]
 
+# The switching core, one slot of its upper and lower row each, left to right: dummy switch,
+# vctrl switch, the last stages, the first stages. The first stages stand at the block's right
+# edge, where the detector's outputs come in. Both directions are drawn alike, the down path
+# one row pair below the up path, with each buffer in the place of the one that drives the
+# same switch of the other direction.
+CORE_UP = [("XSUD", None), ("XSUO", None), ("XBUP.XP2", "XBUP.XN2"), ("XBUPB.XP2", "XBUPB.XN2"),
+           (("XBUP.XP1A", "XBUP.XP1B"), ("XBUP.XN1B", "XBUP.XN1A")),
+           (("XBUPB.XP1A", "XBUPB.XP1B"), ("XBUPB.XN1B", "XBUPB.XN1A"))]
+CORE_DN = [(None, "XSDD"), (None, "XSDO"), ("XBDNB.XP2", "XBDNB.XN2"), ("XBDN.XP2", "XBDN.XN2"),
+           (("XBDNB.XP1B", "XBDNB.XP1A"), ("XBDNB.XN1B", "XBDNB.XN1A")),
+           (("XBDN.XP1B", "XBDN.XP1A"), ("XBDN.XN1B", "XBDN.XN1A"))]
+
+# A tap column stands before, between and after the slots, and each carries one of the core's
+# own spines: the source node, the switch gates, the mid nodes and the inputs.
+CORE_SPINES = {"sup": 0, "ups": 1, "upbs": 2, "XBUP.mid": 3, "XBUPB.mid": 4, "up": 5, "upb": 6,
+               "sdn": 0, "dnbs": 1, "dns": 2, "XBDNB.mid": 3, "XBDN.mid": 4, "dnb": 5, "dn": 6}
+
+# control devices, left of the core in the same rows
+CONTROL = {
+    "SDN": ["XI3N", "XI2N", "XI1N", "XI0N", "", "XTN3N", "XTN2N", "XTN1N", "XTN0N", "",
+            "XTN3D", "XTN2D", "XTN1D", "XTN0D"],
+    "SDP": ["XI3P", "XI2P", "XI1P", "XI0P", "", "XTN3P", "XTN2P", "XTN1P", "XTN0P"],
+    "SUN": ["XOT", "XOVNC", "XOVN", "XIEN", "", "XTP3N", "XTP2N", "XTP1N", "XTP0N"],
+    "SUP": ["XSD", "XST", "XIEP", "XOVP", "", "XOVPC", "XTP3P", "XTP2P", "XTP1P", "",
+            "XTP0P", "XTP3U", "XTP2U", "XTP1U", "", "XTP0U"],
+}
+
 
 def unit_rows(devices, patterns, outputs, special, make, dummies):
     outputs, special = list(outputs), {key: list(names) for key, names in special.items()}
@@ -847,6 +918,49 @@ def unit_rows(devices, patterns, outputs, special, make, dummies):
     return rows
 
 
+def core_rows(devices, width):
+    # control part, core slots padded to one width so that all four rows line up, core flush right
+    def strip(entry):
+        if entry is None:
+            return None
+        return pair(devices, *entry) if isinstance(entry, tuple) else single(devices, entry)
+
+    rows = {"SDN": [], "SDP": [], "SUN": [], "SUP": []}
+    for (upper, lower), slots in ((("SDP", "SDN"), CORE_DN), (("SUP", "SUN"), CORE_UP)):
+        for index, (high, low) in enumerate(slots):
+            rows[upper].append(strip(high))
+            rows[lower].append(strip(low))
+    slots = len(CORE_UP)
+    widths = [max(s.advance() for s in (rows[name][index] for name in rows) if s) for index in range(slots)]
+    core_width = 0.6 + sum(widths) + (slots + 1) * tap_column("").advance()
+
+    control = {}
+    for name, names in CONTROL.items():
+        # the gap keeps the implant before the first tap column at its least width
+        strips = [0.3, tap_column(f"{name}0")]
+        for entry in names + [""]:
+            strips.append(single(devices, entry) if entry else tap_column(f"{name}{len(strips)}"))
+        control[name] = strips
+    length = lambda strips: sum(s if isinstance(s, float) else s.advance() for s in strips)
+    control_end = max(0.3 + length(strips) for strips in control.values())
+    core_x = max(control_end, width - core_width)
+
+    result = {}
+    for name, core in rows.items():
+        strips = control[name]
+        strips = strips + [round(core_x - 0.3 - length(strips), 3), "core"]
+        for index, s in enumerate(core):
+            strips.append(tap_column(f"spine{index}"))
+            if s:
+                strips.append(s)
+            gap = widths[index] - (s.advance() if s else 0)
+            if gap > 1e-6:
+                strips.append(round(gap, 3))
+        strips.append(tap_column(f"spine{slots}"))
+        result[name] = strips
+    return result
+
+
 def floorplan(devices):
     def s(name):
         return single(devices, name)
@@ -856,30 +970,7 @@ def floorplan(devices):
                     "C": ["XUNC"]}, unit_up, "XDMU")
     dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn, "XDMN")
     dn[1].insert(-1, s("XMNC"))
-
-    # The first stages of all four buffers open their rows, next to the input spines, so the
-    # detector's outputs (w=2/1 um inverters) drive a few microns of track and the first stages
-    # drive the mid nodes the rest of the way. Each row opens with its own path's first stages.
-    # The other path's follow, each with its last stage of this row beside it, so their switch
-    # gates leave the row early. The switches come next, each with its driver's last stage beside
-    # it and the two directions drawn alike: dummy-side driver, dummy switch, vctrl switch,
-    # vctrl-side driver.
-    switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T0"), s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T1"),
-                s("XBDN.XP1A"), s("XBDN.XP1B"), s("XBDN.XP2"), tap_column("T2"),
-                s("XBDNB.XP1A"), s("XBDNB.XP1B"), s("XBDNB.XP2"), tap_column("T3"),
-                s("XBUP.XP2"), tap_column("T4"), s("XSUD"), s("XSUO"), tap_column("T5"), s("XBUPB.XP2"), tap_column("T6"),
-                s("XIEP"), s("XI3P"), s("XI2P"), s("XI1P"), s("XI0P"), s("XSD"), tap_column("T7"),
-                s("XST"), s("XOVP"), s("XOVPC"), s("XTP3P"), s("XTP2P"), s("XTP1P"), s("XTP0P"), tap_column("T8"),
-                s("XTP3U"), s("XTP2U"), s("XTP1U"), s("XTP0U"), s("XTN3P"), s("XTN2P"), s("XTN1P"), s("XTN0P"),
-                tap_column("T9")]
-    switch_n = [s("XBDNB.XN1A"), s("XBDNB.XN1B"), tap_column("T0"), s("XBDN.XN1B"), s("XBDN.XN1A"), tap_column("T1"),
-                s("XBUP.XN1A"), s("XBUP.XN1B"), s("XBUP.XN2"), tap_column("T2"),
-                s("XBUPB.XN1A"), s("XBUPB.XN1B"), s("XBUPB.XN2"), tap_column("T3"),
-                s("XBDNB.XN2"), tap_column("T4"), s("XSDD"), s("XSDO"), tap_column("T5"), s("XBDN.XN2"), tap_column("T6"),
-                s("XIEN"), s("XI3N"), s("XI2N"), s("XI1N"), s("XI0N"), s("XOT"), tap_column("T7"),
-                s("XOVNC"), s("XOVN"), s("XTP3N"), s("XTP2N"), s("XTP1N"), s("XTP0N"), tap_column("T8"),
-                s("XTN3N"), s("XTN2N"), s("XTN1N"), s("XTN0N"), s("XTN3D"), s("XTN2D"), s("XTN1D"), s("XTN0D"),
-                tap_column("T9")]
+    core = core_rows(devices, 0.3 + max(sum(strip.advance() for strip in row) for row in up))
 
     # amplifier and bias nfets, the lvt inputs together under one implant
     amp_n = [s("XMNI1"), s("XMNI2"), s("XMO1"), s("XMO2"),
@@ -887,65 +978,59 @@ def floorplan(devices):
              s("XMT"), s("XMO5A"), s("XMO5B"), s("XMPSA"), s("XMPSB")]
     amp_p1 = [s(f"XMOP{i}.XMS") for i in range(1, 9)] + [s("XMPT"), s("XMPI1"), s("XMPI2"), s("XMO3"), s("XMO4")]
     amp_p2 = [s("XMP1"), s("XMP2"), s("XMPC1"), s("XMPC2"), s("XMXR"), s("XMNR"), s("XMPCA"), s("XMPCB")]
-    return up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2
+    return up, dn, core, amp_n, amp_p1, amp_p2
 
 
 # TRACKS, from the gate bars up
-UNIT_TRACKS = ["vp", "vpc", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "", "sup", "xr", "vnr", "mid"]
-SINK_TRACKS = ["vn", "vnc", "cgn0", "cgn1", "cgn2", "cgn3", "", "sdn", "nc1", "mid"]
-BUFFERS = ["XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid", "stack"]
-TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
-GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
-# The switch rows face each other, the nfet row turned over, and both count their tracks from
-# the gate bars in the middle. The pump's inputs take the tracks nearest the middle, so their
-# spines are a micron or two long, then the buffers' mid nodes and the switch gates. vp, vpc, vn
-# and vnc lie at the far ends. A net of the up path and
-# one of the down path never lie side by side, because near lock both paths switch together and
-# each edge would move the other by the phase. Nor do two edge nets of one path, because each
-# coupling slows the detector's outputs and the switch gates, and the loop gain grows with it near
-# lock. A trim bit, en, a rail or an empty track stands between them: all are driven from outside
-# and static in lock. enb comes from a small inverter and feeds a buffer, so it lies away from
-# every edge net. The shields of the mid nodes are trimb bits, because their spines lie left of the
-# mid spines and so they shield the whole run. The inputs keep empty tracks where they can, since
-# a shield beside an input is load on the detector.
-# sup and sdn take the outermost tracks, next to the unit rows they come from.
-def edge_tracks(rail):
-    return ["up", "", "upb", "trim3", "dn", "", "dnb", "trim2", "XBUP.mid", "trimb3", "XBUPB.mid", "trimb0",
-            "XBDN.mid", "trimb2", "XBDNB.mid", "trimb1", "ups", "trim1", "upbs", rail, "dns", "trim0", "dnbs", "",
-            "stack", "dummy", "vctrl", "enb", "en"]
+# sup and sdn lie on the outer tracks of the unit rows with an empty track inside, and reach the
+# core's source spine at the rows' right end.
+UNIT_TRACKS = ["vp", "vpc", "mid", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "xr", "vnr", "", "sup"]
+SINK_TRACKS = ["vn", "vnc", "mid", "cgn0", "cgn1", "cgn2", "cgn3", "nc1", "", "sdn"]
 
-
-SWITCH_P_TRACKS = (edge_tracks("vss") + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
-SWITCH_N_TRACKS = (edge_tracks("vdd") + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
+# The core's rows count their tracks from the gate bars, where its nets are short. Nets of the
+# core that meet nowhere share a track, and the core's tracks take the same heights as control
+# nets left of it. A grounded shield lies between every two tracks of edge nets. The rail of the
+# other kind, en or enb, vctrl and dummy run in from the spines on tracks of their own, and the
+# source node lies outermost.
+CORE_TRACKS = {
+    "SUP": ["up upb ups dtop", "shield1 ttop", "upbs en", "shield2 vp", "XBUP.mid vpc", "shield3 cgp3",
+            "XBUPB.mid cgp2", "vss", "enb", "vctrl", "dummy", "sup cgp1", "cgp0",
+            "trimb3", "trimb2", "trimb1", "trimb0", "trim3", "trim2", "trim1", "trim0"],
+    "SUN": ["up upb ups vnt", "shield1 vnc", "upbs vn", "shield2 en", "XBUP.mid vpc", "shield3 cgp3",
+            "XBUPB.mid cgp2", "enb", "cgp1", "cgp0", "trim3", "trim2", "trim1", "trim0"],
+    "SDP": ["dnb dn dnbs vnc", "shield1 cgn3", "dns cgn2", "shield2 cgn1", "XBDNB.mid cgn0", "shield3 trimb3",
+            "XBDN.mid trimb2", "en", "trimb1", "trimb0", "trim3", "trim2", "trim1", "trim0"],
+    "SDN": ["dnb dn dnbs vnc", "shield1 cgn3", "dns cgn2", "shield2 cgn1", "XBDNB.mid cgn0", "shield3 trimb3",
+            "XBDN.mid trimb2", "vdd", "en", "vctrl", "dummy", "sdn trimb1", "trimb0",
+            "trim3", "trim2", "trim1", "trim0"],
+}
+CORE_HEIGHT = {"SDN": 8.0, "SDP": 5.0, "SUN": 5.0, "SUP": 12.0}  # the tallest finger, or the tracks
 AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
                 "fo", "dummy", "vctrl"]
 AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
 AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr", "vnr"]
 
-# Spines from left to right. The edge nets and the source nodes lie nearest the rows, so
-# their tracks stay short and the bias spines never run beside them, and the pump's four inputs
-# lie last of all. The up and down paths are kept apart by static spines, as on the tracks.
+TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
+GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
+# Spines from left to right, the nets that reach the core nearest the rows.
 SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
-           "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
-          ["enb"] + TRIM[4:] + ["trim1", "en", "", "XBUP.mid", "trim2", "XBUPB.mid", "", "XBDN.mid", "trim0",
-                                "XBDNB.mid", "", "dummy", "vctrl", "", "sup", "ups", "", "upbs", "", "sdn", "dns", "",
-                                "dnbs", "", "up", "", "upb", "trim3", "dn", "", "dnb"])
+           "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS + TRIM + ["enb", "en", "dummy", "vctrl"])
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 
 def draw_pump(devices):
-    up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2 = floorplan(devices)
-    rows = ([PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
-            [PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS),
-             PumpRow("SN", "n", 18.0, switch_n, SWITCH_N_TRACKS, flip=True),
-             PumpRow("SP", "p", 18.4, switch_p, SWITCH_P_TRACKS)] +
+    up, dn, core, amp_n, amp_p1, amp_p2 = floorplan(devices)
+    switch = [PumpRow(name, "n" if name[-1] == "N" else "p", CORE_HEIGHT[name], core[name], CORE_TRACKS[name],
+                      flip=name[-1] == "N") for name in ("SDN", "SDP", "SUN", "SUP")]
+    rows = ([PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS)] +
+            [PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)] + switch +
             [PumpRow(f"U{i}", "p", 4.0, strips, UNIT_TRACKS) for i, strips in enumerate(up)] +
             [PumpRow("AP1", "p", 4.0, amp_p1, AMP_P1_TRACKS), PumpRow("AP2", "p", 4.0, amp_p2, AMP_P2_TRACKS)])
 
     # clear of the largest MIM's bottom plate, and of its capm by more than the 1.34 um keep-out
     supply_x = {"vdd": 21.2, "vss": 22.8}
     spine_x0 = 24.4
-    spines = {net: round(spine_x0 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES) if net}
+    spines = {net: round(spine_x0 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES)}
     spines.update(supply_x)
     x_rows = spine_x0 + SPINE_PITCH * len(SPINES) + 1.0
 
@@ -964,6 +1049,8 @@ def draw_pump(devices):
         else:
             pump.row(row, x_rows)
         y = row.top + ROW_GAP
+    core_spines = {net: pump.taps[f"spine{index}"] for net, index in CORE_SPINES.items()}
+    spines.update(core_spines)
     pump.tracks(rows, spines)
     resistors(pump).finish(spines)
     for net, x, y_strap in mims(pump, 0.5):

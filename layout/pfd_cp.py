@@ -482,38 +482,31 @@ NWELL_MARGIN = 0.6
 
 def pump_devices(path):
     # the netlist flattened: name -> (model, nets, parameters); a subcircuit's own nets take its instance name
-    subckts, top, current = {}, [], None
+    def split(words):
+        plain = [w for w in words[1:] if "=" not in w]
+        return plain[:-1], plain[-1], {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+
+    subckts, devices, current = {}, {}, None
     for line in path.read_text().splitlines():
         words = line.split("$")[0].split()
-        if not words or words[0].startswith("*") or words[0].startswith("Cw"):
+        if not words or words[0].startswith(("*", "Cw")):
             continue
         if words[0] == ".subckt":
             current = words[1]
             subckts[current] = (words[2:], [])
         elif words[0] == ".ends":
             current = None
-        elif current and current != "cp":
+        elif current not in (None, "cp"):
             subckts[current][1].append(words)
         elif words[0].startswith("X"):
-            top.append(words)
-
-    def split(words):
-        plain = [w for w in words[1:] if "=" not in w]
-        parameters = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
-        return plain[:-1], plain[-1], parameters
-
-    devices = {}
-    for words in top:
-        nets, model, parameters = split(words)
-        if model not in subckts:
-            devices[words[0]] = (model, nets, parameters)
-            continue
-        pins, body = subckts[model]
-        ports = dict(zip(pins, nets))
-        for inner in body:
-            inner_nets, inner_model, inner_parameters = split(inner)
-            devices[f"{words[0]}.{inner[0]}"] = (
-                inner_model, [ports.get(n, f"{words[0]}.{n}") for n in inner_nets], inner_parameters)
+            nets, model, parameters = split(words)
+            pins, body = subckts.get(model, (nets, [words]))
+            ports = dict(zip(pins, nets))
+            for inner in body:
+                inner_nets, inner_model, inner_parameters = split(inner)
+                name = words[0] if model not in subckts else f"{words[0]}.{inner[0]}"
+                devices[name] = (inner_model, [ports.get(n, f"{words[0]}.{n}") for n in inner_nets],
+                                 inner_parameters)
     return devices
 
 
@@ -529,7 +522,7 @@ class Strip:
     def groups(self):
         # runs of fingers with one gate net; the first is contacted on the left if there are two
         runs = []
-        for index, (net, length) in enumerate(self.gates):
+        for index, (net, _) in enumerate(self.gates):
             if runs and runs[-1][0] == net:
                 runs[-1][2] = index
             else:
@@ -541,21 +534,23 @@ class Strip:
         # x taken in the row, gap included
         if self.tap:
             return 0.4 + STRIP_GAP
-        left = GATE_COLUMN if len(self.groups()) == 2 else 0
-        return left + sum(self.pitch(i) for i in range(len(self.gates))) + GATE_COLUMN + 0.165 + STRIP_GAP
+        pitches = sum(self.pitch(i) for i in range(len(self.gates)))
+        return GATE_COLUMN * len(self.groups()) + pitches + 0.165 + STRIP_GAP
 
 
 def single(devices, name):
     model, (d, g, s, _), p = devices[name]
     nf = int(p.get("nf", 1))
     columns = [d if i % 2 == 0 else s for i in range(nf + 1)]
-    kind = "p" if "pfet" in model else "n"
-    return Strip(name, kind, round(p["w"] / nf, 3), columns, [(g, p["l"])] * nf, lvt="lvt" in model)
+    return Strip(name, "p" if "pfet" in model else "n", round(p["w"] / nf, 3), columns, [(g, p["l"])] * nf,
+                 lvt="lvt" in model)
 
 
-def pair(devices, left, right):
-    # A buffer's first stage: two devices of one size side by side on one diffusion, the left one's
-    # gate contacted on the left. A series node between them gets no contact.
+def pair(devices, buffer, kind):
+    # A buffer's first stage: its two devices of one kind side by side on one diffusion, the
+    # input's gate on the right. A series node between them gets no contact.
+    left, right = sorted((f"{buffer}.X{kind.upper()}1{x}" for x in "AB"),
+                         key=lambda name: devices[name][1][1] in ("up", "upb", "dn", "dnb"))
     model, left_nets, parameters = devices[left]
     right_nets = devices[right][1]
     ends = [{nets[0], nets[2]} for nets in (left_nets, right_nets)]
@@ -563,7 +558,7 @@ def pair(devices, left, right):
     middle = (shared - {"vdd", "vss"}).pop() if len(shared) == 2 else shared.pop()
     columns = [(ends[0] - {middle}).pop(), None if middle.endswith(".stack") else middle, (ends[1] - {middle}).pop()]
     gates = [(left_nets[1], parameters["l"]), (right_nets[1], parameters["l"])]
-    strip = Strip(left, "p" if "pfet" in model else "n", parameters["w"], columns, gates)
+    strip = Strip(left, kind, parameters["w"], columns, gates)
     strip.devices = [left, right]
     return strip
 
@@ -572,15 +567,13 @@ def unit_up(devices, name):
     # source fingers and cascode fingers on one diffusion, sharing a mid column
     _, (mid, vp, vdd, _), _ = devices[name + ".XMS"]
     _, (out, vpc, _, _), _ = devices[name + ".XMC"]
-    columns = [mid, vdd, mid, vdd, mid, out, mid, out]
-    return Strip(name, "p", 4.0, columns, [(vp, 0.5)] * 4 + [(vpc, 1.0)] * 3, lvt=True)
+    return Strip(name, "p", 4.0, [mid, vdd, mid, vdd, mid, out, mid, out], [(vp, 0.5)] * 4 + [(vpc, 1.0)] * 3, lvt=True)
 
 
 def unit_dn(devices, name):
     _, (mid, vn, vss, _), _ = devices[name + ".XMS"]
     _, (out, vnc, _, _), _ = devices[name + ".XMC"]
-    columns = [mid, vss, mid, out, mid]
-    return Strip(name, "n", 2.0, columns, [(vn, 0.5)] * 2 + [(vnc, 0.3)] * 2)
+    return Strip(name, "n", 2.0, [mid, vss, mid, out, mid], [(vn, 0.5)] * 2 + [(vnc, 0.3)] * 2)
 
 
 def dummy(template, name):
@@ -615,11 +608,10 @@ class PumpRow:
                 raise ValueError(f"row {self.name}: no room for track {index} ({net})")
 
     def key(self, net):
-        if net in self.tracks:
-            return net
-        local = net.split(".")[-1]
-        if "." in net and local in self.tracks:
-            return local
+        # a net inside a unit takes the track of its local name
+        for key in (net, net.split(".")[-1] if "." in net else None):
+            if key in self.tracks:
+                return key
         raise KeyError(f"row {self.name} has no track for {net}")
 
     def track_y(self, net):
@@ -631,9 +623,8 @@ class PumpRow:
 
 
 class Pump:
-    def __init__(self, devices):
+    def __init__(self):
         self.cell = gdstk.Cell("cp")
-        self.devices = devices
         self.drawn = set()
         self.pins = {}       # (row, net) -> x of each via on the net's track
         self.columns = []    # (x, y1, y2, net) of every vertical met1 piece
@@ -651,10 +642,6 @@ class Pump:
             if isinstance(strip, float):
                 x += strip
                 continue
-            if strip == "core":
-                row.core_x = x + 0.1
-                x += 0.6
-                continue
             if strip.tap:
                 self.tap_column(row, x + 0.2)
                 taps.append(x + 0.2)
@@ -665,16 +652,22 @@ class Pump:
                 x += 0.8   # lvtn kept clear of the other devices' gates
             previous_lvt = strip.lvt
             x_end = self.strip(row, strip, x)
-            if strip.lvt:
-                if lvt_runs and lvt_runs[-1][1] >= x - STRIP_GAP - 0.01:
-                    lvt_runs[-1][1] = x_end
-                else:
-                    lvt_runs.append([x - 0.2, x_end])
+            if strip.lvt and lvt_runs and lvt_runs[-1][1] >= x - STRIP_GAP - 0.01:
+                lvt_runs[-1][1] = x_end
+            elif strip.lvt:
+                lvt_runs.append([x - 0.2, x_end])
             x = x_end + STRIP_GAP
         x1 = x
         row.x = (x0, x1)
+
+        # grounded tracks over the core, tied to the rail 0.7 um before the core's first spine
         if row.shields:
-            self.shields(row, row.core_x, x1 - 0.1)
+            x_tie, ys = self.taps["spine0"] - 0.7, [row.track_y(name) for name in row.shields]
+            box(c, MET1, x_tie - PAD / 2, min(ys) - VIA_END_M1, x_tie + PAD / 2, row.rail_y[1])
+            self.columns.append((x_tie, min(ys) - VIA_END_M1, row.rail_y[1], row.rail))
+            for name, y in zip(row.shields, ys):
+                square(c, VIA, x_tie, y, VIA_CUT)
+                self.pins[(row.name, name)] = [x_tie, x1 - 0.1]
 
         # tap strip, rail and implants
         y1, y2 = row.tap
@@ -699,15 +692,6 @@ class Pump:
             box(c, NWELL, x0 - NWELL_MARGIN, row.y0 - ROW_GAP / 2, x1 + NWELL_MARGIN, row.top + ROW_GAP / 2)
         return x1
 
-    def shields(self, row, x1, x2):
-        # grounded tracks over the core, tied to the row's rail at the core's left end
-        ys = [row.track_y(name) for name in row.shields]
-        box(self.cell, MET1, x1 - PAD / 2, min(ys) - VIA_END_M1, x1 + PAD / 2, row.rail_y[1])
-        self.columns.append((x1, min(ys) - VIA_END_M1, row.rail_y[1], row.rail))
-        for name, y in zip(row.shields, ys):
-            square(self.cell, VIA, x1, y, VIA_CUT)
-            self.pins[(row.name, name)] = [x1, x2]
-
     def tap_column(self, row, x):
         c = self.cell
         implant = NSDM if row.kind == "p" else PSDM
@@ -723,10 +707,7 @@ class Pump:
         assert strip.kind == row.kind, strip.name
         self.drawn.update(strip.devices)
         groups = strip.groups()
-        left_contact = len(groups) == 2
-        if left_contact:
-            x += GATE_COLUMN
-        xs = [x]
+        xs = [x + GATE_COLUMN * (len(groups) - 1)]
         for index in range(len(strip.gates)):
             xs.append(round(xs[-1] + strip.pitch(index), 3))
         y1, y2 = row.diff, row.diff + strip.width
@@ -738,16 +719,13 @@ class Pump:
 
         # fingers, gate bars and their contacts
         for number, (net, first, last) in enumerate(groups):
-            contact = xs[0] - GATE_COLUMN if number == 0 and left_contact else xs[-1] + GATE_COLUMN
+            contact = xs[0] - GATE_COLUMN if number < len(groups) - 1 else xs[-1] + GATE_COLUMN
             fingers = []
             for index in range(first, last + 1):
-                length = strip.gates[index][1]
-                middle = (xs[index] + xs[index + 1]) / 2
-                fingers.append((middle - length / 2, middle + length / 2))
-                box(c, POLY, middle - length / 2, row.y0, middle + length / 2, y2 + GATE_END)
-            left = min(fingers[0][0], contact - 0.165)
-            right = max(fingers[-1][1], contact + 0.165)
-            box(c, POLY, left, row.y0, right, row.y0 + 0.35)
+                middle, length = (xs[index] + xs[index + 1]) / 2, strip.gates[index][1]
+                fingers += [middle - length / 2, middle + length / 2]
+                box(c, POLY, fingers[-2], row.y0, fingers[-1], y2 + GATE_END)
+            box(c, POLY, min(fingers[0], contact - 0.165), row.y0, max(fingers[-1], contact + 0.165), row.y0 + 0.35)
             self.gate_contact(row, contact, net)
         return xs[-1] + GATE_COLUMN + 0.165
 
@@ -759,8 +737,7 @@ class Pump:
             box(c, LI, x - CUT / 2, low, x + CUT / 2, row.tap[1] - 0.005)
             return
         box(c, LI, x - CUT / 2, low, x + CUT / 2, high)
-        y = min(max(row.track_y(net), low + CUT / 2), high - CUT / 2)
-        y = round(y / 0.005) * 0.005
+        y = round(min(max(row.track_y(net), low + CUT / 2), high - CUT / 2) / 0.005) * 0.005
         square(c, MCON, x, y, CUT)
         self.stub(row, x, y - CUT / 2 - M1_END, y + CUT / 2 + M1_END, net)
 
@@ -771,7 +748,7 @@ class Pump:
         box(c, LI, x - 0.085, y - 0.175, x + 0.085, y + 0.175)
         square(c, MCON, x, y, CUT)
         if net == row.rail:
-            # a dummy's gate goes straight up to the rail
+            # a gate on the row's own rail goes straight up to it
             box(c, MET1, x - PAD / 2, y - 0.145, x + PAD / 2, row.rail_y[0] + 0.2)
             self.columns.append((x, y - 0.145, row.rail_y[0], net))
             return
@@ -782,8 +759,7 @@ class Pump:
         box(self.cell, MET1, x - PAD / 2, y1, x + PAD / 2, y2)
         box(self.cell, MET1, x - PAD / 2, y_track - VIA_END_M1, x + PAD / 2, y_track + VIA_END_M1)
         low, high = min(y1, y_track - VIA_END_M1), max(y2, y_track + VIA_END_M1)
-        gap = max(y1, y_track - VIA_END_M1) - min(y2, y_track + VIA_END_M1)
-        width = PAD if gap < 0.3 else WIRE
+        width = PAD if max(y1, y_track - VIA_END_M1) - min(y2, y_track + VIA_END_M1) < 0.3 else WIRE
         box(self.cell, MET1, x - width / 2, low, x + width / 2, high)
         self.columns.append((x, low, high, net))
         xs = self.pins.setdefault((row.name, net), [])
@@ -813,19 +789,13 @@ class Pump:
                 box(self.cell, MET2, left, y - width / 2, right, y + width / 2)
             if net in spines:
                 self.via2(spines[net], y)
+        for x, y1, y2, net in self.columns:
+            pieces.setdefault(("column", round(x, 3)), []).append((y1, y2, net))
         for place, group in pieces.items():
             for i, (low, high, net) in enumerate(group):
                 for other_low, other_high, other in group[i + 1:]:
-                    if low < other_high + 0.14 and other_low < high + 0.14:
-                        raise ValueError(f"{net} and {other} meet on track {place}")
-        columns = {}
-        for x, y1, y2, net in self.columns:
-            columns.setdefault(round(x, 3), []).append((y1, y2, net))
-        for x, group in columns.items():
-            for i, (low, high, net) in enumerate(group):
-                for other_low, other_high, other in group[i + 1:]:
                     if net != other and low < other_high + 0.14 and other_low < high + 0.14:
-                        raise ValueError(f"{net} and {other} meet on the column at {x}")
+                        raise ValueError(f"{net} and {other} meet on {place}")
 
     def via2(self, x, y):
         box(self.cell, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
@@ -841,18 +811,15 @@ class Pump:
             if net in ports:
                 self.cell.add(gdstk.Label(net, (x, min(ys)), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
 
-    def supply(self, rows, net, x, width, ports):
+    def supply(self, rows, net, x, width):
         # rails run left to their supply's wide spine, with a stack of vias at each
         ys = []
-        for row in rows:
-            if row.rail != net:
-                continue
+        for row in (row for row in rows if row.rail == net):
             y1, y2 = sorted(row.outer(y) for y in row.rail_y)
             box(self.cell, MET1, x - width / 2, y1, row.x[0], y2)
             y = (y1 + y2) / 2
-            for k in range(-1, 2):
-                xv = x + k * 0.4
-                square(self.cell, VIA, xv, y, VIA_CUT)
+            for k in (-0.4, 0, 0.4):
+                square(self.cell, VIA, x + k, y, VIA_CUT)
             box(self.cell, MET2, x - width / 2, y1, x + width / 2, y2)
             for k in (-0.25, 0.25):
                 square(self.cell, VIA2, x + k, y, 0.2)
@@ -860,49 +827,34 @@ class Pump:
         ys += self.risers.get(net, [])
         box(self.cell, MET3, x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
         self.cell.add(gdstk.Label(net, (x, min(ys)), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
-        return min(ys), max(ys)
 
 
 # FLOORPLAN
 
 # The output units are spread so that every trim group covers the rows evenly.
-UP_OUTPUTS = ["XUF01", "XUT3A", "XUF02", "XUT2A", "XUF03", "XUT3B", "XUF04", "XUT1A", "XUF05",
-              "XUT3C", "XUF06", "XUT2B", "XUF07", "XUT3D", "XUF08", "XUT0", "XUF09", "XUT3E",
-              "XUF10", "XUT2C", "XUF11", "XUT3F", "XUF12", "XUT1B", "XUT3G", "XUT2D", "XUT3H"]
+UP_OUTPUTS = ("XUF01 XUT3A XUF02 XUT2A XUF03 XUT3B XUF04 XUT1A XUF05 XUT3C XUF06 XUT2B XUF07 XUT3D "
+              "XUF08 XUT0 XUF09 XUT3E XUF10 XUT2C XUF11 XUT3F XUF12 XUT1B XUT3G XUT2D XUT3H").split()
 DN_OUTPUTS = [name.replace("XU", "XD") for name in UP_OUTPUTS]
 
-# Reference (R), down-mirror (N) and replica (C) units sit among the outputs of their rows,
-# so a gradient along a row moves the reference and its outputs alike. The mean place of the
-# R units and of the N units lies within a third of a unit of the rows' middles.
+# Reference (R), down-mirror (N) and replica (C) units sit among the outputs of their rows, the mean
+# place of the R and of the N units within a third of a unit of the rows' middles.
 UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F N F F C F F R F", "F F F F R F F N F"]
 DN_ROWS = ["F F F N F F F F N F F F F N F F", "F F F F N F F F F F N F F F F F"]
 
-# The switching core, one slot of its upper and lower row each, left to right: dummy switch,
-# vctrl switch, the last stages, the first stages. The first stages stand at the block's right
-# edge, where the detector's outputs come in. Both directions are drawn alike, the down path
-# one row pair below the up path, with each buffer in the place of the one that drives the
-# same switch of the other direction.
-CORE_UP = [("XSUD", None), ("XSUO", None), ("XBUP.XP2", "XBUP.XN2"), ("XBUPB.XP2", "XBUPB.XN2"),
-           (("XBUP.XP1A", "XBUP.XP1B"), ("XBUP.XN1B", "XBUP.XN1A")),
-           (("XBUPB.XP1A", "XBUPB.XP1B"), ("XBUPB.XN1B", "XBUPB.XN1A"))]
-CORE_DN = [(None, "XSDD"), (None, "XSDO"), ("XBDNB.XP2", "XBDNB.XN2"), ("XBDN.XP2", "XBDN.XN2"),
-           (("XBDNB.XP1B", "XBDNB.XP1A"), ("XBDNB.XN1B", "XBDNB.XN1A")),
-           (("XBDN.XP1B", "XBDN.XP1A"), ("XBDN.XN1B", "XBDN.XN1A"))]
+# The switching core, left to right in both its rows: dummy switch, vctrl switch, last stages and
+# first stages at the right edge, where the detector's outputs come in. The down path is drawn as the
+# up path, each buffer in the place of the one that drives the same switch.
+CORE = {"SDN": ("SDP", ["XSDD", "XSDO"], ["XBDNB", "XBDN"]), "SUP": ("SUN", ["XSUD", "XSUO"], ["XBUP", "XBUPB"])}
+DOWN = {"sup": "sdn", "up": "dnb", "upb": "dn", "ups": "dnbs", "upbs": "dns", "XBUP.mid": "XBDNB.mid",
+        "XBUPB.mid": "XBDN.mid", "vss": "vdd", "enb": "en", "SUP": "SDN", "SUN": "SDP"}
+# the spines on the tap columns before, between and after the slots
+CORE_SPINES = ["sup", "ups", "upbs", "XBUP.mid", "XBUPB.mid", "up", "upb"]
 
-# A tap column stands before, between and after the slots, and each carries one of the core's
-# own spines: the source node, the switch gates, the mid nodes and the inputs.
-CORE_SPINES = {"sup": 0, "ups": 1, "upbs": 2, "XBUP.mid": 3, "XBUPB.mid": 4, "up": 5, "upb": 6,
-               "sdn": 0, "dnbs": 1, "dns": 2, "XBDNB.mid": 3, "XBDN.mid": 4, "dnb": 5, "dn": 6}
-
-# control devices, left of the core in the same rows
-CONTROL = {
-    "SDN": ["XI3N", "XI2N", "XI1N", "XI0N", "", "XTN3N", "XTN2N", "XTN1N", "XTN0N", "",
-            "XTN3D", "XTN2D", "XTN1D", "XTN0D"],
-    "SDP": ["XI3P", "XI2P", "XI1P", "XI0P", "", "XTN3P", "XTN2P", "XTN1P", "XTN0P"],
-    "SUN": ["XOT", "XOVNC", "XOVN", "XIEN", "", "XTP3N", "XTP2N", "XTP1N", "XTP0N"],
-    "SUP": ["XSD", "XST", "XIEP", "XOVP", "", "XOVPC", "XTP3P", "XTP2P", "XTP1P", "",
-            "XTP0P", "XTP3U", "XTP2U", "XTP1U", "", "XTP0U"],
-}
+# control devices left of the core, with a tap column at each bar
+CONTROL = {"SDN": "XI3N XI2N XI1N XI0N | XTN3N XTN2N XTN1N XTN0N | XTN3D XTN2D XTN1D XTN0D",
+           "SDP": "XI3P XI2P XI1P XI0P | XTN3P XTN2P XTN1P XTN0P",
+           "SUN": "XOT XOVNC XOVN XIEN | XTP3N XTP2N XTP1N XTP0N",
+           "SUP": "XSD XST XIEP XOVP | XOVPC XTP3P XTP2P XTP1P | XTP0P XTP3U XTP2U XTP1U | XTP0U"}
 
 
 def unit_rows(devices, patterns, outputs, special, make, dummies):
@@ -919,145 +871,117 @@ def unit_rows(devices, patterns, outputs, special, make, dummies):
 
 
 def core_rows(devices, width):
-    # control part, core slots padded to one width so that all four rows line up, core flush right
-    def strip(entry):
-        if entry is None:
-            return None
-        return pair(devices, *entry) if isinstance(entry, tuple) else single(devices, entry)
+    # The core's slots take one width in all four rows, and the core ends flush with the unit rows.
+    cores = {}
+    for name, (other, switches, buffers) in CORE.items():
+        for row in (name, other):
+            cores[row] = ([single(devices, s) if row == name else None for s in switches] +
+                          [single(devices, f"{b}.X{row[-1]}2") for b in buffers] +
+                          [pair(devices, b, row[-1].lower()) for b in buffers])
+    widths = [max(s.advance() for s in slot if s) for slot in zip(*cores.values())]
+    core_width = 0.6 + sum(widths) + (len(widths) + 1) * tap_column("").advance()
 
-    rows = {"SDN": [], "SDP": [], "SUN": [], "SUP": []}
-    for (upper, lower), slots in ((("SDP", "SDN"), CORE_DN), (("SUP", "SUN"), CORE_UP)):
-        for index, (high, low) in enumerate(slots):
-            rows[upper].append(strip(high))
-            rows[lower].append(strip(low))
-    slots = len(CORE_UP)
-    widths = [max(s.advance() for s in (rows[name][index] for name in rows) if s) for index in range(slots)]
-    core_width = 0.6 + sum(widths) + (slots + 1) * tap_column("").advance()
-
-    control = {}
-    for name, names in CONTROL.items():
-        # the gap keeps the implant before the first tap column at its least width
-        strips = [0.3, tap_column(f"{name}0")]
-        for entry in names + [""]:
-            strips.append(single(devices, entry) if entry else tap_column(f"{name}{len(strips)}"))
-        control[name] = strips
+    # the first gap keeps the implant before the first tap column at its least width
+    control = {name: [0.3] + [tap_column(name) if entry == "|" else single(devices, entry)
+                              for entry in f"| {names} |".split()] for name, names in CONTROL.items()}
     length = lambda strips: sum(s if isinstance(s, float) else s.advance() for s in strips)
-    control_end = max(0.3 + length(strips) for strips in control.values())
-    core_x = max(control_end, width - core_width)
+    core_x = max(max(0.3 + length(strips) for strips in control.values()), width - core_width)
 
-    result = {}
-    for name, core in rows.items():
-        strips = control[name]
-        strips = strips + [round(core_x - 0.3 - length(strips), 3), "core"]
-        for index, s in enumerate(core):
-            strips.append(tap_column(f"spine{index}"))
-            if s:
-                strips.append(s)
-            gap = widths[index] - (s.advance() if s else 0)
-            if gap > 1e-6:
-                strips.append(round(gap, 3))
-        strips.append(tap_column(f"spine{slots}"))
-        result[name] = strips
-    return result
+    rows = {}
+    for name in ("SDN", "SDP", "SUN", "SUP"):
+        strips = control[name] + [round(core_x - 0.3 - length(control[name]) + 0.6, 3)]
+        for index, (s, slot) in enumerate(zip(cores[name], widths)):
+            strips += [tap_column(f"spine{index}")] + [s] * bool(s) + [round(slot - (s.advance() if s else 0), 3)]
+        rows[name] = strips + [tap_column(f"spine{len(widths)}")]
+    return rows
 
 
 def floorplan(devices):
-    def s(name):
-        return single(devices, name)
+    def s(names):
+        return [single(devices, name) for name in names.split()]
 
     up = unit_rows(devices, UP_ROWS, UP_OUTPUTS,
                    {"R": [f"XUR{i}" for i in range(1, 6)], "N": [f"XUN{i}" for i in range(1, 6)],
                     "C": ["XUNC"]}, unit_up, "XDMU")
     dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn, "XDMN")
-    dn[1].insert(-1, s("XMNC"))
-    core = core_rows(devices, 0.3 + max(sum(strip.advance() for strip in row) for row in up))
+    dn[1].insert(-1, single(devices, "XMNC"))
 
-    # amplifier and bias nfets, the lvt inputs together under one implant
-    amp_n = [s("XMNI1"), s("XMNI2"), s("XMO1"), s("XMO2"),
-             s("XMNT"), s("XMNC1"), s("XMNC2"), s("XMN1"), s("XMN2"), s("XMOS"),
-             s("XMT"), s("XMO5A"), s("XMO5B"), s("XMPSA"), s("XMPSB")]
-    amp_p1 = [s(f"XMOP{i}.XMS") for i in range(1, 9)] + [s("XMPT"), s("XMPI1"), s("XMPI2"), s("XMO3"), s("XMO4")]
-    amp_p2 = [s("XMP1"), s("XMP2"), s("XMPC1"), s("XMPC2"), s("XMXR"), s("XMNR"), s("XMPCA"), s("XMPCB")]
-    return up, dn, core, amp_n, amp_p1, amp_p2
+    # amplifier and bias nfets below the sinks, the lvt inputs together under one implant
+    rows = [PumpRow("AN", "n", 6.5, s("XMNI1 XMNI2 XMO1 XMO2 XMNT XMNC1 XMNC2 XMN1 XMN2 XMOS XMT XMO5A XMO5B "
+                                      "XMPSA XMPSB"), AMP_N_TRACKS)]
+    rows += [PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)]
+    for name, strips in core_rows(devices, 0.3 + max(sum(strip.advance() for strip in row) for row in up)).items():
+        tracks = core_tracks(name, strips)
+        height = max([s.width for s in strips if isinstance(s, Strip)] + [math.ceil(4 * len(tracks) - 8.1) / 10])
+        rows.append(PumpRow(name, name[-1].lower(), height, strips, tracks, flip=name[-1] == "N"))
+    rows += [PumpRow(f"U{i}", "p", 4.4, strips, UNIT_TRACKS) for i, strips in enumerate(up)]
+    sources = " ".join(f"XMOP{i}.XMS" for i in range(1, 9))
+    return rows + [PumpRow("AP1", "p", 4.0, s(sources + " XMPT XMPI1 XMPI2 XMO3 XMO4"), AMP_P1_TRACKS),
+                   PumpRow("AP2", "p", 4.0, s("XMP1 XMP2 XMPC1 XMPC2 XMXR XMNR XMPCA XMPCB"), AMP_P2_TRACKS)]
 
 
 # TRACKS, from the gate bars up
-# sup and sdn lie on the outer tracks of the unit rows with an empty track inside, and reach the
-# core's source spine at the rows' right end.
-UNIT_TRACKS = ["vp", "vpc", "mid", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "xr", "vnr", "", "sup"]
+# In the unit rows sup and sdn lie outermost, clear of the long bias tracks, with an empty track inside.
+UNIT_TRACKS = ["vp", "vpc", "xr", "vnr", "mid", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "", "sup", ""]
 SINK_TRACKS = ["vn", "vnc", "mid", "cgn0", "cgn1", "cgn2", "cgn3", "nc1", "", "sdn"]
+AMP_N_TRACKS = "vnt vref x vp vpc vnc otail o1 ntail fa1 fa2 fb1 fc1 fc2 fo dummy vctrl".split()
+AMP_P1_TRACKS = "vp o1 ptail fc1 fc2 dummy vctrl".split()
+AMP_P2_TRACKS = "vp vpc vn x fa1 fa2 fb1 fo pc1 xr vnr".split()
 
-# The core's rows count their tracks from the gate bars, where its nets are short. Nets of the
-# core that meet nowhere share a track, and the core's tracks take the same heights as control
-# nets left of it. A grounded shield lies between every two tracks of edge nets. The rail of the
-# other kind, en or enb, vctrl and dummy run in from the spines on tracks of their own, and the
-# source node lies outermost.
-CORE_TRACKS = {
-    "SUP": ["up upb ups dtop", "shield1 ttop", "upbs en", "shield2 vp", "XBUP.mid vpc", "shield3 cgp3",
-            "XBUPB.mid cgp2", "vss", "enb", "vctrl", "dummy", "sup cgp1", "cgp0",
-            "trimb3", "trimb2", "trimb1", "trimb0", "trim3", "trim2", "trim1", "trim0"],
-    "SUN": ["up upb ups vnt", "shield1 vnc", "upbs vn", "shield2 en", "XBUP.mid vpc", "shield3 cgp3",
-            "XBUPB.mid cgp2", "enb", "cgp1", "cgp0", "trim3", "trim2", "trim1", "trim0"],
-    "SDP": ["dnb dn dnbs vnc", "shield1 cgn3", "dns cgn2", "shield2 cgn1", "XBDNB.mid cgn0", "shield3 trimb3",
-            "XBDN.mid trimb2", "en", "trimb1", "trimb0", "trim3", "trim2", "trim1", "trim0"],
-    "SDN": ["dnb dn dnbs vnc", "shield1 cgn3", "dns cgn2", "shield2 cgn1", "XBDNB.mid cgn0", "shield3 trimb3",
-            "XBDN.mid trimb2", "vdd", "en", "vctrl", "dummy", "sdn trimb1", "trimb0",
-            "trim3", "trim2", "trim1", "trim0"],
-}
-CORE_HEIGHT = {"SDN": 8.0, "SDP": 5.0, "SUN": 5.0, "SUP": 12.0}  # the tallest finger, or the tracks
-AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
-                "fo", "dummy", "vctrl"]
-AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
-AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr", "vnr"]
+# The core's edge nets keep to the tracks nearest the gate bars, with a grounded shield between
+# every two. The other rail, en or enb, vctrl and dummy come in from the spines on tracks of their own.
+CORE_TRACKS = ["up upb ups", "shield1", "upbs", "shield2", "XBUP.mid", "shield3", "XBUPB.mid"]
+OUTER = {"SUP": ["vss", "enb", "vctrl", "dummy", "sup"], "SUN": ["enb"]}
 
-TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
-GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
 # Spines from left to right, the nets that reach the core nearest the rows.
-SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
-           "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS + TRIM + ["enb", "en", "dummy", "vctrl"])
+SPINES = ("fz dtop ttop vref vnt nc1 pc1 x xr vnr fa1 fa2 fb1 fc1 fc2 fo o1 vn vnc vp vpc cgp3 cgp2 cgp1 cgp0 "
+          "cgn3 cgn2 cgn1 cgn0 trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 enb en dummy vctrl").split()
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 
+def core_tracks(name, strips):
+    # the up path's tracks in the down path's names, then the control nets where the core leaves room
+    twin = {v: k for k, v in DOWN.items()}.get(name, name)
+    tracks = [" ".join(DOWN.get(n, n) if twin != name else n for n in entry.split())
+              for entry in CORE_TRACKS + OUTER[twin]]
+    nets = {net for s in strips if isinstance(s, Strip) for net in s.columns + [gate for gate, _ in s.gates]}
+    free = [i for i, entry in enumerate(tracks) if not set(entry.split()) & set(SPINES + ["vdd", "vss"])]
+    for net in sorted(nets - {None, "vdd", "vss"} - set(" ".join(tracks).split()), key=SPINES.index):
+        if free:
+            tracks[free.pop(0)] += " " + net
+        else:
+            tracks.append(net)
+    return tracks
+
+
 def draw_pump(devices):
-    up, dn, core, amp_n, amp_p1, amp_p2 = floorplan(devices)
-    switch = [PumpRow(name, "n" if name[-1] == "N" else "p", CORE_HEIGHT[name], core[name], CORE_TRACKS[name],
-                      flip=name[-1] == "N") for name in ("SDN", "SDP", "SUN", "SUP")]
-    rows = ([PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS)] +
-            [PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)] + switch +
-            [PumpRow(f"U{i}", "p", 4.0, strips, UNIT_TRACKS) for i, strips in enumerate(up)] +
-            [PumpRow("AP1", "p", 4.0, amp_p1, AMP_P1_TRACKS), PumpRow("AP2", "p", 4.0, amp_p2, AMP_P2_TRACKS)])
+    rows = floorplan(devices)
 
     # clear of the largest MIM's bottom plate, and of its capm by more than the 1.34 um keep-out
     supply_x = {"vdd": 21.2, "vss": 22.8}
-    spine_x0 = 24.4
-    spines = {net: round(spine_x0 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES)}
-    spines.update(supply_x)
-    x_rows = spine_x0 + SPINE_PITCH * len(SPINES) + 1.0
+    spines = {net: round(24.4 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES)} | supply_x
+    x_rows = 24.4 + SPINE_PITCH * len(SPINES) + 1.0
 
-    pump = Pump(devices)
+    pump = Pump()
     y = 0.0
     for row in rows:
+        # a flipped row is drawn upright, then turned over about its own middle
         row.place(y)
-        if row.flip:
-            # drawn upright, then turned over about the row's own middle
-            block, pump.cell = pump.cell, gdstk.Cell("flipped")
-            pump.row(row, x_rows)
-            middle = (row.y0 + row.top) / 2
-            for polygon in pump.cell.polygons:
-                block.add(polygon.mirror((0, middle), (1, middle)))
-            pump.cell = block
-        else:
-            pump.row(row, x_rows)
+        block, pump.cell = pump.cell, gdstk.Cell("row")
+        pump.row(row, x_rows)
+        middle = (row.y0 + row.top) / 2
+        for polygon in pump.cell.polygons:
+            block.add(polygon.mirror((0, middle), (1, middle)) if row.flip else polygon)
+        pump.cell = block
         y = row.top + ROW_GAP
-    core_spines = {net: pump.taps[f"spine{index}"] for net, index in CORE_SPINES.items()}
-    spines.update(core_spines)
+    for index, net in enumerate(CORE_SPINES):
+        spines[net] = spines[DOWN[net]] = pump.taps[f"spine{index}"]
     pump.tracks(rows, spines)
     resistors(pump).finish(spines)
-    for net, x, y_strap in mims(pump, 0.5):
-        strap(pump, net, x, y_strap, spines[net])
+    mims(pump, 0.5, spines)
     pump.spines({n: x for n, x in spines.items() if n not in supply_x}, PUMP_PORTS)
     for net, x in supply_x.items():
-        pump.supply(rows, net, x, 1.2, PUMP_PORTS)
+        pump.supply(rows, net, x, 1.2)
     missing = [n for n, (model, _, _) in devices.items() if ("fet" in model or "mim" in model)
                and n not in pump.drawn and n.rsplit(".", 1)[0] not in pump.drawn]
     if missing:
@@ -1067,10 +991,10 @@ def draw_pump(devices):
 
 # RESISTOR BAND
 # Every resistor is one straight stripe, as in the schematic, because each extra head adds its
-# contact resistance. The stripes lie along x under the rows, left heads at the block's left edge:
-# XRT on top, the divider below it, then XRREF between two dummies of its width, with the short
-# cascode-bias and zero resistors beside them. A left head reaches its spine on a met2 lane at
-# its own stripe's height. Right heads drop on met1 to lanes under the band or to the vss strip.
+# contact resistance. The stripes lie along x under the rows: XRT on top, the divider below it, then
+# XRREF between two dummies of its width, with the short cascode-bias and zero resistors beside them.
+# A left head reaches its spine on a met2 lane at its own height, a right head drops on met1 to a
+# lane under the band or to the vss strip.
 
 RES_X = 2.5            # left end of every body
 RES_TOP = -1.8         # XRT's centre
@@ -1088,9 +1012,7 @@ class Band:
         scratch = gdstk.Cell("stripe")
         heads = res_high_po_field(scratch, 0, 0, w, l, count)
         for polygon in scratch.polygons:
-            polygon.rotate(-math.pi / 2)
-            polygon.translate(x, y)
-            self.pump.cell.add(polygon)
+            self.pump.cell.add(polygon.rotate(-math.pi / 2).translate(x, y))
         return [tuple((round(hy + x, 3), round(-hx + y, 3)) for hx, hy in stripe) for stripe in heads]
 
     def via(self, head, net):
@@ -1102,11 +1024,9 @@ class Band:
     def drop(self, head, net):
         x, y = head
         if net == "vss":
-            self.drops.append((x, y))
-            return
-        y_lane = self.lane_y(net)
-        box(self.pump.cell, MET1, x - PAD / 2, y_lane, x + PAD / 2, y)
-        self.via((x, y_lane), net)
+            return self.drops.append((x, y))
+        box(self.pump.cell, MET1, x - PAD / 2, self.lane_y(net), x + PAD / 2, y)
+        self.via((x, self.lane_y(net)), net)
 
     def join(self, one, two):
         box(self.pump.cell, MET1, one[0] - PAD / 2, min(one[1], two[1]), one[0] + PAD / 2, max(one[1], two[1]))
@@ -1161,8 +1081,8 @@ def resistors(pump):
     upper, reference, lower = band.field(RES_X, y_reference + pitch, 0.69, 30.73, 3)
     band.via(reference[0], "x")
     band.join(upper[1], lower[1])
-    band.drop(lower[1], "vss")
-    band.drop(lower[0], "vss")
+    for head in lower:
+        band.drop(head, "vss")
     loop = upper[0][1] + 0.8
     for head in upper:
         box(pump.cell, MET1, head[0] - PAD / 2, head[1], head[0] + PAD / 2, loop)
@@ -1192,27 +1112,18 @@ MIM_X = 0.5
 MIM_PITCH_GAP = 3.2
 
 
-def mims(pump, y):
-    straps = []
+def mims(pump, y, spines):
     for name, size, top, bottom in MIMS:
-        (top_x, _), (strip_x, strip_y) = mim(pump.cell, MIM_X, y, size, size)
-        right = MIM_X + size
-        neck = (right - 2.2, right - 1.2)
-        strap_y = y + size + 1.2
-        box(pump.cell, MET4, neck[0], y + size - 1.0, neck[1], strap_y + 0.3)
-        straps.append((top, neck[0], strap_y))
-        straps.append((bottom, strip_x - 0.24, strip_y))
+        _, (strip_x, strip_y) = mim(pump.cell, MIM_X, y, size, size)
+        neck = (MIM_X + size - 2.2, MIM_X + size - 1.2)
+        box(pump.cell, MET4, neck[0], y + size - 1.0, neck[1], y + size + 1.5)
+        for net, x, y_strap in ((top, neck[0], y + size + 1.2), (bottom, strip_x - 0.24, strip_y)):
+            box(pump.cell, MET4, x, y_strap - 0.3, spines[net] + 0.2, y_strap + 0.3)
+            square(pump.cell, VIA3, spines[net], y_strap, MIM_CUT)
+            box(pump.cell, MET3, spines[net] - 0.2, y_strap - 0.2, spines[net] + 0.2, y_strap + 0.2)
+            pump.risers.setdefault(net, []).append(y_strap)
         pump.drawn.add(name)
         y += size + MIM_PITCH_GAP
-    return straps
-
-
-def strap(pump, net, x, y, x_spine):
-    c = pump.cell
-    box(c, MET4, x, y - 0.3, x_spine + 0.2, y + 0.3)
-    square(c, VIA3, x_spine, y, MIM_CUT)
-    box(c, MET3, x_spine - 0.2, y - 0.2, x_spine + 0.2, y + 0.2)
-    pump.risers.setdefault(net, []).append(y)
 
 
 def main():

@@ -2,43 +2,46 @@
 
 ## Pump layout
 
-The pump is drawn by the same script as the detector (`layout/pfd_cp.py`), from netlist/cp.spice as it stands, into `build/gds/cp.gds`. Every transistor is a strip of vertical fingers placed by hand in a row. Source and drain columns reach the row's met2 tracks on their own met1 stubs, and the fingers of one gate are joined by a poly bar under the diffusion with one contact at the strip's end. A net that leaves its row runs on a met3 spine in a zone at the left of the rows. The resistors are the kit's res_high_po stripes and the capacitors its cap_mim_m3_1, drawn as the kit's generators draw them.
+The pump is drawn by the same script as the detector (`layout/pfd_cp.py`), from netlist/cp.spice as it stands, into `build/gds/cp.gds`. Every transistor is a strip of vertical fingers placed by hand in a row. Source and drain columns reach the row's met2 tracks on their own met1 stubs, and the fingers of one gate are joined by a poly bar under the diffusion with one contact at the strip's end. The four steering switches and their buffers form a compact switching core at the right edge of the block, which is the edge that faces the detector. Nets that stay inside the core run on short met3 spines over the core's own tap columns. Every other net that leaves its row runs on a met3 spine in a zone at the left of the rows. The resistors are the kit's res_high_po stripes and the capacitors its cap_mim_m3_1, drawn as the kit's generators draw them.
 
 ### Floorplan
 
 The rows, from the bottom of the block up:
 
-| Row | Devices | Finger height |
-|---|---|---|
-| resistor band | XRT, the divider XRD1 to XRD3, XRREF between its two dummies, XRVN, XRVP, XRZ | |
-| D0, D1 | the 32 down units (27 outputs, 5 XDN) and XMNC, a dummy unit at each end | 2 um |
-| AN | the follower's and the bias nfets, lvt inputs under one implant | 4 um |
-| SN (turned over) | the nfet switches XSDO and XSDD, every buffer's nfets, the control inverters and trim gates | up to 8 um |
-| SP | the pfet switches XSUO and XSUD, every buffer's pfets, the pull-ups and the pfets of the trim gates | up to 12 um |
-| U0 to U3 | the 38 up units (27 outputs, 5 XUR, 5 XUN, XUNC), a dummy unit at each end | 4 um |
-| AP1, AP2 | the follower sources XMOP, XMPT, XMP1/2, XMPC1/2, XMPI1/2, the two lift diodes and the cascode replicas | 4 um |
+| Row | Left part | Core, at the right edge | Finger height |
+|---|---|---|---|
+| resistor band | XRT, the divider XRD1 to XRD3, XRREF between its two dummies, XRVN, XRVP, XRZ | | |
+| AN | the follower's and the bias nfets, lvt inputs under one implant | | 4 um |
+| D0, D1 | the 32 down units (27 outputs, 5 XDN) and XMNC, a dummy unit at each end | | 2 um |
+| SDN (turned over) | nfets of the trim inverters and of the down trim gates | XSDD, XSDO, the nfets of XBDNB and XBDN | up to 8 um |
+| SDP | pfets of the trim inverters and of the down trim gates | the pfets of XBDNB and XBDN | 3 um |
+| SUN (turned over) | XOT, XOVNC, XOVN, XIEN and the nfets of the up trim gates | the nfets of XBUP and XBUPB | up to 3 um |
+| SUP | XSD, XST, XIEP, XOVP, XOVPC and the pfets of the up trim gates | XSUD, XSUO, the pfets of XBUP and XBUPB | up to 12 um |
+| U0 to U3 | the 38 up units (27 outputs, 5 XUR, 5 XUN, XUNC), a dummy unit at each end | | 4 um |
+| AP1, AP2 | the follower sources XMOP, XMPT, XMP1/2, XMPC1/2, XMPI1/2, the two lift diodes and the cascode replicas | | 4 um |
 
 ![pump layout](plots/cp_layout.png)
 
-The four MIMs stand one above the other at the left edge, left of the spines, so that their met3 bottom plates block no strap. Each plate reaches its spine on met4. Every row has its tap strip along its full length. The tall switch rows also have a tap column every two or three devices, because Magic checks the latch-up distance at 6 um in a block without the chip marker.
+The core holds the down path in the row pair SDN and SDP, directly above the sink rows, and the up path in SUN and SUP, directly below the unit rows. Each pair faces across its gate bars. From left to right both pairs hold the dummy switch, the vctrl switch, the last stages and the first stages (the en gating), so the detector's outputs (up, upb, dn, dnb) land on the first stages 1.2 to 4.5 um from the edge. The core is 21.7 um wide and 37.7 um high. The core rows are padded between their control part and the core, so that the core ends flush with the unit rows. A first stage is drawn as its two devices on one diffusion, the input's gate contacted on the right, and a series node between them has no contact. A tap column stands before, between and after the core's slots, and each carries one spine: the source node, the two switch gates, the two mid nodes and the two inputs. sup reaches the core from the four unit rows and sdn from the two sink rows, each on one spine. The control devices stand left of the core in the same rows and reach it only through en, enb, the supplies, vctrl and dummy.
+
+The core's edge nets take the tracks nearest the gate bars, with a grounded met2 shield (the row's own rail) between every two of them. The shields are tied to the rail at the core's left end. en or enb, the other supply, vctrl and dummy come in from the spine zone on tracks of their own, and the control nets take the track heights that the core leaves free on the left. The MIMs stand one above the other at the left edge, left of the spines, so that their met3 bottom plates block no strap. Each plate reaches its spine on met4. Every row has its tap strip along its full length. The core and control rows also have a tap column every four devices or fewer, because Magic checks the latch-up distance at 6 um in a block without the chip marker.
 
 ### Matching
 
 - Up and down units sit in interleaved rows with a dummy unit at both ends of each row. The dummies are in the schematic with every terminal on the supply (XDMU, XDMN), so they carry no current and LVS drops them.
 - The reference units XUR, the mirror units XUN and the replica XUNC are spread among the output units of the same rows, and XDN among the down outputs, so that a gradient along a row moves a mirror and its outputs alike. The trim groups are spread over all rows in the same way.
-- The switch rows face each other across their gate bars. The first stages of all four buffers stand at the start of both rows, next to the spines. The two switches of each direction stand side by side between their last buffer stages, drawn in the same order on both rows (dummy-side driver, dummy switch, vctrl switch, vctrl-side driver).
+- The down path is the up path drawn one row pair lower, with each buffer in the place of the buffer that drives the same switch (XBDNB where XBUP is, XBDN where XBUPB is). Every slot has one width in all four core rows, and both paths use the same track heights and spine columns.
 - XRREF is one straight stripe with a dummy stripe of its own width and length on each side (XRDM1, XRDM2 in the schematic, both ends on vss). The three divider resistors lie side by side in one field.
 - Every resistor is one straight stripe of the schematic's length. A stripe split into segments adds one head resistance per segment (see the failure note on the split reference resistor).
-
-The pump's inputs up, upb, dn and dnb take the four tracks nearest the middle of the switch rows, and their spines stand last in the spine zone, so each input reaches its first stages over a few microns. The buffers' mid nodes carry the distance to the last stages, and the switch gates ups, upbs, dns and dnbs lie beyond them. No two edge nets lie side by side: a trim bit, en, a rail or an empty track stands between them on the tracks, and the spines are kept apart the same way. This is what holds the loop gain near lock (see the failure note on edge coupling). vp, vpc, vn and vnc lie at the far ends of the switch rows and, in the spine zone, far left of the switch nets. sup and sdn take the outermost tracks of the switch rows, next to the unit rows that they come from.
 
 ### Checks and area
 
 | Block | Size | Area | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|---|
-| cp | 173.2 x 112.7 um | 19,513 um2 | 0 errors in both | 284 devices and 12 ports match |
+| cp, core layout (commit 584b160) | 156.4 x 111.9 um | 17,505 um2 | 0 errors in both | 284 devices and 12 ports match |
+| cp, two switch rows (commit f2763a8) | 173.2 x 112.7 um | 19,513 um2 | 0 errors in both | 284 devices and 12 ports match |
 
-The figures come from `signoff run signoff/cp.toml -j 2` on commit f58154c (hand run, SIGNOFF PASS, with the pump_match row met at the three corners, 0.63 to 2.28 % against 3 %). The MIM column takes about 20 x 75 um and the spines a zone of about 45 um. The switch rows are sized by their 47 met2 tracks, not by their devices.
+`signoff run signoff/cp.toml -j 2` on commit 584b160 ended SIGNOFF PASS (hand run). The pump_match row is met at the three corners (0.63 to 2.28 % against 3 %, worst at ss_125C_1v71, on Magic's extraction), and LVS catches the planted via fault. The figures of f2763a8 are its sign-off figures (area, and the size printed by the layout script). The spine zone is about 29 um wide, 17 um narrower than before, because the core's nets no longer reach it.
 
 ### Extraction
 
@@ -52,23 +55,39 @@ Magic writes every finger as a device of its own, with no nf and no m. An up uni
 
 A unit's current is Iup or Idn over 19, at trim 7 and vctrl 0.9 V, from a hand deck with sign-off's models and settings at each corner (operating point, one pump held up and one held down, schematic against Magic's extraction of commit 01d7410).
 
-The extraction of commit f58154c holds 2.69 pF of wiring. The nets that the schematic gives an estimated load:
+The wiring below is each net's total capacitance in `build/extracted/cp.spice` from `signoff extract signoff/cp.toml cp`, to ground and to every other net, before (commit f2763a8) and after the core was drawn (commit 584b160). The whole extraction holds 2.69 and 2.40 pF of wiring. The core's targets are at most 3 fF on each input, 6 fF on each switch gate and 40 fF on sup and sdn.
 
-| Net | Schematic estimate | Extraction |
+| Net | Schematic estimate | f2763a8 | 584b160 |
+|---|---|---|---|
+| up / upb / dn / dnb | | 3.42 / 6.41 / 5.98 / 5.72 fF | 1.33 / 1.30 / 1.29 / 1.32 fF |
+| XBUP / XBUPB / XBDN / XBDNB mid nodes | | 19.96 / 22.99 / 22.29 / 21.91 fF | 5.73 / 6.09 / 5.96 / 5.74 fF |
+| ups / upbs | 3 fF each | 19.02 / 19.19 fF | 4.88 / 5.64 fF |
+| dns / dnbs | 3 fF each | 18.31 / 17.51 fF | 5.73 / 4.99 fF |
+| sup | 20 fF | 104.40 fF | 69.98 fF |
+| sdn | 20 fF | 52.19 fF | 36.57 fF |
+| vctrl | 15 fF | 55.98 fF | 67.14 fF |
+| dummy | 10 fF | 118.52 fF | 124.79 fF |
+| vp | 10 fF | 276.26 fF | 252.23 fF |
+| vn | 10 fF | 119.49 fF | 102.78 fF |
+| x | 5 fF | 57.95 fF | 51.76 fF |
+| fo | 5 fF | 86.52 fF | 82.58 fF |
+
+sup is still above its target. It reaches 54 drain columns of 4 um spread over four unit rows, about 380 um of met2, and most of its load is fringe along that run (see the failure note on sup wiring). In the unit rows sup and sdn lie on the outer tracks with an empty track inside. Moving both source nodes onto 0.3 um met3 above their tracks gave 89.3 and 44.2 fF on the two-row layout, against 104.4 and 52.2 fF, with more coupling of sup onto vpc (hand trial on commit 5be2dd6), so they stay on met2. vctrl and dummy grew by 11 and 6 fF because they now cross the control part of the core rows to reach the switches.
+
+The couplings between an edge net of the up path (up, upb, the mid nodes of XBUP and XBUPB, ups, upbs, sup) and one of the down path (dn, dnb, the mid nodes of XBDN and XBDNB, dns, dnbs, sdn), from the same extractions, against a target of 0.2 fF for each pair:
+
+| Pair | f2763a8 | 584b160 |
 |---|---|---|
-| up / upb / dn / dnb | | 3.4 / 6.4 / 6.0 / 5.7 fF |
-| sup | 20 fF | 104.4 fF |
-| sdn | 20 fF | 52.2 fF |
-| ups / upbs | 3 fF each | 19.0 / 19.2 fF |
-| dns / dnbs | 3 fF each | 18.3 / 17.5 fF |
-| vctrl | 15 fF | 56.0 fF |
-| dummy | 10 fF | 118.5 fF |
-| vp | 10 fF | 276.3 fF |
-| vn | 10 fF | 119.5 fF |
-| x | 5 fF | 58.0 fF |
-| fo | 5 fF | 86.5 fF |
+| upbs to dns | 2.002 fF | none |
+| XBUPB mid to XBDN mid | 0.666 fF | 0.010 fF |
+| XBUPB mid to XBDNB mid | 0.243 fF | none |
+| XBUP mid to XBDNB mid | 0.233 fF | none |
+| XBUP mid to XBDN mid | 0.177 fF | none |
+| up to dn | 0.174 fF | none |
+| 30 other pairs | 0.001 to 0.143 fF | none |
+| Sum over all pairs | 5.285 fF | 0.010 fF |
 
-sup carries twice the wiring of sdn because it reaches 54 drain columns of 4 um between cascode fingers, against 27 columns of 2 um for sdn, and its units fill four rows against two. Moving both source nodes onto 0.3 um met3 above their tracks gave 89.3 and 44.2 fF with more coupling of sup onto vpc (hand trial on commit 5be2dd6), so they stay on met2. In the unit rows sup and sdn run one track clear of the bias gates, in the middle of the row.
+Within one path the largest couplings fell from 1.39 fF (up to upb), 1.19 fF (dns to dnbs), 1.13 fF (dn to dnb) and 0.99 fF (ups to upbs) to 0.38 fF at most (the two down mid nodes, and XBDNB's mid node to dnbs). Up to upb and dn to dnb are now 0.06 fF or less.
 
 ### The pump's extraction in the loop
 

@@ -549,7 +549,7 @@ def single(devices, name):
 def pair(devices, buffer, kind):
     # A buffer's first stage: its two devices of one kind side by side on one diffusion, the
     # input's gate on the right. A series node between them gets no contact.
-    left, right = sorted((f"{buffer}.X{kind.upper()}1{x}" for x in "AB"),
+    left, right = sorted((f"{buffer}.X{kind.upper()}1{letter}" for letter in "AB"),
                          key=lambda name: devices[name][1][1] in ("up", "upb", "dn", "dnb"))
     model, left_nets, parameters = devices[left]
     right_nets = devices[right][1]
@@ -602,9 +602,8 @@ class PumpRow:
         self.tap = (self.diff + self.height + TAP_ABOVE, self.diff + self.height + TAP_ABOVE + 0.34)
         self.rail_y = (self.tap[0] - 0.09, self.tap[1] + 0.09)
         self.top = self.rail_y[1]
-        limit = self.rail_y[0] - 0.3
         for net, index in self.tracks.items():
-            if self.track_y(net) > limit:
+            if self.track_y(net) > self.rail_y[0] - 0.3:
                 raise ValueError(f"row {self.name}: no room for track {index} ({net})")
 
     def key(self, net):
@@ -890,8 +889,8 @@ def core_rows(devices, width):
     rows = {}
     for name in ("SDN", "SDP", "SUN", "SUP"):
         strips = control[name] + [round(core_x - 0.3 - length(control[name]) + 0.6, 3)]
-        for index, (s, slot) in enumerate(zip(cores[name], widths)):
-            strips += [tap_column(f"spine{index}")] + [s] * bool(s) + [round(slot - (s.advance() if s else 0), 3)]
+        for index, (strip, slot) in enumerate(zip(cores[name], widths)):
+            strips += [tap_column(f"spine{index}"), strip or 0.0, round(slot - (strip.advance() if strip else 0), 3)]
         rows[name] = strips + [tap_column(f"spine{len(widths)}")]
     return rows
 
@@ -912,7 +911,8 @@ def floorplan(devices):
     rows += [PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)]
     for name, strips in core_rows(devices, 0.3 + max(sum(strip.advance() for strip in row) for row in up)).items():
         tracks = core_tracks(name, strips)
-        height = max([s.width for s in strips if isinstance(s, Strip)] + [math.ceil(4 * len(tracks) - 8.1) / 10])
+        height = max([strip.width for strip in strips if isinstance(strip, Strip)] +
+                     [math.ceil(4 * len(tracks) - 8.1) / 10])
         rows.append(PumpRow(name, name[-1].lower(), height, strips, tracks, flip=name[-1] == "N"))
     rows += [PumpRow(f"U{i}", "p", 4.4, strips, UNIT_TRACKS) for i, strips in enumerate(up)]
     sources = " ".join(f"XMOP{i}.XMS" for i in range(1, 9))

@@ -91,7 +91,17 @@ Within one path the largest couplings fell from 1.39 fF (up to upb), 1.19 fF (dn
 
 ### The pump's extraction in the loop
 
-The loop's benches still simulate the pump as its schematic with the estimated loads above, because its extraction raises the detector-pump gain g near lock beyond what the trim can take. With the first layout (commit 0cdf1c8 and before) in the models configuration, bench spe gave g of 3.41 to 3.55 at tt and the model bench 3.45 Icp per ps at the 4.00 GHz lock point, and after the first separation of the two paths (commit 540d975) the model bench gave 2.00 and a bandwidth of 5.17 to 5.28 MHz at tt (hand runs). The detector's outputs are inverters of w=2/1 um, and every femtofarad of the pump's input wiring, and every coupling between edge nets, moves their edges by the phase when the up and down edges come together near lock. The failure note on edge coupling gives the hand runs that split the gain into its parts. The redrawn switch rows brought one spe deck at tt and 0.9 V from g = 1.52 to 1.31, against 1.21 with the pump's devices and no wiring at all (hand runs on commits 0cdf1c8 to f58154c). The trim's lowest code gives 96 uA, which holds the bandwidth only for g up to about 1.4 at the slow-Kvco lock points, and the model bench reads about a third more than that deck near lock, so the extraction stays out of the loop until the detector's output stage or the pump's input stage is changed. This is on `signoff/pending` as layout_cp.
+The loop's benches still simulate the pump as its schematic with the estimated loads above (`signoff/pending`, layout_cp). The detector's outputs are inverters of w=2/1 um, and every femtofarad of the pump's input wiring, and every coupling between edge nets, moves their edges by the phase when the up and down edges come together near lock. This raises the detector-pump gain g near lock and not far from it. With the first layout (commit 0cdf1c8 and before) bench spe gave g of 3.41 to 3.55 at tt, and the redrawn switch rows brought one spe deck at tt and 0.9 V from g = 1.52 to 1.31, against 1.21 with the pump's devices and no wiring at all (hand runs on commits 0cdf1c8 to f58154c). The failure note on edge coupling gives the hand runs that split the gain into its parts.
+
+The switching core takes most of that excess away. We ran the model bench at tt_27C_1v80 by hand with the pump's finger-joined extraction (`signoff sim` on a copy of `signoff/mica_lock.toml` whose cell cp has the layout, schematic and extracted keys). The two-row figures are the same run on commit f2763a8 (design review, DR-21). g is the pump slope over Icp at the lock point (pump_gain_ratio), and the trims come from the calibration with the trim table's g = 1.32.
+
+| Lock point | Trim | g, two switch rows | g, core (584b160) | Bandwidth, two switch rows | Bandwidth, core (584b160) |
+|---|---|---|---|---|---|
+| 3.90 GHz | 3 | 1.73 | 1.359 | 3.89 MHz | 3.036 MHz |
+| 4.00 GHz | 2 | 1.49 | 1.370 | 3.41 MHz | 3.142 MHz |
+| 4.10 GHz | 1 | 1.59 | 1.371 | 3.56 MHz | 3.067 MHz |
+
+With the pump's schematic the same bench gives g of 1.27 to 1.32. On the core's extraction the phase margin is 60.75 to 60.77 deg and the lock time 1.168 to 1.216 us, and every bandwidth lies inside 2.5 to 3.5 MHz. g is nearly the same at the three lock points and about 4 % above the table's value. Only this one corner has been run with the pump extracted. The models configuration still simulates the pump's schematic, so the other corners and benches must be run before the extraction replaces it.
 
 ## Schematic against extraction
 

@@ -43,3 +43,5 @@ On f58154c, `signoff run signoff/cp.toml -j 2` passes DRC, LVS and the pump's ma
 ## Open
 
 The last layout still reads g = 1.31 on that deck, and the model bench reads more than the deck near lock, which is beyond the trim's lowest code. The loop's benches therefore keep the pump's schematic (signoff/pending, layout_cp), and the trim table holds g = 1.32 measured with the detector alone extracted. The detector's output inverters (w=2/1 um) or the pump's first stages must change before the pump's extraction goes into the loop.
+
+The pump has since been redrawn around a compact switching core at its right edge (Layout, "Pump layout"). On its extraction the inputs carry 1.29 to 1.33 fF of wiring, the switch gates 4.88 to 5.73 fF, and the two paths couple by 0.010 fF in all. The model bench at tt_27C_1v80 gives g of 1.359, 1.370 and 1.371 at the three lock points, against 1.73, 1.49 and 1.59 on the two switch rows (hand runs on commits 584b160 and f2763a8).

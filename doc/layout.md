@@ -41,7 +41,7 @@ The core's edge nets take the tracks nearest the gate bars, with a grounded met2
 | cp, core layout (commit 584b160) | 156.4 x 111.9 um | 17,505 um2 | 0 errors in both | 284 devices and 12 ports match |
 | cp, two switch rows (commit f2763a8) | 173.2 x 112.7 um | 19,513 um2 | 0 errors in both | 284 devices and 12 ports match |
 
-`signoff run signoff/cp.toml -j 2` on commit 584b160 ended SIGNOFF PASS (hand run). The pump_match row is met at the three corners (0.63 to 2.28 % against 3 %, worst at ss_125C_1v71, on Magic's extraction), and LVS catches the planted via fault. The figures of f2763a8 are its sign-off figures (area, and the size printed by the layout script). The spine zone is about 29 um wide, 17 um narrower than before, because the core's nets no longer reach it.
+`signoff run signoff/cp.toml -j 2` ended SIGNOFF PASS on commit 584b160 and again on 4337184, whose layout script draws the same geometry (hand runs). The pump_match row is met at the three corners (0.63 to 2.28 % against 3 %, worst at ss_125C_1v71, on Magic's extraction), and LVS catches the planted via fault. The figures of f2763a8 are its sign-off figures (area, and the size printed by the layout script). The spine zone is about 29 um wide, 17 um narrower than before, because the core's nets no longer reach it.
 
 ### Extraction
 
@@ -93,7 +93,7 @@ Within one path the largest couplings fell from 1.39 fF (up to upb), 1.19 fF (dn
 
 The loop's benches still simulate the pump as its schematic with the estimated loads above (`signoff/pending`, layout_cp). The detector's outputs are inverters of w=2/1 um, and every femtofarad of the pump's input wiring, and every coupling between edge nets, moves their edges by the phase when the up and down edges come together near lock. This raises the detector-pump gain g near lock and not far from it. With the first layout (commit 0cdf1c8 and before) bench spe gave g of 3.41 to 3.55 at tt, and the redrawn switch rows brought one spe deck at tt and 0.9 V from g = 1.52 to 1.31, against 1.21 with the pump's devices and no wiring at all (hand runs on commits 0cdf1c8 to f58154c). The failure note on edge coupling gives the hand runs that split the gain into its parts.
 
-The switching core takes most of that excess away. We ran the model bench at tt_27C_1v80 by hand with the pump's finger-joined extraction (`signoff sim` on a copy of `signoff/mica_lock.toml` whose cell cp has the layout, schematic and extracted keys). The two-row figures are the same run on commit f2763a8 (design review, DR-21). g is the pump slope over Icp at the lock point (pump_gain_ratio), and the trims come from the calibration with the trim table's g = 1.32.
+The switching core takes most of that excess away. We ran the model bench at tt_27C_1v80 by hand with the pump's finger-joined extraction and the detector's extraction (`signoff sim` on a copy of `signoff/mica_lock.toml` whose cell cp has the layout, schematic and extracted keys). The two-row figures are the same run on commit f2763a8 (design review, DR-21). g is the pump slope over Icp at the lock point (pump_gain_ratio), and the trims come from the calibration with the trim table's g = 1.32.
 
 | Lock point | Trim | g, two switch rows | g, core (584b160) | Bandwidth, two switch rows | Bandwidth, core (584b160) |
 |---|---|---|---|---|---|

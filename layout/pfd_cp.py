@@ -482,38 +482,31 @@ NWELL_MARGIN = 0.6
 
 def pump_devices(path):
     # the netlist flattened: name -> (model, nets, parameters); a subcircuit's own nets take its instance name
-    subckts, top, current = {}, [], None
+    def split(words):
+        plain = [w for w in words[1:] if "=" not in w]
+        return plain[:-1], plain[-1], {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+
+    subckts, devices, current = {}, {}, None
     for line in path.read_text().splitlines():
         words = line.split("$")[0].split()
-        if not words or words[0].startswith("*") or words[0].startswith("Cw"):
+        if not words or words[0].startswith(("*", "Cw")):
             continue
         if words[0] == ".subckt":
             current = words[1]
             subckts[current] = (words[2:], [])
         elif words[0] == ".ends":
             current = None
-        elif current and current != "cp":
+        elif current not in (None, "cp"):
             subckts[current][1].append(words)
         elif words[0].startswith("X"):
-            top.append(words)
-
-    def split(words):
-        plain = [w for w in words[1:] if "=" not in w]
-        parameters = {k: float(v) for k, v in (w.split("=") for w in words if "=" in w)}
-        return plain[:-1], plain[-1], parameters
-
-    devices = {}
-    for words in top:
-        nets, model, parameters = split(words)
-        if model not in subckts:
-            devices[words[0]] = (model, nets, parameters)
-            continue
-        pins, body = subckts[model]
-        ports = dict(zip(pins, nets))
-        for inner in body:
-            inner_nets, inner_model, inner_parameters = split(inner)
-            devices[f"{words[0]}.{inner[0]}"] = (
-                inner_model, [ports.get(n, f"{words[0]}.{n}") for n in inner_nets], inner_parameters)
+            nets, model, parameters = split(words)
+            pins, body = subckts.get(model, (nets, [words]))
+            ports = dict(zip(pins, nets))
+            for inner in body:
+                inner_nets, inner_model, inner_parameters = split(inner)
+                name = words[0] if model not in subckts else f"{words[0]}.{inner[0]}"
+                devices[name] = (inner_model, [ports.get(n, f"{words[0]}.{n}") for n in inner_nets],
+                                 inner_parameters)
     return devices
 
 
@@ -529,7 +522,7 @@ class Strip:
     def groups(self):
         # runs of fingers with one gate net; the first is contacted on the left if there are two
         runs = []
-        for index, (net, length) in enumerate(self.gates):
+        for index, (net, _) in enumerate(self.gates):
             if runs and runs[-1][0] == net:
                 runs[-1][2] = index
             else:
@@ -537,28 +530,50 @@ class Strip:
         assert len(runs) <= 2, self.name
         return runs
 
+    def advance(self):
+        # x taken in the row, gap included
+        if self.tap:
+            return 0.4 + STRIP_GAP
+        pitches = sum(self.pitch(i) for i in range(len(self.gates)))
+        return GATE_COLUMN * len(self.groups()) + pitches + 0.165 + STRIP_GAP
+
 
 def single(devices, name):
     model, (d, g, s, _), p = devices[name]
     nf = int(p.get("nf", 1))
     columns = [d if i % 2 == 0 else s for i in range(nf + 1)]
-    kind = "p" if "pfet" in model else "n"
-    return Strip(name, kind, round(p["w"] / nf, 3), columns, [(g, p["l"])] * nf, lvt="lvt" in model)
+    return Strip(name, "p" if "pfet" in model else "n", round(p["w"] / nf, 3), columns, [(g, p["l"])] * nf,
+                 lvt="lvt" in model)
+
+
+def pair(devices, buffer, kind):
+    # A buffer's first stage: its two devices of one kind side by side on one diffusion, the
+    # input's gate on the right. A series node between them gets no contact.
+    left, right = sorted((f"{buffer}.X{kind.upper()}1{letter}" for letter in "AB"),
+                         key=lambda name: devices[name][1][1] in ("up", "upb", "dn", "dnb"))
+    model, left_nets, parameters = devices[left]
+    right_nets = devices[right][1]
+    ends = [{nets[0], nets[2]} for nets in (left_nets, right_nets)]
+    shared = ends[0] & ends[1]
+    middle = (shared - {"vdd", "vss"}).pop() if len(shared) == 2 else shared.pop()
+    columns = [(ends[0] - {middle}).pop(), None if middle.endswith(".stack") else middle, (ends[1] - {middle}).pop()]
+    gates = [(left_nets[1], parameters["l"]), (right_nets[1], parameters["l"])]
+    strip = Strip(left, kind, parameters["w"], columns, gates)
+    strip.devices = [left, right]
+    return strip
 
 
 def unit_up(devices, name):
     # source fingers and cascode fingers on one diffusion, sharing a mid column
     _, (mid, vp, vdd, _), _ = devices[name + ".XMS"]
     _, (out, vpc, _, _), _ = devices[name + ".XMC"]
-    columns = [mid, vdd, mid, vdd, mid, out, mid, out]
-    return Strip(name, "p", 4.0, columns, [(vp, 0.5)] * 4 + [(vpc, 1.0)] * 3, lvt=True)
+    return Strip(name, "p", 4.0, [mid, vdd, mid, vdd, mid, out, mid, out], [(vp, 0.5)] * 4 + [(vpc, 1.0)] * 3, lvt=True)
 
 
 def unit_dn(devices, name):
     _, (mid, vn, vss, _), _ = devices[name + ".XMS"]
     _, (out, vnc, _, _), _ = devices[name + ".XMC"]
-    columns = [mid, vss, mid, out, mid]
-    return Strip(name, "n", 2.0, columns, [(vn, 0.5)] * 2 + [(vnc, 0.3)] * 2)
+    return Strip(name, "n", 2.0, [mid, vss, mid, out, mid], [(vn, 0.5)] * 2 + [(vnc, 0.3)] * 2)
 
 
 def dummy(template, name):
@@ -577,7 +592,8 @@ def tap_column(name):
 class PumpRow:
     def __init__(self, name, kind, height, strips, tracks, flip=False):
         self.name, self.kind, self.height, self.strips, self.flip = name, kind, height, strips, flip
-        self.tracks = {net: index for index, net in enumerate(tracks) if net}
+        self.tracks = {net: index for index, entry in enumerate(tracks) for net in entry.split()}
+        self.shields = [net for net in self.tracks if net.startswith("shield")]
         self.rail = "vdd" if kind == "p" else "vss"
 
     def place(self, y0):
@@ -586,17 +602,15 @@ class PumpRow:
         self.tap = (self.diff + self.height + TAP_ABOVE, self.diff + self.height + TAP_ABOVE + 0.34)
         self.rail_y = (self.tap[0] - 0.09, self.tap[1] + 0.09)
         self.top = self.rail_y[1]
-        limit = self.rail_y[0] - 0.3
         for net, index in self.tracks.items():
-            if self.track_y(net) > limit:
+            if self.track_y(net) > self.rail_y[0] - 0.3:
                 raise ValueError(f"row {self.name}: no room for track {index} ({net})")
 
     def key(self, net):
-        if net in self.tracks:
-            return net
-        local = net.split(".")[-1]
-        if "." in net and local in self.tracks:
-            return local
+        # a net inside a unit takes the track of its local name
+        for key in (net, net.split(".")[-1] if "." in net else None):
+            if key in self.tracks:
+                return key
         raise KeyError(f"row {self.name} has no track for {net}")
 
     def track_y(self, net):
@@ -608,13 +622,13 @@ class PumpRow:
 
 
 class Pump:
-    def __init__(self, devices):
+    def __init__(self):
         self.cell = gdstk.Cell("cp")
-        self.devices = devices
         self.drawn = set()
         self.pins = {}       # (row, net) -> x of each via on the net's track
         self.columns = []    # (x, y1, y2, net) of every vertical met1 piece
         self.risers = {}     # net -> heights where its tracks, lanes and straps meet its spine
+        self.taps = {}       # tap column name -> x
 
     # ROWS
 
@@ -624,23 +638,35 @@ class Pump:
         taps, lvt_runs = [], []
         previous_lvt = None
         for strip in row.strips:
+            if isinstance(strip, float):
+                x += strip
+                continue
             if strip.tap:
                 self.tap_column(row, x + 0.2)
                 taps.append(x + 0.2)
+                self.taps[strip.name] = round(x + 0.2, 3)
                 x += 0.4 + STRIP_GAP
                 continue
             if previous_lvt is not None and previous_lvt != strip.lvt:
                 x += 0.8   # lvtn kept clear of the other devices' gates
             previous_lvt = strip.lvt
             x_end = self.strip(row, strip, x)
-            if strip.lvt:
-                if lvt_runs and lvt_runs[-1][1] >= x - STRIP_GAP - 0.01:
-                    lvt_runs[-1][1] = x_end
-                else:
-                    lvt_runs.append([x - 0.2, x_end])
+            if strip.lvt and lvt_runs and lvt_runs[-1][1] >= x - STRIP_GAP - 0.01:
+                lvt_runs[-1][1] = x_end
+            elif strip.lvt:
+                lvt_runs.append([x - 0.2, x_end])
             x = x_end + STRIP_GAP
         x1 = x
         row.x = (x0, x1)
+
+        # grounded tracks over the core, tied to the rail 0.7 um before the core's first spine
+        if row.shields:
+            x_tie, ys = self.taps["spine0"] - 0.7, [row.track_y(name) for name in row.shields]
+            box(c, MET1, x_tie - PAD / 2, min(ys) - VIA_END_M1, x_tie + PAD / 2, row.rail_y[1])
+            self.columns.append((x_tie, min(ys) - VIA_END_M1, row.rail_y[1], row.rail))
+            for name, y in zip(row.shields, ys):
+                square(c, VIA, x_tie, y, VIA_CUT)
+                self.pins[(row.name, name)] = [x_tie, x1 - 0.1]
 
         # tap strip, rail and implants
         y1, y2 = row.tap
@@ -680,30 +706,25 @@ class Pump:
         assert strip.kind == row.kind, strip.name
         self.drawn.update(strip.devices)
         groups = strip.groups()
-        left_contact = len(groups) == 2
-        if left_contact:
-            x += GATE_COLUMN
-        xs = [x]
+        xs = [x + GATE_COLUMN * (len(groups) - 1)]
         for index in range(len(strip.gates)):
             xs.append(round(xs[-1] + strip.pitch(index), 3))
         y1, y2 = row.diff, row.diff + strip.width
         c = self.cell
         box(c, DIFF, xs[0] - CUT / 2 - DIFF_CUT, y1, xs[-1] + CUT / 2 + DIFF_CUT, y2)
         for x_column, net in zip(xs, strip.columns):
-            self.terminal(row, x_column, y1, y2, net)
+            if net:
+                self.terminal(row, x_column, y1, y2, net)
 
         # fingers, gate bars and their contacts
         for number, (net, first, last) in enumerate(groups):
-            contact = xs[0] - GATE_COLUMN if number == 0 and left_contact else xs[-1] + GATE_COLUMN
+            contact = xs[0] - GATE_COLUMN if number < len(groups) - 1 else xs[-1] + GATE_COLUMN
             fingers = []
             for index in range(first, last + 1):
-                length = strip.gates[index][1]
-                middle = (xs[index] + xs[index + 1]) / 2
-                fingers.append((middle - length / 2, middle + length / 2))
-                box(c, POLY, middle - length / 2, row.y0, middle + length / 2, y2 + GATE_END)
-            left = min(fingers[0][0], contact - 0.165)
-            right = max(fingers[-1][1], contact + 0.165)
-            box(c, POLY, left, row.y0, right, row.y0 + 0.35)
+                middle, length = (xs[index] + xs[index + 1]) / 2, strip.gates[index][1]
+                fingers += [middle - length / 2, middle + length / 2]
+                box(c, POLY, fingers[-2], row.y0, fingers[-1], y2 + GATE_END)
+            box(c, POLY, min(fingers[0], contact - 0.165), row.y0, max(fingers[-1], contact + 0.165), row.y0 + 0.35)
             self.gate_contact(row, contact, net)
         return xs[-1] + GATE_COLUMN + 0.165
 
@@ -715,8 +736,7 @@ class Pump:
             box(c, LI, x - CUT / 2, low, x + CUT / 2, row.tap[1] - 0.005)
             return
         box(c, LI, x - CUT / 2, low, x + CUT / 2, high)
-        y = min(max(row.track_y(net), low + CUT / 2), high - CUT / 2)
-        y = round(y / 0.005) * 0.005
+        y = round(min(max(row.track_y(net), low + CUT / 2), high - CUT / 2) / 0.005) * 0.005
         square(c, MCON, x, y, CUT)
         self.stub(row, x, y - CUT / 2 - M1_END, y + CUT / 2 + M1_END, net)
 
@@ -727,7 +747,7 @@ class Pump:
         box(c, LI, x - 0.085, y - 0.175, x + 0.085, y + 0.175)
         square(c, MCON, x, y, CUT)
         if net == row.rail:
-            # a dummy's gate goes straight up to the rail
+            # a gate on the row's own rail goes straight up to it
             box(c, MET1, x - PAD / 2, y - 0.145, x + PAD / 2, row.rail_y[0] + 0.2)
             self.columns.append((x, y - 0.145, row.rail_y[0], net))
             return
@@ -738,8 +758,7 @@ class Pump:
         box(self.cell, MET1, x - PAD / 2, y1, x + PAD / 2, y2)
         box(self.cell, MET1, x - PAD / 2, y_track - VIA_END_M1, x + PAD / 2, y_track + VIA_END_M1)
         low, high = min(y1, y_track - VIA_END_M1), max(y2, y_track + VIA_END_M1)
-        gap = max(y1, y_track - VIA_END_M1) - min(y2, y_track + VIA_END_M1)
-        width = PAD if gap < 0.3 else WIRE
+        width = PAD if max(y1, y_track - VIA_END_M1) - min(y2, y_track + VIA_END_M1) < 0.3 else WIRE
         box(self.cell, MET1, x - width / 2, low, x + width / 2, high)
         self.columns.append((x, low, high, net))
         xs = self.pins.setdefault((row.name, net), [])
@@ -769,19 +788,13 @@ class Pump:
                 box(self.cell, MET2, left, y - width / 2, right, y + width / 2)
             if net in spines:
                 self.via2(spines[net], y)
+        for x, y1, y2, net in self.columns:
+            pieces.setdefault(("column", round(x, 3)), []).append((y1, y2, net))
         for place, group in pieces.items():
             for i, (low, high, net) in enumerate(group):
                 for other_low, other_high, other in group[i + 1:]:
-                    if low < other_high + 0.14 and other_low < high + 0.14:
-                        raise ValueError(f"{net} and {other} meet on track {place}")
-        columns = {}
-        for x, y1, y2, net in self.columns:
-            columns.setdefault(round(x, 3), []).append((y1, y2, net))
-        for x, group in columns.items():
-            for i, (low, high, net) in enumerate(group):
-                for other_low, other_high, other in group[i + 1:]:
                     if net != other and low < other_high + 0.14 and other_low < high + 0.14:
-                        raise ValueError(f"{net} and {other} meet on the column at {x}")
+                        raise ValueError(f"{net} and {other} meet on {place}")
 
     def via2(self, x, y):
         box(self.cell, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
@@ -797,18 +810,15 @@ class Pump:
             if net in ports:
                 self.cell.add(gdstk.Label(net, (x, min(ys)), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
 
-    def supply(self, rows, net, x, width, ports):
+    def supply(self, rows, net, x, width):
         # rails run left to their supply's wide spine, with a stack of vias at each
         ys = []
-        for row in rows:
-            if row.rail != net:
-                continue
+        for row in (row for row in rows if row.rail == net):
             y1, y2 = sorted(row.outer(y) for y in row.rail_y)
             box(self.cell, MET1, x - width / 2, y1, row.x[0], y2)
             y = (y1 + y2) / 2
-            for k in range(-1, 2):
-                xv = x + k * 0.4
-                square(self.cell, VIA, xv, y, VIA_CUT)
+            for k in (-0.4, 0, 0.4):
+                square(self.cell, VIA, x + k, y, VIA_CUT)
             box(self.cell, MET2, x - width / 2, y1, x + width / 2, y2)
             for k in (-0.25, 0.25):
                 square(self.cell, VIA2, x + k, y, 0.2)
@@ -816,22 +826,34 @@ class Pump:
         ys += self.risers.get(net, [])
         box(self.cell, MET3, x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
         self.cell.add(gdstk.Label(net, (x, min(ys)), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
-        return min(ys), max(ys)
 
 
 # FLOORPLAN
 
 # The output units are spread so that every trim group covers the rows evenly.
-UP_OUTPUTS = ["XUF01", "XUT3A", "XUF02", "XUT2A", "XUF03", "XUT3B", "XUF04", "XUT1A", "XUF05",
-              "XUT3C", "XUF06", "XUT2B", "XUF07", "XUT3D", "XUF08", "XUT0", "XUF09", "XUT3E",
-              "XUF10", "XUT2C", "XUF11", "XUT3F", "XUF12", "XUT1B", "XUT3G", "XUT2D", "XUT3H"]
+UP_OUTPUTS = ("XUF01 XUT3A XUF02 XUT2A XUF03 XUT3B XUF04 XUT1A XUF05 XUT3C XUF06 XUT2B XUF07 XUT3D "
+              "XUF08 XUT0 XUF09 XUT3E XUF10 XUT2C XUF11 XUT3F XUF12 XUT1B XUT3G XUT2D XUT3H").split()
 DN_OUTPUTS = [name.replace("XU", "XD") for name in UP_OUTPUTS]
 
-# Reference (R), down-mirror (N) and replica (C) units sit among the outputs of their rows,
-# so a gradient along a row moves the reference and its outputs alike. The mean place of the
-# R units and of the N units lies within a third of a unit of the rows' middles.
+# Reference (R), down-mirror (N) and replica (C) units sit among the outputs of their rows, the mean
+# place of the R and of the N units within a third of a unit of the rows' middles.
 UP_ROWS = ["F R F F N F F R F F", "F N F F R F F N F F", "F N F F C F F R F", "F F F F R F F N F"]
 DN_ROWS = ["F F F N F F F F N F F F F N F F", "F F F F N F F F F F N F F F F F"]
+
+# The switching core, left to right in both its rows: dummy switch, vctrl switch, last stages and
+# first stages at the right edge, where the detector's outputs come in. The down path is drawn as the
+# up path, each buffer in the place of the one that drives the same switch.
+CORE = {"SDN": ("SDP", ["XSDD", "XSDO"], ["XBDNB", "XBDN"]), "SUP": ("SUN", ["XSUD", "XSUO"], ["XBUP", "XBUPB"])}
+DOWN = {"sup": "sdn", "up": "dnb", "upb": "dn", "ups": "dnbs", "upbs": "dns", "XBUP.mid": "XBDNB.mid",
+        "XBUPB.mid": "XBDN.mid", "vss": "vdd", "enb": "en", "SUP": "SDN", "SUN": "SDP"}
+# the spines on the tap columns before, between and after the slots
+CORE_SPINES = ["sup", "ups", "upbs", "XBUP.mid", "XBUPB.mid", "up", "upb"]
+
+# control devices left of the core, with a tap column at each bar
+CONTROL = {"SDN": "XI3N XI2N XI1N XI0N | XTN3N XTN2N XTN1N XTN0N | XTN3D XTN2D XTN1D XTN0D",
+           "SDP": "XI3P XI2P XI1P XI0P | XTN3P XTN2P XTN1P XTN0P",
+           "SUN": "XOT XOVNC XOVN XIEN | XTP3N XTP2N XTP1N XTP0N",
+           "SUP": "XSD XST XIEP XOVP | XOVPC XTP3P XTP2P XTP1P | XTP0P XTP3U XTP2U XTP1U | XTP0U"}
 
 
 def unit_rows(devices, patterns, outputs, special, make, dummies):
@@ -847,130 +869,119 @@ def unit_rows(devices, patterns, outputs, special, make, dummies):
     return rows
 
 
+def core_rows(devices, width):
+    # The core's slots take one width in all four rows, and the core ends flush with the unit rows.
+    cores = {}
+    for name, (other, switches, buffers) in CORE.items():
+        for row in (name, other):
+            cores[row] = ([single(devices, s) if row == name else None for s in switches] +
+                          [single(devices, f"{b}.X{row[-1]}2") for b in buffers] +
+                          [pair(devices, b, row[-1].lower()) for b in buffers])
+    widths = [max(s.advance() for s in slot if s) for slot in zip(*cores.values())]
+    core_width = 0.6 + sum(widths) + (len(widths) + 1) * tap_column("").advance()
+
+    # the first gap keeps the implant before the first tap column at its least width
+    control = {name: [0.3] + [tap_column(name) if entry == "|" else single(devices, entry)
+                              for entry in f"| {names} |".split()] for name, names in CONTROL.items()}
+    length = lambda strips: sum(s if isinstance(s, float) else s.advance() for s in strips)
+    core_x = max(max(0.3 + length(strips) for strips in control.values()), width - core_width)
+
+    rows = {}
+    for name in ("SDN", "SDP", "SUN", "SUP"):
+        strips = control[name] + [round(core_x - 0.3 - length(control[name]) + 0.6, 3)]
+        for index, (strip, slot) in enumerate(zip(cores[name], widths)):
+            strips += [tap_column(f"spine{index}"), strip or 0.0, round(slot - (strip.advance() if strip else 0), 3)]
+        rows[name] = strips + [tap_column(f"spine{len(widths)}")]
+    return rows
+
+
 def floorplan(devices):
-    def s(name):
-        return single(devices, name)
+    def s(names):
+        return [single(devices, name) for name in names.split()]
 
     up = unit_rows(devices, UP_ROWS, UP_OUTPUTS,
                    {"R": [f"XUR{i}" for i in range(1, 6)], "N": [f"XUN{i}" for i in range(1, 6)],
                     "C": ["XUNC"]}, unit_up, "XDMU")
     dn = unit_rows(devices, DN_ROWS, DN_OUTPUTS, {"N": [f"XDN{i}" for i in range(1, 6)]}, unit_dn, "XDMN")
-    dn[1].insert(-1, s("XMNC"))
+    dn[1].insert(-1, single(devices, "XMNC"))
 
-    # The first stages of all four buffers open their rows, next to the input spines, so the
-    # detector's outputs (w=2/1 um inverters) drive a few microns of track and the first stages
-    # drive the mid nodes the rest of the way. Each row opens with its own path's first stages.
-    # The other path's follow, each with its last stage of this row beside it, so their switch
-    # gates leave the row early. The switches come next, each with its driver's last stage beside
-    # it and the two directions drawn alike: dummy-side driver, dummy switch, vctrl switch,
-    # vctrl-side driver.
-    switch_p = [s("XBUP.XP1A"), s("XBUP.XP1B"), tap_column("T0"), s("XBUPB.XP1B"), s("XBUPB.XP1A"), tap_column("T1"),
-                s("XBDN.XP1A"), s("XBDN.XP1B"), s("XBDN.XP2"), tap_column("T2"),
-                s("XBDNB.XP1A"), s("XBDNB.XP1B"), s("XBDNB.XP2"), tap_column("T3"),
-                s("XBUP.XP2"), tap_column("T4"), s("XSUD"), s("XSUO"), tap_column("T5"), s("XBUPB.XP2"), tap_column("T6"),
-                s("XIEP"), s("XI3P"), s("XI2P"), s("XI1P"), s("XI0P"), s("XSD"), tap_column("T7"),
-                s("XST"), s("XOVP"), s("XOVPC"), s("XTP3P"), s("XTP2P"), s("XTP1P"), s("XTP0P"), tap_column("T8"),
-                s("XTP3U"), s("XTP2U"), s("XTP1U"), s("XTP0U"), s("XTN3P"), s("XTN2P"), s("XTN1P"), s("XTN0P"),
-                tap_column("T9")]
-    switch_n = [s("XBDNB.XN1A"), s("XBDNB.XN1B"), tap_column("T0"), s("XBDN.XN1B"), s("XBDN.XN1A"), tap_column("T1"),
-                s("XBUP.XN1A"), s("XBUP.XN1B"), s("XBUP.XN2"), tap_column("T2"),
-                s("XBUPB.XN1A"), s("XBUPB.XN1B"), s("XBUPB.XN2"), tap_column("T3"),
-                s("XBDNB.XN2"), tap_column("T4"), s("XSDD"), s("XSDO"), tap_column("T5"), s("XBDN.XN2"), tap_column("T6"),
-                s("XIEN"), s("XI3N"), s("XI2N"), s("XI1N"), s("XI0N"), s("XOT"), tap_column("T7"),
-                s("XOVNC"), s("XOVN"), s("XTP3N"), s("XTP2N"), s("XTP1N"), s("XTP0N"), tap_column("T8"),
-                s("XTN3N"), s("XTN2N"), s("XTN1N"), s("XTN0N"), s("XTN3D"), s("XTN2D"), s("XTN1D"), s("XTN0D"),
-                tap_column("T9")]
-
-    # amplifier and bias nfets, the lvt inputs together under one implant
-    amp_n = [s("XMNI1"), s("XMNI2"), s("XMO1"), s("XMO2"),
-             s("XMNT"), s("XMNC1"), s("XMNC2"), s("XMN1"), s("XMN2"), s("XMOS"),
-             s("XMT"), s("XMO5A"), s("XMO5B"), s("XMPSA"), s("XMPSB")]
-    amp_p1 = [s(f"XMOP{i}.XMS") for i in range(1, 9)] + [s("XMPT"), s("XMPI1"), s("XMPI2"), s("XMO3"), s("XMO4")]
-    amp_p2 = [s("XMP1"), s("XMP2"), s("XMPC1"), s("XMPC2"), s("XMXR"), s("XMNR"), s("XMPCA"), s("XMPCB")]
-    return up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2
+    # amplifier and bias nfets below the sinks, the lvt inputs together under one implant
+    rows = [PumpRow("AN", "n", 6.5, s("XMNI1 XMNI2 XMO1 XMO2 XMNT XMNC1 XMNC2 XMN1 XMN2 XMOS XMT XMO5A XMO5B "
+                                      "XMPSA XMPSB"), AMP_N_TRACKS)]
+    rows += [PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)]
+    for name, strips in core_rows(devices, 0.3 + max(sum(strip.advance() for strip in row) for row in up)).items():
+        tracks = core_tracks(name, strips)
+        height = max([strip.width for strip in strips if isinstance(strip, Strip)] +
+                     [math.ceil(4 * len(tracks) - 8.1) / 10])
+        rows.append(PumpRow(name, name[-1].lower(), height, strips, tracks, flip=name[-1] == "N"))
+    rows += [PumpRow(f"U{i}", "p", 4.4, strips, UNIT_TRACKS) for i, strips in enumerate(up)]
+    sources = " ".join(f"XMOP{i}.XMS" for i in range(1, 9))
+    return rows + [PumpRow("AP1", "p", 4.0, s(sources + " XMPT XMPI1 XMPI2 XMO3 XMO4"), AMP_P1_TRACKS),
+                   PumpRow("AP2", "p", 4.0, s("XMP1 XMP2 XMPC1 XMPC2 XMXR XMNR XMPCA XMPCB"), AMP_P2_TRACKS)]
 
 
 # TRACKS, from the gate bars up
-UNIT_TRACKS = ["vp", "vpc", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "", "sup", "xr", "vnr", "mid"]
-SINK_TRACKS = ["vn", "vnc", "cgn0", "cgn1", "cgn2", "cgn3", "", "sdn", "nc1", "mid"]
-BUFFERS = ["XBUP.mid", "XBUPB.mid", "XBDN.mid", "XBDNB.mid", "stack"]
-TRIM = ["trim3", "trim2", "trim1", "trim0", "trimb3", "trimb2", "trimb1", "trimb0"]
-GROUPS = ["cgp3", "cgp2", "cgp1", "cgp0", "cgn3", "cgn2", "cgn1", "cgn0"]
-# The switch rows face each other, the nfet row turned over, and both count their tracks from
-# the gate bars in the middle. The pump's inputs take the tracks nearest the middle, so their
-# spines are a micron or two long, then the buffers' mid nodes and the switch gates. vp, vpc, vn
-# and vnc lie at the far ends. A net of the up path and
-# one of the down path never lie side by side, because near lock both paths switch together and
-# each edge would move the other by the phase. Nor do two edge nets of one path, because each
-# coupling slows the detector's outputs and the switch gates, and the loop gain grows with it near
-# lock. A trim bit, en, a rail or an empty track stands between them: all are driven from outside
-# and static in lock. enb comes from a small inverter and feeds a buffer, so it lies away from
-# every edge net. The shields of the mid nodes are trimb bits, because their spines lie left of the
-# mid spines and so they shield the whole run. The inputs keep empty tracks where they can, since
-# a shield beside an input is load on the detector.
-# sup and sdn take the outermost tracks, next to the unit rows they come from.
-def edge_tracks(rail):
-    return ["up", "", "upb", "trim3", "dn", "", "dnb", "trim2", "XBUP.mid", "trimb3", "XBUPB.mid", "trimb0",
-            "XBDN.mid", "trimb2", "XBDNB.mid", "trimb1", "ups", "trim1", "upbs", rail, "dns", "trim0", "dnbs", "",
-            "stack", "dummy", "vctrl", "enb", "en"]
+# In the unit rows sup and sdn lie outermost, clear of the long bias tracks, with an empty track inside.
+UNIT_TRACKS = ["vp", "vpc", "xr", "vnr", "mid", "cgp0", "cgp1", "cgp2", "cgp3", "vnc", "", "sup", ""]
+SINK_TRACKS = ["vn", "vnc", "mid", "cgn0", "cgn1", "cgn2", "cgn3", "nc1", "", "sdn"]
+AMP_N_TRACKS = "vnt vref x vp vpc vnc otail o1 ntail fa1 fa2 fb1 fc1 fc2 fo dummy vctrl".split()
+AMP_P1_TRACKS = "vp o1 ptail fc1 fc2 dummy vctrl".split()
+AMP_P2_TRACKS = "vp vpc vn x fa1 fa2 fb1 fo pc1 xr vnr".split()
 
+# The core's edge nets keep to the tracks nearest the gate bars, with a grounded shield between
+# every two. The other rail, en or enb, vctrl and dummy come in from the spines on tracks of their own.
+CORE_TRACKS = ["up upb ups", "shield1", "upbs", "shield2", "XBUP.mid", "shield3", "XBUPB.mid"]
+OUTER = {"SUP": ["vss", "enb", "vctrl", "dummy", "sup"], "SUN": ["enb"]}
 
-SWITCH_P_TRACKS = (edge_tracks("vss") + ["dtop", "ttop"] + GROUPS + ["vnc", "vpc", "vp", "", "sup"])
-SWITCH_N_TRACKS = (edge_tracks("vdd") + ["vnt"] + GROUPS + ["vpc", "vnc", "vn", "", "sdn"])
-AMP_N_TRACKS = ["vnt", "vref", "x", "vp", "vpc", "vnc", "otail", "o1", "ntail", "fa1", "fa2", "fb1", "fc1", "fc2",
-                "fo", "dummy", "vctrl"]
-AMP_P1_TRACKS = ["vp", "o1", "ptail", "fc1", "fc2", "dummy", "vctrl"]
-AMP_P2_TRACKS = ["vp", "vpc", "vn", "x", "fa1", "fa2", "fb1", "fo", "pc1", "xr", "vnr"]
-
-# Spines from left to right. The edge nets and the source nodes lie nearest the rows, so
-# their tracks stay short and the bias spines never run beside them, and the pump's four inputs
-# lie last of all. The up and down paths are kept apart by static spines, as on the tracks.
-SPINES = (["fz", "dtop", "ttop", "vref", "vnt", "nc1", "pc1", "x", "xr", "vnr", "fa1", "fa2", "fb1", "fc1", "fc2",
-           "fo", "o1", "vn", "vnc", "vp", "vpc"] + GROUPS +
-          ["enb"] + TRIM[4:] + ["trim1", "en", "", "XBUP.mid", "trim2", "XBUPB.mid", "", "XBDN.mid", "trim0",
-                                "XBDNB.mid", "", "dummy", "vctrl", "", "sup", "ups", "", "upbs", "", "sdn", "dns", "",
-                                "dnbs", "", "up", "", "upb", "trim3", "dn", "", "dnb"])
+# Spines from left to right, the nets that reach the core nearest the rows.
+SPINES = ("fz dtop ttop vref vnt nc1 pc1 x xr vnr fa1 fa2 fb1 fc1 fc2 fo o1 vn vnc vp vpc cgp3 cgp2 cgp1 cgp0 "
+          "cgn3 cgn2 cgn1 cgn0 trim3 trim2 trim1 trim0 trimb3 trimb2 trimb1 trimb0 enb en dummy vctrl").split()
 PUMP_PORTS = "up upb dn dnb trim3 trim2 trim1 trim0 en vctrl vdd vss".split()
 
 
+def core_tracks(name, strips):
+    # the up path's tracks in the down path's names, then the control nets where the core leaves room
+    twin = {v: k for k, v in DOWN.items()}.get(name, name)
+    tracks = [" ".join(DOWN.get(n, n) if twin != name else n for n in entry.split())
+              for entry in CORE_TRACKS + OUTER[twin]]
+    nets = {net for s in strips if isinstance(s, Strip) for net in s.columns + [gate for gate, _ in s.gates]}
+    free = [i for i, entry in enumerate(tracks) if not set(entry.split()) & set(SPINES + ["vdd", "vss"])]
+    for net in sorted(nets - {None, "vdd", "vss"} - set(" ".join(tracks).split()), key=SPINES.index):
+        if free:
+            tracks[free.pop(0)] += " " + net
+        else:
+            tracks.append(net)
+    return tracks
+
+
 def draw_pump(devices):
-    up, dn, switch_p, switch_n, amp_n, amp_p1, amp_p2 = floorplan(devices)
-    rows = ([PumpRow(f"D{i}", "n", 3.2, strips, SINK_TRACKS) for i, strips in enumerate(dn)] +
-            [PumpRow("AN", "n", 6.5, amp_n, AMP_N_TRACKS),
-             PumpRow("SN", "n", 18.0, switch_n, SWITCH_N_TRACKS, flip=True),
-             PumpRow("SP", "p", 18.4, switch_p, SWITCH_P_TRACKS)] +
-            [PumpRow(f"U{i}", "p", 4.0, strips, UNIT_TRACKS) for i, strips in enumerate(up)] +
-            [PumpRow("AP1", "p", 4.0, amp_p1, AMP_P1_TRACKS), PumpRow("AP2", "p", 4.0, amp_p2, AMP_P2_TRACKS)])
+    rows = floorplan(devices)
 
     # clear of the largest MIM's bottom plate, and of its capm by more than the 1.34 um keep-out
     supply_x = {"vdd": 21.2, "vss": 22.8}
-    spine_x0 = 24.4
-    spines = {net: round(spine_x0 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES) if net}
-    spines.update(supply_x)
-    x_rows = spine_x0 + SPINE_PITCH * len(SPINES) + 1.0
+    spines = {net: round(24.4 + SPINE_PITCH * i, 3) for i, net in enumerate(SPINES)} | supply_x
+    x_rows = 24.4 + SPINE_PITCH * len(SPINES) + 1.0
 
-    pump = Pump(devices)
+    pump = Pump()
     y = 0.0
     for row in rows:
+        # a flipped row is drawn upright, then turned over about its own middle
         row.place(y)
-        if row.flip:
-            # drawn upright, then turned over about the row's own middle
-            block, pump.cell = pump.cell, gdstk.Cell("flipped")
-            pump.row(row, x_rows)
-            middle = (row.y0 + row.top) / 2
-            for polygon in pump.cell.polygons:
-                block.add(polygon.mirror((0, middle), (1, middle)))
-            pump.cell = block
-        else:
-            pump.row(row, x_rows)
+        block, pump.cell = pump.cell, gdstk.Cell("row")
+        pump.row(row, x_rows)
+        middle = (row.y0 + row.top) / 2
+        for polygon in pump.cell.polygons:
+            block.add(polygon.mirror((0, middle), (1, middle)) if row.flip else polygon)
+        pump.cell = block
         y = row.top + ROW_GAP
+    for index, net in enumerate(CORE_SPINES):
+        spines[net] = spines[DOWN[net]] = pump.taps[f"spine{index}"]
     pump.tracks(rows, spines)
     resistors(pump).finish(spines)
-    for net, x, y_strap in mims(pump, 0.5):
-        strap(pump, net, x, y_strap, spines[net])
+    mims(pump, 0.5, spines)
     pump.spines({n: x for n, x in spines.items() if n not in supply_x}, PUMP_PORTS)
     for net, x in supply_x.items():
-        pump.supply(rows, net, x, 1.2, PUMP_PORTS)
+        pump.supply(rows, net, x, 1.2)
     missing = [n for n, (model, _, _) in devices.items() if ("fet" in model or "mim" in model)
                and n not in pump.drawn and n.rsplit(".", 1)[0] not in pump.drawn]
     if missing:
@@ -980,10 +991,10 @@ def draw_pump(devices):
 
 # RESISTOR BAND
 # Every resistor is one straight stripe, as in the schematic, because each extra head adds its
-# contact resistance. The stripes lie along x under the rows, left heads at the block's left edge:
-# XRT on top, the divider below it, then XRREF between two dummies of its width, with the short
-# cascode-bias and zero resistors beside them. A left head reaches its spine on a met2 lane at
-# its own stripe's height. Right heads drop on met1 to lanes under the band or to the vss strip.
+# contact resistance. The stripes lie along x under the rows: XRT on top, the divider below it, then
+# XRREF between two dummies of its width, with the short cascode-bias and zero resistors beside them.
+# A left head reaches its spine on a met2 lane at its own height, a right head drops on met1 to a
+# lane under the band or to the vss strip.
 
 RES_X = 2.5            # left end of every body
 RES_TOP = -1.8         # XRT's centre
@@ -1001,9 +1012,7 @@ class Band:
         scratch = gdstk.Cell("stripe")
         heads = res_high_po_field(scratch, 0, 0, w, l, count)
         for polygon in scratch.polygons:
-            polygon.rotate(-math.pi / 2)
-            polygon.translate(x, y)
-            self.pump.cell.add(polygon)
+            self.pump.cell.add(polygon.rotate(-math.pi / 2).translate(x, y))
         return [tuple((round(hy + x, 3), round(-hx + y, 3)) for hx, hy in stripe) for stripe in heads]
 
     def via(self, head, net):
@@ -1015,11 +1024,9 @@ class Band:
     def drop(self, head, net):
         x, y = head
         if net == "vss":
-            self.drops.append((x, y))
-            return
-        y_lane = self.lane_y(net)
-        box(self.pump.cell, MET1, x - PAD / 2, y_lane, x + PAD / 2, y)
-        self.via((x, y_lane), net)
+            return self.drops.append((x, y))
+        box(self.pump.cell, MET1, x - PAD / 2, self.lane_y(net), x + PAD / 2, y)
+        self.via((x, self.lane_y(net)), net)
 
     def join(self, one, two):
         box(self.pump.cell, MET1, one[0] - PAD / 2, min(one[1], two[1]), one[0] + PAD / 2, max(one[1], two[1]))
@@ -1074,8 +1081,8 @@ def resistors(pump):
     upper, reference, lower = band.field(RES_X, y_reference + pitch, 0.69, 30.73, 3)
     band.via(reference[0], "x")
     band.join(upper[1], lower[1])
-    band.drop(lower[1], "vss")
-    band.drop(lower[0], "vss")
+    for head in lower:
+        band.drop(head, "vss")
     loop = upper[0][1] + 0.8
     for head in upper:
         box(pump.cell, MET1, head[0] - PAD / 2, head[1], head[0] + PAD / 2, loop)
@@ -1105,27 +1112,18 @@ MIM_X = 0.5
 MIM_PITCH_GAP = 3.2
 
 
-def mims(pump, y):
-    straps = []
+def mims(pump, y, spines):
     for name, size, top, bottom in MIMS:
-        (top_x, _), (strip_x, strip_y) = mim(pump.cell, MIM_X, y, size, size)
-        right = MIM_X + size
-        neck = (right - 2.2, right - 1.2)
-        strap_y = y + size + 1.2
-        box(pump.cell, MET4, neck[0], y + size - 1.0, neck[1], strap_y + 0.3)
-        straps.append((top, neck[0], strap_y))
-        straps.append((bottom, strip_x - 0.24, strip_y))
+        _, (strip_x, strip_y) = mim(pump.cell, MIM_X, y, size, size)
+        neck = (MIM_X + size - 2.2, MIM_X + size - 1.2)
+        box(pump.cell, MET4, neck[0], y + size - 1.0, neck[1], y + size + 1.5)
+        for net, x, y_strap in ((top, neck[0], y + size + 1.2), (bottom, strip_x - 0.24, strip_y)):
+            box(pump.cell, MET4, x, y_strap - 0.3, spines[net] + 0.2, y_strap + 0.3)
+            square(pump.cell, VIA3, spines[net], y_strap, MIM_CUT)
+            box(pump.cell, MET3, spines[net] - 0.2, y_strap - 0.2, spines[net] + 0.2, y_strap + 0.2)
+            pump.risers.setdefault(net, []).append(y_strap)
         pump.drawn.add(name)
         y += size + MIM_PITCH_GAP
-    return straps
-
-
-def strap(pump, net, x, y, x_spine):
-    c = pump.cell
-    box(c, MET4, x, y - 0.3, x_spine + 0.2, y + 0.3)
-    square(c, VIA3, x_spine, y, MIM_CUT)
-    box(c, MET3, x_spine - 0.2, y - 0.2, x_spine + 0.2, y + 0.2)
-    pump.risers.setdefault(net, []).append(y)
 
 
 def main():

@@ -44,8 +44,9 @@ build/gds/pfd.gds build/lvs/pfd.spice build/gds/cp.gds build/lvs/cp.spice &: lay
 	$(VENV_PYTHON) layout/pfd_cp.py
 
 # The pump's extraction with its fingers joined into the schematic's devices (layout/cp_devices.py says
-# why), for hand runs of the loop's decks on the drawn pump. The models configuration does not use it
-# yet (signoff/pending, layout_cp).
+# why), which the models configuration simulates.
+ALL += build/extracted/cp_devices.spice
+
 build/extracted/cp_devices.spice: build/gds/cp.gds build/lvs/cp.spice layout/cp_devices.py signoff/cp.toml
 	signoff extract signoff/cp.toml cp
 	python3 layout/cp_devices.py build/extracted/cp.spice build/lvs/cp.spice $@

@@ -289,21 +289,4 @@ XDMN4S vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd
 XDMN4C vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRDM1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ XRREF's width and length, so its edges see the same neighbours
 XRDM2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73
-
-
-
-* WIRE LOADS
-Cwsup sup vss 20f $ 27 unit drains and the switch bus
-Cwsdn sdn vss 20f
-Cwdum dummy vss 10f
-Cwfo fo vss 5f $ output stage gate
-Cwsw1 ups vss 3f $ buffer to switch gate
-Cwsw2 upbs vss 3f
-Cwsw3 dns vss 3f
-Cwsw4 dnbs vss 3f
-Cwvc vctrl vss 15f $ pump output to the filter
-Cwvp vp vss 10f
-Cwvn vn vss 10f
-Cwx x vss 5f
-
 .ends cp

@@ -60,8 +60,7 @@ CELL_TOP = 6.95
 # The met2 tracks run over both rows. Nets on pfets alone lie high, nets on nfets alone low,
 # and nets that a shared gate or drain carries near the gate row. Nets that share a height
 # never meet. The reset loop (q, rst, rstb, x, pre) keeps to the middle tracks and short spans
-# because every femtofarad on it lengthens the overlap, and tracks 3 and 9 stay empty beside
-# qup and qdn.
+# because every femtofarad on it lengthens the overlap.
 TRACK = {
     "b1": 0, "r1": 0, "enb": 0,
     "f2": 1, "x1": 1,
@@ -71,14 +70,27 @@ TRACK = {
     "rstb": 6, "rstlate": 6, "x": 6, "ref": 6, "fb": 6, "ind": 6, "oa": 6,
     "qs": 7,
     "qdn": 8, "blk": 8, "outb": 8,
-    "rst": 10, "b3": 10, "vss": 10, "en": 10,
-    "b2": 11,
+    "rst": 10, "b3": 10, "vss": 10,
+    "b2": 11, "en": 11,
     "f1": 12,
 }
-# ref and fb rise from the via on their gate contacts to met3 and run two tracks below and two
-# above the gate row, as qup and qdn do on met2, so that each pair sees the same wire.
-# en joins the clear of both halves on met3 over the vdd rail, away from the reset loop's tracks.
-UPPER = {"ref": 4, "fb": 8, "en": 13.5}
+# ref and fb rise from the via on their gate contacts to met3 and run over the grounded tracks 3
+# and 9, the same distance below and above the gate row, so that both see the same wire.
+UPPER = {"ref": 2.95, "fb": 9.05}
+
+# GROUNDED TRACKS (track, reach from the axis)
+# Tracks 3 and 9 run the whole cell beside qup, qdn, rstx and rst, and track 7 runs under qdn
+# as far as the qs nodes. Every net that crosses between the halves has one of them beside it,
+# because an empty track still passes about 60 % of the coupling.
+RAILS = (
+    (3, 25.4, "vss", 25.4),   # track, reach and tie column from the axis, on each side
+    (9, 25.4, "vdd", 24.6),
+    (7, 12.2, "vdd", 5.0),
+)
+
+# met3 shields (height in tracks) on both sides of the ref and fb runs, all on vss. The inner
+# two stop short of each run's own risers, and the four are joined beyond the runs' ends.
+SHIELDS = (1.45, 4.45, 7.55, 10.55)
 PORTS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "vdd", "vss")
 
 
@@ -114,6 +126,7 @@ class Layout:
         self.cell = gdstk.Cell("pfd")
         self.pins = {}     # net -> (track name, [x of each via])
         self.columns = []  # (x, y1, y2, net) of every vertical met1 piece
+        self.rails = []    # (track, x1, x2) of every grounded track
 
     def pin(self, net, x):
         name, track = net
@@ -196,6 +209,25 @@ class Layout:
         self.stub(xa, VDD_RAIL[0], VDD_RAIL[1], nets("vdd"))
         self.stub(xb, VSS_RAIL[0], VSS_RAIL[1], nets("vss"))
 
+    def rail(self, track, x1, x2, ties, net):
+        # grounded met2 track from x1 to x2, with a via onto each supply column in ties
+        y = TRACK0 + TRACK_PITCH * track
+        end = VIA_CUT / 2 + VIA_END
+        box(self.cell, MET2, x1, y - WIRE / 2, x2, y + WIRE / 2)
+        for x in ties:
+            box(self.cell, MET1, x - PAD / 2, y - VIA_END_M1, x + PAD / 2, y + VIA_END_M1)
+            square(self.cell, VIA, x, y, VIA_CUT)
+            box(self.cell, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
+        self.rails.append((track, x1, x2, net))
+
+    def supply_column(self, x, track, net):
+        # met1 from the net's rail to a grounded track
+        y = TRACK0 + TRACK_PITCH * track
+        rail = VDD_RAIL if net == "vdd" else VSS_RAIL
+        low, high = min(rail[0], y - VIA_END_M1), max(rail[1], y + VIA_END_M1)
+        box(self.cell, MET1, x - WIRE / 2, low, x + WIRE / 2, high)
+        self.columns.append((x, low, high, net))
+
     def check(self):
         # A net that shares a column or a track height with another must stay 0.14 um clear of it.
         end = VIA_CUT / 2 + VIA_END
@@ -205,7 +237,9 @@ class Layout:
         for name, (track, xs) in self.pins.items():
             spans = [(x, x) for x in xs] if name in UPPER else [(min(xs), max(xs))]
             for low, high in spans:
-                pieces.setdefault(("track", track), []).append((low - end, high + end, name))
+                pieces.setdefault(("track", TRACK[track]), []).append((low - end, high + end, name))
+        for track, x1, x2, net in self.rails:
+            pieces.setdefault(("track", track), []).append((x1, x2, net))
         for place, group in pieces.items():
             for i, (low, high, net) in enumerate(group):
                 for other_low, other_high, other in group[i + 1:]:
@@ -311,6 +345,57 @@ def reset(layout, axis):
     for side, slots in ((-1, left), (1, right)):
         for index, slot in enumerate(slots):
             layout.slot(axis + side * index * SLOT, side, *slot, nets)
+
+
+def rails(layout, axis):
+    # The tie slot's own columns already run from each rail across the tracks, so the rails
+    # that reach them need no column of their own.
+    tie = 3 * SLOT + GAP + HALF.index("tie") * SLOT
+    for track, reach, net, column in RAILS:
+        ties = [axis - column, axis + column]
+        if round(column - tie, 3) not in (0.2, 1.0):
+            for x in ties:
+                layout.supply_column(x, track, net)
+        layout.rail(track, axis - reach, axis + reach, ties, net)
+
+
+def met3_stack(cell, x, y, top):
+    # via and via2 on the vss rail, and met3 up to a shield
+    box(cell, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    square(cell, VIA, x, y, VIA_CUT)
+    square(cell, VIA2, x, y, 0.2)
+    box(cell, MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    box(cell, MET3, x - 0.15, y, x + 0.15, top)
+
+
+def shields(layout, axis):
+    c = layout.cell
+    low, inner_low, inner_high, high = (TRACK0 + TRACK_PITCH * level for level in SHIELDS)
+    risers = {name: sorted(layout.pins[name][1]) for name in ("ref", "fb")}
+    reach = max(abs(x - axis) for xs in risers.values() for x in xs) + 0.45
+    left, right = axis - reach, axis + reach
+
+    # outer shields
+    for y in (low, high):
+        box(c, MET3, left, y - 0.15, right, y + 0.15)
+
+    # inner shields, cut at each run's own risers
+    for name, y in (("ref", inner_low), ("fb", inner_high)):
+        edges = [left] + [e for x in risers[name] for e in (x - 0.45, x + 0.45)] + [right]
+        for x1, x2 in zip(edges[::2], edges[1::2]):
+            if x2 - x1 >= 0.3:
+                box(c, MET3, x1, y - 0.15, x2, y + 0.15)
+
+    # joins beyond the run ends and across the gate row
+    beyond = (max(risers["ref"]) + max(risers["fb"])) / 2 - axis
+    box(c, MET3, axis + beyond - 0.15, low, axis + beyond + 0.15, inner_high)
+    box(c, MET3, axis - beyond - 0.15, inner_low, axis - beyond + 0.15, high)
+    for x in (-8.0, 0.0, 8.0):
+        box(c, MET3, axis + x - 0.15, inner_low, axis + x + 0.15, inner_high)
+
+    # down to the vss rail
+    for x in (-20.0, -10.0, 0.0, 10.0, 20.0):
+        met3_stack(c, axis + x, sum(VSS_RAIL) / 2, low)
 
 
 def supplies(layout, width):
@@ -1142,6 +1227,8 @@ def main():
     pfd_half(layout, axis, 1, "xfb",
              {"in": "fb", "other": "ref", "q": "qdn", "qx": "qup", "rst": "rst", "rstx": "rstx",
               "en": "en", "out": "dn", "outb": "dnb"})
+    rails(layout, axis)
+    shields(layout, axis)
     layout.tracks(PORTS)
     supplies(layout, width)
 

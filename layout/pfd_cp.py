@@ -74,6 +74,8 @@ TRACK = {
     "b2": 11, "en": 11,
     "f1": 12,
 }
+TRACK_BETWEEN = (5, 7)   # tracks level with the gate row, reached on li
+
 # ref and fb rise from the via on their gate contacts to met3 and run over the grounded tracks 3
 # and 9, the same distance below and above the gate row, so that both see the same wire.
 UPPER = {"ref": 2.95, "fb": 9.05}
@@ -121,6 +123,26 @@ def track_y(name):
     return TRACK0 + TRACK_PITCH * TRACK[name]
 
 
+def between_rows(net, facing, kind):
+    """Whether a terminal reaches its track on li alone.
+
+    A met1 stub from a contact in either row to a track between the rows passes under qup or
+    qdn, whose tracks lie level with the contacts. li from the contact to the track avoids
+    them, where it keeps 0.17 um from the other row's li in the same column.
+    """
+    if not isinstance(net, tuple) or not TRACK_BETWEEN[0] <= TRACK[net[1]] <= TRACK_BETWEEN[1]:
+        return False
+    if facing == net:
+        return True
+    y = track_y(net[1])
+    if isinstance(facing, tuple) and TRACK_BETWEEN[0] <= TRACK[facing[1]] <= TRACK_BETWEEN[1]:
+        other = track_y(facing[1])
+        return abs(y - other) >= 2 * (CUT / 2 + LI_END) + 0.17
+    if kind == "p":
+        return y - (CUT / 2 + LI_END) - 0.17 >= N_TOP + LI_END - DIFF_CUT
+    return y + (CUT / 2 + LI_END) + 0.17 <= P_BOTTOM - LI_END + DIFF_CUT
+
+
 class Layout:
     def __init__(self):
         self.cell = gdstk.Cell("pfd")
@@ -155,7 +177,7 @@ class Layout:
         square(c, MCON, x, y, CUT)
         self.stub(x, y - 0.17, y + 0.17, net)
 
-    def terminal(self, kind, x_column, x_cut, y1, y2, net):
+    def terminal(self, kind, x_column, x_cut, y1, y2, net, reach=False):
         # contact column on one side of a gate, tied to a rail or taken to a track
         c = self.cell
         cuts = contact_column(c, x_cut, y1, y2)
@@ -169,29 +191,41 @@ class Layout:
             return
         box(c, LI, min(x_column - CUT / 2, x_cut - CUT / 2), low,
             max(x_column + CUT / 2, x_cut + CUT / 2), high)
-        y = min(max(track_y(net[1]), low + CUT / 2), high - CUT / 2)
-        y = round(y / 0.005) * 0.005
+        if reach:
+            y = track_y(net[1])
+            box(c, LI, x_column - CUT / 2, min(low, y - CUT / 2 - LI_END),
+                x_column + CUT / 2, max(high, y + CUT / 2 + LI_END))
+        else:
+            y = min(max(track_y(net[1]), low + CUT / 2), high - CUT / 2)
+            y = round(y / 0.005) * 0.005
         square(c, MCON, x_column, y, CUT)
         self.stub(x_column, y - CUT / 2 - M1_END, y + CUT / 2 + M1_END, net)
 
-    def device(self, kind, columns, a, b, w):
+    def device(self, kind, columns, a, b, w, reach=(False, False)):
         # one finger: diffusion, contacts on both sides; the gate is drawn by the slot
         xa, xg, xb = columns
         side = 1 if xb > xa else -1
         y1, y2 = (P_BOTTOM, P_BOTTOM + w) if kind == "p" else (N_TOP - w, N_TOP)
         cut_a, cut_b = xa + CUT_OFFSET * side, xb - CUT_OFFSET * side
         box(self.cell, DIFF, cut_a - side * (CUT / 2 + DIFF_CUT), y1, cut_b + side * (CUT / 2 + DIFF_CUT), y2)
-        self.terminal(kind, xa, cut_a, y1, y2, a)
-        self.terminal(kind, xb, cut_b, y1, y2, b)
+        self.terminal(kind, xa, cut_a, y1, y2, a, reach[0])
+        self.terminal(kind, xb, cut_b, y1, y2, b, reach[1])
 
     def slot(self, x_inner, side, p, n, nets):
         """p and n are (a, gate, b, w) with a on the column nearer the axis."""
         columns = [x_inner + side * d for d in (0.2, 0.6, 1.0)]
         xg = columns[1]
+        reach = {"p": [], "n": []}
+        for index in (0, 2):
+            p_net = nets(p[index], rail=True) if p else None
+            n_net = nets(n[index], rail=True) if n else None
+            p_reach, n_reach = between_rows(p_net, n_net, "p"), between_rows(n_net, p_net, "n")
+            reach["p"].append(p_reach)
+            reach["n"].append(n_reach)
         for kind, dev in (("p", p), ("n", n)):
             if dev:
                 a, _, b, w = dev
-                self.device(kind, columns, nets(a, rail=True), nets(b, rail=True), w)
+                self.device(kind, columns, nets(a, rail=True), nets(b, rail=True), w, reach[kind])
         gate_p, gate_n = nets(p[1]), nets(n[1])
         bottom, top = N_TOP - n[3] - GATE_END, P_BOTTOM + p[3] + GATE_END
         if gate_p == gate_n:
@@ -293,11 +327,11 @@ HALF = [
     (("pre", "rst", "f1", 0.84), ("pre", "rst", "vss", 1.0)),
     (("vdd", "en", "x", 0.42), ("pre", "enb", "vss", 0.42)),       # clear
     (("enb", "en", "vdd", 0.42), ("enb", "en", "vss", 0.42)),
-    (("pass", "q", "b2", 1.0), ("pass", "q", "b1", 2.0)),           # predictor
-    (("pass", "qx", "b3", 1.0), ("vss", "qx", "b1", 2.0)),
+    (("pass", "qx", "b3", 1.0), ("vss", "qx", "b1", 2.0)),          # predictor
+    (("pass", "q", "b2", 1.0), ("pass", "q", "b1", 2.0)),
     (("qs", "x", "vdd", 2.0), ("qs", "x", "vss", 1.0)),
-    (("f1", "clk", "vdd", 0.84), ("f2", "clk", "vss", 0.84)),
     (("b3", "other", "b2", 0.42), ("vss", "other", "b1", 2.0)),
+    (("f1", "clk", "vdd", 0.84), ("f2", "clk", "vss", 0.84)),
     (("b2", "rstx", "vdd", 1.0), ("vss", "rstx", "pass", 0.42)),
     (("blk", "pass", "vdd", 1.68), ("blk", "pass", "vss", 0.84)),
     (("ind", "blk", "clk", 0.84), ("ind", "pass", "clk", 0.6)),     # blocking gate

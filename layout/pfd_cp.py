@@ -427,9 +427,9 @@ def shields(layout, axis):
     for x in (-8.0, 0.0, 8.0):
         box(c, MET3, axis + x - 0.15, inner_low, axis + x + 0.15, inner_high)
 
-    # down to the vss rail
-    for x in (-20.0, -10.0, 0.0, 10.0, 20.0):
-        met3_stack(c, axis + x, sum(VSS_RAIL) / 2, low)
+    # down to the vss rail, beyond the inputs' own risers
+    for x in (left + 0.85, right - 0.85):
+        met3_stack(c, x, sum(VSS_RAIL) / 2, low)
 
 
 def supplies(layout, width):

@@ -80,18 +80,18 @@ TRACK_BETWEEN = (5, 7)   # tracks level with the gate row, reached on li
 # and 9, the same distance below and above the gate row, so that both see the same wire.
 UPPER = {"ref": 2.95, "fb": 9.05}
 
-# GROUNDED TRACKS (track, reach from the axis)
+# GROUNDED TRACKS
 # Tracks 3 and 9 run the whole cell beside qup, qdn, rstx and rst, and track 7 runs under qdn
-# as far as the qs nodes. Every net that crosses between the halves has one of them beside it,
-# because an empty track still passes about 60 % of the coupling.
+# as far as the qs nodes. An empty track would still pass about 60 % of the coupling between
+# the halves.
 RAILS = (
     (3, 25.4, "vss", 25.4),   # track, reach and tie column from the axis, on each side
     (9, 25.4, "vdd", 24.6),
     (7, 12.2, "vdd", 5.0),
 )
 
-# met3 shields (height in tracks) on both sides of the ref and fb runs, all on vss. The inner
-# two stop short of each run's own risers, and the four are joined beyond the runs' ends.
+# met3 shields on both sides of the ref and fb runs, in tracks, all on vss. The inner two are
+# cut at each run's own risers and joined to the outer two beyond the runs' ends.
 SHIELDS = (1.45, 4.45, 7.55, 10.55)
 PORTS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "vdd", "vss")
 
@@ -124,12 +124,9 @@ def track_y(name):
 
 
 def between_rows(net, facing, kind):
-    """Whether a terminal reaches its track on li alone.
-
-    A met1 stub from a contact in either row to a track between the rows passes under qup or
-    qdn, whose tracks lie level with the contacts. li from the contact to the track avoids
-    them, where it keeps 0.17 um from the other row's li in the same column.
-    """
+    # A met1 stub from a contact to a track between the rows would pass under qup or qdn, whose
+    # tracks lie level with the contacts, so li takes the terminal to its track wherever it
+    # keeps 0.17 um from the li of the device facing it in the same column.
     if not isinstance(net, tuple) or not TRACK_BETWEEN[0] <= TRACK[net[1]] <= TRACK_BETWEEN[1]:
         return False
     if facing == net:
@@ -148,7 +145,7 @@ class Layout:
         self.cell = gdstk.Cell("pfd")
         self.pins = {}     # net -> (track name, [x of each via])
         self.columns = []  # (x, y1, y2, net) of every vertical met1 piece
-        self.rails = []    # (track, x1, x2) of every grounded track
+        self.rails = []    # (track, x1, x2, net) of every grounded track
 
     def pin(self, net, x):
         name, track = net
@@ -219,9 +216,8 @@ class Layout:
         for index in (0, 2):
             p_net = nets(p[index], rail=True) if p else None
             n_net = nets(n[index], rail=True) if n else None
-            p_reach, n_reach = between_rows(p_net, n_net, "p"), between_rows(n_net, p_net, "n")
-            reach["p"].append(p_reach)
-            reach["n"].append(n_reach)
+            reach["p"].append(between_rows(p_net, n_net, "p"))
+            reach["n"].append(between_rows(n_net, p_net, "n"))
         for kind, dev in (("p", p), ("n", n)):
             if dev:
                 a, _, b, w = dev
@@ -420,7 +416,7 @@ def shields(layout, axis):
             if x2 - x1 >= 0.3:
                 box(c, MET3, x1, y - 0.15, x2, y + 0.15)
 
-    # joins beyond the run ends and across the gate row
+    # joins beyond the runs' ends and across the gate row
     beyond = (max(risers["ref"]) + max(risers["fb"])) / 2 - axis
     box(c, MET3, axis + beyond - 0.15, low, axis + beyond + 0.15, inner_high)
     box(c, MET3, axis - beyond - 0.15, inner_low, axis - beyond + 0.15, high)

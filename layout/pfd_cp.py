@@ -93,6 +93,7 @@ RAILS = (
 # met3 shields on both sides of the ref and fb runs, in tracks, all on vss. The inner two are
 # cut at each run's own risers and joined to the outer two beyond the runs' ends.
 SHIELDS = (1.45, 4.45, 7.55, 10.55)
+FENCE_TOP = 3.85
 PORTS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "vdd", "vss")
 
 
@@ -387,6 +388,26 @@ def rails(layout, axis):
             for x in ties:
                 layout.supply_column(x, track, net)
         layout.rail(track, axis - reach, axis + reach, ties, net)
+
+
+def fences(layout, axis):
+    # Grounded met1 on both sides of the other input's gate, from track 3 through the gate row,
+    # between it and the gates of x and clk beside it.
+    index = next(i for i, slot in enumerate(HALF) if slot != "tie" and slot[0][1] == "other")
+    y = track_y_of(3)
+    end = VIA_CUT / 2 + VIA_END
+    for side in (-1, 1):
+        for offset in (0.2, 1.0):
+            x = axis + side * (3 * SLOT + GAP + index * SLOT + offset)
+            box(layout.cell, MET1, x - PAD / 2, y - VIA_END_M1, x + PAD / 2, y + VIA_END_M1)
+            box(layout.cell, MET1, x - WIRE / 2, y, x + WIRE / 2, FENCE_TOP)
+            square(layout.cell, VIA, x, y, VIA_CUT)
+            box(layout.cell, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
+            layout.columns.append((x, y - VIA_END_M1, FENCE_TOP, "vss"))
+
+
+def track_y_of(track):
+    return TRACK0 + TRACK_PITCH * track
 
 
 def met3_stack(cell, x, y, top):
@@ -1258,6 +1279,7 @@ def main():
              {"in": "fb", "other": "ref", "q": "qdn", "qx": "qup", "rst": "rst", "rstx": "rstx",
               "en": "en", "out": "dn", "outb": "dnb"})
     rails(layout, axis)
+    fences(layout, axis)
     shields(layout, axis)
     layout.tracks(PORTS)
     supplies(layout, width)

@@ -60,8 +60,7 @@ CELL_TOP = 6.95
 # The met2 tracks run over both rows. Nets on pfets alone lie high, nets on nfets alone low,
 # and nets that a shared gate or drain carries near the gate row. Nets that share a height
 # never meet. The reset loop (q, rst, rstb, x, pre) keeps to the middle tracks and short spans
-# because every femtofarad on it lengthens the overlap, and tracks 3 and 9 stay empty beside
-# qup and qdn.
+# because every femtofarad on it lengthens the overlap.
 TRACK = {
     "b1": 0, "r1": 0, "enb": 0,
     "f2": 1, "x1": 1,
@@ -71,14 +70,30 @@ TRACK = {
     "rstb": 6, "rstlate": 6, "x": 6, "ref": 6, "fb": 6, "ind": 6, "oa": 6,
     "qs": 7,
     "qdn": 8, "blk": 8, "outb": 8,
-    "rst": 10, "b3": 10, "vss": 10, "en": 10,
-    "b2": 11,
+    "rst": 10, "b3": 10, "vss": 10,
+    "b2": 11, "en": 11,
     "f1": 12,
 }
-# ref and fb rise from the via on their gate contacts to met3 and run two tracks below and two
-# above the gate row, as qup and qdn do on met2, so that each pair sees the same wire.
-# en joins the clear of both halves on met3 over the vdd rail, away from the reset loop's tracks.
-UPPER = {"ref": 4, "fb": 8, "en": 13.5}
+TRACK_BETWEEN = (5, 7)   # tracks level with the gate row, reached on li
+
+# ref and fb rise from the via on their gate contacts to met3 and run over the grounded tracks 3
+# and 9, the same distance below and above the gate row, so that both see the same wire.
+UPPER = {"ref": 2.95, "fb": 9.05}
+
+# GROUNDED TRACKS
+# Tracks 3 and 9 run the whole cell beside qup, qdn, rstx and rst, and track 7 runs under qdn
+# as far as the qs nodes. An empty track would still pass about 60 % of the coupling between
+# the halves.
+RAILS = (
+    (3, 25.4, "vss", 25.4),   # track, reach and tie column from the axis, on each side
+    (9, 25.4, "vdd", 24.6),
+    (7, 12.2, "vdd", 5.0),
+)
+
+# met3 shields on both sides of the ref and fb runs, in tracks, all on vss. The inner two are
+# cut at each run's own risers and joined to the outer two beyond the runs' ends.
+SHIELDS = (1.45, 4.45, 7.55, 10.55)
+FENCE_TOP = 3.85
 PORTS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "vdd", "vss")
 
 
@@ -109,11 +124,29 @@ def track_y(name):
     return TRACK0 + TRACK_PITCH * TRACK[name]
 
 
+def between_rows(net, facing, kind):
+    # A met1 stub from a contact to a track between the rows would pass under qup or qdn, whose
+    # tracks lie level with the contacts, so li takes the terminal to its track wherever it
+    # keeps 0.17 um from the li of the device facing it in the same column.
+    if not isinstance(net, tuple) or not TRACK_BETWEEN[0] <= TRACK[net[1]] <= TRACK_BETWEEN[1]:
+        return False
+    if facing == net:
+        return True
+    y = track_y(net[1])
+    if isinstance(facing, tuple) and TRACK_BETWEEN[0] <= TRACK[facing[1]] <= TRACK_BETWEEN[1]:
+        other = track_y(facing[1])
+        return abs(y - other) >= 2 * (CUT / 2 + LI_END) + 0.17
+    if kind == "p":
+        return y - (CUT / 2 + LI_END) - 0.17 >= N_TOP + LI_END - DIFF_CUT
+    return y + (CUT / 2 + LI_END) + 0.17 <= P_BOTTOM - LI_END + DIFF_CUT
+
+
 class Layout:
     def __init__(self):
         self.cell = gdstk.Cell("pfd")
         self.pins = {}     # net -> (track name, [x of each via])
         self.columns = []  # (x, y1, y2, net) of every vertical met1 piece
+        self.rails = []    # (track, x1, x2, net) of every grounded track
 
     def pin(self, net, x):
         name, track = net
@@ -142,7 +175,7 @@ class Layout:
         square(c, MCON, x, y, CUT)
         self.stub(x, y - 0.17, y + 0.17, net)
 
-    def terminal(self, kind, x_column, x_cut, y1, y2, net):
+    def terminal(self, kind, x_column, x_cut, y1, y2, net, reach=False):
         # contact column on one side of a gate, tied to a rail or taken to a track
         c = self.cell
         cuts = contact_column(c, x_cut, y1, y2)
@@ -156,29 +189,40 @@ class Layout:
             return
         box(c, LI, min(x_column - CUT / 2, x_cut - CUT / 2), low,
             max(x_column + CUT / 2, x_cut + CUT / 2), high)
-        y = min(max(track_y(net[1]), low + CUT / 2), high - CUT / 2)
-        y = round(y / 0.005) * 0.005
+        if reach:
+            y = track_y(net[1])
+            box(c, LI, x_column - CUT / 2, min(low, y - CUT / 2 - LI_END),
+                x_column + CUT / 2, max(high, y + CUT / 2 + LI_END))
+        else:
+            y = min(max(track_y(net[1]), low + CUT / 2), high - CUT / 2)
+            y = round(y / 0.005) * 0.005
         square(c, MCON, x_column, y, CUT)
         self.stub(x_column, y - CUT / 2 - M1_END, y + CUT / 2 + M1_END, net)
 
-    def device(self, kind, columns, a, b, w):
+    def device(self, kind, columns, a, b, w, reach=(False, False)):
         # one finger: diffusion, contacts on both sides; the gate is drawn by the slot
         xa, xg, xb = columns
         side = 1 if xb > xa else -1
         y1, y2 = (P_BOTTOM, P_BOTTOM + w) if kind == "p" else (N_TOP - w, N_TOP)
         cut_a, cut_b = xa + CUT_OFFSET * side, xb - CUT_OFFSET * side
         box(self.cell, DIFF, cut_a - side * (CUT / 2 + DIFF_CUT), y1, cut_b + side * (CUT / 2 + DIFF_CUT), y2)
-        self.terminal(kind, xa, cut_a, y1, y2, a)
-        self.terminal(kind, xb, cut_b, y1, y2, b)
+        self.terminal(kind, xa, cut_a, y1, y2, a, reach[0])
+        self.terminal(kind, xb, cut_b, y1, y2, b, reach[1])
 
     def slot(self, x_inner, side, p, n, nets):
         """p and n are (a, gate, b, w) with a on the column nearer the axis."""
         columns = [x_inner + side * d for d in (0.2, 0.6, 1.0)]
         xg = columns[1]
+        reach = {"p": [], "n": []}
+        for index in (0, 2):
+            p_net = nets(p[index], rail=True) if p else None
+            n_net = nets(n[index], rail=True) if n else None
+            reach["p"].append(between_rows(p_net, n_net, "p"))
+            reach["n"].append(between_rows(n_net, p_net, "n"))
         for kind, dev in (("p", p), ("n", n)):
             if dev:
                 a, _, b, w = dev
-                self.device(kind, columns, nets(a, rail=True), nets(b, rail=True), w)
+                self.device(kind, columns, nets(a, rail=True), nets(b, rail=True), w, reach[kind])
         gate_p, gate_n = nets(p[1]), nets(n[1])
         bottom, top = N_TOP - n[3] - GATE_END, P_BOTTOM + p[3] + GATE_END
         if gate_p == gate_n:
@@ -196,6 +240,25 @@ class Layout:
         self.stub(xa, VDD_RAIL[0], VDD_RAIL[1], nets("vdd"))
         self.stub(xb, VSS_RAIL[0], VSS_RAIL[1], nets("vss"))
 
+    def rail(self, track, x1, x2, ties, net):
+        # grounded met2 track from x1 to x2, with a via onto each supply column in ties
+        y = TRACK0 + TRACK_PITCH * track
+        end = VIA_CUT / 2 + VIA_END
+        box(self.cell, MET2, x1, y - WIRE / 2, x2, y + WIRE / 2)
+        for x in ties:
+            box(self.cell, MET1, x - PAD / 2, y - VIA_END_M1, x + PAD / 2, y + VIA_END_M1)
+            square(self.cell, VIA, x, y, VIA_CUT)
+            box(self.cell, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
+        self.rails.append((track, x1, x2, net))
+
+    def supply_column(self, x, track, net):
+        # met1 from the net's rail to a grounded track
+        y = TRACK0 + TRACK_PITCH * track
+        rail = VDD_RAIL if net == "vdd" else VSS_RAIL
+        low, high = min(rail[0], y - VIA_END_M1), max(rail[1], y + VIA_END_M1)
+        box(self.cell, MET1, x - WIRE / 2, low, x + WIRE / 2, high)
+        self.columns.append((x, low, high, net))
+
     def check(self):
         # A net that shares a column or a track height with another must stay 0.14 um clear of it.
         end = VIA_CUT / 2 + VIA_END
@@ -205,7 +268,9 @@ class Layout:
         for name, (track, xs) in self.pins.items():
             spans = [(x, x) for x in xs] if name in UPPER else [(min(xs), max(xs))]
             for low, high in spans:
-                pieces.setdefault(("track", track), []).append((low - end, high + end, name))
+                pieces.setdefault(("track", TRACK[track]), []).append((low - end, high + end, name))
+        for track, x1, x2, net in self.rails:
+            pieces.setdefault(("track", track), []).append((x1, x2, net))
         for place, group in pieces.items():
             for i, (low, high, net) in enumerate(group):
                 for other_low, other_high, other in group[i + 1:]:
@@ -259,11 +324,11 @@ HALF = [
     (("pre", "rst", "f1", 0.84), ("pre", "rst", "vss", 1.0)),
     (("vdd", "en", "x", 0.42), ("pre", "enb", "vss", 0.42)),       # clear
     (("enb", "en", "vdd", 0.42), ("enb", "en", "vss", 0.42)),
-    (("pass", "q", "b2", 1.0), ("pass", "q", "b1", 2.0)),           # predictor
-    (("pass", "qx", "b3", 1.0), ("vss", "qx", "b1", 2.0)),
+    (("pass", "qx", "b3", 1.0), ("vss", "qx", "b1", 2.0)),          # predictor
+    (("pass", "q", "b2", 1.0), ("pass", "q", "b1", 2.0)),
     (("qs", "x", "vdd", 2.0), ("qs", "x", "vss", 1.0)),
-    (("f1", "clk", "vdd", 0.84), ("f2", "clk", "vss", 0.84)),
     (("b3", "other", "b2", 0.42), ("vss", "other", "b1", 2.0)),
+    (("f1", "clk", "vdd", 0.84), ("f2", "clk", "vss", 0.84)),
     (("b2", "rstx", "vdd", 1.0), ("vss", "rstx", "pass", 0.42)),
     (("blk", "pass", "vdd", 1.68), ("blk", "pass", "vss", 0.84)),
     (("ind", "blk", "clk", 0.84), ("ind", "pass", "clk", 0.6)),     # blocking gate
@@ -311,6 +376,77 @@ def reset(layout, axis):
     for side, slots in ((-1, left), (1, right)):
         for index, slot in enumerate(slots):
             layout.slot(axis + side * index * SLOT, side, *slot, nets)
+
+
+def rails(layout, axis):
+    # The tie slot's own columns already run from each rail across the tracks, so the rails
+    # that reach them need no column of their own.
+    tie = 3 * SLOT + GAP + HALF.index("tie") * SLOT
+    for track, reach, net, column in RAILS:
+        ties = [axis - column, axis + column]
+        if round(column - tie, 3) not in (0.2, 1.0):
+            for x in ties:
+                layout.supply_column(x, track, net)
+        layout.rail(track, axis - reach, axis + reach, ties, net)
+
+
+def fences(layout, axis):
+    # Grounded met1 on both sides of the other input's gate, from track 3 through the gate row,
+    # between it and the gates of x and clk beside it.
+    index = next(i for i, slot in enumerate(HALF) if slot != "tie" and slot[0][1] == "other")
+    y = track_y_of(3)
+    end = VIA_CUT / 2 + VIA_END
+    for side in (-1, 1):
+        for offset in (0.2, 1.0):
+            x = axis + side * (3 * SLOT + GAP + index * SLOT + offset)
+            box(layout.cell, MET1, x - PAD / 2, y - VIA_END_M1, x + PAD / 2, y + VIA_END_M1)
+            box(layout.cell, MET1, x - WIRE / 2, y, x + WIRE / 2, FENCE_TOP)
+            square(layout.cell, VIA, x, y, VIA_CUT)
+            box(layout.cell, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
+            layout.columns.append((x, y - VIA_END_M1, FENCE_TOP, "vss"))
+
+
+def track_y_of(track):
+    return TRACK0 + TRACK_PITCH * track
+
+
+def met3_stack(cell, x, y, top):
+    # via and via2 on the vss rail, and met3 up to a shield
+    box(cell, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    square(cell, VIA, x, y, VIA_CUT)
+    square(cell, VIA2, x, y, 0.2)
+    box(cell, MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    box(cell, MET3, x - 0.15, y, x + 0.15, top)
+
+
+def shields(layout, axis):
+    c = layout.cell
+    low, inner_low, inner_high, high = (TRACK0 + TRACK_PITCH * level for level in SHIELDS)
+    risers = {name: sorted(layout.pins[name][1]) for name in ("ref", "fb")}
+    reach = max(abs(x - axis) for xs in risers.values() for x in xs) + 0.45
+    left, right = axis - reach, axis + reach
+
+    # outer shields
+    for y in (low, high):
+        box(c, MET3, left, y - 0.15, right, y + 0.15)
+
+    # inner shields, cut at each run's own risers
+    for name, y in (("ref", inner_low), ("fb", inner_high)):
+        edges = [left] + [e for x in risers[name] for e in (x - 0.45, x + 0.45)] + [right]
+        for x1, x2 in zip(edges[::2], edges[1::2]):
+            if x2 - x1 >= 0.3:
+                box(c, MET3, x1, y - 0.15, x2, y + 0.15)
+
+    # joins beyond the runs' ends and across the gate row
+    beyond = (max(risers["ref"]) + max(risers["fb"])) / 2 - axis
+    box(c, MET3, axis + beyond - 0.15, low, axis + beyond + 0.15, inner_high)
+    box(c, MET3, axis - beyond - 0.15, inner_low, axis - beyond + 0.15, high)
+    for x in (-8.0, 0.0, 8.0):
+        box(c, MET3, axis + x - 0.15, inner_low, axis + x + 0.15, inner_high)
+
+    # down to the vss rail, beyond the inputs' own risers
+    for x in (left + 0.85, right - 0.85):
+        met3_stack(c, x, sum(VSS_RAIL) / 2, low)
 
 
 def supplies(layout, width):
@@ -1140,6 +1276,9 @@ def main():
     pfd_half(layout, axis, 1, "xfb",
              {"in": "fb", "other": "ref", "q": "qdn", "qx": "qup", "rst": "rst", "rstx": "rstx",
               "en": "en", "out": "dn", "outb": "dnb"})
+    rails(layout, axis)
+    fences(layout, axis)
+    shields(layout, axis)
     layout.tracks(PORTS)
     supplies(layout, width)
 

@@ -43,8 +43,11 @@ INITIAL_ERROR = 1e-9
 FIRST_REFERENCE = 0.5e-9    # first reference edge at its source in the settling run
 MODEL_FIRST_REFERENCE = 1e-9  # first reference edge of the model's phase step
 COMPARED = 2e-6
-CURVE_PHASES = (-500, -200, -100, -50, -30, -20, -10, 0, 10, 20, 30, 50, 70, 100, 200, 350, 500, 750, 1000)
-TEN_ERRORS = (30e-12, -30e-12)
+CURVE_PHASES = (-500, -200, -100, -50, -40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 100, 200, 350, 500, 750,
+                1000)
+TEN_ERRORS = (30e-12, -30e-12)  # about the zero-charge phase
+ZERO_PROBES = (5e-12, 35e-12)   # either side of the rest phase of 15 to 22 ps seen at every corner
+ZERO_CYCLES = 2                 # judged cycles of each zero-charge probe
 START_PPM = 20.0
 FIRST_FB = 1.3e-9           # first feedback edge of a core run after its start
 REFERENCE = 0.5e-9          # first reference edge at its source in the pump-off runs
@@ -288,8 +291,26 @@ def model_inputs(corner, trim, vlock, capacitance):
         raise BenchError(f"pump_dc: no idle current at {vlock:.3f} V")
     work = WORK / "pump"
     work.mkdir(exist_ok=True)
-    curve, ratio, iup, idn = pump.charge_curve(work, HEADER, NETLIST, VDD, trim, vlock, CURVE_PHASES)
-    return found, float(idle[0][1]), curve, ratio, (iup, idn)
+    edges = {}
+    curve, ratio, iup, idn = pump.charge_curve(work, HEADER, NETLIST, VDD, trim, vlock, CURVE_PHASES, edges=edges)
+    return found, float(idle[0][1]), curve, ratio, (iup, idn), edges
+
+
+# Charge of the pump curve at a phase, interpolated linearly between its points
+def curve_charge(curve, phase):
+    points = sorted(curve)
+    for (p1, q1), (p2, q2) in zip(points, points[1:]):
+        if p1 <= phase <= p2:
+            return q1 + (phase - p1) * (q2 - q1) / (p2 - p1)
+    raise BenchError(f"{phase * 1e12:.1f} ps lies outside the pump curve")
+
+
+def curve_zero(curve):
+    points = sorted(curve)
+    for (p1, q1), (p2, q2) in zip(points, points[1:]):
+        if q1 <= 0 < q2:
+            return p1 - q1 * (p2 - p1) / (q2 - q1)
+    raise BenchError("the pump curve does not cross zero")
 
 
 # SETTLING RUN
@@ -757,35 +778,51 @@ CYCLE = re.compile(r"cycle at ([-+0-9.eE]+) ns error ([-+0-9.eE]+) ps charge ([-
 
 # Reference edges are placed ERROR ahead of the feedback edges of the last correction run, from the
 # first one on, because a feedback edge without its reference edge would pump down for a whole period.
-def ten_cycles(error, band, trim, start):
+# The full runs also read the 20-80 % times of fb and of div8_tspc's q3 at the fifth fb edge.
+EDGES = (("fb", "v(xcore.fb)"), ("q3", "v(xcore.xdiv8.q3)"))
+
+
+def ten_cycles(error, band, trim, start, label, cycles=10):
     fb, latency, conditions = start
-    label = "late" if error > 0 else "early"
     first = fb[0] - error
     delay = first - latency
     if delay < 0:
         raise BenchError(f"the first reference edge would be needed {-delay * 1e12:.0f} ps before the start")
     judged = first + TREF
-    last = first + 11 * TREF
+    last = first + (cycles + 1) * TREF
     name = f"tencycle_{label}"
     probes = pump_probes()
     pump = " + ".join(f"({sign})*{vector}" for vector, sign in probes)
     saves = " ".join(vector for vector, _ in probes)
+    low, high = 0.2 * VDD, 0.8 * VDD
+    full = cycles >= 10
+    edge_lines = "".join(f"meas tran {edge}rise trig {node} val={low} rise=5 targ {node} val={high} rise=5\n"
+                         f"meas tran {edge}fall trig {node} val={high} fall=5 targ {node} val={low} fall=5\n"
+                         for edge, node in EDGES) if full else ""
     text = spice(name, core_deck(band, trim, 1, clock(delay), conditions) + f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-save v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(vctrl) i(vdd) {saves}
+save v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(vctrl) i(vdd) {saves}{" v(xcore.xdiv8.q3)" if full else ""}
 tran 1p {last + 1e-9:.5e} 0 {CORE_STEP:.1e}
 let icp = {pump}
 wrdata {name}.txt v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) icp
-meas tran ivdd avg i(vdd) from={last - 8 * TREF:.5e} to={last:.5e}
-.endc
+meas tran ivdd avg i(vdd) from={last - min(cycles, 8) * TREF:.5e} to={last:.5e}
+{edge_lines}.endc
 """, [CORE])
     match = re.search(r"ivdd\s*=\s*([-+0-9.eE]+)", text)
     if not match:
         raise BenchError(f"{name}: supply current not measured")
+    edge_times = {}
+    if full:
+        for edge, _ in EDGES:
+            for way in ("rise", "fall"):
+                found = re.search(rf"^{edge}{way}\s*=\s*([-+0-9.eE]+)", text, re.M)
+                if not found:
+                    raise BenchError(f"{name}: {edge} {way} time not measured")
+                edge_times[f"{edge}_{way}"] = float(found.group(1))
     values, detail = measure("cycles", WORK / f"{name}.txt", "--ref", "v(xcore.ref)",
                              "--fb", "v(xcore.fb)", "--oscp", "v(xcore.outp)",
                              "--oscn", "v(xcore.outn)", "--icp", "icp", "--vth", VDD / 2,
@@ -803,6 +840,9 @@ meas tran ivdd avg i(vdd) from={last - 8 * TREF:.5e} to={last:.5e}
     values["early_charge"] = sum((current[k] + current[k - 1]) / 2 * (times[k] - times[k - 1])
                                  for k in range(1, len(times)) if times[k] <= stop)
     values["first_reference"] = first
+    values["edges"] = edge_times
+    values["mean_error"] = sum(float(cycle.group(2)) for cycle in cycles) / len(cycles) * 1e-12
+    values["mean_charge"] = sum(float(cycle.group(3)) for cycle in cycles) / len(cycles) * 1e-15
     return label, values, cycles
 
 
@@ -830,7 +870,7 @@ def charge_trajectory(values, cycles, kvco, resistance, c1, c2):
 
 
 def report_cycles(label, error, values, cycles):
-    note(f"{label} run ({error * 1e12:+.0f} ps placed): first judged error {values['first_error_ps']:.3f} ps, "
+    note(f"{label} run ({error * 1e12:+.1f} ps placed): first judged error {values['first_error_ps']:.3f} ps, "
          f"count_errors {values['count_errors']:.0f}, wrong_sign {values['wrong_sign']:.0f}, "
          f"corrections {values['corrections']:.0f}, {values['power_mw']:.4g} mW")
     for cycle in cycles:
@@ -910,7 +950,7 @@ def main():
         figure("vlock_v", vlock)
         note(f"settling run: first error {settled[0] * 1e12:.2f} ps at the detector's pins with the pump on")
 
-        found, leakage, curve, ratio, (iup, idn) = inputs.result()
+        found, leakage, curve, ratio, (iup, idn), curve_edges = inputs.result()
         for job in early:
             found.update(job.result())
         note(f"pump at trim {trim}, {vstart:.3f} V: Iup {iup * 1e6:.2f} uA, Idn {idn * 1e6:.2f} uA, slope near zero "
@@ -937,14 +977,14 @@ def main():
         figure("model_peak_pct", peak_pct)
         figure("model_error_pct", max(rms_pct, peak_pct))
 
-        start_ppm, drift_ppm, runs, vctrl, slope, results = transistor.result()
+        start_ppm, drift_ppm, runs, vctrl, slope, zero, placement, results = transistor.result()
     figure("start_ppm", start_ppm)
     figure("drift_ppm", drift_ppm)
     figure("correction_runs", runs)
     figure("start_vctrl_v", vctrl)
     worst = 0.0
     for error, (label, values, cycles) in zip(TEN_ERRORS, results):
-        report_cycles(label, error, values, cycles)
+        report_cycles(label, placement + error, values, cycles)
         figure("first_error_ps", values["first_error_ps"])
         expected = charge_trajectory(values, cycles, slope, found["lpf_r_kohm"] * 1e3, found["lpf_c1_pf"] * 1e-12,
                                      found["lpf_c2_pf"] * 1e-12 + c_vctrl)
@@ -958,6 +998,38 @@ def main():
         figure(name, sum(values[name] for _, values, _ in results))
     figure("power_mw", max(values["power_mw"] for _, values, _ in results))
 
+    # PLACEMENT ABOUT THE ZERO-CHARGE PHASE
+    figure("zero_charge_ps", zero * 1e12)
+    note(f"ten-cycle runs placed at {placement * 1e12 + TEN_ERRORS[0] * 1e12:+.2f} and "
+         f"{placement * 1e12 + TEN_ERRORS[1] * 1e12:+.2f} ps")
+    for label, values, _ in results:
+        figure(f"mean_error_{label}_ps", values["mean_error"] * 1e12)
+        figure(f"mean_charge_{label}_fc", values["mean_charge"] * 1e15)
+    figure("zero_crossing_ps", zero_crossing(results) * 1e12)
+    note(f"the model's pump curve crosses zero at {curve_zero(curve) * 1e12:+.2f} ps")
+
+    # SLOPE AGAINST THE MODEL'S
+    (_, late, _), (_, early, _) = results
+    span = late["mean_error"] - early["mean_error"]
+    loop_slope = (late["mean_charge"] - early["mean_charge"]) / span
+    model_slope = (curve_charge(curve, late["mean_error"]) - curve_charge(curve, early["mean_error"])) / span
+    difference = 100 * (model_slope - loop_slope) / loop_slope
+    note(f"slope over {early['mean_error'] * 1e12:+.2f} to {late['mean_error'] * 1e12:+.2f} ps: ten cycles "
+         f"{loop_slope * 1e3:.4f} fC/ps, model's curve {model_slope * 1e3:.4f} fC/ps ({difference:+.1f} %)")
+    figure("ten_cycle_slope_fc_per_ps", loop_slope * 1e3)
+    figure("model_slope_fc_per_ps", model_slope * 1e3)
+    figure("slope_error_pct", abs(difference))
+
+    # FEEDBACK EDGE
+    loop_edges = late["edges"]
+    for edge in ("fb", "q3"):
+        note(f"{edge} 20-80 % rise and fall: ten cycles {loop_edges[edge + '_rise'] * 1e12:.1f} and "
+             f"{loop_edges[edge + '_fall'] * 1e12:.1f} ps, pump curve {curve_edges[edge + '_rise'] * 1e12:.1f} and "
+             f"{curve_edges[edge + '_fall'] * 1e12:.1f} ps")
+    for way in ("rise", "fall"):
+        figure(f"fb_{way}_loop_ps", loop_edges["fb_" + way] * 1e12)
+        figure(f"fb_{way}_curve_ps", curve_edges["fb_" + way] * 1e12)
+
     # Whatever no deck of the bench's own took (pllmeas, mica_model) is put with the model inputs.
     CPU["model inputs"] = CPU.get("model inputs", 0.0) + max(child_cpu() - sum(CPU.values()), 0.0)
     for name in ("band search", "fit", "settling run", "ten cycles", "model inputs"):
@@ -968,15 +1040,43 @@ def main():
     figure("wall_min", (time.time() - started) / 60)
 
 
+# ZERO-CHARGE PHASE
+# Where the charges of two runs cross zero, from their mean phase errors and mean charges a cycle
+def zero_crossing(runs):
+    (e1, q1), (e2, q2) = [(values["mean_error"], values["mean_charge"]) for _, values, _ in runs]
+    if q1 == q2:
+        raise BenchError("the two runs carry the same mean charge")
+    return e1 - q1 * (e2 - e1) / (q2 - q1)
+
+
+# Two short runs of the ten-cycle deck on either side of the loop's rest phase give the phase at which
+# this loop's net charge is zero. The ten-cycle runs are then placed about it, with the probes' own
+# offset from their placement at the first judged edge taken out.
+def zero_charge(band, trim, start):
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(in_lane, TRANSISTOR, "ten cycles", ten_cycles, error, band, trim, start,
+                            f"zero{index}", ZERO_CYCLES) for index, error in enumerate(ZERO_PROBES)]
+        probes = [job.result() for job in jobs]
+    zero = zero_crossing(probes)
+    offset = sum(error - values["first_error_ps"] * 1e-12
+                 for error, (_, values, _) in zip(ZERO_PROBES, probes)) / len(probes)
+    for error, (label, values, cycles) in zip(ZERO_PROBES, probes):
+        note(f"zero-charge probe placed at {error * 1e12:+.0f} ps: "
+             + ", ".join(f"{float(cycle.group(2)):.2f} ps {float(cycle.group(3)):+.3f} fC" for cycle in cycles))
+    return zero, zero + offset, probes
+
+
 # The settled tank, its pump-off checks and the ten cycles, which need the fit and not the settling run
 def transistor_runs(band, trim, vstart, band_table, initial):
     vctrl, fb, latency, conditions, first, drift, runs, slope = start_in_lock(band, trim, vstart, band_table,
                                                                               initial)
     start = (fb, latency, conditions)
+    zero, placement, _ = zero_charge(band, trim, start)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(in_lane, TRANSISTOR, "ten cycles", ten_cycles, error, band, trim, start)
+        jobs = [pool.submit(in_lane, TRANSISTOR, "ten cycles", ten_cycles, placement + error, band, trim, start,
+                            "late" if error > 0 else "early")
                 for error in TEN_ERRORS]
-        return first, drift, runs, vctrl, slope, [job.result() for job in jobs]
+        return first, drift, runs, vctrl, slope, zero, placement, [job.result() for job in jobs]
 
 
 if __name__ == "__main__":

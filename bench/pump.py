@@ -12,6 +12,9 @@ WARM_CYCLES = 2             # cycles before the charge is read
 READ_CYCLES = 1
 STEP = 1e-12
 MAX_STEP = 4e-12
+# fb stage's delay less refbuf's, less the 11 to 18 ps by which fb trails ref at the pins at equal
+# source delays, where the model bench's curve points were chosen (hand runs of the skew deck)
+FB_LEADS = {"tt": 206e-12, "ss": 264e-12, "ff": 158e-12}
 TRIMS = {"tt": 6, "ss": 4, "ff": 7}   # the first loop's calibrated codes
 VARACTOR = 442e-15          # varactor on vtune at the lock point, tt, loop bench fit
 
@@ -57,14 +60,18 @@ def supply_voltage(header):
     return float(match.group(1))
 
 
-def corner_trim():
+def corner_process(table, what):
     process = os.environ.get("SIGNOFF_PROCESS", "").lower()
-    if process not in TRIMS:
+    if process not in table:
         corner = os.environ.get("SIGNOFF_CORNER", "")
         process = corner[:2].lower()
-    if process not in TRIMS:
-        raise BenchError(f"no trim for process '{process}'")
-    return TRIMS[process]
+    if process not in table:
+        raise BenchError(f"no {what} for process '{process}'")
+    return table[process]
+
+
+def corner_trim():
+    return corner_process(TRIMS, "trim")
 
 
 class Setup:
@@ -79,6 +86,7 @@ class Setup:
         self.state = None
         self.runs = 0
         self.split = False      # read each direction's switch current and the node probes too
+        self.edges = None       # a dict takes the 20-80 % times of fb and q3
 
     @property
     def label(self):
@@ -102,28 +110,43 @@ def circuit(setup):
     t3, t2, t1, t0 = trim_levels(setup.trim, vdd)
     side = mim_side(VARACTOR)
     return f"""
-* DIVIDER OUTPUT STAGE
-* Sized as the output buffer of div8_tspc, which drives fb on the chip.
-.subckt fbdriver in out vdd vss
-XM1P mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM1N mid in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XM2P out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2N out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cwmid mid vss 1f
-.ends fbdriver
+* FEEDBACK DIVIDER'S LAST STAGE
+* Copied from div8_tspc from the stage 3 clock buffer on, so that fb has the divider's own edge.
+.subckt fbstage q2 out vdd vss
+XMB2P c3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as div8_tspc
+XMB2N c3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3P1 a3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as div8_tspc
+XM3P2 x3 c3 a3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM3N3 x3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3P4 y3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3N5 y3 x3 e3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3N6 e3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3P7 q3 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3N8 q3 c3 h3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM3N9 h3 y3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMO1P ob q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as div8_tspc
+XMO1N ob q3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMO2P out ob vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMO2N out ob vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Cwq2 q2 vss 1f
+Cwc3 c3 vss 1f
+Cwq3 q3 vss 1f
+Cwob ob vss 1f
+Cwout out vss 5f
+.ends fbstage
 
 * CLOCKS
 Vsup vdd 0 {vdd}
 Vrefsrc refsrc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {width} {PERIOD})
 Rrefsrc refsrc refin 200
 Xrefbuf refin ref vdd 0 refbuf
-Vfbsrc fbsrc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {width} {PERIOD})
-Rfbsrc fbsrc fbin 200
-Xfbdriver fbin fb vdd 0 fbdriver
-Cwfb fb 0 10f
-* clock inputs of the two div4_tspc
+Vfbsrc fbsrc 0 {fb_pulse(START, vdd)}
+Rfbsrc fbsrc fbclk 200
+Xfbstage fbclk fb vdd 0 fbstage
+* clock input of the logic divider on ref, and the count divider on fb as in the core
 Cdivref ref 0 3f
-Cdivfb fb 0 3f
+Xdivcount fb count vdd 0 div4_tspc
+Ccount count 0 10f
 
 * DETECTOR AND LOCK SAMPLER
 Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
@@ -163,9 +186,19 @@ def spice(setup, name, lines):
     return text
 
 
+def fb_pulse(delay, vdd):
+    # The copied stage divides by two, so its source runs at twice the reference rate. It starts high
+    # and falls ahead of delay by the corner's lead, where c3 rises and takes q3 up from its start state.
+    start = delay - corner_process(FB_LEADS, "fb lead")
+    return f"pulse({vdd} 0 {start:.6e} {EDGE} {EDGE} {PERIOD / 4 - EDGE:.6e} {PERIOD / 2:.6e})"
+
+
 def pulse(source, delay, vdd):
-    width = PERIOD / 2 - EDGE
-    return f"alter @{source}[pulse] = [ 0 {vdd} {delay:.6e} {EDGE} {EDGE} {width:.6e} {PERIOD:.6e} ]"
+    if source == "vfbsrc":
+        values = fb_pulse(delay, vdd).removeprefix("pulse(").removesuffix(")")
+    else:
+        values = f"0 {vdd} {delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}"
+    return f"alter @{source}[pulse] = [ {values} ]"
 
 
 # START STATE
@@ -200,18 +233,19 @@ def initial_values(raw):
 def start_state(setup):
     # The pump's bias loop needs about a thousand iterations for its operating point, so it is solved
     # once and every point starts from it with uic. The flip-flop output nodes float with both clocks
-    # low and start at their cleared level.
+    # low and start at their cleared level. q3 of the copied divider stage floats too and starts low,
+    # so that the first fall of its source makes the first fb edge.
     vdd = setup.vdd
     raw = f"state_{setup.label}.raw"
     lines = [circuit(setup),
-             f".ic v(xpfd.xref.x)={vdd} v(xpfd.xfb.x)={vdd}",
+             f".ic v(xpfd.xref.x)={vdd} v(xpfd.xfb.x)={vdd} v(xfbstage.q3)=0",
              ".control", "set num_threads=1", "set filetype=ascii",
              "tran 1p 2p", f"write {raw}", ".endc"]
     spice(setup, f"state_{setup.label}", lines)
     values = initial_values(setup.work / raw)
-    for port in ("up", "dn"):
+    for port in ("up", "dn", "fb"):
         if values.get(port, vdd) > 0.1 * vdd:
-            raise BenchError(f"the detector does not start cleared ({port} at {values.get(port)} V)")
+            raise BenchError(f"{port} does not start low ({values.get(port)} V)")
     values.pop("vctrl", None)
     setup.state = [f".ic v({name})={value:.9g}" for name, value in values.items()]
 
@@ -255,12 +289,24 @@ def charge_deck(setup, delays, tag):
                       f"meas tran n{number}l min v({node}) from={begin:.6e} to={end:.6e}",
                       f"meas tran n{number}h max v({node}) from={begin:.6e} to={end:.6e}"]
             levels += [f"$&n{number}s", f"$&n{number}l", f"$&n{number}h"]
+        if setup.edges is not None:
+            lines += edge_lines("fb", "fb", vdd) + edge_lines("q3", "xfbstage.q3", vdd)
+            lines.append(f'echo "edges {tag}{index} $&fbrise $&fbfall $&q3rise $&q3fall"')
         lines += ["let upw = upf - upr", "let dnw = dnf - dnr",
                   f'echo "point {tag}{index} $&tr $&tf $&upw $&dnw '
                   + " ".join(f"$&q{c} $&qu{c} $&qd{c}" for c in range(READ_CYCLES)) + " " + " ".join(levels) + '"',
                   "destroy all"]
     lines.append(".endc")
     return lines
+
+
+def edge_lines(name, node, vdd):
+    # 20-80 % times of the read cycle's rising edge and of the falling edge ahead of it
+    low, high = 0.2 * vdd, 0.8 * vdd
+    return [f"meas tran {name}rise trig v({node}) val={low} rise={WARM_CYCLES + 1} "
+            f"targ v({node}) val={high} rise={WARM_CYCLES + 1}",
+            f"meas tran {name}fall trig v({node}) val={high} fall={WARM_CYCLES} "
+            f"targ v({node}) val={low} fall={WARM_CYCLES}"]
 
 
 def charges(setup, delays, tag="p"):
@@ -287,6 +333,14 @@ def charges(setup, delays, tag="p"):
         levels = tuple(tuple(rest[3 * READ_CYCLES + 3 * n:3 * READ_CYCLES + 3 * n + 3]) for n in range(probes))
         mean = [sum(cycle[k] for cycle in cycles) / READ_CYCLES for k in range(3)]
         out.append(Point(tf - tr, mean[0], up_width - dn_width, up_width, dn_width, mean[1], mean[2], levels))
+    if setup.edges is not None:
+        for match in re.finditer(rf"^edges {tag}\d+ (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M):
+            try:
+                setup.edges.update(zip(("fb_rise", "fb_fall", "q3_rise", "q3_fall"), map(float, match.groups())))
+            except ValueError:
+                raise BenchError(f"unreadable edge times ({setup.label}): {match.group(0)}")
+        if len(setup.edges) != 4:
+            raise BenchError(f"no edge times of fb and q3 ({setup.label})")
     return out
 
 
@@ -391,16 +445,19 @@ def offset(setup, guess=-25e-12, spacing=50e-12, tolerance=0.1e-15, rounds=6):
 CURVE_PHASES = (-200, -150, -100, -70, -50, -30, -20, -10, -5, 0, 5, 10, 20, 30, 50, 70, 100, 150, 200)
 
 
-def charge_curve(work, header, netlist, vdd, trim, vctrl, phases=CURVE_PHASES, near=10e-12):
+def charge_curve(work, header, netlist, vdd, trim, vctrl, phases=CURVE_PHASES, near=10e-12, edges=None):
     """Net charge per cycle against phase error at the detector pins, with vctrl held and the given trim.
 
     Returns (curve, ratio, iup, idn). curve holds (phase s, charge C) pairs, ratio is the slope of a line
-    through the points within near of zero phase over the mean DC current of the two directions.
+    through the points within near of zero phase over the mean DC current of the two directions. A dict
+    given as edges takes the 20-80 % rise and fall times of fb and q3 in the skew run.
     """
     setup = Setup(work, header, netlist, vdd, trim, vctrl)
     iup, idn = dc_currents(setup)
-    # the fb driver and refbuf differ in delay, so the sources are moved to put the pins on the grid
+    setup.edges = edges
+    # the fb stage and refbuf differ in delay, so the sources are moved to put the pins on the grid
     skew = charges(setup, [0.0], "k")[0][0]
+    setup.edges = None
     points = charges(setup, [phase * 1e-12 - skew for phase in phases], "c")
     curve = [point[:2] for point in points]
     inner = [(phase, charge) for phase, charge in curve if abs(phase) <= near * 1.05]

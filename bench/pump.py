@@ -260,6 +260,8 @@ def charge_deck(setup, delays, tag):
     # The switch and node names are the schematic's, so only bench spe asks for them.
     probes = PROBES if setup.split else ()
     saved = f" {UP_SWITCH} {DN_SWITCH} " + " ".join(f"v({node})" for node in probes) if setup.split else ""
+    if setup.edges is not None:
+        saved += " v(xfbstage.q3)"
     lines = [circuit(setup), *setup.state, f".save i(vhold) v(ref) v(fb) v(up) v(dn){saved}",
              ".control", "set num_threads=1"]
     for index, delay in enumerate(delays):

@@ -105,6 +105,16 @@ def band_table(runs, bank, voltages):
     return table
 
 
+def neighbours(voltages):
+    """The run of pump sweep points that interpolation at these voltages reads."""
+    grid = blocks.PUMP_SWEEP
+    used = set()
+    for vctrl in voltages:
+        above = next((index for index, point in enumerate(grid) if vctrl <= point), len(grid) - 1)
+        used.update((max(above - 1, 0), above))
+    return grid[min(used):max(used) + 1]
+
+
 def kvco(frequencies):
     low, high = KVCO_SPAN
     return (frequencies[high] - frequencies[low]) / (high - low)
@@ -140,13 +150,34 @@ def run_model(path, *options):
     return result.returncode, result.stdout, result.stderr
 
 
+def target_tag(fout_ghz):
+    return f"{fout_ghz:.2f}".replace(".", "p")
+
+
+# The model prints each lock point as a group of figures that starts with fout_ghz. Its trim and its
+# detector-pump gain (pump slope over Icp) follow the group's phase margin under the target's own name.
 def passed_through(status, text, error, withheld=()):
+    point = {}
     for line in text.splitlines():
         match = blocks.FIGURE.match(line)
         if line.startswith("note:") or (match and match.group(1) not in withheld):
             print(line.strip(), flush=True)
         elif match:
             note(f"{match.group(1)} withheld: the noise inputs were not all measured at this corner")
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name == "fout_ghz":
+            point = {"fout_ghz": value}
+        elif point and name in ("band", "trim", "pump_gain_ratio"):
+            point[name] = value
+        elif point and name == "phase_margin_deg":
+            if {"band", "trim", "pump_gain_ratio"} <= set(point):
+                tag = target_tag(point["fout_ghz"])
+                figure(f"g_{tag}", point["pump_gain_ratio"])
+                figure(f"trim_{tag}", point["trim"])
+                figure(f"band_{tag}", point["band"])
+            point = {}
     if status != 0:
         raise BenchError(f"mica_model exit {status}: {(error or text).strip()[-400:]}")
 
@@ -217,8 +248,7 @@ def measure(corner, parts):
             decks = block_decks(corner, pool)
             capacitance = pool.submit(blocks.vctrl_capacitance, corner, sorted({*VCO_VOLTAGES, vmid}))
             bank = pool.submit(blocks.bank_capacitance, corner, vmid)
-            currents = pool.submit(blocks.pump_currents, corner, [round(vmid, 3), round(vmid + blocks.PUMP_STEP, 3)],
-                                   range(16), "pump_mid")
+            currents = pool.submit(blocks.pump_currents, corner, [round(vmid, 3)], range(16), "pump_mid")
             runs = oscillator_points(pool, oscillator, settled, voltages)
             vctrl_caps = capacitance.result()
             at_mid = next(cv + cp for v, cv, cp in vctrl_caps if abs(v - vmid) < 1e-6)
@@ -261,11 +291,13 @@ def measure(corner, parts):
     figure("div_delay_ps", div_delay * 1e12)
 
     # PARAMETERS
-    # Calibration reads every trim at VDD/2. The trims it picks are then swept over vctrl beside their curves.
-    sweep, up, down, idle = mid_sweep, mid_up, mid_down, mid_idle
+    # Calibration reads every trim at VDD/2. The trims it picks are then measured at their lock voltages
+    # beside their curves.
+    pump_tables = {trim: (mid_sweep, mid_up[trim], mid_down[trim], mid_idle[trim]) for trim in range(16)}
 
     def currents_at(trim, vctrl):
-        return blocks.interpolate(sweep, up[trim], vctrl), blocks.interpolate(sweep, down[trim], vctrl)
+        sweep, up, down, _ = pump_tables[trim]
+        return blocks.interpolate(sweep, up, vctrl), blocks.interpolate(sweep, down, vctrl)
 
     def capacitance_at(vctrl):
         return blocks.interpolate([v for v, _, _ in vctrl_caps], [cv + cp for _, cv, cp in vctrl_caps], vctrl)
@@ -280,7 +312,7 @@ def measure(corner, parts):
         "preset_tau": preset["vpreset_tau_us"] * 1e-6,
         "r_filter": lpf["lpf_r_kohm"] * 1e3, "c1": lpf["lpf_c1_pf"] * 1e-12, "c2": lpf["lpf_c2_pf"] * 1e-12,
         "c_vctrl": capacitance_at(vmid),
-        "pump_leakage": blocks.interpolate(sweep, idle[8], vmid),
+        "pump_leakage": blocks.interpolate(mid_sweep, mid_idle[8], vmid),
         "vco_bias_sensitivity": 0.0,
     }
     pump_dc = {trim: currents_at(trim, vmid) for trim in range(16)}
@@ -382,20 +414,32 @@ def measure(corner, parts):
                 note(f"tail current noise {value ** 0.5 * 1e12:.1f} pA/rtHz at {f:.0e} Hz")
         return True
 
+    # Each picked trim is read only at the sweep points on either side of its voltages, the only
+    # points that interpolation on the sweep uses there.
+    needed = {trim: [vlock for _, code, vlock in chosen if code == trim] + [bias[trim]] for trim in bias}
+
+    def trim_currents():
+        with concurrent.futures.ThreadPoolExecutor(len(bias)) as pool:
+            jobs = {trim: pool.submit(blocks.pump_currents, corner, neighbours(voltages), [trim], f"pump_dc_t{trim}", 1)
+                    for trim, voltages in needed.items()}
+            return {trim: job.result() for trim, job in jobs.items()}
+
     # The noise runs need only the calibration, so they run beside the pump curves.
     def curves_and_noise():
         with concurrent.futures.ThreadPoolExecutor(3) as lanes:
             curve_job = lanes.submit(curves)
             noise_job = lanes.submit(noise_inputs)
-            sweep_job = lanes.submit(blocks.pump_currents, corner, blocks.PUMP_SWEEP, sorted(bias), "pump_dc", len(bias))
+            sweep_job = lanes.submit(trim_currents)
             return curve_job.result(), noise_job.result(), sweep_job.result()
 
-    (measured, check), noise_measured, (sweep, up, down, idle) = parts.run("pump curves and noise", curves_and_noise)
-    for trim in sorted(bias):
+    (measured, check), noise_measured, swept = parts.run("pump curves and noise", curves_and_noise)
+    for trim, (sweep, up, down, idle) in sorted(swept.items()):
+        pump_tables[trim] = (sweep, up[trim], down[trim], idle[trim])
         note(f"trim {trim}: Iup {' '.join(f'{i * 1e6:.2f}' for i in up[trim])} uA, "
              f"Idn {' '.join(f'{i * 1e6:.2f}' for i in down[trim])} uA at vctrl "
              f"{' '.join(f'{v:.2f}' for v in sweep)} V")
-    scalars["pump_leakage"] = blocks.interpolate(sweep, idle[trim_4g], vlock_4g)
+    sweep, _, _, idle = pump_tables[trim_4g]
+    scalars["pump_leakage"] = blocks.interpolate(sweep, idle, vlock_4g)
     charge = {}
     for trim, curve in sorted(measured.items()):
         charge[trim] = curve

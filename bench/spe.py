@@ -6,10 +6,22 @@ import pump
 
 VCTRLS = (0.55, 0.9, 1.25)   # lock points that calibration can leave
 SIDE = 20e-12                # a side point lengthens one direction's pulse by this much
+REACH = 25e-12               # first search points beyond the last lock point, each way
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+# The search's first two points also serve as side points, but only where they reach SIDE beyond
+# the lock point and zero phase. The default pair lies about 25 ps either side of zero at the sources,
+# and the fb driver's skew put both on the late side at tt, so every voltage needed a side run of its
+# own. After the first voltage the pair is placed about the last lock point at the pins instead.
+def search_start(last):
+    skew = last.phase - last.delay
+    low = min(last.phase, 0.0) - REACH
+    high = max(last.phase, 0.0) + REACH
+    return low - skew, high - low
 
 
 def main(arguments):
@@ -23,11 +35,13 @@ def main(arguments):
 
     offsets = []
     ratios = []
+    last = None
     for vctrl in VCTRLS:
         setup = pump.Setup(work, header, netlist, vdd, trim, vctrl)
         setup.split = True
         iup, idn = pump.held_currents(setup)
-        result = pump.offset(setup)
+        result = pump.offset(setup, *search_start(last)) if last else pump.offset(setup)
+        last = result
         current = (iup + idn) / 2
         ratio = result.slope / current
         tag = f"{vctrl:.2f}".replace(".", "v")

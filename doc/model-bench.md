@@ -15,8 +15,8 @@ Existing block decks are run as they stand, behind the corner's header and cells
 | `lock_window` | `lockdet_window_ps`, the narrower side | `bench/lockdet_window.sp` |
 | `preset_tau` | `vpreset_tau_us`, with the measured vctrl capacitance in place of the deck's 0.3 pF estimate | `bench/vpreset_dc.sp` |
 | `c_vctrl` | varactor (oscillator on, band 8) plus idle pump, AC at 2 MHz, at the 4.00 GHz lock voltage | `vctrl_cap` |
-| `pump_dc` | Iup and Idn of each trim from 0.3 to 1.5 V in 0.2 V steps, interpolated at the lock voltage for the trims in use and at VDD/2 for the others | `pump_dc` |
-| `pump_leakage` | enabled idle pump, at the 4.00 GHz trim and lock voltage | `pump_dc` |
+| `pump_dc` | Iup and Idn of every trim at VDD/2 (`pump_mid`), and of each trim in use at the points of a 0.3 to 1.5 V grid in 0.2 V steps on either side of its lock voltages, interpolated there (`pump_dc_t*`) | `pump_mid`, `pump_dc_t*` |
+| `pump_leakage` | enabled idle pump, at the 4.00 GHz trim and lock voltage | `pump_dc_t*` |
 | `div_delay` | tank crossing to fb, in the oscillator run nearest 4.00 GHz | oscillator bench functions |
 | `pump_charge` | net charge per cycle at 9 phase errors from about -210 to +220 ps at the detector pins, at each trim and lock voltage that calibration picks | pump bench circuit, `charge_t*` |
 | `vco_freq` | DR-10 construction below | `tank_bank` and oscillator runs |
@@ -59,6 +59,8 @@ The 2 MHz (500 ppm) of the first row is 20 mV of lock voltage at 100 MHz/V.
 3. The pump curve at each picked trim and its lock voltage (DR-11), with the step check in the 4.00 GHz curve's deck. A trim picked for two targets is measured once, at the mean of their lock voltages.
 4. Noise inputs, at tt only (below).
 5. `mica_model` on the full file. Its figures and notes are passed through unchanged.
+
+After the phase margin of each lock point the bench prints that point's detector-pump gain, trim and band as `g_3p90`, `trim_3p90` and `band_3p90` (likewise `_4p00` and `_4p10`), so that a CI report shows the codes that calibration picked and the gain that the loop ran on. The gain is the model's own `pump_gain_ratio` there, the slope of the pump curve at the lock point's rest error over Icp. It differs from the slope of the three points nearest zero phase that the bench's notes give for each trim, because the curve bends between its points near zero.
 
 The bench exits non-zero when any simulation, measurement or model run fails. The parameter files stay in the run folder as `model_calibrate.par` and `model.par`. The first line of each names the corner and the commit, with "with local changes" when the tree differed from it.
 

@@ -218,13 +218,12 @@ def pump_currents(corner, sweep=PUMP_SWEEP, codes=tuple(range(16)), name="pump_d
 
 def pump_code_currents(corner, sweep, codes, name):
     vdd = corner.vdd
-    codes_text = "\n".join(f"""let code = {code}
-alter vt3 dc = {vdd * (code >> 3 & 1)}
-alter vt2 dc = {vdd * (code >> 2 & 1)}
-alter vt1 dc = {vdd * (code >> 1 & 1)}
-alter vt0 dc = {vdd * (code & 1)}
-dc vvc {sweep[0]:.3f} {sweep[-1] + 0.001:.3f} {PUMP_STEP:.3f}
-let k = 0
+    # A sweep of one point leaves scalars, which ngspice refuses to index.
+    if len(sweep) == 1:
+        readout = "\n".join(["let volts = v(vctrl)", "let up = i(vsu)", "let down = i(vsd)", "let idle = i(vsi)",
+                             'echo "pump $&code $&volts $&up $&down $&idle"'])
+    else:
+        readout = """let k = 0
 while k < length(v(vctrl))
   let volts = v(vctrl)[k]
   let up = i(vsu)[k]
@@ -232,7 +231,14 @@ while k < length(v(vctrl))
   let idle = i(vsi)[k]
   echo "pump $&code $&volts $&up $&down $&idle"
   let k = k + 1
-end
+end"""
+    codes_text = "\n".join(f"""let code = {code}
+alter vt3 dc = {vdd * (code >> 3 & 1)}
+alter vt2 dc = {vdd * (code >> 2 & 1)}
+alter vt1 dc = {vdd * (code >> 1 & 1)}
+alter vt0 dc = {vdd * (code & 1)}
+dc vvc {sweep[0]:.3f} {sweep[-1] + 0.001:.3f} {PUMP_STEP:.3f}
+{readout}
 destroy all""" for code in codes)
     body = f"""
 Vdd vdd 0 {vdd}

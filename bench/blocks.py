@@ -9,6 +9,7 @@ from pathlib import Path
 import machine
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "netlist/mica_lock_core.spice"  # the route between the detector and the pump
 MEASURE = ROOT / "build/bin/pllmeas"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 FAILURE = re.compile(r"\berror\b|aborted|singular matrix|timestep too small|fatal", re.I)
@@ -46,7 +47,7 @@ class Corner:
 
     def spice(self, name, body, title=None, part=None):
         deck = self.work / f"{name}.sp"
-        lines = [title or name, f".include {self.header}", f".include {self.netlist}", body.strip(), ".end", ""]
+        lines = [title or name, f".include {self.header}", f".include {self.netlist}", f".include {CORE}", body.strip(), ".end", ""]
         deck.write_text("\n".join(lines))
         # Standard error goes to its own file, because its notes (gmin stepping) otherwise land in
         # the middle of echoed result lines.

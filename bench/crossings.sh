@@ -14,7 +14,7 @@ crossings="ss_n40C_1v71 ff_125C_1v71 ss_rclow_125C_1v71 ff_rchigh_n40C_1v89"
 # deck and the cells it instantiates
 benches=(
   "refbuf_edges refbuf pfd div4_tspc"
-  "pfd_timing refbuf pfd cp lockdet div4_tspc"
+  "pfd_timing refbuf pfd cp lockdet div4_tspc core"
   "cp_dc cp"
   "lpf_ac lpf"
   "vpreset_dc vpreset lpf"
@@ -23,7 +23,7 @@ benches=(
   "div8_fmax div8_tspc div4_tspc"
   "outbuf vco coil div2_cml cml2cmos outbuf bias"
   "bias_start bias"
-  "lockdet_window refbuf pfd lockdet div4_tspc"
+  "lockdet_window refbuf pfd lockdet div4_tspc core"
 )
 
 list=$out/jobs.txt

@@ -37,6 +37,7 @@ Cpumpupb upb 0 6f
 Cpumpdn dn 0 6f
 Cpumpdnb dnb 0 6f
 Xlockdet up dn lk vdd_lock 0 lockdet
+Xroute up upb dn dnb 0 pfd_cp_route
 * Synchroniser in the logic, estimated
 Clogic lk 0 5f
 

@@ -149,7 +149,7 @@ def ngspice(deck, log):
 
 def spice(name, body, extra=()):
     deck = WORK / f"{name}.sp"
-    includes = [HEADER, NETLIST, *map(str, extra)]
+    includes = [HEADER, NETLIST, str(CORE), *map(str, extra)]
     text = [f"{name}"] + [f".include {path}" for path in includes] + [body.strip(), ".end", ""]
     deck.write_text("\n".join(text))
     log = WORK / f"{name}.log"
@@ -256,7 +256,7 @@ class Corner(blocks.Corner):
 
 def pump_simulate(setup, name, lines):
     deck = setup.work / f"{name}.sp"
-    text = [f"pump {name}", f".include {setup.header}", f".include {setup.netlist}", *lines, ".end", ""]
+    text = [f"pump {name}", f".include {setup.header}", f".include {setup.netlist}", f".include {CORE}", *lines, ".end", ""]
     deck.write_text("\n".join(text))
     log = setup.work / f"{name}.log"
     status = ngspice(deck, log)
@@ -337,6 +337,7 @@ Rref refsrc refin 200
 Xrefbuf refin ref vdd 0 refbuf
 Xpfd ref fb en_cp up upb dn dnb vdd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
+Xroute up upb dn dnb 0 pfd_cp_route
 Xcp up upb dn dnb t3 t2 t1 t0 en_cp vctrl vdd 0 cp
 Xlpf vctrl 0 lpf
 Xvpreset vctrl sel_lo sel_mid sel_hi vdd 0 vpreset

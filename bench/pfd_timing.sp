@@ -35,6 +35,7 @@ Xdivfb fb clk_count vdd 0 div4_tspc
 * DETECTOR AND ITS LOADS
 Xpfd ref fb vdd_pfd up upb dn dnb vdd_pfd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
+Xroute up upb dn dnb 0 pfd_cp_route
 Clogic lk 0 5f
 * Trim 7, enabled, output held at mid-supply
 Xcp up upb dn dnb 0 vdd vdd vdd vdd vctrl vdd 0 cp

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import machine
 
+CORE = Path(__file__).resolve().parent.parent / "netlist/mica_lock_core.spice"  # the route to the pump
 PERIOD = 4e-9
 START = 1e-9                # leading clock's first edge at its source
 EDGE = 40e-12
@@ -79,6 +80,7 @@ Cdivfb fb 0 3f
 * DETECTOR, PUMP AND FILTER
 Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
+Xroute up upb dn dnb 0 pfd_cp_route
 Clogic lk 0 5f
 * Trim 7 (0111) sets the pump to 8 uA x 19.
 Xcp up upb dn dnb 0 vdd vdd vdd vdd pump vdd 0 cp
@@ -91,7 +93,7 @@ Xlpf vctrl 0 lpf
 
 def spice(work, name, lines, header, netlist):
     deck = work / f"{name}.sp"
-    text = [f"pfdcp {name}", f".include {header}", f".include {netlist}", *lines, ".end", ""]
+    text = [f"pfdcp {name}", f".include {header}", f".include {netlist}", f".include {CORE}", *lines, ".end", ""]
     deck.write_text("\n".join(text))
     log = work / f"{name}.log"
     status, _ = machine.ngspice(deck, log)

@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import machine
 
+CORE = Path(__file__).resolve().parent.parent / "netlist/mica_lock_core.spice"  # the route to the pump
 PERIOD = 4e-9
 START = 1e-9                # first source edge
 EDGE = 40e-12
@@ -151,6 +152,7 @@ Ccount count 0 10f
 * DETECTOR AND LOCK SAMPLER
 Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
+Xroute up upb dn dnb 0 pfd_cp_route
 Clogic lk 0 5f
 
 * PUMP AND ITS LOAD
@@ -173,7 +175,7 @@ Vhold vctrl 0 {setup.vctrl}
 
 def spice(setup, name, lines):
     deck = setup.work / f"{name}.sp"
-    text = [f"pump {name}", f".include {setup.header}", f".include {setup.netlist}", *lines, ".end", ""]
+    text = [f"pump {name}", f".include {setup.header}", f".include {setup.netlist}", f".include {CORE}", *lines, ".end", ""]
     deck.write_text("\n".join(text))
     log = setup.work / f"{name}.log"
     status, _ = machine.ngspice(deck, log)

@@ -223,6 +223,7 @@ def lock_deck(name, header, netlist, vdd, trim, vlock, side, delay, span, contro
     return f"""{name}
 .include {header}
 .include {netlist}
+.include {ROOT / "netlist/mica_lock_core.spice"}
 
 * FEEDBACK DRIVER
 * The output stage of div8_tspc, which drives fb in the macro
@@ -255,6 +256,7 @@ Ccount clk_count 0 10f
 * DETECTOR
 Xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 Xlockdet up dn lk vdd 0 lockdet
+Xroute up upb dn dnb 0 pfd_cp_route
 Clk lk 0 5f
 
 * PUMP, FILTER AND PRESETS

@@ -346,9 +346,14 @@ def measure(corner, parts):
     # The step check reruns two points of the 4.00 GHz curve with half the step in the curve's own deck.
     check_trim = chosen[1][1]
 
+    # The fb stage's delay against refbuf's moves with the corner and the drawn loads, so one run at
+    # equal source delays finds the skew at the pins, and the curve's sources are moved by it.
+    skew = blocks.charge_points(corner, pump, check_trim, bias[check_trim], [0.0], pump.MAX_STEP, "skew")[0][0]
+    note(f"fb trails ref at the detector's pins by {skew * 1e12:.1f} ps at equal source delays")
+
     def measure_curve(trim, vlock):
-        delays = [phase * 1e-12 for phase in CURVE_PHASES]
-        extra = list(STEP_CHECK) if trim == check_trim else []
+        delays = [phase * 1e-12 - skew for phase in CURVE_PHASES]
+        extra = [delay - skew for delay in STEP_CHECK] if trim == check_trim else []
         steps = [pump.MAX_STEP] * len(delays) + [pump.MAX_STEP / 2] * len(extra)
         points = blocks.charge_points(corner, pump, trim, vlock, delays + extra, pump.MAX_STEP, f"curve{trim}", steps)
         found = sorted(points[:len(delays)])

@@ -13,10 +13,9 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-# The search's first two points also serve as side points, but only where they reach SIDE beyond
-# the lock point and zero phase. The default pair lies about 25 ps either side of zero at the sources,
-# and the fb driver's skew put both on the late side at tt, so every voltage needed a side run of its
-# own. After the first voltage the pair is placed about the last lock point at the pins instead.
+# The search's first pair also serves as side points where it reaches SIDE beyond the lock point and
+# zero phase. After the first voltage it is placed about the last lock point at the pins, because the
+# default pair lands about 14 ps late at tt and every voltage then needed an early side run of its own.
 def search_start(last):
     skew = last.phase - last.delay
     low = min(last.phase, 0.0) - REACH

@@ -20,3 +20,71 @@ After the first repair (39a3457, below) the CPU total fell to 250 CPU-minutes, b
 - The model bench runs its noise measurements beside the pump curves and up to eight simulations at once, which shortens each of its runs under the planted filter fault.
 
 The whole CI of 1feba6e then took 35.6 minutes and 238.4 CPU-minutes. A trial that gave signoff twice the cores as threads (214cf00) started the loop bench three minutes earlier, but with more benches side by side the loop's ten-cycle and model-input lanes waited for slots, and one loop corner took 19.5 minutes, so the trial was stopped after 26 minutes of rows and reverted.
+
+## The CPU total after the layout's review
+
+The whole CI of 05a9b1c took 356.9 CPU-min, and the design review's findings DR-27 and DR-31 make the CPU total the budget, with an aim of 200 CPU-min. The model bench alone runs six times in a whole CI (three corners, and again under the filter fault), so we measured it by part at tt_27C_1v80 and cut what its figures do not need. Bench spe runs 19 times (three corners and 16 mismatch samples), so each run it saves counts nineteen-fold.
+
+Every run below used two simulation slots on the 8-core machine while other sign-off jobs shared it. The CPU seconds of identical decks differed by up to 30 % between runs (the 0.55 V offset search's first deck of bench spe took 45.3 and 48.9 s), so run counts are given beside the CPU. The model bench's figures come from the model on blocks measured with the detector extracted, and bench spe's from the schematic with the detector extracted.
+
+| Run | Command or method | Tree |
+|---|---|---|
+| M1 | `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80` | f2763a8 (bench/model.py was edited after the run had started, so its parameter file says "with local changes") |
+| M2 | the same | 1434f4f |
+| S1 | `signoff sim signoff/mica_lock.toml spe --corner tt_27C_1v80 --samples 0` | f2763a8 |
+| S2 | `signoff sim signoff/mica_lock.toml spe --corner tt_27C_1v80 --samples 2` | a16bd3c with bench/spe.py as committed in a7d80c0 |
+| S3 | bench/spe.py of f2763a8, by hand on the header and cells of S2's samples 1 and 2 (`SPICE_USERINIT_DIR` at `build/hand`) | f2763a8 |
+| H1 | M1's charge decks for trims 1 and 3 by hand, each point run to the end of its fourth cycle with the charge of every cycle read | f2763a8 |
+
+### Model bench
+
+The pump's DC decks read every trim at VDD/2 and at VDD/2 + 0.2 V, and each picked trim at seven voltages from 0.3 to 1.5 V. Calibration only reads the first of the two, and the lock point's currents and leakage are interpolated between the two sweep points on either side of the lock voltage. The bench now runs exactly those points, so the values that enter the parameter file come from the same points as before. Every point needs gmin stepping, so the cost falls with the count of points (53 to 22 at tt).
+
+A sweep of one point leaves ngspice with scalars that it refuses to index, so the pump current deck reads them without an index then. The decks of two or more points, which the loop bench also runs, are unchanged in text.
+
+| Part (CPU-min) | M1 | M2 |
+|---|---|---|
+| blocks | 16.08 | 15.06 |
+| calibration | 0.03 | 0.03 |
+| pump curves and noise | 18.80 | 16.53 |
+| loop model | 0.24 | 0.21 |
+| total of the parts | 35.15 | 31.84 |
+| pump DC decks alone | 4.82 | 2.15 |
+| user and system time of `signoff sim` | 35.42 | 32.09 |
+| wall time (min) | 19.1 | 17.5 |
+
+| Figure | M1 | M2 |
+|---|---|---|
+| bandwidth_mhz at 3.90 / 4.00 / 4.10 GHz | 2.93804 / 2.92694 / 2.97825 | 2.93804 / 2.92694 / 2.97825 |
+| phase_margin_deg | 60.9079 / 60.9016 / 60.928 | 60.9079 / 60.9016 / 60.928 |
+| lock_time_us from 0 V, from VDD | 1.216, 1.08 | 1.216, 1.08 |
+| rj_estimate_ps | 0.679075 | 0.679075 |
+| pump_step_change_fc | 0.065484 | 0.065484 |
+| g (`pump_gain_ratio` in M1) | 1.31654 / 1.2772 / 1.33252 | 1.31654 / 1.2772 / 1.33252 |
+| trim, band | 3, 9 / 2, 6 / 1, 4 | 3, 9 / 2, 6 / 1, 4 |
+
+Every other figure that the bench prints, the oscillator points included, is the same in both runs, and so is the parameter file but for `pump_leakage` (1.719386e-13 against 1.719419e-13 A), which now comes from a sweep that starts at 0.9 V instead of 0.3 V. The pump DC decks took 160 CPU-s less. The rest of the 3.3 CPU-min between the totals is the machine's load, because identical decks moved both ways (the charge curves took 721 and 641 CPU-s, the detector timing deck 131 and 158).
+
+### Bench spe
+
+The offset search starts from two points about 25 ps either side of zero at the sources, and these serve as side points where they reach 20 ps beyond the lock point and beyond zero phase. The fb driver's skew moved the pair about 14 ps late at the pins at tt (-9.6 and +38.3 ps), so the early point fell short and every voltage ran one more charge deck for its early side point. After the first voltage the bench now places the pair 25 ps either side of the last lock point at the pins. The search and its tolerance of 0.1 fC are unchanged.
+
+| Run | Charge decks | Decks in all | CPU-s | offset_0v55_ps | offset_0v90_ps | offset_1v25_ps | static_phase_error_ps |
+|---|---|---|---|---|---|---|---|
+| S1, nominal | 9 | 15 | 340.7 | -0.656 | 4.542 | 8.384 | 8.384 |
+| S2, nominal | 8 | 14 | 339.6 | -0.656 | 4.644 | 8.404 | 8.404 |
+| S3, sample 1 | 9 | 15 | 313.7 | -2.160 | 1.095 | -1.421 | 2.160 |
+| S2, sample 1 | 8 | 14 | 345.2 | -2.160 | 1.108 | -1.426 | 2.160 |
+| S3, sample 2 | 11 | 17 | 337.7 | -15.971 | -13.701 | -9.589 | 15.971 |
+| S2, sample 2 | 10 | 16 | 388.3 | -15.971 | -13.706 | -9.606 | 15.971 |
+
+Each run saved one charge deck of its nine to eleven. At 0.9 V in the nominal run the first secant step ended at -0.111 fC, just outside the tolerance, and took one more step. The offsets moved by 0.10 ps at most, less than the 0.6 ps that the search's tolerance of 0.1 fC allows at the curve's slope of 0.17 fC/ps. The CPU totals do not show the saving, because S2 ran three benches on two slots beside other jobs and its decks took up to 30 % longer than the same decks in S1.
+
+### What is not cut
+
+- The charge curves need their two warm-up cycles. In H1 the charge read in the first cycle differed from the second by 0.10 to 0.51 fC, while the second agreed with the third and fourth within 0.042 fC. The step check of the same run moved a point by 0.065 fC (M1), so a single warm-up cycle would move the curve by more than its numerical noise.
+- The detector timing and lock detector decks (131 and 152 CPU-s in M1) are run as they stand, because the crossing runs use them too. The lock detector's window is a bisection of sixteen 27 ns runs.
+- The settled oscillator run (128 CPU-s in M1), the 14 oscillator points with their probes, and at tt the two 55 ns impulse sensitivity runs (105 and 115 CPU-s) are as long as the settling and the noise figures need (see the oscillator note, section "Initial conditions").
+- The loop bench's own block measurements are outside this repair.
+
+At the CPU seconds of M1 and S1, the cuts save about 16 CPU-min over the six model runs of a whole CI and about 8 over the 19 runs of bench spe. This estimate assumes that calibration picks three trims at every corner, as it did at tt, and it leaves out the machine's load. A whole CI run has not been made on this tree, so the README's CI table still holds the figures of 05a9b1c, and the total stays far above the aim of 200 CPU-min.

@@ -154,8 +154,8 @@ def target_tag(fout_ghz):
     return f"{fout_ghz:.2f}".replace(".", "p")
 
 
-# The model prints each lock point as a group of figures that starts with fout_ghz. Its trim and its
-# detector-pump gain (pump slope over Icp) follow the group's phase margin under the target's own name.
+# The model prints each lock point as a group of figures that starts with fout_ghz. The point's
+# detector-pump gain (pump slope over Icp), trim and band follow its phase margin under the target's name.
 def passed_through(status, text, error, withheld=()):
     point = {}
     for line in text.splitlines():

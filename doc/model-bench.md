@@ -143,7 +143,7 @@ The pump curves cost 30 % less, from nine points instead of thirteen and the ste
 
 The whole bench is 8 % cheaper at tt, which is short of the third we aimed for. The rest is spent in runs whose count or length the figures need:
 
-- the pump DC sweep (119 s), whose every point needs gmin stepping. Raising `itl2` to 2000 in a hand run (without sign-off's ngspice init file) made it take 605 s, with gmin stepping still in place. The bench now reads only the sweep points that interpolation uses, 22 instead of 53 at tt, which took 129 CPU-s against 289 with the detector extracted (failure note on CI run time, section "The CPU total after the layout's review").
+- the pump DC sweep (119 s), whose every point needs gmin stepping. Raising `itl2` to 2000 in a hand run (without sign-off's ngspice init file) made it take 605 s, with gmin stepping still in place. The bench now reads only the sweep points that interpolation uses, 22 instead of 53 at tt, which took 129 CPU-s against 289 with the detector extracted (failure note "CI: over the 40 minute budget", section "The CPU total after the layout's review").
 - the detector timing and lock detector decks of other benches, run as they stand (83 and 27 s).
 - the settled oscillator run (about 45 s) and the 14 oscillator points (about 10 s each, of which the two probe runs take a fifth, see above).
 - at tt, the two 55 ns impulse sensitivity runs (45 to 55 s each).

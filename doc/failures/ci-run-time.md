@@ -40,7 +40,7 @@ Every run below used two simulation slots on the 8-core machine while other sign
 
 The pump's DC decks read every trim at VDD/2 and at VDD/2 + 0.2 V, and each picked trim at seven voltages from 0.3 to 1.5 V. Calibration only reads the first of the two, and the lock point's currents and leakage are interpolated between the two sweep points on either side of the lock voltage. The bench now runs exactly those points, so the values that enter the parameter file come from the same points as before. Every point needs gmin stepping, so the cost falls with the count of points (53 to 22 at tt).
 
-A sweep of one point leaves ngspice with scalars that it refuses to index, so the pump current deck reads them without an index then. The decks of two or more points, which the loop bench also runs, are unchanged in text.
+A sweep of one point leaves ngspice with scalars that it refuses to index, so the pump current deck reads them without an index then. The decks of two or more points, which the loop bench also runs, are unchanged in text. The loop bench ran through `signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80` on the tree of 1434f4f and met every loop row (settled 1, no count or sign error, 20 corrections, model_error_pct 4.66, 16.13 mW), schematic with the detector extracted. It took 69.0 CPU-min of user time on this machine.
 
 | Part (CPU-min) | M1 | M2 |
 |---|---|---|

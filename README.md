@@ -112,7 +112,7 @@ The detector and the pump are drawn by `layout/pfd_cp.py`, a gdstk script that p
 
 | Block | Size | Area | DRC (Magic, KLayout) | LVS | Wiring on the extraction |
 |---|---|---|---|---|---|
-| pfd | 56.6 x 6.95 um | 389.1 um2 | 0, 0 errors | match, 88 devices | 109.1 fF |
+| pfd | 56.6 x 6.95 um | 389.1 um2 | 0, 0 errors | match, 88 devices | 142.1 fF |
 | cp | 173.2 x 112.7 um | 19,513 um2 | 0, 0 errors | match, 284 devices | 2.69 pF |
 
 Every bench of `signoff/mica_lock.toml` simulates the detector's capacitance-only extraction. The pump's extraction is not in the loop yet: its input and switch-gate wiring loads the detector's outputs and raises the loop gain near lock past what the trim can take (`doc/layout.md`, section "The pump's extraction in the loop", and `signoff/pending`), so the loop's benches simulate the pump's schematic with its estimated wire loads. The pictures are rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).

@@ -55,13 +55,28 @@ The reset overlap runs from the later flip-flop output through the NAND, the res
 
 | Corner | Overlap on the extraction (ps) |
 |---|---|
-| tt_27C_1v80 | 279 |
-| ss_125C_1v71 | 369 |
-| ff_n40C_1v89 | 220 |
+| Corner | Before the shields (ps) | Shielded (ps) |
+|---|---|---|
+| tt_27C_1v80 | 279 | 291 |
+| ss_125C_1v71 | 369 | 384 |
+| ff_n40C_1v89 | 220 | 230 |
 
-These come from `signoff run signoff/pfd.toml` (SIGNOFF PASS) on commit 5344aa2. The same deck on the same extraction at the crossings, by hand with `bench/run_deck.sh`, gave 359 ps at ss, -40 C, 1.71 V, 279 ps at ff, 125 C, 1.71 V, 369 ps at ss with resistors and capacitors low, 125 C, 1.71 V, and 220 ps at ff with them high, -40 C, 1.89 V. The drawn cell is 56.6 x 6.95 um with 109 fF of wiring, clean in both DRC decks and matched in LVS. The clear adds two slots to each half beside the flip-flop, and en joins both halves on met3 over the vdd rail.
+These come from `signoff run signoff/pfd.toml -j 2` (SIGNOFF PASS), on commit 5344aa2 before the shields and on commit 79481aa with them (section Drawn cell). The grounded tracks beside qup, qdn and rst lengthen the overlap by 11 to 15 ps, which leaves 16 ps to the limit at ss. The same deck at the crossings was run by hand with `bench/run_deck.sh` before the shields only, and gave 359 ps at ss, -40 C, 1.71 V, 279 ps at ff, 125 C, 1.71 V, 369 ps at ss with resistors and capacitors low, 125 C, 1.71 V, and 220 ps at ff with them high, -40 C, 1.89 V. The drawn cell is 56.6 x 6.95 um with 142 fF of wiring (109 fF before the shields), clean in both DRC decks and matched in LVS. The clear adds two slots to each half beside the flip-flop, and en joins both halves on met2 track 11.
 
-The timing bench on the same extraction (by hand, with the pump and the lock detector as schematics) gives a prediction time of 75, 101 and 57 ps at tt, ss and ff, so the drawn detector still misses the architecture's 80 ps at ss, as it did before the clear. The held edge is replayed 1213, 1664 and 899 ps after it arrives, against 1037, 1436 and 761 ps on the schematic. The loop's benches still simulate the schematic, and this stays open as layout_pfd on `signoff/pending`. The extraction carries 4.3 fF on each pass and 8.1 fF on rstx, where the schematic estimates 1 and 3 fF, and those estimates have not been raised.
+The timing bench on the extraction (by hand, with the pump and the lock detector as schematics) is compared with the schematic in the layout note (section "Schematic against extraction"). The gate shuts at least 23 ps before the delayed edge at every corner, and the held edge is replayed up to 1725 ps after it arrives at ss. The extraction carries 4.4 fF on each pass and 10.4 fF on rstx, where the schematic estimates 1 and 3 fF, and those estimates have not been raised.
+
+## Drawn cell
+
+The cell has one row of pfets over one row of nfets, with the reset gate on the axis and the two halves drawn as mirror images on either side of it. Each device pair takes one slot of three contact columns, and every net runs on met2 tracks at 0.4 um pitch over both rows. ref and fb run undelayed on met3 from their own input delay to the other half's predictor, and qup and qdn run on met2 tracks 4 and 8 across both halves. In the first drawing these crossing nets coupled into the other half and raised the width gain near lock by up to 0.1 (layout note, section "Detector-pump gain and bandwidth").
+
+Every net that runs between the halves now has ground beside it:
+
+- ref and fb run over grounded met2 tracks 3 and 9, between two grounded met3 shields each. The inner shields are cut only where a run turns to its own gate contacts.
+- qup has grounded track 3 on one side, and qdn has grounded tracks 7 and 9 on both. rstx and rst, which the reset gate drives into both halves, lie beside tracks 3 and 9. en is static in lock and runs on track 11 under the upper shield.
+- In each half the other input's gate stands before the clk slot, so its riser does not cross clk, and grounded met1 stands on both sides of that gate through the gate row.
+- Terminals whose track lies between the rows reach it on li, so no met1 stub passes under qup or qdn.
+
+Tracks 3 and 9 are tied to the supply columns of each half's tie slot (track 9 to vdd), track 7 to vdd through its own columns beside the flip-flop, and the met3 shields to the vss rail beyond the inputs' risers. pre still lies beside qup on track 5, because no other track is free over its span.
 
 ## Gain near lock
 

@@ -324,10 +324,10 @@ HALF = [
     (("pre", "rst", "f1", 0.84), ("pre", "rst", "vss", 1.0)),
     (("vdd", "en", "x", 0.42), ("pre", "enb", "vss", 0.42)),       # clear
     (("enb", "en", "vdd", 0.42), ("enb", "en", "vss", 0.42)),
-    (("pass", "qx", "b3", 1.0), ("vss", "qx", "b1", 2.0)),          # predictor
+    (("pass", "qx", "b3", 1.0), ("vss", "qx", "b1", 2.0)),          # predictor, qx first
     (("pass", "q", "b2", 1.0), ("pass", "q", "b1", 2.0)),
     (("qs", "x", "vdd", 2.0), ("qs", "x", "vss", 1.0)),
-    (("b3", "other", "b2", 0.42), ("vss", "other", "b1", 2.0)),
+    (("b3", "other", "b2", 0.42), ("vss", "other", "b1", 2.0)),     # ahead of clk, off its track
     (("f1", "clk", "vdd", 0.84), ("f2", "clk", "vss", 0.84)),
     (("b2", "rstx", "vdd", 1.0), ("vss", "rstx", "pass", 0.42)),
     (("blk", "pass", "vdd", 1.68), ("blk", "pass", "vss", 0.84)),
@@ -394,7 +394,7 @@ def fences(layout, axis):
     # Grounded met1 on both sides of the other input's gate, from track 3 through the gate row,
     # between it and the gates of x and clk beside it.
     index = next(i for i, slot in enumerate(HALF) if slot != "tie" and slot[0][1] == "other")
-    y = track_y_of(3)
+    y = TRACK0 + TRACK_PITCH * 3
     end = VIA_CUT / 2 + VIA_END
     for side in (-1, 1):
         for offset in (0.2, 1.0):
@@ -404,10 +404,6 @@ def fences(layout, axis):
             square(layout.cell, VIA, x, y, VIA_CUT)
             box(layout.cell, MET2, x - end, y - PAD / 2, x + end, y + PAD / 2)
             layout.columns.append((x, y - VIA_END_M1, FENCE_TOP, "vss"))
-
-
-def track_y_of(track):
-    return TRACK0 + TRACK_PITCH * track
 
 
 def met3_stack(cell, x, y, top):

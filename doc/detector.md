@@ -53,9 +53,7 @@ The reset overlap runs from the later flip-flop output through the NAND, the res
 
 `bench/pfd_overlap.sp` (configuration `signoff/pfd.toml`) runs the extracted detector with ref and fb in phase. Its loads are kit-device copies of what the detector drives: the first stage of each pump switch buffer (with its second stage as load), the lock detector's two input gates, and 5 fF of route on each output. The copies follow `netlist/cp.spice` and must be redone when the pump's buffers change.
 
-| Corner | Overlap on the extraction (ps) |
-|---|---|
-| Corner | Before the shields (ps) | Shielded (ps) |
+| Corner | Overlap before the shields (ps) | Overlap with the shields (ps) |
 |---|---|---|
 | tt_27C_1v80 | 279 | 291 |
 | ss_125C_1v71 | 369 | 384 |
@@ -72,7 +70,7 @@ The cell has one row of pfets over one row of nfets, with the reset gate on the 
 Every net that runs between the halves now has ground beside it:
 
 - ref and fb run over grounded met2 tracks 3 and 9, between two grounded met3 shields each. The inner shields are cut only where a run turns to its own gate contacts.
-- qup has grounded track 3 on one side, and qdn has grounded tracks 7 and 9 on both. rstx and rst, which the reset gate drives into both halves, lie beside tracks 3 and 9. en is static in lock and runs on track 11 under the upper shield.
+- qup has grounded track 3 on one side, and qdn has grounded tracks 7 and 9 on both sides. rstx and rst, which the reset gate drives into both halves, lie beside tracks 3 and 9. en is static in lock and runs on track 11.
 - In each half the other input's gate stands before the clk slot, so its riser does not cross clk, and grounded met1 stands on both sides of that gate through the gate row.
 - Terminals whose track lies between the rows reach it on li, so no met1 stub passes under qup or qdn.
 

@@ -80,47 +80,49 @@ Every bench of `signoff/mica_lock.toml` simulates the drawn detector as Magic's 
 
 We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BENCH --corner CORNER` at the three corners, bench spe with `--samples 0`. The extraction runs are hand runs on commit 501faca (the commits after it up to 6f85d62 change documents and the pending list only). The schematic runs are hand runs on commit 83d46f8, whose netlists and benches are those of the CI run of 477c87a. Where the README's results table gives a row's worst figure from that CI run, the schematic runs give the same value (static phase error 12.3467 ps at ff, bandwidth 2.79291 MHz at ss, phase margin 58.9758 deg at ff, lock time 1.788 us at ss, jitter 0.712807 ps). Figures are given as tt_27C_1v80 / ss_125C_1v71 / ff_n40C_1v89. The reset overlap row itself is judged in `signoff/pfd.toml` with `bench/pfd_overlap.sp`, whose kit-device loads and 5 fF of route give 279, 369 and 220 ps on the same extraction (detector note), while the table gives the model bench's timing deck with the pump and lock detector as loads.
 
-| Figure | Limit | Schematic | pfd extracted | pfd extracted, trim table for g = 1.32 | Bench |
-|---|---|---|---|---|---|
-| Reset overlap (pfd_overlap_ps) | 200 to 400 ps on the extraction | 272.2 / 358.8 / 215.7 ps | 279.5 / 364.1 / 224.1 ps | | model (bench/pfd_timing.sp) |
-| Blocking window, gate passing after recovery (pfd_recover_ps) | | 108.3 / 147.7 / 85.7 ps | 185.6 / 245.9 / 149.6 ps | | model |
-| Prediction time, gate shut after the other pin's edge (pfd_predict_ps) | architecture: 80 ps at ss | 58.2 / 79.5 / 44.0 ps | 75.1 / 100.7 / 57.3 ps | | model |
-| Gate shut ahead of the delayed edge (pfd_block_ps) | | 27.3 / 34.1 / 23.9 ps | 25.1 / 31.7 / 22.5 ps | | model |
-| Held edge replayed after it arrives (pfd_regen_ps) | | 1037 / 1436 / 761 ps | 1213 / 1664 / 899 ps | | model |
-| Output to complement skew (pfd_output_skew_ps) | | 7.8 / 15.4 / 10.5 ps | 16.7 / 17.0 / 18.7 ps | | model |
-| Detector supply current (pfd_supply_ua) | | 144 / 135 / 151 uA | 153 / 141 / 162 uA | | model |
-| Wrong-sign phases of 140, wrong-sign frequencies of 15 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | pfdcp |
-| Missing-edge region: wrong sign, stuck points, of 24 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | pfdedge |
-| Start states: late resets, wrong sign without the clear, through the close, release errors | 0, 0, 0, 0 | 0, 16, 0, 0 at every corner (CI 477c87a) | 0, 16, 0, 0 at every corner | | pfdstates |
-| Iup / Idn at 0.9 V | | 144.5 / 144.2, 103.0 / 102.9, 189.9 / 189.6 uA | the same | | spe |
-| Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | 8.4 / 2.1 / 11.7 ps | spe |
-| Static phase error over the 16 mismatch samples at tt | 50 ps | 28.25 ps worst (CI 477c87a) | 2.16 to 33.62 ps (sample 5) | | spe |
-| g at 0.9 V over the 16 mismatch samples at tt | | | 1.075 to 1.653 | | spe |
-| g at 0.55 / 0.9 / 1.25 V, tt | | 1.088 / 1.116 / 1.157 | 1.168 / 1.207 / 1.216 | | spe (pump_gain_ratio) |
-| g at 0.55 / 0.9 / 1.25 V, ss | | 1.112 / 1.158 / 1.176 | 1.217 / 1.269 / 1.288 | | spe |
-| g at 0.55 / 0.9 / 1.25 V, ff | | 1.086 / 0.852 / 1.125 | 0.977 / 1.152 / 0.911 | | spe |
-| Width gain at 0.9 V | | 1.043 / 1.031 / 1.106 | 1.128 / 1.136 / 1.127 | | spe |
-| Pump slope at the lock point over Icp, 3.90 / 4.00 / 4.10 GHz, tt | | 1.139 / 1.142 / 1.155 | 1.308 / 1.270 / 1.318 | | model (pump_gain_ratio) |
-| The same, ss | | 1.101 / 1.105 / 1.115 | 1.196 / 1.200 / 1.224 | | model |
-| The same, ff | | 1.122 / 1.132 / 1.122 | 1.254 / 1.254 / 1.281 | | model |
-| Bandwidth, 3.90 / 4.00 / 4.10 GHz, tt | 2.5 to 3.5 MHz | 2.880 / 2.990 / 2.979 MHz | 3.309 / 3.328 / 3.401 MHz | 2.938 / 2.927 / 2.978 MHz | model |
-| The same, ss | | 2.793 / 2.822 / 2.858 MHz | 3.039 / 3.073 / 3.145 MHz | 2.680 / 2.714 / 2.921 MHz | model |
-| The same, ff | | 2.852 / 2.920 / 2.961 MHz | 3.163 / 3.213 / 3.355 MHz | 2.846 / 2.874 / 2.991 MHz | model |
-| Phase margin, least of the three frequencies | 55 deg | 60.87 / 61.83 / 58.98 deg | 60.93 / 61.47 / 59.73 deg | 60.90 / 61.76 / 58.96 deg | model |
-| Lock time from vctrl 0 V / VDD | 2 us | 1.200 / 1.040, 1.788 / 1.704, 1.236 / 1.084 us | 1.200 / 1.056, 1.748 / 1.696, 1.212 / 1.064 us | 1.216 / 1.080, 1.636 / 1.592, 1.312 / 1.164 us | model |
-| Jitter estimate at tt | 1.5 ps | 0.713 ps | 0.657 ps | 0.679 ps | model |
-| Reference spur at ss | -42 dBc | -78.38 dBc (CI 477c87a) | -77.78 dBc (-78.53 at tt, -78.00 at ff) | | spur |
-| Settling run, count errors, wrong sign, cycles judged, at ss | 1, 0, 0, at least 8 | 1 (settled in 1.349 us), 0, 0, 20 | 1 (settled in 1.125 us), 0, 0, 20 | 1 (settled in 1.133 us), 0, 0, 20; tt and ff the same with 0.769 and 0.785 us | loop |
-| Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | 3.91 % (4.66 at tt, 11.12 at ff) | loop |
-| Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | 14.401 mW (16.134 at tt) | loop |
+The column "pfd extracted and shielded" is the extraction of the drawing with grounded tracks and shields between the halves (detector note, section "Drawn cell"), commit f94943a, whose layout the later commits keep. Bench spe ran through `signoff sim signoff/mica_lock.toml spe --corner CORNER --samples 0`. The timing rows come from `bench/pfd_timing.sp` run by hand with `bench/run_deck.sh` on that extraction, with the inner net names flattened as `bench/machine.py` does. The same hand run on the extraction before the shields gave the figures of the column "pfd extracted" at ff (224.1, 57.3 and 22.5 ps for overlap, prediction and margin), so the two columns compare. At ss the model bench's own run of the deck on commit ebe4eae gave the same overlap, recovery and prediction time.
 
-The last column is the whole CI run of 05a9b1c, with the trim table regenerated for the model bench's slope on the detector's extraction (g = 1.32, the logic note), given for the rows that the table moves and for the loop bench at every corner. The other rows of that run are in the README's results table. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
+| Figure | Limit | Schematic | pfd extracted | pfd extracted, trim table for g = 1.32 | pfd extracted and shielded | Bench |
+|---|---|---|---|---|---|---|
+| Reset overlap (pfd_overlap_ps) | 200 to 400 ps on the extraction | 272.2 / 358.8 / 215.7 ps | 279.5 / 364.1 / 224.1 ps | | 291.3 / 378.4 / 234.2 ps | model (bench/pfd_timing.sp) |
+| Blocking window, gate passing after recovery (pfd_recover_ps) | | 108.3 / 147.7 / 85.7 ps | 185.6 / 245.9 / 149.6 ps | | 209.0 / 276.6 / 167.2 ps | model |
+| Prediction time, gate shut after the other pin's edge (pfd_predict_ps) | none (80 ps at ss before finding DR-25) | 58.2 / 79.5 / 44.0 ps | 75.1 / 100.7 / 57.3 ps | | 77.2 / 103.4 / 59.0 ps | model |
+| Gate shut ahead of the delayed edge (pfd_block_ps) | architecture: 20 ps at every corner on the extraction | 27.3 / 34.1 / 23.9 ps | 25.1 / 31.7 / 22.5 ps | | 25.9 / 32.7 / 23.3 ps | model |
+| Held edge replayed after it arrives (pfd_regen_ps) | | 1037 / 1436 / 761 ps | 1213 / 1664 / 899 ps | | 1260 / 1725 / 935 ps | model |
+| Output to complement skew (pfd_output_skew_ps) | | 7.8 / 15.4 / 10.5 ps | 16.7 / 17.0 / 18.7 ps | | 16.8 / 16.0 / 18.6 ps | model |
+| Detector supply current (pfd_supply_ua) | | 144 / 135 / 151 uA | 153 / 141 / 162 uA | | 156 / 142 / 165 uA | model |
+| Wrong-sign phases of 140, wrong-sign frequencies of 15 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | | pfdcp |
+| Missing-edge region: wrong sign, stuck points, of 24 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | | pfdedge |
+| Start states: late resets, wrong sign without the clear, through the close, release errors | 0, 0, 0, 0 | 0, 16, 0, 0 at every corner (CI 477c87a) | 0, 16, 0, 0 at every corner | | | pfdstates |
+| Iup / Idn at 0.9 V | | 144.5 / 144.2, 103.0 / 102.9, 189.9 / 189.6 uA | the same | | the same | spe |
+| Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | 8.4 / 2.1 / 11.7 ps | 8.0 / 4.6 / 12.4 ps | spe |
+| Static phase error over the 16 mismatch samples at tt | 50 ps | 28.25 ps worst (CI 477c87a) | 2.16 to 33.62 ps (sample 5) | | | spe |
+| g at 0.9 V over the 16 mismatch samples at tt | | | 1.075 to 1.653 | | | spe |
+| g at 0.55 / 0.9 / 1.25 V, tt | | 1.088 / 1.116 / 1.157 | 1.168 / 1.207 / 1.216 | | 1.077 / 1.213 / 1.127 | spe (pump_gain_ratio) |
+| g at 0.55 / 0.9 / 1.25 V, ss | | 1.112 / 1.158 / 1.176 | 1.217 / 1.269 / 1.288 | | 1.118 / 1.167 / 1.193 | spe |
+| g at 0.55 / 0.9 / 1.25 V, ff | | 1.086 / 0.852 / 1.125 | 0.977 / 1.152 / 0.911 | | 1.091 / 1.225 / 1.130 | spe |
+| Width gain at 0.9 V | | 1.043 / 1.031 / 1.106 | 1.128 / 1.136 / 1.127 | | 1.067 / 1.055 / 1.100 | spe |
+| Pump slope at the lock point over Icp, 3.90 / 4.00 / 4.10 GHz, tt | | 1.139 / 1.142 / 1.155 | 1.308 / 1.270 / 1.318 | | | model (pump_gain_ratio) |
+| The same, ss | | 1.101 / 1.105 / 1.115 | 1.196 / 1.200 / 1.224 | | | model |
+| The same, ff | | 1.122 / 1.132 / 1.122 | 1.254 / 1.254 / 1.281 | | | model |
+| Bandwidth, 3.90 / 4.00 / 4.10 GHz, tt | 2.5 to 3.5 MHz | 2.880 / 2.990 / 2.979 MHz | 3.309 / 3.328 / 3.401 MHz | 2.938 / 2.927 / 2.978 MHz | | model |
+| The same, ss | | 2.793 / 2.822 / 2.858 MHz | 3.039 / 3.073 / 3.145 MHz | 2.680 / 2.714 / 2.921 MHz | | model |
+| The same, ff | | 2.852 / 2.920 / 2.961 MHz | 3.163 / 3.213 / 3.355 MHz | 2.846 / 2.874 / 2.991 MHz | | model |
+| Phase margin, least of the three frequencies | 55 deg | 60.87 / 61.83 / 58.98 deg | 60.93 / 61.47 / 59.73 deg | 60.90 / 61.76 / 58.96 deg | | model |
+| Lock time from vctrl 0 V / VDD | 2 us | 1.200 / 1.040, 1.788 / 1.704, 1.236 / 1.084 us | 1.200 / 1.056, 1.748 / 1.696, 1.212 / 1.064 us | 1.216 / 1.080, 1.636 / 1.592, 1.312 / 1.164 us | | model |
+| Jitter estimate at tt | 1.5 ps | 0.713 ps | 0.657 ps | 0.679 ps | | model |
+| Reference spur at ss | -42 dBc | -78.38 dBc (CI 477c87a) | -77.78 dBc (-78.53 at tt, -78.00 at ff) | | | spur |
+| Settling run, count errors, wrong sign, cycles judged, at ss | 1, 0, 0, at least 8 | 1 (settled in 1.349 us), 0, 0, 20 | 1 (settled in 1.125 us), 0, 0, 20 | 1 (settled in 1.133 us), 0, 0, 20; tt and ff the same with 0.769 and 0.785 us | | loop |
+| Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | 3.91 % (4.66 at tt, 11.12 at ff) | | loop |
+| Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | 14.401 mW (16.134 at tt) | | loop |
+
+The column for the trim table for g = 1.32 is the whole CI run of 05a9b1c, with the trim table regenerated for the model bench's slope on the detector's extraction (g = 1.32, the logic note), given for the rows that the table moves and for the loop bench at every corner. The other rows of that run are in the README's results table. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
 
 Every row of the specification stays within its limit on the detector's extraction at the three corners, the loop's rows at ss alone. What moved is below.
 
 ### Detector-pump gain and bandwidth
 
-The detector's width gain at 0.9 V (up width less dn width, per ps of phase at the pins) rises from 1.03 to 1.11 on the schematic to 1.13 to 1.14 on the extraction, and the slope of the pump charge follows it. With the trim table still holding g at 1.15, the model's bandwidth rises by 9 to 15 %, to 3.40 MHz at tt and 4.10 GHz, which leaves 0.1 MHz to the limit.
+The detector's width gain at 0.9 V (up width less dn width, per ps of phase at the pins) rose from 1.03 to 1.11 on the schematic to 1.13 to 1.14 on the first extraction, and the slope of the pump charge followed it. With the trim table still holding g at 1.15, the model's bandwidth rose by 9 to 15 %, to 3.40 MHz at tt and 4.10 GHz, which left 0.1 MHz to the limit.
 
 We found the cause by hand on the deck of one spe point at tt and vctrl 0.9 V, with fb 10 ps early and 10 ps late at its source, on the extraction of commit 501faca with some of its coupling capacitors moved to ground (each at its full value on both nets):
 
@@ -133,17 +135,21 @@ We found the cause by hand on the deck of one spe point at tt and vctrl 0.9 V, w
 | every coupling between the two halves moved to ground | 1.055 |
 | every coupling moved to ground | 1.047 |
 
-The extra gain comes from coupling between the halves. ref and fb run undelayed on met3 to the other half's predictor, and qup and qdn run on met2 across both halves (0.51 fF from qdn to the reference half's x, 0.33 fF from qup to the feedback half's pass, 0.18 fF from ref to the feedback half's pass). We take the mechanism to be that such a coupling moves an edge only while the other half's edge lies within a transition time of it, so it changes the width difference near lock and not far from it.
+The extra gain came from coupling between the halves. ref and fb run undelayed on met3 to the other half's predictor, and qup and qdn run on met2 across both halves (0.51 fF from qdn to the reference half's x, 0.33 fF from qup to the feedback half's pass, 0.18 fF from ref to the feedback half's pass, 1.40 fF from ref to fb). We take the mechanism to be that such a coupling moves an edge only while the other half's edge lies within a transition time of it, so it changes the width difference near lock and not far from it.
+
+The halves are now shielded from each other (detector note, section "Drawn cell"). The couplings between them add up to 1.98 fF on the shielded extraction against 5.04 fF before, and the wiring grows from 109 to 142 fF, most of it to ground on ref and fb (10.9 and 10.7 fF). Bench spe gives a width gain at 0.9 V of 1.067, 1.055 and 1.100 at tt, ss and ff, within 0.024, 0.024 and 0.006 of the schematic's (column "pfd extracted and shielded"). The largest couplings left are from qup to the feedback half's pre, pass and x (0.24, 0.23 and 0.21 fF), because pre and pass share track 5 beside qup, and 0.05 to 0.09 fF from each input to the other half's pass, qs and x, where the input turns to its gate in that half's predictor. The failure note on the first shields gives the hand runs that split them.
+
+bench spe reads g from the last two points of its search, 1 to 2 ps apart, so its g scatters by about 0.1 between control voltages (1.077 to 1.213 at tt on the shielded extraction), and its width gain by up to 0.02. On one spe deck at tt and vctrl 0.9 V with fb 10 ps either side of lock (hand run), the width gain was 1.072 on the first shielded drawing (commit 3b2ac65) and 1.063 on commit f94943a.
 
 At ff, g from bench spe jumps between control voltages on both netlists (0.85 to 1.15), while the model's slope at the three lock points stays within 3 %, so the spe figure at ff reads the slope poorly.
 
-No row is missed, so the layout is not changed for it. The trim table is regenerated from the model bench's slope at the typical lock point on this extraction, g = 1.32 (the logic note), which brings the bandwidth to 2.93 to 2.98 MHz at tt, 2.68 to 2.92 MHz at ss and 2.85 to 2.99 MHz at ff (model bench, hand runs of commit 261a542). The spread of g over the mismatch samples (design review, finding DR-19) would still take single dies past the bandwidth's limits. On the extraction that spread is wider still: g at 0.9 V runs 1.075 to 1.653 over the 16 samples at tt, with 11 of them within 1.15 to 1.25 and samples 8 and 3 at 1.447 and 1.653.
+The trim table was regenerated from the model bench's slope at the typical lock point on the first extraction, g = 1.32 (the logic note), which brought the bandwidth to 2.93 to 2.98 MHz at tt, 2.68 to 2.92 MHz at ss and 2.85 to 2.99 MHz at ff (model bench, hand runs of commit 261a542). The shields bring the slope back towards the schematic's, so with that table the bandwidth falls again. The model bench at ss_125C_1v71 on the shielded extraction (`signoff sim signoff/mica_lock.toml model --corner ss_125C_1v71`, commit ebe4eae) stopped before the loop model, because its charge curve had fewer than three points near zero phase (failure note on the charge curve window), so the bandwidth with the present trim table has not been measured on the shielded extraction. The spread of g over the mismatch samples (design review, finding DR-19) would still take single dies past the bandwidth's limits. On the first extraction that spread was wider still: g at 0.9 V ran 1.075 to 1.653 over the 16 samples at tt, with 11 of them within 1.15 to 1.25 and samples 8 and 3 at 1.447 and 1.653. The samples have not been run on the shielded extraction.
 
 ### Blocking window, prediction time and replay
 
-The extraction carries 4.3 fF on each pass node and 8.1 fF on rstx, where the schematic estimated 1 and 3 fF, and 3.6 fF on each qs node against 0.5 fF. The gates therefore pass again 64 to 98 ps later after the flip-flops recover, and a held edge is replayed 138 to 228 ps later. The missing-edge bench still runs the reference at 40 and 60 % duty without a wrong sign or a stuck point at every corner. The duty limits of the detector note were searched on the schematic at the slow, cold crossing and have not been searched on the extraction, and the longer replay comes off their margin on the high time.
+The first extraction carried 4.3 fF on each pass node and 8.1 fF on rstx, where the schematic estimated 1 and 3 fF, and 3.6 fF on each qs node against 0.5 fF. The gates therefore passed again 64 to 98 ps later after the flip-flops recovered, and a held edge was replayed 138 to 228 ps later. The shielded extraction carries 4.4 fF on each pass and 10.4 fF on rstx, whose track now lies beside grounded track 3, and the gates pass again a further 18 to 31 ps later and a held edge is replayed 36 to 61 ps later still. The missing-edge bench ran the reference at 40 and 60 % duty without a wrong sign or a stuck point at every corner on the first extraction. Bench pfdedge has not been run on the shielded extraction. The duty limits of the detector note were searched on the schematic at the slow, cold crossing and have not been searched on either extraction, and the longer replay comes off their margin on the high time.
 
-The prediction time is 100.7 ps at ss against the architecture's 80 ps. The input delay ahead of each gate slows with it, so the gate still shuts 31.7 ps before the delayed edge reaches it at ss, against 34.1 ps on the schematic, and the sign and missing-edge rows are met. It is not mended, and it stays on `signoff/pending` under layout_pfd.
+The prediction time is 103.4 ps at ss on the shielded extraction (100.7 ps before the shields). The architecture no longer limits it, and asks instead that each gate shut at least 20 ps before the delayed edge of the other input reaches its own gate, at every corner on the extraction (design review, finding DR-25). The input delay ahead of each gate slows with the predictor, and the gate shuts 25.9, 32.7 and 23.3 ps ahead at tt, ss and ff (25.1, 31.7 and 22.5 ps before the shields), so the margin is met at every corner.
 
 ### Outputs
 

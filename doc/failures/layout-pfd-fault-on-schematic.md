@@ -39,3 +39,16 @@ The patch was applied to a copy of commit f499fe4 (the patch as committed in f3b
 The same patched copy, after `make all`, gave stuck_points 24 and sign_errors 0 at ss_125C_1v71 (+638.9 to +639.0 fC and -679.5 fC) and at ff_n40C_1v89 (+832.5 and -834.9 fC), with no reset in the judged cycles at any point, so the fault is caught at every corner. The clean tree was run at tt_27C_1v80 only.
 
 As a check that the swap is really drawn, the patched GDS against the clean schematic fails LVS on Xref/XMTN and Xfb/XMTN. Each pfdedge run took about 3.3 min with two simulation slots.
+
+## Routes with the shields
+
+Since the detector's halves were shielded from each other, tracks 3 and 9 are grounded and the met3 between y = 1.5 and 5.44 um holds the ref and fb runs and their shields. The patch therefore leaves out the ground of tracks 3 and 9, and the grounded met1 beside the other input's gate that hangs on track 3, and routes the two other wires on met3 below and above the shields:
+
+| Net | Gate | Route |
+|---|---|---|
+| xfb.pass | xref XMTN | met3 at y = 1.03 um, from the pass contact of xfb's rstx nfet |
+| xfb.blk | xref XMTP | met2 track 9 from the blk drains of xfb slot 11 |
+| xref.pass | xfb XMTN | met2 track 3 from the pass drain of xref slot 5 |
+| xref.blk | xfb XMTP | met3 at y = 5.91 um, from the blk drains of xref slot 11 |
+
+On a copy of commit ebe4eae with the patch applied, `signoff run signoff/pfd.toml --only drc,lvs -j 2` passes DRC in both decks and LVS against the patched schematic, and the patched drawing against the clean schematic fails LVS on Xref/XMTN and Xfb/XMTN (hand runs). The benches have not been run on the patched copy with the shields.

@@ -137,13 +137,13 @@ We found the cause by hand on the deck of one spe point at tt and vctrl 0.9 V, w
 
 The extra gain came from coupling between the halves. ref and fb run undelayed on met3 to the other half's predictor, and qup and qdn run on met2 across both halves (0.51 fF from qdn to the reference half's x, 0.33 fF from qup to the feedback half's pass, 0.18 fF from ref to the feedback half's pass, 1.40 fF from ref to fb). We take the mechanism to be that such a coupling moves an edge only while the other half's edge lies within a transition time of it, so it changes the width difference near lock and not far from it.
 
-The halves are now shielded from each other (detector note, section "Drawn cell"). The couplings between them add up to 1.98 fF on the shielded extraction against 5.04 fF before, and the wiring grows from 109 to 142 fF, most of it to ground on ref and fb (10.9 and 10.7 fF). Bench spe gives a width gain at 0.9 V of 1.067, 1.055 and 1.100 at tt, ss and ff, within 0.024, 0.024 and 0.006 of the schematic's (column "pfd extracted and shielded"). The largest couplings left are from qup to the feedback half's pre, pass and x (0.24, 0.23 and 0.21 fF), because pre and pass share track 5 beside qup, and 0.05 to 0.09 fF from each input to the other half's pass, qs and x, where the input turns to its gate in that half's predictor. The failure note on the first shields gives the hand runs that split them.
+The halves are now shielded from each other (detector note, section "Drawn cell"). The couplings between them add up to 1.98 fF on the shielded extraction against 5.04 fF before, and the wiring grows from 109 to 142 fF, with 10.9 fF on ref and 10.7 fF on fb against 6.7 and 6.5 fF. Bench spe gives a width gain at 0.9 V of 1.067, 1.055 and 1.100 at tt, ss and ff, within 0.024, 0.024 and 0.006 of the schematic's (column "pfd extracted and shielded"). The largest couplings left are from qup to the feedback half's pre, pass and x (0.24, 0.23 and 0.21 fF), because pre and pass share track 5 beside qup, and 0.05 to 0.09 fF from each input to the other half's pass, qs and x, where the input turns to its gate in that half's predictor. The failure note on the first shields gives the hand runs that split them.
 
-bench spe reads g from the last two points of its search, 1 to 2 ps apart, so its g scatters by about 0.1 between control voltages (1.077 to 1.213 at tt on the shielded extraction), and its width gain by up to 0.02. On one spe deck at tt and vctrl 0.9 V with fb 10 ps either side of lock (hand run), the width gain was 1.072 on the first shielded drawing (commit 3b2ac65) and 1.063 on commit f94943a.
+Bench spe reads g from the last two points of its search, which lie a few ps apart, so its g scatters by about 0.1 between control voltages (1.077 to 1.213 at tt on the shielded extraction), and its width gain by up to 0.02. On one spe deck at tt and vctrl 0.9 V with fb 10 ps either side of lock (hand run), the width gain was 1.072 on the first shielded drawing (commit 3b2ac65) and 1.063 on commit f94943a.
 
 At ff, g from bench spe jumps between control voltages on both netlists (0.85 to 1.15), while the model's slope at the three lock points stays within 3 %, so the spe figure at ff reads the slope poorly.
 
-The trim table was regenerated from the model bench's slope at the typical lock point on the first extraction, g = 1.32 (the logic note), which brought the bandwidth to 2.93 to 2.98 MHz at tt, 2.68 to 2.92 MHz at ss and 2.85 to 2.99 MHz at ff (model bench, hand runs of commit 261a542). The shields bring the slope back towards the schematic's, so with that table the bandwidth falls again. The model bench at ss_125C_1v71 on the shielded extraction (`signoff sim signoff/mica_lock.toml model --corner ss_125C_1v71`, commit ebe4eae) stopped before the loop model, because its charge curve had fewer than three points near zero phase (failure note on the charge curve window), so the bandwidth with the present trim table has not been measured on the shielded extraction. The spread of g over the mismatch samples (design review, finding DR-19) would still take single dies past the bandwidth's limits. On the first extraction that spread was wider still: g at 0.9 V ran 1.075 to 1.653 over the 16 samples at tt, with 11 of them within 1.15 to 1.25 and samples 8 and 3 at 1.447 and 1.653. The samples have not been run on the shielded extraction.
+The trim table was regenerated from the model bench's slope at the typical lock point on the first extraction, g = 1.32 (the logic note), which brought the bandwidth to 2.93 to 2.98 MHz at tt, 2.68 to 2.92 MHz at ss and 2.85 to 2.99 MHz at ff (model bench, hand runs of commit 261a542). The shields bring the slope back towards the schematic's, so with that table the bandwidth falls again. The model bench at ss_125C_1v71 on the shielded extraction (`signoff sim signoff/mica_lock.toml model --corner ss_125C_1v71`, commit ebe4eae) stopped before the loop model, because its charge curve had fewer than three points near zero phase (see the failure note on the charge curve with the shields), so the bandwidth with the present trim table has not been measured on the shielded extraction. The spread of g over the mismatch samples (design review, finding DR-19) would still take single dies past the bandwidth's limits. On the first extraction that spread was wider still: g at 0.9 V ran 1.075 to 1.653 over the 16 samples at tt, with 11 of them within 1.15 to 1.25 and samples 8 and 3 at 1.447 and 1.653. The samples have not been run on the shielded extraction.
 
 ### Blocking window, prediction time and replay
 

@@ -7,7 +7,7 @@ The loop bench (`bench/loop.py`, bench `loop` in the signoff configuration) show
 | band search | oscillator with its coil and loads | band, fmid_ghz |
 | fit | the same, five vctrl points in the chosen band, and the capacitance on vctrl | kvco_mhz_per_v, trim, div_delay_ps, vtune_cap_ff, vfit_v |
 | settling run | detector, pump, filter, presets and bias on transistors, behavioural oscillator and divider | settled, settle_us, final_error_ps, fb_ppm, vlock_v |
-| ten cycles | the whole macro, after a settled tank and pump-off runs | start_ppm, drift_ppm, correction_runs, start_vctrl_v, first_error_ps, charge_trajectory_ps, count_errors, wrong_sign, corrections, power_mw |
+| ten cycles | the whole macro, after a settled tank, pump-off runs and two zero-charge probes | start_ppm, drift_ppm, correction_runs, start_vctrl_v, first_error_ps, charge_trajectory_ps, count_errors, wrong_sign, corrections, power_mw, zero_charge_ps, mean_error_late_ps, mean_error_early_ps, mean_charge_late_fc, mean_charge_early_fc, zero_crossing_ps, ten_cycle_slope_fc_per_ps, model_slope_fc_per_ps, slope_error_pct, fb_rise_loop_ps, fb_fall_loop_ps, fb_rise_curve_ps, fb_fall_curve_ps |
 | model inputs and model | detector, filter, lock detector, presets and pump decks, then `mica_model --step` | model_rms_pct, model_peak_pct, model_error_pct |
 
 ## Oscillator runs
@@ -59,9 +59,76 @@ vctrl needs care of its own. At that instant the two tank nodes are nearly equal
 4. The check runs the macro with the pump off from the last settled state for 24 ns, so that the gates, vctrl and the filter settle together on the macro, and takes the macro's state at the peak of the coil current that puts the next fb edge about 1.3 ns later. The ten cycles start from that state. The same run goes on for four more feedback cycles, which are judged. Their period is taken from the tank, as 16 tank periods from the tank crossing just ahead of each fb edge, because a single fb edge carries a few tenths of a picosecond of interpolation noise. Both the first and the last must lie within 20 ppm of 4 ns. start_ppm is the first and drift_ppm the last less the first.
 5. If the check misses, its own mean period gives the offset again, and steps 3 and 4 repeat, aimed at the check's mean. The bench fails after three checks.
 
-correction_runs counts the runs of the macro before the ten cycles (the jump, the probe and the checks). The reference edges of the ten-cycle runs are placed 30 ps before (late run) or after (early run) the fb edges that follow the state in the last check, from the first fb edge on, because an fb edge without its reference edge would pump down for a whole period. Both runs start from that state. The second reference edge is the first judged one, and its measured error is printed as first_error_ps.
+correction_runs counts the runs of the macro before the ten cycles (the jump, the probe and the checks). The reference edges of the ten-cycle runs are placed 30 ps before (late run) or after (early run) the loop's zero-charge phase (below), counted from the fb edges that follow the state in the last check. They are placed from the first fb edge on, because an fb edge without its reference edge would pump down for a whole period. Both runs start from that state. The second reference edge is the first judged one, and its measured error is printed as first_error_ps.
 
 The two runs are independent and run in parallel. The tank starts from vfit_v, so none of these runs waits for the settling run.
+
+## Zero-charge phase
+
+The loop does not rest at zero phase error. In the macro the net pump charge crosses zero at a positive error, so runs placed 30 ps either way about zero error leave the late run about 10 ps from the loop's rest phase. In the whole CI run of 05a9b1c at tt the +30 ps run read 25.5 to 27.8 ps with only 0.90 to 1.14 fC a cycle, while the -30 ps run read -4.45 to -5.49 fC. A shift of a few femtocoulombs from layout or corner would then leave the late run's sign to chance. The ten-cycle runs are therefore placed 30 ps either way about the loop's own zero-charge phase at the corner.
+
+That phase is measured on the macro itself. Two probes of the ten-cycle deck start from the same state as the ten cycles, placed at +5 and +35 ps, which brackets the rest phase of 15 to 22 ps that the earlier runs showed at every corner. Each probe runs one unjudged and two judged cycles. The secant through the two probes' mean errors and mean charges gives zero_charge_ps at the detector's pins. The runs are then placed at that phase ±30 ps, less the probes' mean difference between their placement and their first judged error.
+
+Neither the held pump curve nor the settling run gives this phase. At tt the loop bench's pump curve (same trim, vctrl held at vfit_v, fb from a copy of div8_tspc's last stage) crosses zero at +3.0 ps, and the settling run, whose divider is behavioural, rests at -0.6 ps (final_error_ps), against +18.8 ps on the macro. The curve's fb and ref edges match the macro's within 2.7 ps (see the fb edge below), so the edges do not explain the difference. We have not traced where it comes from.
+
+Each run prints its mean error and mean charge over the ten judged cycles, and zero_crossing_ps is the zero of the secant through the two runs. It should lie within a few picoseconds of zero_charge_ps.
+
+Note that the sign rule still counts the error from zero. The early run starts near -9 ps and its error rises toward the rest phase, so its last cycles fall below the 5 ps threshold and are not judged. At tt that left 7 judged cycles in the early run and 17 corrections in all. A run longer than ten cycles would cross +5 ps with a negative charge, which is the loop's correct response there but counts as a wrong sign.
+
+## Slope against the model
+
+The agreement row compares the model with the settling run, whose divided edge is behavioural, so it does not see the detector and pump near lock as the macro drives them. The bench therefore compares the macro's slope across the two ten-cycle runs with the model's:
+
+- ten_cycle_slope_fc_per_ps is the difference of the two runs' mean charges over the difference of their mean errors;
+- model_slope_fc_per_ps is the secant of the pump curve that the model takes (`pump.charge_curve` at the chosen trim and vfit_v), interpolated linearly at the two runs' mean errors;
+- slope_error_pct is their difference in percent of the ten-cycle slope, without its sign.
+
+The row loop_slope_agreement requires slope_error_pct of at most 10 % at every corner. The curve has points at ±40 and +60 ps besides its earlier ones, so that both mean errors lie within 10 ps of a point.
+
+### fb edge
+
+The pump curve used to take fb from a copy of div8_tspc's output buffer, driven by a 40 ps pulse through 200 Ω and loaded with 13 fF. The curve's deck now copies div8_tspc from the stage 3 clock buffer on (clock buffer, third TSPC stage, output buffer and their wire loads), clocked at 500 MHz from a pulse source through 200 Ω. fb is loaded as in the core, by the detector's fb pin and a div4_tspc instance with 10 fF on its output, and by the 5 fF inside the copy. The source leads by the copied stage's delay less refbuf's, set for each process so that fb trails ref by 9 to 17 ps at the pins at equal source delays, as before. The model bench takes the same circuit.
+
+20-80 % times at the detector's fb pin and at q3 at tt_27C_1v80 (schematic, detector extracted). The ten cycles and the curve after the change come from the loop bench run below, and the curve before it from a hand run of the curve's skew deck on commit f2763a8:
+
+| Edge (ps) | ten cycles | curve, before | curve, after |
+|---|---|---|---|
+| fb rise | 40.7 | 42.7 | 38.0 |
+| fb fall | 31.5 | 36.2 | 32.3 |
+| q3 rise (source edge before) | 107.8 | 23.9 | 107.9 |
+| q3 fall (source edge before) | 60.4 | 24.0 | 60.1 |
+
+The ref edge reads 29.2 and 27.5 ps in the ten cycles against 29.4 and 27.9 ps in the curve's deck.
+
+### Results at tt_27C_1v80
+
+From `signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80` with `MICA_SIMULATION_SLOTS=2` on commit 6639a65, the detector as its extraction and every other block as its schematic. The machine was shared with three other benches, so its CPU figures run about three times those of the run time table below and are no measure of the bench's cost.
+
+| Figure | Value |
+|---|---|
+| probe at +5 ps, two judged cycles | 3.25 ps -2.029 fC, 4.20 ps -1.893 fC |
+| probe at +35 ps, two judged cycles | 32.07 ps +1.731 fC, 32.79 ps +1.819 fC |
+| zero_charge_ps | 18.79 |
+| placed, late and early (ps) | +51.14, -8.86 |
+| first_error_ps, late and early | 48.71, -9.37 |
+| last error, late and early (ps) | 42.62, -2.04 |
+| charge, first and last cycle, late (fC) | 3.60, 3.00 |
+| charge, first and last cycle, early (fC) | -3.47, -2.73 |
+| mean_error_late_ps, mean_charge_late_fc | 46.10, 3.344 |
+| mean_error_early_ps, mean_charge_early_fc | -6.23, -3.200 |
+| zero_crossing_ps | 19.36 |
+| ten_cycle_slope_fc_per_ps | 0.1250 |
+| model_slope_fc_per_ps | 0.1361 |
+| slope_error_pct | 8.84 |
+| charge_trajectory_ps | 1.50 |
+| count_errors, wrong_sign, corrections | 0, 0, 17 |
+| power_mw | 16.14 |
+| settled, final_error_ps | 1, -0.61 |
+| model_error_pct | 4.26 |
+
+Every row of the loop bench is met, and loop_slope_agreement with 8.84 % against its 10 %. Both runs now correct by 2.7 to 3.7 fC a cycle, with the late run 27 ps above and the early run 25 ps below the rest phase on average. The probes took 94 and 85 CPU s and the ten-cycle runs 232 and 226 s on the loaded machine. The ten cycles still ended before the settling run (21.3 against 25.0 minutes after the start), so the probes did not lengthen the bench. The model's secant is 8.8 % steeper than the macro's. The model reads its curve from -9 to +43 ps about its own zero, and the macro from -25 to +27 ps about its own, so part of that difference is the offset above.
+
+The bench has not been run at ss_125C_1v71 or ff_n40C_1v89 with this placement.
 
 ## Drift of the tank
 

@@ -22,7 +22,19 @@ Existing block decks are run as they stand, behind the corner's header and cells
 | `vco_freq` | DR-10 construction below | `tank_bank` and oscillator runs |
 | `sampling_delay` | half a reference period (2 ns) | none |
 
-The charge runs use the pump bench's circuit (detector with refbuf and the divider's output stage, pump, filter, presets, vctrl held) and its start state, read one cycle after two warm-up cycles, and stop half a nanosecond after the read cycle. The net charge is a static measurement, so the bench reruns two points of the 4.00 GHz curve (source delays of ±10 ps) with half the time step and prints the larger change as `pump_step_change_fc`. The two reruns are appended to that curve's own deck and compared with the curve's points, because a separate deck at the full step would only repeat them.
+The charge runs use the pump bench's circuit (detector with refbuf and a copy of the feedback divider's last stage, pump, filter, presets, vctrl held) and its start state, read one cycle after two warm-up cycles, and stop half a nanosecond after the read cycle. The net charge is a static measurement, so the bench reruns two points of the 4.00 GHz curve (source delays of ±10 ps) with half the time step and prints the larger change as `pump_step_change_fc`. The two reruns are appended to that curve's own deck and compared with the curve's points, because a separate deck at the full step would only repeat them.
+
+fb comes from a kit-device copy of div8_tspc from its stage 3 clock buffer on (clock buffer, third TSPC stage, output buffer and their wire loads), clocked at 500 MHz from a pulse source through 200 Ω, and it is loaded as in the core by the detector's fb pin and a div4_tspc instance. The copied stage starts with q3 low, so the first fall of its source makes the first fb edge. Its source leads by the stage's delay less refbuf's, set for each process (206, 264 and 158 ps at tt, ss and ff), so that fb trails ref at the pins by 13, 17 and 9 ps at equal source delays (hand runs of the skew deck on commit 6c94dba, schematic, detector extracted). This keeps the curve's points where they were chosen. The output stage used to be driven straight from a 40 ps pulse, which gave fb a rise and fall of 42.7 and 36.2 ps at tt, against 40.7 and 31.5 ps at the detector's pin in the loop bench's ten-cycle runs. The copy gives 38.0 and 32.3 ps, and its q3 rises and falls in 107.9 and 60.1 ps against 107.8 and 60.4 ps in the macro (20-80 %, loop bench run of commit 6639a65 and a hand run on commit f2763a8).
+
+The change moved g (`pump_gain_ratio`, the model's slope over Icp) at tt by up to 3.2 % and left every trim as it was (schematic, detector extracted, `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80` with two slots, on commit f2763a8 before and 6639a65 after):
+
+| Lock point | trim, before and after | g before | g after | bandwidth_mhz before | bandwidth_mhz after |
+|---|---|---|---|---|---|
+| 3.90 GHz | 3, 3 | 1.3165 | 1.2866 | 2.938 | 2.872 |
+| 4.00 GHz | 2, 2 | 1.2772 | 1.3180 | 2.927 | 3.020 |
+| 4.10 GHz | 1, 1 | 1.3325 | 1.3006 | 2.978 | 2.907 |
+
+The phase margin stayed within 60.87 to 60.94°. The lock time from 0 V stayed at 1.216 µs and from VDD rose from 1.08 to 1.14 µs, and rj_estimate_ps fell from 0.679 to 0.661. The runs at ss and ff have not been made with the copied stage.
 
 The curve is taken at source delays of -220, -50, -20, -10, 0, 10, 20, 50 and 210 ps. It is steep within about 30 ps of its rest point and flatter beyond, and the linearised loop reads it only within 10 ps of the rest point, so the points stay dense there and are few outside. Four of the earlier thirteen points (-100, -30, 30 and 100 ps) were left out after the model was rerun on the tt file of a 13-point run with those rows deleted (netlists of commit 07fa541, schematic):
 

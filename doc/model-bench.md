@@ -26,7 +26,7 @@ The charge runs use the pump bench's circuit (detector with refbuf and a copy of
 
 fb comes from a kit-device copy of div8_tspc from its stage 3 clock buffer on (clock buffer, third TSPC stage, output buffer and their wire loads), clocked at 500 MHz from a pulse source through 200 Ω, and it is loaded as in the core by the detector's fb pin and a div4_tspc instance. The copied stage starts with q3 low, so the first fall of its source makes the first fb edge. Its source leads by the stage's delay less refbuf's, set for each process (206, 264 and 158 ps at tt, ss and ff), so that fb trails ref at the pins by 13, 17 and 9 ps at equal source delays (hand runs of the skew deck on commit 6c94dba, schematic, detector extracted). This keeps the curve's points where they were chosen. The output stage used to be driven straight from a 40 ps pulse, which gave fb a rise and fall of 42.7 and 36.2 ps at tt, against 40.7 and 31.5 ps at the detector's pin in the loop bench's ten-cycle runs. The copy gives 38.0 and 32.3 ps, and its q3 rises and falls in 107.9 and 60.1 ps against 107.8 and 60.4 ps in the macro (20-80 %, loop bench run of commit 6639a65 and a hand run on commit f2763a8).
 
-The change moved g (`pump_gain_ratio`, the model's slope over Icp) at tt by up to 3.2 % and left every trim as it was (schematic, detector extracted, `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80` with two slots, on commit f2763a8 before and 6639a65 after):
+The change moved g (`pump_gain_ratio`, the model's slope over Icp) at tt by up to 3.2 % and left every trim as it was (schematic, detector extracted, `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80` with two slots, before on commit f2763a8 and after on commit 927f080, whose bench is that of 6639a65). The parameter file of the run before names "f2763a8 with local changes", because the bench was edited while it ran, but its charge decks are those of f2763a8:
 
 | Lock point | trim, before and after | g before | g after | bandwidth_mhz before | bandwidth_mhz after |
 |---|---|---|---|---|---|

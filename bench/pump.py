@@ -12,8 +12,9 @@ WARM_CYCLES = 2             # cycles before the charge is read
 READ_CYCLES = 1
 STEP = 1e-12
 MAX_STEP = 4e-12
-# fb stage's delay less refbuf's, less the 11 to 18 ps by which fb trails ref at the pins at equal
-# source delays, where the model bench's curve points were chosen (hand runs of the skew deck)
+# Lead of the fb source: the fb stage's delay less refbuf's, set so that fb trails ref at the pins by
+# 9 to 17 ps at equal source delays, where the model bench's curve points were chosen (hand runs of
+# the skew deck)
 FB_LEADS = {"tt": 206e-12, "ss": 264e-12, "ff": 158e-12}
 TRIMS = {"tt": 6, "ss": 4, "ff": 7}   # the first loop's calibrated codes
 VARACTOR = 442e-15          # varactor on vtune at the lock point, tt, loop bench fit

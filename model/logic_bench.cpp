@@ -57,7 +57,7 @@ double expected_gain(const Parameters& p, int band, double fref) {
 
 // The trim that brings g Icp Kvco nearest 13,500 uA MHz/V, with Icp = 8 uA (12 + trim) scaled by
 // VDD as the pump's reference is, which makes it 2073.6 / g / gain - 12 in counts.
-const double detector_pump_gain = 1.32;  // written by rtl/trim_table.py
+const double detector_pump_gain = 1.25;  // written by rtl/trim_table.py
 
 int expected_trim(double gain) {
     const double target = 2073.6 / detector_pump_gain;

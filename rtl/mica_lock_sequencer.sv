@@ -55,27 +55,27 @@ module mica_lock_sequencer (
   // gives. A divider that free-runs whatever the band and preset gives 0 +-2.
   localparam int GAIN_FLOOR = 40;
 
-  // Written by rtl/trim_table.py for g = 1.32 (make trim-table). Do not edit.
+  // Written by rtl/trim_table.py for g = 1.25 (make trim-table). Do not edit.
   // Lowest gain count (8192 cycles between VDD/3 and 2*VDD/3) of each trim code. The boundary
-  // between codes t and t+1 is 1570.91 / sqrt((12 + t) * (13 + t)), rounded up,
+  // between codes t and t+1 is 1658.88 / sqrt((12 + t) * (13 + t)), rounded up,
   // so that g * Icp * Kvco stays nearest 13,500 uA MHz/V.
   function automatic logic [7:0] trim_floor(input logic [3:0] code);
     case (code)
-      4'd0:    return 8'd126;
-      4'd1:    return 8'd117;
-      4'd2:    return 8'd109;
-      4'd3:    return 8'd102;
-      4'd4:    return 8'd96;
-      4'd5:    return 8'd90;
-      4'd6:    return 8'd85;
-      4'd7:    return 8'd81;
-      4'd8:    return 8'd77;
-      4'd9:    return 8'd74;
-      4'd10:   return 8'd70;
-      4'd11:   return 8'd67;
-      4'd12:   return 8'd65;
-      4'd13:   return 8'd62;
-      4'd14:   return 8'd60;
+      4'd0:    return 8'd133;
+      4'd1:    return 8'd123;
+      4'd2:    return 8'd115;
+      4'd3:    return 8'd108;
+      4'd4:    return 8'd101;
+      4'd5:    return 8'd95;
+      4'd6:    return 8'd90;
+      4'd7:    return 8'd86;
+      4'd8:    return 8'd81;
+      4'd9:    return 8'd78;
+      4'd10:   return 8'd74;
+      4'd11:   return 8'd71;
+      4'd12:   return 8'd68;
+      4'd13:   return 8'd66;
+      4'd14:   return 8'd63;
       default: return 8'd0;
     endcase
   endfunction

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Detector-pump gain at the typical lock point (net charge per ps of phase over Icp).
-DETECTOR_PUMP_GAIN = 1.32
+DETECTOR_PUMP_GAIN = 1.25
 
 LOOP_GAIN_TARGET = 13500.0              # g Icp Kvco, uA MHz/V
 UNIT_CURRENT = 8.0                      # uA, Icp = 8 uA (12 + trim)

@@ -9,7 +9,7 @@ module logic_tb;
   localparam real VDD        = 1.8;
   localparam real PRESET_TAU = 740.0; // ns
   localparam real LOOP_TAU   = 300.0; // ns
-  localparam real DETECTOR_PUMP_GAIN = 1.32;  // written by rtl/trim_table.py
+  localparam real DETECTOR_PUMP_GAIN = 1.25;  // written by rtl/trim_table.py
 
   logic       clk_logic = 1'b0;
   logic       clk_count = 1'b0;

@@ -92,7 +92,7 @@ The column "pfd extracted and shielded" is the extraction of the drawing with gr
 | Output to complement skew (pfd_output_skew_ps) | | 7.8 / 15.4 / 10.5 ps | 16.7 / 17.0 / 18.7 ps | | 16.8 / 16.0 / 18.6 ps | model |
 | Detector supply current (pfd_supply_ua) | | 144 / 135 / 151 uA | 153 / 141 / 162 uA | | 156 / 142 / 165 uA | model |
 | Wrong-sign phases of 140, wrong-sign frequencies of 15 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | | pfdcp |
-| Missing-edge region: wrong sign, stuck points, of 24 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | | pfdedge |
+| Missing-edge region: wrong sign, stuck points, of 24 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | 0, 0 at ss | pfdedge |
 | Start states: late resets, wrong sign without the clear, through the close, release errors | 0, 0, 0, 0 | 0, 16, 0, 0 at every corner (CI 477c87a) | 0, 16, 0, 0 at every corner | | | pfdstates |
 | Iup / Idn at 0.9 V | | 144.5 / 144.2, 103.0 / 102.9, 189.9 / 189.6 uA | the same | | the same | spe |
 | Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | 8.4 / 2.1 / 11.7 ps | 8.0 / 4.6 / 12.4 ps | spe |
@@ -147,7 +147,7 @@ The trim table was regenerated from the model bench's slope at the typical lock 
 
 ### Blocking window, prediction time and replay
 
-The first extraction carried 4.3 fF on each pass node and 8.1 fF on rstx, where the schematic estimated 1 and 3 fF, and 3.6 fF on each qs node against 0.5 fF. The gates therefore passed again 64 to 98 ps later after the flip-flops recovered, and a held edge was replayed 138 to 228 ps later. The shielded extraction carries 4.4 fF on each pass and 10.4 fF on rstx, whose track now lies beside grounded track 3, and the gates pass again a further 18 to 31 ps later and a held edge is replayed 36 to 61 ps later still. The missing-edge bench ran the reference at 40 and 60 % duty without a wrong sign or a stuck point at every corner on the first extraction. Bench pfdedge has not been run on the shielded extraction. The duty limits of the detector note were searched on the schematic at the slow, cold crossing and have not been searched on either extraction, and the longer replay comes off their margin on the high time.
+The first extraction carried 4.3 fF on each pass node and 8.1 fF on rstx, where the schematic estimated 1 and 3 fF, and 3.6 fF on each qs node against 0.5 fF. The gates therefore passed again 64 to 98 ps later after the flip-flops recovered, and a held edge was replayed 138 to 228 ps later. The shielded extraction carries 4.4 fF on each pass and 10.4 fF on rstx, whose track now lies beside grounded track 3, and the gates pass again a further 18 to 31 ps later and a held edge is replayed 36 to 61 ps later still. The missing-edge bench ran the reference at 40 and 60 % duty without a wrong sign or a stuck point at every corner on the first extraction. On the shielded extraction `signoff sim signoff/mica_lock.toml pfdedge --corner ss_125C_1v71` (commit 1c6279c) gave no wrong sign and no stuck point of 24, and tt and ff were not run. The duty limits of the detector note were searched on the schematic at the slow, cold crossing and have not been searched on either extraction, and the longer replay comes off their margin on the high time.
 
 The prediction time is 103.4 ps at ss on the shielded extraction (100.7 ps before the shields). The architecture no longer limits it, and asks instead that each gate shut at least 20 ps before the delayed edge of the other input reaches its own gate, at every corner on the extraction (design review, finding DR-25). The input delay ahead of each gate slows with the predictor, and the gate shuts 25.9, 32.7 and 23.3 ps ahead at tt, ss and ff (25.1, 31.7 and 22.5 ps before the shields), so the margin is met at every corner.
 

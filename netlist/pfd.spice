@@ -72,7 +72,7 @@ Xref ref fb qup qdn rst rstx en up upb vdd vss pfd_half
 Xfb fb ref qdn qup rst rstx en dn dnb vdd vss pfd_half
 
 * RESET
-XMRN1 rstb qup r1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ overlap 279, 369 and 220 ps at tt, ss and ff on the extraction (bench pfd_overlap), 0.84 um gave 405 ps at ss, 1.3 um 363 ps
+XMRN1 rstb qup r1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ overlap 291, 384 and 231 ps at tt, ss and ff on the shielded extraction (bench pfd_overlap), 0.84 um gave 405 ps at ss, 1.3 um 363 ps
 XMRN2 r1 qdn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRP1 rstb qup vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRP2 rstb qdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -46,7 +46,7 @@ COMPARED = 2e-6
 CURVE_PHASES = (-500, -200, -100, -50, -40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 100, 200, 350, 500, 750,
                 1000)
 TEN_ERRORS = (30e-12, -30e-12)  # about the zero-charge phase
-ZERO_PROBES = (5e-12, 35e-12)   # either side of the rest phase of 15 to 22 ps seen at every corner
+ZERO_PROBES = (5e-12, 35e-12)   # either side of the rest phase at tt, near +19 ps
 ZERO_CYCLES = 2                 # judged cycles of each zero-charge probe
 START_PPM = 20.0
 FIRST_FB = 1.3e-9           # first feedback edge of a core run after its start

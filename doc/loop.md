@@ -67,7 +67,7 @@ The two runs are independent and run in parallel. The tank starts from vfit_v, s
 
 The loop does not rest at zero phase error. In the macro the net pump charge crosses zero at a positive error, so runs placed 30 ps either way about zero error leave the late run about 10 ps from the loop's rest phase. In the whole CI run of 05a9b1c at tt the +30 ps run read 25.5 to 27.8 ps with only 0.90 to 1.14 fC a cycle, while the -30 ps run read -4.45 to -5.49 fC. A shift of a few femtocoulombs from layout or corner would then leave the late run's sign to chance. The ten-cycle runs are therefore placed 30 ps either way about the loop's own zero-charge phase at the corner.
 
-That phase is measured on the macro itself. Two probes of the ten-cycle deck start from the same state as the ten cycles, placed at +5 and +35 ps, which brackets the rest phase of 15 to 22 ps that the earlier runs showed at every corner. Each probe runs one unjudged and two judged cycles. The secant through the two probes' mean errors and mean charges gives zero_charge_ps at the detector's pins. The runs are then placed at that phase ±30 ps, less the probes' mean difference between their placement and their first judged error.
+That phase is measured on the macro itself. Two probes of the ten-cycle deck start from the same state as the ten cycles, placed at +5 and +35 ps, either side of the rest phase at tt. A rest phase outside them is reached by extrapolating the secant, as at ss_125C_1v71 (below). Each probe runs one unjudged and two judged cycles. The secant through the two probes' mean errors and mean charges gives zero_charge_ps at the detector's pins. The runs are then placed at that phase ±30 ps, less the probes' mean difference between their placement and their first judged error.
 
 Neither the held pump curve nor the settling run gives this phase. At tt the loop bench's pump curve (same trim, vctrl held at vfit_v, fb from a copy of div8_tspc's last stage) crosses zero at +3.0 ps, and the settling run, whose divider is behavioural, rests at -0.6 ps (final_error_ps), against +18.8 ps on the macro. The curve's fb and ref edges match the macro's within 2.7 ps (see the fb edge below), so the edges do not explain the difference. We have not traced where it comes from.
 
@@ -128,7 +128,9 @@ From `signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80` with `MICA_S
 
 Every row of the loop bench is met, and loop_slope_agreement with 8.84 % against its 10 %. Both runs now correct by 2.7 to 3.7 fC a cycle, with the late run 27 ps above and the early run 25 ps below the rest phase on average. The probes took 94 and 85 CPU s and the ten-cycle runs 232 and 226 s on the loaded machine. The ten cycles still ended before the settling run (21.3 against 25.0 minutes after the start), so the probes did not lengthen the bench. The model's secant is 8.8 % steeper than the macro's. The model reads its curve from -9 to +43 ps about its own zero, and the macro from -25 to +27 ps about its own, so part of that difference is the offset above.
 
-The bench has not been run at ss_125C_1v71 or ff_n40C_1v89 with this placement.
+At ss_125C_1v71 (same command and commit 87bcf39's bench, band 3, trim 1) the probes read +0.23 fC at a mean 4.0 ps and +3.09 fC at 32.3 ps, so the rest phase lay at +1.7 ps, near the curve's own zero of +1.2 ps and the settling run's +0.36 ps. The runs were placed at +33.3 and -26.7 ps and read 30.99 to 24.95 ps and -25.03 to -17.54 ps, with mean charges of +2.761 and -3.128 fC. zero_crossing_ps was 4.80, ten_cycle_slope_fc_per_ps 0.1170 and model_slope_fc_per_ps 0.1116, so slope_error_pct was 4.65. count_errors and wrong_sign were 0, corrections 20, power_mw 14.40, model_error_pct 3.31, settled 1, and fb rose and fell in 49.9 and 42.7 ps in the ten cycles against 48.6 and 42.3 ps in the curve's deck. Every row of the loop bench was met.
+
+The bench has not been run at ff_n40C_1v89 with this placement.
 
 ## Drift of the tank
 

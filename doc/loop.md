@@ -128,7 +128,7 @@ From `signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80` with `MICA_S
 
 Every row of the loop bench is met, and loop_slope_agreement with 8.84 % against its 10 %. Both runs now correct by 2.7 to 3.7 fC a cycle, with the late run 27 ps above and the early run 25 ps below the rest phase on average. The probes took 94 and 85 CPU s and the ten-cycle runs 232 and 226 s on the loaded machine. The ten cycles still ended before the settling run (21.3 against 25.0 minutes after the start), so the probes did not lengthen the bench. The model's secant is 8.8 % steeper than the macro's. The model reads its curve from -9 to +43 ps about its own zero, and the macro from -25 to +27 ps about its own, so part of that difference is the offset above.
 
-At ss_125C_1v71 (same command and commit 87bcf39's bench, band 3, trim 1) the probes read +0.23 fC at a mean 4.0 ps and +3.09 fC at 32.3 ps, so the rest phase lay at +1.7 ps, near the curve's own zero of +1.2 ps and the settling run's +0.36 ps. The runs were placed at +33.3 and -26.7 ps and read 30.99 to 24.95 ps and -25.03 to -17.54 ps, with mean charges of +2.761 and -3.128 fC. zero_crossing_ps was 4.80, ten_cycle_slope_fc_per_ps 0.1170 and model_slope_fc_per_ps 0.1116, so slope_error_pct was 4.65. count_errors and wrong_sign were 0, corrections 20, power_mw 14.40, model_error_pct 3.31, settled 1, and fb rose and fell in 49.9 and 42.7 ps in the ten cycles against 48.6 and 42.3 ps in the curve's deck. Every row of the loop bench was met.
+At ss_125C_1v71 (same command on commit 927f080, whose bench is that of 6639a65, band 3, trim 1) the probes read +0.23 fC at a mean 4.0 ps and +3.09 fC at 32.3 ps, so the rest phase lay at +1.7 ps, near the curve's own zero of +1.2 ps and the settling run's +0.36 ps. The runs were placed at +33.3 and -26.7 ps and read 30.99 to 24.95 ps and -25.03 to -17.54 ps, with mean charges of +2.761 and -3.128 fC. zero_crossing_ps was 4.80, ten_cycle_slope_fc_per_ps 0.1170 and model_slope_fc_per_ps 0.1116, so slope_error_pct was 4.65. count_errors and wrong_sign were 0, corrections 20, power_mw 14.40, model_error_pct 3.31, settled 1, and fb rose and fell in 49.9 and 42.7 ps in the ten cycles against 48.6 and 42.3 ps in the curve's deck. Every row of the loop bench was met.
 
 The bench has not been run at ff_n40C_1v89 with this placement.
 

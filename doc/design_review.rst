@@ -425,3 +425,149 @@ the schematic with estimated wire loads unless an entry says extraction or model
        at 2.68 to 2.99 MHz. The pump's extraction raised g to 2.0 near lock and is not in the
        loop yet (doc/layout.md, pending layout_cp); it will regenerate the table again.
      - Pending pump_gain_ratio (bench spe at every corner).
+
+Review of the layout
+--------------------
+
+The findings R5-1 to R5-6 come from the clean-clone CI run of 05a9b1c, the layout notes and a hand
+run of the model bench at tt with both cells extracted, and DR-21 to DR-31 from the review of the
+changed plan. Each R5 entry is the repair of the DR findings it names. Figures are from the
+extracted detector and pump unless an entry says schematic or model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 14 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - With the pump's extraction in the loop the model bench at tt gave g of 1.73, 1.49 and 1.59
+       at the three lock points and bandwidths of 3.89, 3.41 and 3.56 MHz. The switch rows were
+       about 120 um long, so the switch gates carried 17.5 to 19.2 fF, sup 104 fF and sdn 52 fF,
+       and edge nets of the two paths coupled by up to 2.0 fF (DR-21, DR-30).
+     - Blocks the pump's extraction in the loop, and bandwidth
+     - The pump is drawn around a compact switching core at the edge that faces the detector:
+       the four switches, their buffers and the en gating in four short rows, the down path
+       above the sink rows and the up path below the unit rows, drawn alike, with a grounded
+       shield track between every two edge nets. On the extraction the inputs carry 1.29 to
+       1.33 fF, the switch gates 4.88 to 5.73 fF, sdn 36.6 fF and sup 70.0 fF, and the largest
+       coupling between the paths is 0.010 fF (commit 584b160). sup stays over its 40 fF
+       target (pending cp_source_wiring). The model bench at tt then gave g of 1.36 to 1.37
+       with the old detector, and the pump shrank to 156.4 x 111.9 um.
+     - signoff/cp.toml (DRC, LVS, pump_match, the via fault), the layout note's wiring and
+       coupling tables, and the model bench's bandwidth rows on both extractions.
+   * - R5-2
+     - The detector's width gain at 0.9 V read 1.128, 1.136 and 1.127 on the extraction against
+       1.043, 1.031 and 1.106 on the schematic, from ref, fb, qup and qdn running between the
+       halves without a shield (DR-22, DR-30).
+     - Moves bandwidth, widens the spread of g
+     - ref and fb run on met3 over grounded met2 tracks with a grounded met3 shield on each
+       side, qdn runs over a grounded track, and grounded met1 stands beside each half's gate
+       of the other input. The couplings between the halves fell from 5.04 to 1.98 fF. Bench
+       spe's width gain at 0.9 V is 1.067, 1.055 and 1.100 at tt, ss and ff (hand runs), within
+       0.03 of the schematic's, and the reset overlap is 291, 384 and 231 ps.
+     - reset_overlap in signoff/pfd.toml, and bench spe's width gain at every corner in CI.
+   * - R5-3
+     - The route between the two drawn cells was in no netlist (DR-23, DR-30).
+     - Leaves a load out of every loop bench
+     - netlist/mica_lock_core.spice carries the route as the subcircuit pfd_cp_route: up, upb,
+       dn and dnb at most 10 um of met2, each between grounded rails, 2.5 fF each and 0.2 fF
+       more on up and dn for the lock detector's taps, from Magic's coefficients written beside
+       them. Every bench deck that joins the detector and the pump instantiates it.
+     - Every loop bench in CI.
+   * - R5-4
+     - The pump's extraction raised g beyond the trim's reach, the model's pump curve took fb from
+       a strong driver, and no figure compared the transistor loop's slope with the model's
+       (DR-24, DR-28, DR-29).
+     - Blocks bandwidth once g moves
+     - Both cells carry their layout key in signoff/mica_lock.toml (the pump's fingers joined back
+       into its devices), and netlist/cp.spice lost its wire loads. The model's pump curve takes
+       fb from a kit-device copy of div8_tspc from its third stage on, loaded as in the core, and
+       its source is moved by the skew measured at the pins at each corner. The model bench
+       prints each lock point's g, trim and band. The trim table holds g = 1.25, the centre of
+       the nine lock-point slopes (1.229 to 1.277, model bench at the three corners with the
+       table for 1.32). The loop bench prints the ten-cycle runs' slope beside the model's
+       secant, with the row loop_slope_agreement at 10 %. The unit current is still 8 uA, so
+       the codes at the fast-Kvco points lie below 2 (pending trim_code_range).
+     - bandwidth, phase_margin and loop_slope_agreement at every corner in CI, and the model
+       bench's g, trim and band figures.
+   * - R5-5
+     - The ten-cycle late run sat about 9 ps from the loop's rest phase, the prediction limit of
+       80 ps predated the input delays, and the duty limits had not been searched on the
+       extraction (DR-25, DR-26).
+     - Weakens the ten-cycle rows
+     - Two probes of the ten-cycle deck find the loop's zero-charge phase, and the runs are
+       placed 30 ps either way about it (18.8 ps at tt, 1.7 ps at ss). The prediction margin
+       before the delayed edge is 25.9, 32.7 and 23.3 ps on the shielded extraction, so the
+       80 ps part of layout_pfd went with it. The duty search is not repeated yet (pending
+       duty_limits_extraction).
+     - The loop bench's zero_charge_ps and charges at every corner, the model bench's timing
+       deck.
+   * - R5-6
+     - The whole CI of 05a9b1c took about 357 CPU-min, so a 2-core machine could not finish it
+       within 120 minutes (DR-27, DR-31).
+     - Blocks landing on a 2-core machine
+     - The model bench reads the pump's DC currents only at the points that interpolation uses,
+       and bench spe opens its search about its last lock point. See the README's CI table for
+       the whole run with both extractions.
+     - The README's CI table.
+   * - DR-21
+     - See R5-1.
+     - Blocks the pump's extraction in the loop, and bandwidth
+     - See R5-1.
+     - See R5-1.
+   * - DR-22
+     - See R5-2.
+     - Moves bandwidth, widens g's spread
+     - See R5-2.
+     - See R5-2.
+   * - DR-23
+     - See R5-3.
+     - Leaves a load out of every loop bench
+     - See R5-3.
+     - See R5-3.
+   * - DR-24
+     - See R5-4.
+     - Blocks bandwidth once g moves
+     - See R5-4.
+     - See R5-4.
+   * - DR-25
+     - See R5-5.
+     - States a target that no longer protects anything
+     - See R5-5.
+     - The model bench's timing deck at three corners, bench pfdedge.
+   * - DR-26
+     - See R5-5.
+     - Weakens the ten-cycle rows
+     - See R5-5.
+     - The loop bench at every corner.
+   * - DR-27
+     - See R5-6.
+     - Blocks landing on a 2-core machine
+     - See R5-6.
+     - See R5-6.
+   * - DR-28
+     - See R5-4.
+     - Can move bandwidth and model agreement unseen
+     - See R5-4.
+     - loop_slope_agreement at every corner.
+   * - DR-29
+     - See R5-4.
+     - Breaks DR-24's own rule today
+     - See R5-4. The table's g is the centre of the nine values. The unit current is not lowered
+       yet.
+     - The model bench's trim figures, pending trim_code_range.
+   * - DR-30
+     - See R5-1, R5-2 and R5-3.
+     - Leaves most of the coupling of DR-21 to DR-23
+     - Grounded rails, never empty tracks, between the pump's paths, between the detector's
+       halves and between the routes.
+     - The layout note's coupling tables and bench spe's width gain.
+   * - DR-31
+     - See R5-6.
+     - Still blocks a 2-core machine
+     - See R5-6.
+     - See R5-6.

@@ -80,30 +80,30 @@ The supply cancels from the trim, because Icp and the preset ladder both scale w
 
 n x (12 + trim) = 13,500 / (8 x 0.8138 x g) = 2073.6 / g,
 
-which is 1570.9 for g = 1.32, so trim = 1570.9 / n - 12. We place the boundary between codes t and t + 1 at the geometric mean of their ideal counts, 1570.9 / sqrt((12 + t)(13 + t)), rounded up, so that the ratio error is the same on both sides of a boundary (4.1 % at the boundary of codes 0 and 1, 1.9 % at that of codes 14 and 15). The trim is the lowest code whose entry the count reaches.
+which is 1658.9 for g = 1.25, so trim = 1658.9 / n - 12. We place the boundary between codes t and t + 1 at the geometric mean of their ideal counts, 1658.9 / sqrt((12 + t)(13 + t)), rounded up, so that the ratio error is the same on both sides of a boundary (4.1 % at the boundary of codes 0 and 1, 1.9 % at that of codes 14 and 15). The trim is the lowest code whose entry the count reaches.
 
-We use g = 1.32, the model bench's slope at the typical lock point (4.00 GHz, trim 4, 0.812 V) with the drawn detector simulated as its extraction and the pump as its schematic (model bench, tt_27C_1v80, hand run on commit 0cdf1c8 with the pump's estimated wire loads restored, which commit 261a542 holds). The schematic of both blocks gave 1.143 there, and the table held 1.15 until the detector's extraction raised the slope (the layout note, section "Schematic against extraction"). Bench spe's secant at vctrl 0.9 V reads 1.207 at tt on the same blocks. It measures the slope within a fraction of a ps of the zero-charge phase, where the model bench fits three points 10 ps apart, and the loop's bandwidth follows the model bench's curve, so the table keeps the model bench's figure. The bandwidth with this table is 2.93 to 2.98 MHz at tt, 2.68 to 2.92 MHz at ss and 2.85 to 2.99 MHz at ff over 3.90, 4.00 and 4.10 GHz, with the phase margin at 58.96 deg or more (model bench with `--out` at each corner, hand runs on that tree with the trim table for 1.32, commit 261a542, whose parameter files are the corner sets in `tests/cases/`). g must be measured again once the drawn pump is simulated as its extraction in the loop. The table is therefore generated. `rtl/trim_table.py` holds g (DETECTOR_PUMP_GAIN) and writes the function `trim_floor` of the sequencer between its marker lines, together with the same g in the logic testbench and in the model's logic bench, which check the trim against the rule on their own. A new g is that one line changed and `make trim-table` run. `make trim-table-check`, which `make unit` runs through `tb/rtl_unit.sh`, fails when a committed file differs from what the committed g gives. With g = 1 the script gives the earlier table, which centred Icp·Kvco.
+We use g = 1.25, the centre of the model bench's slopes at its nine lock points (3.90, 4.00 and 4.10 GHz at the three corners) with both drawn blocks simulated as their extractions and the route between them in the core netlist. Those slopes ran 1.229 to 1.277 with the earlier table for 1.32 (model bench with `--out` at each corner, hand runs on the merged tree of this change, the tt run before its curve was centred on the measured skew), so the table's g lies within 2 % of each of them. The schematics of both blocks gave 1.143 at the typical lock point, the detector's first extraction 1.32, and the pump's first extraction up to 1.73 before it was drawn around a compact core (the layout note). With the table for 1.25 the same bench gives FILLTABLE (model bench with `--out` at each corner on the final tree, whose parameter files are the corner sets in `tests/cases/`). The codes at the fast-Kvco points lie below the 2 to 13 that the architecture asks for, because the unit current is still 8 uA. The table is generated. `rtl/trim_table.py` holds g (DETECTOR_PUMP_GAIN) and writes the function `trim_floor` of the sequencer between its marker lines, together with the same g in the logic testbench and in the model's logic bench, which check the trim against the rule on their own. A new g is that one line changed and `make trim-table` run. `make trim-table-check`, which `make unit` runs through `tb/rtl_unit.sh`, fails when a committed file differs from what the committed g gives. With g = 1 the script gives the earlier table, which centred Icp·Kvco.
 
 | Trim | Lowest count | Kvco at that count (MHz/V) | Icp (uA) |
 |---|---|---|---|
-| 0 | 126 | 102.5 | 96 |
-| 1 | 117 | 95.2 | 104 |
-| 2 | 109 | 88.7 | 112 |
-| 3 | 102 | 83.0 | 120 |
-| 4 | 96 | 78.1 | 128 |
-| 5 | 90 | 73.2 | 136 |
-| 6 | 85 | 69.2 | 144 |
-| 7 | 81 | 65.9 | 152 |
-| 8 | 77 | 62.7 | 160 |
-| 9 | 74 | 60.2 | 168 |
-| 10 | 70 | 57.0 | 176 |
-| 11 | 67 | 54.5 | 184 |
-| 12 | 65 | 52.9 | 192 |
-| 13 | 62 | 50.5 | 200 |
-| 14 | 60 | 48.8 | 208 |
+| 0 | 133 | 108.2 | 96 |
+| 1 | 123 | 100.1 | 104 |
+| 2 | 115 | 93.6 | 112 |
+| 3 | 108 | 87.9 | 120 |
+| 4 | 101 | 82.2 | 128 |
+| 5 | 95 | 77.3 | 136 |
+| 6 | 90 | 73.2 | 144 |
+| 7 | 86 | 70.0 | 152 |
+| 8 | 81 | 65.9 | 160 |
+| 9 | 78 | 63.5 | 168 |
+| 10 | 74 | 60.2 | 176 |
+| 11 | 71 | 57.8 | 184 |
+| 12 | 68 | 55.3 | 192 |
+| 13 | 66 | 53.7 | 200 |
+| 14 | 63 | 51.3 | 208 |
 | 15 | 0 | | 216 |
 
-At a Kvco of 80 MHz/V a count of 98.3 gives trim 4, Icp = 128 uA and g·Icp·Kvco = 13,520. `python3 rtl/trim_table.py --list` prints the table for the committed g.
+At a Kvco of 80 MHz/V a count of 98.3 gives trim 5, Icp = 136 uA and g·Icp·Kvco = 13,600. `python3 rtl/trim_table.py --list` prints the table for the committed g.
 
 ### Calibration failures
 
@@ -172,7 +172,7 @@ clk_logic (16 ns) and clk_count (up to 73 MHz, 13.6 ns at 4.7 GHz) are asynchron
 | Yosys mapped onto sky130_fd_sc_hd, then OpenSTA, by hand, with the earlier trim table | not a make target | 1,604 cells, 17,070 um²; clk_logic setup slack 4.22 ns at ss_100C_1v60, 10.27 ns at tt_025C_1v80, 11.41 ns at ff_n40C_1v95 |
 | Icarus 13 reset test | `make reset-test` | reset_unknowns = 0 over 12 checks |
 | Icarus 13 testbench | `make logic-tb` | 17 cases, 0 failures, 15 s on one core |
-| Trim table against its generator | `make trim-table-check` | matches g = 1.32 |
+| Trim table against its generator | `make trim-table-check` | matches g = 1.25 |
 
 The reset test starts with every flip-flop unknown and checks all 27 output bits (reg_rdata at all 16 addresses) at power-up without a clock, with clocks, and after release. It then asserts reset off the clock edges in SEARCH, in CHOOSE and in MANUAL, with both clocks running, and checks at once, while held and after release.
 

@@ -10,4 +10,4 @@ The bench sets its charge-curve points as source delays (-220, -20, -10, 0, 10, 
 
 ## Fix
 
-The model bench now runs one point of the curve deck at equal source delays at the 4.00 GHz trim and lock voltage first, reads the skew at the pins, and moves every source delay of its curves by it, so that the points fall at -20 to +20 ps at the pins at every corner. The skew read 22.2 ps at ss_125C_1v71 and 12.3 ps at ff_n40C_1v89 with both cells extracted (model bench, hand runs on commit 42ee2aa), and the ss run then measured its three lock points. Centring the points also moved the slope that the bench prints: at ff it fell from 1.229 to 1.264 over the three points to 1.144 to 1.215, because the earlier points lay at -8 to +32 ps, where the curve is steeper.
+The model bench now runs one point of the curve deck at equal source delays at the 4.00 GHz trim and lock voltage first, reads the skew at the pins, and moves every source delay of its curves by it, so that the points fall at -20 to +20 ps at the pins at every corner. The skew read 22.2 ps at ss_125C_1v71 and 12.3 ps at ff_n40C_1v89 with both cells extracted (model bench, hand runs on commit 42ee2aa), and the ss run then measured its three lock points. The slope that the bench prints moved with it: at ff it fell from 1.229 to 1.264 over the three points to 1.144 to 1.215. The earlier points lay at -8 to +32 ps at ff, but the two runs also differ in the trim table (1.32 and 1.25) and so in trim, and the two causes have not been split.

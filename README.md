@@ -104,18 +104,18 @@ The table is written by `doc/results_table.py` from the report.json of a whole r
 
 ## Logic and model
 
-The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The trim table holds g·Icp·Kvco at 13,500 uA·MHz/V, where g is the detector-pump gain at the typical lock point, and `rtl/trim_table.py` writes it from that one figure (g = 1.32, measured with the drawn detector extracted). The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which `make corner-sets` copies from the parameter files of model bench runs (`tests/cases/make_params.py`, each set naming its run). The model's lock transient from vctrl 0 V and its phase noise by source at 4.00 GHz, both model estimates at tt_27C_1v80, are plotted in `doc/model.md`.
+The calibration logic is SystemVerilog in `rtl/` (start-up sequencer, binary band search with a two-candidate choice, trim table, lock monitor, registers), described in `doc/logic.md`. The trim table holds g·Icp·Kvco at 13,500 uA·MHz/V, where g is the detector-pump gain at the typical lock point, and `rtl/trim_table.py` writes it from that one figure (g = 1.25, the centre of the model bench's nine lock-point slopes with both drawn cells extracted). The loop model in `model/` is an event-driven C++ loop around the Verilated logic, described in `doc/model.md`, with its parameter format in `model/README.md`. The model bench (`bench/model.py`, `doc/model-bench.md`) measures every block on transistors at its corner and runs the model on those figures. The logic bench runs the Verilated logic around the model's analog part on the corner sets in `tests/cases/`, which `make corner-sets` copies from the parameter files of model bench runs (`tests/cases/make_params.py`, each set naming its run). The model's lock transient from vctrl 0 V and its phase noise by source at 4.00 GHz, both model estimates at tt_27C_1v80, are plotted in `doc/model.md`.
 
 ## Layout
 
-The detector and the pump are drawn by `layout/pfd_cp.py`, a gdstk script that places the kit's devices by hand in rows with hand-drawn straps, and `make` writes `build/gds/pfd.gds`, `build/gds/cp.gds` and the LVS copies of their schematics. The detector has one row of pfets over one row of nfets, with the two input halves as mirror images on either side of the reset gate. The pump has interleaved rows of up and down units with dummies at the row ends, two facing switch rows, a resistor band and a column of MIMs (`doc/layout.md`). Each block has its own configuration, `signoff/pfd.toml` and `signoff/cp.toml`, with one row on the drawn block alone at the three corners: the detector's reset overlap (`bench/pfd_overlap.sp`) and the pump's up and down current match at trim 7 (`bench/cp_match.sp`, loaded with the filter and the varactor's capacitance as kit devices and driven by copies of the detector's output stages). A via left out of the pump is the planted fault of `signoff/cp.toml`, and LVS catches it.
+The detector and the pump are drawn by `layout/pfd_cp.py`, a gdstk script that places the kit's devices by hand in rows with hand-drawn straps, and `make` writes `build/gds/pfd.gds`, `build/gds/cp.gds` and the LVS copies of their schematics. The detector has one row of pfets over one row of nfets, with the two input halves as mirror images on either side of the reset gate. The pump has interleaved rows of up and down units with dummies at the row ends, a compact switching core of four short rows at the edge that faces the detector (the four switches, their buffers and the en gating, with a grounded shield track between every two edge nets), a resistor band and a column of MIMs (`doc/layout.md`). Grounded rails and shields keep the detector's halves apart, and in the macro's floorplan the detector abuts the pump's core. Each block has its own configuration, `signoff/pfd.toml` and `signoff/cp.toml`, with one row on the drawn block alone at the three corners: the detector's reset overlap (`bench/pfd_overlap.sp`) and the pump's up and down current match at trim 7 (`bench/cp_match.sp`, loaded with the filter and the varactor's capacitance as kit devices and driven by copies of the detector's output stages). A via left out of the pump is the planted fault of `signoff/cp.toml`, and LVS catches it.
 
 | Block | Size | Area | DRC (Magic, KLayout) | LVS | Wiring on the extraction |
 |---|---|---|---|---|---|
 | pfd | 56.6 x 6.95 um | 389.1 um2 | 0, 0 errors | match, 88 devices | 142.1 fF |
-| cp | 173.2 x 112.7 um | 19,513 um2 | 0, 0 errors | match, 284 devices | 2.69 pF |
+| cp | 156.4 x 111.9 um | 17,505 um2 | 0, 0 errors | match, 284 devices | 2.40 pF |
 
-Every bench of `signoff/mica_lock.toml` simulates the detector's capacitance-only extraction. The pump's extraction is not in the loop yet: its input and switch-gate wiring loads the detector's outputs and raises the loop gain near lock past what the trim can take (`doc/layout.md`, section "The pump's extraction in the loop", and `signoff/pending`), so the loop's benches simulate the pump's schematic with its estimated wire loads. The pictures are rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
+Every bench of `signoff/mica_lock.toml` simulates both cells' capacitance-only extractions, the pump's with its fingers joined back into the schematic's devices (`layout/cp_devices.py`, built by `make`). Each extraction ends at its cell's pins, so the route between them (up, upb, dn and dnb, at most 10 um of met2 between grounded rails, with the lock detector's taps) is the subcircuit `pfd_cp_route` of `netlist/mica_lock_core.spice`, with its estimated loads written beside it, and every bench deck that joins the two cells instantiates it. The figures of the two cells are in `doc/layout.md` (schematic against extraction). The pictures are rendered by `make layout-plot` (`layout/render.py`, KLayout's Python module).
 
 ![pfd layout](doc/plots/pfd_layout.png)
 
@@ -170,7 +170,7 @@ Each target builds what it needs first, `build/venv` with gdstk and matplotlib f
 | `make tuning` | The vco bench at the three corners and the tuning-curve plot `doc/plots/tuning.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
 | `make model-plots` | Runs the model's `--plots` mode on `tests/cases/model_tt.par` (a copy of a model bench run's parameter file) and renders `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png` (needs matplotlib in `build/venv`, which the target installs from PyPI). |
 | `make layout-plot` | Renders `doc/plots/pfd_layout.png` and `doc/plots/cp_layout.png` from the drawn blocks with KLayout's Python module (`$PYTHON_EXE`). |
-| `make build/extracted/cp_devices.spice` | The pump's extraction with its fingers joined into the schematic's devices, for hand runs of the loop's decks on the drawn pump. |
+| `make build/extracted/cp_devices.spice` | The pump's extraction with its fingers joined into the schematic's devices, which the models configuration simulates (part of `make`). |
 | `make tables` | The gm/ID and delay tables under `build/tables/`, which the netlists' size comments cite. |
 | `make flow` | Runs the logic through the stock ORFS flow into `build/flow/` on two OpenROAD threads and prints bench flow's figures (`bench/flow.py`, log in `build/flow.log`), in about 3.7 minutes. |
 

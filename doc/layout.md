@@ -91,7 +91,7 @@ Within one path the largest couplings fell from 1.39 fF (up to upb), 1.19 fF (dn
 
 ### The pump's extraction in the loop
 
-The loop's benches still simulate the pump as its schematic with the estimated loads above (`signoff/pending`, layout_cp). The detector's outputs are inverters of w=2/1 um, and every femtofarad of the pump's input wiring, and every coupling between edge nets, moves their edges by the phase when the up and down edges come together near lock. This raises the detector-pump gain g near lock and not far from it. With the first layout (commit 0cdf1c8 and before) bench spe gave g of 3.41 to 3.55 at tt, and the redrawn switch rows brought one spe deck at tt and 0.9 V from g = 1.52 to 1.31, against 1.21 with the pump's devices and no wiring at all (hand runs on commits 0cdf1c8 to f58154c). The failure note on edge coupling gives the hand runs that split the gain into its parts.
+Until the core was drawn the loop's benches simulated the pump as its schematic with the estimated loads above. The detector's outputs are inverters of w=2/1 um, and every femtofarad of the pump's input wiring, and every coupling between edge nets, moves their edges by the phase when the up and down edges come together near lock. This raises the detector-pump gain g near lock and not far from it. With the first layout (commit 0cdf1c8 and before) bench spe gave g of 3.41 to 3.55 at tt, and the redrawn switch rows brought one spe deck at tt and 0.9 V from g = 1.52 to 1.31, against 1.21 with the pump's devices and no wiring at all (hand runs on commits 0cdf1c8 to f58154c). The failure note on edge coupling gives the hand runs that split the gain into its parts.
 
 The switching core takes most of that excess away. We ran the model bench at tt_27C_1v80 by hand with the pump's finger-joined extraction and the detector's extraction (`signoff sim` on a copy of `signoff/mica_lock.toml` whose cell cp has the layout, schematic and extracted keys). The two-row figures are the same run on commit f2763a8 (design review, DR-21). g is the pump slope over Icp at the lock point (pump_gain_ratio), and the trims come from the calibration with the trim table's g = 1.32.
 
@@ -101,11 +101,11 @@ The switching core takes most of that excess away. We ran the model bench at tt_
 | 4.00 GHz | 2 | 1.49 | 1.370 | 3.41 MHz | 3.142 MHz |
 | 4.10 GHz | 1 | 1.59 | 1.371 | 3.56 MHz | 3.067 MHz |
 
-With the pump's schematic the same bench gives g of 1.27 to 1.32. On the core's extraction the phase margin is 60.75 to 60.77 deg and the lock time 1.168 to 1.216 us, and every bandwidth lies inside 2.5 to 3.5 MHz. g is nearly the same at the three lock points and about 4 % above the table's value. Only this one corner has been run with the pump extracted. The models configuration still simulates the pump's schematic, so the other corners and benches must be run before the extraction replaces it.
+With the pump's schematic the same bench gives g of 1.27 to 1.32. On the core's extraction the phase margin is 60.75 to 60.77 deg and the lock time 1.168 to 1.216 us, and every bandwidth lies inside 2.5 to 3.5 MHz. g is nearly the same at the three lock points and about 4 % above the table's value. That run was made with the detector's unshielded extraction and without the route between the cells. The models configuration now simulates both extractions and the route in every bench, and the last column of the table below gives their figures.
 
 ## Schematic against extraction
 
-Every bench of `signoff/mica_lock.toml` simulates the drawn detector as Magic's capacitance-only extraction of `build/gds/pfd.gds`, because the cell pfd has its layout key there. `netlist/pfd.spice` has lost its estimated wire loads, so it is now the LVS schematic as it stands. The pump and every other block are still schematics, the pump for the reason above. The extraction is flat, and `bench/machine.py` renames the detector's inner nets in every deck (xpfd.xref.x becomes xpfd.xref_x) and fails a run whose .ic names a missing net (see the failure note on inner net names).
+Every bench of `signoff/mica_lock.toml` simulates the drawn detector as Magic's capacitance-only extraction of `build/gds/pfd.gds`, because the cell pfd has its layout key there. `netlist/pfd.spice` has lost its estimated wire loads, so it is now the LVS schematic as it stands. Since the switching core was drawn the pump is simulated as its extraction too, with its fingers joined back into the schematic's devices (`build/extracted/cp_devices.spice`), and `netlist/cp.spice` has lost its wire loads. The route between the two cells is the subcircuit pfd_cp_route of `netlist/mica_lock_core.spice` (2.7 fF on up and dn, 2.5 fF on upb and dnb, from Magic's coefficients for 10 um of met2 between grounded rails). The detector's extraction is flat, and `bench/machine.py` renames the detector's inner nets in every deck (xpfd.xref.x becomes xpfd.xref_x) and fails a run whose .ic names a missing net (see the failure note on inner net names).
 
 We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BENCH --corner CORNER` at the three corners, bench spe with `--samples 0`. The extraction runs are hand runs on commit 501faca (the commits after it up to 6f85d62 change documents and the pending list only). The schematic runs are hand runs on commit 83d46f8, whose netlists and benches are those of the CI run of 477c87a. Where the README's results table gives a row's worst figure from that CI run, the schematic runs give the same value (static phase error 12.3467 ps at ff, bandwidth 2.79291 MHz at ss, phase margin 58.9758 deg at ff, lock time 1.788 us at ss, jitter 0.712807 ps). Figures are given as tt_27C_1v80 / ss_125C_1v71 / ff_n40C_1v89. The reset overlap row itself is judged in `signoff/pfd.toml` with `bench/pfd_overlap.sp`, whose kit-device loads and 5 fF of route give 279, 369 and 220 ps on the same extraction (detector note), while the table gives the model bench's timing deck with the pump and lock detector as loads.
 

@@ -3,11 +3,13 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MEASURE := $(filter-out measure/pllmeas.cpp measure/%_test.cpp,$(wildcard measure/*.cpp))
 MEASURE_TESTS := $(patsubst measure/%.cpp,build/bin/%,$(wildcard measure/*_test.cpp))
-# signoff runs half as many benches again as there are cores. The bench scripts hold one ngspice slot per
-# core (bench/machine.py), so the extra benches only wait, the loop bench starts ahead of the mismatch
-# samples, and signoff's share of cores for each fault (jobs over faults) runs its three corners at once.
+# signoff starts its runs in the order of the rows, so with a few jobs a core the loop bench, whose rows
+# come last, waited for the mismatch samples and then ran alone. With eight jobs a core every run starts at
+# once, the bench scripts still hold one ngspice slot per core (bench/machine.py), and the loop bench's
+# band search, fit and settling run, which take no slot, run ahead of the rest. signoff/mica_lock.toml
+# sets patience for the time the waiting benches spend.
 CORES := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) + $(CORES) / 2 )))
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 8 )))
 
 # Each part adds its own targets to ALL and UNIT.
 ALL := build/bin/pllmeas $(MEASURE_TESTS)

@@ -49,7 +49,7 @@ The cells and their area leave out the tap and fill cells. The figures come from
 
 ## Results
 
-The macro is not signed off. The whole CI run of 05a9b1c ended in SIGNOFF OPEN for `signoff/mica_lock.toml` and SIGNOFF PASS for `signoff/pfd.toml` and `signoff/cp.toml`. Every row of the specification that is built is met at every corner, the flow rows on the routed logic included, and the four planted faults fail their items. The detector is simulated as its extraction in every bench that holds it, and the trim table holds the detector-pump gain measured on it (g = 1.32). The pump is drawn and checked on its own, but the loop's benches still simulate its schematic, because its extraction raises the loop gain near lock past the trim's range. What stays on `signoff/pending` is the detector's start states without the clear, the pump's extraction in the loop and the detector's prediction time, the spread of g, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check and the datasheet's refresh. The From column says which cells were simulated as extractions.
+The macro is not signed off. The results table below is still that of the whole CI run of 05a9b1c, where the detector was extracted and the pump simulated as its schematic. Since then the pump has been redrawn around a compact switching core, the detector's halves are shielded, and every bench of `signoff/mica_lock.toml` simulates both extractions with the route between them in the core netlist. On that tree the model bench met bandwidth (2.76 to 3.06 MHz), phase margin (58.5 deg or more) and lock time at the nine lock points, and the loop bench met every lock row, model agreement and power at the three corners (hand runs, `doc/layout.md` and `doc/loop.md`). A whole clean-clone CI run of that tree was started and had not finished when this was written, so no report of the final commit stands behind the table. What stays on `signoff/pending` is the detector's start states without the clear, the new slope agreement between the ten-cycle runs and the model (missed at tt and ss), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the duty search on the extraction, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check and the datasheet's refresh. The From column says which cells were simulated as extractions.
 
 <!-- results:begin -->
 Figures from `signoff run signoff/mica_lock.toml` on commit 05a9b1c. 

@@ -88,3 +88,13 @@ Each run saved one charge deck of its nine to eleven. At 0.9 V in the nominal ru
 - The loop bench's own block measurements are outside this repair.
 
 At the CPU seconds of M1 and S1, the cuts save about 16 CPU-min over the six model runs of a whole CI and about 8 over the 19 runs of bench spe. This estimate assumes that calibration picks three trims at every corner, as it did at tt, and it leaves out the machine's load. A whole CI run has not been made on this tree, so the README's CI table still holds the figures of 05a9b1c, and the total stays far above the aim of 200 CPU-min.
+
+## With both extractions in the loop
+
+The clean-clone run of 36768a5, the first with the pump's extraction and the route in every loop bench, was on course for about two hours on 8 cores when this was written, against CI's limit of 120 minutes. Three things add up.
+
+- The machine ran slower. Bench vco, whose circuit did not change, took 17.0 CPU-min at tt_27C_1v80 against 8.21 in the CI run of 05a9b1c.
+- The pump's extraction costs about a third more per deck. Three points of the detector-pump bench's phase deck at tt took 38 to 46 CPU-s with the pump's extraction and 30 CPU-s with its schematic, side by side on the loaded machine (hand runs). Moving the extraction's couplings between static nets to ground, or folding every capacitor to ground into one for each net, gave 45 and 35 CPU-s, so the 1,276 coupling capacitors are not the cause.
+- signoff starts its runs in the order of the rows, and with 12 jobs on 8 cores the loop bench, whose rows come last, had not started after 35 minutes, behind the 19 runs of bench spe. Its three corners would then have run nearly alone for their last 20 minutes.
+
+We moved `make test` to 8 jobs a core, so that every run starts at once and the loop bench's unslotted lanes run ahead, with `patience = 3` in `signoff/mica_lock.toml` for the benches that wait for slots. `signoff run -j 64 signoff/pfd.toml` passed with it (hand run). A whole CI run with this schedule has not been made in this change, and the CPU total is not yet back under the 357 CPU-min of 05a9b1c, let alone the aim of 200.

@@ -111,39 +111,41 @@ We ran each bench that lists pfd through `signoff sim signoff/mica_lock.toml BEN
 
 The column "pfd extracted and shielded" is the extraction of the drawing with grounded tracks and shields between the halves (detector note, section "Drawn cell"), commit f94943a, whose layout the later commits keep. Bench spe ran through `signoff sim signoff/mica_lock.toml spe --corner CORNER --samples 0`. The timing rows come from `bench/pfd_timing.sp` run by hand with `bench/run_deck.sh` on that extraction, with the inner net names flattened as `bench/machine.py` does. The same hand run on the extraction before the shields gave the figures of the column "pfd extracted" at ff (224.1, 57.3 and 22.5 ps for overlap, prediction and margin), so the two columns compare. At ss the model bench's own run of the deck on commit ebe4eae gave the same overlap, recovery and prediction time.
 
-| Figure | Limit | Schematic | pfd extracted | pfd extracted, trim table for g = 1.32 | pfd extracted and shielded | Bench |
-|---|---|---|---|---|---|---|
-| Reset overlap (pfd_overlap_ps) | 200 to 400 ps on the extraction | 272.2 / 358.8 / 215.7 ps | 279.5 / 364.1 / 224.1 ps | | 291.3 / 378.4 / 234.2 ps | model (bench/pfd_timing.sp) |
-| Blocking window, gate passing after recovery (pfd_recover_ps) | | 108.3 / 147.7 / 85.7 ps | 185.6 / 245.9 / 149.6 ps | | 209.0 / 276.6 / 167.2 ps | model |
-| Prediction time, gate shut after the other pin's edge (pfd_predict_ps) | none (80 ps at ss before finding DR-25) | 58.2 / 79.5 / 44.0 ps | 75.1 / 100.7 / 57.3 ps | | 77.2 / 103.4 / 59.0 ps | model |
-| Gate shut ahead of the delayed edge (pfd_block_ps) | architecture: 20 ps at every corner on the extraction | 27.3 / 34.1 / 23.9 ps | 25.1 / 31.7 / 22.5 ps | | 25.9 / 32.7 / 23.3 ps | model |
-| Held edge replayed after it arrives (pfd_regen_ps) | | 1037 / 1436 / 761 ps | 1213 / 1664 / 899 ps | | 1260 / 1725 / 935 ps | model |
-| Output to complement skew (pfd_output_skew_ps) | | 7.8 / 15.4 / 10.5 ps | 16.7 / 17.0 / 18.7 ps | | 16.8 / 16.0 / 18.6 ps | model |
-| Detector supply current (pfd_supply_ua) | | 144 / 135 / 151 uA | 153 / 141 / 162 uA | | 156 / 142 / 165 uA | model |
-| Wrong-sign phases of 140, wrong-sign frequencies of 15 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | | pfdcp |
-| Missing-edge region: wrong sign, stuck points, of 24 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | 0, 0 at ss | pfdedge |
-| Start states: late resets, wrong sign without the clear, through the close, release errors | 0, 0, 0, 0 | 0, 16, 0, 0 at every corner (CI 477c87a) | 0, 16, 0, 0 at every corner | | | pfdstates |
-| Iup / Idn at 0.9 V | | 144.5 / 144.2, 103.0 / 102.9, 189.9 / 189.6 uA | the same | | the same | spe |
-| Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | 8.4 / 2.1 / 11.7 ps | 8.0 / 4.6 / 12.4 ps | spe |
-| Static phase error over the 16 mismatch samples at tt | 50 ps | 28.25 ps worst (CI 477c87a) | 2.16 to 33.62 ps (sample 5) | | | spe |
-| g at 0.9 V over the 16 mismatch samples at tt | | | 1.075 to 1.653 | | | spe |
-| g at 0.55 / 0.9 / 1.25 V, tt | | 1.088 / 1.116 / 1.157 | 1.168 / 1.207 / 1.216 | | 1.077 / 1.213 / 1.127 | spe (pump_gain_ratio) |
-| g at 0.55 / 0.9 / 1.25 V, ss | | 1.112 / 1.158 / 1.176 | 1.217 / 1.269 / 1.288 | | 1.118 / 1.167 / 1.193 | spe |
-| g at 0.55 / 0.9 / 1.25 V, ff | | 1.086 / 0.852 / 1.125 | 0.977 / 1.152 / 0.911 | | 1.091 / 1.225 / 1.130 | spe |
-| Width gain at 0.9 V | | 1.043 / 1.031 / 1.106 | 1.128 / 1.136 / 1.127 | | 1.067 / 1.055 / 1.100 | spe |
-| Pump slope at the lock point over Icp, 3.90 / 4.00 / 4.10 GHz, tt | | 1.139 / 1.142 / 1.155 | 1.308 / 1.270 / 1.318 | | | model (pump_gain_ratio) |
-| The same, ss | | 1.101 / 1.105 / 1.115 | 1.196 / 1.200 / 1.224 | | | model |
-| The same, ff | | 1.122 / 1.132 / 1.122 | 1.254 / 1.254 / 1.281 | | | model |
-| Bandwidth, 3.90 / 4.00 / 4.10 GHz, tt | 2.5 to 3.5 MHz | 2.880 / 2.990 / 2.979 MHz | 3.309 / 3.328 / 3.401 MHz | 2.938 / 2.927 / 2.978 MHz | | model |
-| The same, ss | | 2.793 / 2.822 / 2.858 MHz | 3.039 / 3.073 / 3.145 MHz | 2.680 / 2.714 / 2.921 MHz | | model |
-| The same, ff | | 2.852 / 2.920 / 2.961 MHz | 3.163 / 3.213 / 3.355 MHz | 2.846 / 2.874 / 2.991 MHz | | model |
-| Phase margin, least of the three frequencies | 55 deg | 60.87 / 61.83 / 58.98 deg | 60.93 / 61.47 / 59.73 deg | 60.90 / 61.76 / 58.96 deg | | model |
-| Lock time from vctrl 0 V / VDD | 2 us | 1.200 / 1.040, 1.788 / 1.704, 1.236 / 1.084 us | 1.200 / 1.056, 1.748 / 1.696, 1.212 / 1.064 us | 1.216 / 1.080, 1.636 / 1.592, 1.312 / 1.164 us | | model |
-| Jitter estimate at tt | 1.5 ps | 0.713 ps | 0.657 ps | 0.679 ps | | model |
-| Reference spur at ss | -42 dBc | -78.38 dBc (CI 477c87a) | -77.78 dBc (-78.53 at tt, -78.00 at ff) | | | spur |
-| Settling run, count errors, wrong sign, cycles judged, at ss | 1, 0, 0, at least 8 | 1 (settled in 1.349 us), 0, 0, 20 | 1 (settled in 1.125 us), 0, 0, 20 | 1 (settled in 1.133 us), 0, 0, 20; tt and ff the same with 0.769 and 0.785 us | | loop |
-| Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | 3.91 % (4.66 at tt, 11.12 at ff) | | loop |
-| Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | 14.401 mW (16.134 at tt) | | loop |
+| Figure | Limit | Schematic | pfd extracted | pfd extracted, trim table for g = 1.32 | pfd extracted and shielded | Bench | both extracted, route, table for g = 1.25 |
+|---|---|---|---|---|---|---|---|
+| Reset overlap (pfd_overlap_ps) | 200 to 400 ps on the extraction | 272.2 / 358.8 / 215.7 ps | 279.5 / 364.1 / 224.1 ps | | 291.3 / 378.4 / 234.2 ps | model (bench/pfd_timing.sp) | 288.5 / 377.3 / 230.4 ps |
+| Blocking window, gate passing after recovery (pfd_recover_ps) | | 108.3 / 147.7 / 85.7 ps | 185.6 / 245.9 / 149.6 ps | | 209.0 / 276.6 / 167.2 ps | model | 209.0 / 276.6 / 167.2 ps |
+| Prediction time, gate shut after the other pin's edge (pfd_predict_ps) | none (80 ps at ss before finding DR-25) | 58.2 / 79.5 / 44.0 ps | 75.1 / 100.7 / 57.3 ps | | 77.2 / 103.4 / 59.0 ps | model | 77.2 / 103.4 / 59.0 ps |
+| Gate shut ahead of the delayed edge (pfd_block_ps) | architecture: 20 ps at every corner on the extraction | 27.3 / 34.1 / 23.9 ps | 25.1 / 31.7 / 22.5 ps | | 25.9 / 32.7 / 23.3 ps | model |  |
+| Held edge replayed after it arrives (pfd_regen_ps) | | 1037 / 1436 / 761 ps | 1213 / 1664 / 899 ps | | 1260 / 1725 / 935 ps | model |  |
+| Output to complement skew (pfd_output_skew_ps) | | 7.8 / 15.4 / 10.5 ps | 16.7 / 17.0 / 18.7 ps | | 16.8 / 16.0 / 18.6 ps | model |  |
+| Detector supply current (pfd_supply_ua) | | 144 / 135 / 151 uA | 153 / 141 / 162 uA | | 156 / 142 / 165 uA | model |  |
+| Wrong-sign phases of 140, wrong-sign frequencies of 15 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | | pfdcp |  |
+| Missing-edge region: wrong sign, stuck points, of 24 | 0, 0 | 0, 0 at every corner (CI 477c87a) | 0, 0 at every corner | | 0, 0 at ss | pfdedge |  |
+| Start states: late resets, wrong sign without the clear, through the close, release errors | 0, 0, 0, 0 | 0, 16, 0, 0 at every corner (CI 477c87a) | 0, 16, 0, 0 at every corner | | | pfdstates |  |
+| Iup / Idn at 0.9 V | | 144.5 / 144.2, 103.0 / 102.9, 189.9 / 189.6 uA | the same | | the same | spe |  |
+| Static phase error, no mismatch | 50 ps | 8.0 / 3.5 / 12.3 ps | 8.4 / 2.1 / 11.7 ps | 8.4 / 2.1 / 11.7 ps | 8.0 / 4.6 / 12.4 ps | spe |  |
+| Static phase error over the 16 mismatch samples at tt | 50 ps | 28.25 ps worst (CI 477c87a) | 2.16 to 33.62 ps (sample 5) | | | spe |  |
+| g at 0.9 V over the 16 mismatch samples at tt | | | 1.075 to 1.653 | | | spe |  |
+| g at 0.55 / 0.9 / 1.25 V, tt | | 1.088 / 1.116 / 1.157 | 1.168 / 1.207 / 1.216 | | 1.077 / 1.213 / 1.127 | spe (pump_gain_ratio) |  |
+| g at 0.55 / 0.9 / 1.25 V, ss | | 1.112 / 1.158 / 1.176 | 1.217 / 1.269 / 1.288 | | 1.118 / 1.167 / 1.193 | spe |  |
+| g at 0.55 / 0.9 / 1.25 V, ff | | 1.086 / 0.852 / 1.125 | 0.977 / 1.152 / 0.911 | | 1.091 / 1.225 / 1.130 | spe |  |
+| Width gain at 0.9 V | | 1.043 / 1.031 / 1.106 | 1.128 / 1.136 / 1.127 | | 1.067 / 1.055 / 1.100 | spe |  |
+| Pump slope at the lock point over Icp, 3.90 / 4.00 / 4.10 GHz, tt | | 1.139 / 1.142 / 1.155 | 1.308 / 1.270 / 1.318 | | | model (pump_gain_ratio) | 1.241 / 1.208 / 1.197 |
+| The same, ss | | 1.101 / 1.105 / 1.115 | 1.196 / 1.200 / 1.224 | | | model | 1.261 / 1.266 / 1.281 |
+| The same, ff | | 1.122 / 1.132 / 1.122 | 1.254 / 1.254 / 1.281 | | | model | 1.146 / 1.144 / 1.215 |
+| Bandwidth, 3.90 / 4.00 / 4.10 GHz, tt | 2.5 to 3.5 MHz | 2.880 / 2.990 / 2.979 MHz | 3.309 / 3.328 / 3.401 MHz | 2.938 / 2.927 / 2.978 MHz | | model | 2.957 / 2.969 / 2.884 MHz |
+| The same, ss | | 2.793 / 2.822 / 2.858 MHz | 3.039 / 3.073 / 3.145 MHz | 2.680 / 2.714 / 2.921 MHz | | model | 3.008 / 3.027 / 3.056 MHz |
+| The same, ff | | 2.852 / 2.920 / 2.961 MHz | 3.163 / 3.213 / 3.355 MHz | 2.846 / 2.874 / 2.991 MHz | | model | 2.765 / 2.793 / 3.006 MHz |
+| Phase margin, least of the three frequencies | 55 deg | 60.87 / 61.83 / 58.98 deg | 60.93 / 61.47 / 59.73 deg | 60.90 / 61.76 / 58.96 deg | | model | 60.68 / 61.38 / 58.52 deg |
+| Lock time from vctrl 0 V / VDD | 2 us | 1.200 / 1.040, 1.788 / 1.704, 1.236 / 1.084 us | 1.200 / 1.056, 1.748 / 1.696, 1.212 / 1.064 us | 1.216 / 1.080, 1.636 / 1.592, 1.312 / 1.164 us | | model | 1.216 / 1.040, 1.716 / 1.608, 1.252 / 1.148 us |
+| Jitter estimate at tt | 1.5 ps | 0.713 ps | 0.657 ps | 0.679 ps | | model | 0.705 ps |
+| Reference spur at ss | -42 dBc | -78.38 dBc (CI 477c87a) | -77.78 dBc (-78.53 at tt, -78.00 at ff) | | | spur |  |
+| Settling run, count errors, wrong sign, cycles judged, at ss | 1, 0, 0, at least 8 | 1 (settled in 1.349 us), 0, 0, 20 | 1 (settled in 1.125 us), 0, 0, 20 | 1 (settled in 1.133 us), 0, 0, 20; tt and ff the same with 0.769 and 0.785 us | | loop | 1 (settled in 1.141 us), 0, 0, 18; tt and ff 1, 0, 0, 20 with 0.861 and 0.713 us |
+| Model against the settling run at ss | 20 % | 6.66 % | 4.03 % | 3.91 % (4.66 at tt, 11.12 at ff) | | loop | 5.08 % (5.20 at tt, 6.49 at ff) |
+| Power in lock at ss (the row is at tt) | 35 mW | 14.385 mW | 14.412 mW | 14.401 mW (16.134 at tt) | | loop | 14.451 mW (16.190 at tt) |
+
+The last column comes from hand runs on the merged tree of this change with both cells extracted and the route in the core netlist: the model bench with `--out` at each corner on commit 42ee2aa (the corner sets in `tests/cases/`), and the loop bench at each corner on commit 50f4104, whose benches are the same. Its rows were not all run: the detector-pump, missing-edge, start-state, spe and spur benches are in the clean-clone CI run of 36768a5, which had not finished when this was written. The loop bench there also missed the new slope agreement at tt and ss (the loop note and `signoff/pending`).
 
 The column for the trim table for g = 1.32 is the whole CI run of 05a9b1c, with the trim table regenerated for the model bench's slope on the detector's extraction (g = 1.32, the logic note), given for the rows that the table moves and for the loop bench at every corner. The other rows of that run are in the README's results table. The mismatch samples of bench spe ran at tt on the extraction through `signoff sim ... spe --corner tt_27C_1v80 --samples 16` (hand run on commit 6f85d62, whose netlists are those of 501faca). The loop bench was not run at tt or ff on the extraction.
 

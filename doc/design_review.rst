@@ -511,9 +511,11 @@ extracted detector and pump unless an entry says schematic or model.
        within 120 minutes (DR-27, DR-31).
      - Blocks landing on a 2-core machine
      - The model bench reads the pump's DC currents only at the points that interpolation uses,
-       and bench spe opens its search about its last lock point. See the README's CI table for
-       the whole run with both extractions.
-     - The README's CI table.
+       and bench spe opens its search about its last lock point. make test starts every signoff
+       run at once, so that the loop bench no longer runs alone at the end. The pump's extraction
+       costs about a third more per deck, and the clean-clone run of 36768a5 was on course for
+       about two hours on 8 cores, so the budget is not met (pending ci_cpu_budget).
+     - The README's CI table, once a whole run of the final schedule is made.
    * - DR-21
      - See R5-1.
      - Blocks the pump's extraction in the loop, and bandwidth

@@ -143,7 +143,7 @@ Whole CI on a clean clone of commit 05a9b1c with HOME empty, 8 cores: 49.6 min w
 | biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.7 | wall |
 <!-- ci:end -->
 
-The table is from the whole run of 05a9b1c, before both extractions went into the loop. That run was over the CI budget of 35 minutes on 8 cores and the aim of 200 CPU-min (design review, finding DR-31); on 2 cores it would take about half its total plus its longest job, 178 + 30 = 208 minutes, against CI's 120. With both extractions the pump's extraction costs about a third more per deck, and the clean-clone run of 36768a5 was on course for about two hours on 8 cores on a machine that ran bench vco at twice its earlier CPU (failure note "CI: over the 40 minute budget", section "With both extractions in the loop"). No whole run of the present schedule has been made, and the budget is on `signoff/pending` as ci_cpu_budget. signoff starts its runs in the order of the rows, so `make test` now gives it eight jobs a core: every run starts at once, the bench scripts still share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run, which take no slot, run ahead of every other simulation. `patience = 3` in `signoff/mica_lock.toml` covers the benches' wait for slots. The model bench runs six times (three corners, and again under the filter fault). It reads the pump's DC currents only at the points that its interpolation uses, and bench spe places its first search points so that they also serve as side points. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
+The table is from the whole run of 05a9b1c, before both extractions went into the loop. That run was over the CI budget of 35 minutes on 8 cores and the aim of 200 CPU-min (design review, finding DR-31); on 2 cores it would take about half its total plus its longest job, 178 + 30 = 208 minutes, against CI's 120. With both extractions the pump's extraction costs about a third more per deck, and the clean-clone run of 36768a5 was on course for about two hours on 8 cores on a machine that ran bench vco at twice its earlier CPU (failure note "CI: over the 40 minute budget", section "With both extractions in the loop"). No whole run of the present schedule has been made, and the budget is on `signoff/pending` as ci_cpu_budget. signoff starts its runs in the order of the rows, so `make test` now gives it eight jobs a core: every run starts at once, the bench scripts still share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run, which take no slot, run ahead of every other simulation. `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The model bench runs six times (three corners, and again under the filter fault). It reads the pump's DC currents only at the points that its interpolation uses, and bench spe places its first search points so that they also serve as side points. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
 
 ## Commands
 

@@ -97,4 +97,6 @@ The clean-clone run of 36768a5, the first with the pump's extraction and the rou
 - The pump's extraction costs about a third more per deck. Three points of the detector-pump bench's phase deck at tt took 38 to 46 CPU-s with the pump's extraction and 30 CPU-s with its schematic, side by side on the loaded machine (hand runs). Moving the extraction's couplings between static nets to ground, or folding every capacitor to ground into one for each net, gave 45 and 35 CPU-s, so the 1,276 coupling capacitors are not the cause.
 - signoff starts its runs in the order of the rows, and with 12 jobs on 8 cores the loop bench, whose rows come last, had not started after 35 minutes, behind the 19 runs of bench spe. Its three corners would then have run nearly alone for their last 20 minutes.
 
-We moved `make test` to 8 jobs a core, so that every run starts at once and the loop bench's unslotted lanes run ahead, with `patience = 3` in `signoff/mica_lock.toml` for the benches that wait for slots. `signoff run -j 64 signoff/pfd.toml` passed with it (hand run). A whole CI run with this schedule has not been made in this change, and the CPU total is not yet back under the 357 CPU-min of 05a9b1c, let alone the aim of 200.
+In that run bench vco at ss_125C_1v71 and ff_n40C_1v89 stopped at its 45-minute time-out, so the run would have failed on the range rows whatever the loop gave.
+
+We moved `make test` to 8 jobs a core, so that every run starts at once and the loop bench's unslotted lanes run ahead, with `patience = 5` in `signoff/mica_lock.toml`, because the benches then take the slots in turn and each one's wall time stretches towards that of the whole run. `signoff run -j 64 signoff/pfd.toml` passed with it (hand run). A whole CI run with this schedule has not been made in this change, and the CPU total is not yet back under the 357 CPU-min of 05a9b1c, let alone the aim of 200.

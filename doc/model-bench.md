@@ -24,7 +24,7 @@ Existing block decks are run as they stand, behind the corner's header and cells
 
 The charge runs use the pump bench's circuit (detector with refbuf and a copy of the feedback divider's last stage, pump, filter, presets, vctrl held) and its start state, read one cycle after two warm-up cycles, and stop half a nanosecond after the read cycle. The net charge is a static measurement, so the bench reruns two points of the 4.00 GHz curve (source delays of ±10 ps) with half the time step and prints the larger change as `pump_step_change_fc`. The two reruns are appended to that curve's own deck and compared with the curve's points, because a separate deck at the full step would only repeat them.
 
-fb comes from a kit-device copy of div8_tspc from its stage 3 clock buffer on (clock buffer, third TSPC stage, output buffer and their wire loads), clocked at 500 MHz from a pulse source through 200 Ω, and it is loaded as in the core by the detector's fb pin and a div4_tspc instance. The copied stage starts with q3 low, so the first fall of its source makes the first fb edge. Its source leads by the stage's delay less refbuf's, set for each process (206, 264 and 158 ps at tt, ss and ff), so that fb trails ref at the pins by 13, 17 and 9 ps at equal source delays (hand runs of the skew deck on commit 6c94dba, schematic, detector extracted). This keeps the curve's points where they were chosen. The output stage used to be driven straight from a 40 ps pulse, which gave fb a rise and fall of 42.7 and 36.2 ps at tt, against 40.7 and 31.5 ps at the detector's pin in the loop bench's ten-cycle runs. The copy gives 38.0 and 32.3 ps, and its q3 rises and falls in 107.9 and 60.1 ps against 107.8 and 60.4 ps in the macro (20-80 %, loop bench run of commit 6639a65 and a hand run on commit f2763a8).
+fb comes from a kit-device copy of div8_tspc from its stage 3 clock buffer on (clock buffer, third TSPC stage, output buffer and their wire loads), clocked at 500 MHz from a pulse source through 200 Ω, and it is loaded as in the core by the detector's fb pin and a div4_tspc instance. The copied stage starts with q3 low, so the first fall of its source makes the first fb edge. Its source leads by the stage's delay less refbuf's, set for each process (206, 264 and 158 ps at tt, ss and ff), so that fb trails ref at the pins by 13, 17 and 9 ps at equal source delays (hand runs of the skew deck on commit 6c94dba, schematic, detector extracted). With both cells extracted and the route in place fb trailed by 22.2 ps at ss, so the bench now runs one point of the curve's deck at equal source delays first and moves every source of its curves by the skew it reads, which puts the points at -20 to +20 ps at the pins at every corner (model bench, hand runs on commit 42ee2aa; 12.3 ps at ff). The output stage used to be driven straight from a 40 ps pulse, which gave fb a rise and fall of 42.7 and 36.2 ps at tt, against 40.7 and 31.5 ps at the detector's pin in the loop bench's ten-cycle runs. The copy gives 38.0 and 32.3 ps, and its q3 rises and falls in 107.9 and 60.1 ps against 107.8 and 60.4 ps in the macro (20-80 %, loop bench run of commit 6639a65 and a hand run on commit f2763a8).
 
 The change moved g (`pump_gain_ratio`, the model's slope over Icp) at tt by up to 3.2 % and left every trim as it was (schematic, detector extracted, `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80` with two slots, before on commit f2763a8 and after on commit 927f080, whose bench is that of 6639a65). The parameter file of the run before names "f2763a8 with local changes", because the bench was edited while it ran, but its charge decks are those of f2763a8:
 

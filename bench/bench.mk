@@ -20,12 +20,13 @@ tuning: build/venv/matplotlib.stamp
 
 # STATIC PHASE ERROR UNDER MISMATCH AT THE SLOW CORNER
 # Run by hand, not in CI: bench spe's 16 mismatch samples at ss_125C_1v71, where the reset overlap is
-# longest and Icp smallest, then each sample's figures and the spread of the loop gain over the samples.
+# longest and Icp smallest, with the pump's held currents (MICA_SPE_GAIN=1), then each sample's figures and
+# the spread of the loop gain over the samples.
 SPE_SS := build/signoff/spe_mismatch_ss
 
 .PHONY: spe-mismatch-ss
 spe-mismatch-ss: all
-	@slots=$${MICA_SIMULATION_SLOTS:-$$(nproc)}; MICA_SIMULATION_SLOTS=$$slots signoff sim signoff/mica_lock.toml spe --corner ss_125C_1v71 \
+	@slots=$${MICA_SIMULATION_SLOTS:-$$(nproc)}; MICA_SPE_GAIN=1 MICA_SIMULATION_SLOTS=$$slots signoff sim signoff/mica_lock.toml spe --corner ss_125C_1v71 \
 	  --samples 16 -j $$slots --out $(SPE_SS) > build/spe_mismatch_ss.txt 2>&1; status=$$?; \
 	grep '^row static_phase_error' build/spe_mismatch_ss.txt; \
 	sh bench/spe_samples.sh $(SPE_SS)/spec/spe ss_125C_1v71 || exit 1; \

@@ -37,14 +37,15 @@ FREF = 250e6
 TREF = 1 / FREF
 RATIO = 16
 FTARGET = RATIO * FREF
-SETTLE_SPAN = 3e-6          # the settled row at ss_125C_1v71 failed its 10 ppm with 2.01 us
+SETTLE_SPANS = (2.1e-6, 3e-6)  # settled by 1.14 us at ss_125C_1v71; the longer run only where the first has not
 SETTLE_STEP = 50e-12        # edges of the behavioural divider within about 10 ps of a 10 ps limit
 INITIAL_ERROR = 1e-9
 FIRST_REFERENCE = 0.5e-9    # first reference edge at its source in the settling run
 MODEL_FIRST_REFERENCE = 1e-9  # first reference edge of the model's phase step
 COMPARED = 2e-6
-CURVE_PHASES = (-500, -200, -100, -50, -40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 100, 200, 350, 500, 750,
-                1000)
+# Points left out of the earlier 22 (-40, 60, 350 and 750 ps) lay within 0.03 fC of the straight line
+# between their neighbours near zero and within 1 % of their charge beyond (tt_27C_1v80, tree of 50f4104).
+CURVE_PHASES = (-500, -200, -100, -50, -30, -20, -10, 0, 10, 20, 30, 40, 50, 70, 100, 200, 500, 1000)
 TEN_ERRORS = (30e-12, -30e-12)  # about the zero-charge phase
 ZERO_PROBES = (5e-12, 35e-12)   # either side of the rest phase at tt, near +19 ps
 ZERO_CYCLES = 2                 # judged cycles of each zero-charge probe
@@ -381,8 +382,16 @@ def settling_run(band_table, trim, cin, tdiv, vstart):
     note(f"settling probe: first error {error * 1e12:.2f} ps with the divided phase set for "
          f"{INITIAL_ERROR * 1e12:.0f} ps at its source, phase0 moved to {phase0:.6f}")
 
-    data = settle_deck("settle", band_table, trim, cin, tdiv, vstart, phase0, SETTLE_SPAN)
-    values, detail = measure("settle", data, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", VDD / 2, "--fref", FREF)
+    # The settling window is the run's last 0.5 us, so a run that has not settled in the shorter span
+    # is made again over the longer one.
+    for index, span in enumerate(SETTLE_SPANS):
+        name = "settle" if index == 0 else f"settle{index}"
+        data = settle_deck(name, band_table, trim, cin, tdiv, vstart, phase0, span)
+        values, detail = measure("settle", data, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", VDD / 2, "--fref", FREF)
+        note(f"settling run over {span * 1e6:.1f} us: settled {values['settled']:g}, "
+             f"settle time {values['settle_us']:.3f} us")
+        if values["settled"]:
+            break
     vlock = final_value(data, "v(vctrl)", 0.5e-6)
     first, error = first_error(data)
     trajectory = {0: error}

@@ -445,6 +445,30 @@ def offset(setup, guess=-25e-12, spacing=50e-12, tolerance=0.1e-15, rounds=6):
     raise BenchError(f"offset search did not converge ({setup.label}): {history}")
 
 
+def offset_from(setup, delay, slope, tolerance=0.1e-15, rounds=6):
+    # The same secant from one point at a guessed delay, its second point placed by a known slope
+    # (C per s). A first point already within the tolerance still gets a second one 5 ps on, so
+    # that the result has a slope of its own.
+    history = charges(setup, [delay], "s")
+    charge = history[-1][1]
+    step = 5e-12 if abs(charge) < tolerance else max(min(-charge / slope, 100e-12), -100e-12)
+    a, b = delay, delay + step
+    history += charges(setup, [b], "s")
+    if abs(charge) < tolerance or abs(history[-1][1]) < tolerance:
+        return Offset(history, b)
+    for _ in range(rounds):
+        (pa, qa), (pb, qb) = [point[:2] for point in history[-2:]]
+        if qb == qa:
+            raise BenchError(f"flat charge in the offset search ({setup.label})")
+        c = b - qb * (b - a) / (qb - qa)
+        c = max(min(c, b + 100e-12), b - 100e-12)
+        history += charges(setup, [c], "s")
+        a, b = b, c
+        if abs(history[-1][1]) < tolerance:
+            return Offset(history, b)
+    raise BenchError(f"offset search did not converge ({setup.label}): {history}")
+
+
 # CHARGE CURVE
 
 CURVE_PHASES = (-200, -150, -100, -70, -50, -30, -20, -10, -5, 0, 5, 10, 20, 30, 50, 70, 100, 150, 200)

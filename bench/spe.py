@@ -1,4 +1,5 @@
 #!/usr/bin/python3
+import os
 import sys
 from pathlib import Path
 
@@ -23,6 +24,14 @@ def search_start(last):
     return low - skew, high - low
 
 
+# The pump's held currents, the gain over them and each direction's charge come with MICA_SPE_GAIN=1
+# (make spe-mismatch-ss). Without it the bench runs the offset search alone, and after the first
+# voltage it starts from the last zero and slope, which takes two charge decks where the search
+# converges at once.
+def gain_wanted():
+    return os.environ.get("MICA_SPE_GAIN", "") == "1"
+
+
 def main(arguments):
     header = Path(pump.setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(pump.setting("SIGNOFF_NETLIST")).resolve()
@@ -37,13 +46,24 @@ def main(arguments):
     last = None
     for vctrl in VCTRLS:
         setup = pump.Setup(work, header, netlist, vdd, trim, vctrl)
-        setup.split = True
+        setup.split = gain_wanted()
+        tag = f"{vctrl:.2f}".replace(".", "v")
+        if not gain_wanted():
+            result = pump.offset_from(setup, last.delay, last.slope) if last else pump.offset(setup)
+            last = result
+            for point in result.history:
+                pump.note(f"vctrl {vctrl} V: {point.charge * 1e15:+.3f} fC at {point.phase * 1e12:+.2f} ps, "
+                          f"up less dn width {point.width * 1e12:+.2f} ps")
+            figure(f"offset_{tag}_ps", result.phase * 1e12)
+            figure(f"width_gain_{tag}", result.width_gain)
+            offsets.append(result.phase)
+            continue
+
         iup, idn = pump.held_currents(setup)
         result = pump.offset(setup, *search_start(last)) if last else pump.offset(setup)
         last = result
         current = (iup + idn) / 2
         ratio = result.slope / current
-        tag = f"{vctrl:.2f}".replace(".", "v")
         for point in result.history:
             pump.note(f"vctrl {vctrl} V: {point.charge * 1e15:+.3f} fC at {point.phase * 1e12:+.2f} ps, "
                       f"up less dn width {point.width * 1e12:+.2f} ps")
@@ -107,7 +127,8 @@ def main(arguments):
                 pump.note(f"curve at vctrl {vctrl} V: {charge * 1e15:+.3f} fC at {phase * 1e12:+.2f} ps")
             figure(f"curve_gain_ratio_{vctrl:.2f}".replace(".", "v"), ratio)
 
-    figure("pump_gain_ratio", max(ratios, key=lambda ratio: abs(ratio - 1)))
+    if ratios:
+        figure("pump_gain_ratio", max(ratios, key=lambda ratio: abs(ratio - 1)))
     figure("static_phase_error_ps", max(abs(value) for value in offsets) * 1e12)
     return 0
 

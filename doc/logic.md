@@ -82,7 +82,7 @@ n x (12 + trim) = 13,500 / (8 x 0.8138 x g) = 2073.6 / g,
 
 which is 1658.9 for g = 1.25, so trim = 1658.9 / n - 12. We place the boundary between codes t and t + 1 at the geometric mean of their ideal counts, 1658.9 / sqrt((12 + t)(13 + t)), rounded up, so that the ratio error is the same on both sides of a boundary (4.1 % at the boundary of codes 0 and 1, 1.9 % at that of codes 14 and 15). The trim is the lowest code whose entry the count reaches.
 
-We use g = 1.25, the centre of the model bench's slopes at its nine lock points (3.90, 4.00 and 4.10 GHz at the three corners) with both drawn blocks simulated as their extractions and the route between them in the core netlist. Those slopes ran 1.229 to 1.277 with the earlier table for 1.32 (model bench with `--out` at each corner, hand runs on the merged tree of this change, the tt run before its curve was centred on the measured skew), so the table's g lies within 2 % of each of them. The schematics of both blocks gave 1.143 at the typical lock point, the detector's first extraction 1.32, and the pump's first extraction up to 1.73 before it was drawn around a compact core (the layout note). With the table for 1.25 the same bench gives FILLTABLE (model bench with `--out` at each corner on the final tree, whose parameter files are the corner sets in `tests/cases/`). The codes at the fast-Kvco points lie below the 2 to 13 that the architecture asks for, because the unit current is still 8 uA. The table is generated. `rtl/trim_table.py` holds g (DETECTOR_PUMP_GAIN) and writes the function `trim_floor` of the sequencer between its marker lines, together with the same g in the logic testbench and in the model's logic bench, which check the trim against the rule on their own. A new g is that one line changed and `make trim-table` run. `make trim-table-check`, which `make unit` runs through `tb/rtl_unit.sh`, fails when a committed file differs from what the committed g gives. With g = 1 the script gives the earlier table, which centred Icp·Kvco.
+We use g = 1.25, the centre of the model bench's slopes at its nine lock points (3.90, 4.00 and 4.10 GHz at the three corners) with both drawn blocks simulated as their extractions and the route between them in the core netlist. Those slopes ran 1.229 to 1.277 with the earlier table for 1.32 (model bench with `--out` at each corner, hand runs on the merged tree of this change, the tt run before its curve was centred on the measured skew), so the table's g lies within 2 % of each of them. The schematics of both blocks gave 1.143 at the typical lock point, the detector's first extraction 1.32, and the pump's first extraction up to 1.73 before it was drawn around a compact core (the layout note). With the table for 1.25 the same bench gives g of 1.241, 1.208 and 1.197 at tt_27C_1v80, 1.261, 1.266 and 1.281 at ss_125C_1v71 and 1.146, 1.144 and 1.215 at ff_n40C_1v89 (3.90, 4.00 and 4.10 GHz), with trims 4, 3 and 2, 3, 2 and 1, and 5, 4 and 3, and bandwidths of 2.765 to 3.056 MHz (model bench with `--out` at each corner on the tree of 42ee2aa, whose parameter files are the corner sets in `tests/cases/`). The centre of those nine slopes is 1.21, 3 % below the table's g, and the table was not generated again for it. The codes at the fast-Kvco points lie below the 2 to 13 that the architecture asks for, because the unit current is still 8 uA. The table is generated. `rtl/trim_table.py` holds g (DETECTOR_PUMP_GAIN) and writes the function `trim_floor` of the sequencer between its marker lines, together with the same g in the logic testbench and in the model's logic bench, which check the trim against the rule on their own. A new g is that one line changed and `make trim-table` run. `make trim-table-check`, which `make unit` runs through `tb/rtl_unit.sh`, fails when a committed file differs from what the committed g gives. With g = 1 the script gives the earlier table, which centred Icp·Kvco.
 
 | Trim | Lowest count | Kvco at that count (MHz/V) | Icp (uA) |
 |---|---|---|---|

@@ -16,9 +16,9 @@ The oscillator runs use `bench/oscillator.py`: the oscillator with its coil, div
 
 ## Settling run
 
-The settling run is a 1 ns phase step from the lock point. vctrl starts at vfit_v, and both detector flip-flops start cleared. The first reference edge is at 0.5 ns at its source, so the divided clock is low at the operating point (see the loop note on the settling run's start). A 2.5 ns probe of the same deck with the pump off measures the first phase error at the detector's pins, and the divided phase is moved so that the feedback is exactly 1 ns late there. The run then lasts 3 us with a 50 ps step limit (see the loop note on its step limit).
+The settling run is a 1 ns phase step from the lock point. vctrl starts at vfit_v, and both detector flip-flops start cleared. The first reference edge is at 0.5 ns at its source, so the divided clock is low at the operating point (see the loop note on the settling run's start). A 2.5 ns probe of the same deck with the pump off measures the first phase error at the detector's pins, and the divided phase is moved so that the feedback is exactly 1 ns late there. The run then lasts 2.1 us with a 50 ps step limit (see the loop note on its step limit), and a run that has not settled by then is made again over 3 us.
 
-`pllmeas settle` judges the run as before. It is settled when every error in its last 0.5 us lies within 10 ps of the last one and the feedback frequency is within 10 ppm. The comparison below needs only the first 2 us and half a period beyond, but the settled row needs more at ss_125C_1v71. There a span of 2.01 us gave settled 0: the errors were within 10 ps from 1.31 us on, but they still crept from 10 to 16 ps over the last 0.5 us, which is 11.6 ppm. The span is therefore back at 3 us, its length before the model comparison. With 3 us the error crept on to 20.8 ps and stayed within 10 ps of it from 1.94 us, and the run was settled.
+`pllmeas settle` judges the run as before. It is settled when every error in its last 0.5 us lies within 10 ps of the last one and the feedback frequency is within 10 ppm. The comparison below needs only the first 2 us and half a period beyond, but the settled row needs more at ss_125C_1v71. There a span of 2.01 us gave settled 0: the errors were within 10 ps from 1.31 us on, but they still crept from 10 to 16 ps over the last 0.5 us, which is 11.6 ppm. The span was therefore put back at 3 us, its length before the model comparison. With 3 us the error crept on to 20.8 ps and stayed within 10 ps of it from 1.94 us, and the run was settled. On both extractions the runs settled in 0.861, 1.141 and 0.713 us at tt, ss and ff (loop bench hand runs on 50f4104), and the settling run cost 28 to 31 CPU-min a corner. It now runs over 2.1 us first, whose last 0.5 us start 0.46 us after the slowest of those, and over 3 us only where that run has not settled.
 
 ## Model comparison
 

@@ -97,11 +97,16 @@ crossings:
 unit: all
 	@status=0; for test in $(UNIT); do $$test || status=1; done; exit $$status
 
+# The configurations run side by side, so that the drawn cells' own runs do not add to the models
+# configuration's time. Their logs go to build/signoff/NAME.log and are printed in turn.
 signoff: all
-	@status=0; \
+	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff.$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff.$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -37,15 +37,18 @@ FREF = 250e6
 TREF = 1 / FREF
 RATIO = 16
 FTARGET = RATIO * FREF
-SETTLE_SPANS = (2.1e-6, 3e-6)  # settled by 1.14 us at ss_125C_1v71; the longer run only where the first has not
+# The CI decks of f0f107a, cut at 1.8 us, were settled at every corner (ss_125C_1v71 by 1.137 us, its
+# feedback within 0.8 ppm). The longer run is made only where the first has not settled.
+SETTLE_SPANS = (1.8e-6, 3e-6)
 SETTLE_STEP = 50e-12        # edges of the behavioural divider within about 10 ps of a 10 ps limit
 INITIAL_ERROR = 1e-9
 FIRST_REFERENCE = 0.5e-9    # first reference edge at its source in the settling run
 MODEL_FIRST_REFERENCE = 1e-9  # first reference edge of the model's phase step
-COMPARED = 2e-6
-# Points left out of the earlier 22 (-40, 60, 350 and 750 ps) lay within 0.03 fC of the straight line
-# between their neighbours near zero and within 1 % of their charge beyond (tt_27C_1v80, tree of 50f4104).
-CURVE_PHASES = (-500, -200, -100, -50, -30, -20, -10, 0, 10, 20, 30, 40, 50, 70, 100, 200, 500, 1000)
+COMPARED = 1.7e-6           # within the shorter settling run, with 24 reference edges to spare
+# Points left out of the earlier 22 (-40, -30, 40, 60, 70, 350 and 750 ps) lay within 0.1 fC of the
+# straight line between their neighbours near zero and within 1 % of their charge beyond (tt_27C_1v80,
+# tree of 50f4104).
+CURVE_PHASES = (-500, -200, -100, -50, -20, -10, 0, 10, 20, 30, 50, 100, 200, 500, 1000)
 TEN_ERRORS = (30e-12, -30e-12)  # about the zero-charge phase
 ZERO_PROBES = (5e-12, 35e-12)   # either side of the rest phase at tt, near +19 ps
 ZERO_CYCLES = 2                 # judged cycles of each zero-charge probe

@@ -1,5 +1,6 @@
 #!/usr/bin/python3
 import argparse
+import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -20,6 +21,7 @@ MAX_STEP = 10e-12
 # A working detector resets once a period, also after an edge has been held and replayed. One that
 # holds an edge and never replays it keeps the other output on and resets no more.
 RESET_GAP = 1.5 * PERIOD
+SWEEP_DECKS = 4
 
 
 def pulse(source, delay, duty, vdd):
@@ -44,13 +46,13 @@ def points(skew, duties, phases):
     return found
 
 
-def sweep_deck(state, vdd, sweep, max_step):
+def sweep_deck(state, vdd, items, max_step):
     stop = START + pfdcp.JUDGED_TO * PERIOD + 0.2e-9
     start = START + pfdcp.JUDGED_FROM * PERIOD
     end = START + pfdcp.JUDGED_TO * PERIOD
     lines = [pfdcp.circuit(vdd), *state, ".save i(vsense) v(up) v(dn)", ".control",
              "set num_threads=1", "set wr_singlescale"]
-    for index, (label, duty, _, ref_delay, fb_delay) in enumerate(sweep):
+    for index, (label, duty, _, ref_delay, fb_delay) in items:
         lines += [pulse("vrefsrc", ref_delay, duty, vdd),
                   pulse("vfbsrc", fb_delay, FB_DUTY, vdd),
                   f"tran {pfdcp.STEP} {stop:.6e} 0 {max_step} uic",
@@ -109,8 +111,13 @@ def main():
         raise BenchError("a duty and phase is given twice")
     for old in work.glob("pfdedge_*.txt"):
         old.unlink()
-    text = pfdcp.spice(work, "pfdedge_sweep", sweep_deck(state, vdd, sweep, options.max_step),
-                       header, netlist)
+    # Every point starts from the same state, so the sweep runs as SWEEP_DECKS decks side by side.
+    items = list(enumerate(sweep))
+    with concurrent.futures.ThreadPoolExecutor(SWEEP_DECKS) as pool:
+        jobs = [pool.submit(pfdcp.spice, work, f"pfdedge_sweep{part}",
+                            sweep_deck(state, vdd, items[part::SWEEP_DECKS], options.max_step), header, netlist)
+                for part in range(SWEEP_DECKS)]
+        text = "\n".join(job.result() for job in jobs)
     charges = pfdcp.results(text, [point[0] for point in sweep])
 
     # JUDGE

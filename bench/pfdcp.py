@@ -1,4 +1,5 @@
 #!/usr/bin/python3
+import concurrent.futures
 import math
 import os
 import re
@@ -20,9 +21,13 @@ FREQ_SETTLE = 4e-9
 STEP = 5e-12
 # Near zero phase the net charge is a few fC a cycle, and a 40 ps step limit moved it at +-5 deg by a
 # fifth of its size (20 ps by a tenth). Elsewhere it is ten times larger and the coarse limit is kept.
+# 100 ps against 50 ps moved it by 1 to 5 % at -345, -180, -90, 90 and 345 deg (tt_27C_1v80, hand runs
+# of the CI decks of f0f107a) and took 13 % less CPU, because the edges set most of the steps.
 FINE_STEP = 20e-12
-COARSE_STEP = 50e-12
+COARSE_STEP = 100e-12
+FREQ_STEP = 50e-12          # the frequency points' mean charge nets large pulses of both signs
 FINE_PHASE = 20
+PHASE_DECKS = 4
 
 
 class BenchError(Exception):
@@ -219,7 +224,7 @@ def frequency_points(skew):
     points = []
     for mhz in FB_MHZ:
         window = (START + FREQ_SETTLE, START + FREQ_SETTLE + frequency_span(mhz))
-        points.append((str(mhz), START, START + skew, 1e-6 / mhz, window[1] + 0.1e-9, window, COARSE_STEP))
+        points.append((str(mhz), START, START + skew, 1e-6 / mhz, window[1] + 0.1e-9, window, FREQ_STEP))
     return points
 
 
@@ -244,13 +249,23 @@ def main():
     state, skew = start_state(work, header, netlist, vdd)
     note(f"fb source moved by {skew * 1e12:.1f} ps so that both edges reach the detector together")
 
+    # Every point starts from the same state, so the phases run as PHASE_DECKS decks beside the
+    # frequency deck, each in a simulation slot of its own.
+    phases = phase_points(skew)
+    decks = {f"pfdcp_phase{index}": phases[index::PHASE_DECKS] for index in range(PHASE_DECKS)}
+    decks["pfdcp_freq"] = frequency_points(skew)
+    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+        jobs = {name: pool.submit(spice, work, name, sweep_deck(state, vdd, points), header, netlist)
+                for name, points in decks.items()}
+        texts = {name: job.result() for name, job in jobs.items()}
+
     failed = False
     figures = []
     for name, points, sign, unit in (
-            ("phase", phase_points(skew), lambda label: int(label), "deg"),
-            ("freq", frequency_points(skew), lambda label: REF_MHZ - int(label), "MHz")):
+            ("phase", phases, lambda label: int(label), "deg"),
+            ("freq", decks["pfdcp_freq"], lambda label: REF_MHZ - int(label), "MHz")):
         labels = [point[0] for point in points]
-        text = spice(work, f"pfdcp_{name}", sweep_deck(state, vdd, points), header, netlist)
+        text = "\n".join(texts[deck] for deck in texts if deck.startswith(f"pfdcp_{name}"))
         wrong, missing = judge(results(text, labels), sign, unit)
         for item in wrong:
             note(f"wrong sign at {name} {item}")

@@ -8,6 +8,7 @@ import pump
 VCTRLS = (0.55, 0.9, 1.25)   # lock points that calibration can leave
 SIDE = 20e-12                # a side point lengthens one direction's pulse by this much
 REACH = 25e-12               # first search points beyond the last lock point, each way
+SLOPE_GUESS = 1.5e-4         # C/s, about g Icp at the corners' trims, for the first voltage's second point
 
 
 def figure(name, value):
@@ -25,9 +26,9 @@ def search_start(last):
 
 
 # The pump's held currents, the gain over them and each direction's charge come with MICA_SPE_GAIN=1
-# (make spe-mismatch-ss). Without it the bench runs the offset search alone, and after the first
-# voltage it starts from the last zero and slope, which takes two charge decks where the search
-# converges at once.
+# (make spe-mismatch-ss). Without it the bench runs the offset search alone, from equal source delays
+# at the first voltage and from the last zero and slope after it, which takes two charge decks where
+# the search converges at once.
 def gain_wanted():
     return os.environ.get("MICA_SPE_GAIN", "") == "1"
 
@@ -49,7 +50,8 @@ def main(arguments):
         setup.split = gain_wanted()
         tag = f"{vctrl:.2f}".replace(".", "v")
         if not gain_wanted():
-            result = pump.offset_from(setup, last.delay, last.slope) if last else pump.offset(setup)
+            result = (pump.offset_from(setup, last.delay, last.slope) if last
+                      else pump.offset_from(setup, 0.0, SLOPE_GUESS))
             last = result
             for point in result.history:
                 pump.note(f"vctrl {vctrl} V: {point.charge * 1e15:+.3f} fC at {point.phase * 1e12:+.2f} ps, "

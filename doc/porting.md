@@ -61,7 +61,7 @@ The reference paper opens the switch on the reset and adds an estimate that pred
 | Gate passing again after the flip-flops recover (blocking window after reset) | 108 | 148 | 86 | schematic, `bench/pfd_timing.sp` by hand on commit 5c92357 |
 | Held edge replayed | 1213 | 1664 | 899 | extracted layout, `bench/pfd_timing.sp` by hand |
 
-The architecture (section Blocks) asks for the gate to shut within 80 ps of the other input's edge at the slow corner. The schematic meets it with 79.5 ps, and the extraction misses it with 101 ps, which stays open on the pending list as part of the detector's layout.
+The first plan asked for the gate to shut within 80 ps of the other input's edge at the slow corner. The schematic met it with 79.5 ps and the extraction missed it with 101 ps, so equal delays of about 100 ps went into both inputs ahead of the gates (design review, DR-25). The architecture (section Blocks) now asks that each gate be shut at least 20 ps before the delayed edge of the other input reaches its own gate. With the shielded detector extracted that margin is 25.9, 32.7 and 23.3 ps at tt, ss and ff (pfd_block_ps, from `bench/pfd_timing.sp` by hand on commit f94943a, in the layout note's table), so the item is closed.
 
 ## What the blocking does here
 

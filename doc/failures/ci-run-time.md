@@ -100,3 +100,26 @@ The clean-clone run of 36768a5, the first with the pump's extraction and the rou
 In that run bench vco at ss_125C_1v71 and ff_n40C_1v89 stopped at its 45-minute time-out, so the run would have failed on the range rows whatever the loop gave.
 
 We moved `make test` to 8 jobs a core, so that every run starts at once and the loop bench's unslotted lanes run ahead, with `patience = 5` in `signoff/mica_lock.toml`, because the benches then take the slots in turn and each one's wall time stretches towards that of the whole run. `signoff run -j 64 signoff/pfd.toml` passed with it (hand run). A whole CI run with this schedule has not been made in this change, and the CPU total is not yet back under the 357 CPU-min of 05a9b1c, let alone the aim of 200.
+
+## The first whole runs with both extractions
+
+CI's own run of 6023196, on 8 cores with every run started at once, was stopped at its limit of 120 minutes while signoff/mica_lock.toml was still running its benches. On this machine the decks of the detector and the pump cost about twice their CPU time in the run of 05a9b1c, and the extractions add a third to that, so the CPU total came to about 800 CPU-min against 357 (an estimate from the table below and the hand runs, not a whole run). A clean-clone run of f0f107a, which had the first of the cuts below, was stopped 76 minutes in, when only the loop's settling runs, bench pfdedge, the spe samples' first decks, the logic and the flow had finished. Its finished decks had used 458 CPU-min, and what was left would have taken it to about 124 minutes. The benches themselves set the total, not the schedule, so we cut what the rows do not use and ran the long single decks side by side.
+
+| Part | Hand run (CPU-s, tt_27C_1v80) | Finding |
+|---|---|---|
+| settling run, 3 us | 1876 (loaded), 786 for 1.6 us alone | settled by 0.86, 1.14 and 0.71 us at tt, ss and ff (loop bench hand runs on 50f4104) |
+| loop bench's pump curve, 22 points in one deck | 994 (loaded) | the straight parts carry points 0.03 fC from the line between their neighbours |
+| a charge point of 3 cycles at 4 ps | 31 alone, 40 to 53 loaded | sets the cost of bench spe, the curves and the start states |
+| filter fault | one model bench run a corner, 34 CPU-min at tt | judged at every corner of phase_margin |
+
+- The filter fault and the detector fault are judged on rows of their own, phase_margin_typical and edge_region_reset_typical, which hold the locked rows' limits at the typical corner alone. Each fault then reruns its bench once instead of at three corners. The locked rows still hold every corner in the normal run. Under the filter fault the model bench at tt gives a phase margin of 12.3 to 12.5 deg and a bandwidth of 1.55 to 1.58 MHz, and the loop does not lock (hand run from a patched copy of 6023196 with `signoff sim ... model --corner tt_27C_1v80`). The jitter row, which stands at tt alone, was tried first and does not catch the fault: the measured filter resistor is 1.97 kOhm, not 1.5, and the estimate reads 1.41 ps against its limit of 1.5.
+- The settling run lasts 1.8 us and is made again over 3 us only when it has not settled. The CI decks of f0f107a ran 2.1 us, and cut at 1.8 us they were settled at every corner (ss_125C_1v71 by 1.137 us with its feedback within 0.8 ppm, `pllmeas settle` on the cut records). The model comparison covers the first 1.7 us of the step, where it covered 2 us.
+- The loop bench's pump curve has 15 points. The seven that went (-40, -30, 40, 60, 70, 350 and 750 ps) lay within 0.1 fC of the line between their neighbours near zero and within 1 % of their charge beyond.
+- Bench pfdcp runs its phase points as four decks beside its frequency deck, and bench pfdedge its sweep as four decks, because each point starts from the same state. In the stopped run the single phase deck took 32 to 42 CPU-min at each corner and set the end of the run. Phase points beyond 20 deg run with a 100 ps step limit, which moved the charge by 1 to 5 % at -345, -180, -90, 90 and 345 deg against 50 ps (tt, CI decks of f0f107a by hand) and took 13 % less CPU. The frequency points keep 50 ps, because their mean charge nets large pulses of both signs.
+- `make test` runs the three configurations side by side, so that the drawn cells' own runs no longer add to the models configuration's time.
+- Bench spe runs the offset search alone in CI. The held currents, the gain over them and each direction's charge and side points come with `MICA_SPE_GAIN=1`, which `make spe-mismatch-ss` sets. The first control voltage starts from equal source delays with a guessed slope, and each later one from the last zero and slope. At tt_27C_1v80 the bench took 295 CPU-s in 10 decks with offsets of 9.23, 14.19 and 6.37 ps (`signoff sim ... spe --corner tt_27C_1v80 --samples 0` on f0f107a, both extractions), against 340.7 CPU-s and 15 decks in S1 with the pump's schematic.
+
+Two cuts were tried and left out.
+
+- A larger step limit with a tighter truncation tolerance. A charge point at 10 ps and trtol 0.5 took 0.57 to 0.63 of the CPU time of 4 ps, but at ss_125C_1v71 it moved the charge at a given pin phase by about 0.1 fC from a 2 ps reference, where 4 ps moved it by under 0.01 fC, and it moved the measured pin phase by 0.2 ps. That is the search's own tolerance, so the 4 ps limit stays.
+- A larger step limit in the settling run. Over 1.6 us at tt the run took 786, 633 and 617 CPU-s with 50, 100 and 200 ps, but its final error read 23.1, -5.1 and -17.5 ps. The behavioural divider's edges move with the step, so 50 ps stays, and the settling run's static error is not a figure that we quote from it.

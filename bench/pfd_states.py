@@ -1,4 +1,5 @@
 #!/usr/bin/python3
+import concurrent.futures
 import itertools
 import math
 import os
@@ -19,6 +20,7 @@ VCTRL = 0.5                 # held vctrl as a share of vdd
 RESET_CYCLES = 1            # reference cycles allowed for the first reset
 JUDGED_CYCLES = 2
 MAX_STEP = 25e-12
+STATE_JOBS = 4
 EN_EDGE = 100e-12           # en rise time, as the logic's flip-flop drives it
 RELEASE_GAP = 100e-12       # en before and after a reference edge at the detector's pin
 RELEASE_PHASE = 100e-12     # fb error in the release runs
@@ -251,9 +253,13 @@ def main():
     close_late = 0
     close_wrong = 0
     closed = 0
-    for label, levels in start_states():
-        text = pump.spice(setup, f"states_{label}", state_deck(setup, overridden(setup.state, levels, vdd),
-                                                               skew, label, close))
+    # The sixteen start decks are independent, so they run STATE_JOBS at a time.
+    with concurrent.futures.ThreadPoolExecutor(STATE_JOBS) as pool:
+        jobs = [(label, pool.submit(pump.spice, setup, f"states_{label}",
+                                    state_deck(setup, overridden(setup.state, levels, vdd), skew, label, close)))
+                for label, levels in start_states()]
+        texts = [(label, job.result()) for label, job in jobs]
+    for label, text in texts:
         for sign in (1, -1):
             tag = f"{label}{'p' if sign > 0 else 'm'}"
             charges = read_charges(text, tag)

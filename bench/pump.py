@@ -431,18 +431,7 @@ def offset(setup, guess=-25e-12, spacing=50e-12, tolerance=0.1e-15, rounds=6):
     # points lie about 25 ps either side of zero, so that near lock they also serve bench spe as its
     # side points and spare it a run of its own in each direction.
     a, b = guess, guess + spacing
-    history = charges(setup, [a, b], "s")
-    for _ in range(rounds):
-        (pa, qa), (pb, qb) = [point[:2] for point in history[-2:]]
-        if qb == qa:
-            raise BenchError(f"flat charge in the offset search ({setup.label})")
-        c = b - qb * (b - a) / (qb - qa)
-        c = max(min(c, b + 100e-12), b - 100e-12)
-        history += charges(setup, [c], "s")
-        a, b = b, c
-        if abs(history[-1][1]) < tolerance:
-            return Offset(history, b)
-    raise BenchError(f"offset search did not converge ({setup.label}): {history}")
+    return secant(setup, charges(setup, [a, b], "s"), a, b, tolerance, rounds)
 
 
 def offset_from(setup, delay, slope, tolerance=0.1e-15, rounds=6):
@@ -454,9 +443,16 @@ def offset_from(setup, delay, slope, tolerance=0.1e-15, rounds=6):
     step = 5e-12 if abs(charge) < tolerance else max(min(-charge / slope, 100e-12), -100e-12)
     a, b = delay, delay + step
     history += charges(setup, [b], "s")
-    if abs(charge) < tolerance or abs(history[-1][1]) < tolerance:
+    if abs(charge) < tolerance:
         return Offset(history, b)
+    return secant(setup, history, a, b, tolerance, rounds)
+
+
+def secant(setup, history, a, b, tolerance, rounds):
+    # a and b are the source delays of the last two points of history
     for _ in range(rounds):
+        if abs(history[-1][1]) < tolerance:
+            return Offset(history, b)
         (pa, qa), (pb, qb) = [point[:2] for point in history[-2:]]
         if qb == qa:
             raise BenchError(f"flat charge in the offset search ({setup.label})")
@@ -464,8 +460,8 @@ def offset_from(setup, delay, slope, tolerance=0.1e-15, rounds=6):
         c = max(min(c, b + 100e-12), b - 100e-12)
         history += charges(setup, [c], "s")
         a, b = b, c
-        if abs(history[-1][1]) < tolerance:
-            return Offset(history, b)
+    if abs(history[-1][1]) < tolerance:
+        return Offset(history, b)
     raise BenchError(f"offset search did not converge ({setup.label}): {history}")
 
 

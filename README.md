@@ -49,55 +49,58 @@ The cells and their area leave out the tap and fill cells. The figures come from
 
 ## Results
 
-The macro is not signed off. The results table below is still that of the whole CI run of 05a9b1c, where the detector was extracted and the pump simulated as its schematic. Since then the pump has been redrawn around a compact switching core, the detector's halves are shielded, and every bench of `signoff/mica_lock.toml` simulates both extractions with the route between them in the core netlist. On that tree the model bench met bandwidth (2.76 to 3.06 MHz), phase margin (58.5 deg or more) and lock time at the nine lock points, and the loop bench met every lock row, model agreement and power at the three corners (hand runs, `doc/layout.md` and `doc/loop.md`). A whole clean-clone CI run of that tree was started and had not finished when this was written, so no report of the final commit stands behind the table. What stays on `signoff/pending` is the detector's start states without the clear, the new slope agreement between the ten-cycle runs and the model (missed at tt and ss), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the duty search on the extraction, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check and the datasheet's refresh. The From column says which cells were simulated as extractions.
+The macro is not signed off. The results table below comes from the whole clean-clone CI run of 867ee04, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the duty search on the extraction, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the datasheet's refresh and the CI budget. The From column says which cells were simulated as extractions.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/mica_lock.toml` on commit 05a9b1c. 
+Figures from `signoff run signoff/mica_lock.toml` on commit 867ee04. 
 
 | Row | Limit | Figure | Worst value, corner | From | Status |
 |---|---|---|---|---|---|
 | range_low | <= 3.9 GHz | vco.cover_low_ghz | 3.7873 at ff_n40C_1v89 | schematic | met |
 | range_high | >= 4.1 GHz | vco.cover_high_ghz | 4.20697 at ss_125C_1v71 | schematic | met |
 | band_overlap | >= 30 % | vco.band_overlap_pct | 43.918 at ss_125C_1v71 | schematic | met |
-| phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| phase_points | >= 140 | pfdcp.phase_points | 140 at tt_27C_1v80 | schematic, pfd extracted | met |
-| frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| frequency_points | >= 15 | pfdcp.freq_points | 15 at tt_27C_1v80 | schematic, pfd extracted | met |
-| reference_spur | <= -42 dBc | spur.ref_spur_dbc | -77.7755 at ss_125C_1v71 | schematic, pfd extracted | met |
-| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 33.6155 at tt_27C_1v80 | schematic, pfd extracted | met |
-| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 11.6778 at ff_n40C_1v89 | schematic, pfd extracted | met |
-| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 2.68012 at ss_125C_1v71 | model on blocks measured with pfd extracted | met |
-| phase_margin | >= 55 deg | model.phase_margin_deg | 58.9576 at ff_n40C_1v89 | model on blocks measured with pfd extracted | met |
-| lock_time | <= 2.0 us | model.lock_time_us | 1.636 at ss_125C_1v71 | model on blocks measured with pfd extracted | met |
-| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.636 at ss_125C_1v71 | model on blocks measured with pfd extracted | stretch (gates nothing), missed |
-| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.679075 at tt_27C_1v80 | model on blocks measured with pfd extracted | met |
-| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.679075 at tt_27C_1v80 | model on blocks measured with pfd extracted | stretch (gates nothing), met |
-| lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic, pfd extracted | met |
-| lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| lock_corrections_typical | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic, pfd extracted | met |
-| lock_settled | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic, pfd extracted | met |
-| lock_count | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| lock_sign | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| lock_corrections | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic, pfd extracted | met |
-| model_agreement | <= 20 % | loop.model_error_pct | 11.1233 at ff_n40C_1v89 | schematic, pfd extracted | met |
-| power | <= 35 mW | loop.power_mw | 16.1343 at tt_27C_1v80 | schematic, pfd extracted | met |
+| phase_sign | <= 0 | pfdcp.phase_sign_errors | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| phase_points | >= 140 | pfdcp.phase_points | 140 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| frequency_sign | <= 0 | pfdcp.freq_sign_errors | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| frequency_points | >= 15 | pfdcp.freq_points | 15 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| reference_spur | <= -42 dBc | spur.ref_spur_dbc | -78.56 at ss_125C_1v71 | schematic, pfd and cp extracted | met |
+| static_phase_error_mismatch | <= 50 ps | spe.static_phase_error_ps | 41.181 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| static_phase_error | <= 50 ps | spe.static_phase_error_ps | 14.8712 at ff_n40C_1v89 | schematic, pfd and cp extracted | met |
+| bandwidth | 2.5 to 3.5 MHz | model.bandwidth_mhz | 2.76465 at ff_n40C_1v89 | model on blocks measured with pfd and cp extracted | met |
+| phase_margin | >= 55 deg | model.phase_margin_deg | 58.5222 at ff_n40C_1v89 | model on blocks measured with pfd and cp extracted | met |
+| lock_time | <= 2.0 us | model.lock_time_us | 1.716 at ss_125C_1v71 | model on blocks measured with pfd and cp extracted | met |
+| lock_time_stretch | <= 1.0 us | model.lock_time_us | 1.716 at ss_125C_1v71 | model on blocks measured with pfd and cp extracted | stretch (gates nothing), missed |
+| jitter | <= 1.5 ps | model.rj_estimate_ps | 0.705354 at tt_27C_1v80 | model on blocks measured with pfd and cp extracted | met |
+| jitter_stretch | <= 1.1 ps | model.rj_estimate_ps | 0.705354 at tt_27C_1v80 | model on blocks measured with pfd and cp extracted | stretch (gates nothing), met |
+| lock_settled_typical | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| lock_count_typical | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| lock_sign_typical | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| lock_corrections_typical | >= 8 | loop.corrections | 20 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| lock_settled | >= 1 | loop.settled | 1 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| lock_count | <= 0 | loop.count_errors | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| lock_sign | <= 0 | loop.wrong_sign | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| lock_corrections | >= 8 | loop.corrections | 18 at ss_125C_1v71 | schematic, pfd and cp extracted | met |
+| model_agreement | <= 20 % | loop.model_error_pct | 5.95507 at ff_n40C_1v89 | schematic, pfd and cp extracted | met |
+| power | <= 35 mW | loop.power_mw | 16.1897 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
 | logic_bench | <= 0 | logic.failures | 0 at tt_27C_1v80 | logic with the model | met |
 | logic_cases | >= 6 | logic.cases | 12 at tt_27C_1v80 | logic with the model | met |
 | logic_reset | <= 0 | logic.reset_unknowns | 0 at tt_27C_1v80 | logic with the model | met |
 | flow_routing | <= 0 | flow.route_violations | 0 at tt_27C_1v80 | routed logic, extracted | met |
-| flow_setup | >= 0 ns | flow.setup_slack_ns | 2.7214 at tt_27C_1v80 | routed logic, extracted | met |
-| flow_hold | >= 0 ns | flow.hold_slack_ns | 0.0897 at tt_27C_1v80 | routed logic, extracted | met |
+| flow_setup | >= 0 ns | flow.setup_slack_ns | 2.7314 at tt_27C_1v80 | routed logic, extracted | met |
+| flow_hold | >= 0 ns | flow.hold_slack_ns | 0.0928 at tt_27C_1v80 | routed logic, extracted | met |
+| loop_slope_agreement | <= 10 % | loop.slope_error_pct | 23.2087 at tt_27C_1v80 | schematic, pfd and cp extracted | pending: the ten-cycle runs' charge slope on both extractions is 0.1117 fC/ps against the model's secant of 0.1382 fC/ps over the same phases at tt_27C_1v80, 23.7 % against 10 %, and 10.9 % at ss_125C_1v71 (0.0963 against 0.1067 fC/ps), while ff_n40C_1v89 meets it with 2.6 % (loop bench, hand runs on commit 50f4104, every other loop row met at the three corners); with the pump's schematic the same bench gave 8.84 % at tt and 4.65 % at ss (doc/loop.md); the model's curve is measured with vctrl held, while vctrl moves by each cycle's charge in the ten cycles, and the pump's extraction widened the difference; the cause is not traced yet, and the model's bandwidth rests on the steeper curve |
 | bias_start_from_enable | <= 4100 ns | biasstart.bias_start_ns | 37.0993 at ss_125C_1v71 temp=125 | schematic | met |
 | vco_start_from_enable | <= 1024 ns | vcostart.vco_start_ns | 124.443 at ss_125C_1v71 temp=-40 | schematic | met |
 | vco_swing_slow | >= 0.45 V | vco.swing_v | 0.467369 at ss_125C_1v71 | schematic | met |
-| edge_region_sign | <= 0 | pfdedge.sign_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| edge_region_points | >= 24 | pfdedge.points | 24 at tt_27C_1v80 | schematic, pfd extracted | met |
-| edge_region_reset | <= 0 | pfdedge.stuck_points | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| pfd_start_reset | <= 0 | pfdstates.late_resets | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| pfd_start_states | <= 0 | pfdstates.wrong_sign | 16 at tt_27C_1v80 | schematic, pfd extracted | pending: 16 of 32 runs at every corner without the clear (bench pfdstates, schematic): from the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps 177 to 480 fC a cycle the way of the set flip-flop; the detector is now cleared while en_cp is low and every start closes right (pfd_close_states and pfd_release_edge met at every corner), but a glitch on ref in lock can still leave such a state, which the loop works off by a cycle slip (doc/failures/pfd-start-whole-cycle.md) |
-| pfd_close_states | <= 0 | pfdstates.close_wrong_sign | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
-| pfd_release_edge | <= 0 | pfdstates.release_errors | 0 at tt_27C_1v80 | schematic, pfd extracted | met |
+| phase_margin_typical | >= 55 deg | model.phase_margin_deg | 60.6812 at tt_27C_1v80 | model on blocks measured with pfd and cp extracted | met |
+| edge_region_sign | <= 0 | pfdedge.sign_errors | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| edge_region_points | >= 24 | pfdedge.points | 24 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| edge_region_reset | <= 0 | pfdedge.stuck_points | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| edge_region_reset_typical | <= 0 | pfdedge.stuck_points | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| pfd_start_reset | <= 0 | pfdstates.late_resets | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| pfd_start_states | <= 0 | pfdstates.wrong_sign | 16 at tt_27C_1v80 | schematic, pfd and cp extracted | pending: 16 of 32 runs at every corner without the clear (bench pfdstates, before the pump's extraction went into the loop): from the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps 177 to 480 fC a cycle the way of the set flip-flop; the detector is now cleared while en_cp is low and every start closes right (pfd_close_states and pfd_release_edge met at every corner), but a glitch on ref in lock can still leave such a state, which the loop works off by a cycle slip (doc/failures/pfd-start-whole-cycle.md) |
+| pfd_close_states | <= 0 | pfdstates.close_wrong_sign | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
+| pfd_release_edge | <= 0 | pfdstates.release_errors | 0 at tt_27C_1v80 | schematic, pfd and cp extracted | met |
 <!-- results:end -->
 
 The table is written by `doc/results_table.py` from the report.json of a whole run.
@@ -124,26 +127,26 @@ Every bench of `signoff/mica_lock.toml` simulates both cells' capacitance-only e
 ## CI
 
 <!-- ci:begin -->
-Whole CI on a clean clone of commit 05a9b1c with HOME empty, 8 cores: 49.6 min wall, 356.9 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
+Whole CI on a clean clone of commit 867ee04 with HOME empty, 8 cores: 118.1 min wall, 856.0 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
 
 | Bench | Corners | Runs | Minutes | Measured as |
 |---|---|---|---|---|
-| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 159 | 87.8 | CPU |
-| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 306 | 56.0 | CPU |
-| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 194 | 43.6 | CPU |
-| fault filter_resistor_1k5 | none | 194 | 37.3 | CPU |
-| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 9 | 33.8 | CPU |
-| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 24.1 | CPU |
-| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 13.2 | wall |
-| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 11.9 | CPU |
-| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 11.5 | CPU |
-| fault detector_prediction_swap | none | 6 | 10.5 | CPU |
-| flow | none | 1 | 9.4 | CPU |
-| spur | ss_125C_1v71 | 13 | 4.7 | CPU |
-| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 0.7 | wall |
+| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 165 | 215.8 | CPU |
+| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 203 | 124.8 | CPU |
+| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 18 | 109.8 | CPU |
+| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 186 | 99.4 | CPU |
+| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 61.7 | CPU |
+| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 59.6 | wall |
+| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 43.5 | CPU |
+| fault filter_resistor_1k5 | none | 75 | 42.4 | CPU |
+| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 15 | 40.2 | CPU |
+| flow | none | 1 | 17.5 | CPU |
+| spur | ss_125C_1v71 | 13 | 14.8 | CPU |
+| fault detector_prediction_swap | none | 5 | 14.3 | CPU |
+| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 4.6 | wall |
 <!-- ci:end -->
 
-The table is from the whole run of 05a9b1c, before both extractions went into the loop. That run was over the CI budget of 35 minutes on 8 cores and the aim of 200 CPU-min (design review, finding DR-31); on 2 cores it would take about half its total plus its longest job, 178 + 30 = 208 minutes, against CI's 120. With both extractions the pump's extraction costs about a third more per deck, and the clean-clone run of 36768a5 was on course for about two hours on 8 cores on a machine that ran bench vco at twice its earlier CPU (failure note "CI: over the 40 minute budget", section "With both extractions in the loop"). No whole run of the present schedule has been made, and the budget is on `signoff/pending` as ci_cpu_budget. signoff starts its runs in the order of the rows, so `make test` now gives it eight jobs a core: every run starts at once, the bench scripts still share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run, which take no slot, run ahead of every other simulation. `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The model bench runs six times (three corners, and again under the filter fault). It reads the pump's DC currents only at the points that its interpolation uses, and bench spe places its first search points so that they also serve as side points. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
+That run finished in 118.1 minutes, just inside CI's limit of 120, and its 856 CPU-min are far over the aim of 200 (design review, finding DR-31). On 2 cores it would take about half its total plus its longest job, well over CI's 120 minutes, so the budget stays on `signoff/pending` as ci_cpu_budget. On this machine every deck of the detector and the pump costs about twice its CPU time in the run of 05a9b1c (357 CPU-min), and the extractions add a third (failure note "CI: over the 40 minute budget", section "The first whole runs with both extractions"). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once; the bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run take no slot. `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. The commit after 867ee04 splits bench pfdstates' decks and merges the two offset searches into one secant; it has not had a whole run of its own. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
 
 ## Commands
 

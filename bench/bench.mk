@@ -1,3 +1,6 @@
+# SHARED DECKS
+UNIT += tests/shared_decks_test.py
+
 # SPUR BENCH
 ALL += build/bin/spurmeas
 

@@ -1,13 +1,16 @@
 import contextlib
 import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build/slots"
+CACHE = ROOT / "build/decks"
 
 
 def slot_count():
@@ -78,12 +81,136 @@ def rename(match, instance, nets):
     return f"{instance}.{flat}" if flat in nets else match.group(0)
 
 
+# SHARED DECKS
+# The loop, model and oscillator benches run some decks that are the same at a corner (the settled
+# oscillator, the detector timing and the lock detector window). The first run of a deck keeps its
+# output under build/decks, keyed by the deck's text with every project file that it includes written
+# out in full, and a bench that runs the same deck later, or waits while it runs, takes that output.
+# Kit files are keyed by their path. A deck that reads a file in any other way, or writes anything other
+# than its log and the files named by its write and wrdata commands, is never shared.
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.I)
+WRITTEN = re.compile(r"^\s*(?:write|wrdata)\s+(\S+)", re.I | re.M)
+UNSHARED = re.compile(r">\s*\S|<|^\s*(?:wrs2p|rawfile|hardcopy|gnuplot|shell|load|source|codemodel)\b|"
+                      r"^\s*\.(?:lib|inc\b|incl\b|model\s+\S+\s+\S+\s*\(?\s*file)|file\s*=", re.I | re.M)
+
+
+def expanded(path, folder, seen):
+    kit = os.environ.get("PDK_ROOT")
+    resolved = path.resolve()
+    if (kit and str(resolved).startswith(str(Path(kit).resolve()) + os.sep)) or resolved in seen:
+        return [f"@include {resolved}"]
+    seen.add(resolved)
+    lines = []
+    for line in resolved.read_text(errors="replace").splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            inner = Path(match.group(1))
+            lines += expanded(inner if inner.is_absolute() else resolved.parent / inner, folder, seen)
+        elif not line.lstrip().startswith("*"):
+            lines.append(line.replace(str(folder), "@"))
+    return lines
+
+
+def deck_key(deck, text):
+    folder = deck.parent.resolve()
+    lines = []
+    for line in text.splitlines()[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            inner = Path(match.group(1))
+            lines += expanded(inner if inner.is_absolute() else folder / inner, folder, set())
+        else:
+            lines.append(line.replace(str(folder), "@"))
+    binary = shutil.which("ngspice") or "ngspice"
+    context = [binary, str(os.stat(binary).st_mtime_ns) if os.path.exists(binary) else ""]
+    context += [f"{name}={value}" for name, value in sorted(os.environ.items()) if "SPICE" in name]
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if init and (Path(init) / ".spiceinit").is_file():
+        context.append((Path(init) / ".spiceinit").read_text(errors="replace"))
+    return hashlib.sha256("\n".join(context + lines).encode()).hexdigest()
+
+
+def shared_outputs(text):
+    if UNSHARED.search(text):
+        return None
+    names = WRITTEN.findall(text)
+    if any("/" in name or name.startswith("$") for name in names):
+        return None
+    return names
+
+
+@contextlib.contextmanager
+def shared(deck, text):
+    """Yields the cache entry of the deck, or None if it is not shared, holding the entry's lock."""
+    outputs = shared_outputs(text)
+    if outputs is None:
+        yield None, None
+        return
+    CACHE.mkdir(parents=True, exist_ok=True)
+    entry = CACHE / deck_key(deck, text)
+    with open(entry.with_suffix(".lock"), "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield entry, outputs
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def reuse(entry, outputs, deck, log, errors):
+    if entry is None or not (entry / "status").is_file():
+        return False
+    for name in outputs:
+        shutil.copyfile(entry / "files" / name, deck.parent / name)
+    shutil.copyfile(entry / "log", log)
+    if errors:
+        shutil.copyfile(entry / "errors", errors)
+    deck.with_suffix(".cpu").write_text(f"0.000 shared with {(entry / 'deck').read_text().strip()}\n")
+    return True
+
+
+def keep(entry, outputs, deck, log, errors):
+    if entry is None or any(not (deck.parent / name).is_file() for name in outputs):
+        return
+    staging = entry.with_suffix(".part")
+    shutil.rmtree(staging, ignore_errors=True)
+    (staging / "files").mkdir(parents=True)
+    for name in outputs:
+        shutil.copyfile(deck.parent / name, staging / "files" / name)
+    shutil.copyfile(log, staging / "log")
+    if errors:
+        shutil.copyfile(errors, staging / "errors")
+    else:
+        (staging / "errors").write_text("")
+    (staging / "deck").write_text(f"{deck}\n")
+    (staging / "status").write_text("0\n")
+    shutil.rmtree(entry, ignore_errors=True)
+    staging.rename(entry)
+
+
 def ngspice(deck, log, errors=None, urgent=False):
-    """Runs a deck in its own folder. Returns the exit status and the CPU seconds."""
+    """Runs a deck in its own folder, or takes the output of the same deck run before. Returns the exit
+    status and the CPU seconds."""
     text = deck.read_text()
     renamed = flat_names(text)
     if renamed != text:
         deck.write_text(renamed)
+        text = renamed
+    with shared(deck, text) as (entry, outputs):
+        if reuse(entry, outputs, deck, log, errors):
+            status, seconds = 0, 0.0
+        else:
+            status, seconds = run(deck, log, errors, urgent)
+            if status == 0:
+                keep(entry, outputs, deck, log, errors)
+    output = Path(log).read_text(errors="replace") + (Path(errors).read_text(errors="replace") if errors else "")
+    if MISSING_NET.search(output):
+        with open(log, "a") as out:
+            out.write("error: an .ic names a net that the netlist does not hold\n")
+        status = status or 1
+    return status, seconds
+
+
+def run(deck, log, errors, urgent):
     command = ["ngspice", "-b", deck.name] if urgent else ["nice", "-n", "10", "ngspice", "-b", deck.name]
     with no_slot() if urgent else slot(), open(log, "w") as out, open(errors or os.devnull, "w") as err:
         process = subprocess.Popen(command, cwd=deck.parent, stdout=out, stderr=err if errors else subprocess.STDOUT)
@@ -91,10 +218,4 @@ def ngspice(deck, log, errors=None, urgent=False):
     seconds = usage.ru_utime + usage.ru_stime
     # beside the deck for the README's CI table (doc/ci_table.py)
     deck.with_suffix(".cpu").write_text(f"{seconds:.3f}\n")
-    status = os.waitstatus_to_exitcode(code)
-    output = Path(log).read_text(errors="replace") + (Path(errors).read_text(errors="replace") if errors else "")
-    if MISSING_NET.search(output):
-        with open(log, "a") as out:
-            out.write("error: an .ic names a net that the netlist does not hold\n")
-        status = status or 1
-    return status, seconds
+    return os.waitstatus_to_exitcode(code), seconds

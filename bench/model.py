@@ -355,7 +355,19 @@ def measure(corner, parts):
         delays = [phase * 1e-12 - skew for phase in CURVE_PHASES]
         extra = [delay - skew for delay in STEP_CHECK] if trim == check_trim else []
         steps = [pump.MAX_STEP] * len(delays) + [pump.MAX_STEP / 2] * len(extra)
-        points = blocks.charge_points(corner, pump, trim, vlock, delays + extra, pump.MAX_STEP, f"curve{trim}", steps)
+        # Every point starts from the same state, so the curve runs as two decks side by side. Under the
+        # planted filter fault this bench runs alone after the rows, and its longest deck sets the time.
+        sources = delays + extra
+        halves = [list(range(len(sources)))[half::2] for half in range(2)]
+        with concurrent.futures.ThreadPoolExecutor(len(halves)) as pool:
+            jobs = [pool.submit(blocks.charge_points, corner, pump, trim, vlock, [sources[i] for i in half],
+                                pump.MAX_STEP, f"curve{trim}" + "ab"[number], [steps[i] for i in half])
+                    for number, half in enumerate(halves)]
+            parts = [job.result() for job in jobs]
+        points = [None] * len(sources)
+        for half, part in zip(halves, parts):
+            for index, point in zip(half, part):
+                points[index] = point
         found = sorted(points[:len(delays)])
         full = [next(point for point, source in zip(points, delays) if abs(source - delay) < 1e-15)
                 for delay in extra]

@@ -13,8 +13,11 @@ PERIOD = 4e-9
 START = 1e-9                # leading clock's first edge at its source
 EDGE = 40e-12
 PHASES = [phase for phase in range(-350, 351, 5) if phase != 0]
-JUDGED_FROM = 2             # judge cycles 3 to 5
-JUDGED_TO = 5
+# Cycles 2 and 3 are judged. Against cycles 3 to 5 every one of the 140 phases kept its sign at
+# tt_27C_1v80 and ss_125C_1v71, with the least charge a cycle 5.5 fC at +5 deg against 5.1 (hand runs of
+# the CI decks of 867ee04), and a phase deck takes 13.2 ns instead of 21.2.
+JUDGED_FROM = 1
+JUDGED_TO = 3
 REF_MHZ = 250
 FB_MHZ = [mhz for mhz in range(125, 501, 25) if mhz != REF_MHZ]
 FREQ_SETTLE = 4e-9

@@ -123,3 +123,20 @@ Two cuts were tried and left out.
 
 - A larger step limit with a tighter truncation tolerance. A charge point at 10 ps and trtol 0.5 took 0.57 to 0.63 of the CPU time of 4 ps, but at ss_125C_1v71 it moved the charge at a given pin phase by about 0.1 fC from a 2 ps reference, where 4 ps moved it by under 0.01 fC, and it moved the measured pin phase by 0.2 ps. That is the search's own tolerance, so the 4 ps limit stays.
 - A larger step limit in the settling run. Over 1.6 us at tt the run took 786, 633 and 617 CPU-s with 50, 100 and 200 ps, but its final error read 23.1, -5.1 and -17.5 ps. The behavioural divider's edges move with the step, so 50 ps stays, and the settling run's static error is not a figure that we quote from it.
+
+## The run of 286bf92
+
+CI's own run of 286bf92, which differs from 867ee04 only in bench pfdstates' decks and in documents, was stopped at 120 minutes. The clean-clone run of 867ee04 had finished in 118.1 minutes, so the two runs sat either side of the limit. In that run every bench of the rows ended between 96 and 103 minutes, and the faults ran until minute 116: the filter fault's model bench alone took 13 minutes (298 s for its blocks, 364 s for its pump curves and noise). The rows were bound by the machine's throughput, not by one long chain, so no change of order would have helped.
+
+The machine's speed moves by about a factor of two from hour to hour. The same charge deck of bench spe (tt_27C_1v80, 0.9 V, copied from the run of 867ee04) took 15.5 CPU-s alone at one time and 28.9 CPU-s alone an hour later with nothing else running, and 63.7 CPU-s in the CI run. Side by side at the faster time, 8 copies took 30 s each, 12 copies 35 s and 24 copies 34 s, so eight simulations at once still give the most decks an hour. Of the 15.5 s, 5.2 s went to the device set-up ahead of the transient (the same deck with its `tran` removed). KLU and the sparse solver took 28.0 and 30.9 s on the deck.
+
+Three cuts followed, each of which leaves the figures as they were or moves them by less than their own numerical tolerance.
+
+- Bench pfdcp judges cycles 2 and 3 of each phase point instead of 3 to 5, so a phase deck runs 13.2 ns instead of 21.2 ns. On the CI decks of 867ee04 run by hand with both windows read, every one of the 140 phases kept its sign at tt_27C_1v80 and ss_125C_1v71, and the least charge a cycle was 5.5 fC (+5 deg, both corners) against 5.1 and 5.4 fC over cycles 3 to 5. `signoff sim signoff/mica_lock.toml pfdcp --corner ss_125C_1v71` then met all four rows, with phase decks of 245 to 251 CPU-s against 366 in the CI run.
+- A deck that two benches run alike is simulated once (`bench/machine.py`, section "Shared decks"). The loop and model benches both run the settled oscillator, the detector timing deck and the lock detector window at each corner, which took 7.3, 10.0 and 6.0 CPU-min in the loop bench of the run of 867ee04. The key is the deck's text with every project file that it includes written out in full and its comments dropped, so a cell that differs in one device gets a key of its own. A deck that reads any other file, or writes anything but its log and the files of its `write` and `wrdata` commands, is never shared. Under a fault signoff runs the project from a copy with its own `build`, so a faulted run shares nothing with the rows.
+- The model bench splits each pump curve into two decks that run side by side, which halves the longest deck of the bench that runs alone after the rows under the filter fault.
+
+Two other cuts were measured and left out.
+
+- Reading the pump charge in the second cycle instead of the third. The charge of one cycle moves from cycle to cycle by more than the offset search's tolerance of 0.1 fC: at ss_125C_1v71 and 0.9 V the charge deck of bench spe read 0.26, 3.80 and 2.32 fC in cycles 2, 3 and 4, and a point of the model bench's curve near zero read -2.35, +0.74 and -0.73 fC (CI decks of 867ee04 run by hand to their fourth cycle). At tt_27C_1v80 the same deck read 3.12, 0.34 and 0.68 fC.
+- A larger step limit in the charge decks, which the section above already rejected.

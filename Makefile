@@ -6,7 +6,7 @@ MEASURE_TESTS := $(patsubst measure/%.cpp,build/bin/%,$(wildcard measure/*_test.
 # signoff starts its runs in the order of the rows, so with a few jobs a core the loop bench, whose rows
 # come last, waited for the mismatch samples and then ran alone. With eight jobs a core every run starts at
 # once, the bench scripts still hold one ngspice slot per core (bench/machine.py), and the loop bench's
-# band search, fit and settling run, which take no slot, run ahead of the rest. signoff/mica_lock.toml
+# band search, fit and settling run take the next free slot ahead of the rest. signoff/mica_lock.toml
 # sets patience for the time the waiting benches spend.
 CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 8 )))

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -24,33 +25,64 @@ def slot_count():
 # the machine has cores. One deck took 79 CPU-s with sixteen other simulations running on eight cores,
 # against 60 s alone. The lock goes with the process, so a killed bench frees its slot.
 @contextlib.contextmanager
-def slot():
+def slot(urgent=False):
     FOLDER.mkdir(parents=True, exist_ok=True)
     count = slot_count()
-    while True:
-        for index in range(count):
-            handle = open(FOLDER / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(0.25)
+    marker = None
+    if urgent:
+        WAITING.mkdir(parents=True, exist_ok=True)
+        marker = WAITING / f"{os.getpid()}-{threading.get_ident()}"
+        marker.touch()
+    try:
+        while True:
+            handle = None if not urgent and urgent_waiting() else free_slot(count)
+            if handle:
+                if marker:
+                    marker.unlink(missing_ok=True)
+                    marker = None
+                try:
+                    yield
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            time.sleep(0.25)
+    finally:
+        if marker:
+            marker.unlink(missing_ok=True)
+
+
+def free_slot(count):
+    for index in range(count):
+        handle = open(FOLDER / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
 
 
 # URGENT RUNS
 # The loop bench's band search, fit and settling run follow one another and set the length of the
-# whole sign-off run, and in one CI run they waited 8 minutes for slots. They take no slot, and every
-# other simulation runs at a lower priority, so that they get a core as soon as they start.
-@contextlib.contextmanager
-def no_slot():
-    yield
+# whole sign-off run, and in one CI run they waited 8 minutes for slots. They take the next free slot
+# ahead of every other simulation, which also runs at a lower priority. They once took no slot at all,
+# but with three settling runs beside eight slotted runs the machine ran eleven simulations on eight
+# cores for the first 40 minutes, and eight copies of one deck side by side made 20 % more decks an
+# hour than twelve.
+WAITING = FOLDER / "urgent"
+
+
+def urgent_waiting():
+    for marker in WAITING.glob("*-*") if WAITING.is_dir() else ():
+        try:
+            os.kill(int(marker.name.split("-")[0]), 0)
+            return True
+        except (ProcessLookupError, ValueError):
+            marker.unlink(missing_ok=True)
+        except PermissionError:
+            return True
+    return False
 
 
 # EXTRACTED CELLS
@@ -212,7 +244,7 @@ def ngspice(deck, log, errors=None, urgent=False):
 
 def run(deck, log, errors, urgent):
     command = ["ngspice", "-b", deck.name] if urgent else ["nice", "-n", "10", "ngspice", "-b", deck.name]
-    with no_slot() if urgent else slot(), open(log, "w") as out, open(errors or os.devnull, "w") as err:
+    with slot(urgent), open(log, "w") as out, open(errors or os.devnull, "w") as err:
         process = subprocess.Popen(command, cwd=deck.parent, stdout=out, stderr=err if errors else subprocess.STDOUT)
         _, code, usage = os.wait4(process.pid, 0)
     seconds = usage.ru_utime + usage.ru_stime

@@ -27,29 +27,25 @@ def slot_count():
 @contextlib.contextmanager
 def slot(urgent=False):
     FOLDER.mkdir(parents=True, exist_ok=True)
-    count = slot_count()
-    marker = None
     if urgent:
-        WAITING.mkdir(parents=True, exist_ok=True)
-        marker = WAITING / f"{os.getpid()}-{threading.get_ident()}"
+        URGENT.mkdir(parents=True, exist_ok=True)
+        marker = URGENT / f"{os.getpid()}-{threading.get_ident()}"
         marker.touch()
-    try:
-        while True:
-            handle = None if not urgent and urgent_waiting() else free_slot(count)
-            if handle:
-                if marker:
-                    marker.unlink(missing_ok=True)
-                    marker = None
-                try:
-                    yield
-                finally:
-                    fcntl.flock(handle, fcntl.LOCK_UN)
-                    handle.close()
-                return
-            time.sleep(0.25)
-    finally:
-        if marker:
+        try:
+            yield
+        finally:
             marker.unlink(missing_ok=True)
+        return
+    while True:
+        handle = free_slot(slot_count() - urgent_running())
+        if handle:
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.25)
 
 
 def free_slot(count):
@@ -65,24 +61,26 @@ def free_slot(count):
 
 # URGENT RUNS
 # The loop bench's band search, fit and settling run follow one another and set the length of the
-# whole sign-off run, and in one CI run they waited 8 minutes for slots. They take the next free slot
-# ahead of every other simulation, which also runs at a lower priority. They once took no slot at all,
-# but with three settling runs beside eight slotted runs the machine ran eleven simulations on eight
-# cores for the first 40 minutes, and eight copies of one deck side by side made 20 % more decks an
-# hour than twelve.
-WAITING = FOLDER / "urgent"
+# whole sign-off run, and in one CI run they waited 8 minutes for slots. They start at once, at normal
+# priority, and while they run the other simulations, which run at a lower priority, take that many
+# fewer slots. With the urgent runs outside the count, three settling runs beside eight slotted runs
+# kept eleven simulations on eight cores for the first 40 minutes of a CI run, and eight copies of one
+# deck side by side made 20 % more decks an hour than twelve. When they took a slot like the rest, the
+# first settled oscillator run waited up to 5 minutes for one.
+URGENT = FOLDER / "urgent"
 
 
-def urgent_waiting():
-    for marker in WAITING.glob("*-*") if WAITING.is_dir() else ():
+def urgent_running():
+    count = 0
+    for marker in URGENT.glob("*-*") if URGENT.is_dir() else ():
         try:
             os.kill(int(marker.name.split("-")[0]), 0)
-            return True
+            count += 1
         except (ProcessLookupError, ValueError):
             marker.unlink(missing_ok=True)
         except PermissionError:
-            return True
-    return False
+            count += 1
+    return count
 
 
 # EXTRACTED CELLS
@@ -171,8 +169,11 @@ def shared_outputs(text):
     return names
 
 
+# An urgent run never waits for another bench's run of its deck, which may be queued behind every
+# slotted run: in one CI run the loop bench's band search waited up to 13 minutes that way for the model
+# bench's settled oscillator. It takes the output only if it is there, and runs the deck itself if not.
 @contextlib.contextmanager
-def shared(deck, text):
+def shared(deck, text, urgent=False):
     """Yields the cache entry of the deck, or None if it is not shared, holding the entry's lock."""
     outputs = shared_outputs(text)
     if outputs is None:
@@ -181,7 +182,11 @@ def shared(deck, text):
     CACHE.mkdir(parents=True, exist_ok=True)
     entry = CACHE / deck_key(deck, text)
     with open(entry.with_suffix(".lock"), "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | (fcntl.LOCK_NB if urgent else 0))
+        except BlockingIOError:
+            yield None, None
+            return
         try:
             yield entry, outputs
         finally:
@@ -227,7 +232,7 @@ def ngspice(deck, log, errors=None, urgent=False):
     if renamed != text:
         deck.write_text(renamed)
         text = renamed
-    with shared(deck, text) as (entry, outputs):
+    with shared(deck, text, urgent) as (entry, outputs):
         if reuse(entry, outputs, deck, log, errors):
             status, seconds = 0, 0.0
         else:

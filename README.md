@@ -49,7 +49,7 @@ The cells and their area leave out the tap and fill cells. The figures come from
 
 ## Results
 
-The macro is not signed off. The results table below comes from the whole clean-clone CI run of 867ee04, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the duty search on the extraction, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the datasheet's refresh and the CI budget. The From column says which cells were simulated as extractions.
+The macro is not signed off. The results table below comes from the whole clean-clone CI run of 867ee04, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the duty search on the extraction, the read cycle of bench spe, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the datasheet's refresh and the CI budget. The From column says which cells were simulated as extractions.
 
 <!-- results:begin -->
 Figures from `signoff run signoff/mica_lock.toml` on commit 867ee04. 
@@ -146,7 +146,7 @@ Whole CI on a clean clone of commit 867ee04 with HOME empty, 8 cores: 118.1 min 
 | biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 4.6 | wall |
 <!-- ci:end -->
 
-That run finished in 118.1 minutes, just inside CI's limit of 120, and its 856 CPU-min are far over the aim of 200 (design review, finding DR-31). On 2 cores it would take about half its total plus its longest job, well over CI's 120 minutes, so the budget stays on `signoff/pending` as ci_cpu_budget. On this machine every deck of the detector and the pump costs about twice its CPU time in the run of 05a9b1c (357 CPU-min), and the extractions add a third (failure note "CI: over the 40 minute budget", section "The first whole runs with both extractions"). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once; the bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run take no slot. `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. The commit after 867ee04 splits bench pfdstates' decks and merges the two offset searches into one secant; it has not had a whole run of its own. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
+That run finished in 118.1 minutes, just inside CI's limit of 120, and its 856 CPU-min are far over the aim of 200 (design review, finding DR-31). On 2 cores it would take about half its total plus its longest job, well over CI's 120 minutes, so the budget stays on `signoff/pending` as ci_cpu_budget. On this machine every deck of the detector and the pump costs about twice its CPU time in the run of 05a9b1c (357 CPU-min), and the extractions add a third (failure note "CI: over the 40 minute budget", section "The first whole runs with both extractions"). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once; the bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run take no slot. `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. CI's own run of 286bf92, whose benches are those of 867ee04 but for bench pfdstates' split decks, was stopped at 120 minutes, because the rows are bound by the machine's throughput and this machine's speed moves by about a factor of two from hour to hour. The commits after it judge bench pfdcp's phase points over cycles 2 and 3, simulate a deck that two benches run alike once (`build/decks`), split the model bench's pump curves into two decks each, and let the loop bench's urgent runs start at once while the slotted runs take that many fewer slots (failure note "CI: over the 40 minute budget", section "The run of 286bf92"). Their whole clean-clone run had not finished when this was written, so the table above still holds the run of 867ee04. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
 
 ## Commands
 

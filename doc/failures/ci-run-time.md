@@ -134,9 +134,14 @@ Three cuts followed, each of which leaves the figures as they were or moves them
 
 - Bench pfdcp judges cycles 2 and 3 of each phase point instead of 3 to 5, so a phase deck runs 13.2 ns instead of 21.2 ns. On the CI decks of 867ee04 run by hand with both windows read, every one of the 140 phases kept its sign at tt_27C_1v80 and ss_125C_1v71, and the least charge a cycle was 5.5 fC (+5 deg, both corners) against 5.1 and 5.4 fC over cycles 3 to 5. `signoff sim signoff/mica_lock.toml pfdcp --corner ss_125C_1v71` then met all four rows, with phase decks of 245 to 251 CPU-s against 366 in the CI run.
 - A deck that two benches run alike is simulated once (`bench/machine.py`, section "Shared decks"). The loop and model benches both run the settled oscillator, the detector timing deck and the lock detector window at each corner, which took 7.3, 10.0 and 6.0 CPU-min in the loop bench of the run of 867ee04. The key is the deck's text with every project file that it includes written out in full and its comments dropped, so a cell that differs in one device gets a key of its own. A deck that reads any other file, or writes anything but its log and the files of its `write` and `wrdata` commands, is never shared. Under a fault signoff runs the project from a copy with its own `build`, so a faulted run shares nothing with the rows.
-- The model bench splits each pump curve into two decks that run side by side, which halves the longest deck of the bench that runs alone after the rows under the filter fault.
+- The model bench splits each pump curve into two decks that run side by side, which halves the longest deck of the bench that runs alone after the rows under the filter fault. `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80` gave the same bandwidths (2.88379, 2.96898 and 2.95689 MHz), phase margins, lock times and jitter estimate (0.705354 ps) as the CI run of 867ee04.
+- The loop bench's urgent runs (band search, fit and settling run) start at once as before, but while they run the slotted simulations take that many fewer slots, so that the machine holds eight simulations instead of eleven for the first 40 minutes.
+
+A clean-clone run of e153d7e, which gave the urgent runs the next free slot instead, was stopped 39 minutes in. Its band search and fit took 11.6, 16.0 and 21.9 minutes against 9.3 at most in the run of 867ee04. The loop bench's first settled oscillator run at tt_27C_1v80 waited 5 minutes for a slot behind decks of several minutes, and at ss_125C_1v71 the loop bench waited 12 minutes for the model bench's run of the same deck, which queued as an ordinary run. An urgent run now never waits for another bench's run of a shared deck: it takes the output if it is there and runs the deck itself if not.
 
 Two other cuts were measured and left out.
 
 - Reading the pump charge in the second cycle instead of the third. The charge of one cycle moves from cycle to cycle by more than the offset search's tolerance of 0.1 fC: at ss_125C_1v71 and 0.9 V the charge deck of bench spe read 0.26, 3.80 and 2.32 fC in cycles 2, 3 and 4, and a point of the model bench's curve near zero read -2.35, +0.74 and -0.73 fC (CI decks of 867ee04 run by hand to their fourth cycle). At tt_27C_1v80 the same deck read 3.12, 0.34 and 0.68 fC.
 - A larger step limit in the charge decks, which the section above already rejected.
+
+A clean-clone run of 28718c4, which has all of these cuts, was still running its last bench (the oscillator bench, whose runs waited for slots behind the others) 85 minutes in, when this was written. Its loop bench had ended at 73.6 minutes at every corner, against 82 to 103 in the run of 867ee04.

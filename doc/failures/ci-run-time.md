@@ -144,4 +144,4 @@ Two other cuts were measured and left out.
 - Reading the pump charge in the second cycle instead of the third. The charge of one cycle moves from cycle to cycle by more than the offset search's tolerance of 0.1 fC: at ss_125C_1v71 and 0.9 V the charge deck of bench spe read 0.26, 3.80 and 2.32 fC in cycles 2, 3 and 4, and a point of the model bench's curve near zero read -2.35, +0.74 and -0.73 fC (CI decks of 867ee04 run by hand to their fourth cycle). At tt_27C_1v80 the same deck read 3.12, 0.34 and 0.68 fC.
 - A larger step limit in the charge decks, which the section above already rejected.
 
-A clean-clone run of 28718c4, which has all of these cuts, was still running its rows 85 minutes in, when this was written. The loop bench had ended at ss_125C_1v71 after 73.6 minutes (103.3 in the run of 867ee04), while at tt_27C_1v80 it was in its last ten-cycle run and at ff_n40C_1v89 in its third round of settled tank runs. The oscillator bench had 202 of its 291 decks done, because its runs wait for slots like every other and it started late.
+A clean-clone run of 28718c4, which has all of these cuts, was still running its rows 85 minutes in, when this was written. The loop bench had ended at ss_125C_1v71 after 73.6 minutes (103.3 in the run of 867ee04), while at tt_27C_1v80 it was in its last ten-cycle run and at ff_n40C_1v89 in its third settled tank run. The oscillator bench had 202 of its 291 decks done, because its runs wait for slots like every other and it started late.

@@ -1,5 +1,6 @@
 # SHARED DECKS
 UNIT += tests/shared_decks_test.py
+UNIT += tests/slot_queue_test.py
 
 # SPUR BENCH
 ALL += build/bin/spurmeas

@@ -144,7 +144,7 @@ def charge_cpu(seconds):
 
 def ngspice(deck, log):
     with SLOTS.held():
-        status, seconds = machine.ngspice(deck, log, urgent=getattr(LANE, "priority", CRITICAL) == CRITICAL)
+        status, seconds = machine.ngspice(deck, log, urgent=getattr(LANE, "priority", CRITICAL) == CRITICAL, first=True)
     charge_cpu(seconds)
     return status
 

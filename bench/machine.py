@@ -25,7 +25,7 @@ def slot_count():
 # the machine has cores. One deck took 79 CPU-s with sixteen other simulations running on eight cores,
 # against 60 s alone. The lock goes with the process, so a killed bench frees its slot.
 @contextlib.contextmanager
-def slot(urgent=False):
+def slot(urgent=False, first=False):
     FOLDER.mkdir(parents=True, exist_ok=True)
     if urgent:
         URGENT.mkdir(parents=True, exist_ok=True)
@@ -36,16 +36,48 @@ def slot(urgent=False):
         finally:
             marker.unlink(missing_ok=True)
         return
-    while True:
-        handle = free_slot(slot_count() - urgent_running())
-        if handle:
-            try:
-                yield
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(0.25)
+    QUEUE.mkdir(parents=True, exist_ok=True)
+    ticket = QUEUE / f"{0 if first else 1}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    try:
+        while True:
+            handle = free_slot(slot_count() - urgent_running()) if at_head(ticket) else None
+            if handle:
+                break
+            time.sleep(0.1)
+    finally:
+        ticket.unlink(missing_ok=True)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+# THE QUEUE
+# Runs take the free slots in the order they asked for them, the loop bench's runs ahead of the rest.
+# When every waiting run polled for a slot, the one that took a freed slot was chosen by chance: in one
+# CI run the loop bench's ten-cycle runs, which follow one another, waited up to 24 minutes for each
+# deck while the benches of many short decks kept the slots, and the loop's ff corner ended the rows
+# 8 minutes after every other bench. A waiting run holds a ticket named by its rank and the time it
+# asked; only the first live ticket tries for a slot.
+QUEUE = FOLDER / "queue"
+
+
+def at_head(ticket):
+    for other in sorted(QUEUE.iterdir(), key=lambda path: path.name):
+        if other == ticket:
+            return True
+        try:
+            os.kill(int(other.name.split("-")[2]), 0)
+            return False
+        except ProcessLookupError:
+            other.unlink(missing_ok=True)
+        except (ValueError, IndexError):
+            other.unlink(missing_ok=True)
+        except PermissionError:
+            return False
+    return True
 
 
 def free_slot(count):
@@ -151,13 +183,99 @@ def deck_key(deck, text):
             lines += expanded(inner if inner.is_absolute() else folder / inner, folder, set())
         else:
             lines.append(line.replace(str(folder), "@"))
+    lines = written_by_place(reachable([line for line in lines if line.strip()]))
     binary = shutil.which("ngspice") or "ngspice"
-    context = [binary, str(os.stat(binary).st_mtime_ns) if os.path.exists(binary) else ""]
-    context += [f"{name}={value}" for name, value in sorted(os.environ.items()) if "SPICE" in name]
+    context = [KEY_FORM, binary, str(os.stat(binary).st_mtime_ns) if os.path.exists(binary) else ""]
+    # the start-up file is keyed by its text, not by the folder that holds it, which is the run's own;
+    context += [f"{name}={value}" for name, value in sorted(os.environ.items())
+                if "SPICE" in name and name != "SPICE_USERINIT_DIR"]
     init = os.environ.get("SPICE_USERINIT_DIR")
     if init and (Path(init) / ".spiceinit").is_file():
-        context.append((Path(init) / ".spiceinit").read_text(errors="replace"))
+        # its source path names the project's folder, which under a fault is a copy
+        context.append((Path(init) / ".spiceinit").read_text(errors="replace").replace(str(ROOT), "@root"))
     return hashlib.sha256("\n".join(context + lines).encode()).hexdigest()
+
+
+# The key leaves out every subcircuit that the deck does not instantiate, directly or through another
+# subcircuit, so that a deck keeps its key when a cell it does not use changes: a bench's cells file
+# holds every cell of the bench, and a planted filter fault need not rerun the oscillator's decks.
+# Every line outside a subcircuit stays in the key, and so does every subcircuit that is reached; blank
+# lines do not.
+# A file that a deck writes is keyed by its place among the written files, not by its name, so that two
+# benches that name the same run's output differently share it.
+KEY_FORM = "deck key 2: reached subcircuits, written files by place"
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+def instance_of(line):
+    """The subcircuit that an instance line names: the last word before its parameters."""
+    words = line.split()
+    if not words or words[0][0] not in "xX":
+        return None
+    names = []
+    for word in words[1:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        names.append(word)
+    return names[-1].lower() if names else None
+
+
+def reachable(lines):
+    logical = []
+    for line in lines:
+        if line.lstrip().startswith("+") and logical:
+            logical[-1][1].append(line)
+            logical[-1][0] += " " + line.lstrip()[1:]
+        else:
+            logical.append([line, [line]])
+    top, blocks, uses = [], [], {}
+    depth, current = 0, None
+    for joined, raw in logical:
+        opening = SUBCKT.match(joined)
+        if opening and depth == 0:
+            current = [opening.group(1).lower(), list(raw)]
+            blocks.append(current)
+            depth = 1
+            continue
+        if current is not None:
+            current[1] += raw
+            if opening:
+                depth += 1
+            elif ENDS.match(joined):
+                depth -= 1
+                if depth == 0:
+                    current = None
+                    continue
+            name = instance_of(joined)
+            if name:
+                uses.setdefault(blocks[-1][0], set()).add(name)
+            continue
+        top += raw
+        name = instance_of(joined)
+        if name:
+            uses.setdefault(None, set()).add(name)
+    reached, waiting = set(), list(uses.get(None, ()))
+    while waiting:
+        name = waiting.pop()
+        if name not in reached:
+            reached.add(name)
+            waiting += uses.get(name, ())
+    kept = [line for name, block in blocks if name in reached for line in block]
+    return top + kept
+
+
+def written_by_place(lines):
+    place = {}
+    result = []
+    for line in lines:
+        match = WRITTEN.match(line)
+        if match:
+            name = match.group(1)
+            place.setdefault(name, f"@written{len(place)}")
+            line = line[:match.start(1)] + place[name] + line[match.end(1):]
+        result.append(line)
+    return result
 
 
 def shared_outputs(text):
@@ -196,8 +314,8 @@ def shared(deck, text, urgent=False):
 def reuse(entry, outputs, deck, log, errors):
     if entry is None or not (entry / "status").is_file():
         return False
-    for name in outputs:
-        shutil.copyfile(entry / "files" / name, deck.parent / name)
+    for place, name in enumerate(outputs):
+        shutil.copyfile(entry / "files" / str(place), deck.parent / name)
     shutil.copyfile(entry / "log", log)
     if errors:
         shutil.copyfile(entry / "errors", errors)
@@ -211,8 +329,8 @@ def keep(entry, outputs, deck, log, errors):
     staging = entry.with_suffix(".part")
     shutil.rmtree(staging, ignore_errors=True)
     (staging / "files").mkdir(parents=True)
-    for name in outputs:
-        shutil.copyfile(deck.parent / name, staging / "files" / name)
+    for place, name in enumerate(outputs):
+        shutil.copyfile(deck.parent / name, staging / "files" / str(place))
     shutil.copyfile(log, staging / "log")
     if errors:
         shutil.copyfile(errors, staging / "errors")
@@ -224,7 +342,7 @@ def keep(entry, outputs, deck, log, errors):
     staging.rename(entry)
 
 
-def ngspice(deck, log, errors=None, urgent=False):
+def ngspice(deck, log, errors=None, urgent=False, first=False):
     """Runs a deck in its own folder, or takes the output of the same deck run before. Returns the exit
     status and the CPU seconds."""
     text = deck.read_text()
@@ -236,7 +354,7 @@ def ngspice(deck, log, errors=None, urgent=False):
         if reuse(entry, outputs, deck, log, errors):
             status, seconds = 0, 0.0
         else:
-            status, seconds = run(deck, log, errors, urgent)
+            status, seconds = run(deck, log, errors, urgent, first)
             if status == 0:
                 keep(entry, outputs, deck, log, errors)
     output = Path(log).read_text(errors="replace") + (Path(errors).read_text(errors="replace") if errors else "")
@@ -247,9 +365,9 @@ def ngspice(deck, log, errors=None, urgent=False):
     return status, seconds
 
 
-def run(deck, log, errors, urgent):
+def run(deck, log, errors, urgent, first=False):
     command = ["ngspice", "-b", deck.name] if urgent else ["nice", "-n", "10", "ngspice", "-b", deck.name]
-    with slot(urgent), open(log, "w") as out, open(errors or os.devnull, "w") as err:
+    with slot(urgent, first), open(log, "w") as out, open(errors or os.devnull, "w") as err:
         process = subprocess.Popen(command, cwd=deck.parent, stdout=out, stderr=err if errors else subprocess.STDOUT)
         _, code, usage = os.wait4(process.pid, 0)
     seconds = usage.ru_utime + usage.ru_stime

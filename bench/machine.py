@@ -41,10 +41,11 @@ def slot(urgent=False, first=False):
     ticket.touch()
     try:
         while True:
-            handle = free_slot(slot_count() - urgent_running()) if at_head(ticket) else None
+            place = queue_place(ticket)
+            handle = free_slot(slot_count() - urgent_running()) if place == 0 else None
             if handle:
                 break
-            time.sleep(0.1)
+            time.sleep(0.1 if place < 2 else 0.5)
     finally:
         ticket.unlink(missing_ok=True)
     try:
@@ -60,24 +61,26 @@ def slot(urgent=False, first=False):
 # CI run the loop bench's ten-cycle runs, which follow one another, waited up to 24 minutes for each
 # deck while the benches of many short decks kept the slots, and the loop's ff corner ended the rows
 # 8 minutes after every other bench. A waiting run holds a ticket named by its rank and the time it
-# asked; only the first live ticket tries for a slot.
+# asked, and only the first live ticket tries for a slot. The first two tickets look every 0.1 s and
+# the rest every 0.5 s, because a hundred waiting runs that each read the queue ten times a second
+# took a tenth of a core for each bench process.
 QUEUE = FOLDER / "queue"
 
 
-def at_head(ticket):
-    for other in sorted(QUEUE.iterdir(), key=lambda path: path.name):
-        if other == ticket:
-            return True
+def queue_place(ticket):
+    """The number of live tickets ahead of this one. Only the first ticket is checked for its process."""
+    while True:
+        names = sorted(os.listdir(QUEUE))
+        if not names or names[0] == ticket.name:
+            return 0
         try:
-            os.kill(int(other.name.split("-")[2]), 0)
-            return False
-        except ProcessLookupError:
-            other.unlink(missing_ok=True)
-        except (ValueError, IndexError):
-            other.unlink(missing_ok=True)
+            os.kill(int(names[0].split("-")[2]), 0)
+        except (ProcessLookupError, ValueError, IndexError):
+            (QUEUE / names[0]).unlink(missing_ok=True)
+            continue
         except PermissionError:
-            return False
-    return True
+            pass
+        return names.index(ticket.name) if ticket.name in names else 0
 
 
 def free_slot(count):
@@ -145,7 +148,8 @@ def rename(match, instance, nets):
 
 # SHARED DECKS
 # The loop, model and oscillator benches run some decks that are the same at a corner (the settled
-# oscillator, the detector timing and the lock detector window). The first run of a deck keeps its
+# oscillator, the oscillator's band runs, the detector timing and the lock detector window), and a
+# fault's rerun of a bench runs many of its decks as the rows did. The first run of a deck keeps its
 # output under build/decks, keyed by the deck's text with every project file that it includes written
 # out in full, and a bench that runs the same deck later, or waits while it runs, takes that output.
 # Kit files are keyed by their path. A deck that reads a file in any other way, or writes anything other

@@ -4,7 +4,7 @@ The detector holds its state in four nodes. Each half has a dynamic flip-flop, c
 
 ## Bench
 
-`bench/pfd_states.py` is built on the deck of `bench/pump.py`: refbuf on ref, the fb driver of div8_tspc on fb, pfd, lockdet, cp at the corner's trim, lpf, vpreset and the varactor's capacitance, with vctrl held at VDD/2 by a source. The operating point is solved once with both flip-flops cleared. Every start then takes that state with x, q and clk of both halves overridden by `.ic`, and runs with `uic`. A set flip-flop starts with x at vss and q at vdd, and a clk node starts at vss or vdd.
+`bench/pfd_states.py` is built on the deck of `bench/pump.py`: refbuf on ref, the fb driver of div8_tspc on fb, pfd, lockdet, cp at the corner's trim, vpreset and the varactor's capacitance (the filter is left out, as in bench spe's deck), with vctrl held at VDD/2 by a source. The operating point is solved once with both flip-flops cleared. Every start then takes that state with x, q and clk of both halves overridden by `.ic`, and runs with `uic`. A set flip-flop starts with x at vss and q at vdd, and a clk node starts at vss or vdd.
 
 From each start, ref and fb run at 250 MHz with the fb pin 30 ps late and then 30 ps early, the first edges at 1 ns. The skew of refbuf against the fb driver is measured first and taken out of the sources. A run is judged as follows:
 

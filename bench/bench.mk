@@ -35,3 +35,15 @@ spe-mismatch-ss: all
 	grep '^row static_phase_error' build/spe_mismatch_ss.txt; \
 	sh bench/spe_samples.sh $(SPE_SS)/spec/spe ss_125C_1v71 || exit 1; \
 	exit $$status
+
+# POWER BY BLOCK
+# Run by hand, not in CI: the loop bench at tt_27C_1v80, then its late ten-cycle run again with each
+# block of the core on a supply source of its own (bench/power_split.py), over the window of the power row.
+POWER := build/signoff/power_split
+
+.PHONY: power-split
+power-split: all
+	@slots=$${MICA_SIMULATION_SLOTS:-$$(nproc)}; MICA_SIMULATION_SLOTS=$$slots signoff sim signoff/mica_lock.toml loop \
+	  --corner tt_27C_1v80 --out $(POWER)/loop > build/power_split_loop.txt 2>&1 || { tail -5 build/power_split_loop.txt; exit 1; }
+	SPICE_USERINIT_DIR=$(CURDIR)/$(POWER)/loop/spice python3 bench/power_split.py \
+	  $(POWER)/loop/spec/loop/tt_27C_1v80/tencycle_late.sp $(POWER) | tee build/power_split.txt

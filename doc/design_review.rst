@@ -514,8 +514,10 @@ extracted detector and pump unless an entry says schematic or model.
        and bench spe opens its search about its last lock point. make test starts every signoff
        run at once, so that the loop bench no longer runs alone at the end. The pump's extraction
        costs about a third more per deck, and the clean-clone run of 36768a5 was on course for
-       about two hours on 8 cores, so the budget is not met (pending ci_cpu_budget).
-     - The README's CI table, once a whole run of the final schedule is made.
+       about two hours on 8 cores. After further cuts (failure note "CI: over the 40 minute
+       budget") the clean-clone run of 2fa4b9d took 784 CPU-min and 104.8 minutes,
+       so the budget is not met (pending ci_cpu_budget).
+     - The README's CI table, from the clean-clone run of 2fa4b9d.
    * - DR-21
      - See R5-1.
      - Blocks the pump's extraction in the loop, and bandwidth

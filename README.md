@@ -41,18 +41,18 @@ One subcircuit a file in `netlist/`, instantiated by the top level `netlist/mica
 
 The calibration logic is placed and routed by the stock ORFS flow on sky130hd (`flow/`, described in `doc/flow.md`), with no routing violation and no negative slack at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 under a 5 % derate.
 
-| Cells | Cell area | Tap cells | Die |
-|---|---|---|---|
-| 2,008 | 20,635 um² | 607 | 219.92 x 219.92 um |
+| Cells | Cell area | Die |
+|---|---|---|
+| 1,961 | 20,656 um² | 219.92 x 219.92 um |
 
-The cells and their area leave out the tap and fill cells. The figures come from bench flow through `signoff sim` on commit af25c45 (extracted layout of the logic).
+The cells and their area leave out the tap and fill cells. The figures come from bench flow in the whole CI run of 2fa4b9d (extracted layout of the logic), where the worst setup slack was 2.731 ns (slow, -40 C) and the worst hold slack 0.093 ns (fast). Bench flow does not print the tap cells; the flow note gives 607 for the run of af25c45.
 
 ## Results
 
-The macro is not signed off. The results table below comes from the whole clean-clone CI run of 867ee04, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the duty search on the extraction, the read cycle of bench spe, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the datasheet's refresh and the CI budget. The From column says which cells were simulated as extractions.
+The macro is not signed off. The results table below comes from the whole clean-clone CI run of 2fa4b9d, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the duty search on the extraction, the read cycle of bench spe, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the datasheet's refresh and the CI budget. The From column says which cells were simulated as extractions.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/mica_lock.toml` on commit 867ee04. 
+Figures from `signoff run signoff/mica_lock.toml` on commit 2fa4b9d. 
 
 | Row | Limit | Figure | Worst value, corner | From | Status |
 |---|---|---|---|---|---|
@@ -127,26 +127,26 @@ Every bench of `signoff/mica_lock.toml` simulates both cells' capacitance-only e
 ## CI
 
 <!-- ci:begin -->
-Whole CI on a clean clone of commit 867ee04 with HOME empty, 8 cores: 118.1 min wall, 856.0 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
+Whole CI on a clean clone of commit 2fa4b9d with HOME empty, 8 cores: 104.8 min wall, 784.0 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
 
 | Bench | Corners | Runs | Minutes | Measured as |
 |---|---|---|---|---|
-| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 165 | 215.8 | CPU |
-| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 203 | 124.8 | CPU |
-| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 18 | 109.8 | CPU |
-| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 186 | 99.4 | CPU |
-| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 61.7 | CPU |
-| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 59.6 | wall |
-| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 43.5 | CPU |
-| fault filter_resistor_1k5 | none | 75 | 42.4 | CPU |
-| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 15 | 40.2 | CPU |
-| flow | none | 1 | 17.5 | CPU |
-| spur | ss_125C_1v71 | 13 | 14.8 | CPU |
-| fault detector_prediction_swap | none | 5 | 14.3 | CPU |
-| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 4.6 | wall |
+| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 165 | 211.1 | CPU |
+| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 221 | 127.3 | CPU |
+| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 186 | 112.3 | CPU |
+| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 18 | 83.0 | CPU |
+| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 66.6 | wall |
+| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 64.0 | CPU |
+| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 48.0 | CPU |
+| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 15 | 26.2 | CPU |
+| flow | none | 1 | 18.4 | CPU |
+| spur | ss_125C_1v71 | 13 | 15.5 | CPU |
+| fault detector_prediction_swap | none | 5 | 6.7 | CPU |
+| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 4.4 | wall |
+| fault filter_resistor_1k5 | none | 81 | 1.2 | CPU |
 <!-- ci:end -->
 
-That run finished in 118.1 minutes, just inside CI's limit of 120, and its 856 CPU-min are far over the aim of 200 (design review, finding DR-31). On 2 cores it would take about half its total plus its longest job, well over CI's 120 minutes, so the budget stays on `signoff/pending` as ci_cpu_budget. On this machine every deck of the detector and the pump costs about twice its CPU time in the run of 05a9b1c (357 CPU-min), and the extractions add a third (failure note "CI: over the 40 minute budget", section "The first whole runs with both extractions"). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once; the bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`), and the loop bench's band search, fit and settling run take no slot. `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. CI's own run of 286bf92, whose benches are those of 867ee04 but for bench pfdstates' split decks, was stopped at 120 minutes, because the rows are bound by the machine's throughput and this machine's speed moves by about a factor of two from hour to hour. The commits after it judge bench pfdcp's phase points over cycles 2 and 3, simulate a deck that two benches run alike once (`build/decks`), split the model bench's pump curves into two decks each, and let the loop bench's urgent runs start at once while the slotted runs take that many fewer slots (failure note "CI: over the 40 minute budget", section "The run of 286bf92"). Their whole clean-clone run had not finished when this was written, so the table above still holds the run of 867ee04. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`), with their results in `doc/`.
+That run finished in 104.8 minutes against CI's limit of 120, and its 784 CPU-min are still over the 357 of 05a9b1c and far over the aim of 200 (design review, finding DR-31), so the budget stays on `signoff/pending` as ci_cpu_budget. On 2 cores it would take about half its total plus its longest job (the loop bench, 68 minutes), 460 minutes. The rows are bound by the machine's throughput, and this machine's speed moves by about a factor of two from hour to hour, so one commit can land on either side of the limit: CI's own run of 286bf92 was stopped at 120 minutes, and its run of f6144d7 passed in 109.8 minutes (failure note "CI: over the 40 minute budget", sections "The run of 286bf92" and "The run of 28718c4 and CI's run of f6144d7"). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`). The loop bench's band search, fit and settling run start at once, and while they run the slotted runs take that many fewer slots. The slotted runs take free slots in the order they asked, the loop bench's runs first, because the loop's runs follow one another: its slowest corner ended 67.5 minutes into the rows, against 97.9 in the run of 28718c4, and the model and oscillator benches ended the rows at 100 minutes. A deck that two benches run alike, such as the settled oscillator and the band runs of the oscillator, loop and model benches, is simulated once and its output kept in `build/decks`, keyed by the deck's text with the subcircuits that it reaches, so that a fault's rerun of a bench takes every run that does not reach the faulted cell (the filter fault took 1.2 CPU-min against 42.4 in the run of 867ee04). `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states, the model bench's pump curves) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`, `make power-split`), with their results in `doc/`.
 
 ## Commands
 
@@ -183,7 +183,7 @@ The project needs ngspice (45), g++, GNU make, Python 3 (standard library only f
 
 ## Datasheet and porting note
 
-- `doc/datasheet.md` gives the macro as its user reads it: pins, registers, operating conditions, calibration and results by corner.
+- `doc/datasheet.md` gives the macro as its user reads it: pins, registers, operating conditions, calibration, results by corner, power by block, area and plots. Its results table is written by `doc/datasheet_table.py` from the values.csv of the whole CI run of 2fa4b9d, and its power by block comes from `bench/power_split.py` (`make power-split`) run on that run's deck.
 - `doc/porting.md` records what changed from the 0.18 um original of the detector's reference paper, and why.
 
 ## Layout of the tree

@@ -2,7 +2,7 @@
 
 MICA-Lock is a 4.0 GHz integer-N charge-pump PLL hard macro in SKY130 (sky130A, 1.8 V devices). A 250 MHz reference is compared with the oscillator divided by 16 in a prediction-based edge-blocking phase-frequency detector, which holds a reference or feedback edge that arrives during reset and replays it afterwards instead of losing it. A current-steering pump with a 4-bit trim drives a passive second-order filter, which tunes an NMOS-PMOS cross-coupled LC oscillator with a 4-bit MIM bank and MOS varactors. On-chip logic at 62.5 MHz starts the macro, picks the band, trims the pump from the band's measured gain and reports lock through a small register port.
 
-Every figure below comes from the schematic of each analog block, with estimated wire loads, or from the loop model built on those schematics (the drawn detector's reset overlap is also given on its extraction), and will be refreshed from the extraction once the pump is drawn.
+Every figure below names the run that made it and says whether it comes from the schematic, from the capacitance-only extraction of a drawn block or from the loop model. The detector and the pump are drawn, and every transistor bench of the loop simulates both as their extractions, with the route between them in the core netlist; the oscillator, the dividers, the bias, the buffers, the lock detector, the presets and the filter are simulated from their schematics, and the coil is a pi model. The results table comes from the whole clean-clone CI run of commit 2fa4b9d (`.ci/run`, 104.8 minutes, SIGNOFF OPEN for the macro with the two pending rows below, SIGNOFF PASS for the drawn detector and pump).
 
 ## Pins
 
@@ -42,7 +42,7 @@ The coil is a pi model (1.5 nH, Q of 10 at 4 GHz and 27 C) across the tank and l
 | Reference duty | 40 to 60 %, so the reference stays high and low for at least 1.60 ns | detector note, section Reference duty |
 | Reference drive in the benches | 200 ohm source, 40 ps edges | detector note |
 
-The accepted duty has its least margin at the slow, cold crossing (ss, -40 C, 1.71 V), where the detector needs 1.15 ns high and 0.62 ns low. This leaves 0.45 ns on the high time and 0.98 ns on the low time (hand runs of `bench/pfd_edges.py`, schematic, on the detector before its clear). The clear lengthened the replay of a held edge by 33 ps at that crossing, which comes off the margin on the high time, and the search has not been repeated. A shorter high time loses a held edge, and the detector then pumps the wrong way near +350 deg.
+The accepted duty has its least margin at the slow, cold crossing (ss, -40 C, 1.71 V), where the detector needs 1.15 ns high and 0.62 ns low. This leaves 0.45 ns on the high time and 0.98 ns on the low time (hand runs of `bench/pfd_edges.py`, schematic, on the detector before its clear). The clear lengthened the replay of a held edge by 33 ps at that crossing, which comes off the margin on the high time. On the drawn blocks, with both extracted, a held edge is replayed 1725 ps after it arrives at ss_125C_1v71 against 1436 ps on the schematic (`bench/pfd_timing.sp` by hand), so the margin on the high time is smaller again, and the limits have not been searched on the drawn blocks (pending, duty_limits_extraction). A shorter high time loses a held edge, and the detector then pumps the wrong way near +350 deg.
 
 ## Calibration and lock
 
@@ -61,9 +61,9 @@ Writing CTRL.enable starts the sequence. Every step is counted in clk_logic cycl
 | 8 | MANUAL | band from BAND_SET, trim from TRIM_SET, pump on | CTRL.manual cleared (to SEARCH) |
 | 9 | FAIL | every enable and preset off | enable cleared |
 
-SEARCH and CHOOSE take 37,401 cycles, 598 us at 62.5 MHz. In the model the loop closes 603.6 us after the start of the run at 4.00 GHz, and 588.9 to 619.1 us after it over 4.10 to 3.90 GHz, at every corner (model bench, whole CI run of commit 9855848). Lock time counts from CLOSE to the later of the lock flag and the phase error settling within ±10 ps, and is given in the results below.
+SEARCH and CHOOSE take 37,401 cycles, 598 us at 62.5 MHz. In the model the loop closes 603.6 us after the start of the run at 4.00 GHz, and 588.9 to 619.1 us after it over 4.10 to 3.90 GHz, at every corner (model bench, whole CI run of commit 2fa4b9d). Lock time counts from CLOSE to the later of the lock flag and the phase error settling within ±10 ps, and is given in the results below.
 
-The lock monitor samples lk once a cycle. Four bad samples in a row clear locked and set the sticky lock_lost, which stays set until CTRL bit 4 is written. The lock window, the narrower of its two sides, is 113 ps at tt_27C_1v80, 159 ps at ss_125C_1v71 and 98 ps at ff_n40C_1v89 (model bench, same run, schematic).
+The lock monitor samples lk once a cycle. Four bad samples in a row clear locked and set the sticky lock_lost, which stays set until CTRL bit 4 is written. The lock window, the narrower of its two sides, is 113 ps at tt_27C_1v80, 156 ps at ss_125C_1v71 and 97 ps at ff_n40C_1v89 (model bench, same run, lockdet on its schematic with the detector extracted).
 
 Calibration ends in FAIL when a count is zero (a stopped oscillator), when the target lies above band 0 at 2·VDD/3 or below band 15 at VDD/3, when a candidate's gain is below 40 counts (about 33 MHz/V), or when ACQUIRE times out a second time.
 
@@ -90,104 +90,137 @@ The port is reg_addr, reg_wdata, reg_we and reg_rdata in the clk_logic domain. A
 | 0x6, 0x7 | GAIN | 7:0, 7:0 | 0 | ro | kept band's gain count in two's complement, low and high byte |
 | 0x8, 0x9 | COUNT | 7:0, 7:0 | 0 | ro | last count, low and high byte |
 
-One gain count is 0.8138 MHz/V of oscillator gain at nominal supply. The trim holds g·Icp·Kvco at 13,500 uA·MHz/V with the detector-pump gain g = 1.32, measured with the drawn detector extracted (the logic note's trim table).
+One gain count is 0.8138 MHz/V of oscillator gain at nominal supply. The trim holds g·Icp·Kvco at 13,500 uA·MHz/V with the detector-pump gain g = 1.25, the centre of the model bench's slopes at its nine lock points with both drawn blocks extracted (the logic note, section on the trim table).
 
 ## Results
 
-The results come from the whole CI run of commit 9855848 (`signoff run signoff/mica_lock.toml`, SIGNOFF OPEN), read from that run's report and its table of values. Oscillator, detector, pump, spur, static error and power are transistor benches on the schematic. Bandwidth, phase margin, lock time and jitter are the model, whose block data are measured on the schematic at the same corner.
+<!-- datasheet:begin -->
+Figures from `signoff run signoff/mica_lock.toml` on commit 2fa4b9d, read from its values.csv by `doc/datasheet_table.py`, which writes this table. Where a row holds several values at a corner they are given in the order the bench printed them, or as a range over more than three.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | From | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency covered | at most 3.90 GHz | 3.6388 | 3.4592 | 3.7873 | schematic, vco | met |
-| Highest frequency covered | at least 4.10 GHz | 4.3317 | 4.2070 | 4.4312 | schematic, vco | met |
-| Overlap of adjacent bands | at least 30 % | 48.878 | 43.918 | 51.992 | schematic, vco | met |
-| Wrong-sign phases within ±350 deg, of 140 | 0 | 0 | 0 | 0 | schematic, pfdcp | met |
-| Wrong-sign divided clocks, 125 to 500 MHz, of 15 | 0 | 0 | 0 | 0 | schematic, pfdcp | met |
-| Reference spur | at most -42 dBc at ss | | -78.376 | | schematic, spur | met |
-| Static phase error, no mismatch | at most 50 ps | 7.9408 | 3.5501 | 12.361 | schematic, spe | met |
-| Static phase error, 16 mismatch samples | at most 50 ps | 2.0157 to 28.258 | | | schematic, spe | met |
-| Bandwidth at 3.90 / 4.00 / 4.10 GHz | 2.5 to 3.5 MHz | 2.8798 / 2.9937 / 2.9786 | 2.9521 / 2.9843 / 2.9911 | 2.8523 / 2.9200 / 2.9610 | model | met |
-| Phase margin at 3.90 / 4.00 / 4.10 GHz | at least 55 deg | 60.871 / 60.935 / 60.928 | 61.725 / 61.687 / 61.678 | 58.976 / 59.169 / 59.278 | model | met |
-| Lock time from vctrl 0 V / VDD | at most 2 us | 1.200 / 1.040 | 1.788 / 1.664 | 1.232 / 1.080 | model | met |
-| Lock time, stretch | at most 1 us | 1.200 | 1.788 | 1.232 | model | missed (gates nothing) |
-| Integrated jitter, 10 kHz to 100 MHz, estimate | at most 1.5 ps at tt | 0.71195 | withheld | withheld | model, estimate | met |
-| Integrated jitter, stretch | at most 1.1 ps at tt | 0.71195 | | | model, estimate | met |
-| Power in lock | at most 35 mW at tt | 16.134 | 14.385 | 18.470 | schematic, loop | met |
+| Lowest frequency covered | at most 3.9 GHz | 3.639 | 3.459 | 3.787 | schematic | met |
+| Highest frequency covered | at least 4.1 GHz | 4.332 | 4.207 | 4.431 | schematic | met |
+| Overlap of adjacent bands | at least 30 % | 48.88 | 43.92 | 51.99 | schematic | met |
+| Oscillator swing at the slow corner | at least 0.45 V |  | 0.4674 |  | schematic | met |
+| Wrong-sign phases within ±350 deg | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Wrong-sign divided clocks, 125 to 500 MHz | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Reference spur | at most -42 dBc |  | -78.56 |  | schematic, pfd and cp extracted | met |
+| Static phase error, no mismatch | at most 50 ps | 14.18 | 10.79 | 14.87 | schematic, pfd and cp extracted | met |
+| Static phase error over 16 mismatch samples | at most 50 ps | 7.417 to 41.18 |  |  | schematic, pfd and cp extracted | met |
+| Bandwidth at 3.90 / 4.00 / 4.10 GHz | 2.5 to 3.5 MHz | 2.957 / 2.969 / 2.884 | 3.008 / 3.027 / 3.056 | 2.765 / 2.793 / 3.006 | model on blocks measured with pfd and cp extracted | met |
+| Phase margin at 3.90 / 4.00 / 4.10 GHz | at least 55 deg | 60.72 / 60.73 / 60.68 | 61.44 / 61.42 / 61.38 | 58.52 / 58.61 / 59.2 | model on blocks measured with pfd and cp extracted | met |
+| Lock time from vctrl 0 V / VDD at 4.00 GHz | at most 2.0 us | 1.216 / 1.04 | 1.716 / 1.608 | 1.252 / 1.148 | model on blocks measured with pfd and cp extracted | met |
+| Lock time, stretch | at most 1.0 us | 1.216 / 1.04 | 1.716 / 1.608 | 1.252 / 1.148 | model on blocks measured with pfd and cp extracted | not met (stretch, gates nothing) |
+| Integrated jitter, 10 kHz to 100 MHz, estimate | at most 1.5 ps | 0.7054 |  |  | model on blocks measured with pfd and cp extracted | met |
+| Integrated jitter, stretch | at most 1.1 ps | 0.7054 |  |  | model on blocks measured with pfd and cp extracted | met (stretch, gates nothing) |
+| Power in lock, judged at tt | at most 35 mW | 16.19 |  |  | schematic, pfd and cp extracted | met |
+| Settling run reaches and holds lock | at least 1 | 1 | 1 | 1 | schematic, pfd and cp extracted | met |
+| Ten cycles: count errors | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Ten cycles: wrong-sign cycles | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Ten cycles: cycles judged | at least 8 | 20 | 18 | 20 | schematic, pfd and cp extracted | met |
+| Model against the settling run | at most 20 % | 4.8 | 5.022 | 5.955 | schematic, pfd and cp extracted | met |
+| Ten-cycle charge slope against the model's | at most 10 % | 23.21 | 10.81 | 2.784 | schematic, pfd and cp extracted | pending, not met |
+| Bias start from enable at -40 / 125 C | at most 4100 ns | 19.49 / 28.52 | 27.17 / 37.1 | 15.01 / 34.09 | schematic | met |
+| Oscillator start from enable at -40 / 125 C | at most 1024 ns | 81.78 / 70.41 | 124.4 / 99.43 | 58.19 / 50.4 | schematic | met |
+| Missing-edge region: wrong sign | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Missing-edge region: stuck points | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Detector start states: late resets | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Detector start states through the close | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Detector release edges | at most 0 | 0 | 0 | 0 | schematic, pfd and cp extracted | met |
+| Detector start states without the clear | at most 0 | 16 | 16 | 16 | schematic, pfd and cp extracted | pending, not met |
+| Logic bench failures | at most 0 | 0 |  |  | logic with the model | met |
+| Logic bench cases | at least 6 | 12 |  |  | logic with the model | met |
+| Logic routing violations | at most 0 | 0 |  |  | routed logic, extracted | met |
+| Logic setup slack, slow corners | at least 0 ns | 2.731 |  |  | routed logic, extracted | met |
+| Logic hold slack, fast corner | at least 0 ns | 0.0928 |  |  | routed logic, extracted | met |
+<!-- datasheet:end -->
 
-The spur row and both jitter rows are judged at one corner only. The model bench withholds the jitter estimate at ss and ff because the noise inputs are measured at tt alone. Random jitter is an estimate from .noise on the pump and bias and from the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. At tt it splits into the pump 0.582 ps, the bias 0.398 ps, the oscillator 0.085 ps and the filter resistor 0.052 ps. Power at ss and ff is printed by the same loop bench and not judged.
+Oscillator rows are transistor benches on the schematic. Detector, pump, spur, static error, the loop's settling and ten-cycle runs and power are transistor benches with the detector and the pump extracted. Bandwidth, phase margin, lock time and jitter are the loop model on block data measured at the same corner with both blocks extracted. The spur row and both jitter rows are judged at one corner only, and the model bench withholds the jitter estimate at ss and ff because the noise inputs are measured at tt alone. Random jitter is an estimate from .noise on the pump and bias and from the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. At tt the estimate splits into the pump 0.571 ps, the bias 0.402 ps, the oscillator 0.086 ps and the filter resistor 0.052 ps (model bench, same run). Power at ss and ff is printed by the same loop bench and not judged (section Power). The bias and oscillator start rows run at -40 and 125 C at each corner. The logic and flow rows stand in the tt column in name only: the logic bench sees no transistor corner, and the flow times the logic at the kit's slow, slow-cold and fast cell corners with a 5 % derate (the flow note).
 
-The sign-off rows beside the specification's are these.
+The calibration's picks and the loop at the nine lock points, from the model bench of the same run:
 
-| Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | From | Status |
+| Corner | Output | Band | Trim | g | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|
-| Settling run reaches and holds lock | 1 | 1 | 1 | 1 | schematic, loop | met |
-| Ten cycles: count errors, wrong sign, cycles judged | 0, 0, at least 8 | 0, 0, 20 | 0, 0, 20 | 0, 0, 20 | schematic, loop | met |
-| Model against the settling run | at most 20 % | 10.644 | 6.6648 | 14.054 | schematic and model | met |
-| Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic with the model | met |
-| Bias start from enable | at most 4100 ns | 28.516 | 37.099 | 34.088 | schematic, at 125 C | met |
-| Oscillator start from enable | at most 1024 ns | 81.779 | 124.44 | 58.195 | schematic, at -40 C | met |
-| Oscillator swing at the slow corner | at least 0.45 V | | 0.46737 | | schematic, vco | met |
-| Missing-edge region: wrong sign, points, stuck | 0, at least 24, 0 | 0, 24, 0 | 0, 24, 0 | 0, 24, 0 | schematic, pfdedge | met |
-| Detector start states: late resets, states through the close, release edges | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, pfdstates | met |
-| Detector start states without the clear | 0 | 16 | 16 | 16 | schematic, pfdstates | not met |
-| Detector reset overlap on the extraction | 200 to 400 ps | 279 | 369 | 220 | extracted layout, pfd.toml | met in a hand run |
-| Logic routing violations, setup and hold slack | 0, at least 0, at least 0 | 0, 2.728 ns, 0.102 ns | | | extracted routed logic, flow | met in a hand run |
+| tt_27C_1v80 | 3.90 / 4.00 / 4.10 GHz | 9 / 6 / 4 | 4 / 3 / 2 | 1.241 / 1.208 / 1.197 | 2.957 / 2.969 / 2.884 | 60.72 / 60.73 / 60.68 |
+| ss_125C_1v71 | 3.90 / 4.00 / 4.10 GHz | 5 / 3 / 1 | 3 / 2 / 1 | 1.261 / 1.266 / 1.281 | 3.008 / 3.027 / 3.056 | 61.44 / 61.42 / 61.38 |
+| ff_n40C_1v89 | 3.90 / 4.00 / 4.10 GHz | 13 / 10 / 7 | 5 / 4 / 3 | 1.146 / 1.144 / 1.215 | 2.765 / 2.793 / 3.006 | 58.52 / 58.61 / 59.20 |
 
-The bias and oscillator start rows run at -40 and 125 C at each corner, and the table gives the worse of the two. The overlap row is from `signoff run signoff/pfd.toml` (SIGNOFF PASS), a hand run on commit 5344aa2. The logic's flow rows were not measured in the CI run of 9855848, and their figures are from `signoff sim signoff/mica_lock.toml flow` on commit af25c45, the worst over the flow's slow, slow-cold and fast corners with a 5 % derate (the flow note).
+g is the slope of the pump charge near lock over Icp. The trim table's g = 1.25 lies within the 5 % that the pump_gain_ratio item asks of it at 7 of the nine points, and the code at 4.10 GHz at ss_125C_1v71, where Kvco is highest, is 1, below the 2 to 13 that the architecture asks for (both pending, below).
 
-The start states without the clear are 16 of 32 runs at every corner. From the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps 177 to 480 fC a cycle the way of the set flip-flop. The detector is cleared while en_cp is low, and every start closes right through the clear. A glitch on ref in lock can still leave such a state, which the loop works off by a cycle slip in 1.176, 1.615 and 1.296 us at tt, ss and ff (model, with the blocking gates shut at once).
+The start states without the clear are 16 of 32 runs at every corner. From the 8 starts with one flip-flop set, the edge blocking holds and replays the other edge through each reset, so the detector keeps a whole-cycle error and pumps the way of the set flip-flop. The detector is cleared while en_cp is low, and every start closes right through the clear. A glitch on ref in lock can still leave such a state, which the loop works off by a cycle slip (model, with the blocking gates shut at once; not run on transistors).
+
+The drawn blocks have their own sign-off configurations, run in the same CI run: `signoff/pfd.toml` (reset overlap on the extraction, 200 to 400 ps) and `signoff/cp.toml` (up and down current match at trim 7 within 3 %), each with DRC in Magic and KLayout and LVS. The reset overlap on the extraction was 291.4, 384.0 and 230.5 ps at tt, ss and ff, the pump's current match 0.87, 2.28 and 0.63 %, both configurations were clean in both DRC decks and matched in LVS, and the planted via fault of the pump was caught.
 
 ### Open items
 
-These items stand on the pending list, and the macro is not signed off while they do.
+The macro is not signed off while these items stand on the pending list. The list in `signoff/pending` gives each with its figures and reason.
 
 | Item | State |
 |---|---|
-| Detector layout in the loop | drawn, clean in DRC and LVS, overlap met on the extraction, but the loop's benches still simulate its schematic, and its prediction time on the extraction is 101 ps at ss_125C_1v71 against the architecture's 80 ps |
-| Pump layout | not drawn, so the extraction is not run back in the loop and the planted via fault waits for it |
-| Detector-pump gain g | must stay within 5 % of 1.15, where bench spe gives -9.0 % to +3.7 % over corners and 0.55 to 1.25 V, and -10.6 % to +8.4 % over the 16 samples at tt (hand runs, commit f015d54) |
-| Oscillator start-up loop gain | 2.16 in band 15 at ss_125C_1v71 and 1.62 at ss, -40 C, 1.71 V against the architecture's 2.5, though the oscillator still starts (124 ns at ss, -40 C) |
+| Detector start states without the clear | 16 of 32 runs at every corner, see above |
+| Ten-cycle slope against the model | 23.2 % at tt, 10.8 % at ss and 2.8 % at ff against 10 % |
+| Detector-pump gain g | within 5 % of 1.25 at 7 of the nine lock points; not measured over the mismatch samples on both extractions |
+| Trim codes at the fast-Kvco points | code 1 at 4.10 GHz at ss, below the 2 to 13 of the architecture, because the unit current is still 8 uA |
+| Pump wiring on sup | 70.0 fF against the architecture's 40 fF |
+| Reference duty limits on the drawn blocks | searched on the schematic only, see Operating conditions |
+| Static phase error read over one cycle | the charge of one reference cycle moves by more than the search's tolerance from cycle to cycle, so the last 10 ps of the figure is not settled |
+| Oscillator start-up loop gain | 2.16 in band 15 at ss_125C_1v71 and 1.62 at ss, -40 C, 1.71 V against the architecture's 2.5; the oscillator still starts (vco_start_from_enable above) |
 | Cycle slip on transistors | whether a whole-cycle state from a glitch in lock lasts has not been run on transistors |
 | Ten-cycle start span | the pump-off check judges four feedback periods, not the eleven that the ten cycles span |
+| This datasheet | the macro's area is not known, because only the detector, the pump and the logic are drawn |
+| CI budget | the whole CI is over its CPU aim (README, section CI) |
 
 ## Power
 
-Power in lock is 16.134 mW at tt_27C_1v80 for every analog block on transistors (loop bench, CI run of 9855848), against the specification's 35 mW. The blocks below were measured alone, and the rest were not.
+Power in lock is 16.19 mW at tt_27C_1v80, 14.45 mW at ss_125C_1v71 and 18.55 mW at ff_n40C_1v89 (loop bench, whole CI run of 2fa4b9d, the mean supply current over the last eight reference cycles of its ten-cycle runs), against the specification's 35 mW at typical.
 
-| Block | Budget at typical | Measured at tt_27C_1v80 | Run |
+The blocks' shares at tt_27C_1v80 come from `bench/power_split.py`, which reran that run's late ten-cycle deck with each block of the core on a 0 V supply source of its own, over the same window (13.14 to 45.14 ns; a hand run of the script on the CI run's deck; `make power-split` runs the loop bench at tt and then the same script on its deck, and has not been run whole). The blocks add up to the whole supply to the last digit shown. The detector and the pump are extracted, every other block is on its schematic.
+
+| Block | Budget at typical | Supply current | Power |
 |---|---|---|---|
-| vco (core and tail) | 3.0 mA | 3.19 mA (band 13, vctrl 0.9 V) | model bench oscillator run, CI 9855848, schematic |
-| cp | 0.6 mA | 0.477 mA idle at trim 7, vctrl 0.9 V | hand run, pump note, schematic |
-| pfd | 0.2 mA | 0.144 mA in lock | model bench detector timing deck, CI 9855848, schematic |
-| lockdet | 0.05 mA | 0.016 mA | model bench lock window deck, CI 9855848, schematic |
-| vpreset | 20 uA while selected | 19.9 uA while selected | model bench, CI 9855848, schematic |
-| div2_cml, cml2cmos, div8_tspc, div4_tspc, outbuf, bias, refbuf | 1.5, 0.6, 0.5, 0.1, 3.0, 0.3, 0.05 mA | not measured alone | |
+| vco (core and tail) | 3.0 mA | 3.164 mA | 5.696 mW |
+| outbuf | 3.0 mA | 2.793 mA | 5.027 mW |
+| div2_cml | 1.5 mA | 1.542 mA | 2.776 mW |
+| cp | 0.6 mA | 0.559 mA | 1.006 mW |
+| cml2cmos | 0.6 mA | 0.331 mA | 0.595 mW |
+| bias | 0.3 mA | 0.312 mA | 0.561 mW |
+| pfd | 0.2 mA | 0.145 mA | 0.262 mW |
+| div8_tspc | 0.5 mA | 0.095 mA | 0.170 mW |
+| refbuf | 0.05 mA | 0.026 mA | 0.047 mW |
+| lockdet | 0.05 mA | 0.011 mA | 0.020 mW |
+| div4_tspc, two (logic clock and count) | 0.1 mA | 0.008 mA each | 0.014 mW each |
+| vpreset | 20 uA while selected | 0.000 mA, none selected | 0.000 mW |
+| whole supply | | 8.993 mA | 16.188 mW |
 
-The budgets are those of the architecture's block table.
+The budgets are those of the architecture's block table. The oscillator, div2_cml and the bias draw 3 to 5 % over theirs, and the total is within the specification with 19 mW to spare. The power row's 16.19 mW is the larger of the two ten-cycle runs, 0.002 mW above this one.
 
 ## Area
 
-Only the detector and the logic are laid out, so the macro's area is not known yet.
+Only the detector, the pump and the logic are drawn, so the macro's area is not known.
 
 | Block | Size | Area | From |
 |---|---|---|---|
-| pfd | 56.6 x 6.95 um | 389.1 um2 | drawn cell, hand run on commit 5344aa2 |
-| logic | 219.92 x 219.92 um die | 20,635 um2 of cells (2,008 cells, without 607 tap cells and fill) | ORFS flow on commit af25c45 |
+| pfd | 56.6 x 6.95 um | 389.1 um2 | drawn cell (`layout/pfd_cp.py`); area from `signoff run signoff/pfd.toml` in the same CI run, size from the detector note |
+| cp | 156.4 x 111.9 um | 17,505 um2 | drawn cell (`layout/pfd_cp.py`); area from `signoff run signoff/cp.toml` in the same CI run, size from the layout note |
+| logic | 219.92 x 219.92 um die | 20,656 um2 of cells (1,961 cells, without tap cells and fill) | ORFS flow, bench flow in the same CI run |
 
 ## Plots
 
 ![Frequency against band at vctrl 0.4 V and 1.3 V at the three corners](plots/tuning.png)
 
-Band frequencies from the vco bench by `make tuning` on commit e577acd (schematic). The oscillator's tail filter came later, and the range and overlap figures above are the current ones.
+Band frequencies at vctrl 0.4 and 1.3 V from the vco bench in the whole CI run of commit 2fa4b9d (schematic), drawn by `bench/plot_tuning.py`, the plotter of `make tuning`, from that run's tuning tables.
 
 ![Lock transient from vctrl 0 V at 4.00 GHz, tt_27C_1v80](plots/lock_transient.png)
 
-The model's lock from vctrl at 0 V at 4.00 GHz and tt_27C_1v80, the slowest of its eight feedback phases (model of commit 4060967 on the parameter file of the model bench run of commit 1726524, schematic block data). The flag comes at 1.200 us.
+The model's lock from vctrl at 0 V at 4.00 GHz and tt_27C_1v80, the slowest of its eight feedback phases, drawn by `make model-plots` from the parameter file that the model bench wrote in the same run (block data measured with the detector and the pump extracted). The flag comes at 1.216 us.
 
 ![Output phase noise by source at 4.00 GHz, tt_27C_1v80, estimate](plots/phase_noise.png)
 
-Phase noise by source, an estimate from the same model run and parameter file. At 1 MHz the total is -102.9 dBc/Hz, with the pump at -105.0 dBc/Hz and the bias at -107.3 dBc/Hz.
+Phase noise by source, an estimate from the same model run and parameter file. At 1 MHz the total is -103.0 dBc/Hz, with the pump at -105.2 dBc/Hz and the bias at -107.2 dBc/Hz.
 
 ![Drawn detector](plots/pfd_layout.png)
 
-The drawn detector, rendered by `make layout-plot` from the gdstk layout.
+![Drawn pump](plots/cp_layout.png)
+
+The drawn detector and pump, rendered by `make layout-plot` from the gdstk layouts.

@@ -51,6 +51,8 @@ The figures come from `signoff sim signoff/mica_lock.toml flow -j 2` on commit a
 | their area | 20,635 um2 |
 | die | 219.92 x 219.92 um, with 607 tap cells |
 
+In the whole CI run of 2fa4b9d, after the trim table changed, bench flow gave 0 route violations, setup slack 2.823, 2.731 and 3.651 ns at slow, slow_cold and fast, hold slack 0.283, 0.132 and 0.093 ns, and 1,961 cells in 20,656 um2 (18.4 CPU-minutes on two threads).
+
 The worst setup path is the Gray crossing against its own 4 ns bound at slow_cold. The worst clk_logic path is the register read from reg_addr to reg_rdata at slow_cold, with 3.00 ns of slack in the flow's final report. The run took 3.7 minutes of wall time and 6.0 CPU-minutes on two threads, most of it in global and detailed routing.
 
 ## Not covered

@@ -97,27 +97,27 @@ Two unit tests cover the state on the detector alone. With the feedback 100 ps a
 
 ## Plots
 
-The two plots below come from the model of commit 4060967, run on the parameter file that the model bench of commit 1726524 wrote at tt_27C_1v80 on the repaired detector and pump (copied to `tests/cases/model_tt.par`, schematic block data). Both are model estimates. `make model-plots` writes the tables with `mica_model --plots` and renders them with `doc/plot_model.py`, and the PNGs are committed together with that script. The table columns are listed in the model's README (section "Plot tables").
+The two plots below come from the model of commit 2fa4b9d, run on the parameter file that the model bench wrote at tt_27C_1v80 in the whole CI run of that commit, with the detector and the pump extracted (copied to `tests/cases/model_tt.par`). Both are model estimates. `make model-plots` writes the tables with `mica_model --plots` and renders them with `doc/plot_model.py`, and the PNGs are committed together with that script. The table columns are listed in the model's README (section "Plot tables").
 
 ![Lock transient from vctrl 0 V at 4.00 GHz, model estimate, tt_27C_1v80](plots/lock_transient.png)
 
-The lock transient is the run behind `lock_time_us` from 0 V, which is the slowest of the eight feedback phases (8 oscillator cycles added at close). In that run the lock flag comes at 1.200 µs, the error settles at 1.188 µs, and the final phase error is 2.6 ps. At this phase the feedback edge comes first after close, so the detector gives dn pulses of about 3 ns until the slow feedback (17,100 ppm below the reference at 0 V) drifts past the reference, and the pump holds vctrl at 0 V for the first 0.19 µs. vctrl then overshoots to about 0.93 V near 0.5 µs and settles at 0.812 V. While cycles slip, the phase error is measured to the nearest feedback edge and wraps at ±2 ns.
+The lock transient is the run behind `lock_time_us` from 0 V, which is the slowest of the eight feedback phases (8 oscillator cycles added at close). In that run the lock flag comes at 1.216 µs, the error settles at 1.172 µs, and the final phase error is 13.6 ps. At this phase the feedback edge comes first after close, so the detector gives dn pulses of about 3 ns until the slow feedback (17,100 ppm below the reference at 0 V) drifts past the reference, and the pump holds vctrl at 0 V for the first 0.19 µs. vctrl then overshoots to about 0.93 V near 0.5 µs and settles at 0.812 V. While cycles slip, the phase error is measured to the nearest feedback edge and wraps at ±2 ns.
 
 The pump cannot drive vctrl past a rail, because its output devices leave saturation there. The model splits a filter step where vctrl reaches 0 V or VDD, and from there holds vctrl at the rail while C1 discharges into it through R (with the preset on, the pump simply stops). Before this was added, vctrl fell to -1.45 V in the same run on the parameter file of commit 9c1db5f, and the lock from 0 V took 1.352 µs at tt_27C_1v80 against 1.252 µs with the rails held.
 
 ![Output phase noise by source at 4.00 GHz, model estimate, tt_27C_1v80](plots/phase_noise.png)
 
-The phase noise is the estimate from the section "Jitter estimate", at the calibrated lock point (band 6, trim 4, vlock 0.812 V), as single-sideband L(f) = S(f) / 2. The pump dominates up to about 20 MHz, and the bias current above. At 1 MHz the model gives the following values.
+The phase noise is the estimate from the section "Jitter estimate", at the calibrated lock point (band 6, trim 3, vlock 0.812 V), as single-sideband L(f) = S(f) / 2. The pump dominates up to about 20 MHz, and the bias current above. At 1 MHz the model gives the following values.
 
 | Source | L(1 MHz) (dBc/Hz) |
 |---|---|
-| Pump | -105.0 |
-| Bias | -107.3 |
-| Oscillator | -121.6 |
-| Filter resistor | -125.3 |
-| Total | -102.9 |
+| Pump | -105.2 |
+| Bias | -107.2 |
+| Oscillator | -121.4 |
+| Filter resistor | -125.2 |
+| Total | -103.0 |
 
-Integrated from 10 kHz to 100 MHz, the same spectra give `rj_estimate_ps` = 0.712 ps in the full run of that parameter file (pump 0.582, bias 0.398, oscillator 0.085 and filter resistor 0.052 ps), as the model bench printed in the run of commit 1726524. A unit test checks that the table, integrated between its rows, gives each source's rms value within 2 %.
+Integrated from 10 kHz to 100 MHz, the same spectra give `rj_estimate_ps` = 0.705 ps in the full run of that parameter file (pump 0.571, bias 0.402, oscillator 0.086 and filter resistor 0.052 ps), as the model bench printed in the CI run of commit 2fa4b9d. A unit test checks that the table, integrated between its rows, gives each source's rms value within 2 %.
 
 ## Corner sets
 

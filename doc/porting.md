@@ -14,17 +14,17 @@ MICA-Lock takes its detector from K. Park and I.-C. Park, "Fast Frequency Acquis
 
 The specification fixes a 250 MHz reference and a divide-by-16 feedback path to 4.00 GHz. The period is 4 ns against 2.68 ns in the original, whose reset width the paper does not give. On the extraction our reset overlap is 279, 369 and 220 ps at tt, ss and ff (detector note, section Reset overlap), 5.5 to 9.2 % of the period. By section II of the paper a plain detector would then give the wrong sign from about 327 to 340 deg up to 360 deg, which the specification's phase-sign row (±350 deg) reaches.
 
-The oscillator covers 3.65 to 4.35 GHz at typical in 16 bands, which leaves -5.7 % and +6.8 % for corner shift (the MICA-Lock architecture, section Frequency plan and loop). The vco bench in the whole CI run of commit 9855848 (schematic) gives 3.6388 to 4.3317 GHz at tt, 3.4592 to 4.2070 GHz at ss and 3.7873 to 4.4312 GHz at ff, with adjacent bands overlapping by at least 43.918 %.
+The oscillator covers 3.65 to 4.35 GHz at typical in 16 bands, which leaves -5.7 % and +6.8 % for corner shift (the MICA-Lock architecture, section Frequency plan and loop). The vco bench in the whole CI runs of commits 9855848 and 2fa4b9d (schematic, the same figures in both) gives 3.6388 to 4.3317 GHz at tt, 3.4592 to 4.2070 GHz at ss and 3.7873 to 4.4312 GHz at ff, with adjacent bands overlapping by at least 43.918 %.
 
 ## Oscillator
 
 The paper describes its oscillator only by range and tuning. The specification asks for an NMOS-PMOS cross-coupled LC core, and we keep it for two reasons:
 - The tank sets the frequency, so process and temperature move the bands by about 5 % (above), where a ring's frequency follows every device and wire delay. On this kit an extracted ring runs at 0.45 to 0.8 of its bare schematic (the tool notes, section Design facts), far more than the margin that the bank leaves for corner shift.
-- Flicker noise sets a ring's phase noise on this kit (same section). The LC core alone gives -116.6 dBc/Hz at 1 MHz and 0.085 ps of the 0.71195 ps jitter estimate at tt (model bench, CI run of 9855848, schematic block data, estimate).
+- Flicker noise sets a ring's phase noise on this kit (same section). The LC core alone gives -116.6 dBc/Hz at 1 MHz and 0.086 ps of the 0.705 ps jitter estimate at tt (model bench, CI run of 2fa4b9d, oscillator on its schematic, estimate).
 
-The coil is a pi model of 1.5 nH with a Q of 10 at 4 GHz and 27 C, outside every drawn cell. Its aluminium resistance rises with temperature, so at the slow corner and 125 C the Q falls to about 7.2 and the swing to 0.46737 V per side, against a floor of 0.45 V (design review finding DR-7, vco bench in the same CI run).
+The coil is a pi model of 1.5 nH with a Q of 10 at 4 GHz and 27 C, outside every drawn cell. Its aluminium resistance rises with temperature, so at the slow corner and 125 C the Q falls to about 7.2 and the swing to 0.46737 V per side, against a floor of 0.45 V (design review finding DR-7, vco bench, CI runs of 9855848 and 2fa4b9d).
 
-The original's three coarse capacitors become a 4-bit MIM bank. Sixteen bands of overlapping range need a bank LSB of at most 0.6 of the varactor's swing at every corner (DR-2). The varactor is sliced with offset bias so that Kvco stays within ±10 % over 0.55 to 1.25 V. Over the bands Kvco runs from 74.6 to 109.5 MHz/V (bands 13 and 1, model bench, same run), which the calibration below takes up.
+The original's three coarse capacitors become a 4-bit MIM bank. Sixteen bands of overlapping range need a bank LSB of at most 0.6 of the varactor's swing at every corner (DR-2). The varactor is sliced with offset bias so that Kvco stays within ±10 % over 0.55 to 1.25 V. Over the bands Kvco runs from 74.6 to 109.5 MHz/V (bands 13 and 1, model bench at tt, CI run of 9855848; 74.7 to 108.6 MHz/V in the CI run of 2fa4b9d), which the calibration below takes up.
 
 ## Devices and supply
 
@@ -42,9 +42,9 @@ The pump's unit current is VDD/3 across a res_high_po resistor of the filter res
 The original tunes its coarse capacitors and then tracks. Here the logic picks the band and trims the pump before the loop closes (the logic note):
 - A binary search counts the oscillator divided by 64 over 512 logic cycles at VDD/2, and needs no divider, because at the target the window holds exactly 512 counts.
 - The search result and its neighbour are counted at VDD/3 and 2·VDD/3 over 8192 cycles each. The band whose mean count is nearer the target is kept, which keeps the lock point near VDD/2 and counts both end bands (DR-4, DR-8).
-- The kept band's count difference is its gain. A 16-entry table turns it into the trim that holds g·Icp·Kvco at 13,500 uA·MHz/V, where g is the detector-pump gain at the typical lock point (DR-13, DR-20), now 1.32 as measured with the drawn detector simulated as its extraction.
+- The kept band's count difference is its gain. A 16-entry table turns it into the trim that holds g·Icp·Kvco at 13,500 uA·MHz/V, where g is the detector-pump gain at the typical lock point (DR-13, DR-20), now 1.25, the centre of the model bench's nine lock-point slopes with the drawn detector and pump simulated as their extractions.
 
-The trim follows the loop gain and not Icp alone, because the loop sees the pump's slope near lock, 1.12 to 1.17 of Icp at the nine lock points of the model bench (the model bench note). While the table centred Icp·Kvco the bandwidth ran 3.26 to 3.60 MHz, with the table for g = 1.15 of the schematics it ran 2.8523 to 2.9937 MHz at the three corners (model, CI run of 9855848), and with the table for g = 1.32 it runs 2.68 to 2.99 MHz on the detector's extraction (model bench, hand runs of commit 261a542). Calibration takes about 0.6 ms, and lock follows in 1.04 to 1.788 us (same run).
+The trim follows the loop gain and not Icp alone, because the loop sees the pump's slope near lock, 1.144 to 1.281 of Icp at the nine lock points of the model bench with both drawn blocks extracted (CI run of 2fa4b9d). While the table centred Icp·Kvco the bandwidth ran 3.26 to 3.60 MHz, with the table for g = 1.15 of the schematics it ran 2.8523 to 2.9937 MHz at the three corners (model, CI run of 9855848), with the table for g = 1.32 it ran 2.68 to 2.99 MHz on the detector's extraction (model bench, hand runs of commit 261a542), and with the table for g = 1.25 it runs 2.765 to 3.056 MHz on both extractions (model bench, CI run of 2fa4b9d). Calibration takes about 0.6 ms, and lock follows in 1.04 to 1.716 us (same run).
 
 ## Detector
 

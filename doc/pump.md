@@ -163,7 +163,7 @@ Every sample stays within 50 ps (5.0 to 49.0 ps), but two exceed the 35 ps that 
 
 The runs above used the detector before its clear and resizing. On the merged detector and pump (commit f015d54, `signoff sim signoff/mica_lock.toml spe --corner tt_27C_1v80 --samples 16`, schematic) the 16 samples at tt gave 2.0 to 28.3 ps, with the typical run at 7.9 ps. g over the samples ran -10.6 % to +5.5 %, -6.9 % to +8.4 % and -4.9 % to +5.7 % about its means of 1.114, 1.166 and 1.172 at 0.55, 0.9 and 1.25 V, still outside the 5 % of the bandwidth budget. One sample first stopped the bench, because a search point only 10 ps beyond the lock point lengthened up by 4.4 ps, and each direction's side point now reaches within 4 ps of 20 ps beyond the lock point. The samples at ss were not rerun on the merged detector.
 
-Against the typical run's g (1.118, 1.103 and 1.137), the samples' g runs from 0.891 to 1.146 of it. `build/bin/mica_model tests/cases/model_tt.par --slope-scale X` on the corner set of the same merged blocks (model bench, tt, commit 1726524) gives 2.57, 2.67 and 2.66 MHz at 3.90, 4.00 and 4.10 GHz for X = 0.891, and 3.30, 3.43 and 3.42 MHz for X = 1.146, with phase margins of 60.5 to 61.0 deg. Both extremes stay inside 2.5 to 3.5 MHz, without the margin that the plan keeps for the drawn blocks.
+Against the typical run's g (1.118, 1.103 and 1.137), the samples' g runs from 0.891 to 1.146 of it. `build/bin/mica_model PARAMETERS --slope-scale X` on the parameter file of the same merged blocks (model bench, tt, commit 1726524, then kept as `tests/cases/model_tt.par`) gives 2.57, 2.67 and 2.66 MHz at 3.90, 4.00 and 4.10 GHz for X = 0.891, and 3.30, 3.43 and 3.42 MHz for X = 1.146, with phase margins of 60.5 to 61.0 deg. Both extremes stay inside 2.5 to 3.5 MHz, without the margin that the plan keeps for the drawn blocks.
 
 ## Noise
 

@@ -145,3 +145,21 @@ Two other cuts were measured and left out.
 - A larger step limit in the charge decks, which the section above already rejected.
 
 A clean-clone run of 28718c4, which has all of these cuts, was still running its rows 85 minutes in, when this was written. The loop bench had ended at ss_125C_1v71 after 73.6 minutes (103.3 in the run of 867ee04), while at tt_27C_1v80 it was in its last ten-cycle run and at ff_n40C_1v89 in its third settled tank run. The oscillator bench had 202 of its 291 decks done, because its runs wait for slots like every other and it started late.
+
+## The run of 28718c4 and CI's run of f6144d7
+
+CI's own run of f6144d7, whose code is that of 28718c4, passed in 6589 s (109.8 minutes), 10 minutes inside the limit. The clean-clone run of 28718c4 shows where the time went. Its rows ended 98.2 minutes into signoff, and the filter fault's model bench at tt was still running 9.7 minutes later, when that run was stopped.
+
+- The loop bench's chain waited for slots. At ff_n40C_1v89 its settling run ended 35 minutes into the rows and the bench 98 minutes in, while its remaining runs (the pump's operating point and curve, the tank runs, the check and the ten-cycle runs) took about 26 CPU-min in series. The pump's operating point of 6 CPU-s waited 18 minutes for a slot, and a tank run of 64 CPU-s took 24 minutes from its deck to its end. Every waiting run polled the slots, so the one that took a freed slot was chosen by chance, and the benches with many short decks took most of them. From minute 90 the loop's ff corner ran alone with its two ten-cycle runs while six cores stood idle.
+- The filter fault reran 81 decks of the model bench, 41.8 CPU-min, although it changes one resistor of the filter. The decks that did not use the filter included the bench's cells file, which holds the filter, so their keys changed with it, and the pump's charge decks instantiated the filter although vctrl was held by a source.
+- The model and loop benches ran some band decks that the oscillator bench ran too (bands 1 and 13 and the loop's band at 0.4 and 1.3 V, with their probes), under other names and with other cells files, so they were not shared.
+
+Three changes followed (commits 73dac87 and 2fa4b9d).
+
+- Runs take the slots in the order they asked for them, and the loop bench's runs go ahead of the rest (`bench/machine.py`, section "The queue"). `tests/slot_queue_test.py` checks the order and the count of runs at once. A first version had every waiting run read the queue ten times a second and test each ticket ahead of it for a live process, which took 7 to 8 % of a core in each model bench process, so only the first ticket is tested now and the tickets beyond the second look every 0.5 s.
+- A deck's key leaves out every subcircuit that the deck does not instantiate, directly or through another subcircuit, and blank lines, and it names written files by their place, so the model bench's band runs share the oscillator bench's and a faulted run shares every deck that does not reach the faulted cell. The start-up file is keyed by its text with the project's folder taken out, because a fault runs from a copy. `tests/shared_decks_test.py` has cases for each of these. In the run of 2fa4b9d, 58 runs were taken from another run of the same deck, against 27 in the run of 28718c4.
+- The pump's charge decks leave out the filter. Its nodes start at vctrl, so it draws no current from the holding source: one charge deck of bench spe at tt read -4.16947e-17 C with it and -4.1695e-17 C without. `signoff sim signoff/mica_lock.toml model --corner tt_27C_1v80` then gave the same figures as the CI run of 28718c4 to the last digit printed (bandwidth 2.88379, 2.96898 and 2.95689 MHz, g 1.24101, 1.20813 and 1.1966, rj 0.705354 ps). With the faulted filter in a copy, the keys of 60 of its 62 shared decks matched the rows' run; lpf_ac and vpreset_dc, which use the filter, did not.
+
+A larger step limit in bench spe's charge decks was measured again and left out (one CI deck of 28718c4 at tt, 0.55 V, by hand). With trtol 1 and a 25 ps limit the charge moved by 0.04 fC and the fb crossing by 0.8 ps against a 1 ps limit, while 1, 2 and 4 ps agreed within 0.015 fC and 0.01 ps. It took 15.1 CPU-s against 24.1 with six decks side by side, but trtol 1 with 10 ps took 26.2, and the default trtol with 10 to 100 ps moved the charge by 0.3 to 2.4 fC.
+
+The clean-clone run of 2fa4b9d then took 104.8 minutes and 784.0 CPU-min (README, CI table), against 118.1 minutes and 856.0 CPU-min for 867ee04, with every figure of the results table the same as in the run of 867ee04. The filter fault took 1.2 CPU-min against 42.4 and the faults 142 s in all. The loop bench ended 65.9 to 67.5 minutes into the rows, and the model and oscillator benches, which now waited behind it, ended the rows at 100 minutes. Most of the CPU saved is the filter fault's, because the band runs that the benches share are few. Two things were seen in that run and left for a later change. The loop bench's runs through the shared helpers (its pump DC sweep, vpreset and detector timing decks) are ranked with the rest, so its pump DC sweep waited about 10 minutes, and a first-ranked run can still wait for another bench's run of a shared deck that is queued behind every other. With the loop no longer last, the model bench's chain (settled oscillator, band runs, pump curves, noise) sets the end of the rows.

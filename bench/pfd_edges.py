@@ -22,6 +22,12 @@ MAX_STEP = 10e-12
 # holds an edge and never replays it keeps the other output on and resets no more.
 RESET_GAP = 1.5 * PERIOD
 SWEEP_DECKS = 4
+# Periods 3 to 5 are judged. Bench pfdcp judges periods 2 and 3, which keep the sign of its phase
+# points, but a lost edge can show only later: at ss, -40 C, 1.71 V on both extractions the reference
+# at 85 % duty and -325 deg gave -340.8 fC over periods 2 and 3 and +38.6 fC, the wrong sign, over
+# periods 3 to 5 (hand runs of bench/pfd_edges.py on the cells of the CI run of 2fa4b9d).
+JUDGED_FROM = 2
+JUDGED_TO = 5
 
 
 def pulse(source, delay, duty, vdd):
@@ -47,9 +53,9 @@ def points(skew, duties, phases):
 
 
 def sweep_deck(state, vdd, items, max_step):
-    stop = START + pfdcp.JUDGED_TO * PERIOD + 0.2e-9
-    start = START + pfdcp.JUDGED_FROM * PERIOD
-    end = START + pfdcp.JUDGED_TO * PERIOD
+    stop = START + JUDGED_TO * PERIOD + 0.2e-9
+    start = START + JUDGED_FROM * PERIOD
+    end = START + JUDGED_TO * PERIOD
     lines = [pfdcp.circuit(vdd), *state, ".save i(vsense) v(up) v(dn)", ".control",
              "set num_threads=1", "set wr_singlescale"]
     for index, (label, duty, _, ref_delay, fb_delay) in items:
@@ -66,8 +72,8 @@ def sweep_deck(state, vdd, items, max_step):
 
 def reset_gap(path, vdd):
     # Longest stretch of the judged cycles, from its start to its end, without up and dn both high
-    start = START + pfdcp.JUDGED_FROM * PERIOD
-    end = START + pfdcp.JUDGED_TO * PERIOD
+    start = START + JUDGED_FROM * PERIOD
+    end = START + JUDGED_TO * PERIOD
     try:
         rows = [[float(field) for field in line.split()] for line in path.read_text().splitlines()
                 if line.strip()]

@@ -502,10 +502,13 @@ extracted detector and pump unless an entry says schematic or model.
      - Two probes of the ten-cycle deck find the loop's zero-charge phase, and the runs are
        placed 30 ps either way about it (18.8 ps at tt, 1.7 ps at ss). The prediction margin
        before the delayed edge is 25.9, 32.7 and 23.3 ps on the shielded extraction, so the
-       80 ps part of layout_pfd went with it. The duty search is not repeated yet (pending
-       duty_limits_extraction).
+       80 ps part of layout_pfd went with it. The duty search was repeated at ss, -40 C,
+       1.71 V on both extractions: the right sign down to 0.80 ns high and 0.70 ns low,
+       whole replay from 1.60 ns high at +350 deg and 1.20 ns low (detector note, section
+       Reference duty). It showed that periods 2 and 3 miss a lost edge, so bench pfdedge
+       judges periods 3 to 5 again.
      - The loop bench's zero_charge_ps and charges at every corner, the model bench's timing
-       deck.
+       deck; the duty search by hand runs of bench/pfd_edges.py (not in CI).
    * - R5-6
      - The whole CI of 05a9b1c took about 357 CPU-min, so a 2-core machine could not finish it
        within 120 minutes (DR-27, DR-31).

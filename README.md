@@ -49,7 +49,7 @@ The cells and their area leave out the tap and fill cells. The figures come from
 
 ## Results
 
-The macro is not signed off. The results table below comes from the whole clean-clone CI run of 2fa4b9d, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the duty search on the extraction, the read cycle of bench spe, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the datasheet's refresh and the CI budget. The From column says which cells were simulated as extractions.
+The macro is not signed off. The results table below comes from the whole clean-clone CI run of 2fa4b9d, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the read cycle of bench spe, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the macro's area for the datasheet and the CI budget. The From column says which cells were simulated as extractions.
 
 <!-- results:begin -->
 Figures from `signoff run signoff/mica_lock.toml` on commit 2fa4b9d. 
@@ -146,7 +146,7 @@ Whole CI on a clean clone of commit 2fa4b9d with HOME empty, 8 cores: 104.8 min 
 | fault filter_resistor_1k5 | none | 81 | 1.2 | CPU |
 <!-- ci:end -->
 
-That run finished in 104.8 minutes against CI's limit of 120, and its 784 CPU-min are still over the 357 of 05a9b1c and far over the aim of 200 (design review, finding DR-31), so the budget stays on `signoff/pending` as ci_cpu_budget. On 2 cores it would take about half its total plus its longest job (the loop bench, 68 minutes), 460 minutes. The rows are bound by the machine's throughput, and this machine's speed moves by about a factor of two from hour to hour, so one commit can land on either side of the limit: CI's own run of 286bf92 was stopped at 120 minutes, and its run of f6144d7 passed in 109.8 minutes (failure note "CI: over the 40 minute budget", sections "The run of 286bf92" and "The run of 28718c4 and CI's run of f6144d7"). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`). The loop bench's band search, fit and settling run start at once, and while they run the slotted runs take that many fewer slots. The slotted runs take free slots in the order they asked, the loop bench's runs first, because the loop's runs follow one another: its slowest corner ended 67.5 minutes into the rows, against 97.9 in the run of 28718c4, and the model and oscillator benches ended the rows at 100 minutes. A deck that two benches run alike, such as the settled oscillator and the band runs of the oscillator, loop and model benches, is simulated once and its output kept in `build/decks`, keyed by the deck's text with the subcircuits that it reaches, so that a fault's rerun of a bench takes every run that does not reach the faulted cell (the filter fault took 1.2 CPU-min against 42.4 in the run of 867ee04). `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states, the model bench's pump curves) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`, `make power-split`), with their results in `doc/`.
+That run finished in 104.8 minutes against CI's limit of 120, and its 784 CPU-min are still over the 357 of 05a9b1c and far over the aim of 200 (design review, finding DR-31), so the budget stays on `signoff/pending` as ci_cpu_budget. On 2 cores it would take about half its total plus its longest job (the loop bench, 68 minutes), 460 minutes. The rows are bound by the machine's throughput, and this machine's speed moves by about a factor of two from hour to hour, so one commit can land on either side of the limit: CI's own run of 286bf92 was stopped at 120 minutes, and its run of f6144d7 passed in 109.8 minutes (failure note "CI: over the 40 minute budget", sections "The run of 286bf92" and "The run of 28718c4 and CI's run of f6144d7"). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`). The loop bench's band search, fit and settling run start at once, and while they run the slotted runs take that many fewer slots. The slotted runs take free slots in the order they asked, the loop bench's runs first, because the loop's runs follow one another: its slowest corner ended 67.5 minutes into the rows, against 97.9 in the run of 28718c4, and the model and oscillator benches ended the rows at 100 minutes. A deck that two benches run alike, such as the settled oscillator and the band runs of the oscillator, loop and model benches, is simulated once and its output kept in `build/decks`, keyed by the deck's text with the subcircuits that it reaches, so that a fault's rerun of a bench takes every run that does not reach the faulted cell (the filter fault took 1.2 CPU-min against 42.4 in the run of 867ee04). Bench pfdedge judges periods 3 to 5 again since a later commit, because periods 2 and 3 missed a lost edge in a duty search (failure note "CI: over the 40 minute budget", section "Bench pfdedge's judged periods"); by its deck length this adds about 16 CPU-min to the run above, and no whole run has been made with it. `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states, the model bench's pump curves) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`, `make power-split`), with their results in `doc/`.
 
 ## Commands
 

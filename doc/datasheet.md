@@ -42,7 +42,7 @@ The coil is a pi model (1.5 nH, Q of 10 at 4 GHz and 27 C) across the tank and l
 | Reference duty | 40 to 60 %, so the reference stays high and low for at least 1.60 ns | detector note, section Reference duty |
 | Reference drive in the benches | 200 ohm source, 40 ps edges | detector note |
 
-The accepted duty has its least margin at the slow, cold crossing (ss, -40 C, 1.71 V), where the detector needs 1.15 ns high and 0.62 ns low. This leaves 0.45 ns on the high time and 0.98 ns on the low time (hand runs of `bench/pfd_edges.py`, schematic, on the detector before its clear). The clear lengthened the replay of a held edge by 33 ps at that crossing, which comes off the margin on the high time. On the drawn blocks, with both extracted, a held edge is replayed 1725 ps after it arrives at ss_125C_1v71 against 1436 ps on the schematic (`bench/pfd_timing.sp` by hand), so the margin on the high time is smaller again, and the limits have not been searched on the drawn blocks (pending, duty_limits_extraction). A shorter high time loses a held edge, and the detector then pumps the wrong way near +350 deg.
+The duty was searched at the slow, cold crossing (ss, -40 C, 1.71 V), where the schematic's search had found the least margin. There, with the detector and the pump extracted, the detector keeps the right sign down to 0.80 ns high (the least tried) and 0.70 ns low, so 40 to 60 % leaves 0.8 ns on the high time and 0.9 ns on the low time (hand runs of `bench/pfd_edges.py` judged over periods 3 to 5, in steps of 100 to 200 ps; the detector note, section Reference duty). A held edge is replayed in every period only from 1.60 ns high at +350 deg, 1.50 ns at +345 deg, and from 1.20 ns low, so a 40 % reference is at the edge of that: below it the detector still pumps the right way but with a small fraction of the charge. With 0.60 ns low or less it pumps the wrong way at -325 deg.
 
 ## Calibration and lock
 
@@ -163,7 +163,6 @@ The macro is not signed off while these items stand on the pending list. The lis
 | Detector-pump gain g | within 5 % of 1.25 at 7 of the nine lock points; not measured over the mismatch samples on both extractions |
 | Trim codes at the fast-Kvco points | code 1 at 4.10 GHz at ss, below the 2 to 13 of the architecture, because the unit current is still 8 uA |
 | Pump wiring on sup | 70.0 fF against the architecture's 40 fF |
-| Reference duty limits on the drawn blocks | searched on the schematic only, see Operating conditions |
 | Static phase error read over one cycle | the charge of one reference cycle moves by more than the search's tolerance from cycle to cycle, so the last 10 ps of the figure is not settled |
 | Oscillator start-up loop gain | 2.16 in band 15 at ss_125C_1v71 and 1.62 at ss, -40 C, 1.71 V against the architecture's 2.5; the oscillator still starts (vco_start_from_enable above) |
 | Cycle slip on transistors | whether a whole-cycle state from a glitch in lock lasts has not been run on transistors |

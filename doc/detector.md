@@ -107,7 +107,7 @@ lockdet, replaced by 2 fF on up and dn in the same deck, changed the rise figure
 
 ## Reference duty
 
-The duty limits below were searched on the netlist before the clear and have not been searched again. At the worst crossing the held edge now takes 1458 ps to replay against 1425 ps before (see Timing), and those 33 ps come off the margin on the high time.
+The duty limits in the table below were searched on the netlist before the clear, and those on both extractions at the end of this section. At the worst crossing the held edge took 1458 ps to replay on the schematic with the clear against 1425 ps before (see Timing).
 
 The accepted reference duty is 40 to 60 % at 250 MHz, so the reference must stay high and low for at least 1.60 ns. At the worst crossing (ss, -40 C, 1.71 V) the detector needs 1.15 ns high and 0.62 ns low, which leaves a margin of 0.45 ns on the high time and 0.98 ns on the low time. There it gives the right sign from 28.75 to 84.5 % duty.
 
@@ -125,6 +125,17 @@ We searched the least high and low time by hand with `bench/pfd_edges.py --duty 
 | ss, -40 C, 1.71 V | 1.15 ns (28.75 %) | 0.62 ns (15.5 %) | +345 and +350 deg for the high time, -325 to -350 deg for the low time |
 
 At the worst crossing the low-time limit was the same at all six negative phases, and +345 deg kept the right sign down to 1.10 ns, so a search at +-350 deg finds both limits. The search first ran with a 50 ps step limit, which moved both limits by 10 to 20 ps (see the failure notes).
+
+### On both extractions
+
+The search was made again at ss, -40 C, 1.71 V with the detector and the pump extracted and the route in the core netlist (`bench/pfd_edges.py` by hand, with the hand header of that crossing and the cells file of bench pfdedge in the CI run of 2fa4b9d, 10 ps step limit). Each point is judged over periods 3 to 5. The steps were 100 ps on the high time and 100 to 200 ps on the low time, coarser than the 10 ps of the schematic's search.
+
+| Time held by the reference | Right sign | Whole replay | Wrong sign or stuck |
+|---|---|---|---|
+| high, at +345 and +350 deg | from 0.80 ns (20 %), the least tried | from 1.50 ns at +345 deg and 1.60 ns at +350 deg | none down to 0.80 ns |
+| low, at -325, -340 and -350 deg | from 0.70 ns (82.5 %) | from 1.20 ns (70 %) | -325 deg at 0.60 ns (85 %) down to 0.30 ns; no reset at 0.20 ns (95 %) |
+
+With the held edge replayed whole, the pump puts 343 fC over the three periods at +345 and +350 deg, and 724 to 733 fC at the negative phases. Below that the sign stays right, but the charge falls to 5 to 22 fC at the positive phases and to 16 to 125 fC at the negative ones: the edge is no longer replayed in every period, and the detector pumps the right way only in part of them. So the accepted 40 to 60 % keeps the right sign with 0.8 ns to spare on the high time and 0.9 ns on the low time, but at +350 deg a 40 % reference is at the edge of the whole replay: 37.5 % (1.50 ns) gave 22.5 fC there against 342.9 fC at 40 %. Over periods 2 and 3 the same deck at 85 % and -325 deg gave -340.8 fC, the right sign, so bench pfdedge judges periods 3 to 5.
 
 ## Missing-edge bench
 

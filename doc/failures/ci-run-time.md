@@ -163,3 +163,7 @@ Three changes followed (commits 73dac87 and 2fa4b9d).
 A larger step limit in bench spe's charge decks was measured again and left out (one CI deck of 28718c4 at tt, 0.55 V, by hand). With trtol 1 and a 25 ps limit the charge moved by 0.04 fC and the fb crossing by 0.8 ps against a 1 ps limit, while 1, 2 and 4 ps agreed within 0.015 fC and 0.01 ps. It took 15.1 CPU-s against 24.1 with six decks side by side, but trtol 1 with 10 ps took 26.2, and the default trtol with 10 to 100 ps moved the charge by 0.3 to 2.4 fC.
 
 The clean-clone run of 2fa4b9d then took 104.8 minutes and 784.0 CPU-min (README, CI table), against 118.1 minutes and 856.0 CPU-min for 867ee04, with every figure of the results table the same as in the run of 867ee04. The filter fault took 1.2 CPU-min against 42.4 and the faults 142 s in all. The loop bench ended 65.9 to 67.5 minutes into the rows, and the model and oscillator benches, which now waited behind it, ended the rows at 100 minutes. Most of the CPU saved is the filter fault's, because the band runs that the benches share are few. Two things were seen in that run and left for a later change. The loop bench's runs through the shared helpers (its pump DC sweep, vpreset and detector timing decks) are ranked with the rest, so its pump DC sweep waited about 10 minutes, and a first-ranked run can still wait for another bench's run of a shared deck that is queued behind every other. With the loop no longer last, the model bench's chain (settled oscillator, band runs, pump curves, noise) sets the end of the rows.
+
+## Bench pfdedge's judged periods
+
+The change that judged bench pfdcp's phase points over periods 2 and 3 (commit 011fe48) reached bench pfdedge as well, because bench pfdedge took its window from bench pfdcp, and it was checked on bench pfdcp's phase points only. A search of the reference duty at ss, -40 C, 1.71 V on both extractions then showed that the shorter window can miss a lost edge: with the reference at 85 % duty (0.6 ns low) and -325 deg, the net charge was -340.8 fC over periods 2 and 3 and +38.6 fC, the wrong sign, over periods 3 to 5 (hand runs of `bench/pfd_edges.py` on the cells of the CI run of 2fa4b9d). Bench pfdedge judges periods 3 to 5 again, with a window of its own. At the three corners of the CI, with the header and cells of that run, the 24 points at 40 and 60 % duty gave no wrong sign and no stuck point over periods 3 to 5 (at ss_125C_1v71 +287.7 to +288.1 fC at positive phases and -426.3 to -427.1 fC at negative ones), so its rows keep the verdict that the CI run of 2fa4b9d gave. Its decks run 21.2 ns again instead of 13.2 ns, which adds about 16 CPU-min to the 26.2 that it took in that run (from the deck length; no whole run has been made with it).

@@ -432,7 +432,8 @@ Review of the layout
 The findings R5-1 to R5-6 come from the clean-clone CI run of 05a9b1c, the layout notes and a hand
 run of the model bench at tt with both cells extracted, and DR-21 to DR-31 from the review of the
 changed plan. Each R5 entry is the repair of the DR findings it names. Figures are from the
-extracted detector and pump unless an entry says schematic or model.
+extracted detector and pump unless an entry says schematic or model. R5-7 mends the
+datasheet's wording alone.
 
 .. list-table::
    :header-rows: 1
@@ -521,6 +522,11 @@ extracted detector and pump unless an entry says schematic or model.
        budget") the clean-clone run of 2fa4b9d took 784 CPU-min and 104.8 minutes,
        so the budget is not met (pending ci_cpu_budget).
      - The README's CI table, from the clean-clone run of 2fa4b9d.
+   * - R5-7
+     - Static phase error, lock time and bandwidth were given without their conditions.
+     - Misleads a user
+     - The datasheet states the held vctrl and the pump's bias start.
+     - The datasheet's notes.
    * - DR-21
      - See R5-1.
      - Blocks the pump's extraction in the loop, and bandwidth

@@ -61,7 +61,7 @@ Writing CTRL.enable starts the sequence. Every step is counted in clk_logic cycl
 | 8 | MANUAL | band from BAND_SET, trim from TRIM_SET, pump on | CTRL.manual cleared (to SEARCH) |
 | 9 | FAIL | every enable and preset off | enable cleared |
 
-SEARCH and CHOOSE take 37,401 cycles, 598 us at 62.5 MHz. In the model the loop closes 603.6 us after the start of the run at 4.00 GHz, and 588.9 to 619.1 us after it over 4.10 to 3.90 GHz, at every corner (model bench, whole CI run of commit 2fa4b9d). Lock time counts from CLOSE to the later of the lock flag and the phase error settling within ±10 ps, and is given in the results below.
+SEARCH and CHOOSE take 37,401 cycles, 598 us at 62.5 MHz. In the model the loop closes 603.6 us after the start of the run at 4.00 GHz, and 588.9 to 619.1 us after it over 4.10 to 3.90 GHz, at every corner (model bench, whole CI run of commit 2fa4b9d). Lock time counts from CLOSE to the later of the lock flag and the phase error settling within ±10 ps, and is given in the results below. The model's pump gives its full current from CLOSE, and leaves out the start of the pump's own bias, which en_cp powers from the same edge.
 
 The lock monitor samples lk once a cycle. Four bad samples in a row clear locked and set the sticky lock_lost, which stays set until CTRL bit 4 is written. The lock window, the narrower of its two sides, is 113 ps at tt_27C_1v80, 156 ps at ss_125C_1v71 and 97 ps at ff_n40C_1v89 (model bench, same run, lockdet on its schematic with the detector extracted).
 
@@ -136,7 +136,7 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 2fa4b9d, read from i
 | Logic hold slack, fast corner | at least 0 ns | 0.0928 |  |  | routed logic, extracted | met |
 <!-- datasheet:end -->
 
-Oscillator rows are transistor benches on the schematic. Detector, pump, spur, static error, the loop's settling and ten-cycle runs and power are transistor benches with the detector and the pump extracted. Bandwidth, phase margin, lock time and jitter are the loop model on block data measured at the same corner with both blocks extracted. The spur row and both jitter rows are judged at one corner only, and the model bench withholds the jitter estimate at ss and ff because the noise inputs are measured at tt alone. Random jitter is an estimate from .noise on the pump and bias and from the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. At tt the estimate splits into the pump 0.571 ps, the bias 0.402 ps, the oscillator 0.086 ps and the filter resistor 0.052 ps (model bench, same run). Power at ss and ff is printed by the same loop bench and not judged (section Power). The bias and oscillator start rows run at -40 and 125 C at each corner. The logic and flow rows stand in the tt column in name only: the logic bench sees no transistor corner, and the flow times the logic at the kit's slow, slow-cold and fast cell corners with a 5 % derate (the flow note).
+Oscillator rows are transistor benches on the schematic. Detector, pump, spur, static error, the loop's settling and ten-cycle runs and power are transistor benches with the detector and the pump extracted. Bench spe holds vctrl with a voltage source, so its static phase error leaves out vctrl's ripple and reads below the loop's own rest phase (loop bench, zero_charge_ps): the loop bench put that phase at 18.79 ps at tt_27C_1v80, against bench spe's 14.18 ps there (loop note, section Results at tt_27C_1v80, a hand run on commit 6639a65 with the detector extracted and the pump on its schematic). Bandwidth, phase margin, lock time and jitter are the loop model on block data measured at the same corner with both blocks extracted. Bandwidth and phase margin take g from the pump curve with vctrl held, which is steeper than the macro's own slope in the ten-cycle runs (open items). The spur row and both jitter rows are judged at one corner only, and the model bench withholds the jitter estimate at ss and ff because the noise inputs are measured at tt alone. Random jitter is an estimate from .noise on the pump and bias and from the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. At tt the estimate splits into the pump 0.571 ps, the bias 0.402 ps, the oscillator 0.086 ps and the filter resistor 0.052 ps (model bench, same run). Power at ss and ff is printed by the same loop bench and not judged (section Power). The bias and oscillator start rows run at -40 and 125 C at each corner. The logic and flow rows stand in the tt column in name only: the logic bench sees no transistor corner, and the flow times the logic at the kit's slow, slow-cold and fast cell corners with a 5 % derate (the flow note).
 
 The calibration's picks and the loop at the nine lock points, from the model bench of the same run:
 

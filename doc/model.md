@@ -39,7 +39,7 @@ The pump gain of the loop is the slope of Q(φ) over ±10 ps around the rest poi
 
 ## Lock detector and enables
 
-lk is 1 after a detector cycle whose phase error is inside `lock_window`, and 0 otherwise. While the pump is disabled the detector is not run and lk is 0. The pump runs only with en_cp high, and the detector starts from its cleared state when en_cp rises. The logic's clock is the reference divided by 4, so clk_logic toggles on every second reference edge.
+lk is 1 after a detector cycle whose phase error is inside `lock_window`, and 0 otherwise. While the pump is disabled the detector is not run and lk is 0. The pump runs only with en_cp high, and the detector starts from its cleared state when en_cp rises. The model's pump gives its full current from CLOSE, and leaves out the start of the pump's own bias, which en_cp powers from the same edge. The logic's clock is the reference divided by 4, so clk_logic toggles on every second reference edge.
 
 ## Linearised loop
 

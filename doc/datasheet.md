@@ -136,7 +136,7 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 2fa4b9d, read from i
 | Logic hold slack, fast corner | at least 0 ns | 0.0928 |  |  | routed logic, extracted | met |
 <!-- datasheet:end -->
 
-Oscillator rows are transistor benches on the schematic. Detector, pump, spur, static error, the loop's settling and ten-cycle runs and power are transistor benches with the detector and the pump extracted. Bench spe holds vctrl with a voltage source, so its static phase error leaves out vctrl's ripple and reads below the loop's own rest phase (loop bench, zero_charge_ps): the loop bench put that phase at 18.79 ps at tt_27C_1v80, against bench spe's 14.18 ps there (loop note, section Results at tt_27C_1v80, a hand run on commit 6639a65 with the detector extracted and the pump on its schematic). Bandwidth, phase margin, lock time and jitter are the loop model on block data measured at the same corner with both blocks extracted. Bandwidth and phase margin take g from the pump curve with vctrl held, which is steeper than the macro's own slope in the ten-cycle runs (open items). The spur row and both jitter rows are judged at one corner only, and the model bench withholds the jitter estimate at ss and ff because the noise inputs are measured at tt alone. Random jitter is an estimate from .noise on the pump and bias and from the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. At tt the estimate splits into the pump 0.571 ps, the bias 0.402 ps, the oscillator 0.086 ps and the filter resistor 0.052 ps (model bench, same run). Power at ss and ff is printed by the same loop bench and not judged (section Power). The bias and oscillator start rows run at -40 and 125 C at each corner. The logic and flow rows stand in the tt column in name only: the logic bench sees no transistor corner, and the flow times the logic at the kit's slow, slow-cold and fast cell corners with a 5 % derate (the flow note).
+Oscillator rows are transistor benches on the schematic. Detector, pump, spur, static error, the loop's settling and ten-cycle runs and power are transistor benches with the detector and the pump extracted. Bench spe holds vctrl with a voltage source, so its static phase error leaves out vctrl's ripple, which the loop's own rest phase includes (loop bench, zero_charge_ps). In the loop bench at tt_27C_1v80, at trim 2 and 0.806 V, the macro rested at 12.61 ps with vctrl on its filter, and the same bench's pump curve with vctrl held crossed zero at 13.76 ps (`signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80` on commit 7b17e0d, both blocks extracted, whose slope figures equal those of the whole run of 2fa4b9d to the last digit). Bandwidth, phase margin, lock time and jitter are the loop model on block data measured at the same corner with both blocks extracted. Bandwidth and phase margin take g from the pump curve with vctrl held, which is steeper than the macro's own slope in the ten-cycle runs (open items). The spur row and both jitter rows are judged at one corner only, and the model bench withholds the jitter estimate at ss and ff because the noise inputs are measured at tt alone. Random jitter is an estimate from .noise on the pump and bias and from the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. At tt the estimate splits into the pump 0.571 ps, the bias 0.402 ps, the oscillator 0.086 ps and the filter resistor 0.052 ps (model bench, same run). Power at ss and ff is printed by the same loop bench and not judged (section Power). The bias and oscillator start rows run at -40 and 125 C at each corner. The logic and flow rows stand in the tt column in name only: the logic bench sees no transistor corner, and the flow times the logic at the kit's slow, slow-cold and fast cell corners with a 5 % derate (the flow note).
 
 The calibration's picks and the loop at the nine lock points, from the model bench of the same run:
 

@@ -49,7 +49,7 @@ The cells and their area leave out the tap and fill cells. The figures come from
 
 ## Results
 
-The macro is not signed off. The results table below comes from the whole clean-clone CI run of 2fa4b9d, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the read cycle of bench spe, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the macro's area for the datasheet and the CI budget. The From column says which cells were simulated as extractions.
+The macro is not signed off. The results table below comes from the whole clean-clone CI run of 2fa4b9d, in which the pump drawn around its compact switching core, the detector with its shielded halves and the route between them in the core netlist run in every bench of `signoff/mica_lock.toml` as their capacitance-only extractions. Every locked row is met at every corner on both extractions, and what stays on `signoff/pending` is the detector's start states without the clear, the slope agreement between the ten-cycle runs and the model (23.2 % at tt), the spread of g, the trim codes at the fast-Kvco points, sup's wiring, the read cycle of bench spe, the oscillator's start-up gain, the slip on transistors, the span of the ten-cycle check, the macro's area for the datasheet and the CI budget. The From column says which cells were simulated as extractions. The datasheet's notes beside its results say under which conditions the static phase error (vctrl held), lock time (the pump's bias start left out) and bandwidth (g from the held-vctrl curve) are read.
 
 <!-- results:begin -->
 Figures from `signoff run signoff/mica_lock.toml` on commit 2fa4b9d. 

@@ -127,26 +127,26 @@ Every bench of `signoff/mica_lock.toml` simulates both cells' capacitance-only e
 ## CI
 
 <!-- ci:begin -->
-Whole CI on a clean clone of commit 2fa4b9d with HOME empty, 8 cores: 104.8 min wall, 784.0 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
+Whole CI on a clean clone of commit 3a52edd with HOME empty, 8 cores: 38.9 min wall, 281.2 CPU-min (user plus system of `time bash .ci/run`). The minutes of each bench are the CPU time of its ngspice runs where a bench script started them (of the OpenROAD flow for bench flow), and the wall time of each run where signoff ran a plain deck itself (biasstart, vcostart). Written by `doc/ci_table.py`.
 
 | Bench | Corners | Runs | Minutes | Measured as |
 |---|---|---|---|---|
-| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 165 | 211.1 | CPU |
-| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 221 | 127.3 | CPU |
-| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 186 | 112.3 | CPU |
-| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 18 | 83.0 | CPU |
-| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 66.6 | wall |
-| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 64.0 | CPU |
-| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 48.0 | CPU |
-| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 15 | 26.2 | CPU |
-| flow | none | 1 | 18.4 | CPU |
-| spur | ss_125C_1v71 | 13 | 15.5 | CPU |
-| fault detector_prediction_swap | none | 5 | 6.7 | CPU |
-| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 4.4 | wall |
-| fault filter_resistor_1k5 | none | 81 | 1.2 | CPU |
+| loop | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 165 | 76.9 | CPU |
+| model | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 221 | 43.6 | CPU |
+| spe | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80, tt_27C_1v80 samples | 186 | 38.2 | CPU |
+| pfdcp | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 18 | 25.1 | CPU |
+| vcostart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 25.0 | wall |
+| vco | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 291 | 21.5 | CPU |
+| pfdstates | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 63 | 16.0 | CPU |
+| pfdedge | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 15 | 12.6 | CPU |
+| flow | none | 1 | 7.9 | CPU |
+| spur | ss_125C_1v71 | 13 | 5.9 | CPU |
+| fault detector_prediction_swap | none | 5 | 5.0 | CPU |
+| biasstart | ff_n40C_1v89, ss_125C_1v71, tt_27C_1v80 | 6 | 2.3 | wall |
+| fault filter_resistor_1k5 | none | 81 | 0.7 | CPU |
 <!-- ci:end -->
 
-That run finished in 104.8 minutes against CI's limit of 120, and its 784 CPU-min are still over the 357 of 05a9b1c and far over the aim of 200 (design review, finding DR-31), so the budget stays on `signoff/pending` as ci_cpu_budget. On 2 cores it would take about half its total plus its longest job (the loop bench, 68 minutes), 460 minutes. The rows are bound by the machine's throughput, and this machine's speed moves by about a factor of two from hour to hour, so one commit can land on either side of the limit: CI's own run of 286bf92 was stopped at 120 minutes, and its run of f6144d7 passed in 109.8 minutes (failure note "CI: over the 40 minute budget", sections "The run of 286bf92" and "The run of 28718c4 and CI's run of f6144d7"). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`). The loop bench's band search, fit and settling run start at once, and while they run the slotted runs take that many fewer slots. The slotted runs take free slots in the order they asked, the loop bench's runs first, because the loop's runs follow one another: its slowest corner ended 67.5 minutes into the rows, against 97.9 in the run of 28718c4, and the model and oscillator benches ended the rows at 100 minutes. A deck that two benches run alike, such as the settled oscillator and the band runs of the oscillator, loop and model benches, is simulated once and its output kept in `build/decks`, keyed by the deck's text with the subcircuits that it reaches, so that a fault's rerun of a bench takes every run that does not reach the faulted cell (the filter fault took 1.2 CPU-min against 42.4 in the run of 867ee04). Bench pfdedge judges periods 3 to 5 again since a later commit, because periods 2 and 3 missed a lost edge in a duty search (failure note "CI: over the 40 minute budget", section "Bench pfdedge's judged periods"); by its deck length this adds about 16 CPU-min to the run above, and no whole run has been made with it. `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states, the model bench's pump curves) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`, `make power-split`), with their results in `doc/`.
+That run finished in 38.9 minutes, and its 281.2 CPU-min are still over the aim of 200 (design review, finding DR-31), so the budget stays on `signoff/pending` as ci_cpu_budget. On 2 cores it would take about half its total plus its longest job (the loop bench at ff_n40C_1v89, 30.4 CPU-min), about 171 minutes. The rows are bound by the machine's throughput, and the machine's speed sets the total: the run of 2fa4b9d, whose code gave every figure of the results table as this run, took 784.0 CPU-min and 104.8 minutes, CI's own run of 28ef242 passed in 118.2 minutes, and its run of 286bf92 was stopped at 120 minutes (failure note "CI: over the 40 minute budget"). On the machine of this run, one charge deck of the loop bench took 15.5 CPU-s alone and 16 to 25 CPU-s each with eight copies at once (hand runs just before it). `make test` runs the three configurations side by side and gives signoff eight jobs a core, so every run starts at once. The bench scripts share one simulation slot per core through lock files in `build/slots` (`bench/machine.py`). The loop bench's band search, fit and settling run start at once, and while they run the slotted runs take that many fewer slots. The slotted runs take free slots in the order they asked, the loop bench's runs first, because the loop's runs follow one another: in the run of 2fa4b9d its slowest corner ended 67.5 minutes into the rows, against 97.9 in the run of 28718c4, and the model and oscillator benches ended the rows at 100 minutes. A deck that two benches run alike, such as the settled oscillator and the band runs of the oscillator, loop and model benches, is simulated once and its output kept in `build/decks`, keyed by the deck's text with the subcircuits that it reaches, so that a fault's rerun of a bench takes every run that does not reach the faulted cell (the filter fault took 1.2 CPU-min against 42.4 in the run of 867ee04). Bench pfdedge judges periods 3 to 5, because periods 2 and 3 missed a lost edge in a duty search (failure note "CI: over the 40 minute budget", section "Bench pfdedge's judged periods"). `patience = 5` in `signoff/mica_lock.toml` covers the benches' wait for slots. The long single decks (bench pfdcp's phase points, bench pfdedge's sweep, bench pfdstates' start states, the model bench's pump curves) run as several decks side by side, and each circuit fault is judged on a row of its own at the typical corner, so that it reruns its bench once. Bench spe runs the offset search alone in CI, and `make spe-mismatch-ss` adds the pump's held currents and the gain over them. The sweeps that do not fit stay in make targets (`make crossings`, `make tuning`, `make corner-sets`, `make model-plots`, `make spe-mismatch-ss`, `make detector-comparison`, `make power-split`), with their results in `doc/`.
 
 ## Commands
 

@@ -136,7 +136,7 @@ Figures from `signoff run signoff/mica_lock.toml` on commit 2fa4b9d, read from i
 | Logic hold slack, fast corner | at least 0 ns | 0.0928 |  |  | routed logic, extracted | met |
 <!-- datasheet:end -->
 
-Oscillator rows are transistor benches on the schematic. Detector, pump, spur, static error, the loop's settling and ten-cycle runs and power are transistor benches with the detector and the pump extracted. Bench spe holds vctrl with a voltage source, so its static phase error leaves out vctrl's ripple, which the loop's own rest phase includes (loop bench, zero_charge_ps). In the loop bench at tt_27C_1v80, at trim 2 and 0.806 V, the macro rested at 12.61 ps with vctrl on its filter, and the same bench's pump curve with vctrl held crossed zero at 13.76 ps (`signoff sim signoff/mica_lock.toml loop --corner tt_27C_1v80` on commit 7b17e0d, both blocks extracted, whose slope figures equal those of the whole run of 2fa4b9d to the last digit). Bandwidth, phase margin, lock time and jitter are the loop model on block data measured at the same corner with both blocks extracted. Bandwidth and phase margin take g from the pump curve with vctrl held, which is steeper than the macro's own slope in the ten-cycle runs (open items). The spur row and both jitter rows are judged at one corner only, and the model bench withholds the jitter estimate at ss and ff because the noise inputs are measured at tt alone. Random jitter is an estimate from .noise on the pump and bias and from the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. At tt the estimate splits into the pump 0.571 ps, the bias 0.402 ps, the oscillator 0.086 ps and the filter resistor 0.052 ps (model bench, same run). Power at ss and ff is printed by the same loop bench and not judged (section Power). The bias and oscillator start rows run at -40 and 125 C at each corner. The logic and flow rows stand in the tt column in name only: the logic bench sees no transistor corner, and the flow times the logic at the kit's slow, slow-cold and fast cell corners with a 5 % derate (the flow note).
+Oscillator rows are transistor benches on the schematic. Detector, pump, spur, static error, the loop's settling and ten-cycle runs and power are transistor benches with the detector and the pump extracted. Bench spe holds vctrl with a voltage source, so its static phase error leaves out vctrl's ripple, which the loop's own rest phase includes (loop bench, zero_charge_ps). The loop bench, with vctrl on its filter, put the macro's rest phase at 12.61, 20.13 and 10.00 ps at tt, ss and ff, where its pump curve with vctrl held, at the loop's trim and fitted lock voltage (trims 2, 1 and 4 at 0.806, 0.874 and 1.061 V), crossed zero at 13.76, 0.29 and 15.22 ps (whole CI run of 3a52edd, which gave every figure of the table above as the run of 2fa4b9d). The held figure can therefore read on either side of the loop's rest phase, by up to 20 ps at ss, and no mismatch sample has been run with vctrl on its filter. Bandwidth, phase margin, lock time and jitter are the loop model on block data measured at the same corner with both blocks extracted. Bandwidth and phase margin take g from the pump curve with vctrl held, which is steeper than the macro's own slope in the ten-cycle runs (open items). The spur row and both jitter rows are judged at one corner only, and the model bench withholds the jitter estimate at ss and ff because the noise inputs are measured at tt alone. Random jitter is an estimate from .noise on the pump and bias and from the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient. At tt the estimate splits into the pump 0.571 ps, the bias 0.402 ps, the oscillator 0.086 ps and the filter resistor 0.052 ps (model bench, same run). Power at ss and ff is printed by the same loop bench and not judged (section Power). The bias and oscillator start rows run at -40 and 125 C at each corner. The logic and flow rows stand in the tt column in name only: the logic bench sees no transistor corner, and the flow times the logic at the kit's slow, slow-cold and fast cell corners with a 5 % derate (the flow note).
 
 The calibration's picks and the loop at the nine lock points, from the model bench of the same run:
 

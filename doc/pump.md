@@ -56,7 +56,7 @@ In lock the loop rests at the phase error where the detector and pump put no net
 - fb from a copy of the output stage of div8_tspc, fed the same way, with 10 fF of route and 3 fF for each div4_tspc clock input
 - pfd, with lockdet on up and dn
 - cp at the trim that calibration chose in the first loop (6 at tt, 4 at ss, 7 at ff), enabled
-- the load of vctrl that draws current while vctrl is held: vpreset with every select low, and a kit MIM of 442 fF for the varactor channel (its capacitance at the lock point at tt from the loop bench fit). The filter is left out. The holding source also removes vctrl's ripple, which the loop's rest phase includes (the datasheet compares the two at tt). Without the filter the filter fault's rerun of the model bench takes these runs from the rows' runs (`bench/machine.py`, section Shared decks).
+- the load of vctrl that draws current while vctrl is held: vpreset with every select low, and a kit MIM of 442 fF for the varactor channel (its capacitance at the lock point at tt from the loop bench fit). The filter is left out. The holding source also removes vctrl's ripple, which the loop's rest phase includes (the datasheet compares the two at each corner). Without the filter the filter fault's rerun of the model bench takes these runs from the rows' runs (`bench/machine.py`, section Shared decks).
 - a voltage source holding vctrl at 0.55, 0.9 or 1.25 V
 
 The operating point is solved once for each vctrl, with the flip-flop output nodes of the pfd set to their cleared level, and every point starts from it with uic. The clock sources are changed with alter, so each group of points parses the deck once. A point runs two warm-up cycles and reads the third. Its charge is the integral of the holding source's current over one reference period that starts half a period before the edges, where both outputs are idle, so leakage on vctrl is included. The phase is t_fb - t_ref at the pfd pins at VDD/2 in the read cycle, positive when the feedback is late.

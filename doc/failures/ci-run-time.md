@@ -166,4 +166,4 @@ The clean-clone run of 2fa4b9d then took 104.8 minutes and 784.0 CPU-min (README
 
 ## Bench pfdedge's judged periods
 
-The change that judged bench pfdcp's phase points over periods 2 and 3 (commit 011fe48) reached bench pfdedge as well, because bench pfdedge took its window from bench pfdcp, and it was checked on bench pfdcp's phase points only. A search of the reference duty at ss, -40 C, 1.71 V on both extractions then showed that the shorter window can miss a lost edge: with the reference at 85 % duty (0.6 ns low) and -325 deg, the net charge was -340.8 fC over periods 2 and 3 and +38.6 fC, the wrong sign, over periods 3 to 5 (hand runs of `bench/pfd_edges.py` on the cells of the CI run of 2fa4b9d). Bench pfdedge judges periods 3 to 5 again, with a window of its own. At the three corners of the CI, with the header and cells of that run, the 24 points at 40 and 60 % duty gave no wrong sign and no stuck point over periods 3 to 5 (at ss_125C_1v71 +287.7 to +288.1 fC at positive phases and -426.3 to -427.1 fC at negative ones), so its rows keep the verdict that the CI run of 2fa4b9d gave. Its decks run 21.2 ns again instead of 13.2 ns, which adds about 16 CPU-min to the 26.2 that it took in that run (from the deck length; no whole run has been made with it).
+The change that judged bench pfdcp's phase points over periods 2 and 3 (commit 011fe48) reached bench pfdedge as well, because bench pfdedge took its window from bench pfdcp, and it was checked on bench pfdcp's phase points only. A search of the reference duty at ss, -40 C, 1.71 V on both extractions then showed that the shorter window can miss a lost edge: with the reference at 85 % duty (0.6 ns low) and -325 deg, the net charge was -340.8 fC over periods 2 and 3 and +38.6 fC, the wrong sign, over periods 3 to 5 (hand runs of `bench/pfd_edges.py` on the cells of the CI run of 2fa4b9d). Bench pfdedge judges periods 3 to 5 again, with a window of its own. At the three corners of the CI, with the header and cells of that run, the 24 points at 40 and 60 % duty gave no wrong sign and no stuck point over periods 3 to 5 (at ss_125C_1v71 +287.7 to +288.1 fC at positive phases and -426.3 to -427.1 fC at negative ones), so its rows keep the verdict that the CI run of 2fa4b9d gave. Its decks run 21.2 ns again instead of 13.2 ns. In the whole CI run of 3a52edd, on a machine that ran the whole CI in 281.2 CPU-min against the 784.0 of 2fa4b9d, bench pfdedge met its four rows at every corner in 12.6 CPU-min, and every figure of the results table was that of the run of 2fa4b9d.
